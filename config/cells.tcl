@@ -1,0 +1,15 @@
+# Roleak default run
+#
+# One key and value per line, read as a Tcl dict after comment lines are dropped.
+
+pdk      sky130A
+kit      sky130_fd_sc_hd
+corners  {tt_025C_1v80}
+cells    {
+    sky130_fd_sc_hd__a2111o_1
+    sky130_fd_sc_hd__mux4_2
+    sky130_fd_sc_hd__fa_1
+    sky130_fd_sc_hd__xnor3_1
+    sky130_fd_sc_hd__nor4b_4
+    sky130_fd_sc_hd__ebufn_8
+}

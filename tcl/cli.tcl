@@ -1,0 +1,49 @@
+# Command line dispatch
+
+namespace eval roleak::cli {}
+namespace eval roleak::cmd {}
+
+# Parse "COMMAND ?-corner NAME? ?CELL ...?" and run the stage
+proc roleak::cli::main {argv} {
+    if {[llength $argv] == 0 || [lindex $argv 0] in {help -h --help}} {
+        puts [usage]
+        return
+    }
+    set command [lindex $argv 0]
+    set rest [lrange $argv 1 end]
+    set corners [roleak::setting corners]
+    set cells {}
+    while {[llength $rest]} {
+        set rest [lassign $rest word]
+        switch -- $word {
+            -corner {
+                if {![llength $rest]} {
+                    roleak::fail "-corner needs a name"
+                }
+                set rest [lassign $rest corner]
+                set corners [list $corner]
+            }
+            default {
+                if {[string match -* $word]} {
+                    roleak::fail "unknown option $word"
+                }
+                lappend cells $word
+            }
+        }
+    }
+    if {![llength $cells]} {
+        set cells [roleak::setting cells]
+    }
+    if {[info commands ::roleak::cmd::$command] eq ""} {
+        roleak::fail "unknown command $command\n[usage]"
+    }
+    foreach corner $corners {
+        roleak::corner $corner
+        ::roleak::cmd::$command $corner $cells
+    }
+}
+
+proc roleak::cli::usage {} {
+    set commands [lsort [lmap name [info commands ::roleak::cmd::*] {namespace tail $name}]]
+    return "usage: roleak COMMAND ?-corner NAME? ?CELL ...?\ncommands: [join $commands {, }]"
+}

@@ -1,0 +1,42 @@
+# Common helpers
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+test corner-name-1 {a corner name is split} {
+    roleak::corner ff_n40C_1v95
+} {name ff_n40C_1v95 process ff temperature -40 vdd 1.95}
+
+test corner-name-2 {a garbled corner name fails} -body {
+    roleak::corner tt_25_1v8
+} -returnCodes error -match glob -result {corner tt_25_1v8 is not*}
+
+test limits-1 {a limit is read from the locked file} {
+    roleak::limit state_rail_pct
+} 10
+
+test limits-2 {an unknown limit fails} -body {
+    roleak::limit no_such_limit
+} -returnCodes error -match glob -result {*has no limit no_such_limit}
+
+test settings-1 {a garbled settings file fails} -setup {
+    set path [file join [scratch skeleton] garbled.tcl]
+    roleak::write_file $path "# comment\nkit \x7bsky130_fd_sc_hd\n"
+} -body {
+    roleak::read_settings $path
+} -returnCodes error -match glob -result {*not a key and value list*}
+
+test record-1 {a record survives a save and load} -setup {
+    set path [file join [scratch skeleton] record.dict]
+} -body {
+    roleak::save_record $path {cell inv_1 states {{when !A power 1e-12}}}
+    dict get [roleak::load_record $path] states
+} -result {{when !A power 1e-12}}
+
+test record-2 {a garbled record fails} -setup {
+    set path [file join [scratch skeleton] bad.dict]
+    roleak::write_file $path "cell \x7binv_1\n"
+} -body {
+    roleak::load_record $path
+} -returnCodes error -match glob -result {*garbled record}
+
+cleanupTests
