@@ -1,0 +1,52 @@
+# Roleak
+
+CORNER ?= tt_025C_1v80
+CELLS ?=
+ROLEAK = tclsh bin/roleak
+STAGE = $(ROLEAK) $(1) -corner $(CORNER) $(CELLS)
+
+export OMP_NUM_THREADS = 1
+
+.PHONY: all views models leakage capacitance compare liberty merge readback units check reports test signoff clean
+
+all: check reports
+
+views:
+	$(call STAGE,views)
+
+models: views
+	$(call STAGE,models)
+
+leakage: models
+	$(call STAGE,leakage)
+
+capacitance: models
+	$(call STAGE,capacitance)
+
+compare: leakage capacitance
+	$(call STAGE,compare)
+
+liberty: compare
+	$(call STAGE,liberty)
+
+merge: liberty
+	$(call STAGE,merge)
+
+readback: merge
+	$(call STAGE,readback)
+
+units: merge
+	$(call STAGE,units)
+
+check: readback units
+
+reports: compare
+
+test:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/roleak.toml
+
+clean:
+	rm -rf build

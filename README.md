@@ -1,0 +1,59 @@
+# Roleak
+
+Roleak is leakage QA for the sky130_fd_sc_hd standard cells. It measures the leakage of every
+input state of a cell in ngspice, holds the kit's shipped Liberty against those measurements, and
+writes Liberty of its own from them. Later releases add a statistical annex built with the hybrid
+model of "Process Variation-Aware Estimation of Static Leakage Power in Nano CMOS".
+
+## Set-up
+
+You need a Debian machine with these on PATH:
+
+| Tool | Used for |
+| --- | --- |
+| tclsh 8.6 with tcllib | the flow itself |
+| ngspice 45 | every measurement |
+| sta (OpenSTA 3.1) | reading the written Liberty back |
+| yosys | read by the sign-off |
+| signoff | the project's sign-off |
+| python3 with NumPy and SciPy | the independent check (later releases) |
+
+`PDK_ROOT` must point at the folder that holds `sky130A`. On a fresh machine, `bash .ci/run`
+installs the Debian and Python packages and runs everything that CI runs.
+
+The two commands that do all of the work are:
+
+    make          # characterise the default cells at tt_025C_1v80
+    make test     # run the test suites
+
+`make` writes one Liberty file per cell to `build/cells/tt_025C_1v80/`, the merged library of the
+cells that pass to `build/lib/tt_025C_1v80/`, and the kit comparison to `reports/`. Set `CORNER`
+or `CELLS` on the command line to run another corner or cell list, for example
+`make CELLS=sky130_fd_sc_hd__ebufn_8`.
+
+## Sign-off
+
+The project's sign-off is the machine's `signoff` command, configured in `signoff/roleak.toml`:
+
+    make signoff
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
+on `signoff/pending`, which lists every part of the specification that is not met or not built
+yet, each with its reason and measured figure.
+
+## Flow
+
+| Stage | Command | Writes |
+| --- | --- | --- |
+| Kit reader | `bin/roleak views` | `build/views/CORNER/` (header and cell records) |
+| Run-time models | `bin/roleak models` | `build/models/CORNER.spice` |
+| Leakage | `bin/roleak leakage` | `build/meas/CORNER/CELL.leak` |
+| Capacitance | `bin/roleak capacitance` | `build/meas/CORNER/CELL.cap` |
+| Kit comparison | `bin/roleak compare` | `reports/kit_comparison_CORNER.csv` and `.md` |
+| Liberty writer | `bin/roleak liberty` | `build/cells/CORNER/CELL.lib` |
+| Merge | `bin/roleak merge` | `build/lib/CORNER/sky130_fd_sc_hd__CORNER.lib` |
+| Read-back | `bin/roleak readback` | OpenSTA's `report_power` against the measurements |
+| Units | `bin/roleak units` | the written values against the header's units |
+
+Every command takes `-corner NAME` and a list of cells, and defaults to `config/cells.tcl`. The
+specification's limits are in `config/limits.tcl`, which is locked.
