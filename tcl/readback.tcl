@@ -1,0 +1,342 @@
+# Read-back and units check of written Liberty
+
+namespace eval roleak::readback {
+    variable relative 1e-4
+    variable units_relative 1e-6
+    variable unit_names {time_unit voltage_unit leakage_power_unit current_unit pulling_resistance_unit}
+    variable prefixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1}
+    variable instance dut
+}
+
+# List the written files of a corner with the cells that each holds
+proc roleak::readback::files {corner cells} {
+    set found {}
+    foreach cell $cells {
+        set path [roleak::build cells $corner $cell.lib]
+        if {![file exists $path]} {
+            roleak::fail "no candidate Liberty $path; run liberty first"
+        }
+        lappend found $path [list $cell]
+    }
+
+    # Add the merged library, which must exist exactly when a cell passed
+    set kit [roleak::setting kit]
+    set merged [roleak::build lib $corner ${kit}__$corner.lib]
+    set passed {}
+    foreach cell $cells {
+        set comparison [roleak::compare::load [roleak::build meas $corner $cell.cmp] median]
+        if {[roleak::compare::passes [dict get $comparison median]]} {
+            lappend passed $cell
+        }
+    }
+    if {[file exists $merged]} {
+        set held [cells_in $merged]
+        if {![llength $held]} {
+            roleak::fail "$merged holds no cell"
+        }
+        lappend found $merged $held
+    } elseif {[llength $passed]} {
+        roleak::fail "no merged library $merged although [join $passed {, }] passed; run merge first"
+    } else {
+        puts "$corner has no merged library because no cell passed the kit median"
+    }
+    return $found
+}
+
+proc roleak::readback::cells_in {path} {
+    set names {}
+    foreach line [split [roleak::read_file $path] \n] {
+        if {[regexp {^\s*cell\s*\(\s*"?([^"()\s]+)"?\s*\)} $line -> name]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# Write a design of one instance whose ports carry the cell's signal pins
+proc roleak::readback::design {path view} {
+    variable instance
+    set inputs [dict get $view inputs]
+    set outputs [dict get $view outputs]
+    set ports [concat $inputs $outputs]
+    set lines [list "module top ([join $ports {, }]);"]
+    foreach pin $inputs {
+        lappend lines "  input $pin;"
+    }
+    foreach pin $outputs {
+        lappend lines "  output $pin;"
+    }
+    set connections [lmap pin $ports {string cat .$pin ( $pin )}]
+    lappend lines "  [dict get $view name] $instance ([join $connections {, }]);" "endmodule"
+    roleak::write_file $path [join $lines \n]\n
+}
+
+# Run sta on one Liberty file and one cell, returning the leakage of every state
+proc roleak::readback::run {liberty view leak folder} {
+    variable instance
+    set cell [dict get $view name]
+    set sta [auto_execok sta]
+    if {$sta eq ""} {
+        roleak::fail "sta is not on PATH, so the read-back cannot run"
+    }
+    file mkdir $folder
+    set verilog [file join $folder $cell.v]
+    set job [file join $folder $cell.job.tcl]
+    set log [file join $folder $cell.log]
+    design $verilog $view
+    set states [lmap state [dict get $leak states] {
+        list [dict get $state index] [dict get $state vector]
+    }]
+    roleak::write_file $job [join [list \
+        [list set liberty [file normalize $liberty]] \
+        [list set verilog [file normalize $verilog]] \
+        [list set instance $instance] \
+        [list set states [concat {*}$states]]] \n]\n
+
+    # Run sta with the job named in the environment
+    set script [file join [roleak::home] sta readback.tcl]
+    set ::env(ROLEAK_READBACK_JOB) [file normalize $job]
+    set status [catch {exec {*}$sta -no_init -no_splash -exit $script >& $log}]
+    unset ::env(ROLEAK_READBACK_JOB)
+    set text [roleak::read_file $log]
+
+    # Fail on any warning or error that sta printed
+    set complaints [lsearch -all -inline -regexp [split $text \n] {^\s*(Warning|Error)}]
+    if {[llength $complaints]} {
+        roleak::fail "sta complains reading $liberty for $cell (log $log):\n[join [lrange $complaints 0 9] \n]"
+    }
+    if {$status || ![regexp -line {^roleak-done$} $text]} {
+        roleak::fail "sta did not finish on $liberty for $cell (log $log)"
+    }
+    return [parse_log $text $log]
+}
+
+# Take the leakage column of the instance line after each state marker
+proc roleak::readback::parse_log {text log} {
+    variable instance
+    set reported [dict create]
+    set index ""
+    foreach line [split $text \n] {
+        if {[regexp {^roleak-state (\d+)$} $line -> index]} {
+            continue
+        }
+        if {$index ne "" && [regexp "^\\s*(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+$instance\\s*\$" $line \
+                -> internal switching leakage total]} {
+            if {![string is double -strict $leakage]} {
+                roleak::fail "$log: leakage \"$leakage\" of state $index is not a number"
+            }
+            dict set reported $index $leakage
+            set index ""
+        }
+    }
+    return $reported
+}
+
+# Hold every reported state against its measured leakage
+proc roleak::readback::mismatches {label cell leak reported} {
+    variable relative
+    set found {}
+    foreach state [dict get $leak states] {
+        set index [dict get $state index]
+        set measured [dict get $state power]
+        if {![dict exists $reported $index]} {
+            lappend found "$label: $cell state [dict get $state when]: report_power gave no leakage"
+            continue
+        }
+        set value [dict get $reported $index]
+        if {abs($value - $measured) > $relative * abs($measured)} {
+            lappend found [format "%s: %s state %s: report_power gives %.6e W, measured %.6e W" \
+                $label $cell [dict get $state when] $value $measured]
+        }
+    }
+    return $found
+}
+
+proc roleak::readback::leakage {corner cell} {
+    set leak [roleak::compare::load [roleak::build meas $corner $cell.leak] cell corner states]
+    foreach state [dict get $leak states] {
+        foreach key {index vector when power} {
+            if {![dict exists $state $key]} {
+                roleak::fail "[roleak::build meas $corner $cell.leak]: a state has no $key"
+            }
+        }
+    }
+    return $leak
+}
+
+proc roleak::readback::view {corner cell} {
+    return [roleak::compare::load [roleak::build views $corner $cell.dict] name inputs outputs]
+}
+
+# Join a list of problems, keeping the message short
+proc roleak::readback::summary {problems} {
+    set text [join [lrange $problems 0 7] \n]
+    if {[llength $problems] > 8} {
+        append text "\n... and [expr {[llength $problems] - 8}] more"
+    }
+    return $text
+}
+
+proc roleak::cmd::readback {corner cells} {
+    set problems {}
+    foreach {path held} [roleak::readback::files $corner $cells] {
+        set kind [expr {[string match */lib/* $path] ? "lib" : "cells"}]
+        foreach cell $held {
+            set view [roleak::readback::view $corner $cell]
+            set leak [roleak::readback::leakage $corner $cell]
+            set reported [roleak::readback::run $path $view $leak [roleak::build readback $corner $kind]]
+            set found [roleak::readback::mismatches $path $cell $leak $reported]
+            puts "readback: [file tail $path] $cell [llength [dict get $leak states]] states,\
+                [llength $found] off by more than $roleak::readback::relative"
+            lappend problems {*}$found
+        }
+    }
+    if {[llength $problems]} {
+        roleak::fail "read-back failed at $corner:\n[roleak::readback::summary $problems]"
+    }
+    puts "readback: every state at $corner agrees within $roleak::readback::relative"
+}
+
+# Units check
+
+# Turn a Liberty power unit (1nW, 10pW) into watts
+proc roleak::readback::power_scale {unit} {
+    variable prefixes
+    if {![regexp {^(1|10|100)([fpnum]?)W$} $unit -> multiplier prefix]} {
+        roleak::fail "leakage_power_unit \"$unit\" is not a power unit"
+    }
+    return [expr {$multiplier * [dict get $prefixes $prefix]}]
+}
+
+# Name the unit that sits a number of factors of 1000 below the header's
+proc roleak::readback::shifted_unit {unit steps} {
+    set ladder {f p n u m {}}
+    regexp {^(1|10|100)([fpnum]?)W$} $unit -> multiplier prefix
+    set position [expr {[lsearch -exact $ladder $prefix] - $steps}]
+    if {$position < 0 || $position >= [llength $ladder]} {
+        return "1e[expr {-3 * $steps}] of $unit"
+    }
+    return "$multiplier[lindex $ladder $position]W"
+}
+
+# Read the units of a header group
+proc roleak::readback::units_of {library} {
+    variable unit_names
+    set units [dict create]
+    foreach name $unit_names {
+        dict set units $name [roleak::liberty::attribute $library $name ""]
+    }
+    set load [lindex [roleak::liberty::complex $library capacitive_load_unit] 0]
+    if {[llength $load] == 2 && [string is double -strict [lindex $load 0]]} {
+        set load [list [expr {double([lindex $load 0])}] [lindex $load 1]]
+    }
+    dict set units capacitive_load_unit $load
+    return $units
+}
+
+# Compare one written value with the measured one in the header's unit
+proc roleak::readback::judge {label value scale unit measured} {
+    variable units_relative
+    set written [expr {$value * $scale}]
+    if {$measured == 0 || $written == 0} {
+        if {$measured == $written} {
+            return ""
+        }
+        return [format "%s is %s %s, measured %.6e W" $label $value $unit $measured]
+    }
+    set ratio [expr {$written / $measured}]
+    if {abs($ratio - 1.0) <= $units_relative} {
+        return ""
+    }
+    if {$ratio > 0} {
+        set steps [expr {int(round(log10($ratio) / 3.0))}]
+        if {$steps != 0 && abs($ratio / pow(1000.0, $steps) - 1.0) <= $units_relative} {
+            return [format "%s is %s %s, %g times the measured %.6e W: units fault, written in %s under a %s header" \
+                $label $value $unit [expr {pow(1000.0, $steps)}] $measured [shifted_unit $unit $steps] $unit]
+        }
+    }
+    return [format "%s is %s %s, measured %.6e W (%.3g relative off)" \
+        $label $value $unit $measured [expr {$ratio - 1.0}]]
+}
+
+# Check every leakage value of one written file
+proc roleak::readback::units_file {path corner shipped_units} {
+    set library [roleak::liberty::load $path]
+    set problems {}
+
+    # Require the header units of the kit
+    set units [units_of $library]
+    dict for {name value} $shipped_units {
+        if {[dict get $units $name] ne $value} {
+            lappend problems "$path: header $name is \"[dict get $units $name]\", the shipped header has \"$value\""
+        }
+    }
+    set unit [dict get $units leakage_power_unit]
+    set scale [power_scale $unit]
+
+    set cells [roleak::liberty::cells $library]
+    if {![llength $cells]} {
+        roleak::fail "$path holds no cell"
+    }
+    foreach group $cells {
+        set cell [lindex [dict get $group args] 0]
+        set leak [leakage $corner $cell]
+        set states [dict get $leak states]
+        set seen [dict create]
+
+        # Match each leakage_power group to its one state
+        foreach power [roleak::liberty::groups $group leakage_power] {
+            set where "$path:[dict get $power line]"
+            set when [roleak::liberty::attribute $power when]
+            set value [roleak::liberty::number $power value]
+            set hits [lmap state $states {
+                if {![roleak::logic::satisfies $when [dict get $state vector]]} continue
+                set state
+            }]
+            if {[llength $hits] != 1} {
+                lappend problems "$where: $cell when \"$when\" matches [llength $hits] measured states"
+                continue
+            }
+            set state [lindex $hits 0]
+            if {[dict exists $seen [dict get $state index]]} {
+                lappend problems "$where: $cell state [dict get $state when] has a second leakage_power"
+                continue
+            }
+            dict set seen [dict get $state index] 1
+            set problem [judge "$where: $cell leakage_power of $when" $value $scale $unit [dict get $state power]]
+            if {$problem ne ""} {
+                lappend problems $problem
+            }
+        }
+        foreach state $states {
+            if {![dict exists $seen [dict get $state index]]} {
+                lappend problems "$path: $cell has no leakage_power for state [dict get $state when]"
+            }
+        }
+
+        # Check the cell figure against the mean of the states
+        set mean [expr {[tcl::mathop::+ {*}[lmap state $states {dict get $state power}]] / [llength $states]}]
+        set problem [judge "$path: $cell cell_leakage_power" \
+            [roleak::liberty::number $group cell_leakage_power] $scale $unit $mean]
+        if {$problem ne ""} {
+            lappend problems $problem
+        }
+    }
+    return $problems
+}
+
+proc roleak::cmd::units {corner cells} {
+    set shipped_path [roleak::writer::shipped_path $corner]
+    set shipped [roleak::liberty::parse [roleak::writer::header_of $shipped_path] $shipped_path -open 1]
+    set shipped_units [roleak::readback::units_of [lindex $shipped 0]]
+    set problems {}
+    foreach {path held} [roleak::readback::files $corner $cells] {
+        set found [roleak::readback::units_file $path $corner $shipped_units]
+        puts "units: [file tail $path] [llength $found] problems"
+        lappend problems {*}$found
+    }
+    if {[llength $problems]} {
+        roleak::fail "units check failed at $corner:\n[roleak::readback::summary $problems]"
+    }
+    puts "units: every written value at $corner is in the shipped header's units"
+}

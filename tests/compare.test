@@ -1,0 +1,159 @@
+# Kit comparison
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $cases lib_small setup.tcl]
+
+# Two-input states in the leakage record's shape
+set states {}
+foreach vector {{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}} {
+    lappend states [dict create index [llength $states] vector $vector when [roleak::logic::when $vector]]
+}
+
+proc shipped {args} {
+    lmap {when value} $args {dict create when $when value $value}
+}
+
+# Median
+test median-1 {odd count, unequal values in both orders} {
+    list [roleak::compare::median {0.5 0.1 0.3}] [roleak::compare::median {0.3 0.1 0.5}]
+} {0.3 0.3}
+
+test median-2 {even count takes the mean of the middle two, in both orders} {
+    list [roleak::compare::median {0.4 0.1 0.2 0.9}] [roleak::compare::median {0.9 0.2 0.1 0.4}]
+} {0.30000000000000004 0.30000000000000004}
+
+test median-3 {one value} {
+    roleak::compare::median {0.7}
+} 0.7
+
+test median-4 {no values fail} -body {
+    roleak::compare::median {}
+} -returnCodes error -result {median of no values}
+
+test median-5 {a value that is not a number fails} -body {
+    roleak::compare::median {0.1 {} 0.2}
+} -returnCodes error -result {median:  is not a number}
+
+# Merge gate
+test gate-1 {a kit median just inside the limit passes} {
+    roleak::compare::passes [expr {([roleak::limit kit_median_pct] - 1e-6) / 100.0}]
+} 1
+
+test gate-2 {a kit median on the limit passes} {
+    roleak::compare::passes [expr {[roleak::limit kit_median_pct] / 100.0}]
+} 1
+
+test gate-3 {a kit median just past the limit fails} {
+    roleak::compare::passes [expr {([roleak::limit kit_median_pct] + 1e-6) / 100.0}]
+} 0
+
+# Matching shipped whens to states
+test match-1 {every state pairs with its shipped when in any order} {
+    set paired [roleak::compare::match cell $states \
+        [shipped "A&B" 4e-12 "!A&B" 2e-12 "!A&!B" 1e-12 "A&!B" 3e-12]]
+    lmap index {0 1 2 3} {dict get $paired $index value}
+} {1e-12 2e-12 3e-12 4e-12}
+
+test match-2 {a shipped when that matches no state fails} -body {
+    roleak::compare::match cell $states [shipped "A&!A" 1e-12 "!A&B" 2e-12 "A&!B" 3e-12 "A&B" 4e-12]
+} -returnCodes error -result {cell: shipped when "A&!A" matches no state}
+
+test match-3 {a shipped when that matches two states fails} -body {
+    roleak::compare::match cell $states [shipped "!A" 1e-12 "A&!B" 3e-12 "A&B" 4e-12]
+} -returnCodes error -result {cell: shipped when "!A" matches 2 states (!A&!B, !A&B)}
+
+test match-4 {a state with no shipped when fails} -body {
+    roleak::compare::match cell $states [shipped "!A&!B" 1e-12 "!A&B" 2e-12 "A&B" 4e-12]
+} -returnCodes error -result {cell: state A&!B has no shipped leakage_power}
+
+test match-5 {two shipped whens on one state fail} -body {
+    roleak::compare::match cell $states [shipped "!A&!B" 1e-12 "!B&!A" 2e-12 "A&!B" 3e-12 "A&B" 4e-12]
+} -returnCodes error -result {cell: state !A&!B matches two shipped whens ("!A&!B" and "!B&!A")}
+
+test match-6 {a shipped when naming a pin the cell lacks fails} -body {
+    roleak::compare::match cell $states [shipped "!A&!C" 1e-12]
+} -returnCodes error -result {no value given for C}
+
+# Errors and kit median of a cell
+test cell-1 {errors are signed and taken against the shipped value} {
+    set measured [lmap state $states power {2e-12 1e-12 3e-12 1.5e-12} {
+        dict merge $state [dict create power $power power_vpwr 0 power_vpb $power class Y=1]
+    }]
+    set result [roleak::compare::cell cell $measured \
+        [shipped "!A&!B" 1e-12 "!A&B" 2e-12 "A&!B" 3e-12 "A&B" 1e-12]]
+    list [lmap row [dict get $result states] {format %.12g [dict get $row error]}] [dict get $result median]
+} {{1 -0.5 0 0.5} 0.5}
+
+test cell-2 {a shipped value of zero fails} -body {
+    set measured [lmap state $states {
+        dict merge $state {power 1e-12 power_vpwr 0 power_vpb 1e-12 class Y=1}
+    }]
+    roleak::compare::cell cell $measured [shipped "!A&!B" 1e-12 "!A&B" 0 "A&!B" 3e-12 "A&B" 1e-12]
+} -returnCodes error -result {cell: shipped leakage of !A&B is 0}
+
+# The compare command on the hand-made case
+test command-1 {the command writes the comparison records and reports} -setup {
+    set folder [lib_small_build lib_compare]
+} -body {
+    lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
+    set medians [lmap cell $lib_cells {
+        format %.4f [dict get [roleak::load_record [file join $folder meas $lib_corner $cell.cmp]] median_pct]
+    }]
+    set csv [split [string trim [roleak::read_file [file join $folder reports kit_comparison_$lib_corner.csv]]] \n]
+    set markdown [roleak::read_file [file join $folder reports kit_comparison_$lib_corner.md]]
+    list $medians [llength $csv] [string match "# Made by make reports (bin/roleak compare -corner $lib_corner)*" [lindex $csv 0]] \
+        [regexp {\| sky130_fd_sc_hd__ebufn_8 \| 4 \| 15.00% \| yes \|} $markdown] \
+        [regexp {\| sky130_fd_sc_hd__nand2_1 \| 4 \| 45.00% \| no \|} $markdown] \
+        [regexp {Made by `make reports` \(`bin/roleak compare -corner tt_025C_1v80`\)} $markdown]
+} -result {{15.0000 45.0000} 11 1 1 1 1}
+
+test command-2 {the report carries both supply parts and the pin capacitance} -setup {
+    set folder [lib_small_build lib_compare]
+} -body {
+    lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
+    set markdown [roleak::read_file [file join $folder reports kit_comparison_$lib_corner.md]]
+    list [regexp {\| `A&!TE_B` \| Z=1 \| 34 \| 3.4 \| 30.6 \| 26.15 \| 30.00% \|} $markdown] \
+        [regexp {\| Z \| 8 \| 9.75 \| -17.95% \|} $markdown]
+} -result {1 1}
+
+test command-3 {a missing leakage record fails and names the file} -setup {
+    set folder [lib_small_build lib_compare]
+    file delete [file join $folder meas $lib_corner sky130_fd_sc_hd__nand2_1.leak]
+} -body {
+    lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
+} -returnCodes error -match glob -result {cannot read */meas/tt_025C_1v80/sky130_fd_sc_hd__nand2_1.leak}
+
+test command-4 {a missing capacitance record fails} -setup {
+    set folder [lib_small_build lib_compare]
+    file delete [file join $folder meas $lib_corner sky130_fd_sc_hd__ebufn_8.cap]
+} -body {
+    lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
+} -returnCodes error -match glob -result {cannot read */sky130_fd_sc_hd__ebufn_8.cap}
+
+test command-5 {a garbled leakage record fails} -setup {
+    set folder [lib_small_build lib_compare]
+    set path [file join $folder meas $lib_corner sky130_fd_sc_hd__ebufn_8.leak]
+    roleak::write_file $path [string range [roleak::read_file $path] 0 400]
+} -body {
+    lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__ebufn_8.leak: *}
+
+test command-6 {a state without its power fails} -setup {
+    set folder [lib_small_build lib_compare]
+    lib_edit [file join $folder meas $lib_corner sky130_fd_sc_hd__ebufn_8.leak] {
+        dict set record states [lmap state [dict get $record states] {dict remove $state power}]
+    }
+} -body {
+    lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
+} -returnCodes error -match glob -result {*sky130_fd_sc_hd__ebufn_8.leak: a state has no power}
+
+test command-7 {a record of another cell fails} -setup {
+    set folder [lib_small_build lib_compare]
+    lib_edit [file join $folder meas $lib_corner sky130_fd_sc_hd__ebufn_8.leak] {
+        dict set record cell sky130_fd_sc_hd__nand2_1
+    }
+} -body {
+    lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
+} -returnCodes error -match glob -result {*ebufn_8.leak: holds sky130_fd_sc_hd__nand2_1, not sky130_fd_sc_hd__ebufn_8}
+
+cleanupTests
