@@ -1,0 +1,31 @@
+* Roleak pin capacitance of @CELL@ at @CORNER@
+
+* models
+.include models.spice
+.include cell.spice
+
+* parameter point
+@POINT@
+
+* options
+.option gmin=@GMIN@ itl1=500 itl4=100
+.temp @TEMPERATURE@
+
+* supplies
+@SUPPLIES@
+
+* ramps
+@RAMPS@
+
+* cells
+@INSTANCES@
+
+* charges
+.control
+set numdgt=12
+tran @STEP@ @STOP@ 0 @STEP@
+@MEASURES@
+echo @END@
+.endc
+
+.end

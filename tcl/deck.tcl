@@ -1,0 +1,260 @@
+# Deck writer
+
+namespace eval roleak::deck {
+    variable supplies {VPWR VPB VGND VNB}
+    variable end roleak-end
+
+    # Capacitance ramps (s): rise, settle, fall, settle, with one window per edge
+    variable ramp {
+        rise_start 0.2e-9 fall_start 2.4e-9 slew 0.1e-9 stop 4.4e-9 step 2e-12
+        rise_window {0.1e-9 2.3e-9} fall_window {2.3e-9 4.4e-9}
+        rise_tail {1.9e-9 2.3e-9} fall_tail {4.0e-9 4.4e-9}
+    }
+}
+namespace eval roleak::cmd {}
+
+# Load a cell view and the header written by `roleak views`
+proc roleak::deck::view {corner cell} {
+    set path [roleak::build views $corner $cell.dict]
+    if {![file exists $path]} {
+        roleak::fail "$path is missing: run roleak views first"
+    }
+    return [roleak::load_record $path]
+}
+
+proc roleak::deck::header {corner} {
+    set path [roleak::build views $corner header.dict]
+    if {![file exists $path]} {
+        roleak::fail "$path is missing: run roleak views first"
+    }
+    return [roleak::load_record $path]
+}
+
+# Bind the four supplies by port name to the header's voltage_map
+proc roleak::deck::supplies {header view} {
+    variable supplies
+    set map [dict get $header voltage_map]
+    set bound {}
+    foreach name $supplies {
+        if {$name ni [dict get $view ports]} {
+            roleak::fail "[dict get $view name] has no supply port $name"
+        }
+        if {![dict exists $map $name]} {
+            roleak::fail "the header of [dict get $header library] has no voltage_map for $name"
+        }
+        dict set bound $name [expr {double([dict get $map $name])}]
+    }
+    return $bound
+}
+
+# Check that every port is a supply, an input or an output
+proc roleak::deck::ports {view} {
+    variable supplies
+    set known [concat $supplies [dict get $view inputs] [dict get $view outputs]]
+    foreach port [dict get $view ports] {
+        if {$port ni $known} {
+            roleak::fail "[dict get $view name]: port $port is neither a supply nor a pin of the view"
+        }
+    }
+    return [dict get $view ports]
+}
+
+# Fill a template from decks/ and refuse one with a placeholder left
+proc roleak::deck::fill {name mapping} {
+    set path [file join [roleak::home] decks $name.sp]
+    set text [string map $mapping [roleak::read_file $path]]
+    if {[regexp {@[A-Z_]+@} $text left]} {
+        roleak::fail "$path: placeholder $left is not filled"
+    }
+    return $text
+}
+
+# Write a parameter point as SPICE lines; the nominal point is empty
+proc roleak::deck::point {point} {
+    if {![dict size $point]} {
+        return "* nominal"
+    }
+    return [join [lmap {name value} $point {string cat ".param " $name " = " $value}] \n]
+}
+
+# Write the deck folder of one cell: its deck and its subckt
+proc roleak::deck::folder {corner cell name text} {
+    set folder [roleak::build decks $corner $cell]
+    set subckt [roleak::kit::subckt $cell]
+    roleak::write_file [file join $folder cell.spice] [dict get $subckt text]
+    set deck [roleak::write_file [file join $folder $name.sp] $text]
+    set models [roleak::models::path $corner]
+    if {![file exists $models]} {
+        roleak::fail "$models is missing: run roleak models first"
+    }
+    set defined [roleak::models::defined $models]
+    foreach device [dict get $subckt devices] {
+        if {$device ni $defined} {
+            roleak::fail "$models lacks $device for $cell: run roleak models with $cell listed"
+        }
+    }
+    return [dict create deck $deck files [list models.spice $models cell.spice [file join $folder cell.spice]]]
+}
+
+# Supply source lines
+proc roleak::deck::sources {bound {reference 0}} {
+    set lines {}
+    dict for {name volts} $bound {
+        lappend lines "V$name $name $reference $volts"
+    }
+    return [join $lines \n]
+}
+
+# Leakage deck: one operating point per state in a single session
+#
+# Options: gmin, name (deck file name), states (a subset of the cell's states)
+# and point (parameter values, empty for nominal).
+proc roleak::deck::leakage {corner cell args} {
+    variable end
+    set options [dict merge {gmin 1e-15 name leakage states {} point {}} $args]
+    set view [view $corner $cell]
+    set header [header $corner]
+    set bound [supplies $header $view]
+    set ports [ports $view]
+    set states [dict get $options states]
+    if {![llength $states]} {
+        set states [roleak::logic::states $view]
+    }
+    set inputs [dict get $view inputs]
+    set outputs [dict get $view outputs]
+    set level [list 0 [dict get $bound VGND] 1 [dict get $bound VPWR]]
+
+    # Start every input at the first state's level
+    set first [dict get [lindex $states 0] vector]
+    set sourceLines [lmap input $inputs {
+        string cat "VIN_$input $input REF " [dict get $level [dict get $first $input]]
+    }]
+
+    # List the values each state prints, in record order
+    set names [concat [lmap input $inputs {string cat v( [string tolower $input] )}] \
+                   [lmap supply [dict keys $bound] {string cat i(v [string tolower $supply] )}] \
+                   [lmap output $outputs {string cat v( [string tolower $output] )}]]
+
+    # Solve each state twice, first with VGND at 0 V and then with VPWR at 0 V,
+    # and take every supply's current from the solution where its own rail is
+    # at 0 V. Body currents cross 50 ohm body resistors, so next to a 1.8 V rail
+    # they are lost to rounding at the 1e-3 level. Each plot is dropped after
+    # printing, so a failed op leaves nothing behind to be read as its result.
+    set shift [expr {-[dict get $bound VPWR]}]
+    set control {}
+    foreach state $states {
+        dict for {input value} [dict get $state vector] {
+            lappend control "alter VIN_$input dc=[dict get $level $value]"
+        }
+        foreach frame {ground power} reference [list 0 $shift] {
+            lappend control "alter VREF dc=$reference" op \
+                "echo roleak-$frame [dict get $state index]" "print [join $names]" "destroy all"
+        }
+    }
+
+    set text [fill leakage [list \
+        @CELL@ $cell @CORNER@ $corner @GMIN@ [dict get $options gmin] \
+        @TEMPERATURE@ [dict get [roleak::corner $corner] temperature] \
+        @POINT@ [point [dict get $options point]] \
+        @SUPPLIES@ [sources $bound REF] @INPUTS@ [join $sourceLines \n] \
+        @INSTANCE@ "Xcell [join $ports] $cell" \
+        @STATES@ [join $control \n] @END@ $end]]
+    set session [folder $corner $cell [dict get $options name] $text]
+    return [dict merge $session [dict create cell $cell corner $corner gmin [dict get $options gmin] \
+        supplies $bound shift $shift inputs $inputs outputs $outputs names $names states $states]]
+}
+
+# Pins to measure and the side states of each
+#
+# An input is held against every vector of the other inputs. A three-state
+# output is driven only in the states where its own driver is off.
+proc roleak::deck::samples {view} {
+    set states [roleak::logic::states $view]
+    set samples {}
+    foreach pin [dict get $view inputs] {
+        foreach state $states {
+            set vector [dict get $state vector]
+            if {[dict get $vector $pin] == 0} {
+                lappend samples [dict create pin $pin side [dict remove $vector $pin]]
+            }
+        }
+    }
+    foreach output [dict get $view outputs] {
+        if {![dict exists $view pins $output three_state]} {
+            continue
+        }
+        foreach state $states {
+            if {[dict get $state expect $output] eq "off"} {
+                lappend samples [dict create pin $output side [dict get $state vector]]
+            }
+        }
+    }
+    return $samples
+}
+
+# Capacitance deck: one copy of the cell per pin and side state, all in one transient
+proc roleak::deck::capacitance {corner cell args} {
+    variable end
+    variable ramp
+    set options [dict merge {gmin 1e-15 name capacitance point {}} $args]
+    set view [view $corner $cell]
+    set header [header $corner]
+    set bound [supplies $header $view]
+    set ports [ports $view]
+    set low [dict get $bound VGND]
+    set high [dict get $bound VPWR]
+    set samples [samples $view]
+
+    # Ramp up, settle, ramp down, settle
+    dict with ramp {
+        set wave [format "PWL(0 %s %g %s %g %s %g %s %g %s)" $low $rise_start $low \
+                      [expr {$rise_start + $slew}] $high $fall_start $high \
+                      [expr {$fall_start + $slew}] $low]
+    }
+
+    # Tie side inputs to the rails and leave undriven outputs open
+    set ramps {}
+    set instances {}
+    set measures {}
+    set number 0
+    foreach sample $samples {
+        set pin [dict get $sample pin]
+        set side [dict get $sample side]
+        set nodes {}
+        foreach port $ports {
+            if {$port eq $pin} {
+                lappend nodes ramp$number
+            } elseif {[dict exists $side $port]} {
+                lappend nodes [expr {[dict get $side $port] ? "VPWR" : "VGND"}]
+            } elseif {[dict exists $bound $port]} {
+                lappend nodes $port
+            } else {
+                lappend nodes open${number}_$port
+            }
+        }
+        lappend ramps "VRAMP$number ramp$number 0 $wave"
+        lappend instances "Xcell$number [join $nodes] $cell"
+        set names {}
+        foreach edge {rise fall} {
+            foreach {part window} [list "" [dict get $ramp ${edge}_window] _tail [dict get $ramp ${edge}_tail]] {
+                set name q_$edge${part}_$number
+                lappend measures "meas tran $name integ i(vramp$number) from=[lindex $window 0] to=[lindex $window 1]"
+                lappend names $name
+            }
+        }
+        lappend measures "echo roleak-sample $number" "print [join $names]"
+        incr number
+    }
+
+    set text [fill capacitance [list \
+        @CELL@ $cell @CORNER@ $corner @GMIN@ [dict get $options gmin] \
+        @TEMPERATURE@ [dict get [roleak::corner $corner] temperature] \
+        @POINT@ [point [dict get $options point]] \
+        @SUPPLIES@ [sources $bound] @RAMPS@ [join $ramps \n] \
+        @INSTANCES@ [join $instances \n] \
+        @STEP@ [dict get $ramp step] @STOP@ [dict get $ramp stop] \
+        @MEASURES@ [join $measures \n] @END@ $end]]
+    set session [folder $corner $cell [dict get $options name] $text]
+    return [dict merge $session [dict create cell $cell corner $corner gmin [dict get $options gmin] \
+        supplies $bound swing [expr {$high - $low}] samples $samples]]
+}

@@ -1,0 +1,280 @@
+# Leakage and capacitance measurements
+
+namespace eval roleak::measure {
+    # Supply currents must cancel to this share of the largest
+    variable supply_sum 1e-3
+
+    # A pin has settled when the last 0.4 ns of its window holds less than this
+    # share of its charge. Floating internal nodes (a three-state output with
+    # its driver off) keep drawing charge through subthreshold channels at
+    # about 2% per decade of time, so a tighter share is never reached.
+    variable settle 1e-2
+
+    # Applied input levels must match the state to this many volts
+    variable input_volts 1e-6
+}
+namespace eval roleak::cmd {}
+
+# Read the records of a session's output
+#
+# Each record is a marker line (roleak-state 3) followed by one "name = value"
+# line per expected name, where % in a name stands for the record's index.
+# Other lines are ngspice's own and are passed over.
+proc roleak::measure::records {output marker names} {
+    set lines [split $output \n]
+    set end [lsearch -exact $lines $roleak::deck::end]
+    if {$end < 0} {
+        roleak::fail "end marker $roleak::deck::end missing, the session is incomplete"
+    }
+    set records {}
+    for {set number 0} {$number < $end} {incr number} {
+        if {![regexp "^$marker (\\d+)\\s*$" [lindex $lines $number] -> index]} {
+            continue
+        }
+        if {[dict exists $records $index]} {
+            roleak::fail "output line [expr {$number + 1}]: $marker $index appears twice"
+        }
+        set values {}
+        foreach name [string map [list % $index] $names] {
+            incr number
+            set line [lindex $lines $number]
+            if {$number >= $end || ![regexp {^(\S+) = (\S+)\s*$} $line -> found value]
+                || $found ne $name || ![string is double -strict $value]} {
+                roleak::fail "output line [expr {$number + 1}]: $marker $index wants $name, got \"$line\""
+            }
+            dict set values $name $value
+        }
+        dict set records $index $values
+    }
+    return $records
+}
+
+# Parse a leakage session: two complete records per state
+#
+# The ground record (VGND at 0 V) gives the output voltages and the currents
+# of VGND and VNB, the power record (VPWR at 0 V) those of VPWR and VPB.
+proc roleak::measure::parse_leakage {session output} {
+    variable input_volts
+    set names [dict get $session names]
+    set supplies [dict get $session supplies]
+    set level [list 0 [dict get $supplies VGND] 1 [dict get $supplies VPWR]]
+    set frames [list ground [records $output roleak-ground $names] \
+                    power [records $output roleak-power $names]]
+    set shifts [list ground 0.0 power [dict get $session shift]]
+    set parsed {}
+    foreach state [dict get $session states] {
+        set index [dict get $state index]
+        foreach frame {ground power} {
+            if {![dict exists $frames $frame $index]} {
+                roleak::fail "state $index ([dict get $state when]) has no $frame record"
+            }
+
+            # Refuse a record whose inputs are not the state's, as a stale plot would be
+            set values [dict get $frames $frame $index]
+            dict for {input value} [dict get $state vector] {
+                set volts [expr {[dict get $values v([string tolower $input])] - [dict get $shifts $frame]}]
+                if {abs($volts - [dict get $level $value]) > $input_volts} {
+                    roleak::fail "state $index: input $input is at $volts V in the $frame record"
+                }
+            }
+        }
+        set values [dict get $frames ground $index]
+        foreach supply {VPWR VPB} {
+            set name i(v[string tolower $supply])
+            dict set values $name [dict get $frames power $index $name]
+        }
+        lappend parsed $index $values
+    }
+    foreach frame {ground power} {
+        if {[dict size [dict get $frames $frame]] != [llength [dict get $session states]]} {
+            roleak::fail "[dict size [dict get $frames $frame]] $frame records for\
+                [llength [dict get $session states]] states"
+        }
+    }
+    return $parsed
+}
+
+# Turn one state's printed values into currents, power and outputs, checking each
+proc roleak::measure::state {state values supplies} {
+    variable supply_sum
+    set railShare [expr {[roleak::limit state_rail_pct] / 100.0}]
+    set low [dict get $supplies VGND]
+    set high [dict get $supplies VPWR]
+    set swing [expr {$high - $low}]
+    if {$low != 0.0 || [dict get $supplies VNB] != 0.0} {
+        roleak::fail "VGND and VNB must be at 0 V for the leakage power sum"
+    }
+
+    # A source's current flows into its positive node, so the delivered current is its negative
+    set currents {}
+    set total 0.0
+    set largest 0.0
+    dict for {supply volts} $supplies {
+        set current [expr {-[dict get $values i(v[string tolower $supply])]}]
+        dict set currents $supply $current
+        set total [expr {$total + $current}]
+        set largest [expr {max($largest, abs($current))}]
+    }
+    if {abs($total) > $supply_sum * $largest} {
+        roleak::fail [format "supply currents sum to %.4g A, more than %g of the largest (%.4g A)" \
+                          $total $supply_sum $largest]
+    }
+
+    # Hold every driven output to its rail and record a floating one as it lies
+    set outputs {}
+    dict for {output expect} [dict get $state expect] {
+        set volts [dict get $values v([string tolower $output])]
+        if {$expect eq "off"} {
+            dict set outputs $output [dict create expect off voltage $volts floating 1]
+            continue
+        }
+        set rail [expr {$expect ? $high : $low}]
+        if {abs($volts - $rail) > $railShare * $swing} {
+            roleak::fail [format "output %s is at %.6g V, more than %s%% of the swing from %s V" \
+                              $output $volts [roleak::limit state_rail_pct] $rail]
+        }
+        dict set outputs $output [dict create expect $expect voltage $volts floating 0]
+    }
+
+    set powerVpwr [expr {[dict get $supplies VPWR] * [dict get $currents VPWR]}]
+    set powerVpb [expr {[dict get $supplies VPB] * [dict get $currents VPB]}]
+    return [dict create index [dict get $state index] vector [dict get $state vector] \
+                when [dict get $state when] class [dict get $state class] currents $currents \
+                power [expr {$powerVpwr + $powerVpb}] power_vpwr $powerVpwr power_vpb $powerVpb \
+                outputs $outputs]
+}
+
+# Check every state of a finished session and build its record
+proc roleak::measure::leakage_record {session result} {
+    set values [parse_leakage $session [dict get $result output]]
+    set states {}
+    foreach state [dict get $session states] {
+        set where "[dict get $session cell] state [dict get $state index] ([dict get $state when])"
+        if {[catch {state $state [dict get $values [dict get $state index]] [dict get $session supplies]} \
+                 record]} {
+            roleak::fail "$where in [dict get $session deck]: $record"
+        }
+        lappend states $record
+    }
+    return [dict create cell [dict get $session cell] corner [dict get $session corner] \
+                gmin [dict get $session gmin] key [dict get $result key] \
+                deck [file join [dict get $result folder] deck.sp] seconds [dict get $result seconds] \
+                supplies [dict get $session supplies] states $states]
+}
+
+# Parse a capacitance session: one record of four charges per sample
+proc roleak::measure::parse_capacitance {session output} {
+    set names [lmap part {rise rise_tail fall fall_tail} {string cat q_ $part _%}]
+    set records [records $output roleak-sample $names]
+    set parsed {}
+    set number 0
+    foreach sample [dict get $session samples] {
+        if {![dict exists $records $number]} {
+            roleak::fail "sample $number (pin [dict get $sample pin], side [dict get $sample side]) has no record"
+        }
+        lappend parsed [dict get $records $number]
+        incr number
+    }
+    if {[dict size $records] != $number} {
+        roleak::fail "[dict size $records] records for $number samples"
+    }
+    return $parsed
+}
+
+# Charge over the swing for each sample, then means per pin
+proc roleak::measure::capacitance_record {session result} {
+    variable settle
+    set swing [dict get $session swing]
+    set charges [parse_capacitance $session [dict get $result output]]
+    set pins {}
+    set number 0
+    foreach sample [dict get $session samples] values $charges {
+        set where "[dict get $session cell] pin [dict get $sample pin] side [dict get $sample side]\
+            in [dict get $session deck]"
+
+        # The source takes charge in on the rising ramp and gives it back on the falling one
+        set rise [expr {-[dict get $values q_rise_$number] / $swing}]
+        set fall [expr {[dict get $values q_fall_$number] / $swing}]
+        foreach edge {rise fall} {
+            set whole [dict get $values q_${edge}_$number]
+            set tail [dict get $values q_${edge}_tail_$number]
+            if {[set $edge] <= 0} {
+                roleak::fail "$where: $edge charge [format %.4g $whole] C has the wrong sign"
+            }
+            if {abs($tail) > $settle * abs($whole)} {
+                roleak::fail [format "%s: the pin has not settled on the %s ramp (%.3g of its charge in the last part)" \
+                                  $where $edge [expr {abs($tail / $whole)}]]
+            }
+        }
+        dict lappend pins [dict get $sample pin] [dict create side [dict get $sample side] rise $rise fall $fall]
+        incr number
+    }
+
+    set summary {}
+    dict for {pin samples} $pins {
+        set rise [mean [lmap sample $samples {dict get $sample rise}]]
+        set fall [mean [lmap sample $samples {dict get $sample fall}]]
+        dict set summary $pin [dict create rise $rise fall $fall capacitance [expr {($rise + $fall) / 2.0}] \
+                                   sides [llength $samples] samples $samples]
+    }
+    return [dict create cell [dict get $session cell] corner [dict get $session corner] \
+                key [dict get $result key] deck [file join [dict get $result folder] deck.sp] \
+                seconds [dict get $result seconds] pins $summary]
+}
+
+proc roleak::measure::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Write each cell's deck, run them together and record the cells that pass
+proc roleak::measure::stage {kind corner cells} {
+    set start [clock milliseconds]
+    set sessions {}
+    foreach cell $cells {
+        set session [roleak::deck::$kind $corner $cell]
+        dict set session check [list roleak::measure::parse_$kind $session]
+        lappend sessions $session
+    }
+    set results [roleak::runner::run $sessions]
+
+    set extension [dict get {leakage leak capacitance cap} $kind]
+    set failures {}
+    foreach session $sessions result $results {
+        set cell [dict get $session cell]
+        set path [roleak::build meas $corner $cell.$extension]
+        if {[catch {${kind}_record $session $result} record]} {
+            file delete $path
+            lappend failures $record
+            continue
+        }
+        roleak::save_record $path $record
+        puts "$kind $corner: $cell, [Summary $kind $record],\
+            [dict get $result seconds] s[expr {[dict get $result cached] ? " (cached)" : ""}]"
+    }
+    puts [format "%s %s: %d cells in %.1f s, %d ngspice sessions run" $kind $corner [llength $cells] \
+              [expr {([clock milliseconds] - $start) / 1000.0}] [roleak::runner::launched]]
+    if {[llength $failures]} {
+        roleak::fail [join $failures \n]
+    }
+}
+
+proc roleak::measure::Summary {kind record} {
+    if {$kind eq "leakage"} {
+        set powers [lmap state [dict get $record states] {dict get $state power}]
+        return [format "%d states, %.4g to %.4g W" [llength $powers] \
+                    [tcl::mathfunc::min {*}$powers] [tcl::mathfunc::max {*}$powers]]
+    }
+    set parts {}
+    dict for {pin values} [dict get $record pins] {
+        lappend parts [format "%s %.4g F" $pin [dict get $values capacitance]]
+    }
+    return [join $parts ", "]
+}
+
+proc roleak::cmd::leakage {corner cells} {
+    roleak::measure::stage leakage $corner $cells
+}
+
+proc roleak::cmd::capacitance {corner cells} {
+    roleak::measure::stage capacitance $corner $cells
+}

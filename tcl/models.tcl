@@ -1,0 +1,193 @@
+# Run-time model file
+
+namespace eval roleak::models {}
+namespace eval roleak::cmd {}
+
+# Locate the kit's combined model library
+proc roleak::models::library {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        roleak::fail "PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) [roleak::setting pdk] libs.tech combined sky130.lib.spice]
+}
+
+proc roleak::models::path {corner} {
+    return [roleak::build models $corner.spice]
+}
+
+# Name a kit file by its place under PDK_ROOT
+proc roleak::models::label {path} {
+    set root [file normalize $::env(PDK_ROOT)]
+    set path [file normalize $path]
+    if {[string first $root/ $path] == 0} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+# Join continuation lines so each statement is one element
+proc roleak::models::statements {text} {
+    set statements {}
+    foreach line [split $text \n] {
+        if {[string match +* [string trimleft $line]] && [llength $statements]} {
+            lset statements end "[lindex $statements end]\n$line"
+        } else {
+            lappend statements $line
+        }
+    }
+    return $statements
+}
+
+# Read one .lib section: its .param lines and include paths
+proc roleak::models::section {library name} {
+    set inside 0
+    set found 0
+    set params {}
+    set includes {}
+    set folder [file dirname $library]
+    foreach line [split [roleak::read_file $library] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$keyword eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $name} {
+                set inside 1
+                set found 1
+            }
+            continue
+        }
+        switch -- $keyword {
+            .endl {
+                set inside 0
+            }
+            .param {
+                lappend params $line
+            }
+            .include - .inc {
+                lappend includes [file normalize [file join $folder [string trim [lindex $words 1] {"'}]]]
+            }
+        }
+    }
+    if {!$found} {
+        roleak::fail "[label $library]: no .lib section $name"
+    }
+    return [dict create params $params includes $includes]
+}
+
+# List a file and everything it includes, depth first
+proc roleak::models::walk {path {seen {}}} {
+    if {$path in $seen} {
+        return $seen
+    }
+    lappend seen $path
+    set folder [file dirname $path]
+    foreach line [split [roleak::read_file $path] \n] {
+        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+(\S+)} $line -> target]} {
+            set seen [walk [file normalize [file join $folder [string trim $target {"'}]]] $seen]
+        }
+    }
+    return $seen
+}
+
+# Cut the text of one .subckt block out of a file
+proc roleak::models::block {text device} {
+    set lines [split $text \n]
+    set start -1
+    set index 0
+    foreach line $lines {
+        if {$start < 0} {
+            if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name] && $name eq $device} {
+                set start $index
+            }
+        } elseif {[regexp -nocase {^\s*\.ends\M} $line]} {
+            return [join [lrange $lines $start $index] \n]
+        }
+        incr index
+    }
+    return ""
+}
+
+# Find where each device is defined among the files of a section
+proc roleak::models::sources {files devices} {
+    set found {}
+    foreach path $files {
+        set text [roleak::read_file $path]
+        foreach {-> name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
+            if {$name in $devices && ![dict exists $found $name]} {
+                dict set found $name $path
+            }
+        }
+    }
+    foreach device $devices {
+        if {![dict exists $found $device]} {
+            roleak::fail "the kit defines no device $device"
+        }
+    }
+    return $found
+}
+
+# Write the run-time model file for a corner and the devices of its cells
+proc roleak::models::write {corner cells} {
+    set process [dict get [roleak::corner $corner] process]
+    set library [library]
+    set section [section $library $process]
+
+    # Collect the devices of the listed cells
+    set devices {}
+    foreach cell $cells {
+        lappend devices {*}[dict get [roleak::deck::view $corner $cell] devices]
+    }
+    set devices [lsort -unique $devices]
+
+    # Split the section into parameter files and model files
+    set parameters {}
+    set files {}
+    foreach path [dict get $section includes] {
+        set tail [file tail $path]
+        if {[string match parameters_*.spice $tail] || $tail eq "models_global.spice"} {
+            lappend parameters $path
+        } else {
+            set files [walk $path $files]
+        }
+    }
+
+    # Copy the section parameters and parameter files
+    set parts [list "* Roleak run-time models for $corner" \
+                   "* section $process of [label $library]" \
+                   "* devices [join $devices { }]" "" \
+                   {*}[dict get $section params] ""]
+    foreach path $parameters {
+        lappend parts "* [label $path]" [string trimright [roleak::read_file $path]] ""
+    }
+
+    # Copy each device, with its whole file when the file is its own
+    set copied {}
+    dict for {device source} [sources $files $devices] {
+        if {[string match ${device}__* [file tail $source]] || [string match $device.* [file tail $source]]} {
+            foreach path $files {
+                set tail [file tail $path]
+                if {($path eq $source || [string match ${device}__* $tail]) && $path ni $copied} {
+                    lappend copied $path
+                    lappend parts "* [label $path]" [string trimright [roleak::read_file $path]] ""
+                }
+            }
+        } else {
+            lappend parts "* [label $source]: $device" [block [roleak::read_file $source] $device] ""
+        }
+    }
+
+    return [roleak::write_file [path $corner] [join $parts \n]]
+}
+
+# Name the subckts that a model file defines
+proc roleak::models::defined {path} {
+    set names {}
+    foreach {-> name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} [roleak::read_file $path]] {
+        lappend names $name
+    }
+    return [lsort -unique $names]
+}
+
+proc roleak::cmd::models {corner cells} {
+    set path [roleak::models::write $corner $cells]
+    puts "models $corner: [file size $path] bytes, [llength [roleak::models::defined $path]] subckts in $path"
+}

@@ -1,0 +1,207 @@
+# Session runner and result cache
+
+package require sha256
+
+namespace eval roleak::runner {
+    variable version ""
+    variable launched 0
+    variable running {}
+    variable done
+    variable digests
+    array set digests {}
+}
+
+# Read the version line once per process
+proc roleak::runner::version {} {
+    variable version
+    if {$version eq ""} {
+        if {[catch {exec ngspice -v 2>@1} output]} {
+            roleak::fail "ngspice -v failed: $output"
+        }
+        foreach line [split $output \n] {
+            if {[regexp {ngspice-\d+} $line]} {
+                set version [string trim $line "* \t"]
+                break
+            }
+        }
+        if {$version eq ""} {
+            roleak::fail "ngspice -v printed no version line"
+        }
+    }
+    return $version
+}
+
+# Hash the deck, every file it includes and the simulator version
+#
+# An included file enters the key through its own SHA-256, which is kept per
+# path, size and time, because hashing the model file in Tcl takes a second.
+proc roleak::runner::key {session} {
+    set text "deck\n[roleak::read_file [dict get $session deck]]"
+    foreach {name path} [dict get $session files] {
+        append text "\nfile $name [digest $path]"
+    }
+    append text "\nversion [version]\n"
+    return [sha2::sha256 -hex $text]
+}
+
+proc roleak::runner::digest {path} {
+    variable digests
+    set stamp [list [file normalize $path] [file size $path] [file mtime $path]]
+    if {![info exists digests($stamp)]} {
+        set digests($stamp) [sha2::sha256 -hex [roleak::read_file $path]]
+    }
+    return $digests($stamp)
+}
+
+proc roleak::runner::jobs {} {
+    if {[info exists ::env(ROLEAK_JOBS)] && $::env(ROLEAK_JOBS) ne ""} {
+        set count $::env(ROLEAK_JOBS)
+    } elseif {[catch {exec nproc} count]} {
+        set count 1
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        roleak::fail "ROLEAK_JOBS or nproc gave $count, not a worker count"
+    }
+    return $count
+}
+
+# Check a result with the session's own parser
+proc roleak::runner::check {session output} {
+    if {[catch {{*}[dict get $session check] $output} message]} {
+        return -code error "[dict get $session deck]: $message"
+    }
+    return $message
+}
+
+# Run sessions, reusing cached results; return one result per session
+#
+# A session is a dict of deck (path), files (name and path of each file the
+# deck includes) and check (a command that takes the output and fails when it
+# is incomplete). A result adds key, folder, output, seconds and cached.
+proc roleak::runner::run {sessions} {
+    variable running
+    variable done
+
+    # Serve cache hits and queue the rest
+    set results {}
+    set queue {}
+    set index 0
+    foreach session $sessions {
+        set key [key $session]
+        set folder [roleak::build cache $key]
+        set result [dict create key $key folder $folder cached 0]
+        set output [file join $folder output.txt]
+        if {[file exists $output]
+            && ![catch {check $session [roleak::read_file $output]}]
+            && ![catch {roleak::read_file [file join $folder seconds]} seconds]} {
+            dict set result output [roleak::read_file $output]
+            dict set result seconds [string trim $seconds]
+            dict set result cached 1
+        } else {
+            lappend queue $index
+        }
+        lappend results $result
+        incr index
+    }
+
+    # Keep every worker busy until the queue drains
+    set workers [jobs]
+    set failures {}
+    set running {}
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $workers} {
+            set queue [lassign $queue index]
+            Start [Idle $workers] $index [lindex $sessions $index]
+        }
+        vwait [namespace current]::done
+        lassign $done index output seconds status
+        set session [lindex $sessions $index]
+        set result [lindex $results $index]
+        if {$status ne ""} {
+            lappend failures "[dict get $session deck]: ngspice failed ($status)"
+        } elseif {[catch {check $session $output} message]} {
+            lappend failures $message
+        } else {
+            Store [dict get $result folder] [dict get $session deck] $output $seconds
+            dict set result output $output
+            dict set result seconds $seconds
+            lset results $index $result
+        }
+    }
+    if {[llength $failures]} {
+        roleak::fail [join $failures \n]
+    }
+    return $results
+}
+
+# Pick the lowest worker number not in use
+proc roleak::runner::Idle {workers} {
+    variable running
+    set busy [lmap {channel entry} $running {dict get $entry worker}]
+    for {set worker 1} {$worker <= $workers} {incr worker} {
+        if {$worker ni $busy} {
+            return $worker
+        }
+    }
+    roleak::fail "no idle worker"
+}
+
+# Lay out the worker folder and start one ngspice process
+proc roleak::runner::Start {worker index session} {
+    variable running
+    variable launched
+    set folder [roleak::build runs worker-$worker]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [dict get $session deck] [file join $folder deck.sp]
+    foreach {name path} [dict get $session files] {
+        file copy $path [file join $folder $name]
+    }
+    set command [list env -C $folder OMP_NUM_THREADS=1 ngspice -b deck.sp]
+    set channel [open |[concat $command [list 2>@1]] r]
+    fconfigure $channel -blocking 0 -translation lf
+    incr launched
+    dict set running $channel [dict create worker $worker index $index output "" \
+                                   start [clock milliseconds]]
+    fileevent $channel readable [list [namespace current]::Read $channel]
+}
+
+# Collect output; at the end report the session through done
+proc roleak::runner::Read {channel} {
+    variable running
+    variable done
+    dict with running $channel {
+        append output [read $channel]
+    }
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status ""
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status "exit status [lindex $code 2]"
+        } elseif {[lindex $code 0] eq "CHILDKILLED"} {
+            set status "killed by [lindex $code 2]"
+        }
+    }
+    set entry [dict get $running $channel]
+    dict unset running $channel
+    set seconds [expr {([clock milliseconds] - [dict get $entry start]) / 1000.0}]
+    set done [list [dict get $entry index] [dict get $entry output] $seconds $status]
+}
+
+# Cache a complete result; the output goes last so its presence marks the folder whole
+proc roleak::runner::Store {folder deck output seconds} {
+    file mkdir $folder
+    file copy -force $deck [file join $folder deck.sp]
+    roleak::write_file [file join $folder seconds] $seconds\n
+    roleak::write_file [file join $folder output.txt] $output
+}
+
+# Count ngspice processes started by this interpreter
+proc roleak::runner::launched {} {
+    variable launched
+    return $launched
+}
