@@ -1,14 +1,16 @@
 * Roleak leakage of @CELL@ at @CORNER@
 
 * models
-.include models.spice
+@MODELS@
 .include cell.spice
 
 * parameter point
 @POINT@
 
 * options
-.option gmin=@GMIN@ reltol=1e-6 itl1=500
+* Tighter abstol values fail to converge on the widest cells, and the supply
+* currents do not depend on it between 1e-17 and 1e-12.
+.option gmin=@GMIN@ abstol=1e-16 vntol=1e-12 reltol=1e-6 itl1=50000
 .temp @TEMPERATURE@
 
 * reference
@@ -26,6 +28,9 @@ VREF REF 0 0
 * states
 .control
 set numdgt=12
+* Keep Newton, gmin and source stepping but not the transient fallback,
+* which returns a point that is not a DC solution.
+optran 1 1 1 0 0 0
 @STATES@
 echo @END@
 .endc

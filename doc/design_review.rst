@@ -1,9 +1,9 @@
 Design review
 =============
 
-Each row is a case that fails the design as first planned, with its severity, the fix taken and the
-test or run that covers it. Rows 1 to 9 come from the review of the plan, rows 10 to 12 from a
-second reading of the plan and specification. "Not built yet" means that the part is on
+Each row is a case that fails the design, with its severity, the fix taken or the reason for
+none, and the test or run that covers it. Rows 1 to 17 were found by reading the plan and the
+specification, and rows from 18 on while building. "Not built yet" means that the part stands on
 ``signoff/pending`` and nothing covers the case so far.
 
 .. list-table::
@@ -16,39 +16,38 @@ second reading of the plan and specification. "Not built yet" means that the par
      - Fix, or reason for none
      - Covered by
    * - 1
-     - ngspice's default gmin of 1e-12 S across each junction of the kit netlists (no ``ad`` or
-       ``as``) makes most of the measured leakage. ebufn_8 in state A=0, TE_B=0 gives 58.1 pW at
-       the default and 22.5 pW at 1e-15.
+     - ngspice's default gmin of 1e-12 S across each junction of the kit netlists makes most of
+       the measured leakage. ebufn_8 in state A=0, TE_B=0 gives 58.1 pW at the default and
+       22.5 pW at 1e-15.
      - high
-     - Every deck sets ``.option gmin=1e-15``.
-     - FILLED-IN-BELOW
+     - Every deck sets a gmin far below the leakage (1e-18, see row 17).
+     - ``gmin-1e-21`` in ``tests/simulation.test``
    * - 2
-     - The kit scales each Vth parameter by a width and length factor, so a parameter set to 10% of
-       \|Vth\| moves the devices by 30 to 45%.
+     - The kit scales each Vth parameter by a width and length factor, so a parameter set to 10%
+       of \|Vth\| moves the devices by 30 to 45%.
      - high
      - ±1 is the value at which ngspice reports ``delvto`` of ±10% of \|Vth\| on the minimum
-       device. Not built yet.
+       device.
      - not built yet (reach test)
    * - 3
      - A Gauss-Hermite product rule converges slowly across the hybrid model's kink at 0, and n^6
        evaluations in Tcl exceed the CI budget.
      - high
-     - Each axis is split at 0 with a half-normal Gauss rule per side, inert axes are left out.
-       Not built yet.
+     - Each axis is split at 0 with a half-normal Gauss rule per side, and inert axes are left
+       out.
      - not built yet (moments against a direct sample mean)
    * - 4
      - Two inert factors leave 13 zero response-surface coefficients whose rounding noise differs
        between two correct solvers, failing an element-wise 1e-6 comparison.
      - high
-     - Coefficient vectors are compared by norm, predictions and moments value by value. Not built
-       yet.
+     - Coefficient vectors are compared by norm, predictions and moments value by value.
      - not built yet (Python check)
    * - 5
      - The σ of 200 samples of a one-sided, heavy-tailed P has a standard error of 10 to 14%, so a
        perfect model misses 15% on the draw in many states.
      - high
      - The Monte Carlo gate is paired: the hybrid model at the same 200 points against the direct
-       runs. Not built yet.
+       runs.
      - not built yet (Monte Carlo gate)
    * - 6
      - A corner whose merged library holds no cell makes the sign-off fail, and a fault that needs
@@ -57,22 +56,100 @@ second reading of the plan and specification. "Not built yet" means that the par
      - Such a corner drops its ``lib`` and is listed as ``roleak:liberty:CORNER/present``. The
        mux4_2 and units faults use the project's own read-back and units commands on the
        candidate files.
-     - FILLED-IN-BELOW
+     - ``merge-*`` in ``tests/writer.test`` and the two faults in ``signoff/roleak.toml``. Dropping
+       the ``lib`` of a corner with no merged cell has not been run, because tt_025C_1v80 merges
+       cells.
    * - 7
      - The hybrid model's cross terms do not depend on the side of nominal, so it may miss the 5%
        unseen-point bound where nfet Vth and ``sw_polycd`` couple.
      - medium
-     - A two-parameter probe on a2111o_1 is run with the response surface. Not built yet.
+     - A two-parameter probe on a2111o_1 is run with the response surface.
      - not built yet (probe, unseen-point gate)
    * - 8
      - ABC cannot map to the default cells, which have no inverter and no two-input NAND or NOR.
      - medium
-     - Companion cells are characterised with the default cells. Not built yet.
+     - Companion cells are characterised with the default cells.
      - not built yet (mapping)
    * - 9
      - The hdll library has no a2111o_1, mux4_2 or fa_1, ships CDL with ``m=`` only, and has
        Liberty for three corners.
      - medium
      - The hdll twins are the cells of the same kinds, with every ``m=`` expanded into repeated
-       instances. Not built yet.
+       instances.
      - not built yet (next release)
+   * - 10
+     - A quadrature whose nodes are too wide by √2 (the two Hermite weight conventions) gives a σ
+       46% high for ln P = 0.6x. The Monte Carlo gate never uses the quadrature, and a Python
+       check that reads the same nodes agrees with it.
+     - high
+     - Python integrates each half-axis with its own Gauss-Legendre rule and reads no node from
+       Tcl, and a test holds the quadrature's mean and σ of a linear ln P against the closed-form
+       lognormal result.
+     - not built yet (``spec:part3:moments``)
+   * - 11
+     - No stage measures delay or slew, so the written cells carry no timing arcs. A sign-off run
+       on the merged library passes its arcs check on capacitance and leakage alone and only notes
+       the missing arcs.
+     - high
+     - The library is a leakage and capacitance view and claims no timing. ``spec:timing:arcs``
+       stays pending, so no release is cut, until a delay and slew stage is built.
+     - ``spec:timing:arcs`` on ``signoff/pending``
+   * - 12
+     - The kit netlists carry no ``ad``, ``as``, ``pd`` or ``ps``, so every drain and source
+       junction is left out, and a three-state output measured with its driver off sees none of
+       its drain capacitance. An AC check on the same netlist agrees with the low value.
+     - high
+     - Every stage is to simulate the kit netlist with each device's diffusion geometry taken from
+       the layout.
+     - not built yet (``spec:capacitance:three-state-output``)
+   * - 13
+     - A quadrature stop at 1e-4 between n and n + 1 nodes leaves σ of the closed-form case
+       1.9e-5 off, past the 1e-6 agreement with Python.
+     - high
+     - Stop at 1e-8 and use the n + 1 result. Python integrates to 10σ with at least 24 nodes a
+       half.
+     - not built yet (closed-form test, Python check)
+   * - 14
+     - The inert parameters' cross terms hold rounding noise, so a test for all-zero terms keeps
+       both inert axes and the quadrature becomes six-dimensional, 27 to 82 minutes for the
+       default states.
+     - high
+     - A parameter whose screening runs left every state exactly unchanged is inert, and all its
+       terms are set to zero in both models.
+     - not built yet (four active axes, moments time per state)
+   * - 15
+     - At default tolerances the channel current of an on device in a stack is solver residue
+       (inv_1 at A=0: 1.18 pA against 0.125 pA delivered), and the kit's models give no gate
+       current.
+     - medium
+     - The leakage deck sets ``vntol=1e-12`` and ``abstol=1e-16`` rather than 1e-18 (row 18).
+       Channel current is to be attributed only at off devices, with a 1% sum check.
+     - ``leakage-options`` in ``tests/deck.test``; the split is not built yet
+   * - 16
+     - A pending row that named the delay stage's accuracy gates would put an accuracy check on
+       the pending list.
+     - medium
+     - ``spec:timing:arcs`` says only that the stage is not built and that the library claims no
+       timing.
+     - the pending list
+   * - 17
+     - gmin 1e-15 still adds 1.8 fA a junction and moved the smallest states by up to 6.5%
+       against 1e-18, past a 1e-3 test.
+     - medium
+     - Every deck sets ``gmin=1e-18``.
+     - ``gmin-1e-21`` in ``tests/simulation.test`` reruns the least state of every cell at 1e-21
+       and requires 1e-3
+   * - 18
+     - With ``abstol=1e-18`` the power frame of ebufn_8 (states A&!TE_B and A&TE_B) and nor4b_4
+       (two states) never converges, at up to 50,000 iterations. ngspice then falls back to a
+       fixed-length transient whose end is taken as the operating point, and for ebufn_8's
+       floating output that point is no DC solution (VPB 0.028 pA against 4.77 pA, supply
+       currents off by nA).
+     - high
+     - Every deck switches the transient fallback off (``optran 1 1 1 0 0 0``). Every parser
+       refuses an output that shows a failed, aborted or fallback operating point. The leakage
+       deck sets ``abstol=1e-16``, the tightest decade at which every state of the six cells
+       converged, and ``itl1=50000``, which the floating output needs. Between ``abstol`` 1e-17
+       and 1e-12 no supply power moved by more than 1.7e-5.
+     - ``parse-solver-*`` in ``tests/measure.test``, ``leakage-options`` in
+       ``tests/deck.test``, and every leakage run, which fails on a state that does not converge

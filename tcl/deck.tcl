@@ -10,6 +10,9 @@ namespace eval roleak::deck {
         rise_window {0.1e-9 2.3e-9} fall_window {2.3e-9 4.4e-9}
         rise_tail {1.9e-9 2.3e-9} fall_tail {4.0e-9 4.4e-9}
     }
+
+    # AC cross-check: pin biases across the swing and the frequency (Hz)
+    variable ac {biases 19 frequency 1e6}
 }
 namespace eval roleak::cmd {}
 
@@ -77,23 +80,44 @@ proc roleak::deck::point {point} {
     return [join [lmap {name value} $point {string cat ".param " $name " = " $value}] \n]
 }
 
+# Model lines of a deck: the run-time model file, or the kit's whole library
+#
+# The kit library is read in place, so only its path enters the cache key. It
+# serves the identity test, which runs in a build folder of its own.
+proc roleak::deck::models_line {corner models} {
+    switch -- $models {
+        runtime {
+            return ".include models.spice"
+        }
+        kit {
+            set process [dict get [roleak::corner $corner] process]
+            return ".lib \"[roleak::models::library]\" $process"
+        }
+    }
+    roleak::fail "models must be runtime or kit, not $models"
+}
+
 # Write the deck folder of one cell: its deck and its subckt
-proc roleak::deck::folder {corner cell name text} {
+proc roleak::deck::folder {corner cell name text {models runtime}} {
     set folder [roleak::build decks $corner $cell]
     set subckt [roleak::kit::subckt $cell]
     roleak::write_file [file join $folder cell.spice] [dict get $subckt text]
     set deck [roleak::write_file [file join $folder $name.sp] $text]
-    set models [roleak::models::path $corner]
-    if {![file exists $models]} {
-        roleak::fail "$models is missing: run roleak models first"
+    set files [list cell.spice [file join $folder cell.spice]]
+    if {$models eq "kit"} {
+        return [dict create deck $deck files $files]
     }
-    set defined [roleak::models::defined $models]
+    set path [roleak::models::path $corner]
+    if {![file exists $path]} {
+        roleak::fail "$path is missing: run roleak models first"
+    }
+    set defined [roleak::models::defined $path]
     foreach device [dict get $subckt devices] {
         if {$device ni $defined} {
-            roleak::fail "$models lacks $device for $cell: run roleak models with $cell listed"
+            roleak::fail "$path lacks $device for $cell: run roleak models with $cell listed"
         }
     }
-    return [dict create deck $deck files [list models.spice $models cell.spice [file join $folder cell.spice]]]
+    return [dict create deck $deck files [concat [list models.spice $path] $files]]
 }
 
 # Supply source lines
@@ -107,11 +131,11 @@ proc roleak::deck::sources {bound {reference 0}} {
 
 # Leakage deck: one operating point per state in a single session
 #
-# Options: gmin, name (deck file name), states (a subset of the cell's states)
-# and point (parameter values, empty for nominal).
+# Options: gmin, name (deck file name), states (a subset of the cell's states),
+# point (parameter values, empty for nominal) and models (runtime or kit).
 proc roleak::deck::leakage {corner cell args} {
     variable end
-    set options [dict merge {gmin 1e-15 name leakage states {} point {}} $args]
+    set options [dict merge {gmin 1e-18 name leakage states {} point {} models runtime} $args]
     set view [view $corner $cell]
     set header [header $corner]
     set bound [supplies $header $view]
@@ -154,12 +178,13 @@ proc roleak::deck::leakage {corner cell args} {
 
     set text [fill leakage [list \
         @CELL@ $cell @CORNER@ $corner @GMIN@ [dict get $options gmin] \
+        @MODELS@ [models_line $corner [dict get $options models]] \
         @TEMPERATURE@ [dict get [roleak::corner $corner] temperature] \
         @POINT@ [point [dict get $options point]] \
         @SUPPLIES@ [sources $bound REF] @INPUTS@ [join $sourceLines \n] \
         @INSTANCE@ "Xcell [join $ports] $cell" \
         @STATES@ [join $control \n] @END@ $end]]
-    set session [folder $corner $cell [dict get $options name] $text]
+    set session [folder $corner $cell [dict get $options name] $text [dict get $options models]]
     return [dict merge $session [dict create cell $cell corner $corner gmin [dict get $options gmin] \
         supplies $bound shift $shift inputs $inputs outputs $outputs names $names states $states]]
 }
@@ -196,7 +221,7 @@ proc roleak::deck::samples {view} {
 proc roleak::deck::capacitance {corner cell args} {
     variable end
     variable ramp
-    set options [dict merge {gmin 1e-15 name capacitance point {}} $args]
+    set options [dict merge {gmin 1e-18 name capacitance point {}} $args]
     set view [view $corner $cell]
     set header [header $corner]
     set bound [supplies $header $view]
@@ -257,4 +282,59 @@ proc roleak::deck::capacitance {corner cell args} {
     set session [folder $corner $cell [dict get $options name] $text]
     return [dict merge $session [dict create cell $cell corner $corner gmin [dict get $options gmin] \
         supplies $bound swing [expr {$high - $low}] samples $samples]]
+}
+
+# AC capacitance deck: one pin of one copy of the cell, swept over its biases
+#
+# Each bias gives C = Im(-I) / (2 pi f) for a 1 V AC source on the pin, with the
+# side inputs tied to the rails and the outputs left open, as in the transient.
+proc roleak::deck::ac_capacitance {corner cell pin side args} {
+    variable end
+    variable ac
+    set options [dict merge {gmin 1e-18 name ac_capacitance} $args]
+    set view [view $corner $cell]
+    set header [header $corner]
+    set bound [supplies $header $view]
+    set ports [ports $view]
+    set low [dict get $bound VGND]
+    set high [dict get $bound VPWR]
+    set count [dict get $ac biases]
+    set frequency [dict get $ac frequency]
+    if {$pin ni $ports} {
+        roleak::fail "$cell has no pin $pin"
+    }
+
+    # Tie side inputs to the rails and leave other outputs open
+    set nodes {}
+    foreach port $ports {
+        if {$port eq $pin} {
+            lappend nodes pin
+        } elseif {[dict exists $side $port]} {
+            lappend nodes [expr {[dict get $side $port] ? "VPWR" : "VGND"}]
+        } elseif {[dict exists $bound $port]} {
+            lappend nodes $port
+        } else {
+            lappend nodes open_$port
+        }
+    }
+
+    # Step the bias from rail to rail
+    set biases {}
+    set control {}
+    for {set number 0} {$number < $count} {incr number} {
+        set volts [format %.6g [expr {$low + ($high - $low) * $number / ($count - 1.0)}]]
+        lappend biases $volts
+        lappend control "alter VPIN dc=$volts" "ac lin 1 $frequency $frequency" \
+            "let cpin = imag(-i(vpin)) / (2 * pi * $frequency)" \
+            "echo roleak-bias $number" "print cpin" "destroy all"
+    }
+
+    set text [fill ac_capacitance [list \
+        @CELL@ $cell @CORNER@ $corner @GMIN@ [dict get $options gmin] \
+        @TEMPERATURE@ [dict get [roleak::corner $corner] temperature] \
+        @SUPPLIES@ [sources $bound] @INSTANCE@ "Xcell [join $nodes] $cell" \
+        @BIASES@ [join $control \n] @END@ $end]]
+    set session [folder $corner $cell [dict get $options name] $text]
+    return [dict merge $session [dict create cell $cell corner $corner pin $pin side $side \
+        gmin [dict get $options gmin] biases $biases swing [expr {$high - $low}]]]
 }

@@ -21,6 +21,15 @@ namespace eval roleak::cmd {}
 # line per expected name, where % in a name stands for the record's index.
 # Other lines are ngspice's own and are passed over.
 proc roleak::measure::records {output marker names} {
+    foreach {pattern meaning} {
+        {could not be simulated} {an operating point did not converge}
+        {simulation\(s\) aborted} {an analysis was aborted}
+        {Transient op} {ngspice fell back to its transient operating point}
+    } {
+        if {[regexp -line "^.*$pattern.*$" $output line]} {
+            roleak::fail "$meaning (\"[string trim $line]\")"
+        }
+    }
     set lines [split $output \n]
     set end [lsearch -exact $lines $roleak::deck::end]
     if {$end < 0} {
@@ -222,27 +231,73 @@ proc roleak::measure::capacitance_record {session result} {
                 seconds [dict get $result seconds] pins $summary]
 }
 
+# Parse an AC capacitance session: one capacitance per bias
+proc roleak::measure::parse_ac_capacitance {session output} {
+    set records [records $output roleak-bias {cpin}]
+    set values {}
+    set number 0
+    foreach bias [dict get $session biases] {
+        if {![dict exists $records $number]} {
+            roleak::fail "bias $number ($bias V) has no record"
+        }
+        lappend values [dict get $records $number cpin]
+        incr number
+    }
+    if {[dict size $records] != $number} {
+        roleak::fail "[dict size $records] records for $number biases"
+    }
+    return $values
+}
+
+# Average the capacitance over the swing with the trapezoid rule
+proc roleak::measure::ac_capacitance_record {session result} {
+    set biases [dict get $session biases]
+    set values [parse_ac_capacitance $session [dict get $result output]]
+    set area 0.0
+    foreach low [lrange $biases 0 end-1] high [lrange $biases 1 end] \
+        first [lrange $values 0 end-1] second [lrange $values 1 end] {
+        set area [expr {$area + ($high - $low) * ($first + $second) / 2.0}]
+    }
+    return [dict create cell [dict get $session cell] corner [dict get $session corner] \
+                pin [dict get $session pin] side [dict get $session side] \
+                key [dict get $result key] biases $biases values $values \
+                capacitance [expr {$area / [dict get $session swing]}]]
+}
+
 proc roleak::measure::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# Write each cell's deck, run them together and record the cells that pass
-proc roleak::measure::stage {kind corner cells} {
-    set start [clock milliseconds]
+# Write each cell's deck, run them together and check every result
+#
+# Options go to the deck writer. Each entry of the answer holds the cell, the
+# session, the runner's result, and either the record or the error (failed 1).
+proc roleak::measure::run {kind corner cells {options {}}} {
     set sessions {}
     foreach cell $cells {
-        set session [roleak::deck::$kind $corner $cell]
+        set session [roleak::deck::$kind $corner $cell {*}$options]
         dict set session check [list roleak::measure::parse_$kind $session]
         lappend sessions $session
     }
     set results [roleak::runner::run $sessions]
+    set outcome {}
+    foreach session $sessions result $results {
+        set failed [catch {${kind}_record $session $result} record]
+        lappend outcome [dict create cell [dict get $session cell] session $session result $result \
+                             failed $failed record $record]
+    }
+    return $outcome
+}
 
+# Run a stage and record the cells that pass
+proc roleak::measure::stage {kind corner cells} {
+    set start [clock milliseconds]
     set extension [dict get {leakage leak capacitance cap} $kind]
     set failures {}
-    foreach session $sessions result $results {
-        set cell [dict get $session cell]
+    foreach entry [run $kind $corner $cells] {
+        dict with entry {}
         set path [roleak::build meas $corner $cell.$extension]
-        if {[catch {${kind}_record $session $result} record]} {
+        if {$failed} {
             file delete $path
             lappend failures $record
             continue

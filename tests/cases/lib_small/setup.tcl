@@ -24,20 +24,10 @@ proc lib_small_build {name} {
 
 # Run a command quietly, keeping what it prints
 proc lib_quiet {script} {
-    set ::lib_output ""
-    rename ::puts ::lib_real_puts
-    proc ::puts {args} {
-        set channel [expr {[llength $args] > 1 ? [lindex $args end-1] : "stdout"}]
-        if {$channel ni {stdout stderr}} {
-            return [::lib_real_puts {*}$args]
-        }
-        append ::lib_output [lindex $args end] \n
-    }
     try {
-        uplevel 1 $script
+        uplevel 1 [list quietly $script]
     } finally {
-        rename ::puts {}
-        rename ::lib_real_puts ::puts
+        set ::lib_output $::quiet_output
     }
 }
 

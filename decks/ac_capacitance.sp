@@ -1,0 +1,30 @@
+* Roleak AC pin capacitance of @CELL@ at @CORNER@
+
+* models
+.include models.spice
+.include cell.spice
+
+* options
+.option gmin=@GMIN@ itl1=500
+.temp @TEMPERATURE@
+
+* supplies
+@SUPPLIES@
+
+* pin source
+VPIN pin 0 dc 0 ac 1
+
+* cell
+@INSTANCE@
+
+* biases
+.control
+set numdgt=12
+* Keep Newton, gmin and source stepping but not the transient fallback,
+* which returns a point that is not a DC solution.
+optran 1 1 1 0 0 0
+@BIASES@
+echo @END@
+.endc
+
+.end

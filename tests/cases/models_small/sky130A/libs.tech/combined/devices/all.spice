@@ -1,0 +1,3 @@
+* Stand-in device list
+.include "dev_a.spice"
+.include "shared.spice"

@@ -1,0 +1,2 @@
+* Stand-in global parameters
+.param sw_polycd = 0.0

@@ -1,0 +1,112 @@
+# Deck writer
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set corner tt_025C_1v80
+set ebufn sky130_fd_sc_hd__ebufn_8
+set folder [kit_build deck [list $ebufn]]
+
+proc deck_text {session} {
+    roleak::read_file [dict get $session deck]
+}
+
+# Templates
+test fill-unfilled {a template with a placeholder left fails} -body {
+    roleak::deck::fill leakage {@CELL@ inv}
+} -returnCodes error -match glob -result {*leakage.sp: placeholder @CORNER@ is not filled}
+
+test fill-last {a template missing only its end marker fails} -body {
+    roleak::deck::fill leakage {@CELL@ c @CORNER@ k @GMIN@ 1 @MODELS@ m @TEMPERATURE@ 25 @POINT@ p
+        @SUPPLIES@ s @INPUTS@ i @INSTANCE@ x @STATES@ op}
+} -returnCodes error -match glob -result {*placeholder @END@ is not filled}
+
+test fill-missing-template {a template that does not exist fails} -body {
+    roleak::deck::fill no_such_deck {}
+} -returnCodes error -match glob -result {cannot read */decks/no_such_deck.sp}
+
+# Leakage deck
+test leakage-options {the leakage deck sets gmin 1e-18 and switches off the transient fallback} -body {
+    set text [deck_text [roleak::deck::leakage $corner $ebufn]]
+    list [regexp -line {^\.option gmin=1e-18 abstol=1e-16 vntol=1e-12 } $text] \
+        [regexp -line {^optran 1 1 1 0 0 0$} $text] [regexp -line {^\.include models\.spice$} $text]
+} -result {1 1 1}
+
+test leakage-frames {each state is solved in the ground and the power frame} -body {
+    set session [roleak::deck::leakage $corner $ebufn]
+    set text [deck_text $session]
+    list [llength [dict get $session states]] [regexp -all -line {^alter VREF dc=0$} $text] \
+        [regexp -all -line {^alter VREF dc=-1\.8$} $text] [regexp -all -line {^destroy all$} $text]
+} -result {4 4 4 8}
+
+test leakage-gmin {the gmin option reaches the deck} -body {
+    set session [roleak::deck::leakage $corner $ebufn gmin 1e-21 name leakage_gmin]
+    list [dict get $session gmin] [regexp -line {^\.option gmin=1e-21 } [deck_text $session]] \
+        [file tail [dict get $session deck]]
+} -result {1e-21 1 leakage_gmin.sp}
+
+test leakage-subset {a subset of the states gets a deck of its own} -body {
+    set states [lrange [roleak::logic::states [roleak::deck::view $corner $ebufn]] 3 3]
+    set session [roleak::deck::leakage $corner $ebufn states $states name one]
+    list [llength [dict get $session states]] [regexp -all {echo roleak-ground} [deck_text $session]]
+} -result {1 1}
+
+test leakage-files {the runtime deck names its model file and its subckt} -body {
+    dict keys [dict get [roleak::deck::leakage $corner $ebufn] files]
+} -result {models.spice cell.spice}
+
+test leakage-kit {the kit variant reads the whole library in place} -body {
+    set session [roleak::deck::leakage $corner $ebufn models kit name leakage_kit]
+    list [dict keys [dict get $session files]] \
+        [regexp -line {^\.lib ".*/libs\.tech/combined/sky130\.lib\.spice" tt$} [deck_text $session]]
+} -result {cell.spice 1}
+
+test leakage-models-kind {an unknown kind of models fails} -body {
+    roleak::deck::leakage $corner $ebufn models other
+} -returnCodes error -result {models must be runtime or kit, not other}
+
+test leakage-no-models {a deck without its run-time model file fails} -body {
+    file rename [roleak::models::path $corner] [roleak::models::path $corner].away
+    roleak::deck::leakage $corner $ebufn
+} -cleanup {
+    file rename [roleak::models::path $corner].away [roleak::models::path $corner]
+} -returnCodes error -match glob -result {*models/tt_025C_1v80.spice is missing: run roleak models first}
+
+# Supplies and ports
+test supplies-missing {a cell without a supply port fails} -body {
+    set view [roleak::deck::view $corner $ebufn]
+    dict set view ports [lsearch -all -inline -not -exact [dict get $view ports] VPB]
+    roleak::deck::supplies [roleak::deck::header $corner] $view
+} -returnCodes error -result {sky130_fd_sc_hd__ebufn_8 has no supply port VPB}
+
+test supplies-unmapped {a supply without a voltage_map entry fails} -body {
+    set header [roleak::deck::header $corner]
+    dict unset header voltage_map VNB
+    roleak::deck::supplies $header [roleak::deck::view $corner $ebufn]
+} -returnCodes error -result {the header of sky130_fd_sc_hd__tt_025C_1v80 has no voltage_map for VNB}
+
+test ports-unknown {a port that is neither supply nor pin fails} -body {
+    set view [roleak::deck::view $corner $ebufn]
+    dict lappend view ports EXTRA
+    roleak::deck::ports $view
+} -returnCodes error -result {sky130_fd_sc_hd__ebufn_8: port EXTRA is neither a supply nor a pin of the view}
+
+# Capacitance samples and decks
+test samples-three-state {inputs against every side state, Z only where its driver is off} -body {
+    lmap sample [roleak::deck::samples [roleak::deck::view $corner $ebufn]] {
+        list [dict get $sample pin] [dict get $sample side]
+    }
+} -result {{A {TE_B 0}} {A {TE_B 1}} {TE_B {A 0}} {TE_B {A 1}} {Z {A 0 TE_B 1}} {Z {A 1 TE_B 1}}}
+
+test ac-biases {the AC deck steps 19 biases from rail to rail} -body {
+    set session [roleak::deck::ac_capacitance $corner $ebufn Z {A 1 TE_B 1}]
+    set text [deck_text $session]
+    list [llength [dict get $session biases]] [lindex [dict get $session biases] 0] \
+        [lindex [dict get $session biases] end] [regexp -all -line {^ac lin 1 } $text] \
+        [regexp -line {^Xcell VPWR VPWR VGND VNB VPB VPWR pin sky130_fd_sc_hd__ebufn_8$} $text]
+} -result {19 0 1.8 19 1}
+
+test ac-unknown-pin {an AC deck for a pin the cell lacks fails} -body {
+    roleak::deck::ac_capacitance $corner $ebufn Q {}
+} -returnCodes error -result {sky130_fd_sc_hd__ebufn_8 has no pin Q}
+
+cleanupTests

@@ -1,0 +1,115 @@
+# Session runner and result cache
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set folder [scratch runner]
+set ::env(ROLEAK_BUILD) $folder
+
+# Write a small deck that prints one record
+proc tiny_deck {name {volts 1} {extra ""}} {
+    set path [file join $::folder decks $name.sp]
+    roleak::write_file $path [join [list "* Runner test $name" $extra \
+        "V1 a 0 $volts" "R1 a 0 1k" ".control" "set numdgt=12" "op" \
+        "echo roleak-sample 0" "print v(a)" "echo roleak-end" ".endc" ".end"] \n]\n
+    return $path
+}
+
+proc tiny_check {output} {
+    set records [roleak::measure::records $output roleak-sample {v(a)}]
+    if {![dict exists $records 0]} {
+        roleak::fail "no record 0"
+    }
+    return $records
+}
+
+proc tiny_session {deck {files {}}} {
+    dict create deck $deck files $files check tiny_check
+}
+
+proc value_of {result} {
+    expr {double([dict get [tiny_check [dict get $result output]] 0 v(a)])}
+}
+
+test run-fresh {a new session runs once and is stored} -body {
+    set before [roleak::runner::launched]
+    set result [lindex [roleak::runner::run [list [tiny_session [tiny_deck fresh 1.25]]]] 0]
+    list [expr {[roleak::runner::launched] - $before}] [dict get $result cached] [value_of $result] \
+        [file exists [file join [dict get $result folder] output.txt]]
+} -result {1 0 1.25 1}
+
+test run-cached {a stored session is read, not run} -body {
+    set before [roleak::runner::launched]
+    set result [lindex [roleak::runner::run [list [tiny_session [tiny_deck fresh 1.25]]]] 0]
+    list [expr {[roleak::runner::launched] - $before}] [dict get $result cached] [value_of $result]
+} -result {0 1 1.25}
+
+test run-cut {a stored output that was cut is run again, not read} -body {
+    set result [lindex [roleak::runner::run [list [tiny_session [tiny_deck fresh 1.25]]]] 0]
+    set stored [file join [dict get $result folder] output.txt]
+    set text [roleak::read_file $stored]
+    roleak::write_file $stored [string range $text 0 [expr {[string first roleak-end $text] - 1}]]
+    set before [roleak::runner::launched]
+    set again [lindex [roleak::runner::run [list [tiny_session [tiny_deck fresh 1.25]]]] 0]
+    list [expr {[roleak::runner::launched] - $before}] [dict get $again cached] [value_of $again] \
+        [string match *roleak-end* [roleak::read_file $stored]]
+} -result {1 0 1.25 1}
+
+test run-exit {a failed ngspice exit names its deck} -body {
+    roleak::runner::run [list [tiny_session [tiny_deck broken 1 ".include no_such_file.spice"]]]
+} -returnCodes error -match glob -result {*/decks/broken.sp: ngspice failed (exit status 1)}
+
+test run-incomplete {an output that its check refuses names the deck and is not stored} -body {
+    set deck [tiny_deck noend 1]
+    roleak::write_file $deck [string map {"echo roleak-end\n" ""} [roleak::read_file $deck]]
+    set session [tiny_session $deck]
+    set code [catch {roleak::runner::run [list $session]} message]
+    list $code [string match "*/decks/noend.sp: end marker roleak-end missing*" $message] \
+        [file exists [file join $::folder cache [roleak::runner::key $session] output.txt]]
+} -result {1 1 0}
+
+test run-several {several sessions come back in their own order} -body {
+    set sessions [lmap volts {0.5 0.25 0.75 1.5} {tiny_session [tiny_deck many$volts $volts]}]
+    lmap result [roleak::runner::run $sessions] {value_of $result}
+} -result {0.5 0.25 0.75 1.5}
+
+test run-worker-folders {each worker runs in its own folder} -body {
+    lsort [glob -tails -directory [file join $::folder runs] worker-*]
+} -match glob -result {worker-1*}
+
+# Cache key
+test key-deck {a change to the deck changes the key} -body {
+    set first [roleak::runner::key [tiny_session [tiny_deck keyed 1]]]
+    set second [roleak::runner::key [tiny_session [tiny_deck keyed 2]]]
+    expr {$first ne $second}
+} -result 1
+
+test key-file {a change to an included file changes the key} -body {
+    set included [file join $::folder decks part.spice]
+    roleak::write_file $included "* part one\n"
+    set session [tiny_session [tiny_deck keyed 1] [list part.spice $included]]
+    set first [roleak::runner::key $session]
+    after 1100
+    roleak::write_file $included "* part two\n"
+    set second [roleak::runner::key $session]
+    expr {$first ne $second}
+} -result 1
+
+test key-version {the key holds the ngspice version line} -body {
+    roleak::runner::version
+} -match glob -result {ngspice-4*}
+
+test jobs-garbled {a worker count that is not a number fails} -body {
+    set ::env(ROLEAK_JOBS) two
+    roleak::runner::jobs
+} -cleanup {
+    unset ::env(ROLEAK_JOBS)
+} -returnCodes error -result {ROLEAK_JOBS or nproc gave two, not a worker count}
+
+test jobs-zero {a worker count of zero fails} -body {
+    set ::env(ROLEAK_JOBS) 0
+    roleak::runner::jobs
+} -cleanup {
+    unset ::env(ROLEAK_JOBS)
+} -returnCodes error -result {ROLEAK_JOBS or nproc gave 0, not a worker count}
+
+cleanupTests
