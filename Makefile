@@ -7,7 +7,7 @@ STAGE = $(ROLEAK) $(1) -corner $(CORNER) $(CELLS)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views models leakage capacitance compare liberty merge readback units check reports test signoff clean
+.PHONY: all views models netlists leakage capacitance compare liberty merge readback units check reports test signoff clean
 
 all: check reports
 
@@ -17,10 +17,13 @@ views:
 models: views
 	$(call STAGE,models)
 
-leakage: models
+netlists: views
+	$(call STAGE,netlists)
+
+leakage: models netlists
 	$(call STAGE,leakage)
 
-capacitance: models
+capacitance: models netlists
 	$(call STAGE,capacitance)
 
 compare: leakage capacitance

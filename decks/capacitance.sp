@@ -26,6 +26,7 @@ set numdgt=12
 * Keep Newton, gmin and source stepping but not the transient fallback,
 * which returns a point that is not a DC solution.
 optran 1 1 1 0 0 0
+save @SAVES@
 tran @STEP@ @STOP@ 0 @STEP@
 @MEASURES@
 echo @END@

@@ -8,9 +8,9 @@
 @POINT@
 
 * options
-* Tighter abstol values fail to converge on the widest cells, and the supply
-* currents do not depend on it between 1e-17 and 1e-12.
-.option gmin=@GMIN@ abstol=1e-16 vntol=1e-12 reltol=1e-6 itl1=50000
+* A tighter abstol or vntol stops some states of the widest cells converging,
+* and the supply currents do not depend on either.
+.option gmin=@GMIN@ abstol=1e-16 reltol=1e-6 itl1=50000
 .temp @TEMPERATURE@
 
 * reference

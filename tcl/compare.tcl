@@ -19,33 +19,41 @@ proc roleak::compare::load {path args} {
     return $record
 }
 
-# Load the records of one cell at one corner
+# Load the records of one cell at one corner, on the layout netlist and the kit's
 proc roleak::compare::records {corner cell} {
     set files [dict create \
         view [roleak::build views $corner $cell.dict] \
-        leak [roleak::build meas $corner $cell.leak] \
-        cap  [roleak::build meas $corner $cell.cap]]
-    set view [load [dict get $files view] name inputs outputs shipped_leakage shipped_capacitance]
-    set leak [load [dict get $files leak] cell corner key states]
-    set cap  [load [dict get $files cap] cell corner pins]
-    foreach {part record name} [list view $view name leak $leak cell cap $cap cell] {
+        leak [roleak::measure::record_path leakage $corner $cell] \
+        cap  [roleak::measure::record_path capacitance $corner $cell] \
+        kit_leak [roleak::measure::record_path leakage $corner $cell kit] \
+        kit_cap  [roleak::measure::record_path capacitance $corner $cell kit]]
+    set records [dict create view [load [dict get $files view] name inputs outputs shipped_leakage \
+                                       shipped_capacitance]]
+    foreach part {leak kit_leak} {
+        dict set records $part [load [dict get $files $part] cell corner key states]
+    }
+    foreach part {cap kit_cap} {
+        dict set records $part [load [dict get $files $part] cell corner pins]
+    }
+    dict for {part record} $records {
+        set name [expr {$part eq "view" ? "name" : "cell"}]
         if {[dict get $record $name] ne $cell} {
             roleak::fail "[dict get $files $part]: holds [dict get $record $name], not $cell"
         }
-    }
-    foreach part {leak cap} record [list $leak $cap] {
-        if {[dict get $record corner] ne $corner} {
+        if {$part ne "view" && [dict get $record corner] ne $corner} {
             roleak::fail "[dict get $files $part]: measured at [dict get $record corner], not $corner"
         }
     }
-    foreach state [dict get $leak states] {
-        foreach key {index vector when class power power_vpwr power_vpb} {
-            if {![dict exists $state $key]} {
-                roleak::fail "[dict get $files leak]: a state has no $key"
+    foreach part {leak kit_leak} {
+        foreach state [dict get $records $part states] {
+            foreach key {index vector when class power power_vpwr power_vpb} {
+                if {![dict exists $state $key]} {
+                    roleak::fail "[dict get $files $part]: a state has no $key"
+                }
             }
         }
     }
-    return [dict create view $view leak $leak cap $cap files $files]
+    return [dict merge $records [dict create files $files]]
 }
 
 proc roleak::compare::median {values} {
@@ -135,25 +143,40 @@ proc roleak::compare::scaled {value scale} {
     return [format %.4g [expr {$value / $scale}]]
 }
 
-# Compare the capacitance of every pin with the shipped one
-proc roleak::compare::capacitance_rows {view cap} {
-    set measured [dict get $cap pins]
+# Compare the capacitance of every pin with the shipped one, on both netlists
+#
+# A row is a dict of pin and, for each of capacitance, rise and fall, the
+# layout netlist's value, the kit netlist's, the shipped one and both errors,
+# with the least and greatest capacitance over the pin's side states.
+proc roleak::compare::capacitance_rows {view cap kitCap} {
+    set netlists [dict create layout [dict get $cap pins] kit [dict get $kitCap pins]]
     set shipped [dict get $view shipped_capacitance]
     set rows {}
-    foreach pin [lsort -unique [concat [dict keys $shipped] [dict keys $measured]]] {
-        set row [list $pin]
+    foreach pin [lsort -unique [concat [dict keys $shipped] [dict keys [dict get $netlists layout]]]] {
+        set row [dict create pin $pin]
         foreach key {capacitance rise fall} {
-            set ours [expr {[dict exists $measured $pin $key] ? [dict get $measured $pin $key] : ""}]
             set theirs [expr {[dict exists $shipped $pin $key] ? [dict get $shipped $pin $key] : ""}]
-            set error ""
-            if {$ours ne "" && $theirs ne "" && $theirs != 0} {
-                set error [expr {($ours - $theirs) / $theirs}]
+            dict set row $key shipped $theirs
+            dict for {netlist measured} $netlists {
+                set ours [expr {[dict exists $measured $pin $key] ? [dict get $measured $pin $key] : ""}]
+                dict set row $key $netlist $ours
+                dict set row $key ${netlist}_error [error_of $ours $theirs]
             }
-            lappend row $ours $theirs $error
+        }
+        foreach key {least greatest} {
+            set measured [dict get $netlists layout]
+            dict set row $key [expr {[dict exists $measured $pin $key] ? [dict get $measured $pin $key] : ""}]
         }
         lappend rows $row
     }
     return $rows
+}
+
+proc roleak::compare::error_of {ours theirs} {
+    if {$ours eq "" || $theirs eq "" || $theirs == 0} {
+        return ""
+    }
+    return [expr {($ours - $theirs) / $theirs}]
 }
 
 # Write the CSV table of every state
@@ -162,13 +185,15 @@ proc roleak::compare::write_csv {path corner made results} {
         format "%s %s" [dict get $result cell] [string range [dict get $result key] 0 11]
     }]
     set lines [list "# $made" "# Leakage sessions: [join $sessions {, }]"]
-    lappend lines [csv::join {cell when class measured_w shipped_w error_pct}]
+    lappend lines [csv::join {cell when class measured_w shipped_w error_pct kit_netlist_w kit_netlist_error_pct}]
     foreach result $results {
-        foreach row [dict get $result states] {
+        foreach row [dict get $result states] kitRow [dict get $result kit_states] {
             lappend lines [csv::join [list [dict get $result cell] [dict get $row when] \
                 [dict get $row class] [format %.6e [dict get $row measured]] \
                 [format %.6e [dict get $row shipped]] \
-                [format %.3f [expr {100.0 * [dict get $row error]}]]]]
+                [format %.3f [expr {100.0 * [dict get $row error]}]] \
+                [format %.6e [dict get $kitRow measured]] \
+                [format %.3f [expr {100.0 * [dict get $kitRow error]}]]]]
         }
     }
     roleak::write_file $path [join $lines \n]\n
@@ -180,35 +205,44 @@ proc roleak::compare::write_markdown {path corner made results} {
     set lines [list "# Kit comparison at $corner" "" "$made" ""]
     lappend lines "Each state's error is (measured - shipped) / shipped, taken against the shipped\
         `leakage_power` whose `when` the state satisfies. The kit median of a cell is the median\
-        of its absolute state errors, and a cell whose kit median is at most $limit% is merged\
-        into the corner's library." ""
-    lappend lines "| Cell | States | Kit median | Merged | Leakage session |"
-    lappend lines "| --- | ---: | ---: | --- | --- |"
+        of its absolute state errors. Every figure is measured on the layout netlist, the kit's\
+        subckt with each device's junction geometry from the layout, and the kit netlist's figure\
+        is given beside it. A cell whose kit median on the layout netlist is at most $limit% is\
+        merged into the corner's library." ""
+    lappend lines "| Cell | States | Kit median | On the kit netlist | Merged | Leakage session |"
+    lappend lines "| --- | ---: | ---: | ---: | --- | --- |"
     foreach result $results {
         set merged [expr {[passes [dict get $result median]] ? "yes" : "no"}]
         lappend lines "| [dict get $result cell] | [llength [dict get $result states]]\
-            | [percent [dict get $result median]] | $merged | `[string range [dict get $result key] 0 11]` |"
+            | [percent [dict get $result median]] | [percent [dict get $result kit_median]]\
+            | $merged | `[string range [dict get $result key] 0 11]` |"
     }
     foreach result $results {
         lappend lines "" "## [dict get $result cell]" ""
         lappend lines "Leakage power is in pW. The VPWR and VPB columns are the two supplies' parts of the measured figure."
-        lappend lines "" "| When | Class | Measured | VPWR | VPB | Shipped | Error |"
-        lappend lines "| --- | --- | ---: | ---: | ---: | ---: | ---: |"
-        foreach row [dict get $result states] {
+        lappend lines "" "| When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error |"
+        lappend lines "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
+        foreach row [dict get $result states] kitRow [dict get $result kit_states] {
             lappend lines "| `[dict get $row when]` | [dict get $row class]\
                 | [scaled [dict get $row measured] 1e-12] | [scaled [dict get $row power_vpwr] 1e-12]\
                 | [scaled [dict get $row power_vpb] 1e-12] | [scaled [dict get $row shipped] 1e-12]\
-                | [percent [dict get $row error]] |"
+                | [percent [dict get $row error]] | [scaled [dict get $kitRow measured] 1e-12]\
+                | [percent [dict get $kitRow error]] |"
         }
-        lappend lines "" "Pin capacitance is in fF and is given for information only."
-        lappend lines "" "| Pin | Measured | Shipped | Error | Rise error | Fall error |"
-        lappend lines "| --- | ---: | ---: | ---: | ---: | ---: |"
+        lappend lines "" "Pin capacitance is in fF. Measured is the mean over the pin's side states,\
+            least and greatest are the side states' own figures, all on the layout netlist."
+        lappend lines "" "| Pin | Measured | Least | Greatest | Kit netlist | Shipped | Error | Kit netlist error | Rise error | Fall error |"
+        lappend lines "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
         foreach row [dict get $result capacitance] {
-            lassign $row pin ours theirs error - - rise_error - - fall_error
-            set cells [list $pin]
-            lappend cells [expr {$ours eq "" ? "not measured" : [scaled $ours 1e-15]}]
+            set cells [list [dict get $row pin]]
+            foreach value [list [dict get $row capacitance layout] [dict get $row least] \
+                               [dict get $row greatest] [dict get $row capacitance kit]] {
+                lappend cells [expr {$value eq "" ? "not measured" : [scaled $value 1e-15]}]
+            }
+            set theirs [dict get $row capacitance shipped]
             lappend cells [expr {$theirs eq "" ? "none" : [scaled $theirs 1e-15]}]
-            foreach value [list $error $rise_error $fall_error] {
+            foreach value [list [dict get $row capacitance layout_error] [dict get $row capacitance kit_error] \
+                               [dict get $row rise layout_error] [dict get $row fall layout_error]] {
                 lappend cells [expr {$value eq "" ? "" : [percent $value]}]
             }
             lappend lines "| [join $cells { | }] |"
@@ -224,20 +258,26 @@ proc roleak::cmd::compare {corner cells} {
         set view [dict get $records view]
         set leak [dict get $records leak]
         set result [roleak::compare::cell $cell [dict get $leak states] [dict get $view shipped_leakage]]
+        set kit [roleak::compare::cell $cell [dict get $records kit_leak states] [dict get $view shipped_leakage]]
         dict set result cell $cell
         dict set result key [dict get $leak key]
-        dict set result capacitance [roleak::compare::capacitance_rows $view [dict get $records cap]]
+        dict set result kit_median [dict get $kit median]
+        dict set result kit_states [dict get $kit states]
+        dict set result capacitance [roleak::compare::capacitance_rows $view [dict get $records cap] \
+                                         [dict get $records kit_cap]]
 
         # Save the comparison for the merge
         roleak::save_record [roleak::build meas $corner $cell.cmp] [dict create \
             cell $cell corner $corner key [dict get $leak key] \
             median [dict get $result median] \
             median_pct [expr {100.0 * [dict get $result median]}] \
+            kit_netlist_median [dict get $kit median] \
             states [lmap row [dict get $result states] {
                 dict filter $row key index when class measured shipped error
             }]]
         puts "compare: $cell kit median [roleak::compare::percent [dict get $result median]]\
-            over [llength [dict get $result states]] states"
+            over [llength [dict get $result states]] states\
+            ([roleak::compare::percent [dict get $kit median]] on the kit netlist)"
         lappend results $result
     }
 

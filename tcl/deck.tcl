@@ -98,12 +98,18 @@ proc roleak::deck::models_line {corner models} {
 }
 
 # Write the deck folder of one cell: its deck and its subckt
-proc roleak::deck::folder {corner cell name text {models runtime}} {
+#
+# The subckt is the netlist with layout junction geometry, or the kit's own
+# with netlist kit, whose decks are named kit_NAME.
+proc roleak::deck::folder {corner cell name text {models runtime} {netlist layout}} {
     set folder [roleak::build decks $corner $cell]
     set subckt [roleak::kit::subckt $cell]
-    roleak::write_file [file join $folder cell.spice] [dict get $subckt text]
+    if {$netlist eq "kit"} {
+        set name kit_$name
+    }
+    set cellFile [roleak::write_file [file join $folder $netlist.spice] [roleak::netlist::text $cell $netlist]]
     set deck [roleak::write_file [file join $folder $name.sp] $text]
-    set files [list cell.spice [file join $folder cell.spice]]
+    set files [list cell.spice $cellFile]
     if {$models eq "kit"} {
         return [dict create deck $deck files $files]
     }
@@ -135,7 +141,7 @@ proc roleak::deck::sources {bound {reference 0}} {
 # point (parameter values, empty for nominal) and models (runtime or kit).
 proc roleak::deck::leakage {corner cell args} {
     variable end
-    set options [dict merge {gmin 1e-18 name leakage states {} point {} models runtime} $args]
+    set options [dict merge {gmin 1e-18 name leakage states {} point {} models runtime netlist layout} $args]
     set view [view $corner $cell]
     set header [header $corner]
     set bound [supplies $header $view]
@@ -184,9 +190,11 @@ proc roleak::deck::leakage {corner cell args} {
         @SUPPLIES@ [sources $bound REF] @INPUTS@ [join $sourceLines \n] \
         @INSTANCE@ "Xcell [join $ports] $cell" \
         @STATES@ [join $control \n] @END@ $end]]
-    set session [folder $corner $cell [dict get $options name] $text [dict get $options models]]
+    set session [folder $corner $cell [dict get $options name] $text [dict get $options models] \
+                     [dict get $options netlist]]
     return [dict merge $session [dict create cell $cell corner $corner gmin [dict get $options gmin] \
-        supplies $bound shift $shift inputs $inputs outputs $outputs names $names states $states]]
+        netlist [dict get $options netlist] supplies $bound shift $shift inputs $inputs outputs $outputs \
+        names $names states $states]]
 }
 
 # Pins to measure and the side states of each
@@ -217,18 +225,42 @@ proc roleak::deck::samples {view} {
     return $samples
 }
 
-# Capacitance deck: one copy of the cell per pin and side state, all in one transient
+# Pins that the capacitance stage measures, in sample order
+proc roleak::deck::pins {view} {
+    set pins {}
+    foreach sample [samples $view] {
+        if {[dict get $sample pin] ni $pins} {
+            lappend pins [dict get $sample pin]
+        }
+    }
+    return $pins
+}
+
+# Capacitance deck: one copy of the cell per side state of one pin, in one transient
+#
+# A session holds one pin only, because a session of every pin of a wide cell
+# (mux4_2, 192 copies) ran for minutes in gigabytes.
 proc roleak::deck::capacitance {corner cell args} {
     variable end
     variable ramp
-    set options [dict merge {gmin 1e-18 name capacitance point {}} $args]
+    set options [dict merge {gmin 1e-18 pin {} point {} netlist layout} $args]
+    set pin [dict get $options pin]
+    if {![dict exists $options name]} {
+        dict set options name capacitance_$pin
+    }
     set view [view $corner $cell]
     set header [header $corner]
     set bound [supplies $header $view]
     set ports [ports $view]
     set low [dict get $bound VGND]
     set high [dict get $bound VPWR]
-    set samples [samples $view]
+    set samples [lmap sample [samples $view] {
+        if {[dict get $sample pin] ne $pin} continue
+        set sample
+    }]
+    if {![llength $samples]} {
+        roleak::fail "$cell has no pin $pin to measure"
+    }
 
     # Ramp up, settle, ramp down, settle
     dict with ramp {
@@ -240,10 +272,10 @@ proc roleak::deck::capacitance {corner cell args} {
     # Tie side inputs to the rails and leave undriven outputs open
     set ramps {}
     set instances {}
+    set saves {}
     set measures {}
     set number 0
     foreach sample $samples {
-        set pin [dict get $sample pin]
         set side [dict get $sample side]
         set nodes {}
         foreach port $ports {
@@ -258,6 +290,7 @@ proc roleak::deck::capacitance {corner cell args} {
             }
         }
         lappend ramps "VRAMP$number ramp$number 0 $wave"
+        lappend saves i(vramp$number)
         lappend instances "Xcell$number [join $nodes] $cell"
         set names {}
         foreach edge {rise fall} {
@@ -276,12 +309,13 @@ proc roleak::deck::capacitance {corner cell args} {
         @TEMPERATURE@ [dict get [roleak::corner $corner] temperature] \
         @POINT@ [point [dict get $options point]] \
         @SUPPLIES@ [sources $bound] @RAMPS@ [join $ramps \n] \
-        @INSTANCES@ [join $instances \n] \
+        @INSTANCES@ [join $instances \n] @SAVES@ [join $saves] \
         @STEP@ [dict get $ramp step] @STOP@ [dict get $ramp stop] \
         @MEASURES@ [join $measures \n] @END@ $end]]
-    set session [folder $corner $cell [dict get $options name] $text]
+    set session [folder $corner $cell [dict get $options name] $text runtime [dict get $options netlist]]
     return [dict merge $session [dict create cell $cell corner $corner gmin [dict get $options gmin] \
-        supplies $bound swing [expr {$high - $low}] samples $samples]]
+        netlist [dict get $options netlist] pin $pin supplies $bound swing [expr {$high - $low}] \
+        samples $samples]]
 }
 
 # AC capacitance deck: one pin of one copy of the cell, swept over its biases
@@ -291,7 +325,7 @@ proc roleak::deck::capacitance {corner cell args} {
 proc roleak::deck::ac_capacitance {corner cell pin side args} {
     variable end
     variable ac
-    set options [dict merge {gmin 1e-18 name ac_capacitance} $args]
+    set options [dict merge {gmin 1e-18 name ac_capacitance netlist layout} $args]
     set view [view $corner $cell]
     set header [header $corner]
     set bound [supplies $header $view]
@@ -334,7 +368,8 @@ proc roleak::deck::ac_capacitance {corner cell pin side args} {
         @TEMPERATURE@ [dict get [roleak::corner $corner] temperature] \
         @SUPPLIES@ [sources $bound] @INSTANCE@ "Xcell [join $nodes] $cell" \
         @BIASES@ [join $control \n] @END@ $end]]
-    set session [folder $corner $cell [dict get $options name] $text]
+    set session [folder $corner $cell [dict get $options name] $text runtime [dict get $options netlist]]
     return [dict merge $session [dict create cell $cell corner $corner pin $pin side $side \
-        gmin [dict get $options gmin] biases $biases swing [expr {$high - $low}]]]
+        gmin [dict get $options gmin] netlist [dict get $options netlist] biases $biases \
+        swing [expr {$high - $low}]]]
 }

@@ -1,5 +1,7 @@
 # Leakage and capacitance measurements
 
+package require sha256
+
 namespace eval roleak::measure {
     # Supply currents must cancel to this share of the largest
     variable supply_sum 1e-3
@@ -191,44 +193,58 @@ proc roleak::measure::parse_capacitance {session output} {
 }
 
 # Charge over the swing for each sample, then means per pin
-proc roleak::measure::capacitance_record {session result} {
+#
+# A cell has one session per pin. Each pin gets the mean of its side states
+# and the least and greatest of them.
+proc roleak::measure::capacitance_record {sessions results} {
     variable settle
-    set swing [dict get $session swing]
-    set charges [parse_capacitance $session [dict get $result output]]
     set pins {}
-    set number 0
-    foreach sample [dict get $session samples] values $charges {
-        set where "[dict get $session cell] pin [dict get $sample pin] side [dict get $sample side]\
-            in [dict get $session deck]"
+    set keys {}
+    set decks {}
+    set seconds 0.0
+    foreach session $sessions result $results {
+        set swing [dict get $session swing]
+        set charges [parse_capacitance $session [dict get $result output]]
+        set number 0
+        foreach sample [dict get $session samples] values $charges {
+            set where "[dict get $session cell] pin [dict get $sample pin] side [dict get $sample side]\
+                in [dict get $session deck]"
 
-        # The source takes charge in on the rising ramp and gives it back on the falling one
-        set rise [expr {-[dict get $values q_rise_$number] / $swing}]
-        set fall [expr {[dict get $values q_fall_$number] / $swing}]
-        foreach edge {rise fall} {
-            set whole [dict get $values q_${edge}_$number]
-            set tail [dict get $values q_${edge}_tail_$number]
-            if {[set $edge] <= 0} {
-                roleak::fail "$where: $edge charge [format %.4g $whole] C has the wrong sign"
+            # The source takes charge in on the rising ramp and gives it back on the falling one
+            set rise [expr {-[dict get $values q_rise_$number] / $swing}]
+            set fall [expr {[dict get $values q_fall_$number] / $swing}]
+            foreach edge {rise fall} {
+                set whole [dict get $values q_${edge}_$number]
+                set tail [dict get $values q_${edge}_tail_$number]
+                if {[set $edge] <= 0} {
+                    roleak::fail "$where: $edge charge [format %.4g $whole] C has the wrong sign"
+                }
+                if {abs($tail) > $settle * abs($whole)} {
+                    roleak::fail [format "%s: the pin has not settled on the %s ramp (%.3g of its charge in the last part)" \
+                                      $where $edge [expr {abs($tail / $whole)}]]
+                }
             }
-            if {abs($tail) > $settle * abs($whole)} {
-                roleak::fail [format "%s: the pin has not settled on the %s ramp (%.3g of its charge in the last part)" \
-                                  $where $edge [expr {abs($tail / $whole)}]]
-            }
+            dict lappend pins [dict get $sample pin] \
+                [dict create side [dict get $sample side] rise $rise fall $fall]
+            incr number
         }
-        dict lappend pins [dict get $sample pin] [dict create side [dict get $sample side] rise $rise fall $fall]
-        incr number
+        lappend keys [dict get $result key]
+        lappend decks [file join [dict get $result folder] deck.sp]
+        set seconds [expr {$seconds + [dict get $result seconds]}]
     }
 
     set summary {}
     dict for {pin samples} $pins {
         set rise [mean [lmap sample $samples {dict get $sample rise}]]
         set fall [mean [lmap sample $samples {dict get $sample fall}]]
+        set each [lmap sample $samples {expr {([dict get $sample rise] + [dict get $sample fall]) / 2.0}}]
         dict set summary $pin [dict create rise $rise fall $fall capacitance [expr {($rise + $fall) / 2.0}] \
+                                   least [tcl::mathfunc::min {*}$each] greatest [tcl::mathfunc::max {*}$each] \
                                    sides [llength $samples] samples $samples]
     }
-    return [dict create cell [dict get $session cell] corner [dict get $session corner] \
-                key [dict get $result key] deck [file join [dict get $result folder] deck.sp] \
-                seconds [dict get $result seconds] pins $summary]
+    set cell [dict get [lindex $sessions 0] cell]
+    return [dict create cell $cell corner [dict get [lindex $sessions 0] corner] \
+                key [sha2::sha256 -hex [join $keys]] keys $keys decks $decks seconds $seconds pins $summary]
 }
 
 # Parse an AC capacitance session: one capacitance per bias
@@ -268,43 +284,81 @@ proc roleak::measure::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# Write each cell's deck, run them together and check every result
+# Sessions of one cell: one for leakage, one per pin for capacitance
+proc roleak::measure::sessions {kind corner cell options} {
+    if {$kind ne "capacitance"} {
+        return [list [roleak::deck::$kind $corner $cell {*}$options]]
+    }
+    set pins [roleak::deck::pins [roleak::deck::view $corner $cell]]
+    return [lmap pin $pins {roleak::deck::capacitance $corner $cell {*}$options pin $pin}]
+}
+
+# Write each cell's decks, run them together and check every result
 #
-# Options go to the deck writer. Each entry of the answer holds the cell, the
-# session, the runner's result, and either the record or the error (failed 1).
+# Options go to the deck writer. Each entry of the answer holds the cell, its
+# sessions and results (the first of each also as session and result), and
+# either the record or the error (failed 1).
 proc roleak::measure::run {kind corner cells {options {}}} {
     set sessions {}
+    set owners {}
     foreach cell $cells {
-        set session [roleak::deck::$kind $corner $cell {*}$options]
-        dict set session check [list roleak::measure::parse_$kind $session]
-        lappend sessions $session
+        foreach session [sessions $kind $corner $cell $options] {
+            dict set session check [list roleak::measure::parse_$kind $session]
+            lappend sessions $session
+            lappend owners $cell
+        }
     }
     set results [roleak::runner::run $sessions]
+
+    set grouped {}
+    foreach cell $owners session $sessions result $results {
+        dict lappend grouped $cell [list $session $result]
+    }
     set outcome {}
-    foreach session $sessions result $results {
-        set failed [catch {${kind}_record $session $result} record]
-        lappend outcome [dict create cell [dict get $session cell] session $session result $result \
-                             failed $failed record $record]
+    dict for {cell pairs} $grouped {
+        set own [lmap pair $pairs {lindex $pair 0}]
+        set done [lmap pair $pairs {lindex $pair 1}]
+        if {$kind eq "capacitance"} {
+            set failed [catch {capacitance_record $own $done} record]
+        } else {
+            set failed [catch {${kind}_record [lindex $own 0] [lindex $done 0]} record]
+        }
+        lappend outcome [dict create cell $cell sessions $own results $done \
+                             session [lindex $own 0] result [lindex $done 0] failed $failed record $record]
     }
     return $outcome
 }
 
-# Run a stage and record the cells that pass
+# Record of a cell: the layout netlist's under meas/CORNER, the kit's under meas/CORNER/kit
+proc roleak::measure::record_path {kind corner cell {netlist layout}} {
+    set extension [dict get {leakage leak capacitance cap} $kind]
+    if {$netlist eq "kit"} {
+        return [roleak::build meas $corner kit $cell.$extension]
+    }
+    return [roleak::build meas $corner $cell.$extension]
+}
+
+# Run a stage on both netlists and record the cells that pass
 proc roleak::measure::stage {kind corner cells} {
     set start [clock milliseconds]
-    set extension [dict get {leakage leak capacitance cap} $kind]
     set failures {}
-    foreach entry [run $kind $corner $cells] {
-        dict with entry {}
-        set path [roleak::build meas $corner $cell.$extension]
-        if {$failed} {
-            file delete $path
-            lappend failures $record
-            continue
+    foreach netlist {layout kit} {
+        foreach entry [run $kind $corner $cells [list netlist $netlist]] {
+            dict with entry {}
+            set path [record_path $kind $corner $cell $netlist]
+            if {$failed} {
+                file delete $path
+                lappend failures $record
+                continue
+            }
+            dict set record netlist $netlist
+            roleak::save_record $path $record
+            set cached [llength [lsearch -all -exact [lmap done $results {dict get $done cached}] 1]]
+            puts [format "%s %s: %s on the %s netlist, %s, %.2f s in %d sessions%s" $kind $corner $cell \
+                      $netlist [Summary $kind $record] \
+                      [tcl::mathop::+ {*}[lmap done $results {dict get $done seconds}]] [llength $results] \
+                      [expr {$cached ? " ($cached cached)" : ""}]]
         }
-        roleak::save_record $path $record
-        puts "$kind $corner: $cell, [Summary $kind $record],\
-            [dict get $result seconds] s[expr {[dict get $result cached] ? " (cached)" : ""}]"
     }
     puts [format "%s %s: %d cells in %.1f s, %d ngspice sessions run" $kind $corner [llength $cells] \
               [expr {([clock milliseconds] - $start) / 1000.0}] [roleak::runner::launched]]

@@ -128,7 +128,7 @@ proc roleak::load_record {path} {
 
 # Load the stages
 apply {{folder} {
-    foreach part {logic liberty kit models deck runner measure compare writer readback cli} {
+    foreach part {logic liberty kit netlist models deck runner measure compare writer readback cli} {
         set path [file join $folder $part.tcl]
         if {[file exists $path]} {
             uplevel #0 [list source $path]

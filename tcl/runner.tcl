@@ -108,6 +108,8 @@ proc roleak::runner::run {sessions} {
     set workers [jobs]
     set failures {}
     set running {}
+    set total [llength $queue]
+    set finished 0
     while {[llength $queue] || [dict size $running]} {
         while {[llength $queue] && [dict size $running] < $workers} {
             set queue [lassign $queue index]
@@ -117,6 +119,9 @@ proc roleak::runner::run {sessions} {
         lassign $done index output seconds status
         set session [lindex $sessions $index]
         set result [lindex $results $index]
+        incr finished
+        puts [format "ngspice: %s done in %.1f s (%d of %d)" [Label [dict get $session deck]] \
+                  $seconds $finished $total]
         if {$status ne ""} {
             lappend failures "[dict get $session deck]: ngspice failed ($status)"
         } elseif {[catch {check $session $output} message]} {
@@ -132,6 +137,11 @@ proc roleak::runner::run {sessions} {
         roleak::fail [join $failures \n]
     }
     return $results
+}
+
+# Name a deck by its cell folder and file (sky130_fd_sc_hd__fa_1/leakage)
+proc roleak::runner::Label {deck} {
+    return [file tail [file dirname $deck]]/[file rootname [file tail $deck]]
 }
 
 # Pick the lowest worker number not in use

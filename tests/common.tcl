@@ -20,13 +20,14 @@ proc scratch {name} {
     return $folder
 }
 
-# Build views and run-time models of the real kit in a scratch build
+# Build views, run-time models and netlists of the real kit in a scratch build
 proc kit_build {name cells {corner tt_025C_1v80}} {
     set folder [scratch $name]
     set ::env(ROLEAK_BUILD) $folder
     quietly {
         roleak::cmd::views $corner $cells
         roleak::cmd::models $corner $cells
+        roleak::cmd::netlists $corner $cells
     }
     return $folder
 }

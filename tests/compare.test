@@ -102,19 +102,46 @@ test command-1 {the command writes the comparison records and reports} -setup {
     set csv [split [string trim [roleak::read_file [file join $folder reports kit_comparison_$lib_corner.csv]]] \n]
     set markdown [roleak::read_file [file join $folder reports kit_comparison_$lib_corner.md]]
     list $medians [llength $csv] [string match "# Made by make reports (bin/roleak compare -corner $lib_corner)*" [lindex $csv 0]] \
-        [regexp {\| sky130_fd_sc_hd__ebufn_8 \| 4 \| 15.00% \| yes \|} $markdown] \
-        [regexp {\| sky130_fd_sc_hd__nand2_1 \| 4 \| 45.00% \| no \|} $markdown] \
+        [regexp {\| sky130_fd_sc_hd__ebufn_8 \| 4 \| 15.00% \| 18.00% \| yes \|} $markdown] \
+        [regexp {\| sky130_fd_sc_hd__nand2_1 \| 4 \| 45.00% \| 20.00% \| no \|} $markdown] \
         [regexp {Made by `make reports` \(`bin/roleak compare -corner tt_025C_1v80`\)} $markdown]
 } -result {{15.0000 45.0000} 11 1 1 1 1}
 
-test command-2 {the report carries both supply parts and the pin capacitance} -setup {
+test command-2 {the report carries both supply parts, both netlists and the pin capacitance} -setup {
     set folder [lib_small_build lib_compare]
 } -body {
     lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
     set markdown [roleak::read_file [file join $folder reports kit_comparison_$lib_corner.md]]
-    list [regexp {\| `A&!TE_B` \| Z=1 \| 34 \| 3.4 \| 30.6 \| 26.15 \| 30.00% \|} $markdown] \
-        [regexp {\| Z \| 8 \| 9.75 \| -17.95% \|} $markdown]
+    list [regexp {\| `A&!TE_B` \| Z=1 \| 34 \| 3.4 \| 30.6 \| 26.15 \| 30.00% \| 27.2 \| 4.00% \|} $markdown] \
+        [regexp {\| Z \| 8 \| not measured \| not measured \| 7.2 \| 9.75 \| -17.95% \| -26.15% \|} $markdown]
 } -result {1 1}
+
+test command-2a {the least and greatest over side states are reported} -setup {
+    set folder [lib_small_build lib_compare]
+    lib_edit [file join $folder meas $lib_corner sky130_fd_sc_hd__ebufn_8.cap] {
+        dict set record pins Z least 6e-15
+        dict set record pins Z greatest 1.1e-14
+    }
+} -body {
+    lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
+    set markdown [roleak::read_file [file join $folder reports kit_comparison_$lib_corner.md]]
+    regexp {\| Z \| 8 \| 6 \| 11 \| 7.2 \|} $markdown
+} -result 1
+
+test command-2b {a missing kit netlist record fails and names the file} -setup {
+    set folder [lib_small_build lib_compare]
+    file delete [file join $folder meas $lib_corner kit sky130_fd_sc_hd__ebufn_8.leak]
+} -body {
+    lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
+} -returnCodes error -match glob -result {cannot read */meas/tt_025C_1v80/kit/sky130_fd_sc_hd__ebufn_8.leak}
+
+test command-2c {the comparison record keeps the kit netlist's median beside the gate's} -setup {
+    set folder [lib_small_build lib_compare]
+} -body {
+    lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
+    set record [roleak::load_record [file join $folder meas $lib_corner sky130_fd_sc_hd__nand2_1.cmp]]
+    list [format %.4f [dict get $record median]] [format %.4f [dict get $record kit_netlist_median]]
+} -result {0.4500 0.2000}
 
 test command-3 {a missing leakage record fails and names the file} -setup {
     set folder [lib_small_build lib_compare]

@@ -27,7 +27,7 @@ test fill-missing-template {a template that does not exist fails} -body {
 # Leakage deck
 test leakage-options {the leakage deck sets gmin 1e-18 and switches off the transient fallback} -body {
     set text [deck_text [roleak::deck::leakage $corner $ebufn]]
-    list [regexp -line {^\.option gmin=1e-18 abstol=1e-16 vntol=1e-12 } $text] \
+    list [regexp -line {^\.option gmin=1e-18 abstol=1e-16 reltol=1e-6 itl1=50000$} $text] \
         [regexp -line {^optran 1 1 1 0 0 0$} $text] [regexp -line {^\.include models\.spice$} $text]
 } -result {1 1 1}
 
@@ -50,9 +50,25 @@ test leakage-subset {a subset of the states gets a deck of its own} -body {
     list [llength [dict get $session states]] [regexp -all {echo roleak-ground} [deck_text $session]]
 } -result {1 1}
 
-test leakage-files {the runtime deck names its model file and its subckt} -body {
-    dict keys [dict get [roleak::deck::leakage $corner $ebufn] files]
-} -result {models.spice cell.spice}
+test leakage-files {the runtime deck names its model file and the layout netlist} -body {
+    set files [dict get [roleak::deck::leakage $corner $ebufn] files]
+    list [dict keys $files] [file tail [dict get $files cell.spice]] \
+        [regexp {ad=\S+ as=\S+ pd=\S+ ps=\S+} [roleak::read_file [dict get $files cell.spice]]]
+} -result {{models.spice cell.spice} layout.spice 1}
+
+test leakage-kit-netlist {the kit netlist gets decks and a subckt of its own} -body {
+    set session [roleak::deck::leakage $corner $ebufn netlist kit]
+    set files [dict get $session files]
+    list [file tail [dict get $session deck]] [file tail [dict get $files cell.spice]] \
+        [regexp {ad=} [roleak::read_file [dict get $files cell.spice]]]
+} -result {kit_leakage.sp kit.spice 0}
+
+test leakage-no-netlist {a deck without its layout netlist fails} -body {
+    file rename [roleak::netlist::path $ebufn] [roleak::netlist::path $ebufn].away
+    roleak::deck::leakage $corner $ebufn
+} -cleanup {
+    file rename [roleak::netlist::path $ebufn].away [roleak::netlist::path $ebufn]
+} -returnCodes error -match glob -result {*netlists/sky130_fd_sc_hd__ebufn_8.spice is missing: run roleak netlists first}
 
 test leakage-kit {the kit variant reads the whole library in place} -body {
     set session [roleak::deck::leakage $corner $ebufn models kit name leakage_kit]
@@ -96,6 +112,21 @@ test samples-three-state {inputs against every side state, Z only where its driv
         list [dict get $sample pin] [dict get $sample side]
     }
 } -result {{A {TE_B 0}} {A {TE_B 1}} {TE_B {A 0}} {TE_B {A 1}} {Z {A 0 TE_B 1}} {Z {A 1 TE_B 1}}}
+
+test capacitance-pin {a capacitance deck holds the side states of one pin and saves only its ramps} -body {
+    set session [roleak::deck::capacitance $corner $ebufn pin Z]
+    set text [deck_text $session]
+    list [file tail [dict get $session deck]] [llength [dict get $session samples]] \
+        [regexp -all -line {^Xcell} $text] [regexp -line {^save i\(vramp0\) i\(vramp1\)$} $text]
+} -result {capacitance_Z.sp 2 2 1}
+
+test capacitance-no-pin {a capacitance deck for a pin that is not measured fails} -body {
+    roleak::deck::capacitance $corner $ebufn pin VPWR
+} -returnCodes error -result {sky130_fd_sc_hd__ebufn_8 has no pin VPWR to measure}
+
+test pins-order {the pins are measured in sample order} -body {
+    roleak::deck::pins [roleak::deck::view $corner $ebufn]
+} -result {A TE_B Z}
 
 test ac-biases {the AC deck steps 19 biases from rail to rail} -body {
     set session [roleak::deck::ac_capacitance $corner $ebufn Z {A 1 TE_B 1}]

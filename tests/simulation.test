@@ -93,4 +93,38 @@ test ac-input {ebufn_8 A with TE_B at 0 from AC runs agrees with the transient w
     expr {[relative $ac $charge] <= 0.10}
 } -result 1
 
+# Second simulation: the three-state output's capacitance with its driver off
+test ac-z-off {ebufn_8 Z with its driver off from AC runs agrees with the transient within 10%} -body {
+    set cell sky130_fd_sc_hd__ebufn_8
+    set side {A 1 TE_B 1}
+    set transient [dict get [measured capacitance [list $cell]] $cell record]
+    set sample [lsearch -inline -index 1 [lmap sample [dict get $transient pins Z samples] {
+        list $sample [dict get $sample side]
+    }] $side]
+    set charge [expr {([dict get [lindex $sample 0] rise] + [dict get [lindex $sample 0] fall]) / 2.0}]
+    set ac [dict get [measured ac_capacitance [list $cell] [list Z $side name ac_capacitance_z]] \
+                $cell record capacitance]
+    puts [format "simulation: %s Z side %s, %.4g fF by AC over 19 biases, %.4g fF by charge over swing, %.1f%% apart" \
+              $cell $side [expr {$ac * 1e15}] [expr {$charge * 1e15}] [expr {100 * [relative $ac $charge]}]]
+    expr {[relative $ac $charge] <= 0.10}
+} -result 1
+
+# fa_1 in state !A&!B&!CIN: the fallback point that the current sum must refuse
+test fa1-converged {fa_1 state !A&!B&!CIN converges and its supply currents cancel} -body {
+    set state [lindex [dict get $nominal sky130_fd_sc_hd__fa_1 record states] 0]
+    set currents [dict values [dict get $state currents]]
+    set share [expr {abs([tcl::mathop::+ {*}$currents]) / [tcl::mathfunc::max {*}[lmap current $currents {expr {abs($current)}}]]}]
+    puts [format "simulation: sky130_fd_sc_hd__fa_1 state %s, supply currents cancel to %.2g of the largest" \
+              [dict get $state when] $share]
+    list [dict get $state when] [expr {$share <= 1e-3}]
+} -result {!A&!B&!CIN 1}
+
+test fa1-fallback {the point from ngspice's transient fallback fails the current sum} -body {
+    set cell sky130_fd_sc_hd__fa_1
+    set state [lindex [roleak::logic::states [roleak::deck::view $corner $cell]] 0]
+    set session [roleak::deck::leakage $corner $cell states [list $state] name leakage_fallback]
+    set output [roleak::read_file [file join $cases fa_1_fallback output.txt]]
+    roleak::measure::leakage_record $session [dict create output $output key recorded folder recorded seconds 0]
+} -returnCodes error -match glob -result {sky130_fd_sc_hd__fa_1 state 0 (!A&!B&!CIN) in *: supply currents sum to 1.83*e-07 A, more than 0.001 of the largest (1.71*e-07 A)}
+
 cleanupTests

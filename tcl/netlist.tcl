@@ -1,0 +1,230 @@
+# Netlist with layout junction geometry
+
+namespace eval roleak::netlist {
+    variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    variable geometry {ad as pd ps}
+}
+namespace eval roleak::cmd {}
+
+proc roleak::netlist::path {cell} {
+    return [roleak::build netlists $cell.spice]
+}
+
+# Text of a cell's netlist for the decks; the layout one unless kit is asked for
+proc roleak::netlist::text {cell {netlist layout}} {
+    switch -- $netlist {
+        kit {
+            return [dict get [roleak::kit::subckt $cell] text]
+        }
+        layout {
+            set path [path $cell]
+            if {![file exists $path]} {
+                roleak::fail "$path is missing: run roleak netlists first"
+            }
+            return [roleak::read_file $path]
+        }
+    }
+    roleak::fail "netlist must be layout or kit, not $netlist"
+}
+
+# Read a SPICE number with its scale suffix (1e+06u, 0.65, 150n)
+proc roleak::netlist::number {text} {
+    variable suffixes
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    if {[regexp -nocase {^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])[a-z]*$} $text -> value suffix]} {
+        return [expr {$value * [dict get $suffixes [string tolower $suffix]]}]
+    }
+    return ""
+}
+
+# Read the device lines of one subckt's text
+#
+# Each device is a dict of name, model, drain, gate, source, bulk, the
+# numeric parameters and line (its line number in the text).
+proc roleak::netlist::devices {text label} {
+    set devices {}
+    set lines [split $text \n]
+    set count [llength $lines]
+    set inside 0
+    for {set number 0} {$number < $count} {incr number} {
+        set first [expr {$number + 1}]
+        set line [lindex $lines $number]
+        while {$number + 1 < $count && [string index [lindex $lines [expr {$number + 1}]] 0] eq "+"} {
+            incr number
+            append line " " [string range [lindex $lines $number] 1 end]
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            set inside 1
+            continue
+        }
+        if {$head eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || $head eq "" || [string index $head 0] in {* $ .}} {
+            continue
+        }
+        if {[string index $head 0] ne "x"} {
+            roleak::fail "$label:$first: element [lindex $words 0] is not a device subckt instance"
+        }
+        set nodes {}
+        set parameters {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([^=]+)=(.*)$} $word -> name value]} {
+                set value [number $value]
+                if {$value eq ""} {
+                    roleak::fail "$label:$first: cannot read \"$word\" of [lindex $words 0]"
+                }
+                dict set parameters [string tolower $name] $value
+            } elseif {[dict size $parameters]} {
+                roleak::fail "$label:$first: \"$word\" follows the parameters of [lindex $words 0]"
+            } else {
+                lappend nodes $word
+            }
+        }
+        if {[llength $nodes] != 5 || ![dict exists $parameters w] || ![dict exists $parameters l]} {
+            roleak::fail "$label:$first: cannot read device line \"[string trim $line]\""
+        }
+        lassign $nodes drain gate source bulk model
+        lappend devices [dict create name [lindex $words 0] model $model drain $drain gate $gate \
+                             source $source bulk $bulk parameters $parameters line $first]
+    }
+    return $devices
+}
+
+# Pairing key: model, gate, bulk, unordered drain and source, W and L
+proc roleak::netlist::key {device} {
+    set ends [lsort [list [dict get $device drain] [dict get $device source]]]
+    return [list [dict get $device model] [dict get $device gate] [dict get $device bulk] $ends \
+                [format %.6g [dict get $device parameters w]] [format %.6g [dict get $device parameters l]]]
+}
+
+proc roleak::netlist::describe {device} {
+    return [format "%s (%s, drain %s, gate %s, source %s, bulk %s, w %.6g, l %.6g)" \
+                [dict get $device name] [dict get $device model] [dict get $device drain] \
+                [dict get $device gate] [dict get $device source] [dict get $device bulk] \
+                [dict get $device parameters w] [dict get $device parameters l]]
+}
+
+# Pair kit devices with extracted ones, one for one, and give each kit device its geometry
+#
+# Parallel fingers share a key, so the extracted devices of a key are taken in
+# order. A pair whose drain and source are exchanged takes the geometry the
+# other way round.
+proc roleak::netlist::pair {cell kit extracted} {
+    variable geometry
+    set pool {}
+    foreach device $extracted {
+        foreach name $geometry {
+            if {![dict exists $device parameters $name]} {
+                roleak::fail "$cell: layout device [describe $device] has no $name"
+            }
+        }
+        dict lappend pool [key $device] $device
+    }
+
+    set paired {}
+    set problems {}
+    foreach device $kit {
+        set key [key $device]
+        if {![dict exists $pool $key] || ![llength [dict get $pool $key]]} {
+            lappend problems "$cell: kit device [describe $device] has no partner in the layout"
+            continue
+        }
+        set partner [lindex [dict get $pool $key] 0]
+        dict set pool $key [lrange [dict get $pool $key] 1 end]
+        set values [dict get $partner parameters]
+        if {[dict get $partner drain] ne [dict get $device drain]} {
+            set values [dict replace $values ad [dict get $values as] as [dict get $values ad] \
+                            pd [dict get $values ps] ps [dict get $values pd]]
+        }
+        dict set paired [dict get $device name] [dict filter $values script {name value} {
+            expr {$name in $geometry}
+        }]
+    }
+    dict for {key left} $pool {
+        foreach device $left {
+            lappend problems "$cell: layout device [describe $device] is left over"
+        }
+    }
+    if {[llength $problems]} {
+        roleak::fail [join $problems \n]
+    }
+    return $paired
+}
+
+# Add the paired geometry to every device line of the kit subckt
+proc roleak::netlist::annotate {cell text paired} {
+    variable geometry
+    set lines {}
+    foreach line [split [string trimright $text \n] \n] {
+        set name [lindex [regexp -all -inline {\S+} $line] 0]
+        if {[dict exists $paired $name]} {
+            if {[regexp -nocase {\m(ad|as|pd|ps)=} $line]} {
+                roleak::fail "$cell: kit device $name already carries junction geometry"
+            }
+            foreach parameter $geometry {
+                append line " $parameter=[format %.6g [dict get $paired $name $parameter]]"
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]\n
+}
+
+# Extract a cell from its .mag view with magic in batch mode
+proc roleak::netlist::extract {cell} {
+    set mag [file join [roleak::kit::folder] mag $cell.mag]
+    if {![file exists $mag]} {
+        roleak::fail "kit layout missing: $mag"
+    }
+    set magic [auto_execok magic]
+    if {$magic eq ""} {
+        roleak::fail "magic is not on PATH, so $mag cannot be extracted"
+    }
+    set rcfile [file join [roleak::kit::pdk_root] libs.tech magic [roleak::setting pdk].magicrc]
+    if {![file exists $rcfile]} {
+        roleak::fail "magic set-up missing: $rcfile"
+    }
+    set folder [roleak::build netlists extract $cell]
+    file delete -force $folder
+    file mkdir $folder
+    set output [file join $folder $cell.spice]
+    set log [file join $folder magic.log]
+    roleak::write_file [file join $folder extract.tcl] [join [list \
+        "drc off" [list load $mag] "select top cell" [list extract path $folder] "extract all" \
+        "ext2spice lvs" [list ext2spice -p $folder -o $output] "quit -noprompt"] \n]\n
+    if {[catch {exec env -C $folder {*}$magic -dnull -noconsole -rcfile $rcfile extract.tcl >& $log}]
+        || ![file exists $output]} {
+        roleak::fail "magic did not extract $mag (log $log)"
+    }
+    return $output
+}
+
+# Extract, pair and write the netlist of one cell
+proc roleak::netlist::write {cell} {
+    set subckt [roleak::kit::subckt $cell]
+    set text [dict get $subckt text]
+    if {[regexp -all -line {^\s*\.subckt\s} $text] != 1} {
+        roleak::fail "$cell instantiates other kit subckts, which the netlist stage does not pair"
+    }
+    set kit [devices $text "[roleak::kit::path spice] ($cell)"]
+    set output [extract $cell]
+    set extracted [devices [roleak::read_file $output] $output]
+    set paired [pair $cell $kit $extracted]
+    roleak::write_file [path $cell] [annotate $cell $text $paired]
+    return [dict create path [path $cell] devices [llength $kit]]
+}
+
+proc roleak::cmd::netlists {corner cells} {
+    set start [clock milliseconds]
+    foreach cell $cells {
+        set written [roleak::netlist::write $cell]
+        puts "netlists: $cell, [dict get $written devices] devices paired with the layout, [dict get $written path]"
+    }
+    puts [format "netlists: %d cells in %.1f s" [llength $cells] [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
