@@ -99,9 +99,11 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        junction is left out, and a three-state output measured with its driver off sees none of
        its drain capacitance. An AC check on the same netlist agrees with the low value.
      - high
-     - Every stage is to simulate the kit netlist with each device's diffusion geometry taken from
-       the layout.
-     - not built yet (``spec:capacitance:three-state-output``)
+     - A netlist stage extracts each cell's layout with magic, pairs its devices with the kit
+       netlist's, and writes the kit subckt with ``ad``, ``as``, ``pd`` and ``ps`` on each device.
+       Every stage simulates it. ebufn_8's Z with its driver off goes from 11.35 to 14.35 fF.
+     - ``pair-*`` and ``write-*`` in ``tests/netlist.test``, ``ac-z-off`` in
+       ``tests/simulation.test``, and the kit comparison's figures for both netlists
    * - 13
      - A quadrature stop at 1e-4 between n and n + 1 nodes leaves σ of the closed-form case
        1.9e-5 off, past the 1e-6 agreement with Python.
@@ -122,8 +124,9 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        (inv_1 at A=0: 1.18 pA against 0.125 pA delivered), and the kit's models give no gate
        current.
      - medium
-     - The leakage deck sets ``vntol=1e-12`` and ``abstol=1e-16`` rather than 1e-18 (row 18).
-       Channel current is to be attributed only at off devices, with a 1% sum check.
+     - The leakage deck sets ``abstol=1e-16`` rather than 1e-18 (row 18) and keeps the default
+       ``vntol`` (row 21). Channel current is to be attributed only at off devices, with a 1% sum
+       check.
      - ``leakage-options`` in ``tests/deck.test``; the split is not built yet
    * - 16
      - A pending row that named the delay stage's accuracy gates would put an accuracy check on
@@ -153,3 +156,28 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        and 1e-12 no supply power moved by more than 1.7e-5.
      - ``parse-solver-*`` in ``tests/measure.test``, ``leakage-options`` in
        ``tests/deck.test``, and every leakage run, which fails on a state that does not converge
+   * - 19
+     - One capacitance session held every pin and side state of a cell. mux4_2's 192 instances
+       ran for more than 12 minutes in 4.4 GB, which eight workers cannot hold.
+     - high
+     - One session per pin, saving only the ramp sources' currents, with a line as each ends.
+     - ``cap-sessions`` in ``tests/measure.test``; ``bench/capacitance.sh`` gives wall time,
+       sessions and the largest peak
+   * - 20
+     - fa_1 state !A&!B&!CIN reached its operating point only through ngspice's transient
+       fallback, whose end point leaves the supply currents 118 nA apart.
+     - high
+     - The fallback is off (row 18) and every state must pass the current sum.
+     - ``fa1-fallback`` and ``fa1-converged`` in ``tests/simulation.test``
+   * - 21
+     - ``vntol=1e-12`` stops mux4_2 (two states) and nor4b_4 converging on the netlist with
+       junction geometry; against the default it moved no supply power by more than 2e-5.
+     - medium
+     - The leakage deck keeps the default ``vntol``.
+     - ``leakage-options`` in ``tests/deck.test``, and every leakage run
+   * - 22
+     - GNU ``nproc`` lowers its count to ``OMP_NUM_THREADS``, which the flow sets to 1 for every
+       ngspice run, so every stage ran on one worker.
+     - medium
+     - The worker count is asked of ``nproc`` without the OpenMP variables.
+     - ``jobs-openmp`` in ``tests/runner.test``

@@ -53,10 +53,13 @@ proc roleak::runner::digest {path} {
     return $digests($stamp)
 }
 
+# Worker count: ROLEAK_JOBS, else the processors this process may use.
+# GNU nproc lowers its answer to OMP_NUM_THREADS, which the flow sets to 1 for
+# every ngspice run, so it is asked without the OpenMP variables.
 proc roleak::runner::jobs {} {
     if {[info exists ::env(ROLEAK_JOBS)] && $::env(ROLEAK_JOBS) ne ""} {
         set count $::env(ROLEAK_JOBS)
-    } elseif {[catch {exec nproc} count]} {
+    } elseif {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]} {
         set count 1
     }
     if {![string is integer -strict $count] || $count < 1} {

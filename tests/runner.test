@@ -112,4 +112,14 @@ test jobs-zero {a worker count of zero fails} -body {
     unset ::env(ROLEAK_JOBS)
 } -returnCodes error -result {ROLEAK_JOBS or nproc gave 0, not a worker count}
 
+test jobs-openmp {the worker count does not follow OMP_NUM_THREADS} -setup {
+    set saved [array get ::env OMP_NUM_THREADS]
+} -body {
+    set ::env(OMP_NUM_THREADS) 1
+    expr {[roleak::runner::jobs] == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}
+} -cleanup {
+    unset ::env(OMP_NUM_THREADS)
+    array set ::env $saved
+} -result 1
+
 cleanupTests

@@ -13,6 +13,7 @@ You need a Debian machine with these on PATH:
 | --- | --- |
 | tclsh 8.6 with tcllib | the flow itself |
 | ngspice 45 | every measurement |
+| magic | extracting each cell's layout for its junction geometry |
 | sta (OpenSTA 3.1) | reading the written Liberty back |
 | yosys | read by the sign-off |
 | signoff | the project's sign-off |
@@ -47,8 +48,9 @@ yet, each with its reason and measured figure.
 | --- | --- | --- |
 | Kit reader | `bin/roleak views` | `build/views/CORNER/` (header and cell records) |
 | Run-time models | `bin/roleak models` | `build/models/CORNER.spice` |
-| Leakage | `bin/roleak leakage` | `build/meas/CORNER/CELL.leak` |
-| Capacitance | `bin/roleak capacitance` | `build/meas/CORNER/CELL.cap` |
+| Netlists | `bin/roleak netlists` | `build/netlists/CELL.spice`, the kit subckt with each device's `ad`, `as`, `pd` and `ps` from the layout |
+| Leakage | `bin/roleak leakage` | `build/meas/CORNER/CELL.leak`, and under `kit/` the same for the kit's own netlist |
+| Capacitance | `bin/roleak capacitance` | `build/meas/CORNER/CELL.cap`, one ngspice session a pin, and under `kit/` the same |
 | Kit comparison | `bin/roleak compare` | `reports/kit_comparison_CORNER.csv` and `.md` |
 | Liberty writer | `bin/roleak liberty` | `build/cells/CORNER/CELL.lib` |
 | Merge | `bin/roleak merge` | `build/lib/CORNER/sky130_fd_sc_hd__CORNER.lib` |
@@ -57,3 +59,12 @@ yet, each with its reason and measured figure.
 
 Every command takes `-corner NAME` and a list of cells, and defaults to `config/cells.tcl`. The
 specification's limits are in `config/limits.tcl`, which is locked.
+
+Stages run their ngspice sessions on as many workers as `nproc` gives, or `ROLEAK_JOBS`, each
+session on one thread.
+
+## Benchmark
+
+`bash bench/capacitance.sh` runs the capacitance stage from an empty cache in
+`build/bench/capacitance` and prints its wall time, its ngspice session count and the largest
+session's peak memory. No test is timed.
