@@ -7,7 +7,7 @@ STAGE = $(ROLEAK) $(1) -corner $(CORNER) $(CELLS)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views models netlists leakage capacitance compare liberty merge readback units check reports test signoff clean
+.PHONY: all views models netlists leakage capacitance compare liberty merge readback units check reports library-qa test signoff clean
 
 all: check reports
 
@@ -44,6 +44,9 @@ units: merge
 check: readback units
 
 reports: compare
+
+library-qa:
+	CAPACITANCE=$(CAPACITANCE) $(ROLEAK) library-qa -corner $(CORNER) $(CELLS)
 
 test:
 	tclsh tests/all.tcl

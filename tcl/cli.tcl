@@ -1,6 +1,9 @@
 # Command line dispatch
 
-namespace eval roleak::cli {}
+namespace eval roleak::cli {
+    # Commands that take the whole library when no cell is named
+    variable whole {library-qa}
+}
 namespace eval roleak::cmd {}
 
 # Parse "COMMAND ?-corner NAME? ?CELL ...?" and run the stage
@@ -31,7 +34,8 @@ proc roleak::cli::main {argv} {
             }
         }
     }
-    if {![llength $cells]} {
+    variable whole
+    if {![llength $cells] && $command ni $whole} {
         set cells [roleak::setting cells]
     }
     if {[info commands ::roleak::cmd::$command] eq ""} {

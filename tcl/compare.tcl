@@ -20,20 +20,26 @@ proc roleak::compare::load {path args} {
 }
 
 # Load the records of one cell at one corner, on the layout netlist and the kit's
-proc roleak::compare::records {corner cell} {
-    set files [dict create \
-        view [roleak::build views $corner $cell.dict] \
+#
+# Parts names the measurements to load: leak and kit_leak, and cap and kit_cap.
+proc roleak::compare::records {corner cell {parts {leak kit_leak cap kit_cap}}} {
+    set all [dict create \
         leak [roleak::measure::record_path leakage $corner $cell] \
         cap  [roleak::measure::record_path capacitance $corner $cell] \
         kit_leak [roleak::measure::record_path leakage $corner $cell kit] \
         kit_cap  [roleak::measure::record_path capacitance $corner $cell kit]]
-    set records [dict create view [load [dict get $files view] name inputs outputs shipped_leakage \
-                                       shipped_capacitance]]
-    foreach part {leak kit_leak} {
-        dict set records $part [load [dict get $files $part] cell corner key states]
+    set files [dict create view [roleak::build views $corner $cell.dict]]
+    foreach part $parts {
+        dict set files $part [dict get $all $part]
     }
-    foreach part {cap kit_cap} {
-        dict set records $part [load [dict get $files $part] cell corner pins]
+    set records [dict create view [load [dict get $files view] name inputs outputs shipped_leakage \
+                                       shipped_cell_leakage shipped_capacitance]]
+    foreach part $parts {
+        if {$part in {leak kit_leak}} {
+            dict set records $part [load [dict get $files $part] cell corner key states]
+        } else {
+            dict set records $part [load [dict get $files $part] cell corner pins]
+        }
     }
     dict for {part record} $records {
         set name [expr {$part eq "view" ? "name" : "cell"}]
@@ -44,7 +50,7 @@ proc roleak::compare::records {corner cell} {
             roleak::fail "[dict get $files $part]: measured at [dict get $record corner], not $corner"
         }
     }
-    foreach part {leak kit_leak} {
+    foreach part [lsearch -all -inline -glob $parts *leak] {
         foreach state [dict get $records $part states] {
             foreach key {index vector when class power power_vpwr power_vpb} {
                 if {![dict exists $state $key]} {
@@ -75,7 +81,7 @@ proc roleak::compare::match {cell states shipped} {
         set when [dict get $entry when]
         set hits {}
         foreach state $states {
-            if {[roleak::logic::satisfies $when [dict get $state vector]]} {
+            if {$when eq "" || [roleak::logic::satisfies $when [dict get $state vector]]} {
                 lappend hits $state
             }
         }
@@ -120,6 +126,31 @@ proc roleak::compare::cell {cell states shipped} {
             power_vpwr [dict get $state power_vpwr] power_vpb [dict get $state power_vpb]]
     }
     return [dict create median [median $sizes] states $rows]
+}
+
+# Shipped leakage_power groups of a view
+#
+# A cell with one state and no leakage_power group (conb_1, macro_sparecell) is
+# held against its cell_leakage_power, which is then that state's figure.
+proc roleak::compare::shipped {view states} {
+    set shipped [dict get $view shipped_leakage]
+    if {[llength $shipped] || [llength $states] != 1} {
+        return $shipped
+    }
+    return [list [dict create when "" value [dict get $view shipped_cell_leakage]]]
+}
+
+# Leakage comparison of one cell on both netlists
+proc roleak::compare::leakage {cell records} {
+    set view [dict get $records view]
+    set leak [dict get $records leak]
+    set result [cell $cell [dict get $leak states] [shipped $view [dict get $leak states]]]
+    set kit [cell $cell [dict get $records kit_leak states] [shipped $view [dict get $records kit_leak states]]]
+    dict set result cell $cell
+    dict set result key [dict get $leak key]
+    dict set result kit_median [dict get $kit median]
+    dict set result kit_states [dict get $kit states]
+    return $result
 }
 
 # Decide the merge gate on a kit median (a fraction)
@@ -253,32 +284,29 @@ proc roleak::compare::write_markdown {path corner made results} {
 
 proc roleak::cmd::compare {corner cells} {
     set results {}
+    set refused {}
     foreach cell $cells {
-        set records [roleak::compare::records $corner $cell]
-        set view [dict get $records view]
-        set leak [dict get $records leak]
-        set result [roleak::compare::cell $cell [dict get $leak states] [dict get $view shipped_leakage]]
-        set kit [roleak::compare::cell $cell [dict get $records kit_leak states] [dict get $view shipped_leakage]]
-        dict set result cell $cell
-        dict set result key [dict get $leak key]
-        dict set result kit_median [dict get $kit median]
-        dict set result kit_states [dict get $kit states]
-        dict set result capacitance [roleak::compare::capacitance_rows $view [dict get $records cap] \
-                                         [dict get $records kit_cap]]
+        file delete [roleak::build meas $corner $cell.cmp]
+        roleak::attempt refused $cell {
+            set records [roleak::compare::records $corner $cell]
+            set result [roleak::compare::leakage $cell $records]
+            dict set result capacitance [roleak::compare::capacitance_rows [dict get $records view] \
+                                             [dict get $records cap] [dict get $records kit_cap]]
 
-        # Save the comparison for the merge
-        roleak::save_record [roleak::build meas $corner $cell.cmp] [dict create \
-            cell $cell corner $corner key [dict get $leak key] \
-            median [dict get $result median] \
-            median_pct [expr {100.0 * [dict get $result median]}] \
-            kit_netlist_median [dict get $kit median] \
-            states [lmap row [dict get $result states] {
-                dict filter $row key index when class measured shipped error
-            }]]
-        puts "compare: $cell kit median [roleak::compare::percent [dict get $result median]]\
-            over [llength [dict get $result states]] states\
-            ([roleak::compare::percent [dict get $kit median]] on the kit netlist)"
-        lappend results $result
+            # Save the comparison for the merge
+            roleak::save_record [roleak::build meas $corner $cell.cmp] [dict create \
+                cell $cell corner $corner key [dict get $result key] \
+                median [dict get $result median] \
+                median_pct [expr {100.0 * [dict get $result median]}] \
+                kit_netlist_median [dict get $result kit_median] \
+                states [lmap row [dict get $result states] {
+                    dict filter $row key index when class measured shipped error
+                }]]
+            puts "compare: $cell kit median [roleak::compare::percent [dict get $result median]]\
+                over [llength [dict get $result states]] states\
+                ([roleak::compare::percent [dict get $result kit_median]] on the kit netlist)"
+            lappend results $result
+        }
     }
 
     # Write the reports
@@ -288,4 +316,5 @@ proc roleak::cmd::compare {corner cells} {
     roleak::compare::write_csv $stem.csv $corner "[string map {` ""} $made]." $results
     roleak::compare::write_markdown $stem.md $corner "$made and the leakage sessions named in the table." $results
     puts "compare: wrote $stem.csv and $stem.md"
+    roleak::settle compare $corner $cells $refused
 }

@@ -1,7 +1,6 @@
 # Deck writer
 
 namespace eval roleak::deck {
-    variable supplies {VPWR VPB VGND VNB}
     variable end roleak-end
 
     # Capacitance ramps (s): rise, settle, fall, settle, with one window per edge
@@ -33,27 +32,53 @@ proc roleak::deck::header {corner} {
     return [roleak::load_record $path]
 }
 
-# Bind the four supplies by port name to the header's voltage_map
+# Bind every pg_pin of the cell to the header's voltage_map
+#
+# The leakage deck reads each supply's current in a frame where its rail is at
+# 0 V, one frame at VGND and one at VPWR. Every shipped corner maps KAPWR,
+# LOWLVPWR and VPWRIN to VPWR's voltage, so a supply at a third level is refused.
 proc roleak::deck::supplies {header view} {
-    variable supplies
+    set cell [dict get $view name]
     set map [dict get $header voltage_map]
     set bound {}
-    foreach name $supplies {
-        if {$name ni [dict get $view ports]} {
-            roleak::fail "[dict get $view name] has no supply port $name"
+
+    # Keep the customary four first, so the source lines of a plain cell stay in one order
+    set order {VPWR VPB VGND VNB}
+    foreach port [dict get $view ports] {
+        if {$port ni $order} {
+            lappend order $port
+        }
+    }
+    foreach port $order {
+        if {$port ni [dict get $view ports] || ![dict exists $view pg_pins $port]} {
+            continue
+        }
+        set name $port
+        if {[dict exists $view pg_pins $port voltage_name]} {
+            set name [dict get $view pg_pins $port voltage_name]
         }
         if {![dict exists $map $name]} {
-            roleak::fail "the header of [dict get $header library] has no voltage_map for $name"
+            roleak::fail "$cell: pg_pin $port (voltage_name $name) has no voltage_map in the header of\
+                [dict get $header library]"
         }
-        dict set bound $name [expr {double([dict get $map $name])}]
+        dict set bound $port [expr {double([dict get $map $name])}]
+    }
+    foreach name {VPWR VGND} {
+        if {![dict exists $bound $name]} {
+            roleak::fail "$cell has no supply port $name"
+        }
+    }
+    dict for {port volts} $bound {
+        if {$volts != 0.0 && $volts != [dict get $bound VPWR]} {
+            roleak::fail "$cell: pg_pin $port is at $volts V, neither 0 V nor VPWR's [dict get $bound VPWR] V"
+        }
     }
     return $bound
 }
 
 # Check that every port is a supply, an input or an output
-proc roleak::deck::ports {view} {
-    variable supplies
-    set known [concat $supplies [dict get $view inputs] [dict get $view outputs]]
+proc roleak::deck::ports {view bound} {
+    set known [concat [dict keys $bound] [dict get $view inputs] [dict get $view outputs]]
     foreach port [dict get $view ports] {
         if {$port ni $known} {
             roleak::fail "[dict get $view name]: port $port is neither a supply nor a pin of the view"
@@ -145,7 +170,7 @@ proc roleak::deck::leakage {corner cell args} {
     set view [view $corner $cell]
     set header [header $corner]
     set bound [supplies $header $view]
-    set ports [ports $view]
+    set ports [ports $view $bound]
     set states [dict get $options states]
     if {![llength $states]} {
         set states [roleak::logic::states $view]
@@ -251,7 +276,7 @@ proc roleak::deck::capacitance {corner cell args} {
     set view [view $corner $cell]
     set header [header $corner]
     set bound [supplies $header $view]
-    set ports [ports $view]
+    set ports [ports $view $bound]
     set low [dict get $bound VGND]
     set high [dict get $bound VPWR]
     set samples [lmap sample [samples $view] {
@@ -329,7 +354,7 @@ proc roleak::deck::ac_capacitance {corner cell pin side args} {
     set view [view $corner $cell]
     set header [header $corner]
     set bound [supplies $header $view]
-    set ports [ports $view]
+    set ports [ports $view $bound]
     set low [dict get $bound VGND]
     set high [dict get $bound VPWR]
     set count [dict get $ac biases]

@@ -445,22 +445,31 @@ proc roleak::kit::view {corner cell} {
         shipped_capacitance $capacitances]
 }
 
-# Write the header record and one view per cell
-proc roleak::cmd::views {corner cells} {
+# Write the header record and one view per cell; answer the refused cells
+proc roleak::kit::views {corner cells} {
     set start [clock milliseconds]
     set folder [roleak::build views $corner]
     set header [roleak::kit::header $corner]
     roleak::save_record [file join $folder header.dict] $header
     puts "views $corner: header of [dict get $header library]"
+    set refused {}
     foreach cell $cells {
-        set view [roleak::kit::view $corner $cell]
-        set states [roleak::logic::states $view]
-        set classes [lsort -unique [lmap state $states {dict get $state class}]]
-        roleak::save_record [file join $folder $cell.dict] $view
-        puts "views $corner: $cell, inputs [join [dict get $view inputs] {, }],\
-            [llength $states] states in [llength $classes] classes,\
-            [llength [dict get $view shipped_leakage]] shipped leakage groups"
+        file delete [file join $folder $cell.dict]
+        roleak::attempt refused $cell {
+            set view [roleak::kit::view $corner $cell]
+            set states [roleak::logic::states $view]
+            set classes [lsort -unique [lmap state $states {dict get $state class}]]
+            roleak::save_record [file join $folder $cell.dict] $view
+            puts "views $corner: $cell, inputs [join [dict get $view inputs] {, }],\
+                [llength $states] states in [llength $classes] classes,\
+                [llength [dict get $view shipped_leakage]] shipped leakage groups"
+        }
     }
     puts [format "views %s: %d cells in %.2f s" $corner [llength $cells] \
               [expr {([clock milliseconds] - $start) / 1000.0}]]
+    return $refused
+}
+
+proc roleak::cmd::views {corner cells} {
+    roleak::settle views $corner $cells [roleak::kit::views $corner $cells]
 }

@@ -63,7 +63,7 @@ proc roleak::measure::records {output marker names} {
 # Parse a leakage session: two complete records per state
 #
 # The ground record (VGND at 0 V) gives the output voltages and the currents
-# of VGND and VNB, the power record (VPWR at 0 V) those of VPWR and VPB.
+# of the supplies at 0 V, the power record (VPWR at 0 V) those of the others.
 proc roleak::measure::parse_leakage {session output} {
     variable input_volts
     set names [dict get $session names]
@@ -90,9 +90,11 @@ proc roleak::measure::parse_leakage {session output} {
             }
         }
         set values [dict get $frames ground $index]
-        foreach supply {VPWR VPB} {
-            set name i(v[string tolower $supply])
-            dict set values $name [dict get $frames power $index $name]
+        dict for {supply volts} $supplies {
+            if {$volts != 0.0} {
+                set name i(v[string tolower $supply])
+                dict set values $name [dict get $frames power $index $name]
+            }
         }
         lappend parsed $index $values
     }
@@ -112,8 +114,8 @@ proc roleak::measure::state {state values supplies} {
     set low [dict get $supplies VGND]
     set high [dict get $supplies VPWR]
     set swing [expr {$high - $low}]
-    if {$low != 0.0 || [dict get $supplies VNB] != 0.0} {
-        roleak::fail "VGND and VNB must be at 0 V for the leakage power sum"
+    if {$low != 0.0} {
+        roleak::fail "VGND must be at 0 V for the leakage power sum"
     }
 
     # A source's current flows into its positive node, so the delivered current is its negative
@@ -147,11 +149,19 @@ proc roleak::measure::state {state values supplies} {
         dict set outputs $output [dict create expect $expect voltage $volts floating 0]
     }
 
-    set powerVpwr [expr {[dict get $supplies VPWR] * [dict get $currents VPWR]}]
-    set powerVpb [expr {[dict get $supplies VPB] * [dict get $currents VPB]}]
+    # Sum V times I over the supplies; VPWR and VPB are also kept apart
+    set parts {}
+    set power 0.0
+    dict for {supply volts} $supplies {
+        if {$volts != 0.0} {
+            dict set parts $supply [expr {$volts * [dict get $currents $supply]}]
+            set power [expr {$power + [dict get $parts $supply]}]
+        }
+    }
+    set powerVpb [expr {[dict exists $parts VPB] ? [dict get $parts VPB] : 0.0}]
     return [dict create index [dict get $state index] vector [dict get $state vector] \
                 when [dict get $state when] class [dict get $state class] currents $currents \
-                power [expr {$powerVpwr + $powerVpb}] power_vpwr $powerVpwr power_vpb $powerVpb \
+                power $power power_vpwr [dict get $parts VPWR] power_vpb $powerVpb parts $parts \
                 outputs $outputs]
 }
 
@@ -297,28 +307,47 @@ proc roleak::measure::sessions {kind corner cell options} {
 #
 # Options go to the deck writer. Each entry of the answer holds the cell, its
 # sessions and results (the first of each also as session and result), and
-# either the record or the error (failed 1).
+# either the record or the reason that the cell failed (failed 1). A cell whose
+# decks cannot be written or whose session fails is failed alone.
 proc roleak::measure::run {kind corner cells {options {}}} {
     set sessions {}
     set owners {}
+    set refused {}
     foreach cell $cells {
-        foreach session [sessions $kind $corner $cell $options] {
+        if {[catch {sessions $kind $corner $cell $options} own]} {
+            dict set refused $cell $own
+            continue
+        }
+        foreach session $own {
             dict set session check [list roleak::measure::parse_$kind $session]
             lappend sessions $session
             lappend owners $cell
         }
     }
-    set results [roleak::runner::run $sessions]
+    set results [roleak::runner::run_each $sessions]
 
     set grouped {}
     foreach cell $owners session $sessions result $results {
         dict lappend grouped $cell [list $session $result]
     }
     set outcome {}
-    dict for {cell pairs} $grouped {
+    foreach cell $cells {
+        if {[dict exists $refused $cell]} {
+            lappend outcome [dict create cell $cell sessions {} results {} session {} result {} \
+                                 failed 1 record [dict get $refused $cell]]
+            continue
+        }
+        set pairs [dict get $grouped $cell]
         set own [lmap pair $pairs {lindex $pair 0}]
         set done [lmap pair $pairs {lindex $pair 1}]
-        if {$kind eq "capacitance"} {
+        set errors [lmap result $done {
+            if {[dict get $result error] eq ""} { continue }
+            dict get $result error
+        }]
+        if {[llength $errors]} {
+            set failed 1
+            set record [join $errors \n]
+        } elseif {$kind eq "capacitance"} {
             set failed [catch {capacitance_record $own $done} record]
         } else {
             set failed [catch {${kind}_record [lindex $own 0] [lindex $done 0]} record]
@@ -338,17 +367,21 @@ proc roleak::measure::record_path {kind corner cell {netlist layout}} {
     return [roleak::build meas $corner $cell.$extension]
 }
 
-# Run a stage on both netlists and record the cells that pass
+# Run a stage on both netlists, record the cells that pass and answer the refused ones
 proc roleak::measure::stage {kind corner cells} {
     set start [clock milliseconds]
-    set failures {}
+    set refused {}
     foreach netlist {layout kit} {
         foreach entry [run $kind $corner $cells [list netlist $netlist]] {
             dict with entry {}
             set path [record_path $kind $corner $cell $netlist]
             if {$failed} {
                 file delete $path
-                lappend failures $record
+                set reason "on the $netlist netlist: $record"
+                if {[dict exists $refused $cell]} {
+                    set reason "[dict get $refused $cell]\n$reason"
+                }
+                dict set refused $cell $reason
                 continue
             }
             dict set record netlist $netlist
@@ -362,9 +395,7 @@ proc roleak::measure::stage {kind corner cells} {
     }
     puts [format "%s %s: %d cells in %.1f s, %d ngspice sessions run" $kind $corner [llength $cells] \
               [expr {([clock milliseconds] - $start) / 1000.0}] [roleak::runner::launched]]
-    if {[llength $failures]} {
-        roleak::fail [join $failures \n]
-    }
+    return $refused
 }
 
 proc roleak::measure::Summary {kind record} {
@@ -381,9 +412,9 @@ proc roleak::measure::Summary {kind record} {
 }
 
 proc roleak::cmd::leakage {corner cells} {
-    roleak::measure::stage leakage $corner $cells
+    roleak::settle leakage $corner $cells [roleak::measure::stage leakage $corner $cells]
 }
 
 proc roleak::cmd::capacitance {corner cells} {
-    roleak::measure::stage capacitance $corner $cells
+    roleak::settle capacitance $corner $cells [roleak::measure::stage capacitance $corner $cells]
 }

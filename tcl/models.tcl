@@ -106,6 +106,25 @@ proc roleak::models::block {text device} {
     return ""
 }
 
+# Top-level .param statements of a file, outside every .subckt block
+proc roleak::models::globals {text} {
+    set kept {}
+    set inside 0
+    foreach statement [statements $text] {
+        set keyword [string tolower [lindex [regexp -all -inline {\S+} $statement] 0]]
+        switch -- $keyword {
+            .subckt { set inside 1 }
+            .ends   { set inside 0 }
+            .param {
+                if {!$inside} {
+                    lappend kept $statement
+                }
+            }
+        }
+    }
+    return $kept
+}
+
 # Find where each device is defined among the files of a section
 proc roleak::models::sources {files devices} {
     set found {}
@@ -117,26 +136,27 @@ proc roleak::models::sources {files devices} {
             }
         }
     }
-    foreach device $devices {
-        if {![dict exists $found $device]} {
-            roleak::fail "the kit defines no device $device"
-        }
-    }
     return $found
 }
 
 # Write the run-time model file for a corner and the devices of its cells
+#
+# A cell whose view is missing or whose device the kit does not define is
+# refused; the answer is the dict of refused cells and their reasons.
 proc roleak::models::write {corner cells} {
     set process [dict get [roleak::corner $corner] process]
     set library [library]
     set section [section $library $process]
 
     # Collect the devices of the listed cells
-    set devices {}
+    set refused {}
+    set owned {}
     foreach cell $cells {
-        lappend devices {*}[dict get [roleak::deck::view $corner $cell] devices]
+        roleak::attempt refused $cell {
+            dict set owned $cell [dict get [roleak::deck::view $corner $cell] devices]
+        }
     }
-    set devices [lsort -unique $devices]
+    set devices [lsort -unique [concat {*}[dict values $owned]]]
 
     # Split the section into parameter files and model files
     set parameters {}
@@ -150,6 +170,19 @@ proc roleak::models::write {corner cells} {
         }
     }
 
+    # Refuse the cells of a device that the section's files do not define
+    set found [sources $files $devices]
+    dict for {cell own} $owned {
+        set missing [lmap device $own {
+            if {[dict exists $found $device]} { continue }
+            set device
+        }]
+        if {[llength $missing]} {
+            dict set refused $cell "the kit defines no device [join $missing {, }] in section $process"
+        }
+    }
+    set devices [lsort [dict keys $found]]
+
     # Copy the section parameters and parameter files
     set parts [list "* Roleak run-time models for $corner" \
                    "* section $process of [label $library]" \
@@ -161,7 +194,7 @@ proc roleak::models::write {corner cells} {
 
     # Copy each device, with its whole file when the file is its own
     set copied {}
-    dict for {device source} [sources $files $devices] {
+    dict for {device source} $found {
         if {[string match ${device}__* [file tail $source]] || [string match $device.* [file tail $source]]} {
             foreach path $files {
                 set tail [file tail $path]
@@ -171,11 +204,22 @@ proc roleak::models::write {corner cells} {
                 }
             }
         } else {
-            lappend parts "* [label $source]: $device" [block [roleak::read_file $source] $device] ""
+
+            # Take the file's own parameters along, which its blocks may use (tc1rsgpu)
+            set text [roleak::read_file $source]
+            if {$source ni $copied} {
+                lappend copied $source
+                set params [globals $text]
+                if {[llength $params]} {
+                    lappend parts "* [label $source]: parameters" {*}$params ""
+                }
+            }
+            lappend parts "* [label $source]: $device" [block $text $device] ""
         }
     }
 
-    return [roleak::write_file [path $corner] [join $parts \n]]
+    roleak::write_file [path $corner] [join $parts \n]
+    return $refused
 }
 
 # Name the subckts that a model file defines
@@ -188,6 +232,8 @@ proc roleak::models::defined {path} {
 }
 
 proc roleak::cmd::models {corner cells} {
-    set path [roleak::models::write $corner $cells]
+    set refused [roleak::models::write $corner $cells]
+    set path [roleak::models::path $corner]
     puts "models $corner: [file size $path] bytes, [llength [roleak::models::defined $path]] subckts in $path"
+    roleak::settle models $corner $cells $refused
 }

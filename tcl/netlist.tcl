@@ -42,9 +42,12 @@ proc roleak::netlist::number {text} {
 # Read the device lines of one subckt's text
 #
 # Each device is a dict of name, model, drain, gate, source, bulk, the
-# numeric parameters and line (its line number in the text).
+# numeric parameters and line (its line number in the text). A two-terminal
+# device, the poly resistor of conb_1, has its ends as drain and source and
+# no gate or bulk.
 proc roleak::netlist::devices {text label} {
     set devices {}
+    set resistors {}
     set lines [split $text \n]
     set count [llength $lines]
     set inside 0
@@ -68,6 +71,10 @@ proc roleak::netlist::devices {text label} {
         if {!$inside || $head eq "" || [string index $head 0] in {* $ .}} {
             continue
         }
+        if {[string index $head 0] eq "r" && [llength $words] >= 3} {
+            lappend resistors [list [lindex $words 0] [lindex $words 1] [lindex $words 2] $first]
+            continue
+        }
         if {[string index $head 0] ne "x"} {
             roleak::fail "$label:$first: element [lindex $words 0] is not a device subckt instance"
         }
@@ -86,12 +93,34 @@ proc roleak::netlist::devices {text label} {
                 lappend nodes $word
             }
         }
-        if {[llength $nodes] != 5 || ![dict exists $parameters w] || ![dict exists $parameters l]} {
+        if {[llength $nodes] ni {3 5} || ![dict exists $parameters w] || ![dict exists $parameters l]} {
             roleak::fail "$label:$first: cannot read device line \"[string trim $line]\""
         }
-        lassign $nodes drain gate source bulk model
+        if {[llength $nodes] == 3} {
+            lassign $nodes drain source model
+            set gate ""
+            set bulk ""
+        } else {
+            lassign $nodes drain gate source bulk model
+        }
         lappend devices [dict create name [lindex $words 0] model $model drain $drain gate $gate \
                              source $source bulk $bulk parameters $parameters line $first]
+    }
+
+    # Drop the metal resistors that magic writes for a probe pad (probe_p_8,
+    # probec_p_8), which have both ends on one net or one end on nothing else,
+    # so they carry no current
+    set used {}
+    foreach device $devices {
+        foreach terminal {drain gate source bulk} {
+            dict incr used [dict get $device $terminal]
+        }
+    }
+    foreach resistor $resistors {
+        lassign $resistor name one other line
+        if {$one ne $other && [dict exists $used $one] && [dict exists $used $other]} {
+            roleak::fail "$label:$line: element $name is not a device subckt instance"
+        }
     }
     return $devices
 }
@@ -104,10 +133,72 @@ proc roleak::netlist::key {device} {
 }
 
 proc roleak::netlist::describe {device} {
+    if {[dict get $device gate] eq ""} {
+        return [format "%s (%s, ends %s and %s, w %.6g, l %.6g)" \
+                    [dict get $device name] [dict get $device model] [dict get $device drain] \
+                    [dict get $device source] [dict get $device parameters w] [dict get $device parameters l]]
+    }
     return [format "%s (%s, drain %s, gate %s, source %s, bulk %s, w %.6g, l %.6g)" \
                 [dict get $device name] [dict get $device model] [dict get $device drain] \
                 [dict get $device gate] [dict get $device source] [dict get $device bulk] \
                 [dict get $device parameters w] [dict get $device parameters l]]
+}
+
+# Nets of a device list, each with the devices and terminals that touch it
+proc roleak::netlist::touches {devices} {
+    set nets {}
+    foreach device $devices {
+        set size [format "%.6g %.6g" [dict get $device parameters w] [dict get $device parameters l]]
+        foreach {terminal role} {drain end source end gate gate bulk bulk} {
+            set net [dict get $device $terminal]
+            if {$net ne ""} {
+                dict lappend nets $net [list [dict get $device model] $role $size]
+            }
+        }
+    }
+    return [dict map {net uses} $nets {lsort $uses}]
+}
+
+# Give layout nets that the kit names otherwise the kit's names
+#
+# magic names an internal net after a layout label where one is drawn (nor4bb_4
+# calls a_27_297# k). A net named on one side only is renamed when exactly one
+# net of the other side touches the same devices in the same way. Ports are
+# never renamed. A net that the kit splits and the layout joins finds no
+# partner and stays as it is.
+proc roleak::netlist::rename {kit extracted ports} {
+    set kitNets [touches $kit]
+    set layoutNets [touches $extracted]
+    set kitOnly [lmap net [dict keys $kitNets] {
+        if {[dict exists $layoutNets $net] || $net in $ports} { continue }
+        set net
+    }]
+    set map {}
+    foreach net [dict keys $layoutNets] {
+        if {[dict exists $kitNets $net] || $net in $ports} {
+            continue
+        }
+        set matches [lmap candidate $kitOnly {
+            if {[dict get $kitNets $candidate] ne [dict get $layoutNets $net]} { continue }
+            set candidate
+        }]
+        if {[llength $matches] == 1} {
+            dict set map $net [lindex $matches 0]
+        }
+    }
+    if {[llength [lsort -unique [dict values $map]]] != [dict size $map]} {
+        return [list $extracted {}]
+    }
+    set renamed [lmap device $extracted {
+        foreach terminal {drain gate source bulk} {
+            set net [dict get $device $terminal]
+            if {[dict exists $map $net]} {
+                dict set device $terminal [dict get $map $net]
+            }
+        }
+        set device
+    }]
+    return [list $renamed $map]
 }
 
 # Pair kit devices with extracted ones, one for one, and give each kit device its geometry
@@ -119,6 +210,10 @@ proc roleak::netlist::pair {cell kit extracted} {
     variable geometry
     set pool {}
     foreach device $extracted {
+        if {[dict get $device gate] eq ""} {
+            dict lappend pool [key $device] $device
+            continue
+        }
         foreach name $geometry {
             if {![dict exists $device parameters $name]} {
                 roleak::fail "$cell: layout device [describe $device] has no $name"
@@ -138,6 +233,12 @@ proc roleak::netlist::pair {cell kit extracted} {
         set partner [lindex [dict get $pool $key] 0]
         dict set pool $key [lrange [dict get $pool $key] 1 end]
         set values [dict get $partner parameters]
+        if {[dict get $device gate] eq ""} {
+
+            # A resistor pairs but takes no junction geometry
+            dict set paired [dict get $device name] {}
+            continue
+        }
         if {[dict get $partner drain] ne [dict get $device drain]} {
             set values [dict replace $values ad [dict get $values as] as [dict get $values ad] \
                             pd [dict get $values ps] ps [dict get $values pd]]
@@ -152,6 +253,19 @@ proc roleak::netlist::pair {cell kit extracted} {
         }
     }
     if {[llength $problems]} {
+
+        # Name the nets that only one side has, which is where the two part
+        set kitNets [touches $kit]
+        set layoutNets [touches $extracted]
+        foreach {side nets others} [list layout $layoutNets $kitNets kit $kitNets $layoutNets] {
+            set only [lmap net [dict keys $nets] {
+                if {[dict exists $others $net]} { continue }
+                set net
+            }]
+            if {[llength $only]} {
+                set problems [linsert $problems 0 "$cell: $side nets not in the [expr {$side eq "kit" ? "layout" : "kit"}]: [join $only {, }]"]
+            }
+        }
         roleak::fail [join $problems \n]
     }
     return $paired
@@ -163,7 +277,7 @@ proc roleak::netlist::annotate {cell text paired} {
     set lines {}
     foreach line [split [string trimright $text \n] \n] {
         set name [lindex [regexp -all -inline {\S+} $line] 0]
-        if {[dict exists $paired $name]} {
+        if {[dict exists $paired $name] && [dict size [dict get $paired $name]]} {
             if {[regexp -nocase {\m(ad|as|pd|ps)=} $line]} {
                 roleak::fail "$cell: kit device $name already carries junction geometry"
             }
@@ -206,25 +320,91 @@ proc roleak::netlist::extract {cell} {
 }
 
 # Extract, pair and write the netlist of one cell
+#
+# A cell built of other kit cells (macro_sparecell) keeps its own block as the
+# kit has it and takes each child's netlist, which is paired with the child's
+# own layout. Such a cell may hold no device of its own.
 proc roleak::netlist::write {cell} {
+    set netlists [roleak::kit::Netlists]
     set subckt [roleak::kit::subckt $cell]
-    set text [dict get $subckt text]
-    if {[regexp -all -line {^\s*\.subckt\s} $text] != 1} {
-        roleak::fail "$cell instantiates other kit subckts, which the netlist stage does not pair"
+    set entry [dict get $netlists $cell]
+    set children {}
+    set own 0
+    foreach instance [dict get $entry instances] {
+        set model [lindex $instance 1]
+        if {[dict exists $netlists $model]} {
+            if {$model ni $children} {
+                lappend children $model
+            }
+        } else {
+            incr own
+        }
     }
-    set kit [devices $text "[roleak::kit::path spice] ($cell)"]
-    set output [extract $cell]
-    set extracted [devices [roleak::read_file $output] $output]
-    set paired [pair $cell $kit $extracted]
-    roleak::write_file [path $cell] [annotate $cell $text $paired]
-    return [dict create path [path $cell] devices [llength $kit]]
+    if {![llength $children]} {
+        set text [dict get $subckt text]
+        set kit [devices $text "[roleak::kit::path spice] ($cell)"]
+        set output [extract $cell]
+        lassign [rename $kit [devices [roleak::read_file $output] $output] [dict get $subckt ports]] \
+            extracted renamed
+        set paired [pair $cell $kit $extracted]
+        roleak::write_file [path $cell] [annotate $cell $text $paired]
+        return [dict create path [path $cell] devices [llength $kit] renamed $renamed]
+    }
+    if {$own} {
+        roleak::fail "$cell holds $own devices of its own beside the kit cells [join $children {, }],\
+            which the netlist stage does not pair"
+    }
+
+    # Join the cell's block and its children's netlists, each subckt once
+    set blocks [dict create $cell [join [dict get $entry text] \n]]
+    set count 0
+    foreach child $children {
+        set written [write $child]
+        incr count [dict get $written devices]
+        dict for {name block} [blocks [roleak::read_file [dict get $written path]]] {
+            if {![dict exists $blocks $name]} {
+                dict set blocks $name $block
+            }
+        }
+    }
+    roleak::write_file [path $cell] [join [dict values $blocks] \n]\n
+    return [dict create path [path $cell] devices $count renamed {}]
+}
+
+# Split a netlist into its .subckt blocks by name
+proc roleak::netlist::blocks {text} {
+    set blocks {}
+    set name ""
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            dict set blocks $name $line
+        } elseif {$name ne ""} {
+            dict append blocks $name \n$line
+            if {[regexp -nocase {^\s*\.ends\M} $line]} {
+                set name ""
+            }
+        }
+    }
+    return $blocks
+}
+
+# Write the netlist of every cell; answer the refused cells
+proc roleak::netlist::write_all {corner cells} {
+    set start [clock milliseconds]
+    set refused {}
+    foreach cell $cells {
+        file delete [roleak::netlist::path $cell]
+        roleak::attempt refused $cell {
+            set written [roleak::netlist::write $cell]
+            set renamed [lmap {layout kit} [dict get $written renamed] {string cat $layout " as " $kit}]
+            puts "netlists: $cell, [dict get $written devices] devices paired with the layout,\
+                [expr {[llength $renamed] ? "layout nets [join $renamed {, }], " : ""}][dict get $written path]"
+        }
+    }
+    puts [format "netlists: %d cells in %.1f s" [llength $cells] [expr {([clock milliseconds] - $start) / 1000.0}]]
+    return $refused
 }
 
 proc roleak::cmd::netlists {corner cells} {
-    set start [clock milliseconds]
-    foreach cell $cells {
-        set written [roleak::netlist::write $cell]
-        puts "netlists: $cell, [dict get $written devices] devices paired with the layout, [dict get $written path]"
-    }
-    puts [format "netlists: %d cells in %.1f s" [llength $cells] [expr {([clock milliseconds] - $start) / 1000.0}]]
+    roleak::settle netlists $corner $cells [roleak::netlist::write_all $corner $cells]
 }

@@ -126,9 +126,42 @@ proc roleak::load_record {path} {
     return $record
 }
 
+# Run a stage's work on one cell, keeping the reason if it cannot be done
+#
+# The reason lands in the named dict under the cell. A flow error gives its
+# message, and any other error its message marked as internal, so that one odd
+# cell never stops the others.
+proc roleak::attempt {refusedName cell script} {
+    upvar 1 $refusedName refused
+    set code [catch {uplevel 1 $script} message options]
+    if {$code == 1} {
+        if {[dict get $options -errorcode] ne "ROLEAK"} {
+            set message "internal error: $message"
+        }
+        dict set refused $cell $message
+        return 0
+    }
+    if {$code != 0} {
+        return -options $options $message
+    }
+    return 1
+}
+
+# Report a stage's refused cells and fail with the counts if there are any
+proc roleak::settle {stage corner cells refused} {
+    if {![dict size $refused]} {
+        return
+    }
+    dict for {cell reason} $refused {
+        puts "$stage $corner: refused $cell: [join [split $reason \n] "\n    "]"
+    }
+    fail [format "%s %s: %d of %d cells done, %d refused" $stage $corner \
+              [expr {[llength $cells] - [dict size $refused]}] [llength $cells] [dict size $refused]]
+}
+
 # Load the stages
 apply {{folder} {
-    foreach part {logic liberty kit netlist models deck runner measure compare writer readback cli} {
+    foreach part {logic liberty kit netlist models deck runner measure compare writer readback qa cli} {
         set path [file join $folder $part.tcl]
         if {[file exists $path]} {
             uplevel #0 [list source $path]

@@ -76,12 +76,27 @@ proc roleak::runner::check {session output} {
     return $message
 }
 
+# Run sessions and fail on the first session that failed
+proc roleak::runner::run {sessions} {
+    set results [run_each $sessions]
+    set failures [lmap result $results {
+        if {[dict get $result error] eq ""} { continue }
+        dict get $result error
+    }]
+    if {[llength $failures]} {
+        roleak::fail [join $failures \n]
+    }
+    return $results
+}
+
 # Run sessions, reusing cached results; return one result per session
 #
 # A session is a dict of deck (path), files (name and path of each file the
 # deck includes) and check (a command that takes the output and fails when it
-# is incomplete). A result adds key, folder, output, seconds and cached.
-proc roleak::runner::run {sessions} {
+# is incomplete). A result adds key, folder, output, seconds, cached and error,
+# which names the deck and the cause of a failed session and is empty
+# otherwise. A failed session has no output.
+proc roleak::runner::run_each {sessions} {
     variable running
     variable done
 
@@ -92,7 +107,7 @@ proc roleak::runner::run {sessions} {
     foreach session $sessions {
         set key [key $session]
         set folder [roleak::build cache $key]
-        set result [dict create key $key folder $folder cached 0]
+        set result [dict create key $key folder $folder cached 0 error ""]
         set output [file join $folder output.txt]
         if {[file exists $output]
             && ![catch {check $session [roleak::read_file $output]}]
@@ -109,7 +124,6 @@ proc roleak::runner::run {sessions} {
 
     # Keep every worker busy until the queue drains
     set workers [jobs]
-    set failures {}
     set running {}
     set total [llength $queue]
     set finished 0
@@ -126,20 +140,27 @@ proc roleak::runner::run {sessions} {
         puts [format "ngspice: %s done in %.1f s (%d of %d)" [Label [dict get $session deck]] \
                   $seconds $finished $total]
         if {$status ne ""} {
-            lappend failures "[dict get $session deck]: ngspice failed ($status)"
+            dict set result error "[dict get $session deck]: ngspice failed ($status)[Cause $output]"
         } elseif {[catch {check $session $output} message]} {
-            lappend failures $message
+            dict set result error $message
         } else {
             Store [dict get $result folder] [dict get $session deck] $output $seconds
             dict set result output $output
-            dict set result seconds $seconds
-            lset results $index $result
         }
-    }
-    if {[llength $failures]} {
-        roleak::fail [join $failures \n]
+        dict set result seconds $seconds
+        lset results $index $result
     }
     return $results
+}
+
+# First line of a failed session's output that says what went wrong
+proc roleak::runner::Cause {output} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {error|undefined|unknown|cannot|can't|could not|not found} $line]} {
+            return ": [string trim $line]"
+        }
+    }
+    return ""
 }
 
 # Name a deck by its cell folder and file (sky130_fd_sc_hd__fa_1/leakage)

@@ -128,12 +128,13 @@ test command-2a {the least and greatest over side states are reported} -setup {
     regexp {\| Z \| 8 \| 6 \| 11 \| 7.2 \|} $markdown
 } -result 1
 
-test command-2b {a missing kit netlist record fails and names the file} -setup {
+test command-2b {a missing kit netlist record refuses the cell, names the file and keeps the other} -setup {
     set folder [lib_small_build lib_compare]
     file delete [file join $folder meas $lib_corner kit sky130_fd_sc_hd__ebufn_8.leak]
 } -body {
-    lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
-} -returnCodes error -match glob -result {cannot read */meas/tt_025C_1v80/kit/sky130_fd_sc_hd__ebufn_8.leak}
+    list [catch {lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}} message] $message \
+        [lib_refusal sky130_fd_sc_hd__ebufn_8] [file exists [file join $folder meas $lib_corner sky130_fd_sc_hd__nand2_1.cmp]]
+} -match glob -result {1 {compare tt_025C_1v80: 1 of 2 cells done, 1 refused} {cannot read */meas/tt_025C_1v80/kit/sky130_fd_sc_hd__ebufn_8.leak} 1}
 
 test command-2c {the comparison record keeps the kit netlist's median beside the gate's} -setup {
     set folder [lib_small_build lib_compare]
@@ -143,27 +144,30 @@ test command-2c {the comparison record keeps the kit netlist's median beside the
     list [format %.4f [dict get $record median]] [format %.4f [dict get $record kit_netlist_median]]
 } -result {0.4500 0.2000}
 
-test command-3 {a missing leakage record fails and names the file} -setup {
+test command-3 {a missing leakage record refuses the cell, names the file and keeps the other} -setup {
     set folder [lib_small_build lib_compare]
     file delete [file join $folder meas $lib_corner sky130_fd_sc_hd__nand2_1.leak]
 } -body {
-    lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
-} -returnCodes error -match glob -result {cannot read */meas/tt_025C_1v80/sky130_fd_sc_hd__nand2_1.leak}
+    list [catch {lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}} message] $message \
+        [lib_refusal sky130_fd_sc_hd__nand2_1] [file exists [file join $folder meas $lib_corner sky130_fd_sc_hd__ebufn_8.cmp]]
+} -match glob -result {1 {compare tt_025C_1v80: 1 of 2 cells done, 1 refused} {cannot read */meas/tt_025C_1v80/sky130_fd_sc_hd__nand2_1.leak} 1}
 
 test command-4 {a missing capacitance record fails} -setup {
     set folder [lib_small_build lib_compare]
     file delete [file join $folder meas $lib_corner sky130_fd_sc_hd__ebufn_8.cap]
 } -body {
-    lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
-} -returnCodes error -match glob -result {cannot read */sky130_fd_sc_hd__ebufn_8.cap}
+    list [catch {lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}} message] $message \
+        [lib_refusal sky130_fd_sc_hd__ebufn_8] [file exists [file join $folder meas $lib_corner sky130_fd_sc_hd__nand2_1.cmp]]
+} -match glob -result {1 {compare tt_025C_1v80: 1 of 2 cells done, 1 refused} {cannot read */sky130_fd_sc_hd__ebufn_8.cap} 1}
 
 test command-5 {a garbled leakage record fails} -setup {
     set folder [lib_small_build lib_compare]
     set path [file join $folder meas $lib_corner sky130_fd_sc_hd__ebufn_8.leak]
     roleak::write_file $path [string range [roleak::read_file $path] 0 400]
 } -body {
-    lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
-} -returnCodes error -match glob -result {*sky130_fd_sc_hd__ebufn_8.leak: *}
+    list [catch {lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}} message] $message \
+        [lib_refusal sky130_fd_sc_hd__ebufn_8] [file exists [file join $folder meas $lib_corner sky130_fd_sc_hd__nand2_1.cmp]]
+} -match glob -result {1 {compare tt_025C_1v80: 1 of 2 cells done, 1 refused} {*sky130_fd_sc_hd__ebufn_8.leak: *} 1}
 
 test command-6 {a state without its power fails} -setup {
     set folder [lib_small_build lib_compare]
@@ -171,8 +175,9 @@ test command-6 {a state without its power fails} -setup {
         dict set record states [lmap state [dict get $record states] {dict remove $state power}]
     }
 } -body {
-    lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
-} -returnCodes error -match glob -result {*sky130_fd_sc_hd__ebufn_8.leak: a state has no power}
+    list [catch {lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}} message] $message \
+        [lib_refusal sky130_fd_sc_hd__ebufn_8] [file exists [file join $folder meas $lib_corner sky130_fd_sc_hd__nand2_1.cmp]]
+} -match glob -result {1 {compare tt_025C_1v80: 1 of 2 cells done, 1 refused} {*sky130_fd_sc_hd__ebufn_8.leak: a state has no power} 1}
 
 test command-7 {a record of another cell fails} -setup {
     set folder [lib_small_build lib_compare]
@@ -180,7 +185,8 @@ test command-7 {a record of another cell fails} -setup {
         dict set record cell sky130_fd_sc_hd__nand2_1
     }
 } -body {
-    lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
-} -returnCodes error -match glob -result {*ebufn_8.leak: holds sky130_fd_sc_hd__nand2_1, not sky130_fd_sc_hd__ebufn_8}
+    list [catch {lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}} message] $message \
+        [lib_refusal sky130_fd_sc_hd__ebufn_8] [file exists [file join $folder meas $lib_corner sky130_fd_sc_hd__nand2_1.cmp]]
+} -match glob -result {1 {compare tt_025C_1v80: 1 of 2 cells done, 1 refused} {*ebufn_8.leak: holds sky130_fd_sc_hd__nand2_1, not sky130_fd_sc_hd__ebufn_8} 1}
 
 cleanupTests

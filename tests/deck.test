@@ -88,22 +88,48 @@ test leakage-no-models {a deck without its run-time model file fails} -body {
 } -returnCodes error -match glob -result {*models/tt_025C_1v80.spice is missing: run roleak models first}
 
 # Supplies and ports
-test supplies-missing {a cell without a supply port fails} -body {
+test supplies-missing {a cell without a VGND port fails} -body {
     set view [roleak::deck::view $corner $ebufn]
-    dict set view ports [lsearch -all -inline -not -exact [dict get $view ports] VPB]
+    dict set view ports [lsearch -all -inline -not -exact [dict get $view ports] VGND]
     roleak::deck::supplies [roleak::deck::header $corner] $view
-} -returnCodes error -result {sky130_fd_sc_hd__ebufn_8 has no supply port VPB}
+} -returnCodes error -result {sky130_fd_sc_hd__ebufn_8 has no supply port VGND}
 
-test supplies-unmapped {a supply without a voltage_map entry fails} -body {
+test supplies-unmapped {a supply without a voltage_map entry fails and names the cell and pin} -body {
     set header [roleak::deck::header $corner]
     dict unset header voltage_map VNB
     roleak::deck::supplies $header [roleak::deck::view $corner $ebufn]
-} -returnCodes error -result {the header of sky130_fd_sc_hd__tt_025C_1v80 has no voltage_map for VNB}
+} -returnCodes error -result {sky130_fd_sc_hd__ebufn_8: pg_pin VNB (voltage_name VNB) has no voltage_map in the header of sky130_fd_sc_hd__tt_025C_1v80}
+
+test supplies-voltage-name {a supply is mapped by its pg_pin's voltage_name} -body {
+    set header [roleak::deck::header $corner]
+    dict set header voltage_map KAPWR 1.8
+    set view [roleak::deck::view $corner $ebufn]
+    dict lappend view ports KAPWR
+    dict set view pg_pins KAPWR {voltage_name KAPWR pg_type backup_power}
+    roleak::deck::supplies $header $view
+} -result {VPWR 1.8 VPB 1.8 VGND 0.0 VNB 0.0 KAPWR 1.8}
+
+test supplies-third-level {a supply at neither 0 V nor VPWR's voltage fails} -body {
+    set header [roleak::deck::header $corner]
+    dict set header voltage_map LOWLVPWR 1.2
+    set view [roleak::deck::view $corner $ebufn]
+    dict lappend view ports LOWLVPWR
+    dict set view pg_pins LOWLVPWR {voltage_name LOWLVPWR pg_type primary_power}
+    roleak::deck::supplies $header $view
+} -returnCodes error -result {sky130_fd_sc_hd__ebufn_8: pg_pin LOWLVPWR is at 1.2 V, neither 0 V nor VPWR's 1.8 V}
+
+test supplies-no-vnb {a cell whose pg_pins hold no VNB binds the others} -body {
+    set view [roleak::deck::view $corner $ebufn]
+    dict set view ports [lsearch -all -inline -not -exact [dict get $view ports] VNB]
+    dict unset view pg_pins VNB
+    roleak::deck::supplies [roleak::deck::header $corner] $view
+} -result {VPWR 1.8 VPB 1.8 VGND 0.0}
 
 test ports-unknown {a port that is neither supply nor pin fails} -body {
     set view [roleak::deck::view $corner $ebufn]
+    set bound [roleak::deck::supplies [roleak::deck::header $corner] $view]
     dict lappend view ports EXTRA
-    roleak::deck::ports $view
+    roleak::deck::ports $view $bound
 } -returnCodes error -result {sky130_fd_sc_hd__ebufn_8: port EXTRA is neither a supply nor a pin of the view}
 
 # Capacitance samples and decks

@@ -71,7 +71,7 @@ test rail-floating {a three-state output that is off is recorded as floating} -b
 
 test rail-ground {a VGND away from 0 V is refused} -body {
     roleak::measure::state [inverter_state 0] [printed [currents VPWR 0] 1.8] {VPWR 1.8 VPB 1.8 VGND 0.1 VNB 0.0}
-} -returnCodes error -result {VGND and VNB must be at 0 V for the leakage power sum}
+} -returnCodes error -result {VGND must be at 0 V for the leakage power sum}
 
 test power-sum {power is VPWR times its current plus VPB times its current} -body {
     set delivered {VPWR 2e-12 VPB 3e-12 VGND -4.5e-12 VNB -0.5e-12}

@@ -13,7 +13,8 @@ proc cell_with {corner cell devices} {
 
 test write-subset {only the listed devices are copied, with the corner's parameters} -body {
     cell_with tt_025C_1v80 cell_one {dev_a dev_b}
-    set path [roleak::models::write tt_025C_1v80 {cell_one}]
+    roleak::models::write tt_025C_1v80 {cell_one}
+    set path [roleak::models::path tt_025C_1v80]
     set text [roleak::read_file $path]
     list [roleak::models::defined $path] [regexp -line {^\.param mc_mm_switch=0$} $text] \
         [regexp {sw_vth0_dev_a} $text] [regexp {sw_polycd} $text] [regexp {dev_c} $text] \
@@ -22,19 +23,35 @@ test write-subset {only the listed devices are copied, with the corner's paramet
 
 test write-own-file {a device with a file of its own is copied whole} -body {
     cell_with tt_025C_1v80 cell_one {dev_a}
-    set text [roleak::read_file [roleak::models::write tt_025C_1v80 {cell_one}]]
+    roleak::models::write tt_025C_1v80 {cell_one}
+    set text [roleak::read_file [roleak::models::path tt_025C_1v80]]
     list [regexp {Stand-in device with a file of its own} $text] [regexp {Stand-in file that holds} $text]
 } -result {1 0}
 
 test write-shared-file {a device in a shared file is cut out alone} -body {
     cell_with tt_025C_1v80 cell_one {dev_c}
-    roleak::models::defined [roleak::models::write tt_025C_1v80 {cell_one}]
+    roleak::models::write tt_025C_1v80 {cell_one}
+    roleak::models::defined [roleak::models::path tt_025C_1v80]
 } -result dev_c
 
-test write-missing-device {a device that the kit does not define fails} -body {
-    cell_with tt_025C_1v80 cell_two {dev_a dev_z}
-    roleak::models::write tt_025C_1v80 {cell_two}
-} -returnCodes error -result {the kit defines no device dev_z}
+test write-missing-device {a cell with a device that the kit does not define is refused, the others kept} -body {
+    cell_with tt_025C_1v80 cell_one {dev_a}
+    cell_with tt_025C_1v80 cell_two {dev_b dev_z}
+    set refused [roleak::models::write tt_025C_1v80 {cell_one cell_two}]
+    list $refused [roleak::models::defined [roleak::models::path tt_025C_1v80]]
+} -result {{cell_two {the kit defines no device dev_z in section tt}} {dev_a dev_b}}
+
+test write-missing-view {a cell without a view is refused} -body {
+    cell_with tt_025C_1v80 cell_one {dev_a}
+    dict keys [roleak::models::write tt_025C_1v80 {cell_one cell_nothing}]
+} -result cell_nothing
+
+test write-file-parameters {a block cut from a shared file takes the file's own parameters} -body {
+    cell_with tt_025C_1v80 cell_one {dev_c}
+    roleak::models::write tt_025C_1v80 {cell_one}
+    set text [roleak::read_file [roleak::models::path tt_025C_1v80]]
+    list [regexp -line {^\.param shared_tc = 1e-3$} $text] [regexp {inside_only} $text]
+} -result {1 0}
 
 test write-missing-section {a corner whose process has no section fails} -body {
     cell_with ff_100C_1v95 cell_one {dev_a}

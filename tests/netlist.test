@@ -50,11 +50,63 @@ cell: layout device X5 (sky130_fd_pr__nfet_01v8, drain Y, gate A, source VGND, b
 
 test pair-gate {a device on another gate net does not pair} -body {
     roleak::netlist::pair cell [list [device X0 Y A VGND]] [list [device X5 Y B VGND 0.65 [geometry 1 2 3 4]]]
-} -returnCodes error -match glob -result {cell: kit device X0 * has no partner in the layout*}
+} -returnCodes error -match glob -result {*cell: kit device X0 * has no partner in the layout*}
 
 test pair-no-geometry {a layout device without its areas fails} -body {
     roleak::netlist::pair cell [list [device X0 Y A VGND]] [list [device X5 Y A VGND]]
 } -returnCodes error -match glob -result {cell: layout device X5 * has no ad}
+
+# Net names that differ between the kit and the layout
+test rename-label {a layout label on an internal net takes the kit's name} -body {
+    set kit [list [device X0 Y n1 VGND] [device X1 n1 A VGND]]
+    set layout [list [device X4 Y k VGND 0.65 [geometry 1 2 3 4]] [device X5 k A VGND 0.65 [geometry 1 2 3 4]]]
+    lassign [roleak::netlist::rename $kit $layout {A Y VGND VNB}] renamed map
+    list $map [dict size [roleak::netlist::pair cell $kit $renamed]]
+} -result {{k n1} 2}
+
+test rename-port {a port is never renamed} -body {
+    set kit [list [device X0 Y A VGND]]
+    set layout [list [device X5 Y B VGND 0.65 [geometry 1 2 3 4]]]
+    lindex [roleak::netlist::rename $kit $layout {A B Y VGND VNB}] 1
+} -result {}
+
+test rename-ambiguous {two kit nets that touch the same devices alike are not guessed between} -body {
+    set kit [list [device X0 Y n1 VGND] [device X1 Y n2 VGND]]
+    set layout [list [device X4 Y k VGND 0.65 [geometry 1 2 3 4]] [device X5 Y j VGND 0.65 [geometry 1 2 3 4]]]
+    lindex [roleak::netlist::rename $kit $layout {Y VGND VNB}] 1
+} -result {}
+
+test rename-joined {a kit net that the layout joins to a port is not renamed and names itself} -body {
+    set kit [list [device X0 Y A n1]]
+    set layout [list [device X4 Y A VGND 0.65 [geometry 1 2 3 4]]]
+    lassign [roleak::netlist::rename $kit $layout {A Y VGND VNB}] renamed map
+    roleak::netlist::pair cell $kit $renamed
+} -returnCodes error -match glob -result {cell: kit nets not in the layout: n1
+cell: layout nets not in the kit: VGND
+*has no partner in the layout*}
+
+# Resistors
+test resistor-pairs {a poly resistor pairs with its ends either way round and takes no geometry} -body {
+    set kit [roleak::netlist::devices ".subckt c HI VPWR\nXR1 HI VPWR sky130_fd_pr__res_generic_po w=480000u l=45000u\n.ends\n" kit]
+    set layout [roleak::netlist::devices ".subckt c HI VPWR\nX0 VPWR HI sky130_fd_pr__res_generic_po w=0.48 l=0.045\n.ends\n" layout]
+    set paired [roleak::netlist::pair cell $kit $layout]
+    list $paired [roleak::netlist::annotate cell ".subckt c HI VPWR\nXR1 HI VPWR sky130_fd_pr__res_generic_po w=480000u l=45000u\n.ends\n" $paired]
+} -result [list {XR1 {}} ".subckt c HI VPWR\nXR1 HI VPWR sky130_fd_pr__res_generic_po w=480000u l=45000u\n.ends\n"]
+
+test resistor-other-width {a resistor of another width does not pair} -body {
+    set kit [roleak::netlist::devices ".subckt c HI VPWR\nXR1 HI VPWR sky130_fd_pr__res_generic_po w=480000u l=45000u\n.ends\n" kit]
+    set layout [roleak::netlist::devices ".subckt c HI VPWR\nX0 VPWR HI sky130_fd_pr__res_generic_po w=0.5 l=0.045\n.ends\n" layout]
+    roleak::netlist::pair cell $kit $layout
+} -returnCodes error -match glob -result {*kit device XR1 (sky130_fd_pr__res_generic_po, ends HI and VPWR, w 0.48, l 0.045) has no partner*}
+
+test probe-resistors {metal resistors on one net or to nothing else are dropped} -body {
+    set text ".subckt c A X\nX0 X A VGND VNB n w=0.65 l=0.15\nR0 VPWR m5_1# m w=1 l=1\nR1 X X m w=1 l=1\n.ends\n"
+    lmap device [roleak::netlist::devices $text out] {dict get $device name}
+} -result X0
+
+test probe-resistor-between-nets {a resistor between two nets that devices use fails} -body {
+    roleak::netlist::devices ".subckt c A X\nX0 X A VGND VNB n w=0.65 l=0.15\nR0 X A m w=1 l=1\n.ends\n" out/c.spice
+} -returnCodes error -result {out/c.spice:3: element R0 is not a device subckt instance}
 
 # Reading device lines
 test devices-read {device lines are read with continuations and scaled numbers} -body {

@@ -54,9 +54,9 @@ test run-cut {a stored output that was cut is run again, not read} -body {
         [string match *roleak-end* [roleak::read_file $stored]]
 } -result {1 0 1.25 1}
 
-test run-exit {a failed ngspice exit names its deck} -body {
+test run-exit {a failed ngspice exit names its deck and ngspice's complaint} -body {
     roleak::runner::run [list [tiny_session [tiny_deck broken 1 ".include no_such_file.spice"]]]
-} -returnCodes error -match glob -result {*/decks/broken.sp: ngspice failed (exit status 1)}
+} -returnCodes error -match glob -result {*/decks/broken.sp: ngspice failed (exit status 1): *no_such_file.spice*}
 
 test run-incomplete {an output that its check refuses names the deck and is not stored} -body {
     set deck [tiny_deck noend 1]

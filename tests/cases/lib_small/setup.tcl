@@ -37,3 +37,11 @@ proc lib_edit {path script} {
     set record [apply [list record $script] $record]
     roleak::save_record $path $record
 }
+
+# Reason printed for a refused cell, or empty
+proc lib_refusal {cell} {
+    if {[regexp -line "refused [string map {. \\.} $cell]: (.*)$" $::lib_output -> reason]} {
+        return $reason
+    }
+    return ""
+}

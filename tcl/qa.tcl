@@ -1,0 +1,195 @@
+# Library-wide leakage QA
+
+namespace eval roleak::qa {
+    # Upper edges of the kit median bands (percent)
+    variable bands {10 25 50 100}
+    variable worst 20
+}
+namespace eval roleak::cmd {}
+
+# Cells of a corner that QA takes
+#
+# A cell is taken when a pin has a function, it holds no ff, latch or
+# statetable group, and the shipped file gives its leakage.
+proc roleak::qa::cells {corner} {
+    set path [roleak::kit::path liberty $corner]
+    set cells {}
+    foreach name [roleak::liberty::cell_names $path] {
+        set group [roleak::liberty::cell $path $name]
+        set sequential 0
+        foreach type {ff latch ff_bank latch_bank statetable} {
+            if {[llength [roleak::liberty::groups $group $type]]} {
+                set sequential 1
+            }
+        }
+        set function 0
+        foreach pin [roleak::liberty::groups $group pin] {
+            if {[dict exists [roleak::liberty::attributes $pin] function]} {
+                set function 1
+            }
+        }
+        set leakage [expr {[llength [roleak::liberty::groups $group leakage_power]]
+                           || [dict exists [roleak::liberty::attributes $group] cell_leakage_power]}]
+        if {$function && !$sequential && $leakage} {
+            lappend cells $name
+        }
+    }
+    return $cells
+}
+
+# Count kit medians (fractions) into the bands, the last open
+proc roleak::qa::banded {medians} {
+    variable bands
+    set counts [lrepeat [expr {[llength $bands] + 1}] 0]
+    foreach median $medians {
+        if {![string is double -strict $median]} {
+            roleak::fail "kit median $median is not a number"
+        }
+        set slot [llength $bands]
+        foreach edge $bands {
+            if {$median <= $edge / 100.0} {
+                set slot [lsearch $bands $edge]
+                break
+            }
+        }
+        lset counts $slot [expr {[lindex $counts $slot] + 1}]
+    }
+    return $counts
+}
+
+# The states with the largest absolute error, greatest first
+proc roleak::qa::worst {results count} {
+    set rows {}
+    foreach result $results {
+        foreach row [dict get $result states] {
+            lappend rows [dict merge $row [dict create cell [dict get $result cell]]]
+        }
+    }
+    set sorted [lsort -decreasing -command {apply {{a b} {
+        set left [expr {abs([dict get $a error])}]
+        set right [expr {abs([dict get $b error])}]
+        expr {$left < $right ? -1 : $left > $right ? 1 : 0}
+    }}} $rows]
+    return [lrange $sorted 0 [expr {$count - 1}]]
+}
+
+# Write the summary of a library run
+proc roleak::qa::summary {path corner taken results refused seconds} {
+    variable bands
+    variable worst
+    set medians [lmap result $results {dict get $result median}]
+    set kitMedians [lmap result $results {dict get $result kit_median}]
+    set layoutCounts [banded $medians]
+    set kitCounts [banded $kitMedians]
+
+    set lines [list "# Library leakage QA at $corner" ""]
+    lappend lines "Made by `make library-qa CORNER=$corner` from [roleak::compare::revision]\
+        in [format %.0f $seconds] s."
+    lappend lines "" "The run takes every cell of the shipped corner that has a function, no ff, latch\
+        or statetable group, and shipped leakage. It writes views and the netlist with layout junction\
+        geometry, measures each state's leakage on that netlist and on the kit's own, and holds both\
+        against the shipped tables. A cell's kit median is the median of its states' absolute errors."
+    lappend lines "" "| Cells | Count |" "| --- | ---: |" \
+        "| taken | [llength $taken] |" "| compared | [llength $results] |" \
+        "| refused | [dict size $refused] |"
+    if {[llength $medians]} {
+        lappend lines "" "The median of the cells' kit medians is\
+            [roleak::compare::percent [roleak::compare::median $medians]] on the layout netlist and\
+            [roleak::compare::percent [roleak::compare::median $kitMedians]] on the kit netlist."
+    }
+
+    # Bands of kit medians
+    lappend lines "" "## Kit medians" "" "| Kit median | Layout netlist | Kit netlist |" "| --- | ---: | ---: |"
+    set lower 0
+    foreach edge [concat $bands [list ""]] layout $layoutCounts kit $kitCounts {
+        set label [expr {$edge eq "" ? "over $lower%" : "over $lower% to $edge%"}]
+        if {$lower == 0} {
+            set label "at most $edge%"
+        }
+        lappend lines "| $label | $layout | $kit |"
+        set lower $edge
+    }
+
+    # Worst states
+    lappend lines "" "## The $worst worst states" "" \
+        "Leakage power is in pW, measured on the layout netlist." "" \
+        "| Cell | When | Measured | Shipped | Error |" "| --- | --- | ---: | ---: | ---: |"
+    foreach row [worst $results $worst] {
+        set when [expr {[dict get $row when] eq "" ? "(one state)" : "`[dict get $row when]`"}]
+        lappend lines "| [dict get $row cell] | $when\
+            | [roleak::compare::scaled [dict get $row measured] 1e-12]\
+            | [roleak::compare::scaled [dict get $row shipped] 1e-12]\
+            | [roleak::compare::percent [dict get $row error]] |"
+    }
+
+    # Refused cells
+    lappend lines "" "## Refused cells" ""
+    if {![dict size $refused]} {
+        lappend lines "No cell was refused."
+    } else {
+        lappend lines "| Cell | Stage | Reason |" "| --- | --- | --- |"
+        dict for {cell entry} $refused {
+            lassign $entry stage reason
+            set reasons [split $reason \n]
+            set reason [string map {| \\| ` '} [lindex $reasons 0]]
+            if {[llength $reasons] > 1} {
+                append reason " (and [expr {[llength $reasons] - 1}] more)"
+            }
+            lappend lines "| $cell | $stage | $reason |"
+        }
+    }
+    roleak::write_file $path [join $lines \n]\n
+}
+
+# Run views, netlists, leakage and the kit comparison on every cell QA takes
+#
+# Each stage takes the cells that the stage before it did not refuse. The
+# summary goes to reports/, and the run fails at the end when a cell was refused.
+proc roleak::cmd::library-qa {corner cells} {
+    set start [clock milliseconds]
+    if {![llength $cells]} {
+        set cells [roleak::qa::cells $corner]
+    }
+    puts "library-qa $corner: [llength $cells] cells"
+    set refused {}
+    set alive $cells
+    set stages [list \
+        views    {roleak::kit::views} \
+        models   {roleak::models::write} \
+        netlists {roleak::netlist::write_all} \
+        leakage  {roleak::measure::stage leakage}]
+    if {[info exists ::env(CAPACITANCE)] && $::env(CAPACITANCE) eq "1"} {
+        lappend stages capacitance {roleak::measure::stage capacitance}
+    }
+    foreach {stage command} $stages {
+        dict for {cell reason} [{*}$command $corner $alive] {
+            dict set refused $cell [list $stage $reason]
+        }
+        set alive [lmap cell $alive {
+            if {[dict exists $refused $cell]} { continue }
+            set cell
+        }]
+    }
+
+    # Compare leakage on both netlists
+    set results {}
+    foreach cell $alive {
+        set failed {}
+        roleak::attempt failed $cell {
+            lappend results [roleak::compare::leakage $cell \
+                                 [roleak::compare::records $corner $cell {leak kit_leak}]]
+        }
+        dict for {cell reason} $failed {
+            dict set refused $cell [list compare $reason]
+        }
+    }
+
+    variable ::roleak::compare::reports
+    set path [file join $reports library_qa_$corner.md]
+    roleak::qa::summary $path $corner $cells $results $refused \
+        [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts "library-qa $corner: [llength $results] cells compared, [dict size $refused] refused, wrote $path"
+    if {[dict size $refused]} {
+        roleak::fail [format "library-qa %s: %d of %d cells refused" $corner [dict size $refused] [llength $cells]]
+    }
+}

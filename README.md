@@ -32,6 +32,19 @@ cells that pass to `build/lib/tt_025C_1v80/`, and the kit comparison to `reports
 or `CELLS` on the command line to run another corner or cell list, for example
 `make CELLS=sky130_fd_sc_hd__ebufn_8`.
 
+## Library QA
+
+`make library-qa` runs the kit reader, the netlist stage, leakage and the kit comparison on every
+cell of the corner that has a function, no ff, latch or statetable group, and shipped leakage (347
+cells at tt_025C_1v80). Add `CAPACITANCE=1` to measure pin capacitance as well. It writes
+`reports/library_qa_CORNER.md` with the cells compared and refused, the kit medians counted in
+bands and the 20 worst states.
+
+Every stage works cell by cell. A cell that cannot be run is refused with its reason, the other
+cells' records are still written, and the stage exits non-zero with the count of each. Nothing
+stands in for a refused cell. `make library-qa` likewise writes its summary and then exits
+non-zero when a cell was refused.
+
 ## Sign-off
 
 The project's sign-off is the machine's `signoff` command, configured in `signoff/roleak.toml`:
