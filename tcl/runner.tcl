@@ -191,12 +191,16 @@ proc roleak::runner::Start {worker index session} {
     foreach {name path} [dict get $session files] {
         file copy $path [file join $folder $name]
     }
-    set command [list env -C $folder OMP_NUM_THREADS=1 ngspice -b deck.sp]
-    set channel [open |[concat $command [list 2>@1]] r]
+    # Keep stderr in a file of its own and add it after stdout, because ngspice
+    # writes notes such as "Starting dynamic gmin stepping" to stderr in the
+    # middle of a printed line
+    set errors [file join $folder stderr.txt]
+    set command [list env -C $folder OMP_NUM_THREADS=1 ngspice -b deck.sp 2> $errors]
+    set channel [open |$command r]
     fconfigure $channel -blocking 0 -translation lf
     incr launched
     dict set running $channel [dict create worker $worker index $index output "" \
-                                   start [clock milliseconds]]
+                                   errors $errors start [clock milliseconds]]
     fileevent $channel readable [list [namespace current]::Read $channel]
 }
 
@@ -222,8 +226,15 @@ proc roleak::runner::Read {channel} {
     }
     set entry [dict get $running $channel]
     dict unset running $channel
+    set output [dict get $entry output]
+    if {[file exists [dict get $entry errors]]} {
+        set errors [roleak::read_file [dict get $entry errors]]
+        if {$errors ne ""} {
+            append output "\n" $errors
+        }
+    }
     set seconds [expr {([clock milliseconds] - [dict get $entry start]) / 1000.0}]
-    set done [list [dict get $entry index] [dict get $entry output] $seconds $status]
+    set done [list [dict get $entry index] $output $seconds $status]
 }
 
 # Cache a complete result; the output goes last so its presence marks the folder whole

@@ -112,6 +112,25 @@ test jobs-zero {a worker count of zero fails} -body {
     unset ::env(ROLEAK_JOBS)
 } -returnCodes error -result {ROLEAK_JOBS or nproc gave 0, not a worker count}
 
+test run-stderr {ngspice's stderr is kept apart, so a note cannot split a printed line} -setup {
+    set stand [scratch runner_stand_in]
+    roleak::write_file [file join $stand ngspice] [join {
+        "#!/bin/sh"
+        "# Stand-in for ngspice that writes a note to stderr in the middle of a record"
+        "printf 'roleak-sample 0\nv(a) = '"
+        "printf 'Note: Starting dynamic gmin stepping\n' >&2"
+        "printf '1.25\nroleak-end\n'"
+    } \n]\n
+    file attributes [file join $stand ngspice] -permissions 0755
+    set saved $::env(PATH)
+    set ::env(PATH) $stand:$saved
+} -body {
+    set result [lindex [roleak::runner::run [list [tiny_session [tiny_deck stderr 1.25 "* stand-in"]]]] 0]
+    list [value_of $result] [string match "*roleak-end\n\nNote: Starting dynamic gmin stepping*" [dict get $result output]]
+} -cleanup {
+    set ::env(PATH) $saved
+} -result {1.25 1}
+
 test jobs-openmp {the worker count does not follow OMP_NUM_THREADS} -setup {
     set saved [array get ::env OMP_NUM_THREADS]
 } -body {
