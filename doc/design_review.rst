@@ -181,3 +181,69 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - medium
      - The worker count is asked of ``nproc`` without the OpenMP variables.
      - ``jobs-openmp`` in ``tests/runner.test``
+   * - 23
+     - One session that failed voided the whole leakage stage, so a library run of 347 cells
+       wrote no record at all.
+     - high
+     - Every stage works cell by cell. A refused cell is named with its reason, the others are
+       written, and the stage exits non-zero with the counts.
+     - ``middle-fails`` in ``tests/library.test``, ``command-*`` in ``tests/compare.test``
+   * - 24
+     - The four supplies were bound by fixed name, so the 27 lpflow cells with KAPWR, VPWRIN or
+       LOWLVPWR, or without VNB, stopped the stage.
+     - high
+     - Supplies come from the cell's ``pg_pin`` groups through the header's ``voltage_map``, and
+       leakage power sums V times I over all of them. A supply at neither 0 V nor VPWR's voltage
+       is refused, since no shipped corner has one.
+     - ``supplies-*`` in ``tests/deck.test``, ``unmapped-supply`` and ``kapwr-bound`` in
+       ``tests/library.test``
+   * - 25
+     - conb_1's poly resistor needs ``tc1rsgpu``, a top-level parameter of its model file that the
+       run-time model file left out, so ngspice stopped with a formula error.
+     - medium
+     - A block cut from a shared file takes the file's top-level ``.param`` lines along.
+     - ``write-file-parameters`` in ``tests/models.test``, ``tie-one-state`` in
+       ``tests/library.test``
+   * - 26
+     - macro_sparecell is built of other kit cells, whose netlists the deck did not hold.
+     - medium
+     - The netlist of such a cell is its own block and each child's netlist with geometry. A cell
+       with devices of its own beside children is refused.
+     - ``hierarchy-netlist`` and ``hierarchy-simulated`` in ``tests/library.test``
+   * - 27
+     - ngspice writes notes such as "Starting dynamic gmin stepping" to stderr in the middle of a
+       printed line, which split the records of eight cells in the library run.
+     - high
+     - The runner keeps stderr in a file and adds it after stdout.
+     - ``run-stderr`` in ``tests/runner.test``
+   * - 28
+     - magic names an internal net of nor4bb_4 after its layout label (``k``), so no device on it
+       paired with the kit's ``a_27_297#``.
+     - medium
+     - A net named on one side only takes the other side's name when exactly one net there
+       touches the same devices in the same way. Ports are never renamed.
+     - ``rename-*`` in ``tests/netlist.test``
+   * - 29
+     - The probe cells' layouts hold metal resistors (``R0 X X``, or to a stub) that the kit
+       netlist lacks.
+     - low
+     - A resistor with both ends on one net, or one end on nothing else, is dropped. Any other
+       resistor outside a device subckt is an error.
+     - ``probe-resistors`` and ``probe-resistor-between-nets`` in ``tests/netlist.test``
+   * - 30
+     - The kit netlist of lpflow_lsbuf_lh_isowell_4 ties its pull-down devices to ``a_424_82#``,
+       a net that nothing joins to VGND, while the layout joins them to VGND.
+     - medium
+     - None in the flow. The cell is refused with the nets that differ, and it stands on
+       ``signoff/pending``.
+     - the library run (``reports/library_qa_tt_025C_1v80.md``)
+   * - 31
+     - With the leakage deck's settings, a211oi_4 (state A1&A2&B1&C1 with VGND at 0 V) does not
+       converge on the netlist with junction geometry, and nand4_2 and o221ai_4 each have one
+       state whose currents of about 10 fA do not cancel within 1e-3 at ``abstol=1e-16``.
+     - medium
+     - A cell whose session ran but failed a check is solved again at ``abstol=1e-18``, then at
+       gmin 1e-21, and every solve is held to every check. The record and the library summary
+       name the setting that passed (nand4_2 and o221ai_4 at ``abstol=1e-18``, a211oi_4 at gmin
+       1e-21).
+     - ``second-solve`` in ``tests/library.test``, and the library run

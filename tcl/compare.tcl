@@ -150,6 +150,10 @@ proc roleak::compare::leakage {cell records} {
     dict set result key [dict get $leak key]
     dict set result kit_median [dict get $kit median]
     dict set result kit_states [dict get $kit states]
+    foreach {part key} {leak solve kit_leak kit_solve} {
+        set record [dict get $records $part]
+        dict set result $key [expr {[dict exists $record solve] ? [dict get $record solve] : {}}]
+    }
     return $result
 }
 

@@ -162,11 +162,11 @@ proc roleak::deck::sources {bound {reference 0}} {
 
 # Leakage deck: one operating point per state in a single session
 #
-# Options: gmin, name (deck file name), states (a subset of the cell's states),
-# point (parameter values, empty for nominal) and models (runtime or kit).
+# Options: gmin, abstol, name (deck file name), states (a subset of the cell's
+# states), point (parameter values, empty for nominal) and models (runtime or kit).
 proc roleak::deck::leakage {corner cell args} {
     variable end
-    set options [dict merge {gmin 1e-18 name leakage states {} point {} models runtime netlist layout} $args]
+    set options [dict merge {gmin 1e-18 abstol 1e-16 name leakage states {} point {} models runtime netlist layout} $args]
     set view [view $corner $cell]
     set header [header $corner]
     set bound [supplies $header $view]
@@ -208,7 +208,7 @@ proc roleak::deck::leakage {corner cell args} {
     }
 
     set text [fill leakage [list \
-        @CELL@ $cell @CORNER@ $corner @GMIN@ [dict get $options gmin] \
+        @CELL@ $cell @CORNER@ $corner @GMIN@ [dict get $options gmin] @ABSTOL@ [dict get $options abstol] \
         @MODELS@ [models_line $corner [dict get $options models]] \
         @TEMPERATURE@ [dict get [roleak::corner $corner] temperature] \
         @POINT@ [point [dict get $options point]] \

@@ -14,6 +14,16 @@ namespace eval roleak::measure {
 
     # Applied input levels must match the state to this many volts
     variable input_volts 1e-6
+
+    # Leakage solves in turn for a cell whose session ran but failed a check.
+    # No one setting converges every cell of the library: a211oi_4 needs gmin
+    # 1e-21 in one state, and nand4_2 and o221ai_4 leave 10 fA currents that
+    # cancel only at a tighter abstol. Every solve is held to every check.
+    variable solves {
+        {}
+        {abstol 1e-18 name leakage_abstol_1e-18}
+        {gmin 1e-21 name leakage_gmin_1e-21}
+    }
 }
 namespace eval roleak::cmd {}
 
@@ -368,34 +378,66 @@ proc roleak::measure::record_path {kind corner cell {netlist layout}} {
 }
 
 # Run a stage on both netlists, record the cells that pass and answer the refused ones
+#
+# A leakage cell whose session ran but failed is solved again with the next
+# setting of solves, and its record names the setting that passed.
 proc roleak::measure::stage {kind corner cells} {
+    variable solves
     set start [clock milliseconds]
     set refused {}
+    set rungs [expr {$kind eq "leakage" ? $solves : [list {}]}]
     foreach netlist {layout kit} {
-        foreach entry [run $kind $corner $cells [list netlist $netlist]] {
-            dict with entry {}
-            set path [record_path $kind $corner $cell $netlist]
-            if {$failed} {
-                file delete $path
-                set reason "on the $netlist netlist: $record"
-                if {[dict exists $refused $cell]} {
-                    set reason "[dict get $refused $cell]\n$reason"
-                }
-                dict set refused $cell $reason
-                continue
+        set pending $cells
+        set reasons {}
+        foreach solve $rungs {
+            if {![llength $pending]} {
+                break
             }
-            dict set record netlist $netlist
-            roleak::save_record $path $record
-            set cached [llength [lsearch -all -exact [lmap done $results {dict get $done cached}] 1]]
-            puts [format "%s %s: %s on the %s netlist, %s, %.2f s in %d sessions%s" $kind $corner $cell \
-                      $netlist [Summary $kind $record] \
-                      [tcl::mathop::+ {*}[lmap done $results {dict get $done seconds}]] [llength $results] \
-                      [expr {$cached ? " ($cached cached)" : ""}]]
+            set again {}
+            foreach entry [run $kind $corner $pending [dict merge [list netlist $netlist] $solve]] {
+                dict with entry {}
+                set path [record_path $kind $corner $cell $netlist]
+                if {$failed} {
+                    file delete $path
+                    dict lappend reasons $cell "on the $netlist netlist[Setting $kind $solve]: $record"
+                    if {[llength $sessions]} {
+                        lappend again $cell
+                    }
+                    continue
+                }
+                dict set record netlist $netlist
+                dict set record solve [dict remove $solve name]
+                roleak::save_record $path $record
+                set cached [llength [lsearch -all -exact [lmap done $results {dict get $done cached}] 1]]
+                puts [format "%s %s: %s on the %s netlist%s, %s, %.2f s in %d sessions%s" $kind $corner $cell \
+                          $netlist [Setting $kind $solve] \
+                          [Summary $kind $record] \
+                          [tcl::mathop::+ {*}[lmap done $results {dict get $done seconds}]] [llength $results] \
+                          [expr {$cached ? " ($cached cached)" : ""}]]
+                dict unset reasons $cell
+            }
+            set pending $again
+        }
+        dict for {cell reason} $reasons {
+            if {[dict exists $refused $cell]} {
+                dict set refused $cell [join [concat [list [dict get $refused $cell]] $reason] \n]
+            } else {
+                dict set refused $cell [join $reason \n]
+            }
         }
     }
     puts [format "%s %s: %d cells in %.1f s, %d ngspice sessions run" $kind $corner [llength $cells] \
               [expr {([clock milliseconds] - $start) / 1000.0}] [roleak::runner::launched]]
     return $refused
+}
+
+# Name a leakage solve's settings (" with gmin 1e-18, abstol 1e-16")
+proc roleak::measure::Setting {kind solve} {
+    if {$kind ne "leakage"} {
+        return ""
+    }
+    set options [dict merge {gmin 1e-18 abstol 1e-16} $solve]
+    return " with gmin [dict get $options gmin], abstol [dict get $options abstol]"
 }
 
 proc roleak::measure::Summary {kind record} {

@@ -122,6 +122,26 @@ proc roleak::qa::summary {path corner taken results refused seconds} {
             | [roleak::compare::percent [dict get $row error]] |"
     }
 
+    # Cells that needed another solver setting
+    lappend lines "" "## Second solves" ""
+    set solved {}
+    foreach result $results {
+        foreach {key netlist} {solve layout kit_solve kit} {
+            if {[dict size [dict get $result $key]]} {
+                set options [dict merge {gmin 1e-18 abstol 1e-16} [dict get $result $key]]
+                lappend solved "| [dict get $result cell] | $netlist | [dict get $options gmin]\
+                    | [dict get $options abstol] |"
+            }
+        }
+    }
+    if {![llength $solved]} {
+        lappend lines "Every cell passed with the first setting (gmin 1e-18, abstol 1e-16)."
+    } else {
+        lappend lines "These cells failed a check with the first setting (gmin 1e-18, abstol 1e-16)\
+            and passed every check with the one given." "" \
+            "| Cell | Netlist | gmin | abstol |" "| --- | --- | ---: | ---: |" {*}$solved
+    }
+
     # Refused cells
     lappend lines "" "## Refused cells" ""
     if {![dict size $refused]} {

@@ -16,7 +16,7 @@ test fill-unfilled {a template with a placeholder left fails} -body {
 } -returnCodes error -match glob -result {*leakage.sp: placeholder @CORNER@ is not filled}
 
 test fill-last {a template missing only its end marker fails} -body {
-    roleak::deck::fill leakage {@CELL@ c @CORNER@ k @GMIN@ 1 @MODELS@ m @TEMPERATURE@ 25 @POINT@ p
+    roleak::deck::fill leakage {@CELL@ c @CORNER@ k @GMIN@ 1 @ABSTOL@ 1 @MODELS@ m @TEMPERATURE@ 25 @POINT@ p
         @SUPPLIES@ s @INPUTS@ i @INSTANCE@ x @STATES@ op}
 } -returnCodes error -match glob -result {*placeholder @END@ is not filled}
 

@@ -39,7 +39,7 @@ test middle-fails {of three cells the middle one fails, the other two are writte
     list $code $message $written [refusal sky130_fd_sc_hd__nand2_1]
 } -cleanup {
     roleak::write_file $path $saved
-} -match glob -result {1 {leakage tt_025C_1v80: 2 of 3 cells done, 1 refused} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor2_1} {on the layout netlist: */leakage.sp: ngspice failed (exit status 1): *}}
+} -match glob -result {1 {leakage tt_025C_1v80: 2 of 3 cells done, 1 refused} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor2_1} {on the layout netlist with gmin 1e-18, abstol 1e-16: */leakage.sp: ngspice failed (exit status 1): *}}
 
 test unmapped-supply {a cell whose supply the header does not map is refused and names the pin} -setup {
     set path [roleak::build views $corner header.dict]
@@ -52,7 +52,7 @@ test unmapped-supply {a cell whose supply the header does not map is refused and
     list $code $message $written [refusal $kapwr]
 } -cleanup {
     roleak::write_file $path $saved
-} -result {1 {leakage tt_025C_1v80: 1 of 2 cells done, 1 refused} sky130_fd_sc_hd__inv_1 {on the layout netlist: sky130_fd_sc_hd__lpflow_clkbufkapwr_1: pg_pin KAPWR (voltage_name KAPWR) has no voltage_map in the header of sky130_fd_sc_hd__tt_025C_1v80}}
+} -result {1 {leakage tt_025C_1v80: 1 of 2 cells done, 1 refused} sky130_fd_sc_hd__inv_1 {on the layout netlist with gmin 1e-18, abstol 1e-16: sky130_fd_sc_hd__lpflow_clkbufkapwr_1: pg_pin KAPWR (voltage_name KAPWR) has no voltage_map in the header of sky130_fd_sc_hd__tt_025C_1v80}}
 
 test kapwr-bound {a cell with KAPWR is bound like the others and its power counts KAPWR} -body {
     lassign [stage leakage [list $kapwr]] code message written
@@ -63,6 +63,21 @@ test kapwr-bound {a cell with KAPWR is bound like the others and its power count
         [expr {abs([tcl::mathop::+ {*}[dict values $parts]] - [dict get $state power]) <= 1e-9 * [dict get $state power]}] \
         [expr {[dict get $parts KAPWR] > 0}]
 } -result {0 sky130_fd_sc_hd__lpflow_clkbufkapwr_1 {KAPWR VGND VNB VPB VPWR} 1 1}
+
+# Solver settings
+test second-solve {a cell that fails a check with the first setting is solved again and says with what} -body {
+    set cells {sky130_fd_sc_hd__nand4_2 sky130_fd_sc_hd__a211oi_4}
+    quietly {
+        roleak::cmd::views $corner $cells
+        roleak::cmd::models $corner [concat $cells [list $inverter $tie $kapwr sky130_fd_sc_hd__buf_1]]
+        roleak::cmd::netlists $corner $cells
+    }
+    lassign [stage leakage $cells] code message written
+    list $code $written [lmap cell $cells {
+        list [dict get [roleak::load_record [roleak::measure::record_path leakage $corner $cell]] solve] \
+            [dict get [roleak::load_record [roleak::measure::record_path leakage $corner $cell kit]] solve]
+    }]
+} -result {0 {sky130_fd_sc_hd__nand4_2 sky130_fd_sc_hd__a211oi_4} {{{abstol 1e-18} {}} {{gmin 1e-21} {}}}}
 
 # A cell with no input
 test tie-one-state {conb_1 has one state and both its outputs are held to their functions} -body {
