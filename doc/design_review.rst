@@ -247,3 +247,50 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        name the setting that passed (nand4_2 and o221ai_4 at ``abstol=1e-18``, a211oi_4 at gmin
        1e-21).
      - ``second-solve`` in ``tests/library.test``, and the library run
+   * - 32
+     - conb_1 is two poly resistors, so every supply current is exactly 0 and the current-sum
+       check passed on nothing. Its -100% error against the shipped 3.24 pW was counted as a kit
+       error.
+     - medium
+     - A state in which no supply draws any current is refused, after its outputs are checked,
+       with the reason that the netlist gives it no leakage path.
+     - ``sum-no-current`` in ``tests/measure.test``, ``tie-one-state`` in ``tests/library.test``
+   * - 33
+     - A cell with no pin to measure (conb_1, macro_sparecell) stopped the capacitance stage with
+       a Tcl lookup error, so ``make library-qa CAPACITANCE=1`` would write no summary.
+     - medium
+     - Such a cell gets a capacitance record without pins.
+     - ``tie-no-pin`` in ``tests/library.test``
+   * - 34
+     - A compare run that refused a cell still rewrote the kit comparison reports without it and
+       without saying so.
+     - medium
+     - Both reports name each refused cell and its reason, and the stage still exits non-zero.
+     - ``command-3a`` in ``tests/compare.test``
+   * - 35
+     - A cell refused on one netlist kept the other netlist's leakage record, which later stages
+       could read as current.
+     - low
+     - A cell refused by a measuring stage loses its records on both netlists. Records of earlier
+       runs of later stages are not checked against the current netlist.
+     - ``middle-fails`` in ``tests/library.test`` (the refused cell has neither record)
+   * - 36
+     - The comparison's VPWR and VPB columns leave out a KAPWR part (lpflow_clkbufkapwr_1 draws
+       0.128 pW from KAPWR), while the note said the two columns were the whole figure.
+     - low
+     - The note says that any other supply's part is in the measured figure only.
+     - the kit comparison report
+   * - 37
+     - ``make library-qa CELLS=...`` overwrote the committed whole-corner summary with one that
+       still claimed to cover every cell.
+     - low
+     - A run of named cells writes its summary under ``build/reports`` and says which cells it
+       took.
+     - ``qa-run`` in ``tests/library.test``
+   * - 38
+     - macro_sparecell was reported as 22 devices paired, counting each child kind once, and the
+       wiring between its children is never checked against its own layout.
+     - low
+     - Devices are counted per instance (42), and the stage line says that they were paired in
+       the children's layouts. The wiring is the kit's and stays unchecked.
+     - ``hierarchy-netlist`` in ``tests/library.test``

@@ -215,11 +215,14 @@ proc roleak::compare::error_of {ours theirs} {
 }
 
 # Write the CSV table of every state
-proc roleak::compare::write_csv {path corner made results} {
+proc roleak::compare::write_csv {path corner made results {refused {}}} {
     set sessions [lmap result $results {
         format "%s %s" [dict get $result cell] [string range [dict get $result key] 0 11]
     }]
     set lines [list "# $made" "# Leakage sessions: [join $sessions {, }]"]
+    dict for {cell reason} $refused {
+        lappend lines "# Refused, so not in the table: $cell ([lindex [split $reason \n] 0])"
+    }
     lappend lines [csv::join {cell when class measured_w shipped_w error_pct kit_netlist_w kit_netlist_error_pct}]
     foreach result $results {
         foreach row [dict get $result states] kitRow [dict get $result kit_states] {
@@ -235,7 +238,7 @@ proc roleak::compare::write_csv {path corner made results} {
 }
 
 # Write the markdown report
-proc roleak::compare::write_markdown {path corner made results} {
+proc roleak::compare::write_markdown {path corner made results {refused {}}} {
     set limit [roleak::limit kit_median_pct]
     set lines [list "# Kit comparison at $corner" "" "$made" ""]
     lappend lines "Each state's error is (measured - shipped) / shipped, taken against the shipped\
@@ -244,6 +247,13 @@ proc roleak::compare::write_markdown {path corner made results} {
         subckt with each device's junction geometry from the layout, and the kit netlist's figure\
         is given beside it. A cell whose kit median on the layout netlist is at most $limit% is\
         merged into the corner's library." ""
+    if {[dict size $refused]} {
+        lappend lines "These cells were refused, so they are in no table below:" ""
+        dict for {cell reason} $refused {
+            lappend lines "- $cell: [string map {` '} [lindex [split $reason \n] 0]]"
+        }
+        lappend lines ""
+    }
     lappend lines "| Cell | States | Kit median | On the kit netlist | Merged | Leakage session |"
     lappend lines "| --- | ---: | ---: | ---: | --- | --- |"
     foreach result $results {
@@ -254,7 +264,8 @@ proc roleak::compare::write_markdown {path corner made results} {
     }
     foreach result $results {
         lappend lines "" "## [dict get $result cell]" ""
-        lappend lines "Leakage power is in pW. The VPWR and VPB columns are the two supplies' parts of the measured figure."
+        lappend lines "Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of the measured\
+            figure, and the part of any other supply (KAPWR) is in the measured figure only."
         lappend lines "" "| When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error |"
         lappend lines "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
         foreach row [dict get $result states] kitRow [dict get $result kit_states] {
@@ -317,8 +328,9 @@ proc roleak::cmd::compare {corner cells} {
     variable ::roleak::compare::reports
     set made "Made by `make reports` (`bin/roleak compare -corner $corner`) from [roleak::compare::revision]"
     set stem [file join $reports kit_comparison_$corner]
-    roleak::compare::write_csv $stem.csv $corner "[string map {` ""} $made]." $results
-    roleak::compare::write_markdown $stem.md $corner "$made and the leakage sessions named in the table." $results
+    roleak::compare::write_csv $stem.csv $corner "[string map {` ""} $made]." $results $refused
+    roleak::compare::write_markdown $stem.md $corner "$made and the leakage sessions named in the table." \
+        $results $refused
     puts "compare: wrote $stem.csv and $stem.md"
     roleak::settle compare $corner $cells $refused
 }

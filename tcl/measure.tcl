@@ -138,10 +138,6 @@ proc roleak::measure::state {state values supplies} {
         set total [expr {$total + $current}]
         set largest [expr {max($largest, abs($current))}]
     }
-    if {abs($total) > $supply_sum * $largest} {
-        roleak::fail [format "supply currents sum to %.4g A, more than %g of the largest (%.4g A)" \
-                          $total $supply_sum $largest]
-    }
 
     # Hold every driven output to its rail and record a floating one as it lies
     set outputs {}
@@ -157,6 +153,15 @@ proc roleak::measure::state {state values supplies} {
                               $output $volts [roleak::limit state_rail_pct] $rail]
         }
         dict set outputs $output [dict create expect $expect voltage $volts floating 0]
+    }
+
+    # Refuse a state without current, on which the sum check would pass on nothing
+    if {$largest == 0.0} {
+        roleak::fail "no supply draws any current, so the netlist gives this state no leakage path"
+    }
+    if {abs($total) > $supply_sum * $largest} {
+        roleak::fail [format "supply currents sum to %.4g A, more than %g of the largest (%.4g A)" \
+                          $total $supply_sum $largest]
     }
 
     # Sum V times I over the supplies; VPWR and VPB are also kept apart
@@ -347,6 +352,14 @@ proc roleak::measure::run {kind corner cells {options {}}} {
                                  failed 1 record [dict get $refused $cell]]
             continue
         }
+
+        # A cell with no input and no three-state output (conb_1) has no pin to measure
+        if {![dict exists $grouped $cell]} {
+            lappend outcome [dict create cell $cell sessions {} results {} session {} result {} failed 0 \
+                record [dict create cell $cell corner $corner key [sha2::sha256 -hex ""] keys {} decks {} \
+                            seconds 0.0 pins {}]]
+            continue
+        }
         set pairs [dict get $grouped $cell]
         set own [lmap pair $pairs {lindex $pair 0}]
         set done [lmap pair $pairs {lindex $pair 1}]
@@ -419,6 +432,9 @@ proc roleak::measure::stage {kind corner cells} {
             set pending $again
         }
         dict for {cell reason} $reasons {
+            foreach other {layout kit} {
+                file delete [record_path $kind $corner $cell $other]
+            }
             if {[dict exists $refused $cell]} {
                 dict set refused $cell [join [concat [list [dict get $refused $cell]] $reason] \n]
             } else {

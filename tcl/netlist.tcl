@@ -356,19 +356,26 @@ proc roleak::netlist::write {cell} {
     }
 
     # Join the cell's block and its children's netlists, each subckt once
+    #
+    # Only the children are paired with their layouts; the wiring between them
+    # is the kit's and is not checked against the cell's own layout.
     set blocks [dict create $cell [join [dict get $entry text] \n]]
-    set count 0
+    set sizes {}
     foreach child $children {
         set written [write $child]
-        incr count [dict get $written devices]
+        dict set sizes $child [dict get $written devices]
         dict for {name block} [blocks [roleak::read_file [dict get $written path]]] {
             if {![dict exists $blocks $name]} {
                 dict set blocks $name $block
             }
         }
     }
+    set count 0
+    foreach instance [dict get $entry instances] {
+        incr count [dict get $sizes [lindex $instance 1]]
+    }
     roleak::write_file [path $cell] [join [dict values $blocks] \n]\n
-    return [dict create path [path $cell] devices $count renamed {}]
+    return [dict create path [path $cell] devices $count renamed {} children $children]
 }
 
 # Split a netlist into its .subckt blocks by name
@@ -397,7 +404,9 @@ proc roleak::netlist::write_all {corner cells} {
         roleak::attempt refused $cell {
             set written [roleak::netlist::write $cell]
             set renamed [lmap {layout kit} [dict get $written renamed] {string cat $layout " as " $kit}]
-            puts "netlists: $cell, [dict get $written devices] devices paired with the layout,\
+            set where [expr {[dict exists $written children]
+                             ? "in its children's layouts ([join [dict get $written children] {, }])" : "with the layout"}]
+            puts "netlists: $cell, [dict get $written devices] devices paired $where,\
                 [expr {[llength $renamed] ? "layout nets [join $renamed {, }], " : ""}][dict get $written path]"
         }
     }

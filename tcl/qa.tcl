@@ -74,7 +74,7 @@ proc roleak::qa::worst {results count} {
 }
 
 # Write the summary of a library run
-proc roleak::qa::summary {path corner taken results refused seconds} {
+proc roleak::qa::summary {path corner taken results refused seconds {whole 1}} {
     variable bands
     variable worst
     set medians [lmap result $results {dict get $result median}]
@@ -83,10 +83,15 @@ proc roleak::qa::summary {path corner taken results refused seconds} {
     set kitCounts [banded $kitMedians]
 
     set lines [list "# Library leakage QA at $corner" ""]
-    lappend lines "Made by `make library-qa CORNER=$corner` from [roleak::compare::revision]\
-        in [format %.0f $seconds] s."
-    lappend lines "" "The run takes every cell of the shipped corner that has a function, no ff, latch\
-        or statetable group, and shipped leakage. It writes views and the netlist with layout junction\
+    if {$whole} {
+        lappend lines "Made by `make library-qa CORNER=$corner` from [roleak::compare::revision]\
+            in [format %.0f $seconds] s." "" "The run takes every cell of the shipped corner that has\
+            a function, no ff, latch or statetable group, and shipped leakage."
+    } else {
+        lappend lines "Made by `make library-qa CORNER=$corner CELLS=...` from [roleak::compare::revision]\
+            in [format %.0f $seconds] s, on the [llength $taken] cells named, not the whole corner."
+    }
+    lappend lines "" "The run writes views and the netlist with layout junction\
         geometry, measures each state's leakage on that netlist and on the kit's own, and holds both\
         against the shipped tables. A cell's kit median is the median of its states' absolute errors."
     lappend lines "" "| Cells | Count |" "| --- | ---: |" \
@@ -167,7 +172,8 @@ proc roleak::qa::summary {path corner taken results refused seconds} {
 # summary goes to reports/, and the run fails at the end when a cell was refused.
 proc roleak::cmd::library-qa {corner cells} {
     set start [clock milliseconds]
-    if {![llength $cells]} {
+    set whole [expr {![llength $cells]}]
+    if {$whole} {
         set cells [roleak::qa::cells $corner]
     }
     puts "library-qa $corner: [llength $cells] cells"
@@ -204,10 +210,12 @@ proc roleak::cmd::library-qa {corner cells} {
         }
     }
 
+    # Keep a run of named cells out of reports/, which holds the whole corner's summary
     variable ::roleak::compare::reports
-    set path [file join $reports library_qa_$corner.md]
+    set folder [expr {$whole ? $reports : [roleak::build reports]}]
+    set path [file join $folder library_qa_$corner.md]
     roleak::qa::summary $path $corner $cells $results $refused \
-        [expr {([clock milliseconds] - $start) / 1000.0}]
+        [expr {([clock milliseconds] - $start) / 1000.0}] $whole
     puts "library-qa $corner: [llength $results] cells compared, [dict size $refused] refused, wrote $path"
     if {[dict size $refused]} {
         roleak::fail [format "library-qa %s: %d of %d cells refused" $corner [dict size $refused] [llength $cells]]

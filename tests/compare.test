@@ -152,6 +152,17 @@ test command-3 {a missing leakage record refuses the cell, names the file and ke
         [lib_refusal sky130_fd_sc_hd__nand2_1] [file exists [file join $folder meas $lib_corner sky130_fd_sc_hd__ebufn_8.cmp]]
 } -match glob -result {1 {compare tt_025C_1v80: 1 of 2 cells done, 1 refused} {cannot read */meas/tt_025C_1v80/sky130_fd_sc_hd__nand2_1.leak} 1}
 
+test command-3a {the reports of a run that refused a cell name it} -setup {
+    set folder [lib_small_build lib_compare]
+    file delete [file join $folder meas $lib_corner sky130_fd_sc_hd__nand2_1.leak]
+} -body {
+    catch {lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}}
+    set markdown [roleak::read_file [file join $folder reports kit_comparison_$lib_corner.md]]
+    set csv [roleak::read_file [file join $folder reports kit_comparison_$lib_corner.csv]]
+    list [regexp -line {^- sky130_fd_sc_hd__nand2_1: cannot read .*nand2_1\.leak$} $markdown] \
+        [regexp -line {^# Refused, so not in the table: sky130_fd_sc_hd__nand2_1 \(cannot read } $csv]
+} -result {1 1}
+
 test command-4 {a missing capacitance record fails} -setup {
     set folder [lib_small_build lib_compare]
     file delete [file join $folder meas $lib_corner sky130_fd_sc_hd__ebufn_8.cap]

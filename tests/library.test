@@ -80,14 +80,17 @@ test second-solve {a cell that fails a check with the first setting is solved ag
 } -result {0 {sky130_fd_sc_hd__nand4_2 sky130_fd_sc_hd__a211oi_4} {{{abstol 1e-18} {}} {{gmin 1e-21} {}}}}
 
 # A cell with no input
-test tie-one-state {conb_1 has one state and both its outputs are held to their functions} -body {
+test tie-one-state {conb_1 has one state, its outputs are held to their functions and, drawing no current, it is refused} -body {
+    set session [roleak::deck::leakage $corner $tie]
     lassign [stage leakage [list $tie]] code message written
-    set record [roleak::load_record [roleak::measure::record_path leakage $corner $tie]]
-    set state [lindex [dict get $record states] 0]
-    list $code [llength [dict get $record states]] [dict get $state vector] \
-        [dict get $state outputs HI expect] [format %.3f [dict get $state outputs HI voltage]] \
-        [dict get $state outputs LO expect] [format %.3f [dict get $state outputs LO voltage]]
-} -result {0 1 {} 1 1.800 0 0.000}
+    list [llength [dict get $session states]] [dict get [lindex [dict get $session states] 0] expect] \
+        $code $written [refusal $tie]
+} -result {1 {HI 1 LO 0} 1 {} {on the layout netlist with gmin 1e-18, abstol 1e-16: sky130_fd_sc_hd__conb_1 state 0 () in */leakage.sp: no supply draws any current, so the netlist gives this state no leakage path}} -match glob
+
+test tie-no-pin {a cell with no pin to measure gets a capacitance record without pins} -body {
+    lassign [stage capacitance [list $tie]] code message written
+    list $code $written [dict get [roleak::load_record [roleak::measure::record_path capacitance $corner $tie]] pins]
+} -result {0 sky130_fd_sc_hd__conb_1 {}}
 
 test tie-wrong-function {a tie output whose function says otherwise is refused} -setup {
     set path [roleak::build views $corner $tie.dict]
@@ -124,7 +127,7 @@ test hierarchy-netlist {the made-up cell's netlist holds its own block and its c
     set blocks [roleak::netlist::blocks [roleak::read_file [roleak::netlist::path $twin]]]
     list [dict keys $blocks] [dict get $written devices] \
         [regexp -all {ad=} [dict get $blocks sky130_fd_sc_hd__inv_1]]
-} -result {{sky130_fd_sc_hd__roleak_buf2 sky130_fd_sc_hd__inv_1} 2 2}
+} -result {{sky130_fd_sc_hd__roleak_buf2 sky130_fd_sc_hd__inv_1} 4 2}
 
 test hierarchy-simulated {the made-up cell is simulated with its child and draws both inverters' leakage} -body {
     lassign [stage leakage [list $twin $inverter]] code message written
@@ -166,12 +169,19 @@ test qa-cells {the corner's cells with a function, no state and shipped leakage}
         [expr {"sky130_fd_sc_hd__diode_2" in $cells}]
 } -result {347 1 0 0}
 
-test qa-run {a QA run writes its summary, lists a cell it cannot take and fails with the count} -body {
+test qa-run {a QA run of named cells writes its summary under build, lists what it cannot take and fails} -setup {
+    set saved $::roleak::compare::reports
+    set ::roleak::compare::reports [file join $folder committed]
+} -cleanup {
+    set ::roleak::compare::reports $saved
+} -body {
     set code [catch {quietly {roleak::cmd::library-qa $corner [list $inverter sky130_fd_sc_hd__nocell_1 $tie]}} message]
-    set summary [roleak::read_file [file join $folder reports library_qa_$corner.md]]
-    list $code $message [regexp {\| compared \| 2 \|} $summary] \
+    set summary [roleak::read_file [roleak::build reports library_qa_$corner.md]]
+    list $code $message [regexp {\| compared \| 1 \|} $summary] \
         [regexp {\| sky130_fd_sc_hd__nocell_1 \| views \| [^|]*has no cell sky130_fd_sc_hd__nocell_1 \|} $summary] \
-        [regexp {\| sky130_fd_sc_hd__conb_1 \| \(one state\) \| 0 \| 3.24 \| -100.00% \|} $summary]
-} -result {1 {library-qa tt_025C_1v80: 1 of 3 cells refused} 1 1 1}
+        [regexp {\| sky130_fd_sc_hd__conb_1 \| leakage \| [^|]*no supply draws any current} $summary] \
+        [regexp {on the 3 cells named, not the whole corner} $summary] \
+        [file exists [file join $folder committed library_qa_$corner.md]]
+} -result {1 {library-qa tt_025C_1v80: 2 of 3 cells refused} 1 1 1 1 0}
 
 cleanupTests

@@ -39,6 +39,10 @@ foreach supply {VPWR VPB VGND VNB} {
     } -result 0
 }
 
+test sum-no-current {a state in which no supply draws current fails} -body {
+    roleak::measure::state [inverter_state 0] [printed {VPWR 0.0 VPB 0.0 VGND 0.0 VNB 0.0} 1.8] $supplies
+} -returnCodes error -result {no supply draws any current, so the netlist gives this state no leakage path}
+
 test sum-negative {a sum just past the limit on the negative side fails} -body {
     roleak::measure::state [inverter_state 0] [printed [currents VPWR -1.001e-3] 1.8] $supplies
 } -returnCodes error -match glob -result {supply currents sum to -1.001e-14 A*}
