@@ -5,6 +5,9 @@
 .include cell.spice
 
 * options
+* ngspice runs the BSIM4 load on 2 OpenMP threads unless told otherwise,
+* whatever OMP_NUM_THREADS says, and two such sessions on two cores spin for minutes.
+.option num_threads=1
 .option gmin=@GMIN@ itl1=500
 .temp @TEMPERATURE@
 

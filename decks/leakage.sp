@@ -8,6 +8,9 @@
 @POINT@
 
 * options
+* ngspice runs the BSIM4 load on 2 OpenMP threads unless told otherwise,
+* whatever OMP_NUM_THREADS says, and two such sessions on two cores spin for minutes.
+.option num_threads=1
 * A tighter abstol or vntol stops some states of the widest cells converging,
 * and the supply currents do not depend on either.
 .option gmin=@GMIN@ abstol=@ABSTOL@ reltol=1e-6 itl1=50000

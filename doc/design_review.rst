@@ -294,3 +294,11 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - Devices are counted per instance (42), and the stage line says that they were paired in
        the children's layouts. The wiring is the kit's and stays unchecked.
      - ``hierarchy-netlist`` in ``tests/library.test``
+   * - 39
+     - ngspice sets its OpenMP thread count to 2 for the BSIM4 load unless the deck says
+       otherwise, whatever ``OMP_NUM_THREADS`` holds, so every session ran two threads. Two
+       sessions on two cores spun in the OpenMP barrier for more than 20 minutes on decks that
+       take 3 s alone (nand4_2 and a211oi_4 in ``tests/library.test``).
+     - high
+     - Every deck sets ``.option num_threads=1``.
+     - ``one-thread`` in ``tests/deck.test``, and ``tests/library.test`` on two cores

@@ -76,6 +76,13 @@ proc roleak::deck::supplies {header view} {
     return $bound
 }
 
+# Load a cell's view and bind its supplies and ports
+proc roleak::deck::bind {corner cell} {
+    set view [view $corner $cell]
+    set bound [supplies [header $corner] $view]
+    return [list $view $bound [ports $view $bound]]
+}
+
 # Check that every port is a supply, an input or an output
 proc roleak::deck::ports {view bound} {
     set known [concat [dict keys $bound] [dict get $view inputs] [dict get $view outputs]]
@@ -167,10 +174,7 @@ proc roleak::deck::sources {bound {reference 0}} {
 proc roleak::deck::leakage {corner cell args} {
     variable end
     set options [dict merge {gmin 1e-18 abstol 1e-16 name leakage states {} point {} models runtime netlist layout} $args]
-    set view [view $corner $cell]
-    set header [header $corner]
-    set bound [supplies $header $view]
-    set ports [ports $view $bound]
+    lassign [bind $corner $cell] view bound ports
     set states [dict get $options states]
     if {![llength $states]} {
         set states [roleak::logic::states $view]
@@ -273,10 +277,7 @@ proc roleak::deck::capacitance {corner cell args} {
     if {![dict exists $options name]} {
         dict set options name capacitance_$pin
     }
-    set view [view $corner $cell]
-    set header [header $corner]
-    set bound [supplies $header $view]
-    set ports [ports $view $bound]
+    lassign [bind $corner $cell] view bound ports
     set low [dict get $bound VGND]
     set high [dict get $bound VPWR]
     set samples [lmap sample [samples $view] {
@@ -351,10 +352,7 @@ proc roleak::deck::ac_capacitance {corner cell pin side args} {
     variable end
     variable ac
     set options [dict merge {gmin 1e-18 name ac_capacitance netlist layout} $args]
-    set view [view $corner $cell]
-    set header [header $corner]
-    set bound [supplies $header $view]
-    set ports [ports $view $bound]
+    lassign [bind $corner $cell] view bound ports
     set low [dict get $bound VGND]
     set high [dict get $bound VPWR]
     set count [dict get $ac biases]

@@ -432,14 +432,17 @@ proc roleak::measure::stage {kind corner cells} {
             set pending $again
         }
         dict for {cell reason} $reasons {
-            foreach other {layout kit} {
-                file delete [record_path $kind $corner $cell $other]
-            }
             if {[dict exists $refused $cell]} {
                 dict set refused $cell [join [concat [list [dict get $refused $cell]] $reason] \n]
             } else {
                 dict set refused $cell [join $reason \n]
             }
+        }
+    }
+    # Leave no record of a refused cell on either netlist
+    foreach cell [dict keys $refused] {
+        foreach netlist {layout kit} {
+            file delete [record_path $kind $corner $cell $netlist]
         }
     }
     puts [format "%s %s: %d cells in %.1f s, %d ngspice sessions run" $kind $corner [llength $cells] \

@@ -156,7 +156,7 @@ proc roleak::qa::summary {path corner taken results refused seconds {whole 1}} {
         dict for {cell entry} $refused {
             lassign $entry stage reason
             set reasons [split $reason \n]
-            set reason [string map {| \\| ` '} [lindex $reasons 0]]
+            set reason [string map [list | \\| ` ' [roleak::build]/ build/] [lindex $reasons 0]]
             if {[llength $reasons] > 1} {
                 append reason " (and [expr {[llength $reasons] - 1}] more)"
             }

@@ -31,6 +31,13 @@ test leakage-options {the leakage deck sets gmin 1e-18 and switches off the tran
         [regexp -line {^optran 1 1 1 0 0 0$} $text] [regexp -line {^\.include models\.spice$} $text]
 } -result {1 1 1}
 
+test one-thread {every deck holds ngspice to one OpenMP thread} -body {
+    set texts [list [deck_text [roleak::deck::leakage $corner $ebufn]] \
+                   [deck_text [roleak::deck::capacitance $corner $ebufn pin A]] \
+                   [deck_text [roleak::deck::ac_capacitance $corner $ebufn A {TE_B 0}]]]
+    lmap text $texts {regexp -line {^\.option num_threads=1$} $text}
+} -result {1 1 1}
+
 test leakage-frames {each state is solved in the ground and the power frame} -body {
     set session [roleak::deck::leakage $corner $ebufn]
     set text [deck_text $session]

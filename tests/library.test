@@ -36,10 +36,12 @@ test middle-fails {of three cells the middle one fails, the other two are writte
     roleak::write_file $path [string map {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_nothing} $saved]
 } -body {
     lassign [stage leakage $pair] code message written
-    list $code $message $written [refusal sky130_fd_sc_hd__nand2_1]
+    list $code $message $written [refusal sky130_fd_sc_hd__nand2_1] \
+        [file exists [roleak::measure::record_path leakage $corner sky130_fd_sc_hd__nand2_1]] \
+        [file exists [roleak::measure::record_path leakage $corner sky130_fd_sc_hd__nand2_1 kit]]
 } -cleanup {
     roleak::write_file $path $saved
-} -match glob -result {1 {leakage tt_025C_1v80: 2 of 3 cells done, 1 refused} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor2_1} {on the layout netlist with gmin 1e-18, abstol 1e-16: */leakage.sp: ngspice failed (exit status 1): *}}
+} -match glob -result {1 {leakage tt_025C_1v80: 2 of 3 cells done, 1 refused} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor2_1} {on the layout netlist with gmin 1e-18, abstol 1e-16: */leakage.sp: ngspice failed (exit status 1): *} 0 0}
 
 test unmapped-supply {a cell whose supply the header does not map is refused and names the pin} -setup {
     set path [roleak::build views $corner header.dict]
