@@ -439,6 +439,7 @@ proc roleak::measure::stage {kind corner cells} {
             }
         }
     }
+
     # Leave no record of a refused cell on either netlist
     foreach cell [dict keys $refused] {
         foreach netlist {layout kit} {

@@ -1,21 +1,21 @@
 # Kit comparison at tt_025C_1v80
 
-Made by `make reports` (`bin/roleak compare -corner tt_025C_1v80`) from commit fe9939c and the leakage sessions named in the table.
+Made by `make reports` (`bin/roleak compare -corner tt_025C_1v80`) from commit b856b67 and the leakage sessions named in the table.
 
 Each state's error is (measured - shipped) / shipped, taken against the shipped `leakage_power` whose `when` the state satisfies. The kit median of a cell is the median of its absolute state errors. Every figure is measured on the layout netlist, the kit's subckt with each device's junction geometry from the layout, and the kit netlist's figure is given beside it. A cell whose kit median on the layout netlist is at most 25% is merged into the corner's library.
 
 | Cell | States | Kit median | On the kit netlist | Merged | Leakage session |
 | --- | ---: | ---: | ---: | --- | --- |
-| sky130_fd_sc_hd__a2111o_1 | 32 | 67.90% | 66.95% | no | `7a6c611f9d43` |
-| sky130_fd_sc_hd__mux4_2 | 64 | 79.04% | 84.14% | no | `5fe11366555b` |
-| sky130_fd_sc_hd__fa_1 | 8 | 28.47% | 28.58% | no | `140f4941271e` |
-| sky130_fd_sc_hd__xnor3_1 | 8 | 23.51% | 23.92% | yes | `3d47649e7a73` |
-| sky130_fd_sc_hd__nor4b_4 | 16 | 74.46% | 71.76% | no | `6af1cfbd2d99` |
-| sky130_fd_sc_hd__ebufn_8 | 4 | 17.78% | 19.52% | yes | `7dd9c96a07d1` |
+| sky130_fd_sc_hd__a2111o_1 | 32 | 67.90% | 66.95% | no | `283209a46f08` |
+| sky130_fd_sc_hd__mux4_2 | 64 | 79.04% | 84.14% | no | `165b6bbca385` |
+| sky130_fd_sc_hd__fa_1 | 8 | 28.47% | 28.58% | no | `45a92bac6d89` |
+| sky130_fd_sc_hd__xnor3_1 | 8 | 23.51% | 23.92% | yes | `e8e2279d002f` |
+| sky130_fd_sc_hd__nor4b_4 | 16 | 74.46% | 71.76% | no | `7b073f466232` |
+| sky130_fd_sc_hd__ebufn_8 | 4 | 17.78% | 19.52% | yes | `d9bebbabb188` |
 
 ## sky130_fd_sc_hd__a2111o_1
 
-Leakage power is in pW. The VPWR and VPB columns are the two supplies' parts of the measured figure.
+Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of the measured figure, and the part of any other supply (KAPWR) is in the measured figure only.
 
 | When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
@@ -64,7 +64,7 @@ Pin capacitance is in fF. Measured is the mean over the pin's side states, least
 
 ## sky130_fd_sc_hd__mux4_2
 
-Leakage power is in pW. The VPWR and VPB columns are the two supplies' parts of the measured figure.
+Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of the measured figure, and the part of any other supply (KAPWR) is in the measured figure only.
 
 | When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
@@ -146,7 +146,7 @@ Pin capacitance is in fF. Measured is the mean over the pin's side states, least
 
 ## sky130_fd_sc_hd__fa_1
 
-Leakage power is in pW. The VPWR and VPB columns are the two supplies' parts of the measured figure.
+Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of the measured figure, and the part of any other supply (KAPWR) is in the measured figure only.
 
 | When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
@@ -169,7 +169,7 @@ Pin capacitance is in fF. Measured is the mean over the pin's side states, least
 
 ## sky130_fd_sc_hd__xnor3_1
 
-Leakage power is in pW. The VPWR and VPB columns are the two supplies' parts of the measured figure.
+Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of the measured figure, and the part of any other supply (KAPWR) is in the measured figure only.
 
 | When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
@@ -192,7 +192,7 @@ Pin capacitance is in fF. Measured is the mean over the pin's side states, least
 
 ## sky130_fd_sc_hd__nor4b_4
 
-Leakage power is in pW. The VPWR and VPB columns are the two supplies' parts of the measured figure.
+Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of the measured figure, and the part of any other supply (KAPWR) is in the measured figure only.
 
 | When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
@@ -224,7 +224,7 @@ Pin capacitance is in fF. Measured is the mean over the pin's side states, least
 
 ## sky130_fd_sc_hd__ebufn_8
 
-Leakage power is in pW. The VPWR and VPB columns are the two supplies' parts of the measured figure.
+Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of the measured figure, and the part of any other supply (KAPWR) is in the measured figure only.
 
 | When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
