@@ -101,7 +101,8 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - high
      - A netlist stage extracts each cell's layout with magic, pairs its devices with the kit
        netlist's, and writes the kit subckt with ``ad``, ``as``, ``pd`` and ``ps`` on each device.
-       Every stage simulates it. ebufn_8's Z with its driver off goes from 11.35 to 14.35 fF.
+       Every stage simulates it. ebufn_8's Z with its driver off goes from 11.35 to 14.35 fF (make
+       at b856b67).
      - ``pair-*`` and ``write-*`` in ``tests/netlist.test``, ``ac-z-off`` in
        ``tests/simulation.test``, and the kit comparison's figures for both netlists
    * - 13
@@ -158,20 +159,23 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        ``tests/deck.test``, and every leakage run, which fails on a state that does not converge
    * - 19
      - One capacitance session held every pin and side state of a cell. mux4_2's 192 instances
-       ran for more than 12 minutes in 4.4 GB, which eight workers cannot hold.
+       ran for more than 12 minutes in 4.4 GB (``bench/capacitance.sh`` at 7f412fa, 1144 s in all),
+       which eight workers cannot hold.
      - high
      - One session per pin, saving only the ramp sources' currents, with a line as each ends.
      - ``cap-sessions`` in ``tests/measure.test``; ``bench/capacitance.sh`` gives wall time,
        sessions and the largest peak
    * - 20
      - fa_1 state !A&!B&!CIN reached its operating point only through ngspice's transient
-       fallback, whose end point leaves the supply currents 118 nA apart.
+       fallback, whose end point leaves the supply currents 118 nA apart (``tests/cases/fa_1_fallback``,
+       with its generator).
      - high
      - The fallback is off (row 18) and every state must pass the current sum.
      - ``fa1-fallback`` and ``fa1-converged`` in ``tests/simulation.test``
    * - 21
      - ``vntol=1e-12`` stops mux4_2 (two states) and nor4b_4 converging on the netlist with
-       junction geometry; against the default it moved no supply power by more than 2e-5.
+       junction geometry; against the default it moved no supply power by more than 2e-5 (leakage
+       runs of the six default cells before 6ed1197).
      - medium
      - The leakage deck keeps the default ``vntol``.
      - ``leakage-options`` in ``tests/deck.test``, and every leakage run
@@ -240,7 +244,8 @@ specification, and rows from 18 on while building. "Not built yet" means that th
    * - 31
      - With the leakage deck's settings, a211oi_4 (state A1&A2&B1&C1 with VGND at 0 V) does not
        converge on the netlist with junction geometry, and nand4_2 and o221ai_4 each have one
-       state whose currents of about 10 fA do not cancel within 1e-3 at ``abstol=1e-16``.
+       state whose currents of about 10 fA do not cancel within 1e-3 at ``abstol=1e-16`` (make
+       library-qa at d3e46a4).
      - medium
      - A cell whose session ran but failed a check is solved again at ``abstol=1e-18``, then at
        gmin 1e-21, and every solve is held to every check. The record and the library summary
@@ -249,8 +254,8 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - ``second-solve`` in ``tests/library.test``, and the library run
    * - 32
      - conb_1 is two poly resistors, so every supply current is exactly 0 and the current-sum
-       check passed on nothing. Its -100% error against the shipped 3.24 pW was counted as a kit
-       error.
+       check passed on nothing (make library-qa at 7b9964f). Its -100% error against the shipped
+       3.24 pW was counted as a kit error.
      - medium
      - A state in which no supply draws any current is refused, after its outputs are checked,
        with the reason that the netlist gives it no leakage path.
@@ -276,7 +281,8 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - ``middle-fails`` in ``tests/library.test`` (the refused cell has neither record)
    * - 36
      - The comparison's VPWR and VPB columns leave out a KAPWR part (lpflow_clkbufkapwr_1 draws
-       0.128 pW from KAPWR), while the note said the two columns were the whole figure.
+       0.128 pW from KAPWR in a leakage run at 6757521), while the note said the two columns were the
+       whole figure.
      - low
      - The note says that any other supply's part is in the measured figure only.
      - the kit comparison report
@@ -288,8 +294,9 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        took.
      - ``qa-run`` in ``tests/library.test``
    * - 38
-     - macro_sparecell was reported as 22 devices paired, counting each child kind once, and the
-       wiring between its children is never checked against its own layout.
+     - macro_sparecell was reported as 22 devices paired (netlist stage at 6757521), counting each
+       child kind once, and the wiring between its children is never checked against its own
+       layout.
      - low
      - Devices are counted per instance (42), and the stage line says that they were paired in
        the children's layouts. The wiring is the kit's and stays unchecked.
@@ -298,7 +305,7 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - ngspice sets its OpenMP thread count to 2 for the BSIM4 load unless the deck says
        otherwise, whatever ``OMP_NUM_THREADS`` holds, so every session ran two threads. Two
        sessions on two cores spun in the OpenMP barrier for more than 20 minutes on decks that
-       take 3 s alone (nand4_2 and a211oi_4 in ``tests/library.test``).
+       take 3 s alone (nand4_2 and a211oi_4 in ``tests/library.test`` at 7ec8a04).
      - high
      - Every deck sets ``.option num_threads=1``.
      - ``one-thread`` in ``tests/deck.test``, and ``tests/library.test`` on two cores

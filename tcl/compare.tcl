@@ -79,6 +79,7 @@ proc roleak::compare::match {cell states shipped} {
     set paired [dict create]
     foreach entry $shipped {
         set when [dict get $entry when]
+        # A group without when holds in every state
         set hits {}
         foreach state $states {
             if {$when eq "" || [roleak::logic::satisfies $when [dict get $state vector]]} {

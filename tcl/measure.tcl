@@ -322,15 +322,15 @@ proc roleak::measure::sessions {kind corner cell options} {
 #
 # Options go to the deck writer. Each entry of the answer holds the cell, its
 # sessions and results (the first of each also as session and result), and
-# either the record or the reason that the cell failed (failed 1). A cell whose
+# either the record or the reason that the cell failed (failed 1), and retry,
+# which is 1 for a failed cell whose every session ran to its end. A cell whose
 # decks cannot be written or whose session fails is failed alone.
 proc roleak::measure::run {kind corner cells {options {}}} {
     set sessions {}
     set owners {}
     set refused {}
     foreach cell $cells {
-        if {[catch {sessions $kind $corner $cell $options} own]} {
-            dict set refused $cell $own
+        if {![roleak::attempt refused $cell {set own [sessions $kind $corner $cell $options]}]} {
             continue
         }
         foreach session $own {
@@ -349,13 +349,13 @@ proc roleak::measure::run {kind corner cells {options {}}} {
     foreach cell $cells {
         if {[dict exists $refused $cell]} {
             lappend outcome [dict create cell $cell sessions {} results {} session {} result {} \
-                                 failed 1 record [dict get $refused $cell]]
+                                 failed 1 retry 0 record [dict get $refused $cell]]
             continue
         }
 
         # A cell with no input and no three-state output (conb_1) has no pin to measure
         if {![dict exists $grouped $cell]} {
-            lappend outcome [dict create cell $cell sessions {} results {} session {} result {} failed 0 \
+            lappend outcome [dict create cell $cell sessions {} results {} session {} result {} failed 0 retry 0 \
                 record [dict create cell $cell corner $corner key [sha2::sha256 -hex ""] keys {} decks {} \
                             seconds 0.0 pins {}]]
             continue
@@ -375,8 +375,10 @@ proc roleak::measure::run {kind corner cells {options {}}} {
         } else {
             set failed [catch {${kind}_record [lindex $own 0] [lindex $done 0]} record]
         }
+        set crashed [lsearch -all -inline -not -exact [lmap result $done {dict get $result status}] ""]
         lappend outcome [dict create cell $cell sessions $own results $done \
-                             session [lindex $own 0] result [lindex $done 0] failed $failed record $record]
+                             session [lindex $own 0] result [lindex $done 0] failed $failed \
+                             retry [expr {$failed && ![llength $crashed]}] record $record]
     }
     return $outcome
 }
@@ -392,8 +394,10 @@ proc roleak::measure::record_path {kind corner cell {netlist layout}} {
 
 # Run a stage on both netlists, record the cells that pass and answer the refused ones
 #
-# A leakage cell whose session ran but failed is solved again with the next
-# setting of solves, and its record names the setting that passed.
+# A leakage cell whose session ran to its end but failed a check is solved
+# again with the next setting of solves, and its record names the setting that
+# passed. A cell whose deck could not be written or whose ngspice exited with
+# an error is not solved again, since another setting cannot mend it.
 proc roleak::measure::stage {kind corner cells} {
     variable solves
     set start [clock milliseconds]
@@ -413,7 +417,7 @@ proc roleak::measure::stage {kind corner cells} {
                 if {$failed} {
                     file delete $path
                     dict lappend reasons $cell "on the $netlist netlist[Setting $kind $solve]: $record"
-                    if {[llength $sessions]} {
+                    if {$retry} {
                         lappend again $cell
                     }
                     continue

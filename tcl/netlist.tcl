@@ -364,9 +364,10 @@ proc roleak::netlist::write {cell} {
     foreach child $children {
         set written [write $child]
         dict set sizes $child [dict get $written devices]
-        dict for {name block} [blocks [roleak::read_file [dict get $written path]]] {
+        set text [roleak::read_file [dict get $written path]]
+        foreach name [roleak::models::defined [dict get $written path]] {
             if {![dict exists $blocks $name]} {
-                dict set blocks $name $block
+                dict set blocks $name [roleak::models::block $text $name]
             }
         }
     }
@@ -376,23 +377,6 @@ proc roleak::netlist::write {cell} {
     }
     roleak::write_file [path $cell] [join [dict values $blocks] \n]\n
     return [dict create path [path $cell] devices $count renamed {} children $children]
-}
-
-# Split a netlist into its .subckt blocks by name
-proc roleak::netlist::blocks {text} {
-    set blocks {}
-    set name ""
-    foreach line [split [string trimright $text \n] \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
-            dict set blocks $name $line
-        } elseif {$name ne ""} {
-            dict append blocks $name \n$line
-            if {[regexp -nocase {^\s*\.ends\M} $line]} {
-                set name ""
-            }
-        }
-    }
-    return $blocks
 }
 
 # Write the netlist of every cell; answer the refused cells

@@ -93,9 +93,10 @@ proc roleak::runner::run {sessions} {
 #
 # A session is a dict of deck (path), files (name and path of each file the
 # deck includes) and check (a command that takes the output and fails when it
-# is incomplete). A result adds key, folder, output, seconds, cached and error,
-# which names the deck and the cause of a failed session and is empty
-# otherwise. A failed session has no output.
+# is incomplete). A result adds key, folder, output, seconds, cached, status
+# (how ngspice ended, empty for exit 0) and error, which names the deck and the
+# cause of a failed session and is empty otherwise. A failed session has no
+# output.
 proc roleak::runner::run_each {sessions} {
     variable running
     variable done
@@ -107,7 +108,7 @@ proc roleak::runner::run_each {sessions} {
     foreach session $sessions {
         set key [key $session]
         set folder [roleak::build cache $key]
-        set result [dict create key $key folder $folder cached 0 error ""]
+        set result [dict create key $key folder $folder cached 0 error "" status ""]
         set output [file join $folder output.txt]
         if {[file exists $output]
             && ![catch {check $session [roleak::read_file $output]}]
@@ -139,6 +140,7 @@ proc roleak::runner::run_each {sessions} {
         incr finished
         puts [format "ngspice: %s done in %.1f s (%d of %d)" [Label [dict get $session deck]] \
                   $seconds $finished $total]
+        dict set result status $status
         if {$status ne ""} {
             dict set result error "[dict get $session deck]: ngspice failed ($status)[Cause $output]"
         } elseif {[catch {check $session $output} message]} {

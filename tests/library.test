@@ -30,7 +30,7 @@ proc refusal {cell} {
 }
 
 # Refusals
-test middle-fails {of three cells the middle one fails, the other two are written and the stage fails} -setup {
+test middle-fails {of three cells the middle one fails, is not solved again, the other two are written and the stage fails} -setup {
     set path [roleak::netlist::path sky130_fd_sc_hd__nand2_1]
     set saved [roleak::read_file $path]
     roleak::write_file $path [string map {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_nothing} $saved]
@@ -38,10 +38,11 @@ test middle-fails {of three cells the middle one fails, the other two are writte
     lassign [stage leakage $pair] code message written
     list $code $message $written [refusal sky130_fd_sc_hd__nand2_1] \
         [file exists [roleak::measure::record_path leakage $corner sky130_fd_sc_hd__nand2_1]] \
-        [file exists [roleak::measure::record_path leakage $corner sky130_fd_sc_hd__nand2_1 kit]]
+        [file exists [roleak::measure::record_path leakage $corner sky130_fd_sc_hd__nand2_1 kit]] \
+        [file exists [roleak::build decks $corner sky130_fd_sc_hd__nand2_1 leakage_abstol_1e-18.sp]]
 } -cleanup {
     roleak::write_file $path $saved
-} -match glob -result {1 {leakage tt_025C_1v80: 2 of 3 cells done, 1 refused} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor2_1} {on the layout netlist with gmin 1e-18, abstol 1e-16: */leakage.sp: ngspice failed (exit status 1): *} 0 0}
+} -match glob -result {1 {leakage tt_025C_1v80: 2 of 3 cells done, 1 refused} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor2_1} {on the layout netlist with gmin 1e-18, abstol 1e-16: */leakage.sp: ngspice failed (exit status 1): *} 0 0 0}
 
 test unmapped-supply {a cell whose supply the header does not map is refused and names the pin} -setup {
     set path [roleak::build views $corner header.dict]
@@ -126,10 +127,10 @@ apply {{twin corner} {
 
 test hierarchy-netlist {the made-up cell's netlist holds its own block and its child with geometry} -body {
     set written [quietly {roleak::netlist::write $twin}]
-    set blocks [roleak::netlist::blocks [roleak::read_file [roleak::netlist::path $twin]]]
-    list [dict keys $blocks] [dict get $written devices] \
-        [regexp -all {ad=} [dict get $blocks sky130_fd_sc_hd__inv_1]]
-} -result {{sky130_fd_sc_hd__roleak_buf2 sky130_fd_sc_hd__inv_1} 4 2}
+    set path [roleak::netlist::path $twin]
+    list [roleak::models::defined $path] [dict get $written devices] \
+        [regexp -all {ad=} [roleak::models::block [roleak::read_file $path] sky130_fd_sc_hd__inv_1]]
+} -result {{sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__roleak_buf2} 4 2}
 
 test hierarchy-simulated {the made-up cell is simulated with its child and draws both inverters' leakage} -body {
     lassign [stage leakage [list $twin $inverter]] code message written
