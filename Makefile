@@ -1,13 +1,13 @@
 # Roleak
 
-CORNER ?= tt_025C_1v80
+CORNER ?=
 CELLS ?=
 ROLEAK = tclsh bin/roleak
-STAGE = $(ROLEAK) $(1) -corner $(CORNER) $(CELLS)
+STAGE = $(ROLEAK) $(1) $(if $(CORNER),-corner $(CORNER)) $(CELLS)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views models netlists leakage capacitance compare liberty merge readback units check reports library-qa test signoff clean
+.PHONY: all views models netlists leakage capacitance compare liberty merge readback units paths mapping check reports library-qa test signoff clean
 
 all: check reports
 
@@ -41,12 +41,18 @@ readback: merge
 units: merge
 	$(call STAGE,units)
 
-check: readback units
+paths: models netlists
+	$(call STAGE,paths)
+
+mapping: merge
+	$(call STAGE,mapping)
+
+check: readback units paths mapping
 
 reports: compare
 
 library-qa:
-	CAPACITANCE=$(CAPACITANCE) $(ROLEAK) library-qa -corner $(CORNER) $(CELLS)
+	CAPACITANCE=$(CAPACITANCE) $(ROLEAK) library-qa -corner $(or $(CORNER),tt_025C_1v80) $(CELLS)
 
 test:
 	tclsh tests/all.tcl

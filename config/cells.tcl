@@ -4,7 +4,7 @@
 
 pdk      sky130A
 kit      sky130_fd_sc_hd
-corners  {tt_025C_1v80}
+corners  {tt_025C_1v80 tt_100C_1v80}
 cells    {
     sky130_fd_sc_hd__a2111o_1
     sky130_fd_sc_hd__mux4_2
@@ -12,4 +12,8 @@ cells    {
     sky130_fd_sc_hd__xnor3_1
     sky130_fd_sc_hd__nor4b_4
     sky130_fd_sc_hd__ebufn_8
+    sky130_fd_sc_hd__inv_1
+    sky130_fd_sc_hd__nand2_1
+    sky130_fd_sc_hd__nor2_1
+    sky130_fd_sc_hd__clkinvlp_2
 }

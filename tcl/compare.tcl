@@ -295,6 +295,10 @@ proc roleak::compare::write_markdown {path corner made results {refused {}}} {
             lappend lines "| [join $cells { | }] |"
         }
     }
+    if {[llength $results]} {
+        lappend lines {*}[roleak::histogram::section $results $corner [file dirname $path] \
+            "`bin/roleak compare -corner $corner` at [revision], the run that wrote this report"]
+    }
     roleak::write_file $path [join $lines \n]\n
 }
 

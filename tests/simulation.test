@@ -26,9 +26,9 @@ puts "simulation: nominal leakage of [llength $cells] cells at $corner"
 set nominal [measured leakage $cells]
 
 # gmin: the state with the least leakage is the one that gmin moves most
-test gmin-1e-21 {one state of every cell agrees within 1e-3 at gmin 1e-21} -body {
+proc gmin_worst {nominal} {
     set worst 0.0
-    foreach cell $cells {
+    foreach cell $::cells {
         set states [dict get $nominal $cell record states]
         set least [lindex [lsort -real -index 1 [lmap state $states {
             list [dict get $state index] [dict get $state power]
@@ -41,17 +41,17 @@ test gmin-1e-21 {one state of every cell agrees within 1e-3 at gmin 1e-21} -body
         set power [dict get [lindex [dict get $rerun $cell record states] 0] power]
         set difference [relative $power [lindex $least 1]]
         set worst [expr {max($worst, $difference)}]
-        puts [format "simulation: %s state %s, %.6e W at 1e-18 and %.6e W at 1e-21, %.2e apart" \
-                  $cell [dict get [lindex $state 0] when] [lindex $least 1] $power $difference]
+        puts [format "simulation: %s %s state %s, %.6e W at 1e-18 and %.6e W at 1e-21, %.2e apart" \
+                  $::corner $cell [dict get [lindex $state 0] when] [lindex $least 1] $power $difference]
     }
-    expr {$worst <= 1e-3}
-} -result 1
+    return $worst
+}
 
 # The run-time model file against the kit's whole library
-test identity {every state with the run-time models equals the whole library within 1e-9} -body {
-    set kit [measured leakage $cells {models kit name leakage_kit}]
+proc identity_worst {nominal} {
+    set kit [measured leakage $::cells {models kit name leakage_kit}]
     set worst 0.0
-    foreach cell $cells {
+    foreach cell $::cells {
         set ours [dict get $nominal $cell]
         set theirs [dict get $kit $cell]
         set cellWorst 0.0
@@ -59,11 +59,19 @@ test identity {every state with the run-time models equals the whole library wit
             set cellWorst [expr {max($cellWorst, [relative [dict get $a power] [dict get $b power]])}]
         }
         set worst [expr {max($worst, $cellWorst)}]
-        puts [format "simulation: %s %d states, %.2e apart, session %.2f s with run-time models, %.2f s with the library" \
-                  $cell [llength [dict get $ours record states]] $cellWorst \
+        puts [format "simulation: %s %s %d states, %.2e apart, session %.2f s with run-time models, %.2f s with the library" \
+                  $::corner $cell [llength [dict get $ours record states]] $cellWorst \
                   [dict get $ours result seconds] [dict get $theirs result seconds]]
     }
-    expr {$worst <= 1e-9}
+    return $worst
+}
+
+test gmin-1e-21 {one state of every cell agrees within 1e-3 at gmin 1e-21} -body {
+    expr {[gmin_worst $nominal] <= 1e-3}
+} -result 1
+
+test identity {every state with the run-time models equals the whole library within 1e-9} -body {
+    expr {[identity_worst $nominal] <= 1e-9}
 } -result 1
 
 # Hand calculation: the power of one state from the currents that ngspice printed
@@ -126,5 +134,22 @@ test fa1-fallback {the point from ngspice's transient fallback fails the current
     set output [roleak::read_file [file join $cases fa_1_fallback output.txt]]
     roleak::measure::leakage_record $session [dict create output $output key recorded folder recorded seconds 0]
 } -returnCodes error -match glob -result {sky130_fd_sc_hd__fa_1 state 0 (!A&!B&!CIN) in *: supply currents sum to 1.83*e-07 A, more than 0.001 of the largest (1.71*e-07 A)}
+
+# The same two at the second corner, in the same scratch build
+set corner tt_100C_1v80
+quietly {
+    roleak::cmd::views $corner $cells
+    roleak::cmd::models $corner $cells
+}
+puts "simulation: nominal leakage of [llength $cells] cells at $corner"
+set nominal [measured leakage $cells]
+
+test gmin-1e-21-tt_100C {one state of every cell agrees within 1e-3 at gmin 1e-21 at tt_100C_1v80} -body {
+    expr {[gmin_worst $nominal] <= 1e-3}
+} -result 1
+
+test identity-tt_100C {every state with the run-time models equals the whole library within 1e-9 at tt_100C_1v80} -body {
+    expr {[identity_worst $nominal] <= 1e-9}
+} -result 1
 
 cleanupTests

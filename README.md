@@ -14,8 +14,9 @@ You need a Debian machine with these on PATH:
 | tclsh 8.6 with tcllib | the flow itself |
 | ngspice 45 | every measurement |
 | magic | extracting each cell's layout for its junction geometry |
-| sta (OpenSTA 3.1) | reading the written Liberty back |
-| yosys | read by the sign-off |
+| sta (OpenSTA 3.1) | reading the written Liberty back and writing a path as SPICE |
+| yosys | reading the written Liberty and mapping the small designs |
+| gnuplot | drawing the error histograms |
 | signoff | the project's sign-off |
 | python3 with NumPy and SciPy | the independent check (later releases) |
 
@@ -24,13 +25,15 @@ installs the Debian and Python packages and runs everything that CI runs.
 
 The two commands that do all of the work are:
 
-    make          # characterise the default cells at tt_025C_1v80
+    make          # characterise the default and companion cells at tt_025C_1v80 and tt_100C_1v80
     make test     # run the test suites
 
-`make` writes one Liberty file per cell to `build/cells/tt_025C_1v80/`, the merged library of the
-cells that pass to `build/lib/tt_025C_1v80/`, and the kit comparison to `reports/`. Set `CORNER`
-or `CELLS` on the command line to run another corner or cell list, for example
-`make CELLS=sky130_fd_sc_hd__ebufn_8`.
+The cell list in `config/cells.tcl` holds the six default cells and four companion cells
+(inv_1, nand2_1, nor2_1 and clkinvlp_2), which give ABC the inverter and two-input NAND and NOR
+that mapping needs. `make` writes one Liberty file per cell to `build/cells/CORNER/`, the merged
+library of the cells that pass to `build/lib/CORNER/`, and the kit comparison with its histograms
+and the mapping summary to `reports/`. Set `CORNER` or `CELLS` on the command line to run one
+corner or another cell list, for example `make CORNER=tt_100C_1v80 CELLS=sky130_fd_sc_hd__ebufn_8`.
 
 ## Library QA
 
@@ -64,17 +67,39 @@ yet, each with its reason and measured figure.
 | Netlists | `bin/roleak netlists` | `build/netlists/CELL.spice`, the kit subckt with each device's `ad`, `as`, `pd` and `ps` from the layout |
 | Leakage | `bin/roleak leakage` | `build/meas/CORNER/CELL.leak`, and under `kit/` the same for the kit's own netlist |
 | Capacitance | `bin/roleak capacitance` | `build/meas/CORNER/CELL.cap`, one ngspice session a pin, and under `kit/` the same |
-| Kit comparison | `bin/roleak compare` | `reports/kit_comparison_CORNER.csv` and `.md` |
+| Kit comparison | `bin/roleak compare` | `reports/kit_comparison_CORNER.csv` and `.md`, with histograms of the state error per class and per cell in `reports/histograms/` |
 | Liberty writer | `bin/roleak liberty` | `build/cells/CORNER/CELL.lib` |
 | Merge | `bin/roleak merge` | `build/lib/CORNER/sky130_fd_sc_hd__CORNER.lib` |
 | Read-back | `bin/roleak readback` | OpenSTA's `report_power` against the measurements |
 | Units | `bin/roleak units` | the written values against the header's units |
+| Path cross-check | `bin/roleak paths` | `build/paths/CORNER/`, a path through every listed cell written by OpenSTA's `write_path_spice` and held against the deck writer's port order and supplies |
+| Mapping | `bin/roleak mapping` | `reports/mapping_CORNER.md`, the designs in `tests/cases/` mapped with `abc -liberty` and proved equal to their sources |
 
 Every command takes `-corner NAME` and a list of cells, and defaults to `config/cells.tcl`. The
 specification's limits are in `config/limits.tcl`, which is locked.
 
 Stages run their ngspice sessions on as many workers as `nproc` gives, or `ROLEAK_JOBS`, each
 session on one thread.
+
+## Path cross-check and mapping
+
+`bin/roleak paths` chains one instance of every listed cell, first input to first output, and has
+OpenSTA write the path as SPICE with `write_path_spice`, timed with the shipped Liberty of the
+corner because the written files carry no arcs. OpenSTA 3.1 takes the last word of every X line in
+a subckt for the name of another subckt, which for a kit device line is `l=150000u`, so the subckt
+file that it reads keeps each cell's port line and includes the devices from a body file under
+`build/paths/CORNER/bodies/`. Every instance line must list the cell's ports in the order that the
+deck writer binds them, with a source on each supply at the bound level. ngspice cannot run the
+written transient, because OpenSTA joins the stages with 1e-4 ohm resistors and the first step
+fails, so the check solves an operating point of a copy and requires every stage output to sit
+within 10% of the rail that the cells' functions give.
+
+`bin/roleak mapping` reads every written file in Yosys, which must print no warning, and maps
+`tests/cases/adder4.v` and `tests/cases/mux4.v` with `abc -liberty`, then proves each mapped
+netlist equal to its source with a SAT miter. While the merged library lacks an inverter and a
+two-input NAND or NOR, the designs are mapped to `build/mapping/CORNER/candidates.lib`, a library
+of every listed cell's candidate group that no sign-off reads, and the stage fails unless
+`signoff/pending` holds the row `spec:part1:mapping-merged/CORNER`.
 
 ## Benchmark
 
