@@ -309,3 +309,47 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - high
      - Every deck sets ``.option num_threads=1``.
      - ``one-thread`` in ``tests/deck.test``, and ``tests/library.test`` on two cores
+   * - 40
+     - OpenSTA 3.1's subckt reader takes the last word of every X line in a copied subckt for the
+       name of a subckt to find, which for a kit device line is ``l=150000u``, and then stops
+       with error 1605. ``write_path_spice`` could not run on the kit netlists.
+     - medium
+     - The path stage gives sta a subckt file that keeps each cell's port line on one line and
+       includes the devices from a body file. sta copies the include line, and ngspice reads it.
+     - ``stage-kit`` in ``tests/paths.test``
+   * - 41
+     - ``write_path_spice`` joins the stages with 1e-4 ohm resistors, and ngspice stops the written
+       transient at its first step with the timestep too small (path through the ten listed
+       cells at tt_025C_1v80, also on the kit netlists without junction geometry).
+     - low
+     - The check does not run the transient. It solves the operating point of a copy and requires
+       every stage output within 10% of the rail that the functions give.
+     - ``settled-band`` and ``stage-kit`` in ``tests/paths.test``
+   * - 42
+     - Yosys's default ABC script for ``-liberty`` ends in ``&nf``, which stops without output
+       (ABC status B) on a library of only an inverter, a NAND2 and a NOR2, also with the
+       shipped cells of those names. Given one file per cell, Yosys cannot merge them for ABC,
+       and ABC refuses each file alone as a library of one cell class.
+     - medium
+     - The mapping uses ABC's ``map`` command, and maps to one library of the candidate cell
+       groups while the merged library lacks what ABC needs.
+     - ``stage-kit`` in ``tests/mapping.test``
+   * - 43
+     - A fallback to the candidate library could pass silently while the merged library stays
+       unmapped.
+     - medium
+     - The mapping stage fails unless ``signoff/pending`` holds the row
+       ``spec:part1:mapping-merged/CORNER``.
+     - ``pending-missing`` in ``tests/mapping.test``
+   * - 44
+     - The layout's diffusion areas cut clkinvlp_2's junction currents, so its kit median moves
+       from 9.55% on the kit netlist to 54.01% on the layout netlist (the tt_025C_1v80 kit
+       comparison in ``reports/``). In state A=0, in a one-state ngspice deck that holds both
+       netlists, the upper off nfet's drain and source junctions carry 7.1 and 10.0 fA on the
+       kit netlist and 0.16 and 0.60 fA on the layout netlist, and the state's figure lies 74%
+       under the shipped one. The companion inverter that passed at planning does not pass.
+     - medium
+     - None in the flow, which simulates the netlist that sign-off simulates. The cell is left
+       out of the merged library and listed with its median, and the mapping falls back as in
+       row 42.
+     - ``signoff/pending`` and the kit comparison report
