@@ -332,7 +332,7 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        and ABC refuses each file alone as a library of one cell class.
      - medium
      - The mapping uses ABC's ``map`` command, and maps to one library of the candidate cell
-       groups while the merged library lacks what ABC needs.
+       groups while the merged library lacks what ABC needs (see row 46).
      - ``stage-kit`` in ``tests/mapping.test``
    * - 43
      - A fallback to the candidate library could pass silently while the merged library stays
@@ -353,3 +353,39 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        out of the merged library and listed with its median, and the mapping falls back as in
        row 42.
      - ``signoff/pending`` and the kit comparison report
+   * - 45
+     - A planted fault in the proof test renamed a NAND2 to a cell that does not exist, so Yosys
+       stopped before the SAT pass and the test passed with the proof's ``-verify`` taken out
+       (independent review of 83ec077 and 5f66b25).
+     - medium
+     - The test renames exactly one cell name and requires the SAT pass to report a model.
+     - ``proof-planted`` in ``tests/mapping.test``
+   * - 46
+     - The mapping took an inverter and one NAND2 or NOR2 as enough for ABC, but ABC refuses a
+       library of fewer than three gate functions. A merged library of inv_1 and nand2_1, which
+       tt_100C_1v80 would hold as soon as inv_1 passed there, failed the stage instead of falling
+       back (same review).
+     - medium
+     - A library also needs three distinct functions, counted from the truth tables of cells with
+       one output that is not three-state. The merged-library branch now has its own test.
+     - ``lacks-two``, ``stage-merged`` and ``stage-two-functions`` in ``tests/mapping.test``
+   * - 47
+     - The written path ran at ngspice's default 27 C at both corners, so the tt_100C_1v80 path
+       check repeated the tt_025C_1v80 one (same review).
+     - low
+     - The path's model file sets the corner's temperature, and the check fails when ngspice
+       reports another.
+     - ``stage-kit`` and ``simulate-temperature`` in ``tests/paths.test``
+   * - 48
+     - A report named two revisions, because the histogram captions asked git again after the CSV
+       was rewritten and the tree counted as changed (same review).
+     - low
+     - The revision is taken once a run, and rewritten files under ``reports/`` do not count as
+       changes.
+     - ``command-histograms``, ``revision-reports`` in ``tests/compare.test``
+   * - 49
+     - The pending rows cited reports that the commit did not hold (same review).
+     - low
+     - The regenerated reports are committed with the rows, and a test requires every cited report
+       to exist and to hold each left-out cell with the two medians that its row gives.
+     - ``cited-reports`` and ``cited-medians`` in ``tests/skeleton.test``

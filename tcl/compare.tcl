@@ -164,11 +164,23 @@ proc roleak::compare::passes {median} {
 }
 
 # Name the commit that made a report
-proc roleak::compare::revision {} {
-    if {[catch {exec git -C [roleak::home] describe --always --dirty 2>@1} revision]} {
+#
+# A tree counts as changed only outside reports/, because every run rewrites
+# the committed reports and would otherwise mark the next one as changed.
+proc roleak::compare::revision {{home ""}} {
+    if {$home eq ""} {
+        set home [roleak::home]
+    }
+    if {[catch {exec git -C $home rev-parse --short HEAD 2>@1} commit]} {
         return "a tree outside git"
     }
-    return "commit $revision"
+    if {[catch {exec git -C $home status --porcelain -- . ":(exclude)reports" 2>@1} changes]} {
+        return "a tree outside git"
+    }
+    if {[string trim $changes] ne ""} {
+        return "commit $commit with uncommitted changes"
+    }
+    return "commit $commit"
 }
 
 proc roleak::compare::percent {fraction} {
@@ -239,7 +251,9 @@ proc roleak::compare::write_csv {path corner made results {refused {}}} {
 }
 
 # Write the markdown report
-proc roleak::compare::write_markdown {path corner made results {refused {}}} {
+#
+# Run names the run under each histogram drawing.
+proc roleak::compare::write_markdown {path corner made results {refused {}} {run "an unnamed run"}} {
     set limit [roleak::limit kit_median_pct]
     set lines [list "# Kit comparison at $corner" "" "$made" ""]
     lappend lines "Each state's error is (measured - shipped) / shipped, taken against the shipped\
@@ -296,8 +310,7 @@ proc roleak::compare::write_markdown {path corner made results {refused {}}} {
         }
     }
     if {[llength $results]} {
-        lappend lines {*}[roleak::histogram::section $results $corner [file dirname $path] \
-            "`bin/roleak compare -corner $corner` at [revision], the run that wrote this report"]
+        lappend lines {*}[roleak::histogram::section $results $corner [file dirname $path] $run]
     }
     roleak::write_file $path [join $lines \n]\n
 }
@@ -331,11 +344,12 @@ proc roleak::cmd::compare {corner cells} {
 
     # Write the reports
     variable ::roleak::compare::reports
-    set made "Made by `make reports` (`bin/roleak compare -corner $corner`) from [roleak::compare::revision]"
+    set revision [roleak::compare::revision]
+    set made "Made by `make reports` (`bin/roleak compare -corner $corner`) from $revision"
     set stem [file join $reports kit_comparison_$corner]
     roleak::compare::write_csv $stem.csv $corner "[string map {` ""} $made]." $results $refused
     roleak::compare::write_markdown $stem.md $corner "$made and the leakage sessions named in the table." \
-        $results $refused
+        $results $refused "`bin/roleak compare -corner $corner` at $revision, the run that wrote this report"
     puts "compare: wrote $stem.csv and $stem.md"
     roleak::settle compare $corner $cells $refused
 }

@@ -42,37 +42,45 @@ proc roleak::mapping::read_liberty {path log} {
     }
 }
 
-# Name the kind of gate that ABC needs which a view is, or nothing
-#
-# ABC refuses a library without an inverter and a two-input NAND or NOR, so a
-# cell counts by its truth table: one input and the inverse, or two inputs
-# and NAND or NOR. A three-state output counts as nothing.
-proc roleak::mapping::kind {view} {
+# Give the function of a cell that ABC can map to, as its input count and
+# truth table, or nothing for a cell with more than one output or a
+# three-state output, which ABC leaves out
+proc roleak::mapping::function {view} {
     set outputs [dict get $view outputs]
-    set inputs [dict get $view inputs]
     if {[llength $outputs] != 1 || [dict exists $view pins [lindex $outputs 0] three_state]} {
         return ""
     }
     set output [lindex $outputs 0]
     set table [lmap state [roleak::logic::states $view] {dict get $state expect $output}]
-    switch -- [llength $inputs],[join $table ""] {
-        1,10 {return inverter}
-        2,1110 {return nand2}
-        2,1000 {return nor2}
-    }
-    return ""
+    return [llength [dict get $view inputs]]:[join $table ""]
 }
 
-# Say what a library lacks for ABC, from the kinds of its cells
-proc roleak::mapping::lacks {kinds} {
+# Say what a library lacks for ABC, from the functions of its cells
+#
+# ABC needs an inverter and a two-input NAND or NOR, and it refuses a library
+# of fewer than three gate functions (inv_1 with nand2_1, or with clkinvlp_2
+# and nand2_1, does not map). Cells of one function count once.
+proc roleak::mapping::lacks {functions} {
+    set distinct [lsort -unique [lsearch -all -inline -not -exact $functions ""]]
     set missing {}
-    if {"inverter" ni $kinds} {
+    if {"1:10" ni $distinct} {
         lappend missing "an inverter"
     }
-    if {"nand2" ni $kinds && "nor2" ni $kinds} {
+    if {"2:1110" ni $distinct && "2:1000" ni $distinct} {
         lappend missing "a two-input NAND or NOR"
     }
+    if {[llength $distinct] < 3} {
+        lappend missing "a third gate function"
+    }
     return $missing
+}
+
+# Join the items that a library lacks into one phrase
+proc roleak::mapping::phrase {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
 
 # Require a row of signoff/pending under the given key
@@ -170,13 +178,13 @@ proc roleak::mapping::total {counts} {
 }
 
 # Write the short report of the mapping
-proc roleak::mapping::report {path corner target results missing} {
+proc roleak::mapping::report {path corner target results reason} {
     set lines [list "# Mapping at $corner" "" \
         "Made by `make mapping` (`bin/roleak mapping -corner $corner`) from [roleak::compare::revision]." ""]
-    if {[llength $missing]} {
-        lappend lines "The merged library lacks [join $missing { and }], so ABC cannot map to it. Each design\
-            is mapped to the candidate library of the listed cells instead, and the merged-library\
-            mapping stays on the pending list." ""
+    if {$reason ne ""} {
+        lappend lines "ABC cannot map to the merged library, because [string map {"the merged library" it} $reason].\
+            Each design is mapped to the candidate library of the listed cells instead, and the\
+            merged-library mapping stays on the pending list." ""
     } else {
         lappend lines "Each design is mapped to the merged library." ""
     }
@@ -206,20 +214,20 @@ proc roleak::cmd::mapping {corner cells} {
     # Map to the merged library if ABC can use it
     set merged [roleak::build lib $corner [roleak::setting kit]__$corner.lib]
     set held [expr {[file exists $merged] ? [roleak::readback::cells_in $merged] : {}}]
-    set kinds [lmap cell $held {roleak::mapping::kind [roleak::deck::view $corner $cell]}]
-    set missing [roleak::mapping::lacks $kinds]
-    if {[llength $held] && ![llength $missing]} {
+    set functions [lmap cell $held {roleak::mapping::function [roleak::deck::view $corner $cell]}]
+    set missing [roleak::mapping::lacks $functions]
+    set reason "the merged library lacks [roleak::mapping::phrase $missing]"
+    if {![llength $held]} {
+        set reason "no cell passed the kit median, so no merged library is written"
+    }
+    if {![llength $missing]} {
         set target $merged
         set library $held
     } else {
-        if {![llength $missing]} {
-            set missing [list "any cell"]
-        }
         roleak::mapping::pending spec:part1:mapping-merged/$corner
         set target [roleak::mapping::candidates $corner $cells [file join $folder candidates.lib]]
         set library $cells
-        puts "mapping $corner: the merged library lacks [join $missing { and }];\
-            mapping to the candidate library of [llength $cells] cells instead"
+        puts "mapping $corner: $reason; mapping to the candidate library of [llength $cells] cells instead"
     }
 
     # Map and prove each design
@@ -232,6 +240,6 @@ proc roleak::cmd::mapping {corner cells} {
         lappend results $top $counts
     }
     set report [file join $::roleak::compare::reports mapping_$corner.md]
-    roleak::mapping::report $report $corner $target $results $missing
+    roleak::mapping::report $report $corner $target $results [expr {[llength $missing] ? $reason : ""}]
     puts "mapping $corner: wrote $report"
 }

@@ -214,9 +214,10 @@ proc roleak::paths::write_path {corner folder verilog subckts} {
         roleak::fail "$models is missing: run roleak models first"
     }
 
-    # Hold the written path's ngspice run to one thread, as every deck does
-    set modelFile [roleak::write_file [file join $folder models.spice] \
-        "* Models of the written path\n.option num_threads=1\n.include \"[file normalize $models]\"\n"]
+    # Hold the written path's ngspice run to one thread and the corner's temperature, as every deck does
+    set temperature [dict get [roleak::corner $corner] temperature]
+    set modelFile [roleak::write_file [file join $folder models.spice] [join [list "* Models of the written path" \
+        ".option num_threads=1" ".temp $temperature" ".include \"[file normalize $models]\""] \n]\n]
 
     set job [roleak::write_file [file join $folder job.tcl] [join [list \
         [list set liberty [roleak::kit::path liberty $corner]] \
@@ -310,7 +311,7 @@ proc roleak::paths::settled {expected output vdd} {
 # The written transient does not run: OpenSTA joins the stages with 1e-4 ohm
 # resistors, and ngspice stops at the first step with its timestep too small.
 # The copy that is run swaps the .tran line for .op.
-proc roleak::paths::simulate {folder spice} {
+proc roleak::paths::simulate {folder spice temperature} {
     set ngspice [auto_execok ngspice]
     if {$ngspice eq ""} {
         roleak::fail "ngspice is not on PATH"
@@ -330,6 +331,10 @@ proc roleak::paths::simulate {folder spice} {
     set text [roleak::read_file $log]
     if {$status || [regexp -line -nocase {^\s*error} $text] || ![regexp {Node\s+Voltage} $text]} {
         roleak::fail "ngspice did not solve the written path (log $log)"
+    }
+    if {![regexp {analysis at TEMP = ([-0-9.]+)} $text -> solved] || abs($solved - $temperature) > 1e-6} {
+        roleak::fail "ngspice solved the written path at [expr {[info exists solved] ? "$solved C" : "no stated temperature"}],\
+            not $temperature C (log $log)"
     }
     return [dict create log $log text $text]
 }
@@ -366,7 +371,7 @@ proc roleak::cmd::paths {corner cells} {
     # Solve the written path, so the included bodies are known to load and work
     set vdd [dict get [roleak::corner $corner] vdd]
     set expected [roleak::paths::levels [dict get $chain stages] $views [roleak::read_file $spice] $vdd]
-    set solved [roleak::paths::simulate $folder $spice]
+    set solved [roleak::paths::simulate $folder $spice [dict get [roleak::corner $corner] temperature]]
     set problems [roleak::paths::settled $expected [dict get $solved text] $vdd]
     if {[llength $problems]} {
         roleak::fail "the written path does not settle as the functions say (log [dict get $solved log]):\n[join $problems \n]"

@@ -200,4 +200,42 @@ test command-7 {a record of another cell fails} -setup {
         [lib_refusal sky130_fd_sc_hd__ebufn_8] [file exists [file join $folder meas $lib_corner sky130_fd_sc_hd__nand2_1.cmp]]
 } -match glob -result {1 {compare tt_025C_1v80: 1 of 2 cells done, 1 refused} {*ebufn_8.leak: holds sky130_fd_sc_hd__nand2_1, not sky130_fd_sc_hd__ebufn_8} 1}
 
+test command-histograms {the report's header and both histogram captions name one revision} -setup {
+    set folder [lib_small_build lib_compare_histograms]
+} -body {
+    lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}
+    set markdown [roleak::read_file [file join $folder reports kit_comparison_$lib_corner.md]]
+    regexp {\) from (.*?) and the leakage sessions} $markdown -> header
+    set captions [regexp -all -inline {Drawn by gnuplot from `[^`]+` at ([^,]+), the run} $markdown]
+    list [llength $captions] [expr {[lindex $captions 1] eq $header}] [expr {[lindex $captions 3] eq $header}] \
+        [file exists [file join $folder reports histograms kit_comparison_${lib_corner}_class.png]]
+} -result {4 1 1 1}
+
+# Commit named in the reports
+test revision-reports {rewritten reports leave the commit clean, and a changed source does not} -setup {
+    set repo [scratch revision_repo]
+    file mkdir [file join $repo reports] [file join $repo tcl]
+    roleak::write_file [file join $repo reports summary.md] "old\n"
+    roleak::write_file [file join $repo tcl stage.tcl] "# stage\n"
+    exec git -C $repo init -q
+    exec git -C $repo -c user.name=roleak -c user.email=roleak@localhost add -A
+    exec git -C $repo -c user.name=roleak -c user.email=roleak@localhost commit -q -m first
+    set commit [exec git -C $repo rev-parse --short HEAD]
+} -body {
+    roleak::write_file [file join $repo reports summary.md] "new\n"
+    set clean [roleak::compare::revision $repo]
+    roleak::write_file [file join $repo tcl stage.tcl] "# stage, changed\n"
+    list [expr {$clean eq "commit $commit"}] \
+        [expr {[roleak::compare::revision $repo] eq "commit $commit with uncommitted changes"}]
+} -result {1 1}
+
+test revision-outside {a folder outside git is named as such} -setup {
+    set outside [file join /tmp roleak-revision-[pid]]
+    file mkdir $outside
+} -body {
+    roleak::compare::revision $outside
+} -cleanup {
+    file delete -force $outside
+} -result {a tree outside git}
+
 cleanupTests

@@ -14,21 +14,36 @@ proc gate_view {inputs function {three_state ""}} {
     return [dict create name gate inputs $inputs outputs {Y} pins $pins]
 }
 
-# Gate kinds
-test kind-gates {an inverter, a NAND2 and a NOR2 are known by their truth tables} -body {
-    list [roleak::mapping::kind [gate_view {A} !A]] [roleak::mapping::kind [gate_view {A B} !(A&B)]] \
-        [roleak::mapping::kind [gate_view {A B} !(A|B)]] [roleak::mapping::kind [gate_view {A B} !A|!B]]
-} -result {inverter nand2 nor2 nand2}
+# Gate functions
+test function-gates {cells are known by their input count and truth table} -body {
+    list [roleak::mapping::function [gate_view {A} !A]] [roleak::mapping::function [gate_view {A B} !(A&B)]] \
+        [roleak::mapping::function [gate_view {A B} !(A|B)]] [roleak::mapping::function [gate_view {A B} !A|!B]]
+} -result {1:10 2:1110 2:1000 2:1110}
 
-test kind-others {a buffer, an AND2, a three-state inverter and a NAND3 are none of them} -body {
-    list [roleak::mapping::kind [gate_view {A} A]] [roleak::mapping::kind [gate_view {A B} A&B]] \
-        [roleak::mapping::kind [gate_view {A TE_B} !A TE_B]] [roleak::mapping::kind [gate_view {A B C} !(A&B&C)]]
-} -result {{} {} {} {}}
+test function-three-state {a three-state output has no function for ABC} -body {
+    roleak::mapping::function [gate_view {A TE_B} !A TE_B]
+} -result {}
 
-test lacks {a library lacks what ABC needs until it has an inverter and a NAND2 or NOR2} -body {
-    list [roleak::mapping::lacks {}] [roleak::mapping::lacks {inverter}] [roleak::mapping::lacks {nor2}] \
-        [roleak::mapping::lacks {inverter nor2}] [roleak::mapping::lacks {nand2 inverter}]
-} -result {{{an inverter} {a two-input NAND or NOR}} {{a two-input NAND or NOR}} {{an inverter}} {} {}}
+test lacks-none {an inverter, a NAND2 and a NOR2, or an XNOR3 for the third, are enough} -body {
+    list [roleak::mapping::lacks {1:10 2:1110 2:1000}] [roleak::mapping::lacks {2:1000 3:10010110 1:10}]
+} -result {{} {}}
+
+test lacks-two {an inverter and a NAND2 alone lack a third function, in either order} -body {
+    list [roleak::mapping::lacks {1:10 2:1110}] [roleak::mapping::lacks {2:1110 1:10}]
+} -result {{{a third gate function}} {{a third gate function}}}
+
+test lacks-same-function {two inverters count as one function} -body {
+    roleak::mapping::lacks {1:10 1:10 2:1110 {}}
+} -result {{a third gate function}}
+
+test lacks-gates {a library without an inverter or without a NAND2 or NOR2 lacks it} -body {
+    list [roleak::mapping::lacks {2:1110 2:1000 3:10010110}] [roleak::mapping::lacks {1:10 1:01 3:10010110}] \
+        [roleak::mapping::lacks {}]
+} -result {{{an inverter}} {{a two-input NAND or NOR}} {{an inverter} {a two-input NAND or NOR} {a third gate function}}}
+
+test phrase {the lacking items read as one phrase} -body {
+    list [roleak::mapping::phrase {a}] [roleak::mapping::phrase {a b}] [roleak::mapping::phrase {a b c}]
+} -result {a {a and b} {a, b and c}}
 
 # Pending row
 test pending-missing {a fallback without its pending row fails} -setup {
@@ -101,13 +116,44 @@ test proof-planted {a mapped adder with one NAND2 turned into a NOR2 fails the p
     set work [roleak::mapping::folder tt_025C_1v80]
     set mapped [file join $work adder4_mapped.v]
     set text [roleak::read_file $mapped]
-    set at [string first sky130_fd_sc_hd__nand2_1 $text]
+    set at [string first "sky130_fd_sc_hd__nand2_1 " $text]
     if {$at < 0} {
         error "the mapped adder holds no nand2_1 to plant the fault in"
     }
-    roleak::write_file $mapped [string replace $text $at [expr {$at + 22}] sky130_fd_sc_hd__nor2_1]
-    roleak::mapping::run prove.tcl [file join $work adder4.job.tcl] [file join $work planted.log] roleak-proved
-} -returnCodes error -match glob -result {Yosys did not finish prove.tcl (log *planted.log)}
+    set end [expr {$at + [string length "sky130_fd_sc_hd__nand2_1"] - 1}]
+    roleak::write_file $mapped [string replace $text $at $end sky130_fd_sc_hd__nor2_1]
+    set log [file join $work planted.log]
+    set failed [catch {roleak::mapping::run prove.tcl [file join $work adder4.job.tcl] $log roleak-proved}]
+    list $failed [regexp {SAT proof finished - model found: FAIL!} [roleak::read_file $log]]
+} -result {1 1}
+
+# The merged-library branch, with the gate moved by editing the comparisons
+proc passed_only {cells} {
+    foreach cell $::realCells {
+        set path [roleak::build meas tt_025C_1v80 $cell.cmp]
+        set record [roleak::load_record $path]
+        dict set record median [expr {$cell in $cells ? 0.1 : 0.9}]
+        roleak::save_record $path $record
+    }
+    quietly {roleak::cmd::merge tt_025C_1v80 $::realCells}
+}
+
+test stage-merged {with all three cells merged, both designs map to the merged library} -body {
+    passed_only $realCells
+    quietly {roleak::cmd::mapping tt_025C_1v80 $realCells}
+    puts $::quiet_output
+    list [regexp {lacks} $::quiet_output] \
+        [regexp {adder4 mapped to \d+ cells of sky130_fd_sc_hd__tt_025C_1v80.lib and proved equal} $::quiet_output] \
+        [regexp {mux4 mapped to \d+ cells of sky130_fd_sc_hd__tt_025C_1v80.lib and proved equal} $::quiet_output]
+} -result {0 1 1}
+
+test stage-two-functions {with only inv_1 and nand2_1 merged, the designs map to the candidates} -body {
+    passed_only {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1}
+    quietly {roleak::cmd::mapping tt_025C_1v80 $realCells}
+    puts $::quiet_output
+    list [regexp {the merged library lacks a third gate function} $::quiet_output] \
+        [regexp {adder4 mapped to \d+ cells of candidates.lib and proved equal} $::quiet_output]
+} -result {1 1}
 
 unset ::env(ROLEAK_BUILD)
 cleanupTests

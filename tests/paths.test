@@ -124,8 +124,15 @@ kit_build paths $realCells
 test stage-kit {write_path_spice through three kit cells matches the binding and settles} -body {
     quietly {roleak::cmd::paths tt_025C_1v80 $realCells}
     puts $::quiet_output
-    list [regexp {3 instance lines match} $::quiet_output] [regexp {settles the written path's 3} $::quiet_output]
-} -result {1 1}
+    set log [roleak::read_file [file join [roleak::paths::folder tt_025C_1v80] ngspice.log]]
+    list [regexp {3 instance lines match} $::quiet_output] [regexp {settles the written path's 3} $::quiet_output] \
+        [regexp {analysis at TEMP = 25\.0+ } $log]
+} -result {1 1 1}
+
+test simulate-temperature {a written path solved at another temperature than the corner's fails} -body {
+    set folder [roleak::paths::folder tt_025C_1v80]
+    roleak::paths::simulate $folder [file join $folder path_1.sp] 100
+} -returnCodes error -match glob -result {ngspice solved the written path at 25.000000 C, not 100 C (log *ngspice.log)}
 
 test stage-kit-swapped {the written kit path against a binding with A and TE_B exchanged fails} -body {
     set folder [roleak::paths::folder tt_025C_1v80]

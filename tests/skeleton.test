@@ -39,4 +39,43 @@ test record-2 {a garbled record fails} -setup {
     roleak::load_record $path
 } -returnCodes error -match glob -result {*garbled record}
 
+# Reports cited by the pending list and the design review
+proc cited_reports {path} {
+    set found {}
+    foreach name [regexp -all -inline {reports/[A-Za-z0-9_./-]*[A-Za-z0-9]} [roleak::read_file $path]] {
+        lappend found $name
+    }
+    return [lsort -unique $found]
+}
+
+test cited-reports {every report that the pending list and the design review cite is committed} -body {
+    set missing {}
+    foreach path [list [file join $home signoff pending] [file join $home doc design_review.rst]] {
+        foreach name [cited_reports $path] {
+            if {![file exists [file join $home $name]]} {
+                lappend missing "[file tail $path]: $name"
+            }
+        }
+    }
+    set missing
+} -result {}
+
+test cited-medians {each cell left out stands in its cited comparison with the same two medians} -body {
+    set problems {}
+    foreach line [split [roleak::read_file [file join $home signoff pending]] \n] {
+        if {![regexp {^roleak:liberty:(\S+)/(\S+)/present\s+kit median ([0-9.]+%) on the layout netlist.*?\(([0-9.]+%) on the kit netlist; (reports/\S+\.md)} \
+                $line -> cell corner layout kit report]} {
+            continue
+        }
+        set text [roleak::read_file [file join $home $report]]
+        if {![regexp "\\| $cell \\| \\d+ \\| $layout \\| $kit \\| no \\|" $text]} {
+            lappend problems "$cell at $corner: $report has no row with $layout and $kit, left out"
+        }
+        if {![string match *_$corner.md $report]} {
+            lappend problems "$cell at $corner: cites $report"
+        }
+    }
+    set problems
+} -result {}
+
 cleanupTests

@@ -54,6 +54,10 @@ The project's sign-off is the machine's `signoff` command, configured in `signof
 
     make signoff
 
+`samples/` holds one written cell per corner (ebufn_8 at tt_025C_1v80 and nand2_1 at
+tt_100C_1v80), made by `bin/roleak liberty`, and the sign-off requires a fresh build to give the same
+figures within 1%.
+
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 on `signoff/pending`, which lists every part of the specification that is not met or not built
 yet, each with its reason and measured figure.
