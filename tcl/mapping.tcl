@@ -70,7 +70,7 @@ proc roleak::mapping::lacks {functions} {
         lappend missing "a two-input NAND or NOR"
     }
     if {[llength $distinct] < 3} {
-        lappend missing "a third gate function"
+        lappend missing "three distinct gate functions"
     }
     return $missing
 }

@@ -30,16 +30,16 @@ test lacks-none {an inverter, a NAND2 and a NOR2, or an XNOR3 for the third, are
 
 test lacks-two {an inverter and a NAND2 alone lack a third function, in either order} -body {
     list [roleak::mapping::lacks {1:10 2:1110}] [roleak::mapping::lacks {2:1110 1:10}]
-} -result {{{a third gate function}} {{a third gate function}}}
+} -result {{{three distinct gate functions}} {{three distinct gate functions}}}
 
 test lacks-same-function {two inverters count as one function} -body {
     roleak::mapping::lacks {1:10 1:10 2:1110 {}}
-} -result {{a third gate function}}
+} -result {{three distinct gate functions}}
 
 test lacks-gates {a library without an inverter or without a NAND2 or NOR2 lacks it} -body {
     list [roleak::mapping::lacks {2:1110 2:1000 3:10010110}] [roleak::mapping::lacks {1:10 1:01 3:10010110}] \
         [roleak::mapping::lacks {}]
-} -result {{{an inverter}} {{a two-input NAND or NOR}} {{an inverter} {a two-input NAND or NOR} {a third gate function}}}
+} -result {{{an inverter}} {{a two-input NAND or NOR}} {{an inverter} {a two-input NAND or NOR} {three distinct gate functions}}}
 
 test phrase {the lacking items read as one phrase} -body {
     list [roleak::mapping::phrase {a}] [roleak::mapping::phrase {a b}] [roleak::mapping::phrase {a b c}]
@@ -151,7 +151,7 @@ test stage-two-functions {with only inv_1 and nand2_1 merged, the designs map to
     passed_only {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1}
     quietly {roleak::cmd::mapping tt_025C_1v80 $realCells}
     puts $::quiet_output
-    list [regexp {the merged library lacks a third gate function} $::quiet_output] \
+    list [regexp {the merged library lacks three distinct gate functions} $::quiet_output] \
         [regexp {adder4 mapped to \d+ cells of candidates.lib and proved equal} $::quiet_output]
 } -result {1 1}
 
