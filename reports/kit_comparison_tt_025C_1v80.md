@@ -1,6 +1,6 @@
 # Kit comparison at tt_025C_1v80
 
-Made by `make reports` (`bin/roleak compare -corner tt_025C_1v80`) from commit b856b67 and the leakage sessions named in the table.
+Made by `make reports` (`bin/roleak compare -corner tt_025C_1v80`) from commit 374bdb9 and the leakage sessions named in the table.
 
 Each state's error is (measured - shipped) / shipped, taken against the shipped `leakage_power` whose `when` the state satisfies. The kit median of a cell is the median of its absolute state errors. Every figure is measured on the layout netlist, the kit's subckt with each device's junction geometry from the layout, and the kit netlist's figure is given beside it. A cell whose kit median on the layout netlist is at most 25% is merged into the corner's library.
 
@@ -12,6 +12,10 @@ Each state's error is (measured - shipped) / shipped, taken against the shipped 
 | sky130_fd_sc_hd__xnor3_1 | 8 | 23.51% | 23.92% | yes | `e8e2279d002f` |
 | sky130_fd_sc_hd__nor4b_4 | 16 | 74.46% | 71.76% | no | `7b073f466232` |
 | sky130_fd_sc_hd__ebufn_8 | 4 | 17.78% | 19.52% | yes | `d9bebbabb188` |
+| sky130_fd_sc_hd__inv_1 | 2 | 39.37% | 43.60% | no | `ac949ea5c68e` |
+| sky130_fd_sc_hd__nand2_1 | 4 | 30.20% | 26.04% | no | `9a525b5c769e` |
+| sky130_fd_sc_hd__nor2_1 | 4 | 65.90% | 64.87% | no | `41dfef0bd408` |
+| sky130_fd_sc_hd__clkinvlp_2 | 2 | 54.01% | 9.55% | no | `716e4d6c1c19` |
 
 ## sky130_fd_sc_hd__a2111o_1
 
@@ -240,3 +244,137 @@ Pin capacitance is in fF. Measured is the mean over the pin's side states, least
 | A | 4.113 | 4.113 | 4.113 | 4.113 | 4.474 | -8.07% | -8.07% | -12.40% | -3.31% |
 | TE_B | 9.537 | 9.505 | 9.569 | 9.502 | 10.54 | -9.50% | -9.84% | -17.77% | 0.61% |
 | Z | 14.35 | 13.13 | 15.58 | 11.35 | 9.75 | 47.23% | 16.46% |  |  |
+
+## sky130_fd_sc_hd__inv_1
+
+Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of the measured figure, and the part of any other supply (KAPWR) is in the measured figure only.
+
+| When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| `!A` | Y=1 | 0.2049 | 0.2049 | 1.751e-11 | 0.1958 | 4.63% | 0.2217 | 13.25% |
+| `A` | Y=0 | 2.708 | 0.008228 | 2.7 | 10.46 | -74.11% | 2.725 | -73.95% |
+
+Pin capacitance is in fF. Measured is the mean over the pin's side states, least and greatest are the side states' own figures, all on the layout netlist.
+
+| Pin | Measured | Least | Greatest | Kit netlist | Shipped | Error | Kit netlist error | Rise error | Fall error |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| A | 2.056 | 2.056 | 2.056 | 2.056 | 2.302 | -10.67% | -10.69% | -13.98% | -7.10% |
+
+## sky130_fd_sc_hd__nand2_1
+
+Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of the measured figure, and the part of any other supply (KAPWR) is in the measured figure only.
+
+| When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| `!A&!B` | Y=1 | 0.01758 | 0.01758 | 3.459e-13 | 0.03006 | -41.52% | 0.05869 | 95.24% |
+| `!A&B` | Y=1 | 0.2049 | 0.2049 | 7.17e-12 | 0.2796 | -26.73% | 0.2217 | -20.69% |
+| `A&!B` | Y=1 | 0.1571 | 0.1571 | 5.497e-12 | 0.2199 | -28.57% | 0.2083 | -5.26% |
+| `A&B` | Y=0 | 5.414 | 0.01646 | 5.397 | 7.942 | -31.84% | 5.449 | -31.39% |
+
+Pin capacitance is in fF. Measured is the mean over the pin's side states, least and greatest are the side states' own figures, all on the layout netlist.
+
+| Pin | Measured | Least | Greatest | Kit netlist | Shipped | Error | Kit netlist error | Rise error | Fall error |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| A | 1.752 | 1.448 | 2.057 | 1.748 | 2.315 | -24.30% | -24.49% | -26.82% | -21.61% |
+| B | 1.914 | 1.814 | 2.015 | 1.913 | 2.324 | -17.63% | -17.69% | -20.56% | -14.42% |
+
+## sky130_fd_sc_hd__nor2_1
+
+Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of the measured figure, and the part of any other supply (KAPWR) is in the measured figure only.
+
+| When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| `!A&!B` | Y=1 | 0.4083 | 0.4083 | 7.952e-11 | 0.5535 | -26.24% | 0.4435 | -19.88% |
+| `!A&B` | Y=0 | 2.708 | 0.008228 | 2.7 | 4.253 | -36.33% | 2.725 | -35.93% |
+| `A&!B` | Y=0 | 0.1255 | 0.005835 | 0.1196 | 2.769 | -95.47% | 0.1715 | -93.81% |
+| `A&B` | Y=0 | 2.701 | 0.0008322 | 2.7 | 0.3034 | 790.12% | 2.723 | 797.44% |
+
+Pin capacitance is in fF. Measured is the mean over the pin's side states, least and greatest are the side states' own figures, all on the layout netlist.
+
+| Pin | Measured | Least | Greatest | Kit netlist | Shipped | Error | Kit netlist error | Rise error | Fall error |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| A | 1.914 | 1.804 | 2.025 | 1.912 | 2.373 | -19.32% | -19.44% | -22.40% | -15.99% |
+| B | 1.674 | 1.292 | 2.057 | 1.673 | 2.353 | -28.84% | -28.91% | -33.04% | -24.11% |
+
+## sky130_fd_sc_hd__clkinvlp_2
+
+Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of the measured figure, and the part of any other supply (KAPWR) is in the measured figure only.
+
+| When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| `!A` | Y=1 | 0.01167 | 0.01167 | 3.261e-13 | 0.0444 | -73.72% | 0.05127 | 15.48% |
+| `A` | Y=0 | 0.07615 | 0.0002503 | 0.0759 | 0.1159 | -34.30% | 0.1117 | -3.62% |
+
+Pin capacitance is in fF. Measured is the mean over the pin's side states, least and greatest are the side states' own figures, all on the layout netlist.
+
+| Pin | Measured | Least | Greatest | Kit netlist | Shipped | Error | Kit netlist error | Rise error | Fall error |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| A | 4.444 | 4.444 | 4.444 | 4.443 | 4.531 | -1.93% | -1.94% | -8.23% | 5.42% |
+
+## Histograms
+
+Each histogram counts the states whose error against the shipped table falls in each bin, on the layout netlist. A bin holds its lower edge, and the last bin holds every error of +1000% and above. The drawings label the bins by their lower edges.
+
+### By state class
+
+| Error | COUT=0 SUM=0 | COUT=0 SUM=1 | COUT=1 SUM=0 | COUT=1 SUM=1 | X=0 | X=1 | Y=0 | Y=1 | Z=0 | Z=1 | Z=off |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| -100% to -90% | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 |
+| -90% to -80% | 0 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
+| -80% to -70% | 0 | 0 | 0 | 0 | 0 | 0 | 4 | 1 | 0 | 0 | 0 |
+| -70% to -60% | 0 | 0 | 0 | 0 | 3 | 6 | 4 | 1 | 0 | 0 | 0 |
+| -60% to -50% | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| -50% to -40% | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 1 | 0 | 0 | 0 |
+| -40% to -30% | 0 | 0 | 0 | 0 | 0 | 1 | 3 | 0 | 0 | 0 | 0 |
+| -30% to -20% | 0 | 0 | 0 | 0 | 1 | 4 | 0 | 3 | 0 | 0 | 0 |
+| -20% to -10% | 0 | 0 | 0 | 0 | 1 | 2 | 0 | 0 | 0 | 1 | 0 |
+| -10% to 0% | 0 | 2 | 2 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 1 |
+| 0% to 10% | 0 | 0 | 0 | 0 | 3 | 0 | 0 | 1 | 0 | 0 | 0 |
+| 10% to 20% | 0 | 0 | 0 | 0 | 4 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 20% to 30% | 0 | 0 | 0 | 0 | 7 | 0 | 0 | 0 | 0 | 0 | 1 |
+| 30% to 40% | 0 | 0 | 0 | 0 | 2 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 40% to 50% | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 | 0 |
+| 50% to 75% | 0 | 1 | 1 | 0 | 4 | 10 | 0 | 0 | 0 | 0 | 0 |
+| 75% to 100% | 0 | 0 | 0 | 0 | 12 | 10 | 0 | 0 | 0 | 0 | 0 |
+| 100% to 150% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 150% to 200% | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 0 | 0 | 0 | 0 |
+| 200% to 300% | 0 | 0 | 0 | 0 | 0 | 10 | 0 | 0 | 1 | 0 | 0 |
+| 300% to 500% | 0 | 0 | 0 | 0 | 0 | 6 | 0 | 0 | 0 | 0 | 0 |
+| 500% to 1000% | 0 | 0 | 0 | 1 | 0 | 12 | 1 | 0 | 0 | 0 | 0 |
+| 1000% and above | 0 | 0 | 0 | 0 | 0 | 0 | 6 | 0 | 0 | 0 | 0 |
+
+![By state class](histograms/kit_comparison_tt_025C_1v80_class.png)
+
+Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit 374bdb9, the run that wrote this report.
+
+### By cell
+
+| Error | a2111o_1 | mux4_2 | fa_1 | xnor3_1 | nor4b_4 | ebufn_8 | inv_1 | nand2_1 | nor2_1 | clkinvlp_2 |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| -100% to -90% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 0 |
+| -90% to -80% | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| -80% to -70% | 0 | 0 | 0 | 0 | 3 | 0 | 1 | 0 | 0 | 1 |
+| -70% to -60% | 9 | 0 | 0 | 0 | 5 | 0 | 0 | 0 | 0 | 0 |
+| -60% to -50% | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| -50% to -40% | 1 | 0 | 0 | 0 | 1 | 0 | 0 | 1 | 0 | 0 |
+| -40% to -30% | 1 | 0 | 0 | 0 | 0 | 0 | 0 | 1 | 1 | 1 |
+| -30% to -20% | 4 | 0 | 0 | 1 | 0 | 0 | 0 | 2 | 1 | 0 |
+| -20% to -10% | 0 | 0 | 0 | 3 | 0 | 1 | 0 | 0 | 0 | 0 |
+| -10% to 0% | 0 | 1 | 4 | 0 | 0 | 1 | 0 | 0 | 0 | 0 |
+| 0% to 10% | 0 | 3 | 0 | 0 | 0 | 0 | 1 | 0 | 0 | 0 |
+| 10% to 20% | 0 | 4 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 20% to 30% | 0 | 5 | 0 | 2 | 0 | 1 | 0 | 0 | 0 | 0 |
+| 30% to 40% | 0 | 2 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 40% to 50% | 0 | 1 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 50% to 75% | 3 | 10 | 2 | 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 75% to 100% | 0 | 22 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 100% to 150% | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 150% to 200% | 0 | 1 | 0 | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
+| 200% to 300% | 0 | 10 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 0 |
+| 300% to 500% | 1 | 5 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 500% to 1000% | 12 | 0 | 1 | 0 | 0 | 0 | 0 | 0 | 1 | 0 |
+| 1000% and above | 0 | 0 | 0 | 0 | 6 | 0 | 0 | 0 | 0 | 0 |
+
+![By cell](histograms/kit_comparison_tt_025C_1v80_cell.png)
+
+Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit 374bdb9, the run that wrote this report.
