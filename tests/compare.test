@@ -207,9 +207,14 @@ test command-histograms {the report's header and both histogram captions name on
     set markdown [roleak::read_file [file join $folder reports kit_comparison_$lib_corner.md]]
     regexp {\) from (.*?) and the leakage sessions} $markdown -> header
     set captions [regexp -all -inline {Drawn by gnuplot from `[^`]+` at ([^,]+), the run} $markdown]
+    set table [lrange [split [lindex [regexp -inline {### By cell\n\n(.*?)\n\n} $markdown] 1] \n] 2 end]
+    set sums {}
+    foreach column {2 3} {
+        lappend sums [tcl::mathop::+ {*}[lmap row $table {string trim [lindex [split $row |] $column]}]]
+    }
     list [llength $captions] [expr {[lindex $captions 1] eq $header}] [expr {[lindex $captions 3] eq $header}] \
-        [file exists [file join $folder reports histograms kit_comparison_${lib_corner}_class.png]]
-} -result {4 1 1 1}
+        [file exists [file join $folder reports histograms kit_comparison_${lib_corner}_class.png]] $sums
+} -result {4 1 1 1 {4 4}}
 
 # Commit named in the reports
 test revision-reports {rewritten reports leave the commit clean, and a changed source does not} -setup {

@@ -107,10 +107,14 @@ quietly {
 test stage-kit {both designs map to the three cells and are proved equal to their sources} -body {
     quietly {roleak::cmd::mapping tt_025C_1v80 $realCells}
     puts $::quiet_output
+    regexp {adder4 mapped to (\d+) cells} $::quiet_output -> reported
+    set netlist [roleak::read_file [file join [roleak::mapping::folder tt_025C_1v80] adder4_mapped.v]]
+    set instances [llength [regexp -all -inline -line {^\s*sky130_fd_sc_hd__\S+\s+\S+\s*\(} $netlist]]
+    puts "mapping: adder4 has $reported cells by Yosys's statistics and $instances instance lines"
     list [regexp {Yosys reads [34] written files with no warning} $::quiet_output] \
         [regexp {adder4 mapped to \d+ cells of \S+ and proved equal} $::quiet_output] \
-        [regexp {mux4 mapped to \d+ cells of \S+ and proved equal} $::quiet_output]
-} -result {1 1 1}
+        [regexp {mux4 mapped to \d+ cells of \S+ and proved equal} $::quiet_output] [expr {$instances == $reported}]
+} -result {1 1 1 1}
 
 test proof-planted {a mapped adder with one NAND2 turned into a NOR2 fails the proof} -body {
     set work [roleak::mapping::folder tt_025C_1v80]
