@@ -205,10 +205,6 @@ proc roleak::paths::Ports {name nodes} {
 
 # Run write_path_spice in sta through the chain
 proc roleak::paths::write_path {corner folder verilog subckts} {
-    set sta [auto_execok sta]
-    if {$sta eq ""} {
-        roleak::fail "sta is not on PATH, so the path cross-check cannot run"
-    }
     set models [roleak::models::path $corner]
     if {![file exists $models]} {
         roleak::fail "$models is missing: run roleak models first"
@@ -226,17 +222,7 @@ proc roleak::paths::write_path {corner folder verilog subckts} {
         [list set models [file normalize $modelFile]] \
         [list set spice [file normalize [file join $folder path]]]] \n]\n]
     set log [file join $folder sta.log]
-    set ::env(ROLEAK_PATH_JOB) [file normalize $job]
-    set status [catch {exec {*}$sta -no_init -no_splash -exit [file join [roleak::home] sta path_spice.tcl] >& $log}]
-    unset ::env(ROLEAK_PATH_JOB)
-    set text [roleak::read_file $log]
-    set complaints [lsearch -all -inline -regexp [split $text \n] {^\s*(Warning|Error)}]
-    if {[llength $complaints]} {
-        roleak::fail "sta complains writing the path (log $log):\n[join [lrange $complaints 0 9] \n]"
-    }
-    if {$status || ![regexp -line {^roleak-done$} $text]} {
-        roleak::fail "sta did not finish writing the path (log $log)"
-    }
+    roleak::readback::sta path_spice.tcl ROLEAK_PATH_JOB $job $log "writing the path"
 
     # Take the one path, which sta numbers after the name it was given
     set written [glob -nocomplain -directory $folder path_*.sp]

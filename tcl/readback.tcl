@@ -71,14 +71,33 @@ proc roleak::readback::design {path view} {
     roleak::write_file $path [join $lines \n]\n
 }
 
+# Run an sta script with its job file named in the environment
+#
+# Any warning or error that sta prints fails the run, as does a log without
+# the script's closing marker. What says what the run is, for the messages.
+proc roleak::readback::sta {script variable job log what} {
+    set sta [auto_execok sta]
+    if {$sta eq ""} {
+        roleak::fail "sta is not on PATH, so $what cannot run"
+    }
+    set ::env($variable) [file normalize $job]
+    set status [catch {exec {*}$sta -no_init -no_splash -exit [file join [roleak::home] sta $script] >& $log}]
+    unset ::env($variable)
+    set text [roleak::read_file $log]
+    set complaints [lsearch -all -inline -regexp [split $text \n] {^\s*(Warning|Error)}]
+    if {[llength $complaints]} {
+        roleak::fail "sta complains $what (log $log):\n[join [lrange $complaints 0 9] \n]"
+    }
+    if {$status || ![regexp -line {^roleak-done$} $text]} {
+        roleak::fail "sta did not finish $what (log $log)"
+    }
+    return $text
+}
+
 # Run sta on one Liberty file and one cell, returning the leakage of every state
 proc roleak::readback::run {liberty view leak folder} {
     variable instance
     set cell [dict get $view name]
-    set sta [auto_execok sta]
-    if {$sta eq ""} {
-        roleak::fail "sta is not on PATH, so the read-back cannot run"
-    }
     file mkdir $folder
     set verilog [file join $folder $cell.v]
     set job [file join $folder $cell.job.tcl]
@@ -92,22 +111,7 @@ proc roleak::readback::run {liberty view leak folder} {
         [list set verilog [file normalize $verilog]] \
         [list set instance $instance] \
         [list set states [concat {*}$states]]] \n]\n
-
-    # Run sta with the job named in the environment
-    set script [file join [roleak::home] sta readback.tcl]
-    set ::env(ROLEAK_READBACK_JOB) [file normalize $job]
-    set status [catch {exec {*}$sta -no_init -no_splash -exit $script >& $log}]
-    unset ::env(ROLEAK_READBACK_JOB)
-    set text [roleak::read_file $log]
-
-    # Fail on any warning or error that sta printed
-    set complaints [lsearch -all -inline -regexp [split $text \n] {^\s*(Warning|Error)}]
-    if {[llength $complaints]} {
-        roleak::fail "sta complains reading $liberty for $cell (log $log):\n[join [lrange $complaints 0 9] \n]"
-    }
-    if {$status || ![regexp -line {^roleak-done$} $text]} {
-        roleak::fail "sta did not finish on $liberty for $cell (log $log)"
-    }
+    set text [sta readback.tcl ROLEAK_READBACK_JOB $job $log "reading $liberty for $cell"]
     return [parse_log $text $log]
 }
 

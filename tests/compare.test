@@ -235,8 +235,7 @@ test revision-reports {rewritten reports leave the commit clean, and a changed s
 } -result {1 1}
 
 test revision-outside {a folder outside git is named as such} -setup {
-    set outside [file join /tmp roleak-revision-[pid]]
-    file mkdir $outside
+    set outside [exec mktemp -d]
 } -body {
     roleak::compare::revision $outside
 } -cleanup {
