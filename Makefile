@@ -2,14 +2,15 @@
 
 CORNER ?=
 CELLS ?=
+STATISTICS_CORNER ?= tt_025C_1v80
 ROLEAK = tclsh bin/roleak
 STAGE = $(ROLEAK) $(1) $(if $(CORNER),-corner $(CORNER)) $(CELLS)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views models netlists leakage capacitance compare liberty merge readback units paths mapping check reports library-qa test signoff clean
+.PHONY: all views models netlists leakage capacitance compare liberty merge readback units paths mapping check reports screening rsm statistics library-qa test signoff clean
 
-all: check reports
+all: check reports statistics
 
 views:
 	$(call STAGE,views)
@@ -51,11 +52,21 @@ check: readback units paths mapping
 
 reports: compare
 
+screening: leakage
+	$(ROLEAK) screening -corner $(or $(CORNER),$(STATISTICS_CORNER)) $(CELLS)
+
+rsm: screening
+	$(ROLEAK) rsm -corner $(or $(CORNER),$(STATISTICS_CORNER)) $(CELLS)
+
+statistics: rsm
+	python3 check/rsm_check.py $(or $(ROLEAK_BUILD),build)/rsm/$(or $(CORNER),$(STATISTICS_CORNER))
+
 library-qa:
 	CAPACITANCE=$(CAPACITANCE) $(ROLEAK) library-qa -corner $(or $(CORNER),tt_025C_1v80) $(CELLS)
 
 test:
 	tclsh tests/all.tcl
+	python3 -m unittest discover -s check
 
 signoff: all
 	signoff run signoff/roleak.toml

@@ -13,7 +13,7 @@
 .option num_threads=1
 * A tighter abstol or vntol stops some states of the widest cells converging,
 * and the supply currents do not depend on either.
-.option gmin=@GMIN@ abstol=@ABSTOL@ reltol=1e-6 itl1=50000
+.option gmin=@GMIN@ abstol=@ABSTOL@ reltol=@RELTOL@ itl1=50000
 .temp @TEMPERATURE@
 
 * reference

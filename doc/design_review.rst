@@ -389,3 +389,34 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - The regenerated reports are committed with the rows, and a test requires every cited report
        to exist and to hold each left-out cell with the two medians that its row gives.
      - ``cited-reports`` and ``cited-medians`` in ``tests/skeleton.test``
+   * - 50
+     - The corner files give each Vth parameter a base of its own, so ``delvto`` is not zero at
+       nominal. A step worked out from ``delvto`` over the parameter at one probe value put
+       pfet_01v8_hvt's coded 1 at 13% of \|Vth\| instead of 10% (reach test at 64955ea).
+     - high
+     - The delvto ratio is the change of ``delvto`` from nominal over the change of the parameter
+       (4.147 for nfet_01v8 and 4.513 for pfet_01v8_hvt at w = 0.42, l = 0.15).
+     - ``reader-seven`` and ``planted-reach`` in ``tests/statistics.test``
+   * - 51
+     - The instance's ``cgso`` adds the fringe capacitance ``cf``, which the oxide parameter does
+       not scale, so the overlap capacitance seemed to move by 15% too little on pfet_01v8_hvt.
+     - medium
+     - The reach test reads ``cgso`` from the device's model card with ``showmod``.
+     - ``reader-seven`` in ``tests/statistics.test``
+   * - 52
+     - fa_1 with the nfet Vth at a coded 1 finds no operating point in state !A&!B&!CIN at any of
+       the three leakage solves, and a session that failed its check was run again on every
+       later run, 46 sessions of the response surface each time.
+     - medium
+     - A fourth solve eases reltol to 1e-5 and is held to every check. A session that reaches its
+       end marker but fails its check is kept in the cache as a failure.
+     - ``run-failed-stored`` and ``run-failed-unmarked`` in ``tests/runner.test``, and the
+       screening and response-surface runs
+   * - 53
+     - The two inert factors double 20 of the 45 design runs, which would cost sessions that give
+       the very same numbers.
+     - low
+     - An inert factor stays at its nominal value in the deck, so runs that differ only in inert
+       factors share one session (25 distinct points of 45 runs). Its terms are exactly zero in
+       both fits.
+     - ``fit-inert`` in ``tests/statistics.test`` and the Python check

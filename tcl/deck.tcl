@@ -104,19 +104,25 @@ proc roleak::deck::fill {name mapping} {
     return $text
 }
 
-# Write a parameter point as SPICE lines; the nominal point is empty
+# Name a parameter point in the deck; its values are in its parameter file
 proc roleak::deck::point {point} {
     if {![dict size $point]} {
         return "* nominal"
     }
-    return [join [lmap {name value} $point {string cat ".param " $name " = " $value}] \n]
+    return [join [lmap {name value} $point {format "* %s = %.12g" $name $value}] \n]
 }
 
 # Model lines of a deck: the run-time model file, or the kit's whole library
 #
 # The kit library is read in place, so only its path enters the cache key. It
 # serves the identity test, which runs in a build folder of its own.
-proc roleak::deck::models_line {corner models} {
+proc roleak::deck::models_line {corner models {point {}}} {
+    if {[dict size $point]} {
+        if {$models ne "runtime"} {
+            roleak::fail "a parameter point needs the run-time models, not $models"
+        }
+        return ".include params.spice\n.include devices.spice"
+    }
     switch -- $models {
         runtime {
             return ".include models.spice"
@@ -133,7 +139,11 @@ proc roleak::deck::models_line {corner models} {
 #
 # The subckt is the netlist with layout junction geometry, or the kit's own
 # with netlist kit, whose decks are named kit_NAME.
-proc roleak::deck::folder {corner cell name text {models runtime} {netlist layout}} {
+#
+# A parameter point's deck takes its parameter file and the shared device file
+# in place of the run-time model file, because a point's values must stand in
+# the defining lines of the kit's parameter files to reach the model cards.
+proc roleak::deck::folder {corner cell name text {models runtime} {netlist layout} {point {}}} {
     set folder [roleak::build decks $corner $cell]
     set subckt [roleak::kit::subckt $cell]
     if {$netlist eq "kit"} {
@@ -144,6 +154,9 @@ proc roleak::deck::folder {corner cell name text {models runtime} {netlist layou
     set files [list cell.spice $cellFile]
     if {$models eq "kit"} {
         return [dict create deck $deck files $files]
+    }
+    if {[dict size $point]} {
+        return [dict create deck $deck files [concat [roleak::params::files $corner $point] $files]]
     }
     set path [roleak::models::path $corner]
     if {![file exists $path]} {
@@ -169,11 +182,11 @@ proc roleak::deck::sources {bound {reference 0}} {
 
 # Leakage deck: one operating point per state in a single session
 #
-# Options: gmin, abstol, name (deck file name), states (a subset of the cell's
+# Options: gmin, abstol, reltol, name (deck file name), states (a subset of the cell's
 # states), point (parameter values, empty for nominal) and models (runtime or kit).
 proc roleak::deck::leakage {corner cell args} {
     variable end
-    set options [dict merge {gmin 1e-18 abstol 1e-16 name leakage states {} point {} models runtime netlist layout} $args]
+    set options [dict merge {gmin 1e-18 abstol 1e-16 reltol 1e-6 name leakage states {} point {} models runtime netlist layout} $args]
     lassign [bind $corner $cell] view bound ports
     set states [dict get $options states]
     if {![llength $states]} {
@@ -213,17 +226,18 @@ proc roleak::deck::leakage {corner cell args} {
 
     set text [fill leakage [list \
         @CELL@ $cell @CORNER@ $corner @GMIN@ [dict get $options gmin] @ABSTOL@ [dict get $options abstol] \
-        @MODELS@ [models_line $corner [dict get $options models]] \
+        @RELTOL@ [dict get $options reltol] \
+        @MODELS@ [models_line $corner [dict get $options models] [dict get $options point]] \
         @TEMPERATURE@ [dict get [roleak::corner $corner] temperature] \
         @POINT@ [point [dict get $options point]] \
         @SUPPLIES@ [sources $bound REF] @INPUTS@ [join $sourceLines \n] \
         @INSTANCE@ "Xcell [join $ports] $cell" \
         @STATES@ [join $control \n] @END@ $end]]
     set session [folder $corner $cell [dict get $options name] $text [dict get $options models] \
-                     [dict get $options netlist]]
+                     [dict get $options netlist] [dict get $options point]]
     return [dict merge $session [dict create cell $cell corner $corner gmin [dict get $options gmin] \
         netlist [dict get $options netlist] supplies $bound shift $shift inputs $inputs outputs $outputs \
-        names $names states $states]]
+        names $names states $states point [dict get $options point]]]
 }
 
 # Pins to measure and the side states of each
@@ -273,6 +287,9 @@ proc roleak::deck::capacitance {corner cell args} {
     variable end
     variable ramp
     set options [dict merge {gmin 1e-18 pin {} point {} netlist layout} $args]
+    if {[dict size [dict get $options point]]} {
+        roleak::fail "capacitance is measured at the nominal point only"
+    }
     set pin [dict get $options pin]
     if {![dict exists $options name]} {
         dict set options name capacitance_$pin

@@ -18,11 +18,14 @@ namespace eval roleak::measure {
     # Leakage solves in turn for a cell whose session ran but failed a check.
     # No one setting converges every cell of the library: a211oi_4 needs gmin
     # 1e-21 in one state, and nand4_2 and o221ai_4 leave 10 fA currents that
-    # cancel only at a tighter abstol. Every solve is held to every check.
+    # cancel only at a tighter abstol. fa_1 with the nfet Vth a coded 1 up
+    # finds no operating point in state !A&!B&!CIN until reltol is eased to
+    # 1e-5. Every solve is held to every check.
     variable solves {
         {}
         {abstol 1e-18 name leakage_abstol_1e-18}
         {gmin 1e-21 name leakage_gmin_1e-21}
+        {reltol 1e-5 name leakage_reltol_1e-5}
     }
 }
 namespace eval roleak::cmd {}
@@ -460,8 +463,8 @@ proc roleak::measure::Setting {kind solve} {
     if {$kind ne "leakage"} {
         return ""
     }
-    set options [dict merge {gmin 1e-18 abstol 1e-16} $solve]
-    return " with gmin [dict get $options gmin], abstol [dict get $options abstol]"
+    set options [dict merge {gmin 1e-18 abstol 1e-16 reltol 1e-6} $solve]
+    return " with gmin [dict get $options gmin], abstol [dict get $options abstol], reltol [dict get $options reltol]"
 }
 
 proc roleak::measure::Summary {kind record} {

@@ -110,12 +110,19 @@ proc roleak::runner::run_each {sessions} {
         set folder [roleak::build cache $key]
         set result [dict create key $key folder $folder cached 0 error "" status ""]
         set output [file join $folder output.txt]
-        if {[file exists $output]
-            && ![catch {check $session [roleak::read_file $output]}]
-            && ![catch {roleak::read_file [file join $folder seconds]} seconds]} {
-            dict set result output [roleak::read_file $output]
-            dict set result seconds [string trim $seconds]
-            dict set result cached 1
+        if {[file exists $output] && ![catch {roleak::read_file [file join $folder seconds]} seconds]} {
+            set text [roleak::read_file $output]
+            if {![catch {check $session $text} message]} {
+                dict set result output $text
+                dict set result seconds [string trim $seconds]
+                dict set result cached 1
+            } elseif {[file exists [file join $folder failed]]} {
+                dict set result error $message
+                dict set result seconds [string trim $seconds]
+                dict set result cached 1
+            } else {
+                lappend queue $index
+            }
         } else {
             lappend queue $index
         }
@@ -145,6 +152,13 @@ proc roleak::runner::run_each {sessions} {
             dict set result error "[dict get $session deck]: ngspice failed ($status)[Cause $output]"
         } elseif {[catch {check $session $output} message]} {
             dict set result error $message
+
+            # Keep the output of a session that ran to its end marker but failed
+            # its check, because ngspice gives the same deck the same answer and
+            # a later run can go straight to the next solve
+            if {[regexp -line "^$::roleak::deck::end\$" $output]} {
+                Store [dict get $result folder] [dict get $session deck] $output $seconds 1
+            }
         } else {
             Store [dict get $result folder] [dict get $session deck] $output $seconds
             dict set result output $output
@@ -239,11 +253,19 @@ proc roleak::runner::Read {channel} {
     set done [list [dict get $entry index] $output $seconds $status]
 }
 
-# Cache a complete result; the output goes last so its presence marks the folder whole
-proc roleak::runner::Store {folder deck output seconds} {
+# Cache a result; the output goes last so its presence marks the folder whole
+#
+# A failed result is marked so, and a later run answers it with its check's
+# message again rather than with a measurement.
+proc roleak::runner::Store {folder deck output seconds {failed 0}} {
     file mkdir $folder
     file copy -force $deck [file join $folder deck.sp]
     roleak::write_file [file join $folder seconds] $seconds\n
+    if {$failed} {
+        roleak::write_file [file join $folder failed] "the check failed\n"
+    } else {
+        file delete [file join $folder failed]
+    }
     roleak::write_file [file join $folder output.txt] $output
 }
 

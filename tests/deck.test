@@ -16,7 +16,7 @@ test fill-unfilled {a template with a placeholder left fails} -body {
 } -returnCodes error -match glob -result {*leakage.sp: placeholder @CORNER@ is not filled}
 
 test fill-last {a template missing only its end marker fails} -body {
-    roleak::deck::fill leakage {@CELL@ c @CORNER@ k @GMIN@ 1 @ABSTOL@ 1 @MODELS@ m @TEMPERATURE@ 25 @POINT@ p
+    roleak::deck::fill leakage {@CELL@ c @CORNER@ k @GMIN@ 1 @ABSTOL@ 1 @RELTOL@ 1 @MODELS@ m @TEMPERATURE@ 25 @POINT@ p
         @SUPPLIES@ s @INPUTS@ i @INSTANCE@ x @STATES@ op}
 } -returnCodes error -match glob -result {*placeholder @END@ is not filled}
 
@@ -62,6 +62,19 @@ test leakage-files {the runtime deck names its model file and the layout netlist
     list [dict keys $files] [file tail [dict get $files cell.spice]] \
         [regexp {ad=\S+ as=\S+ pd=\S+ ps=\S+} [roleak::read_file [dict get $files cell.spice]]]
 } -result {{models.spice cell.spice} layout.spice 1}
+
+test leakage-point {a point's deck takes its parameter file and the shared device file} -body {
+    quietly {roleak::cmd::models $corner [list $ebufn]}
+    set session [roleak::deck::leakage $corner $ebufn point {sw_polycd 6.3e-09} name leakage_point]
+    set text [deck_text $session]
+    set params [roleak::read_file [dict get [dict get $session files] params.spice]]
+    list [lsort [dict keys [dict get $session files]]] [regexp -line {^\.include params\.spice$} $text] \
+        [regexp -line {^\* sw_polycd = 6\.3e-09$} $text] [regexp -line {^\.param sw_polycd = 6\.3e-09$} $params]
+} -result {{cell.spice devices.spice params.spice} 1 1 1}
+
+test capacitance-point {a capacitance deck at a parameter point fails} -body {
+    roleak::deck::capacitance $corner $ebufn pin A point {sw_polycd 6.3e-09}
+} -returnCodes error -result {capacitance is measured at the nominal point only}
 
 test leakage-kit-netlist {the kit netlist gets decks and a subckt of its own} -body {
     set session [roleak::deck::leakage $corner $ebufn netlist kit]

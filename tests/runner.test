@@ -54,6 +54,32 @@ test run-cut {a stored output that was cut is run again, not read} -body {
         [string match *roleak-end* [roleak::read_file $stored]]
 } -result {1 0 1.25 1}
 
+proc refusing_check {output} {
+    roleak::fail "no record 7"
+}
+
+test run-failed-stored {a session that ends but fails its check is kept as a failure and not run again} -body {
+    set deck [tiny_deck refused 0.5]
+    set session [dict create deck $deck files {} check refusing_check]
+    set first [lindex [roleak::runner::run_each [list $session]] 0]
+    set before [roleak::runner::launched]
+    set second [lindex [roleak::runner::run_each [list $session]] 0]
+    list [string match "*/decks/refused.sp: no record 7" [dict get $first error]] [dict get $first cached] \
+        [expr {[dict get $second error] eq [dict get $first error]}] [dict get $second cached] \
+        [expr {[roleak::runner::launched] - $before}] [dict exists $second output]
+} -result {1 0 1 1 0 0}
+
+test run-failed-unmarked {a stored output that fails its check without the failure mark is run again} -body {
+    set deck [tiny_deck refused 0.5]
+    set session [dict create deck $deck files {} check refusing_check]
+    set first [lindex [roleak::runner::run_each [list $session]] 0]
+    file delete [file join [dict get $first folder] failed]
+    set before [roleak::runner::launched]
+    set second [lindex [roleak::runner::run_each [list $session]] 0]
+    list [dict get $second cached] [expr {[roleak::runner::launched] - $before}] \
+        [file exists [file join [dict get $second folder] failed]]
+} -result {0 1 1}
+
 test run-exit {a failed ngspice exit names its deck and ngspice's complaint} -body {
     roleak::runner::run [list [tiny_session [tiny_deck broken 1 ".include no_such_file.spice"]]]
 } -returnCodes error -match glob -result {*/decks/broken.sp: ngspice failed (exit status 1): *no_such_file.spice*}

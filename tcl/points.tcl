@@ -1,0 +1,77 @@
+# Leakage at parameter points
+
+namespace eval roleak::points {}
+
+# Measure every cell at every point in one batch of sessions
+#
+# Points is an ordered dict of label and point (name and value). The answer
+# is a dict of label and cell and the cell's leakage record. A session that
+# ran to its end but failed a check is solved again with the leakage stage's
+# next settings, and a cell that fails them all is an error that names it.
+proc roleak::points::leakage {corner cells points} {
+    set pending {}
+    dict for {label point} $points {
+        foreach cell $cells {
+            lappend pending [list $label $cell]
+        }
+    }
+    set records [dict create]
+    set reasons [dict create]
+    foreach solve $::roleak::measure::solves {
+        if {![llength $pending]} {
+            break
+        }
+        set sessions {}
+        foreach pair $pending {
+            lassign $pair label cell
+            set name leakage_$label[expr {[dict exists $solve name] ? "_[string range [dict get $solve name] 8 end]" : ""}]
+            set options [dict merge $solve [dict create point [dict get $points $label] name $name]]
+            set session [roleak::deck::leakage $corner $cell {*}$options]
+            dict set session check [list roleak::measure::parse_leakage $session]
+            lappend sessions $session
+        }
+        set again {}
+        foreach pair $pending session $sessions result [roleak::runner::run_each $sessions] {
+            lassign $pair label cell
+            if {[dict get $result error] ne ""} {
+                dict set reasons $label $cell [dict get $result error]
+                if {[dict get $result status] eq ""} {
+                    lappend again $pair
+                }
+                continue
+            }
+            if {[catch {roleak::measure::leakage_record $session $result} record]} {
+                dict set reasons $label $cell $record
+                lappend again $pair
+                continue
+            }
+            dict set record solve [dict remove $solve name]
+            dict set records $label $cell $record
+            if {[dict exists $reasons $label $cell]} {
+                dict unset reasons $label $cell
+            }
+        }
+        set pending $again
+    }
+    if {[llength $pending]} {
+        set lines [lmap pair $pending {
+            lassign $pair label cell
+            string cat "$cell at point $label: " [dict get $reasons $label $cell]
+        }]
+        roleak::fail "leakage failed at [llength $pending] cell points:\n[join $lines \n]"
+    }
+    return $records
+}
+
+# Natural log of every state's power of a record, by state index
+proc roleak::points::logs {record} {
+    set logs [dict create]
+    foreach state [dict get $record states] {
+        set power [dict get $state power]
+        if {$power <= 0} {
+            roleak::fail "[dict get $record cell] state [dict get $state when]: power $power W has no logarithm"
+        }
+        dict set logs [dict get $state index] [expr {log($power)}]
+    }
+    return $logs
+}

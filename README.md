@@ -18,14 +18,15 @@ You need a Debian machine with these on PATH:
 | yosys | reading the written Liberty and mapping the small designs |
 | gnuplot | drawing the error histograms |
 | signoff | the project's sign-off |
-| python3 with NumPy and SciPy | the independent check (later releases) |
+| python3 with NumPy and SciPy | the independent check of the response-surface fits |
 
 `PDK_ROOT` must point at the folder that holds `sky130A`. On a fresh machine, `bash .ci/run`
 installs the Debian and Python packages and runs everything that CI runs.
 
 The two commands that do all of the work are:
 
-    make          # characterise the default and companion cells at tt_025C_1v80 and tt_100C_1v80
+    make          # characterise the default and companion cells at tt_025C_1v80 and tt_100C_1v80,
+                  # then screen the process parameters and fit the response surface at tt_025C_1v80
     make test     # run the test suites
 
 The cell list in `config/cells.tcl` holds the six default cells and four companion cells
@@ -104,6 +105,30 @@ netlist equal to its source with a SAT miter. While the merged library lacks an 
 two-input NAND or NOR, the designs are mapped to `build/mapping/CORNER/candidates.lib`, a library
 of every listed cell's candidate group that no sign-off reads, and the stage fails unless
 `signoff/pending` holds the row `spec:part1:mapping-merged/CORNER`.
+
+## Process parameters and the response surface
+
+`make statistics` runs the screening and the response surface at tt_025C_1v80 (set `CORNER` for
+another), then the independent check of the fits in Python.
+
+`bin/roleak screening` reads the process Monte Carlo block of the kit's `models_global.spice` and
+keeps the parameters that the cells' device models reach, directly or through the kit's
+`sw_func_*` and `sw_tox_lv` definitions. A coded 1 moves a parameter by 10% of its reference
+quantity, taken as 3 sigma. A point's values are written into the defining lines of a copy of the
+kit's parameter files (`build/points/CORNER/`), because a `.param` line beside the model library
+does not reach the model cards. The reach test then moves each parameter to -1 and +1 on the
+smallest device of each model it reaches and requires the quantity it acts on (`delvto`, `leff`,
+`weff`, the model card's `cgso` or `capbd`) to move by the intended amount. Each parameter alone at
+-1 and +1 on every cell ranks them by the largest change of ln P, and the six highest are kept. A
+kept parameter that leaves every state's power exactly unchanged is inert. The report is
+`reports/screening_CORNER.md`.
+
+`bin/roleak rsm` runs the face-centred central composite design over the six kept parameters (45
+runs), fits the full second-order model of ln P of every state by least squares with every term of
+an inert parameter set to zero, and writes the runs, responses and coefficients to
+`build/rsm/CORNER/` for `check/rsm_check.py`, which refits them with SciPy and must agree within
+1e-6. It also probes a2111o_1 on a 5 by 5 grid of the two parameters ranked highest, direct runs
+against the surface. The report is `reports/rsm_CORNER.md`.
 
 ## Benchmark
 
