@@ -10,8 +10,10 @@ from pathlib import Path
 import numpy as np
 import scipy.linalg
 
-LIMIT = 1e-6
+LIMITS = Path(__file__).resolve().parents[1] / "config" / "limits.tcl"
+LIMIT_KEY = "check_relative"
 FACTORS = range(1, 7)
+SIDES = ("centre", "minus", "plus")
 
 # Model terms and the factors in each
 TERM_FACTORS = ([()] + [(i,) for i in FACTORS] + [(i, i) for i in FACTORS]
@@ -20,6 +22,7 @@ TERMS = (["1"] + [f"x{i}" for i in FACTORS] + [f"x{i}^2" for i in FACTORS]
          + [f"x{i}*x{j}" for i, j in TERM_FACTORS[13:]])
 
 RUN_COLUMNS = ("cell", "state", "run") + tuple(f"x{i}" for i in FACTORS) + ("ln_p",)
+SCREENING_COLUMNS = ("cell", "state", "parameter", "side", "power")
 
 
 class ExportError(Exception):
@@ -49,6 +52,7 @@ class Export:
     names: dict
     inert: tuple
     states: list
+    moves: dict
 
 
 @dataclass
@@ -60,14 +64,36 @@ class Outcome:
 
 # Reading
 
-def read_table(path, columns):
+def read_text(path):
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except FileNotFoundError:
         raise ExportError(path, 0, "file is missing") from None
     except (OSError, UnicodeDecodeError) as error:
         raise ExportError(path, 0, f"cannot be read ({error})") from None
 
+
+def read_limit(path=LIMITS):
+    found = None
+    for number, raw in enumerate(read_text(path).splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+        fields = line.split(None, 1)
+        if fields[0] == LIMIT_KEY:
+            found = number, fields[1] if len(fields) > 1 else ""
+
+    if found is None:
+        raise ExportError(path, 0, f"limit {LIMIT_KEY} is missing")
+    line, value = found
+    limit = positive(value.removeprefix("{").removesuffix("}").strip())
+    if limit is None:
+        raise ExportError(path, line, f"{LIMIT_KEY} is not a positive number: {value!r}")
+    return limit
+
+
+def read_table(path, columns):
+    text = read_text(path)
     header = None
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
@@ -107,6 +133,14 @@ def number(path, line, row, column):
     return value
 
 
+def positive(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) and value > 0.0 else None
+
+
 def integer(path, line, row, column):
     try:
         return int(row[column])
@@ -131,6 +165,10 @@ def read_factors(path):
             raise ExportError(path, line, f"factor index {index} is outside 1 to 6")
         if index in names:
             raise ExportError(path, line, f"factor {index} is given twice")
+        if not row["name"]:
+            raise ExportError(path, line, f"factor {index} has no name")
+        if row["name"] in names.values():
+            raise ExportError(path, line, f"factor name {row['name']} is given twice")
         if row["inert"] not in ("0", "1"):
             raise ExportError(path, line, f"inert flag must be 0 or 1, not {row['inert']!r}")
         names[index] = row["name"]
@@ -190,6 +228,60 @@ def read_coefficients(path):
     return coefficients
 
 
+def read_screening(path, names, states):
+    powers = {}
+    first = {}
+    last = 0
+    for line, row in read_table(path, SCREENING_COLUMNS):
+        key = key_of(path, line, row)
+        label = f"{key[0]} state {key[1]}"
+        parameter, side = row["parameter"], row["side"]
+        if side not in SIDES:
+            raise ExportError(path, line, f"side must be centre, minus or plus, not {side!r}")
+        if side == "centre" and parameter:
+            raise ExportError(path, line, f"centre row names parameter {parameter}")
+        if side != "centre" and not parameter:
+            raise ExportError(path, line, f"{side} row names no parameter")
+        power = positive(row["power"])
+        if power is None:
+            raise ExportError(path, line, f"power is not a positive number: {row['power']!r}")
+        if (key, parameter, side) in powers:
+            raise ExportError(path, line, f"{label} has its {side} row"
+                              f"{' for ' + parameter if parameter else ''} twice")
+        powers[key, parameter, side] = power
+        first.setdefault(key, line)
+        last = line
+
+    # Require the centre and both sides of every factor
+    keys = list(states) + [key for key in first if key not in states]
+    for key in keys:
+        label = f"{key[0]} state {key[1]}"
+        where = first.get(key, last)
+        if (key, "", "centre") not in powers:
+            raise ExportError(path, where, f"{label} has no centre row")
+        for index in FACTORS:
+            for side in SIDES[1:]:
+                if (key, names[index], side) not in powers:
+                    raise ExportError(path, where, f"{label} has no {side} row "
+                                      f"for x{index} ({names[index]})")
+
+    # Find the largest move of each factor
+    moves = {}
+    for index in FACTORS:
+        largest = None
+        for key in keys:
+            centre = powers[key, "", "centre"]
+            for side in SIDES[1:]:
+                power = powers[key, names[index], side]
+                if power == centre:
+                    continue
+                change = abs(math.log(power / centre))
+                if largest is None or change > largest[3]:
+                    largest = (key[0], key[1], side, change)
+        moves[index] = largest
+    return moves
+
+
 def read_export(folder):
     folder = Path(folder)
     names, inert = read_factors(folder / "factors.csv")
@@ -197,6 +289,7 @@ def read_export(folder):
     coefficients_path = folder / "coefficients.csv"
     states = read_runs(runs_path)
     coefficients = read_coefficients(coefficients_path)
+    moves = read_screening(folder / "screening.csv", names, states)
 
     # Match the states of both files
     for key, state in states.items():
@@ -231,7 +324,7 @@ def read_export(folder):
         state.ln_p = np.array([state.rows[run][2] for run in state.runs])
         state.tcl = coefficients[state.cell, state.state][1]
 
-    return Export(names, inert, list(states.values()))
+    return Export(names, inert, list(states.values()), moves)
 
 
 # Model and fit
@@ -279,7 +372,7 @@ def norm_ratio(a, b):
     return float(difference / scale)
 
 
-def coefficients_agree(a, b, limit=LIMIT):
+def coefficients_agree(a, b, limit):
     return bool(np.linalg.norm(np.subtract(a, b)) <= limit * np.linalg.norm(b))
 
 
@@ -297,14 +390,29 @@ def prediction_worst(coefficients_a, coefficients_b, points):
     return position, float(power_a[position]), float(power_b[position]), float(relative[position])
 
 
-def predictions_agree(coefficients_a, coefficients_b, points, limit=LIMIT):
+def predictions_agree(coefficients_a, coefficients_b, points, limit):
     power_a = predict(coefficients_a, points)
     power_b = predict(coefficients_b, points)
     with np.errstate(invalid="ignore"):
         return bool(np.all(np.abs(power_a - power_b) <= limit * np.abs(power_b)))
 
 
-def check_state(state, inert):
+def check_factors(export):
+    failures = []
+    for index in FACTORS:
+        name = f"x{index} ({export.names[index]})"
+        move = export.moves[index]
+        if export.inert[index - 1] and move is not None:
+            cell, state, side, change = move
+            failures.append(f"factor {name} is flagged inert but moves at {cell} state {state} "
+                            f"{side}, |ln(P/P0)| {change:.3e}")
+        elif not export.inert[index - 1] and move is None:
+            failures.append(f"factor {name} is flagged active but no screening run moves it "
+                            "off the centre power")
+    return failures
+
+
+def check_state(state, inert, limit):
     failures = []
     label = state.label
     python, rank = fit(state.points, state.ln_p, inert)
@@ -318,13 +426,13 @@ def check_state(state, inert):
 
     # Compare coefficient vectors
     ratio = norm_ratio(state.tcl, python)
-    if not coefficients_agree(state.tcl, python):
-        failures.append(f"{label}: coefficient norm ratio {ratio:.3e} exceeds {LIMIT:g}")
+    if not coefficients_agree(state.tcl, python, limit):
+        failures.append(f"{label}: coefficient norm ratio {ratio:.3e} exceeds {limit:g}")
 
     # Compare predicted power
     position, tcl_power, python_power, relative = prediction_worst(state.tcl, python,
                                                                   state.points)
-    if not predictions_agree(state.tcl, python, state.points):
+    if not predictions_agree(state.tcl, python, state.points, limit):
         failures.append(f"{label}: prediction at run {state.runs[position]} is "
                         f"{tcl_power:.9e} W from Tcl and {python_power:.9e} W from Python, "
                         f"{relative:.3e} apart")
@@ -334,10 +442,14 @@ def check_state(state, inert):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Refit the response surface of one corner and hold the Tcl fit against it.")
-    parser.add_argument("folder", help="folder with factors.csv, runs.csv and coefficients.csv")
+    parser.add_argument("folder", help="folder with factors.csv, runs.csv, coefficients.csv "
+                        "and screening.csv")
+    parser.add_argument("--limits", default=LIMITS, metavar="PATH",
+                        help=f"limits file with {LIMIT_KEY} (default {LIMITS})")
     arguments = parser.parse_args(argv)
 
     try:
+        limit = read_limit(arguments.limits)
         export = read_export(arguments.folder)
     except ExportError as error:
         print(f"rsm_check: {error}", file=sys.stderr)
@@ -348,15 +460,22 @@ def main(argv=None):
         cells.setdefault(state.cell, []).append(state)
     inert = [f"x{i} ({export.names[i]})" for i in FACTORS if export.inert[i - 1]]
     print(f"rsm_check: {arguments.folder}, {len(cells)} cells, {len(export.states)} states, "
-          f"{len(export.states[0].runs)} runs, inert {', '.join(inert) or 'none'}", flush=True)
+          f"{len(export.states[0].runs)} runs, inert {', '.join(inert) or 'none'}, "
+          f"limit {limit:g}", flush=True)
+
+    # Hold the inert flags to the screening
+    factor_failures = check_factors(export)
+    for failure in factor_failures:
+        print(failure)
 
     # Check each cell
-    passed = failed = 0
+    passed = 0
+    failed = len(factor_failures)
     for cell, states in cells.items():
         cell_passed = 0
         worst_ratio = worst_prediction = 0.0
         for state in states:
-            outcome = check_state(state, export.inert)
+            outcome = check_state(state, export.inert, limit)
             for failure in outcome.failures:
                 print(failure)
             cell_passed += not outcome.failures

@@ -28,7 +28,8 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - high
      - ±1 is the value at which ngspice reports ``delvto`` of ±10% of \|Vth\| on the minimum
        device.
-     - not built yet (reach test)
+     - ``reader-seven`` and ``planted-reach`` in ``tests/statistics.test``, and the reach table of
+       the screening report
    * - 3
      - A Gauss-Hermite product rule converges slowly across the hybrid model's kink at 0, and n^6
        evaluations in Tcl exceed the CI budget.
@@ -41,7 +42,8 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        between two correct solvers, failing an element-wise 1e-6 comparison.
      - high
      - Coefficient vectors are compared by norm, predictions and moments value by value.
-     - not built yet (Python check)
+     - ``check/rsm_check.py`` on every fit of ``make statistics`` and ``check/test_rsm_check.py``
+       for the fits. The moments are not built yet.
    * - 5
      - The σ of 200 samples of a one-sided, heavy-tailed P has a standard error of 10 to 14%, so a
        perfect model misses 15% on the draw in many states.
@@ -63,13 +65,16 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - The hybrid model's cross terms do not depend on the side of nominal, so it may miss the 5%
        unseen-point bound where nfet Vth and ``sw_polycd`` couple.
      - medium
-     - A two-parameter probe on a2111o_1 is run with the response surface.
-     - not built yet (probe, unseen-point gate)
+     - A two-parameter probe on a2111o_1 is run with the response surface, and the states that
+       miss 5% on its grid are listed with their error.
+     - the probe of nfet Vth against ``sw_polycd`` in the response-surface report (12.31% at
+       most, 14 of 32 states past 5%). The unseen-point gate is not built yet.
    * - 8
      - ABC cannot map to the default cells, which have no inverter and no two-input NAND or NOR.
      - medium
      - Companion cells are characterised with the default cells.
-     - not built yet (mapping)
+     - ``stage-*`` in ``tests/mapping.test``. Neither corner's merged library holds what ABC
+       needs yet (``spec:part1:mapping-merged``).
    * - 9
      - The hdll library has no a2111o_1, mux4_2 or fa_1, ships CDL with ``m=`` only, and has
        Liberty for three corners.
@@ -119,7 +124,8 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - high
      - A parameter whose screening runs left every state exactly unchanged is inert, and all its
        terms are set to zero in both models.
-     - not built yet (four active axes, moments time per state)
+     - ``screening-active`` in ``tests/statistics.test`` (four active axes) and the Python
+       check's own work-out of the inert factors. The moments' time is not built yet.
    * - 15
      - At default tolerances the channel current of an on device in a stack is solver residue
        (inv_1 at A=0: 1.18 pA against 0.125 pA delivered), and the kit's models give no gate
@@ -419,4 +425,39 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - An inert factor stays at its nominal value in the deck, so runs that differ only in inert
        factors share one session (25 distinct points of 45 runs). Its terms are exactly zero in
        both fits.
-     - ``fit-inert`` in ``tests/statistics.test`` and the Python check
+     - ``points-shared`` and ``fit-inert`` in ``tests/statistics.test``, and the Python check
+   * - 54
+     - The reach test took the intended Leff and Weff shift from the plan's own step, so a step
+       1.5 times too large for ``sw_polycd`` or ``sw_activecd`` passed every row (independent
+       review of bf4cc59).
+     - medium
+     - Every intended change follows from the reference quantity and the span alone.
+     - ``planted-reach`` in ``tests/statistics.test``
+   * - 55
+     - The probe took the two parameters ranked highest, and with the companion cells
+       ``sw_activecd`` ranks second, so the planned pair of nfet Vth and ``sw_polycd`` (12.31% at
+       most) went unreported, and no state past 5% was listed (same review).
+     - medium
+     - The planned pair is always probed, the two ranked highest as well when they differ, and
+       every state past 5% is listed with its error.
+     - ``pairs`` in ``tests/statistics.test`` and the response-surface report
+   * - 56
+     - The Python check took the inert flags from the export, so a parameter wrongly flagged inert
+       left the model with every check passing (same review).
+     - medium
+     - The export holds every state's screening powers and the runs as simulated, and the Python
+       check works out for itself which factors are inert.
+     - the inert tests in ``check/test_rsm_check.py``
+   * - 57
+     - The Python check held its own copy of the 1e-6 limit (same review).
+     - low
+     - It reads ``check_relative`` from the locked ``config/limits.tcl``.
+     - the limits tests in ``check/test_rsm_check.py``
+   * - 58
+     - The response-surface report said 250 sessions ran on a warm cache that ran none, and the
+       parameter files' cache went stale when the build folder changed within one process (same
+       review).
+     - low
+     - The report gives the sessions started beside those needed, and the point files are keyed
+       by the model file's path, size and time.
+     - ``files-two-builds`` in ``tests/statistics.test``

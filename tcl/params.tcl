@@ -208,17 +208,21 @@ proc roleak::params::substitute {params point} {
 # The point is a dict of name and value; the answer is the pair of files.
 proc roleak::params::files {corner point} {
     variable ::roleak::cache
-    set key points,$corner
+    set path [roleak::models::path $corner]
+    if {![file exists $path]} {
+        roleak::fail "$path is missing: run roleak models first"
+    }
+
+    # Split the model file again whenever it or the build folder changes
+    set key points,[file normalize $path],[file size $path],[file mtime $path]
+    set devices [file join [folder $corner] devices.spice]
     if {![info exists cache($key)]} {
-        set path [roleak::models::path $corner]
-        if {![file exists $path]} {
-            roleak::fail "$path is missing: run roleak models first"
-        }
         set cache($key) [split_models [roleak::read_file $path] $path]
-        set devices [file join [folder $corner] devices.spice]
         if {![file exists $devices] || [roleak::read_file $devices] ne [dict get $cache($key) devices]} {
             roleak::write_file $devices [dict get $cache($key) devices]
         }
+    } elseif {![file exists $devices]} {
+        roleak::write_file $devices [dict get $cache($key) devices]
     }
     set parts $cache($key)
     set text [substitute [dict get $parts params] $point]
@@ -413,6 +417,7 @@ proc roleak::params::plan {corner cells} {
                 set size [minimum $sizes sky130_fd_pr__nfet_01v8]
                 set leff [dict get [device $nominal $size] leff]
                 set step [expr {$span * $leff / 2.0}]
+                set value $leff
                 set reference "Leff of [Size $size], [format %.4g [expr {$leff * 1e6}]] um, moved by twice the parameter"
                 set quantity leff
             }
@@ -423,6 +428,7 @@ proc roleak::params::plan {corner cells} {
                 }]
                 set weff [tcl::mathfunc::min {*}$weffs]
                 set step [expr {$span * $weff / 2.0}]
+                set value $weff
                 set reference "Weff of the narrowest device (w = $narrowest), [format %.4g [expr {$weff * 1e6}]] um,\
                     moved by twice the parameter"
                 set quantity weff
@@ -433,11 +439,13 @@ proc roleak::params::plan {corner cells} {
                 }
                 set nominalOxide [expr {double([dict get $definitions sw_tox_lv_nom])}]
                 set step [expr {$span * $nominalOxide}]
+                set value $nominalOxide
                 set reference "sw_tox_lv_nom, [format %.4g $nominalOxide] m"
                 set quantity cgso
             }
             junction {
                 set step [expr {$span * $base}]
+                set value $base
                 set reference "its nominal value, [format %.6g $base]"
                 set quantity capbd
             }
@@ -449,6 +457,7 @@ proc roleak::params::plan {corner cells} {
                     roleak::fail "$name at $probe_value gives no delvto on [Size $size]"
                 }
                 set step [expr {$span * $vth / $ratio}]
+                set value $vth
                 set reference "|Vth| of [Size $size] at the corner, [format %.4g $vth] V, through a delvto ratio of [format %.4g $ratio]"
                 set quantity delvto
             }
@@ -458,7 +467,7 @@ proc roleak::params::plan {corner cells} {
         if {[dict get $kit percent]} {
             set kitSigma [expr {$kitSigma / 100.0 * $base}]
         }
-        lappend params [dict create name $name kind [kind $name] nominal $base step $step reference $reference \
+        lappend params [dict create name $name kind [kind $name] nominal $base step $step reference $reference value $value \
             quantity $quantity kit_sigma $kitSigma sigma [expr {$step / $sigmas}] dist [dict get $kit dist] \
             devices [lmap {model names} $owners {expr {$name in $names ? $model : [continue]}}]]
     }
@@ -510,11 +519,13 @@ proc roleak::params::point {plan coded} {
 # Intended change of a parameter's quantity at coded x, on one device at nominal
 #
 # The answer is {how value}: shift for an added amount, ratio for a factor.
+# Every change follows from the reference quantity and the span alone, never
+# from the step, so a wrong step misses it.
 proc roleak::params::intended {param x device} {
     set span [expr {[roleak::limit process_span_pct] / 100.0}]
     switch -- [dict get $param kind] {
-        length { return [list shift [expr {2.0 * $x * [dict get $param step]}]] }
-        width { return [list shift [expr {-2.0 * $x * [dict get $param step]}]] }
+        length { return [list shift [expr {$x * $span * [dict get $param value]}]] }
+        width { return [list shift [expr {-$x * $span * [dict get $param value]}]] }
         oxide { return [list ratio [expr {1.0 / (1.0 + $x * $span)}]] }
         junction { return [list ratio [expr {1.0 + $x * $span}]] }
         threshold { return [list shift [expr {$x * $span * abs([dict get $device vth])}]] }

@@ -139,22 +139,31 @@ proc roleak::rsm::predict {coefficients run} {
 #
 # Screening showed that an inert factor leaves every state's power exactly
 # unchanged, so design runs that differ only in inert factors share a session.
+#
+# The answer is the points by label, each run's label, and the runs as they
+# were simulated, with every inert factor at 0.
 proc roleak::rsm::points {plan factors runs inert prefix} {
     set points [dict create]
     set labels {}
+    set simulated {}
     foreach run $runs {
         set coded [dict create]
+        set used {}
         foreach name $factors x $run index [Indices [llength $factors]] {
-            if {$index ni $inert} {
+            if {$index in $inert} {
+                lappend used 0
+            } else {
                 dict set coded $name $x
+                lappend used $x
             }
         }
         set point [roleak::params::point $plan $coded]
         set label [Label $prefix $point $points]
         dict set points $label $point
         lappend labels $label
+        lappend simulated $used
     }
-    return [list $points $labels]
+    return [list $points $labels $simulated]
 }
 
 proc roleak::rsm::Indices {count} {
@@ -222,8 +231,18 @@ proc roleak::rsm::fits {cells runs labels records inert} {
     return $fits
 }
 
-# Write the design, the responses and the coefficients for the independent check
-proc roleak::rsm::export {folder factors inert runs fits made} {
+# Write the design, the responses, the coefficients and the screening powers for the independent check
+#
+# The runs are written as simulated, so an inert factor's column holds 0, and
+# the screening powers let the check work out for itself which factors are inert.
+proc roleak::rsm::export {folder factors inert runs fits made powers} {
+    set lines [list "# $made" [csv::join {cell state parameter side power}]]
+    foreach row $powers {
+        lassign $row cell index name side power
+        lappend lines [csv::join [list $cell $index $name $side [format %.17g $power]]]
+    }
+    roleak::write_file [file join $folder screening.csv] [join $lines \n]\n
+
     set lines [list "# $made" [csv::join {index name inert}]]
     foreach name $factors index [Indices [llength $factors]] {
         lappend lines [csv::join [list $index $name [expr {$index in $inert}]]]
@@ -285,14 +304,22 @@ proc roleak::rsm::probe {corner plan factors fits pair cell} {
     return [list $rows [dict size $points]]
 }
 
-# Pick the probe's two factors: nfet Vth and sw_polycd, or the two ranked highest when they differ
-proc roleak::rsm::pair {ranked} {
-    set top [lmap row [lrange $ranked 0 1] {dict get $row name}]
+# Pick the probes' pairs: nfet Vth against sw_polycd, and the two ranked highest when they differ
+#
+# A pair whose factor is not kept is left out.
+proc roleak::rsm::pairs {ranked factors} {
     set planned [list sw_vth0_sky130_fd_pr__nfet_01v8_mc sw_polycd]
-    if {[lsort $top] eq [lsort $planned]} {
-        return $planned
+    set top [lmap row [lrange $ranked 0 1] {dict get $row name}]
+    set pairs {}
+    foreach pair [list $planned $top] {
+        if {[lindex $pair 0] ni $factors || [lindex $pair 1] ni $factors} {
+            continue
+        }
+        if {![llength $pairs] || [lsort $pair] ne [lsort [lindex $pairs 0]]} {
+            lappend pairs $pair
+        }
     }
-    return $top
+    return $pairs
 }
 
 # Work out one main effect by hand from the design's runs
@@ -315,10 +342,12 @@ proc roleak::rsm::main_effect {runs values factor} {
 }
 
 # Write the response-surface report
-proc roleak::rsm::report {path corner factors inert runs sessions fits probe pair hand} {
+proc roleak::rsm::report {path corner factors inert runs sessions fits probes hand} {
     variable paper_runs
+    variable probe_cell
     set count [llength $factors]
     set full [expr {(1 << $count) + 2 * $count + 1}]
+    lassign $sessions needed launched
     set lines [list "# Response surface at $corner" "" \
         "Made by `make statistics` (`bin/roleak rsm -corner $corner`) from [roleak::compare::revision]." "" \
         "The response is ln P of every state. The design is face-centred central composite over the\
@@ -331,9 +360,10 @@ proc roleak::rsm::report {path corner factors inert runs sessions fits probe pai
         lappend lines "| x$index | `$name` | [expr {$index in $inert ? "yes" : "no"}] |"
     }
     lappend lines "" "Every term of an inert factor is set to exactly zero, so each state's fit has\
-        [expr {[llength [terms $count]] - [Removed $count $inert]}] of the [llength [terms $count]] terms. Design runs that\
-        differ only in inert factors share one session: $sessions leakage sessions ran for the\
-        [llength $runs] runs of the listed cells." "" \
+        [expr {[llength [terms $count]] - [Removed $count $inert]}] of the [llength [terms $count]] terms. An inert\
+        factor stays at its nominal value in the decks, so design runs that differ only in inert\
+        factors share one session: the [llength $runs] runs of the listed cells need $needed leakage\
+        sessions, of which this run started $launched and took the rest from the cache." "" \
         "## Fit" "" "The residual is the fitted ln P less the measured one at each design run." "" \
         "| Cell | States | RMS residual of ln P | Largest residual | State |" "| --- | ---: | ---: | ---: | --- |"
     dict for {cell states} $fits {
@@ -354,28 +384,38 @@ proc roleak::rsm::report {path corner factors inert runs sessions fits probe pai
     lappend lines "" [format "By hand, the coefficient of x1 in %s state `%s` is the sum of x1 times ln P\
         over the runs, %.10g, over the sum of x1 squared, %g: %.10g. The fit gives %.10g." \
         $cell $when $numerator $denominator $byHand $fitted]
-    variable probe_cell
-    if {![llength $probe]} {
-        lappend lines "" "## Two-parameter probe" "" "Not run, because $probe_cell is not in the cell list."
-        roleak::write_file $path [join $lines \n]\n
-        return
+
+    lappend lines "" "## Two-parameter probes"
+    if {![llength $probes]} {
+        lappend lines "" "Not run, because $probe_cell is not in the cell list."
     }
+    foreach {pair probe} $probes {
+        lappend lines {*}[Probe $pair $probe]
+    }
+    roleak::write_file $path [join $lines \n]\n
+}
+
+# Section of one probe: its largest error, the grid and the states past the unseen-point bound
+proc roleak::rsm::Probe {pair probe} {
+    variable probe_cell
+    variable probe_levels
     lassign $probe rows points
+    set bound [roleak::limit unseen_pct]
     set largest [lindex [lsort -command {apply {{a b} {
         expr {abs([dict get $a error]) > abs([dict get $b error]) ? -1 : abs([dict get $a error]) < abs([dict get $b error]) ? 1 : 0}
     }}} $rows] 0]
-    lappend lines "" "## Two-parameter probe" "" "$probe_cell on a 5 by 5 grid of `[lindex $pair 0]` against\
-        `[lindex $pair 1]`, the other factors at nominal: $points direct sessions against the surface. It is\
-        a study of how strongly the two couple, not a gate." "" \
-        [format "The largest error of the surface is %.2f%%, in state `%s` at %s = %s and %s = %s (%.4g W direct, %.4g W from the surface)." \
-             [expr {100.0 * [dict get $largest error]}] [dict get $largest when] [lindex $pair 0] \
-             [dict get $largest first] [lindex $pair 1] [dict get $largest second] \
+    set lines [list "" "### `[lindex $pair 0]` against `[lindex $pair 1]`" "" \
+        "$probe_cell on a 5 by 5 grid of the two in coded units, rows the first and columns the\
+        second, the other factors at nominal: $points direct sessions against the surface. It is a\
+        study of how strongly the two couple, not a gate." "" \
+        [format "The largest error of the surface is %.2f%%, in state `%s` at (%s, %s) (%.4g W direct, %.4g W from the surface)." \
+             [expr {100.0 * [dict get $largest error]}] [dict get $largest when] \
+             [dict get $largest first] [dict get $largest second] \
              [dict get $largest direct] [dict get $largest predicted]] "" \
-        "| [lindex $pair 0] \\\\ [lindex $pair 1] | [join $::roleak::rsm::probe_levels { | }] |" \
-        "| ---: |[string repeat { ---: |} [llength $::roleak::rsm::probe_levels]]"
-    foreach first $::roleak::rsm::probe_levels {
+        "| First \\\\ second | [join $probe_levels { | }] |" "| ---: |[string repeat { ---: |} [llength $probe_levels]]"]
+    foreach first $probe_levels {
         set cells {}
-        foreach second $::roleak::rsm::probe_levels {
+        foreach second $probe_levels {
             set worst 0.0
             foreach row $rows {
                 if {[dict get $row first] == $first && [dict get $row second] == $second} {
@@ -387,7 +427,25 @@ proc roleak::rsm::report {path corner factors inert runs sessions fits probe pai
         lappend lines "| $first | [join $cells { | }] |"
     }
     lappend lines "" "Each grid entry is the largest error of the surface over the cell's states."
-    roleak::write_file $path [join $lines \n]\n
+
+    # List every state whose worst error passes the unseen-point bound
+    set worst [dict create]
+    foreach row $rows {
+        set when [dict get $row when]
+        if {![dict exists $worst $when] || abs([dict get $row error]) > abs([dict get $worst $when error])} {
+            dict set worst $when $row
+        }
+    }
+    set past [dict filter $worst script {when row} {expr {100.0 * abs([dict get $row error]) > $bound}}]
+    lappend lines "" "[dict size $past] of [dict size $worst] states miss $bound% somewhere on the grid."
+    if {[dict size $past]} {
+        lappend lines "" "| State | Worst error | At |" "| --- | ---: | --- |"
+        dict for {when row} $past {
+            lappend lines [format "| `%s` | %.2f%% | (%s, %s) |" $when [expr {100.0 * [dict get $row error]}] \
+                               [dict get $row first] [dict get $row second]]
+        }
+    }
+    return $lines
 }
 
 proc roleak::rsm::Removed {count inert} {
@@ -411,18 +469,19 @@ proc roleak::cmd::rsm {corner cells} {
     set plan [roleak::params::plan $corner $cells]
 
     # Run the design
-    set runs [roleak::rsm::design [llength $factors]]
-    lassign [roleak::rsm::points $plan $factors $runs $inert doe] points labels
+    set design [roleak::rsm::design [llength $factors]]
+    lassign [roleak::rsm::points $plan $factors $design $inert doe] points labels runs
     puts "rsm $corner: [llength $runs] design runs over [join $factors {, }], [dict size $points] distinct points"
+    set before [roleak::runner::launched]
     set records [roleak::points::leakage $corner $cells $points]
-    set sessions [expr {[dict size $points] * [llength $cells]}]
+    set sessions [list [expr {[dict size $points] * [llength $cells]}] [expr {[roleak::runner::launched] - $before}]]
 
     # Fit and export
     set fits [roleak::rsm::fits $cells $runs $labels $records $inert]
     set folder [roleak::rsm::folder $corner]
     file mkdir $folder
     roleak::rsm::export $folder $factors $inert $runs $fits \
-        "Written by bin/roleak rsm -corner $corner from [roleak::compare::revision]"
+        "Written by bin/roleak rsm -corner $corner from [roleak::compare::revision]" [dict get $record powers]
     dict for {cell states} $fits {
         set worst [tcl::mathfunc::max {*}[lmap {index fit} $states {dict get $fit worst}]]
         puts [format "rsm %s: %s fitted over %d states, largest residual of ln P %.3g" $corner $cell [dict size $states] $worst]
@@ -442,16 +501,18 @@ proc roleak::cmd::rsm {corner cells} {
     puts [format "rsm %s: %s state %s, coefficient of x1 %.10g by hand and %.10g fitted" $corner $cell \
               [dict get $fit when] $byHand $fitted]
 
-    # Probe two factors on one cell
-    set pair [roleak::rsm::pair [dict get $record ranked]]
-    set probe {}
+    # Probe the planned pair on one cell, and the two ranked highest when they differ
+    set probes {}
     if {$::roleak::rsm::probe_cell in $cells} {
-        set probe [roleak::rsm::probe $corner $plan $factors $fits $pair $::roleak::rsm::probe_cell]
-        set worst [tcl::mathfunc::max {*}[lmap row [lindex $probe 0] {expr {abs([dict get $row error])}}]]
-        puts [format "rsm %s: probe of %s on %s, largest error of the surface %.2f%%" $corner \
-                  [join $pair " against "] $::roleak::rsm::probe_cell [expr {100.0 * $worst}]]
+        foreach pair [roleak::rsm::pairs [dict get $record ranked] $factors] {
+            set probe [roleak::rsm::probe $corner $plan $factors $fits $pair $::roleak::rsm::probe_cell]
+            set worst [tcl::mathfunc::max {*}[lmap row [lindex $probe 0] {expr {abs([dict get $row error])}}]]
+            puts [format "rsm %s: probe of %s on %s, largest error of the surface %.2f%%" $corner \
+                      [join $pair " against "] $::roleak::rsm::probe_cell [expr {100.0 * $worst}]]
+            lappend probes $pair $probe
+        }
     }
     set report [file join $::roleak::compare::reports rsm_$corner.md]
-    roleak::rsm::report $report $corner $factors $inert $runs $sessions $fits $probe $pair $hand
+    roleak::rsm::report $report $corner $factors $inert $runs $sessions $fits $probes $hand
     puts "rsm $corner: wrote $report and the export in $folder"
 }

@@ -56,6 +56,29 @@ proc roleak::screening::effects {plan records cells} {
     return $effects
 }
 
+# Every state's power at the centre and at each parameter's -1 and +1
+#
+# The answer is a list of rows of cell, state index, parameter (empty at the
+# centre), side and power.
+proc roleak::screening::powers {plan records cells} {
+    set rows {}
+    foreach cell $cells {
+        foreach state [dict get $records centre $cell states] {
+            lappend rows [list $cell [dict get $state index] "" centre [dict get $state power]]
+        }
+        set index 0
+        foreach param [dict get $plan params] {
+            foreach side {minus plus} {
+                foreach state [dict get $records screen_${index}_$side $cell states] {
+                    lappend rows [list $cell [dict get $state index] [dict get $param name] $side [dict get $state power]]
+                }
+            }
+            incr index
+        }
+    }
+    return $rows
+}
+
 # Rank the parameters by effect, largest first, ties broken by name, and keep the count asked for
 proc roleak::screening::rank {effects count} {
     if {[llength $effects] < $count} {
@@ -142,8 +165,9 @@ proc roleak::screening::report {path plan reach ranked sessions} {
         "| Rank | Parameter | Largest change of ln P | Where | Kept | Inert |" "| ---: | --- | ---: | --- | --- | --- |"
     foreach row $ranked {
         set where [expr {[dict get $row where] eq "" ? "no state moved" : "[lindex [dict get $row where] 0] `[lindex [dict get $row where] 1]` at [dict get {minus -1 plus +1} [lindex [dict get $row where] 2]]"}]
+        set inert [expr {![dict get $row kept] ? "not kept" : [dict get $row inert] ? "yes" : "no"}]
         lappend lines "| [dict get $row rank] | `[dict get $row name]` | [format %.4g [dict get $row effect]] | $where\
-            | [expr {[dict get $row kept] ? "yes" : "no"}] | [expr {[dict get $row inert] ? "yes" : "no"}] |"
+            | [expr {[dict get $row kept] ? "yes" : "no"}] | $inert |"
     }
     roleak::write_file $path [join $lines \n]\n
 }
@@ -179,10 +203,11 @@ proc roleak::cmd::screening {corner cells} {
                   [expr {[dict get $row inert] ? ", inert" : ""}]]
     }
 
-    # Save the ranking for the design and write the report
+    # Save the ranking and every state's power for the design and its check
     set sessions [expr {[dict size $points] * [llength $cells]}]
     roleak::save_record [roleak::screening::record_path $corner] [dict create corner $corner cells $cells \
-        params [dict get $plan params] ranked $ranked sessions $sessions]
+        params [dict get $plan params] ranked $ranked sessions $sessions \
+        powers [roleak::screening::powers $plan $records $cells]]
     set report [file join $::roleak::compare::reports screening_$corner.md]
     roleak::screening::report $report $plan $reach $ranked $sessions
     puts "screening $corner: wrote $report"

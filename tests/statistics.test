@@ -91,7 +91,7 @@ test substitute-garbled {a value that is not a number is an error} -body {
 test intended-kinds {each kind of parameter has its own intended change at a coded 1} -body {
     set step 0.01
     lmap kind {length width oxide junction threshold} {
-        lmap value [roleak::params::intended [dict create kind $kind step $step] 1 {vth -0.8}] {
+        lmap value [roleak::params::intended [dict create kind $kind step $step value 0.2] 1 {vth -0.8}] {
             expr {[string is double $value] ? [format %.6g $value] : $value}
         }
     }
@@ -193,6 +193,31 @@ test main-effect-centre {a factor that never leaves its centre is an error} -bod
     roleak::rsm::main_effect {{0 1} {0 -1}} {1 2} 1
 } -returnCodes error -result {factor 1 never leaves its centre in the design}
 
+# Probe pairs
+set nfet sw_vth0_sky130_fd_pr__nfet_01v8_mc
+set factorNames [list $nfet sw_activecd sw_polycd sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc sw_nsd_pw_cj sw_psd_nw_cj]
+
+test pairs-planned {the planned pair is probed once when it ranks highest, in either order} -body {
+    list [roleak::rsm::pairs [list [dict create name $nfet] [dict create name sw_polycd]] $factorNames] \
+        [roleak::rsm::pairs [list [dict create name sw_polycd] [dict create name $nfet]] $factorNames]
+} -result [list [list [list $nfet sw_polycd]] [list [list $nfet sw_polycd]]]
+
+test pairs-other {the two ranked highest are probed beside the planned pair when they differ} -body {
+    roleak::rsm::pairs [list [dict create name $nfet] [dict create name sw_activecd]] $factorNames
+} -result [list [list $nfet sw_polycd] [list $nfet sw_activecd]]
+
+test pairs-not-kept {a pair with a factor that is not kept is left out} -body {
+    roleak::rsm::pairs [list [dict create name $nfet] [dict create name sw_activecd]] [lreplace $factorNames 2 2 sw_tox_lv_mc]
+} -result [list [list $nfet sw_activecd]]
+
+# Shared sessions of inert factors
+test points-shared {runs that differ only in inert factors share a point, simulated with those factors at 0} -body {
+    set plan [dict create params [lmap name $factorNames {dict create name $name nominal 0.0 step 1.0}]]
+    lassign [roleak::rsm::points $plan $factorNames [roleak::rsm::design 6] {5 6} doe] points labels simulated
+    list [dict size $points] [llength $labels] [lsort -unique [lmap run $simulated {lrange $run 4 5}]] \
+        [expr {[lindex $labels 0] eq [lindex $labels 16]}] [lrange [lindex $simulated 1] 0 3]
+} -result {25 45 {{0 0}} 1 {1 -1 -1 -1}}
+
 # The stages on the six default cells
 set defaults [lrange [roleak::setting cells] 0 5]
 set folder [kit_build statistics $defaults]
@@ -218,11 +243,11 @@ test screening-active {the default cells have four active parameters of the six 
     list [llength $active] [llength [lsearch -all -index 1 [lmap row $ranked {list x [dict get $row kept]}] 1]]
 } -result {4 6}
 
-test planted-reach {a Vth step doubled in a copy of the plan misses the reach test} -body {
+test planted-reach {steps 1.5 times too large in a copy of the plan miss the reach test} -body {
     set plan [roleak::params::plan tt_025C_1v80 $defaults]
     set params [lmap param [dict get $plan params] {
-        if {[dict get $param name] eq "sw_vth0_sky130_fd_pr__nfet_01v8_mc"} {
-            dict set param step [expr {2 * [dict get $param step]}]
+        if {[dict get $param name] in {sw_vth0_sky130_fd_pr__nfet_01v8_mc sw_polycd sw_activecd}} {
+            dict set param step [expr {1.5 * [dict get $param step]}]
         }
         set param
     }]
@@ -230,7 +255,19 @@ test planted-reach {a Vth step doubled in a copy of the plan misses the reach te
     lsort -unique [lmap row [roleak::params::reach $plan] {
         expr {[dict get $row reaches] ? [continue] : [dict get $row name]}
     }]
-} -result {sw_vth0_sky130_fd_pr__nfet_01v8_mc}
+} -result {sw_activecd sw_polycd sw_vth0_sky130_fd_pr__nfet_01v8_mc}
+
+test files-two-builds {a point written after the build folder changes names that build's own device file} -body {
+    set first [roleak::params::files tt_025C_1v80 {sw_polycd 1e-9}]
+    set saved $::env(ROLEAK_BUILD)
+    kit_build statistics_second {sky130_fd_sc_hd__mux4_2}
+    set second [roleak::params::files tt_025C_1v80 {sw_polycd 1e-9}]
+    set devices [dict get $second devices.spice]
+    set ::env(ROLEAK_BUILD) $saved
+    list [string match [file join [roleak::build] *] [dict get $first devices.spice]] \
+        [string match */statistics_second/* $devices] [file exists $devices] \
+        [regexp {special_nfet_01v8} [roleak::read_file $devices]]
+} -result {1 1 1 1}
 
 unset ::env(ROLEAK_BUILD)
 cleanupTests
