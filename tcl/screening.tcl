@@ -141,7 +141,7 @@ proc roleak::screening::report {path plan reach ranked sessions} {
         "| --- | --- | ---: | ---: | --- | ---: | ---: |"]
     foreach param [dict get $plan params] {
         lappend lines "| `[dict get $param name]` | [dict get $param quantity] | [Format [dict get $param nominal]]\
-            | [Format [expr {[dict get $param nominal] + [dict get $param step]}]] | [dict get $param reference]\
+            | [Format [expr {[dict get $param nominal] + [dict get $param step]}]] | [string map {| \\|} [dict get $param reference]]\
             | [Format [dict get $param kit_sigma]] | [Format [dict get $param sigma]] |"
     }
     lappend lines "" "The Vth parameters reach each size of device through the kit's width and length factor.\
