@@ -1,6 +1,6 @@
 # Process parameters and screening at tt_025C_1v80
 
-Made by `make statistics` (`bin/roleak screening -corner tt_025C_1v80`) from commit 7e3ca6a.
+Made by `make statistics` (`bin/roleak screening -corner tt_025C_1v80`) from commit bee0a3d.
 
 The kit's process Monte Carlo block in `continuous/models_global.spice` lists its varied parameters. These 7 are reached by the device models of the listed cells, directly or through the kit's `sw_func_*` and `sw_tox_lv` definitions. A coded value of 1 moves a parameter by 10% of its reference quantity, taken as 3 sigma. Devices that no listed parameter reaches: sky130_fd_pr__special_nfet_01v8.
 
@@ -11,8 +11,8 @@ The kit's process Monte Carlo block in `continuous/models_global.spice` lists it
 | `sw_activecd` | weff | 0 | 1.881e-08 | Weff of the narrowest device (w = 0.42), 0.3763 um, moved by twice the parameter | 5e-09 | 6.271e-09 |
 | `sw_nsd_pw_cj` | capbd | 0.00135 | 0.001485 | its nominal value, 0.00135 | 3.375e-05 | 4.5e-05 |
 | `sw_psd_nw_cj` | capbd | 0.0007408 | 0.0008149 | its nominal value, 0.0007408 | 1.852e-05 | 2.469e-05 |
-| `sw_vth0_sky130_fd_pr__nfet_01v8_mc` | delvto | 0 | 0.01874 | |Vth| of sky130_fd_pr__nfet_01v8 w = 0.42 l = 0.15 at the corner, 0.7771 V, through a delvto ratio of 4.147 | 0.006 | 0.006246 |
-| `sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc` | delvto | 0 | 0.01821 | |Vth| of sky130_fd_pr__pfet_01v8_hvt w = 0.42 l = 0.15 at the corner, 0.8219 V, through a delvto ratio of 4.513 | 0.009 | 0.006071 |
+| `sw_vth0_sky130_fd_pr__nfet_01v8_mc` | delvto | 0 | 0.01874 | \|Vth\| of sky130_fd_pr__nfet_01v8 w = 0.42 l = 0.15 at the corner, 0.7771 V, through a delvto ratio of 4.147 | 0.006 | 0.006246 |
+| `sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc` | delvto | 0 | 0.01821 | \|Vth\| of sky130_fd_pr__pfet_01v8_hvt w = 0.42 l = 0.15 at the corner, 0.8219 V, through a delvto ratio of 4.513 | 0.009 | 0.006071 |
 
 The Vth parameters reach each size of device through the kit's width and length factor. At a coded 1 the sizes of the listed cells receive these shifts:
 
