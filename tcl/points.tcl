@@ -24,7 +24,7 @@ proc roleak::points::leakage {corner cells points} {
         set sessions {}
         foreach pair $pending {
             lassign $pair label cell
-            set name leakage_$label[expr {[dict exists $solve name] ? "_[string range [dict get $solve name] 8 end]" : ""}]
+            set name [expr {[dict exists $solve name] ? "[dict get $solve name]_$label" : "leakage_$label"}]
             set options [dict merge $solve [dict create point [dict get $points $label] name $name]]
             set session [roleak::deck::leakage $corner $cell {*}$options]
             dict set session check [list roleak::measure::parse_leakage $session]

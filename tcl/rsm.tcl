@@ -466,7 +466,9 @@ proc roleak::cmd::rsm {corner cells} {
     if {[dict get $record cells] ne $cells} {
         roleak::fail "the screening record of $corner holds other cells; run roleak screening with these cells"
     }
-    set plan [roleak::params::plan $corner $cells]
+
+    # Move the parameters by the very steps that the screening used
+    set plan [dict create params [dict get $record params]]
 
     # Run the design
     set design [roleak::rsm::design [llength $factors]]
