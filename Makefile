@@ -8,7 +8,7 @@ STAGE = $(ROLEAK) $(1) $(if $(CORNER),-corner $(CORNER)) $(CELLS)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views models netlists leakage capacitance compare liberty merge readback units paths mapping check reports screening rsm statistics library-qa test signoff clean
+.PHONY: all views models netlists leakage capacitance compare liberty merge readback units paths mapping check reports screening rsm hybrid statistics library-qa test signoff clean
 
 all: check reports statistics
 
@@ -58,8 +58,12 @@ screening: leakage
 rsm: screening
 	$(ROLEAK) rsm -corner $(or $(CORNER),$(STATISTICS_CORNER)) $(CELLS)
 
-statistics: rsm
+hybrid: rsm
+	$(ROLEAK) hybrid -corner $(or $(CORNER),$(STATISTICS_CORNER)) $(CELLS)
+
+statistics: hybrid
 	python3 check/rsm_check.py $(or $(ROLEAK_BUILD),build)/rsm/$(or $(CORNER),$(STATISTICS_CORNER))
+	python3 check/hybrid_check.py $(or $(ROLEAK_BUILD),build)/rsm/$(or $(CORNER),$(STATISTICS_CORNER)) $(or $(ROLEAK_BUILD),build)/hybrid/$(or $(CORNER),$(STATISTICS_CORNER))
 
 library-qa:
 	CAPACITANCE=$(CAPACITANCE) $(ROLEAK) library-qa -corner $(or $(CORNER),tt_025C_1v80) $(CELLS)

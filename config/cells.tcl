@@ -17,3 +17,6 @@ cells    {
     sky130_fd_sc_hd__nor2_1
     sky130_fd_sc_hd__clkinvlp_2
 }
+
+# Seed of the unseen-point draw; ROLEAK_SEED overrides it for a new draw
+seed     13

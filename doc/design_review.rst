@@ -68,7 +68,10 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - A two-parameter probe on a2111o_1 is run with the response surface, and the states that
        miss 5% on its grid are listed with their error.
      - the probe of nfet Vth against ``sw_polycd`` in the response-surface report (12.31% at
-       most, 14 of 32 states past 5%). The unseen-point gate is not built yet.
+       most, 14 of 32 states past 5%), and the unseen-point gate in the hybrid-model report. There
+       no state of a2111o_1 misses, and the two states that miss (nor4b_4 and ebufn_8, 10.00% and
+       9.00%) do so at a point where nfet Vth, ``sw_activecd`` and ``sw_polycd`` all lie near a
+       corner; both are listed.
    * - 8
      - ABC cannot map to the default cells, which have no inverter and no two-input NAND or NOR.
      - medium
@@ -461,3 +464,11 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - The report gives the sessions started beside those needed, and the point files are keyed
        by the model file's path, size and time.
      - ``files-two-builds`` in ``tests/statistics.test``
+   * - 59
+     - A cached result that was stored as good and no longer passes its check was run again, so a
+       result changed in the cache went unnoticed.
+     - medium
+     - The runner refuses such a result and names its cache folder. A cut output, without its end
+       marker, is still run again.
+     - ``cache-garbled`` in ``tests/hybrid.test`` and ``run-failed-unmarked`` in
+       ``tests/runner.test``

@@ -120,6 +120,11 @@ proc roleak::runner::run_each {sessions} {
                 dict set result error $message
                 dict set result seconds [string trim $seconds]
                 dict set result cached 1
+            } elseif {[regexp -line "^$::roleak::deck::end\$" $text]} {
+                # Refuse a whole output that was stored as good and no longer
+                # passes, because it was changed after ngspice wrote it
+                roleak::fail "cache $folder holds a result that was stored as good and now fails its check\
+                    ($message); delete the folder to run the session again"
             } else {
                 lappend queue $index
             }

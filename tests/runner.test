@@ -69,16 +69,16 @@ test run-failed-stored {a session that ends but fails its check is kept as a fai
         [expr {[roleak::runner::launched] - $before}] [dict exists $second output]
 } -result {1 0 1 1 0 0}
 
-test run-failed-unmarked {a stored output that fails its check without the failure mark is run again} -body {
+test run-failed-unmarked {a whole stored output that fails its check without the failure mark is refused, not run again} -body {
     set deck [tiny_deck refused 0.5]
     set session [dict create deck $deck files {} check refusing_check]
     set first [lindex [roleak::runner::run_each [list $session]] 0]
     file delete [file join [dict get $first folder] failed]
     set before [roleak::runner::launched]
-    set second [lindex [roleak::runner::run_each [list $session]] 0]
-    list [dict get $second cached] [expr {[roleak::runner::launched] - $before}] \
-        [file exists [file join [dict get $second folder] failed]]
-} -result {0 1 1}
+    set code [catch {roleak::runner::run_each [list $session]} message]
+    list $code [string match "cache */cache/* holds a result that was stored as good and now fails its check (*no record 7); delete the folder*" $message] \
+        [expr {[roleak::runner::launched] - $before}]
+} -result {1 1 0}
 
 test run-exit {a failed ngspice exit names its deck and ngspice's complaint} -body {
     roleak::runner::run [list [tiny_session [tiny_deck broken 1 ".include no_such_file.spice"]]]

@@ -1,0 +1,468 @@
+#!/usr/bin/env python3
+# Hybrid model check
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rsm_check as rsm
+from rsm_check import FACTORS, ExportError
+
+LIMIT_KEYS = ("check_relative", "unseen_pct", "unseen_floor_w")
+SIDES = ("minus", "plus")
+LEVELS = {"minus": (-1.0, -0.75, -0.5, -0.25), "plus": (0.25, 0.5, 0.75, 1.0)}
+POINTS = 24
+CROSS = slice(1 + 2 * len(FACTORS), None)
+
+AXIAL_COLUMNS = ("cell", "state", "factor", "x", "ln_p")
+PIECEWISE_COLUMNS = ("cell", "state", "factor", "side", "linear", "quadratic")
+CORRELATION_COLUMNS = ("cell", "state", "correlation")
+UNSEEN_COLUMNS = (("cell", "state", "point") + tuple(f"x{i}" for i in FACTORS)
+                  + ("direct", "hybrid", "surface"))
+GATE_COLUMNS = ("cell", "state", "passed", "listed")
+
+
+@dataclass
+class Limits:
+    relative: float
+    pct: float
+    floor: float
+
+
+@dataclass
+class Case:
+    state: rsm.State
+    axial: dict
+    pieces: np.ndarray
+    correlation: float
+    points: np.ndarray
+    direct: np.ndarray
+    hybrid: np.ndarray
+    surface: np.ndarray
+    passed: bool
+    listed: bool
+
+
+@dataclass
+class Outcome:
+    failures: list
+    ratio: float
+    hybrid: float
+    surface: float
+    correlation: float
+    misses: bool
+    listed: bool
+
+
+# Reading
+
+def read_limits(path=rsm.LIMITS):
+    found = {}
+    for number, raw in enumerate(rsm.read_text(path).splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+        fields = line.split(None, 1)
+        if fields[0] in LIMIT_KEYS:
+            found[fields[0]] = number, fields[1] if len(fields) > 1 else ""
+
+    values = []
+    for key in LIMIT_KEYS:
+        if key not in found:
+            raise ExportError(path, 0, f"limit {key} is missing")
+        line, value = found[key]
+        limit = rsm.positive(value.removeprefix("{").removesuffix("}").strip())
+        if limit is None:
+            raise ExportError(path, line, f"{key} is not a positive number: {value!r}")
+        values.append(limit)
+    return Limits(*values)
+
+
+def label_of(key):
+    return f"{key[0]} state {key[1]}"
+
+
+def factor_of(path, line, row, low=1):
+    factor = rsm.integer(path, line, row, "factor")
+    if factor < low or factor > FACTORS[-1]:
+        raise ExportError(path, line, f"factor {factor} is outside {low} to {FACTORS[-1]}")
+    return factor
+
+
+def flag(path, line, row, column):
+    if row[column] not in ("0", "1"):
+        raise ExportError(path, line, f"{column} must be 0 or 1, not {row[column]!r}")
+    return row[column] == "1"
+
+
+def read_axial(path, names, inert):
+    states = {}
+    for line, row in rsm.read_table(path, AXIAL_COLUMNS):
+        key = rsm.key_of(path, line, row)
+        label = label_of(key)
+        factor = factor_of(path, line, row, low=0)
+        x = rsm.number(path, line, row, "x")
+        ln_p = rsm.number(path, line, row, "ln_p")
+
+        # Place the row on the centre or on an axial level
+        if factor == 0:
+            if x != 0.0:
+                raise ExportError(path, line, f"{label} has its centre row at x = {x:g}, not 0")
+            where = "centre row"
+        else:
+            name = f"x{factor} ({names[factor]})"
+            if inert[factor - 1]:
+                raise ExportError(path, line, f"{label} has a row for inert factor {name}")
+            if x not in LEVELS["minus"] + LEVELS["plus"]:
+                raise ExportError(path, line,
+                                  f"{label} has {name} at x = {x!r}, off the axial levels")
+            where = f"{name} run at x = {x:g}"
+
+        _, runs = states.setdefault(key, (line, {}))
+        if (factor, x) in runs:
+            raise ExportError(path, line, f"{label} has its {where} twice")
+        runs[factor, x] = ln_p
+
+    # Require the centre and every level of each active factor
+    for key, (line, runs) in states.items():
+        if (0, 0.0) not in runs:
+            raise ExportError(path, line, f"{label_of(key)} has no centre row")
+        for index in FACTORS:
+            if inert[index - 1]:
+                continue
+            for side in SIDES:
+                for x in LEVELS[side]:
+                    if (index, x) not in runs:
+                        raise ExportError(path, line, f"{label_of(key)} has no {side} run of "
+                                          f"x{index} ({names[index]}) at x = {x:g}")
+    return states
+
+
+def read_piecewise(path):
+    states = {}
+    for line, row in rsm.read_table(path, PIECEWISE_COLUMNS):
+        key = rsm.key_of(path, line, row)
+        factor = factor_of(path, line, row)
+        side = row["side"]
+        if side not in SIDES:
+            raise ExportError(path, line, f"side must be minus or plus, not {side!r}")
+        values = (rsm.number(path, line, row, "linear"),
+                  rsm.number(path, line, row, "quadratic"))
+        _, entries = states.setdefault(key, (line, {}))
+        if (factor, side) in entries:
+            raise ExportError(path, line, f"{label_of(key)} has its {side} row for x{factor} twice")
+        entries[factor, side] = values
+
+    # Lay out factor, side, then linear and quadratic
+    vectors = {}
+    for key, (line, entries) in states.items():
+        missing = [(index, side) for index in FACTORS for side in SIDES
+                   if (index, side) not in entries]
+        if missing:
+            index, side = missing[0]
+            raise ExportError(path, line, f"{label_of(key)} has no {side} row for x{index}")
+        vectors[key] = line, np.array([entries[index, side][term] for index in FACTORS
+                                       for side in SIDES for term in (0, 1)])
+    return vectors
+
+
+def read_single(path, columns, parse):
+    states = {}
+    for line, row in rsm.read_table(path, columns):
+        key = rsm.key_of(path, line, row)
+        if key in states:
+            raise ExportError(path, line, f"{label_of(key)} is given twice")
+        states[key] = line, parse(path, line, row)
+    return states
+
+
+def read_unseen(path):
+    states = {}
+    for line, row in rsm.read_table(path, UNSEEN_COLUMNS):
+        key = rsm.key_of(path, line, row)
+        point = rsm.integer(path, line, row, "point")
+        if point < 0 or point >= POINTS:
+            raise ExportError(path, line, f"point {point} is outside 0 to {POINTS - 1}")
+        values = [rsm.number(path, line, row, f"x{index}") for index in FACTORS]
+        for index, x in zip(FACTORS, values):
+            if abs(x) > 1.0:
+                raise ExportError(path, line, f"x{index} is {x:g}, outside -1 to 1")
+        if rsm.positive(row["direct"]) is None:
+            raise ExportError(path, line, f"direct is not a positive number: {row['direct']!r}")
+        values += [rsm.number(path, line, row, column)
+                   for column in ("direct", "hybrid", "surface")]
+
+        _, rows = states.setdefault(key, (line, {}))
+        if point in rows:
+            raise ExportError(path, line, f"{label_of(key)} has point {point} twice")
+        rows[point] = values
+
+    # Require every point
+    tables = {}
+    for key, (line, rows) in states.items():
+        missing = [point for point in range(POINTS) if point not in rows]
+        if missing:
+            raise ExportError(path, line, f"{label_of(key)} has no point {missing[0]}")
+        tables[key] = line, np.array([rows[point] for point in range(POINTS)])
+    return tables
+
+
+def match_states(path, found, states, runs_path):
+    for key, (line, _) in found.items():
+        if key not in states:
+            raise ExportError(path, line,
+                              f"{label_of(key)} is not in the response-surface export")
+    for key, state in states.items():
+        if key not in found:
+            raise ExportError(runs_path, state.line, f"{state.label} has no rows in {path}")
+
+
+def read_hybrid(folder, rsm_folder, export):
+    folder = Path(folder)
+    paths = {name: folder / f"{name}.csv"
+             for name in ("axial", "piecewise", "correlation", "unseen", "gate")}
+    axial = read_axial(paths["axial"], export.names, export.inert)
+    pieces = read_piecewise(paths["piecewise"])
+    correlation = read_single(paths["correlation"], CORRELATION_COLUMNS,
+                              lambda path, line, row: rsm.number(path, line, row, "correlation"))
+    unseen = read_unseen(paths["unseen"])
+    gate = read_single(paths["gate"], GATE_COLUMNS,
+                       lambda path, line, row: (flag(path, line, row, "passed"),
+                                                flag(path, line, row, "listed")))
+
+    # Hold every file to the states of the response surface
+    states = {(state.cell, state.state): state for state in export.states}
+    runs_path = Path(rsm_folder) / "runs.csv"
+    for path, found in zip(paths.values(), (axial, pieces, correlation, unseen, gate)):
+        match_states(path, found, states, runs_path)
+
+    cases = []
+    for key, state in states.items():
+        table = unseen[key][1]
+        cases.append(Case(state, axial[key][1], pieces[key][1], correlation[key][1],
+                          table[:, :6], table[:, 6], table[:, 7], table[:, 8], *gate[key][1]))
+    return cases
+
+
+# Model
+
+def fit_side(levels, ln_p, centre):
+    levels = np.asarray(levels, dtype=float)
+    matrix = np.column_stack([levels, levels ** 2])
+    return np.linalg.lstsq(matrix, np.asarray(ln_p, dtype=float) - centre, rcond=None)[0]
+
+
+def refit(axial, inert):
+    """Centre ln P and the (factor, side, linear/quadratic) coefficients."""
+    centre = axial[0, 0.0]
+    pieces = np.zeros((len(FACTORS), len(SIDES), 2))
+    for index in FACTORS:
+        if inert[index - 1]:
+            continue
+        for position, side in enumerate(SIDES):
+            ln_p = [axial[index, x] for x in LEVELS[side]]
+            pieces[index - 1, position] = fit_side(LEVELS[side], ln_p, centre)
+    return centre, pieces
+
+
+def hybrid_ln_p(centre, pieces, cross, points):
+    points = np.atleast_2d(np.asarray(points, dtype=float))
+    side = (points > 0.0).astype(int)
+    factor = np.arange(len(FACTORS))
+    linear = pieces[factor, side, 0]
+    quadratic = pieces[factor, side, 1]
+    pairs = rsm.model_matrix(points)[:, CROSS] @ np.asarray(cross, dtype=float)
+    return centre + np.sum(linear * points + quadratic * points ** 2, axis=1) + pairs
+
+
+def hybrid_power(centre, pieces, cross, points):
+    with np.errstate(over="ignore"):
+        return np.exp(hybrid_ln_p(centre, pieces, cross, points))
+
+
+def pearson(a, b):
+    a = np.asarray(a, dtype=float) - np.mean(a)
+    b = np.asarray(b, dtype=float) - np.mean(b)
+    return float(a @ b / math.sqrt((a @ a) * (b @ b)))
+
+
+# Comparison
+
+def relative_worst(values, reference):
+    values = np.atleast_1d(np.asarray(values, dtype=float))
+    reference = np.atleast_1d(np.asarray(reference, dtype=float))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        relative = np.abs(values - reference) / np.abs(reference)
+
+    # Rank an overflow or a zero reference as worst, but equal values as none
+    relative = np.where(np.isnan(relative), math.inf, relative)
+    relative = np.where(values == reference, 0.0, relative)
+    position = int(np.argmax(relative))
+    return position, float(relative[position])
+
+
+def values_agree(values, reference, limit):
+    values = np.asarray(values, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    with np.errstate(invalid="ignore"):
+        return bool(np.all(np.abs(values - reference) <= limit * np.abs(reference)))
+
+
+def point_allowed(direct, pct, floor):
+    return np.maximum(pct / 100.0 * np.asarray(direct, dtype=float), floor)
+
+
+def points_pass(hybrid, direct, pct, floor):
+    error = np.abs(np.asarray(hybrid, dtype=float) - np.asarray(direct, dtype=float))
+    return error <= point_allowed(direct, pct, floor)
+
+
+def state_passes(hybrid, direct, pct, floor):
+    return bool(np.all(points_pass(hybrid, direct, pct, floor)))
+
+
+def worst_point(hybrid, direct, pct, floor):
+    """Position, error and allowed error of the point nearest to or furthest past its bound."""
+    error = np.abs(np.asarray(hybrid, dtype=float) - np.asarray(direct, dtype=float))
+    allowed = point_allowed(direct, pct, floor)
+    position = int(np.argmax(error / allowed))
+    return position, float(error[position]), float(allowed[position])
+
+
+def compare_points(failures, label, model, tcl, python, limit):
+    position, relative = relative_worst(tcl, python)
+    if not values_agree(tcl, python, limit):
+        failures.append(f"{label}: {model} prediction at unseen point {position} is "
+                        f"{tcl[position]:.9e} W from Tcl and {python[position]:.9e} W from Python, "
+                        f"{relative:.3e} apart")
+    return relative
+
+
+def check_state(case, inert, limits):
+    failures = []
+    state = case.state
+    label = state.label
+    centre, pieces = refit(case.axial, inert)
+
+    # Hold the inert entries to zero
+    tcl = case.pieces.reshape(pieces.shape)
+    for index, side, term in zip(*np.nonzero(tcl)):
+        if inert[index]:
+            failures.append(f"{label}: inert x{index + 1} {SIDES[side]} "
+                            f"{('linear', 'quadratic')[term]} term is "
+                            f"{tcl[index, side, term]:.6g} in the Tcl fit, not 0")
+
+    # Compare piece-wise coefficients
+    python = pieces.reshape(-1)
+    ratio = rsm.norm_ratio(case.pieces, python)
+    if not rsm.coefficients_agree(case.pieces, python, limits.relative):
+        failures.append(f"{label}: piece-wise norm ratio {ratio:.3e} exceeds {limits.relative:g}")
+
+    # Compare predictions at the unseen points
+    surface = rsm.fit(state.points, state.ln_p, inert)[0]
+    cross = surface[CROSS]
+    hybrid = hybrid_power(centre, pieces, cross, case.points)
+    hybrid_relative = compare_points(failures, label, "hybrid", case.hybrid, hybrid,
+                                     limits.relative)
+    surface_relative = compare_points(failures, label, "surface", case.surface,
+                                      rsm.predict(surface, case.points), limits.relative)
+
+    # Compare the correlation over the design runs
+    correlation = pearson(hybrid_power(centre, pieces, cross, state.points), np.exp(state.ln_p))
+    _, correlation_relative = relative_worst(case.correlation, correlation)
+    if not values_agree(case.correlation, correlation, limits.relative):
+        failures.append(f"{label}: correlation is {case.correlation:.12f} from Tcl and "
+                        f"{correlation:.12f} from Python, {correlation_relative:.3e} apart")
+
+    # Apply the unseen-point gate
+    passes = state_passes(hybrid, case.direct, limits.pct, limits.floor)
+    if passes != case.passed:
+        failures.append(f"{label}: Tcl says the state {'passes' if case.passed else 'misses'} "
+                        f"the unseen-point bound, the check says it "
+                        f"{'passes' if passes else 'misses'}")
+    if not passes and not case.listed:
+        position, error, allowed = worst_point(hybrid, case.direct, limits.pct, limits.floor)
+        failures.append(f"{label}: kept state misses the unseen-point bound at point {position}, "
+                        f"hybrid {hybrid[position]:.6e} W against direct "
+                        f"{case.direct[position]:.6e} W, error {error:.3e} W "
+                        f"where {allowed:.3e} W is allowed")
+    if passes and case.listed:
+        failures.append(f"{label}: listed as left out but meets the unseen-point bound")
+
+    return Outcome(failures, ratio, hybrid_relative, surface_relative, correlation_relative,
+                   not passes, case.listed)
+
+
+def misses_text(outcomes):
+    misses = sum(outcome.misses for outcome in outcomes)
+    listed = sum(outcome.misses and outcome.listed for outcome in outcomes)
+    if misses == 0:
+        return "every state meets the unseen-point bound"
+    verb = "misses" if misses == 1 else "miss"
+    share = "listed" if listed == misses else f"{listed} listed"
+    return f"{misses} state{'s' * (misses > 1)} {verb} the unseen-point bound ({share})"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Refit the hybrid model of one corner and hold the Tcl export against it.")
+    parser.add_argument("rsm_folder", help="folder with the response-surface export")
+    parser.add_argument("hybrid_folder", help="folder with axial.csv, piecewise.csv, "
+                        "correlation.csv, unseen.csv and gate.csv")
+    parser.add_argument("--limits", default=rsm.LIMITS, metavar="PATH",
+                        help=f"limits file with {', '.join(LIMIT_KEYS)} (default {rsm.LIMITS})")
+    arguments = parser.parse_args(argv)
+
+    try:
+        limits = read_limits(arguments.limits)
+        export = rsm.read_export(arguments.rsm_folder)
+        cases = read_hybrid(arguments.hybrid_folder, arguments.rsm_folder, export)
+    except ExportError as error:
+        print(f"hybrid_check: {error}", file=sys.stderr)
+        return 2
+
+    cells = {}
+    for case in cases:
+        cells.setdefault(case.state.cell, []).append(case)
+    inert = [f"x{i} ({export.names[i]})" for i in FACTORS if export.inert[i - 1]]
+    print(f"hybrid_check: {arguments.hybrid_folder} against {arguments.rsm_folder}, "
+          f"{len(cells)} cells, {len(cases)} states, inert {', '.join(inert) or 'none'}, "
+          f"limit {limits.relative:g}, unseen bound {limits.pct:g}% or {limits.floor:g} W",
+          flush=True)
+
+    # Hold the inert flags to the screening
+    factor_failures = rsm.check_factors(export)
+    for failure in factor_failures:
+        print(failure)
+
+    # Check each cell
+    passed = 0
+    failed = len(factor_failures)
+    for cell, members in cells.items():
+        outcomes = []
+        for case in members:
+            outcome = check_state(case, export.inert, limits)
+            for failure in outcome.failures:
+                print(failure)
+            outcomes.append(outcome)
+        cell_passed = sum(not outcome.failures for outcome in outcomes)
+        print(f"{cell}: {cell_passed} of {len(members)} states passed, "
+              f"piece-wise norm ratio {max(o.ratio for o in outcomes):.1e}, "
+              f"hybrid prediction {max(o.hybrid for o in outcomes):.1e}, "
+              f"surface prediction {max(o.surface for o in outcomes):.1e}, "
+              f"correlation {max(o.correlation for o in outcomes):.1e}, "
+              f"{misses_text(outcomes)}", flush=True)
+        passed += cell_passed
+        failed += len(members) - cell_passed
+
+    print(f"{passed} passed, {failed} failed")
+    return 0 if failed == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

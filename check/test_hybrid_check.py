@@ -1,0 +1,498 @@
+# Hybrid model check tests
+
+import math
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import hybrid_check as hybrid
+import rsm_check as rsm
+import test_rsm_check as rsm_tests
+
+SCRIPT = Path(__file__).resolve().parent / "hybrid_check.py"
+CELLS = rsm_tests.CELLS
+INERT = (5, 6)
+LEVELS = (-1.0, -0.75, -0.5, -0.25, 0.25, 0.5, 0.75, 1.0)
+PCT = 5.0
+FLOOR = 0.5e-12
+
+# Pair (linear, quadratic) on the minus and plus sides, with x5 and x6 inert
+HAND = np.array([[[-0.42, 0.11], [0.37, -0.06]],
+                 [[0.85, 0.02], [0.61, 0.19]],
+                 [[-0.13, -0.08], [-0.29, 0.04]],
+                 [[0.05, 0.31], [0.22, -0.17]],
+                 [[0.0, 0.0], [0.0, 0.0]],
+                 [[0.0, 0.0], [0.0, 0.0]]])
+
+
+def known_pieces(models, inert=INERT):
+    """Each side of each active factor moved off the response surface by its own amount."""
+    random = np.random.default_rng(245)
+    pieces = {}
+    for key, model in models.items():
+        values = np.empty((6, 2, 2))
+        values[..., 0] = model[1:7, None] + random.uniform(-0.1, 0.1, (6, 2))
+        values[..., 1] = model[7:13, None] + random.uniform(-0.05, 0.05, (6, 2))
+        values[[index - 1 for index in inert]] = 0.0
+        pieces[key] = values
+    return pieces
+
+
+def unseen_points():
+    return np.random.default_rng(24).uniform(-1.0, 1.0, (hybrid.POINTS, 6))
+
+
+def hybrid_ln_p(centre, pieces, cross, point):
+    """The hybrid model term by term, apart from the check's array form."""
+    value = centre
+    for index, x in enumerate(point):
+        if x != 0.0:
+            linear, quadratic = pieces[index, 0 if x < 0.0 else 1]
+            value += linear * x + quadratic * x * x
+    for (i, j), coefficient in zip(rsm.TERM_FACTORS[13:], cross):
+        value += coefficient * point[i - 1] * point[j - 1]
+    return value
+
+
+def axial_rows(centre, pieces, inert=INERT):
+    rows = {(0, 0.0): centre}
+    for index in rsm.FACTORS:
+        if index in inert:
+            continue
+        for x in LEVELS:
+            linear, quadratic = pieces[index - 1, 0 if x < 0.0 else 1]
+            rows[index, x] = centre + linear * x + quadratic * x * x
+    return rows
+
+
+def write_hybrid(folder, models, pieces, tcl=None, inert=INERT):
+    folder.mkdir(exist_ok=True)
+    tcl = tcl or pieces
+    comment = "# Written by test_hybrid_check"
+    files = {"axial": hybrid.AXIAL_COLUMNS, "piecewise": hybrid.PIECEWISE_COLUMNS,
+             "correlation": hybrid.CORRELATION_COLUMNS, "unseen": hybrid.UNSEEN_COLUMNS,
+             "gate": hybrid.GATE_COLUMNS}
+    lines = {name: [comment, ",".join(columns)] for name, columns in files.items()}
+
+    design = rsm_tests.DESIGN.copy()
+    design[:, [index - 1 for index in inert]] = 0.0
+    points = unseen_points()
+    random = np.random.default_rng(8)
+    for (cell, state), model in models.items():
+        prefix = f"{cell},{state}"
+        values = pieces[cell, state]
+        cross = model[13:]
+
+        # Write the axial runs and the Tcl fit
+        for (index, x), ln_p in axial_rows(model[0], values, inert).items():
+            lines["axial"].append(f"{prefix},{index},{x:.17g},{ln_p:.17g}")
+        for index in rsm.FACTORS:
+            for position, side in enumerate(hybrid.SIDES):
+                linear, quadratic = tcl[cell, state][index - 1, position]
+                lines["piecewise"].append(f"{prefix},{index},{side},{linear:.17g},{quadratic:.17g}")
+
+        # Correlate over the design runs
+        measured = np.exp(rsm.model_matrix(design) @ model)
+        modelled = np.exp([hybrid_ln_p(model[0], values, cross, point) for point in design])
+        lines["correlation"].append(f"{prefix},{np.corrcoef(modelled, measured)[0, 1]:.17g}")
+
+        # Put the direct power within 3% of the model
+        for number, point in enumerate(points):
+            power = math.exp(hybrid_ln_p(model[0], values, cross, point))
+            direct = power * (1.0 + random.uniform(-0.03, 0.03))
+            surface = rsm.predict(model, point)[0]
+            fields = [f"{x:.17g}" for x in point] + [f"{v:.17g}" for v in (direct, power, surface)]
+            lines["unseen"].append(f"{prefix},{number}," + ",".join(fields))
+        lines["gate"].append(f"{prefix},1,0")
+
+    for name, text in lines.items():
+        (folder / f"{name}.csv").write_text("\n".join(text) + "\n")
+
+
+def write_limits(path, skip=None, **values):
+    limits = {"process_span_pct": "10", "unseen_pct": "5", "unseen_floor_w": "0.5e-12",
+              "check_relative": "1e-6", "ci_minutes": "60"}
+    limits.update(values)
+    lines = ["# limits", ""] + [f"{key:22} {value}" for key, value in limits.items() if key != skip]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def set_field(path, start, column, value):
+    """Replace one field of the first row that begins with start and return its line."""
+    found = []
+    def change(lines):
+        number = rsm_tests.line_of(lines, start)
+        header = lines[1].split(",")
+        fields = lines[number - 1].split(",")
+        fields[header.index(column)] = value if isinstance(value, str) else f"{value:.17g}"
+        lines[number - 1] = ",".join(fields)
+        found.append(number)
+    rsm_tests.edit(path, change)
+    return found[0]
+
+
+def field_of(path, start, column):
+    lines = Path(path).read_text().splitlines()
+    fields = lines[rsm_tests.line_of(lines, start) - 1].split(",")
+    return float(fields[lines[1].split(",").index(column)])
+
+
+class ExportCase(unittest.TestCase):
+    def setUp(self):
+        self.scratch = tempfile.TemporaryDirectory(prefix="hybrid_check_")
+        self.rsm = Path(self.scratch.name) / "rsm"
+        self.hybrid = Path(self.scratch.name) / "hybrid"
+        self.rsm.mkdir()
+        self.models = rsm_tests.known_models(inert=INERT)
+        self.pieces = known_pieces(self.models)
+        rsm_tests.write_export(self.rsm, self.models, inert=INERT)
+        write_hybrid(self.hybrid, self.models, self.pieces)
+
+    def tearDown(self):
+        self.scratch.cleanup()
+
+    def file(self, name):
+        return self.hybrid / f"{name}.csv"
+
+    def cases(self):
+        export = rsm.read_export(self.rsm)
+        return export, hybrid.read_hybrid(self.hybrid, self.rsm, export)
+
+    def outcomes(self):
+        limits = hybrid.read_limits()
+        export, cases = self.cases()
+        return {(case.state.cell, case.state.state): hybrid.check_state(case, export.inert, limits)
+                for case in cases}
+
+    def run_script(self, limits=None):
+        command = [sys.executable, str(SCRIPT), str(self.rsm), str(self.hybrid)]
+        if limits is not None:
+            command += ["--limits", str(limits)]
+        result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+        self.output = result.stdout + result.stderr
+        return result
+
+    def assert_summary(self, status, summary):
+        result = self.run_script()
+        self.assertEqual(result.returncode, status, self.output)
+        self.assertEqual(result.stdout.splitlines()[-1], summary)
+        return result.stdout.splitlines()
+
+    def assert_refused(self, where, *words, limits=None):
+        result = self.run_script(limits)
+        self.assertEqual(result.returncode, 2, self.output)
+        self.assertEqual(len(result.stderr.splitlines()), 1, result.stderr)
+        self.assertIn(where, result.stderr)
+        for word in words:
+            self.assertIn(word, result.stderr)
+
+
+class FitTest(ExportCase):
+    def test_hand_case(self):
+        centre = -24.7
+        rows = axial_rows(centre, HAND)
+        self.assertEqual(len(rows), 1 + 4 * 8)
+        found, pieces = hybrid.refit(rows, (False,) * 4 + (True, True))
+        self.assertEqual(found, centre)
+        np.testing.assert_allclose(pieces, HAND, rtol=0, atol=1e-12)
+        self.assertTrue(np.all(pieces[4:] == 0.0))
+        self.assertNotEqual(pieces[0, 0, 0], pieces[0, 1, 0])
+
+    def test_exact_export_passes(self):
+        export, cases = self.cases()
+        self.assertEqual(len(cases), 4)
+        for case in cases:
+            _, pieces = hybrid.refit(case.axial, export.inert)
+            np.testing.assert_allclose(pieces, self.pieces[case.state.cell, case.state.state],
+                                       rtol=0, atol=1e-12)
+        lines = self.assert_summary(0, "4 passed, 0 failed")
+        for cell in CELLS:
+            line = next(text for text in lines if text.startswith(f"{cell}: "))
+            self.assertIn("2 of 2 states passed", line)
+            self.assertIn("every state meets the unseen-point bound", line)
+
+    def test_prediction_ignores_inert_values(self):
+        points = unseen_points()
+        self.assertTrue(np.all(points[:, 4:] != 0.0))
+        model = self.models[CELLS[1], 0]
+        pieces = self.pieces[CELLS[1], 0]
+        expected = [hybrid_ln_p(model[0], pieces, model[13:], point) for point in points]
+        found = hybrid.hybrid_ln_p(model[0], pieces, model[13:], points)
+        np.testing.assert_allclose(found, expected, rtol=1e-14, atol=0)
+        held = points.copy()
+        held[:, 4:] = 0.0
+        np.testing.assert_array_equal(hybrid.hybrid_ln_p(model[0], pieces, model[13:], held), found)
+
+    def test_correlation_by_hand(self):
+        # Means 2.5 and 3.75, deviations (-1.5, -0.5, 0.5, 1.5) and (-1.75, 0.25, 1.25, 0.25)
+        # Sxy = 2.625 - 0.125 + 0.625 + 0.375 = 3.5
+        # Sxx = 2.25 + 0.25 + 0.25 + 2.25 = 5
+        # Syy = 3.0625 + 0.0625 + 1.5625 + 0.0625 = 4.75
+        # r = 3.5 / sqrt(5 * 4.75) = 3.5 / 4.8733971724 = 0.7181848465
+        self.assertAlmostEqual(hybrid.pearson([1, 2, 3, 4], [2, 4, 5, 4]), 0.7181848465,
+                               delta=1e-10)
+        self.assertAlmostEqual(hybrid.pearson([1, 2, 3, 4], [8, 6, 4, 2]), -1.0, delta=1e-15)
+
+
+class AxialTest(ExportCase):
+    def test_missing_run(self):
+        for index, x, side in ((3, -0.5, "minus"), (2, 1.0, "plus")):
+            with self.subTest(factor=index, x=x):
+                write_hybrid(self.hybrid, self.models, self.pieces)
+                start = f"{CELLS[1]},0,"
+                def change(lines):
+                    self.line = rsm_tests.line_of(lines, start)
+                    del lines[rsm_tests.line_of(lines, f"{start}{index},{x:.17g},") - 1]
+                rsm_tests.edit(self.file("axial"), change)
+                self.assert_refused(f"axial.csv:{self.line}:",
+                                    f"{CELLS[1]} state 0 has no {side} run of x{index} (p{index}) "
+                                    f"at x = {x:g}")
+
+    def test_centre_missing(self):
+        start = f"{CELLS[0]},1,0,0,"
+        rsm_tests.edit(self.file("axial"), lambda lines: lines.remove(
+            next(text for text in lines if text.startswith(start))))
+        self.assert_refused("axial.csv:", f"{CELLS[0]} state 1 has no centre row")
+
+    def test_inert_rows(self):
+        rsm_tests.edit(self.file("axial"), lambda lines: lines.append(f"{CELLS[0]},0,5,0.5,-25"))
+        self.assert_refused("axial.csv:", f"{CELLS[0]} state 0 has a row for inert factor x5 (p5)")
+
+    def test_row_twice(self):
+        start = f"{CELLS[0]},1,4,-0.25,"
+        def change(lines):
+            lines.append(lines[rsm_tests.line_of(lines, start) - 1])
+            self.line = len(lines)
+        rsm_tests.edit(self.file("axial"), change)
+        self.assert_refused(f"axial.csv:{self.line}:", "x4 (p4) run at x = -0.25 twice")
+
+    def test_off_level(self):
+        line = set_field(self.file("axial"), f"{CELLS[1]},1,2,0.75,", "x", "0.7")
+        self.assert_refused(f"axial.csv:{line}:", "x2 (p2) at x = 0.7, off the axial levels")
+
+
+class StatesTest(ExportCase):
+    def test_state_missing(self):
+        start = f"{CELLS[1]},1,"
+        rsm_tests.edit(self.file("gate"), lambda lines: lines.remove(
+            next(text for text in lines if text.startswith(start))))
+        self.assert_refused("runs.csv:", f"{CELLS[1]} state 1 has no rows in", "gate.csv")
+
+    def test_state_unknown(self):
+        def change(lines):
+            lines.append(f"sky130_fd_sc_hd__inv_1,0,{lines[-1].split(',', 2)[2]}")
+            self.line = len(lines)
+        rsm_tests.edit(self.file("correlation"), change)
+        self.assert_refused(f"correlation.csv:{self.line}:",
+                            "sky130_fd_sc_hd__inv_1 state 0 is not in the response-surface export")
+
+    def test_point_missing(self):
+        start = f"{CELLS[0]},0,17,"
+        rsm_tests.edit(self.file("unseen"), lambda lines: lines.remove(
+            next(text for text in lines if text.startswith(start))))
+        self.assert_refused("unseen.csv:", f"{CELLS[0]} state 0 has no point 17")
+
+
+class GarbledTest(ExportCase):
+    def test_unseen_not_a_number(self):
+        for column, value, words in (("hybrid", "n/a", "hybrid is not a number: 'n/a'"),
+                                     ("direct", "abc", "direct is not a positive number"),
+                                     ("x2", "nan", "x2 is not a number")):
+            with self.subTest(column=column):
+                write_hybrid(self.hybrid, self.models, self.pieces)
+                line = set_field(self.file("unseen"), f"{CELLS[1]},0,9,", column, value)
+                self.assert_refused(f"unseen.csv:{line}:", words)
+
+    def test_piecewise_header(self):
+        rsm_tests.edit(self.file("piecewise"),
+                       lambda lines: lines.__setitem__(1, lines[1].replace("quadratic", "square")))
+        self.assert_refused("piecewise.csv:2:", "column quadratic is missing")
+
+    def test_piecewise_row_missing(self):
+        start = f"{CELLS[0]},1,3,plus,"
+        rsm_tests.edit(self.file("piecewise"), lambda lines: lines.remove(
+            next(text for text in lines if text.startswith(start))))
+        self.assert_refused("piecewise.csv:", f"{CELLS[0]} state 1 has no plus row for x3")
+
+    def test_gate_flag(self):
+        line = set_field(self.file("gate"), f"{CELLS[0]},0,", "listed", "yes")
+        self.assert_refused(f"gate.csv:{line}:", "listed must be 0 or 1, not 'yes'")
+
+
+class LimitsTest(ExportCase):
+    def test_repository_limits(self):
+        self.assertEqual(hybrid.read_limits(), hybrid.Limits(1e-6, 5.0, 0.5e-12))
+
+    def test_limit_missing(self):
+        for key in hybrid.LIMIT_KEYS:
+            with self.subTest(key=key):
+                limits = write_limits(self.rsm / "limits.tcl", skip=key)
+                self.assert_refused(str(limits), f"limit {key} is missing", limits=limits)
+
+    def test_limit_not_positive(self):
+        limits = write_limits(self.rsm / "limits.tcl", unseen_floor_w="0")
+        self.assert_refused(f"{limits}:5:", "unseen_floor_w is not a positive number: '0'",
+                            limits=limits)
+
+
+class ComparisonTest(ExportCase):
+    def scale_field(self, name, start, column, factor):
+        path = self.file(name)
+        set_field(path, start, column, field_of(path, start, column) * factor)
+
+    def test_prediction_limit(self):
+        for column in ("hybrid", "surface"):
+            for relative, expected in ((0.9e-6, True), (1.1e-6, False)):
+                with self.subTest(column=column, relative=relative):
+                    write_hybrid(self.hybrid, self.models, self.pieces)
+                    self.scale_field("unseen", f"{CELLS[0]},1,7,", column, 1.0 + relative)
+                    outcomes = self.outcomes()
+                    failures = outcomes[CELLS[0], 1].failures
+                    self.assertEqual(failures == [], expected, failures)
+                    self.assertAlmostEqual(getattr(outcomes[CELLS[0], 1], column), relative,
+                                           delta=1e-12)
+                    if not expected:
+                        self.assertEqual(len(failures), 1)
+                        self.assertIn(f"{column} prediction at unseen point 7", failures[0])
+                    self.assertEqual(sum(bool(o.failures) for o in outcomes.values()),
+                                     int(not expected))
+
+    def test_piecewise_norm(self):
+        key = CELLS[1], 0
+        direction = np.random.default_rng(31).standard_normal((6, 2, 2))
+        direction[[index - 1 for index in INERT]] = 0.0
+        direction *= np.linalg.norm(self.pieces[key]) / np.linalg.norm(direction)
+        for scale, expected in ((0.9e-6, True), (1.1e-6, False)):
+            with self.subTest(scale=scale):
+                tcl = dict(self.pieces)
+                tcl[key] = self.pieces[key] + scale * direction
+                write_hybrid(self.hybrid, self.models, self.pieces, tcl)
+                outcome = self.outcomes()[key]
+                self.assertAlmostEqual(outcome.ratio, scale, delta=1e-12)
+                self.assertEqual(outcome.failures == [], expected, outcome.failures)
+                if not expected:
+                    self.assertIn("piece-wise norm ratio 1.100e-06 exceeds 1e-06",
+                                  outcome.failures[0])
+
+    def test_correlation_limit(self):
+        self.scale_field("correlation", f"{CELLS[1]},1,", "correlation", 1.0 + 1.1e-6)
+        lines = self.assert_summary(1, "3 passed, 1 failed")
+        self.assertTrue(any(line.startswith(f"{CELLS[1]} state 1: correlation is")
+                            for line in lines), lines)
+
+    def test_inert_term(self):
+        set_field(self.file("piecewise"), f"{CELLS[0]},0,5,plus,", "quadratic", "1e-12")
+        lines = self.assert_summary(1, "3 passed, 1 failed")
+        failures = [line for line in lines if " state " in line.split(":")[0]]
+        self.assertEqual(failures,
+                         [f"{CELLS[0]} state 0: inert x5 plus quadratic term is 1e-12 in the "
+                          "Tcl fit, not 0"])
+
+    def test_factor_failure(self):
+        start = f"{CELLS[1]},1,p6,minus,"
+        path = self.rsm / "screening.csv"
+        set_field(path, start, "power", field_of(path, start, "power") * 1.01)
+        lines = self.assert_summary(1, "4 passed, 1 failed")
+        self.assertTrue(any(line.startswith("factor x6 (p6) is flagged inert") for line in lines))
+
+
+class GateTest(unittest.TestCase):
+    def gate(self, power, spread, error):
+        """24 points at one power, spread evenly within the bound but for point 13."""
+        direct = np.full(hybrid.POINTS, power)
+        modelled = direct + np.linspace(-spread, spread, hybrid.POINTS)
+        modelled[13] = power + error
+        return modelled, direct
+
+    def test_repository_bounds(self):
+        limits = hybrid.read_limits()
+        self.assertEqual((limits.pct, limits.floor), (PCT, FLOOR))
+
+    def test_percent_bound(self):
+        power = 1e-10
+        self.assertGreater(PCT / 100 * power, FLOOR)
+        self.assertAlmostEqual(hybrid.point_allowed(power, PCT, FLOOR), 5e-12, delta=1e-24)
+        for margin, expected in ((1 - 1e-6, True), (1 + 1e-6, False)):
+            with self.subTest(margin=margin):
+                modelled, direct = self.gate(power, 2e-12, 5e-12 * margin)
+                self.assertIs(hybrid.state_passes(modelled, direct, PCT, FLOOR), expected)
+                self.assertEqual(hybrid.worst_point(modelled, direct, PCT, FLOOR)[0], 13)
+
+    def test_floor_bound(self):
+        power = 1e-12
+        self.assertGreater(FLOOR, PCT / 100 * power)
+        self.assertEqual(hybrid.point_allowed(power, PCT, FLOOR), FLOOR)
+        for margin, expected in ((1 - 1e-6, True), (1 + 1e-6, False)):
+            with self.subTest(margin=margin):
+                modelled, direct = self.gate(power, 0.2e-12, -FLOOR * margin)
+                self.assertIs(hybrid.state_passes(modelled, direct, PCT, FLOOR), expected)
+                self.assertEqual(hybrid.worst_point(modelled, direct, PCT, FLOOR)[0], 13)
+
+    def test_worst_in_both_orders(self):
+        # 4 pW of 100 pW and 0.45 pW of 2 pW, so the smaller error is nearer its bound
+        direct = np.array([1e-10, 2e-12])
+        modelled = np.array([1.04e-10, 2.45e-12])
+        for order, position in (([0, 1], 1), ([1, 0], 0)):
+            with self.subTest(order=order):
+                found, error, allowed = hybrid.worst_point(modelled[order], direct[order],
+                                                           PCT, FLOOR)
+                self.assertEqual(found, position)
+                self.assertAlmostEqual(error, 0.45e-12, delta=1e-24)
+                self.assertEqual(allowed, FLOOR)
+                self.assertTrue(hybrid.state_passes(modelled[order], direct[order], PCT, FLOOR))
+
+
+class VerdictTest(ExportCase):
+    def miss(self, key, passed, listed):
+        """Put point 5 of the state 10% off the model and set its gate row."""
+        cell, state = key
+        power = field_of(self.file("unseen"), f"{cell},{state},5,", "hybrid")
+        set_field(self.file("unseen"), f"{cell},{state},5,", "direct", power * 1.1)
+        set_field(self.file("gate"), f"{cell},{state},", "passed", str(passed))
+        set_field(self.file("gate"), f"{cell},{state},", "listed", str(listed))
+
+    def failures(self, lines):
+        return [line for line in lines if line.split(":")[0].endswith(("state 0", "state 1"))]
+
+    def test_verdict_disagrees(self):
+        set_field(self.file("gate"), f"{CELLS[0]},1,", "passed", "0")
+        lines = self.assert_summary(1, "3 passed, 1 failed")
+        self.assertEqual(self.failures(lines),
+                         [f"{CELLS[0]} state 1: Tcl says the state misses the unseen-point "
+                          "bound, the check says it passes"])
+
+    def test_kept_state_misses(self):
+        self.miss((CELLS[1], 0), 0, 0)
+        lines = self.assert_summary(1, "3 passed, 1 failed")
+        failures = self.failures(lines)
+        self.assertEqual(len(failures), 1, lines)
+        self.assertTrue(failures[0].startswith(f"{CELLS[1]} state 0: kept state misses the "
+                                               "unseen-point bound at point 5"), failures)
+
+    def test_missed_state_called_passing(self):
+        self.miss((CELLS[1], 0), 1, 0)
+        lines = self.assert_summary(1, "3 passed, 1 failed")
+        self.assertEqual(len(self.failures(lines)), 2, lines)
+
+    def test_listed_state_misses(self):
+        self.miss((CELLS[1], 0), 0, 1)
+        lines = self.assert_summary(0, "4 passed, 0 failed")
+        self.assertIn(f"{CELLS[1]}: 2 of 2 states passed", lines[-2])
+        self.assertTrue(lines[-2].endswith("1 state misses the unseen-point bound (listed)"))
+
+    def test_listed_state_passes(self):
+        set_field(self.file("gate"), f"{CELLS[0]},0,", "listed", "1")
+        lines = self.assert_summary(1, "3 passed, 1 failed")
+        self.assertEqual(self.failures(lines),
+                         [f"{CELLS[0]} state 0: listed as left out but meets the "
+                          "unseen-point bound"])
+
+
+if __name__ == "__main__":
+    unittest.main(verbose=2)

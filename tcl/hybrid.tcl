@@ -1,0 +1,607 @@
+# Piece-wise quadratic fit, hybrid model and unseen points
+
+package require math::linearalgebra
+package require math::statistics
+package require csv
+
+namespace eval roleak::hybrid {
+    # Axial levels on each side of nominal, in coded units
+    variable levels {0.25 0.5 0.75 1}
+
+    variable unseen_count 24
+    variable paper_correlation {0.88 0.94}
+
+    # Unseen coordinates are rounded to this many decimals, so that a draw can
+    # be compared exactly with the fitted points and written as it was run
+    variable digits 4
+
+    # The pending list; tests point it at a scratch copy
+    variable pending_list [file join [roleak::home] signoff pending]
+}
+namespace eval roleak::cmd {}
+
+proc roleak::hybrid::folder {corner} {
+    return [roleak::build hybrid $corner]
+}
+
+# Axial runs: the centre, then each active factor alone at every level on both sides
+proc roleak::hybrid::axial {count active} {
+    variable levels
+    set runs [list [lrepeat $count 0]]
+    foreach factor $active {
+        foreach x [concat [lmap level [lreverse $levels] {expr {-$level}}] $levels] {
+            set run [lrepeat $count 0]
+            lset run [expr {$factor - 1}] $x
+            lappend runs $run
+        }
+    }
+    return $runs
+}
+
+# Fit y - y0 = b x + q x^2 on one side by least squares
+proc roleak::hybrid::side_fit {xs ys y0} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        roleak::fail "side fit: [llength $xs] levels and [llength $ys] responses, at least two of each needed"
+    }
+    set matrix [lmap x $xs {list [expr {double($x)}] [expr {double($x) * $x}]}]
+    set rise [lmap y $ys {expr {$y - $y0}}]
+    return [::math::linearalgebra::leastSquaresSVD $matrix $rise]
+}
+
+# Fit both sides of one factor from its axial responses
+#
+# Values is a dict of coded level and ln P. The answer is {b- q- b+ q+} and
+# the largest residual of ln P over the eight levels.
+proc roleak::hybrid::piecewise {values y0 label} {
+    variable levels
+    set terms {}
+    set worst 0.0
+    foreach side {minus plus} sign {-1 1} {
+        set xs {}
+        set ys {}
+        foreach level $levels {
+            set x [expr {$sign * $level}]
+            set found [lsearch -inline -exact -real [dict keys $values] $x]
+            if {$found eq ""} {
+                roleak::fail "$label has no axial run at x = $x on the $side side"
+            }
+            lappend xs $x
+            lappend ys [dict get $values $found]
+        }
+        lassign [side_fit $xs $ys $y0] linear quadratic
+        lappend terms $linear $quadratic
+        foreach x $xs y $ys {
+            set worst [expr {max($worst, abs($y0 + $linear * $x + $quadratic * $x * $x - $y))}]
+        }
+    }
+    return [list $terms $worst]
+}
+
+# Assemble a state's hybrid model from its centre, piece-wise terms and surface
+#
+# Pieces holds one {b- q- b+ q+} per factor, and the cross terms are taken
+# from the response surface's coefficients in its own term order.
+proc roleak::hybrid::model {y0 pieces coefficients} {
+    set count [llength $pieces]
+    set terms [roleak::rsm::terms $count]
+    set cross {}
+    foreach term $terms coefficient $coefficients {
+        if {[regexp {^x(\d+)\*x(\d+)$} $term -> i j]} {
+            lappend cross [list [expr {$i - 1}] [expr {$j - 1}] $coefficient]
+        }
+    }
+    return [dict create y0 $y0 pieces $pieces cross $cross]
+}
+
+# Predict ln P at one coded point
+proc roleak::hybrid::predict {model run} {
+    set total [dict get $model y0]
+    foreach x $run piece [dict get $model pieces] {
+        lassign $piece minusLinear minusQuadratic plusLinear plusQuadratic
+        if {$x < 0} {
+            set total [expr {$total + $minusLinear * $x + $minusQuadratic * $x * $x}]
+        } elseif {$x > 0} {
+            set total [expr {$total + $plusLinear * $x + $plusQuadratic * $x * $x}]
+        }
+    }
+    foreach entry [dict get $model cross] {
+        lassign $entry i j coefficient
+        set total [expr {$total + $coefficient * [lindex $run $i] * [lindex $run $j]}]
+    }
+    return $total
+}
+
+# Pearson correlation of two equal lists of numbers
+#
+# tcllib's corr passes over empty entries, so the lists are held to equal
+# lengths, numbers and a spread first.
+proc roleak::hybrid::correlation {first second} {
+    if {[llength $first] != [llength $second] || [llength $first] < 3} {
+        roleak::fail "correlation: [llength $first] and [llength $second] values, at least three pairs needed"
+    }
+    foreach value [concat $first $second] {
+        if {![string is double -strict $value]} {
+            roleak::fail "correlation: \"$value\" is not a number"
+        }
+    }
+    foreach values [list $first $second] {
+        if {[llength [lsort -unique -real $values]] < 2} {
+            roleak::fail "correlation: a list of equal values has no spread"
+        }
+    }
+    return [::math::statistics::corr $first $second]
+}
+
+# A point that the fits have seen: on the face-centred lattice or an axial run
+proc roleak::hybrid::fitted {point} {
+    variable levels
+    set lattice 1
+    set moved {}
+    foreach x $point {
+        if {$x != -1 && $x != 0 && $x != 1} {
+            set lattice 0
+        }
+        if {$x != 0} {
+            lappend moved $x
+        }
+    }
+    if {$lattice} {
+        return 1
+    }
+    if {[llength $moved] != 1} {
+        return 0
+    }
+    foreach level $levels {
+        if {abs([lindex $moved 0]) == $level} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Draw coded points uniformly in [-1, 1], refusing any that the fits have seen
+#
+# Each coordinate comes from the generator, a command that answers a number in
+# [0, 1). The answer is the points and the number refused.
+proc roleak::hybrid::draw {count dimension generator} {
+    variable digits
+    set points {}
+    set refused 0
+    while {[llength $points] < $count} {
+        set point {}
+        for {set index 0} {$index < $dimension} {incr index} {
+            set uniform [{*}$generator]
+            if {![string is double -strict $uniform] || $uniform < 0 || $uniform >= 1} {
+                roleak::fail "draw: the generator gave \"$uniform\", not a number in \[0, 1)"
+            }
+            lappend point [format %.${digits}f [expr {2.0 * $uniform - 1.0}]]
+        }
+        set point [lmap x $point {expr {$x == 0 ? 0 : double($x)}}]
+        if {[fitted $point] || $point in $points} {
+            incr refused
+            continue
+        }
+        lappend points $point
+    }
+    return [list $points $refused]
+}
+
+# Tcl's own generator from a fixed seed
+proc roleak::hybrid::seeded {seed} {
+    if {![string is integer -strict $seed] || $seed < 1} {
+        roleak::fail "the seed must be a positive integer, not \"$seed\""
+    }
+    expr {srand($seed)}
+    return {::tcl::mathfunc::rand}
+}
+
+# The seed of the run: ROLEAK_SEED, else the default run's
+proc roleak::hybrid::seed {} {
+    if {[info exists ::env(ROLEAK_SEED)] && $::env(ROLEAK_SEED) ne ""} {
+        return $::env(ROLEAK_SEED)
+    }
+    return [roleak::setting seed]
+}
+
+# Largest error that one point may have: the share of its power or the floor, whichever is larger
+proc roleak::hybrid::allowed {direct} {
+    return [expr {max([roleak::limit unseen_pct] / 100.0 * abs($direct), [roleak::limit unseen_floor_w])}]
+}
+
+# Judge a state over its points
+#
+# Pairs is a list of {direct predicted} in watts. The answer holds passed,
+# the point whose error is largest against its allowance, and that point's
+# relative and absolute error.
+proc roleak::hybrid::judge {pairs} {
+    if {![llength $pairs]} {
+        roleak::fail "judge: no points"
+    }
+    set worst -1.0
+    set position 0
+    foreach pair $pairs {
+        lassign $pair direct predicted
+        if {![string is double -strict $direct] || ![string is double -strict $predicted] || $direct <= 0} {
+            roleak::fail "judge: point $position has direct \"$direct\" and predicted \"$predicted\""
+        }
+        set error [expr {$predicted - $direct}]
+        set share [expr {abs($error) / [allowed $direct]}]
+        if {$share > $worst} {
+            set worst $share
+            set at [dict create point $position share $share relative [expr {$error / $direct}] absolute $error]
+        }
+        incr position
+    }
+    return [dict merge $at [dict create passed [expr {$worst <= 1.0}]]]
+}
+
+# Largest relative error over a state's points
+proc roleak::hybrid::largest {pairs} {
+    set largest 0.0
+    foreach pair $pairs {
+        lassign $pair direct predicted
+        set relative [expr {($predicted - $direct) / $direct}]
+        if {abs($relative) > abs($largest)} {
+            set largest $relative
+        }
+    }
+    return $largest
+}
+
+# Key of a state's row on the pending list
+proc roleak::hybrid::key {cell index corner} {
+    return spec:part3:hybrid:$cell/$index/$corner
+}
+
+# States that the pending list leaves out at a corner: a dict of cell and state index and the row's reason
+proc roleak::hybrid::listed {corner} {
+    variable pending_list
+    set found [dict create]
+    foreach line [split [roleak::read_file $pending_list] \n] {
+        if {[regexp {^spec:part3:hybrid:(\S+)/(\d+)/(\S+)\s+(.*)$} $line -> cell index rowCorner reason]
+            && $rowCorner eq $corner} {
+            dict set found $cell $index $reason
+        }
+    }
+    return $found
+}
+
+# Compare the gate's verdicts with the pending list
+#
+# A state that misses must be listed, and a listed state must miss. The
+# answer is a list of problems.
+proc roleak::hybrid::reconcile {corner verdicts listed} {
+    variable pending_list
+    set problems {}
+    dict for {cell states} $verdicts {
+        dict for {index verdict} $states {
+            set named [dict exists $listed $cell $index]
+            set key [key $cell $index $corner]
+            if {![dict get $verdict passed] && !$named} {
+                lappend problems [format "%s state %s (%s) misses the unseen-point bound by %.2f%% (point %d), and %s has no row %s" \
+                    $cell $index [dict get $verdict when] [expr {100.0 * [dict get $verdict relative]}] \
+                    [dict get $verdict point] $pending_list $key]
+            } elseif {[dict get $verdict passed] && $named} {
+                lappend problems "$cell state $index ([dict get $verdict when]) passes the unseen-point bound, but $pending_list lists it as $key"
+            }
+        }
+    }
+    dict for {cell states} $listed {
+        if {![dict exists $verdicts $cell]} {
+            continue
+        }
+        dict for {index reason} $states {
+            if {![dict exists $verdicts $cell $index]} {
+                lappend problems "$pending_list lists [key $cell $index $corner], a state that this run did not judge"
+            }
+        }
+    }
+    return $problems
+}
+
+# Natural log of every state's power at each label, for one cell
+proc roleak::hybrid::responses {records labels cell} {
+    return [lmap label $labels {roleak::points::logs [dict get $records $label $cell]}]
+}
+
+# Fit every state's piece-wise terms and assemble its hybrid model
+#
+# The answer is a dict of cell and state index and the dict of when, model
+# and residual (the largest of the piece-wise fit over all levels).
+proc roleak::hybrid::models {cells factors inert axialRuns axialLabels records fits} {
+    set models [dict create]
+    set count [llength $factors]
+    foreach cell $cells {
+        set logs [responses $records $axialLabels $cell]
+        foreach state [dict get [dict get $records [lindex $axialLabels 0] $cell] states] {
+            set index [dict get $state index]
+            set y0 [dict get [lindex $logs 0] $index]
+            set pieces {}
+            set residual 0.0
+            for {set factor 1} {$factor <= $count} {incr factor} {
+                if {$factor in $inert} {
+                    lappend pieces {0.0 0.0 0.0 0.0}
+                    continue
+                }
+                set values [dict create]
+                foreach run $axialRuns log $logs {
+                    set x [lindex $run [expr {$factor - 1}]]
+                    if {$x != 0 && [llength [lsearch -all -exact -real $run 0]] == $count - 1} {
+                        dict set values $x [dict get $log $index]
+                    }
+                }
+                set label "$cell state $index factor $factor ([lindex $factors [expr {$factor - 1}]])"
+                lassign [piecewise $values $y0 $label] terms worst
+                lappend pieces $terms
+                set residual [expr {max($residual, $worst)}]
+            }
+            set model [model $y0 $pieces [dict get $fits $cell $index coefficients]]
+            dict set models $cell $index [dict create when [dict get $state when] model $model residual $residual]
+        }
+    }
+    return $models
+}
+
+# Correlation of the hybrid model's P with the measured P over the design runs
+proc roleak::hybrid::correlations {models fits runs} {
+    set found [dict create]
+    dict for {cell states} $models {
+        dict for {index entry} $states {
+            set measured [lmap value [dict get $fits $cell $index values] {expr {exp($value)}}]
+            set modelled [lmap run $runs {expr {exp([predict [dict get $entry model] $run])}}]
+            dict set found $cell $index [correlation $modelled $measured]
+        }
+    }
+    return $found
+}
+
+# Judge both models at the unseen points
+#
+# The answer is a dict of cell and state index and the verdict, with the
+# per-point powers kept under rows.
+proc roleak::hybrid::verdicts {models fits unseen labels records} {
+    set verdicts [dict create]
+    dict for {cell states} $models {
+        set powers [lmap label $labels {
+            set byIndex [dict create]
+            foreach state [dict get $records $label $cell states] {
+                dict set byIndex [dict get $state index] [dict get $state power]
+            }
+            set byIndex
+        }]
+        dict for {index entry} $states {
+            set rows {}
+            foreach run $unseen power $powers {
+                set direct [dict get $power $index]
+                set hybrid [expr {exp([predict [dict get $entry model] $run])}]
+                set surface [expr {exp([roleak::rsm::predict [dict get $fits $cell $index coefficients] $run])}]
+                lappend rows [list $direct $hybrid $surface]
+            }
+            set verdict [judge [lmap row $rows {lrange $row 0 1}]]
+            dict set verdict when [dict get $entry when]
+            dict set verdict surface [judge [lmap row $rows {lreplace $row 1 1}]]
+            dict set verdict largest [largest [lmap row $rows {lrange $row 0 1}]]
+            dict set verdict surface_largest [largest [lmap row $rows {lreplace $row 1 1}]]
+            dict set verdict rows $rows
+            dict set verdicts $cell $index $verdict
+        }
+    }
+    return $verdicts
+}
+
+# Write the axial runs, the piece-wise terms, the correlations and the unseen points for the independent check
+proc roleak::hybrid::export {folder made axialRuns axialLabels records models correlations unseen verdicts listed} {
+    set axial [list "# $made" [csv::join {cell state factor x ln_p}]]
+    set pieces [list "# $made" [csv::join {cell state factor side linear quadratic}]]
+    set correlation [list "# $made" [csv::join {cell state correlation}]]
+    set points [list "# $made" [csv::join [concat {cell state point} \
+        [lmap index [roleak::rsm::Indices [llength [lindex $unseen 0]]] {string cat x $index}] {direct hybrid surface}]]]
+    set gate [list "# $made" [csv::join {cell state passed listed}]]
+    dict for {cell states} $models {
+        set logs [responses $records $axialLabels $cell]
+        dict for {index entry} $states {
+            foreach run $axialRuns log $logs {
+                set factor 0
+                set x 0
+                foreach value $run position [roleak::rsm::Indices [llength $run]] {
+                    if {$value != 0} {
+                        set factor $position
+                        set x $value
+                    }
+                }
+                lappend axial [csv::join [list $cell $index $factor $x [format %.17g [dict get $log $index]]]]
+            }
+            set factor 0
+            foreach piece [dict get $entry model pieces] {
+                incr factor
+                foreach side {minus plus} {linear quadratic} $piece {
+                    lappend pieces [csv::join [list $cell $index $factor $side [format %.17g $linear] [format %.17g $quadratic]]]
+                }
+            }
+            lappend correlation [csv::join [list $cell $index [format %.17g [dict get $correlations $cell $index]]]]
+            set verdict [dict get $verdicts $cell $index]
+            set number 0
+            foreach run $unseen row [dict get $verdict rows] {
+                lappend points [csv::join [concat [list $cell $index $number] $run [lmap value $row {format %.17g $value}]]]
+                incr number
+            }
+            lappend gate [csv::join [list $cell $index [dict get $verdict passed] [dict exists $listed $cell $index]]]
+        }
+    }
+    foreach name {axial piecewise correlation unseen gate} lines [list $axial $pieces $correlation $points $gate] {
+        roleak::write_file [file join $folder $name.csv] [join $lines \n]\n
+    }
+}
+
+# Write the hybrid-model report
+proc roleak::hybrid::report {path corner factors inert models correlations verdicts listed sessions seed unseen refused} {
+    variable paper_correlation
+    variable levels
+    variable unseen_count
+    set count [llength $factors]
+    set bound [roleak::limit unseen_pct]
+    set floor [expr {[roleak::limit unseen_floor_w] * 1e12}]
+    lassign $sessions axialNeeded axialLaunched unseenNeeded unseenLaunched
+    set active [expr {$count - [llength $inert]}]
+    set lines [list "# Hybrid model at $corner" "" \
+        "Made by `make statistics` (`bin/roleak hybrid -corner $corner`) from [roleak::compare::revision]." "" \
+        "The hybrid model of a state is its centre run y0, plus for each factor a quadratic in x\
+        fitted on the side of nominal that x falls on, plus the 15 cross terms of the response\
+        surface. Each side's quadratic has its intercept fixed at y0 and is fitted by least squares\
+        to the factor's axial runs at x = [join $levels {, }] on that side, the others at 0." ""]
+    if {[llength $inert]} {
+        lappend lines "[Names $factors $inert] [expr {[llength $inert] == 1 ? "is" : "are"}] inert, so\
+            [expr {[llength $inert] == 1 ? "its" : "their"}] piece-wise and cross terms are exactly zero\
+            and [expr {[llength $inert] == 1 ? "it needs" : "they need"}] no axial runs.\
+            The $active active factors need [expr {$active * 2 * [llength $levels]}] axial runs and the centre.\
+            The listed cells need $axialNeeded axial sessions, counting the centre, of which those at a coded 1 and the centre are\
+            the screening's and the design's own. This run started $axialLaunched, counting the further solves\
+            of sessions that failed a check, and took the rest from the cache." ""
+    }
+    lappend lines "## Unseen points" "" \
+        "$unseen_count points are drawn uniformly in \[-1, 1\]^$count with seed $seed, each coordinate\
+        rounded to four decimals. A point on the face-centred lattice or on an axial run would be refused\
+        and drawn again ($refused were refused in this run). Each point is a direct ngspice session on\
+        every cell, with every factor, inert ones too, at its drawn value: $unseenNeeded sessions. This\
+        run started $unseenLaunched, counting the further solves of sessions that failed a check." "" \
+        "A state passes when at every point the model's error is at most $bound% of the direct power or\
+        $floor pW, whichever is larger. The response surface is judged the same way beside it, so the\
+        table shows what the piece-wise terms buy. The correlation is that of the hybrid model's P with\
+        the measured P over the 45 design runs, beside the [join $paper_correlation { to }] of the paper\
+        as a comparison only." "" \
+        "| Cell | States | Correlation | Largest piece-wise residual of ln P | Hybrid worst error | Surface worst error | Hybrid misses | Surface misses |" \
+        "| --- | ---: | --- | ---: | ---: | ---: | ---: | ---: |"
+    dict for {cell states} $models {
+        set values [lmap index [dict keys $states] {dict get $correlations $cell $index}]
+        set residual [tcl::mathfunc::max {*}[lmap {index entry} $states {dict get $entry residual}]]
+        set hybrid 0.0
+        set surface 0.0
+        set hybridMisses 0
+        set surfaceMisses 0
+        foreach index [dict keys $states] {
+            set verdict [dict get $verdicts $cell $index]
+            if {abs([dict get $verdict largest]) > abs($hybrid)} {
+                set hybrid [dict get $verdict largest]
+            }
+            if {abs([dict get $verdict surface_largest]) > abs($surface)} {
+                set surface [dict get $verdict surface_largest]
+            }
+            incr hybridMisses [expr {![dict get $verdict passed]}]
+            incr surfaceMisses [expr {![dict get $verdict surface passed]}]
+        }
+        lappend lines [format "| %s | %d | %.4f to %.4f | %.3g | %.2f%% | %.2f%% | %d | %d |" $cell [dict size $states] \
+            [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] $residual \
+            [expr {100.0 * $hybrid}] [expr {100.0 * $surface}] $hybridMisses $surfaceMisses]
+    }
+    lappend lines "" "The worst error is the largest relative error over the cell's states and points, with its sign."
+
+    # List the states that miss
+    set missed {}
+    dict for {cell states} $verdicts {
+        dict for {index verdict} $states {
+            if {![dict get $verdict passed]} {
+                lappend missed [format "| %s | %s | `%s` | %.2f%% | %.3g pW | %d | %.2f%% | %s |" $cell $index \
+                    [string map {| \\|} [dict get $verdict when]] [expr {100.0 * [dict get $verdict relative]}] \
+                    [expr {1e12 * [dict get $verdict absolute]}] [dict get $verdict point] \
+                    [expr {100.0 * [dict get $verdict surface relative]}] \
+                    [expr {[dict exists $listed $cell $index] ? "yes" : "no"}]]
+            }
+        }
+    }
+    lappend lines "" "## States that miss" ""
+    if {![llength $missed]} {
+        lappend lines "Every state of the listed cells passes."
+    } else {
+        lappend lines "[llength $missed] states miss the bound. Each is left out of everything that the model\
+            feeds and stands on the pending list with its error at the point that misses most." "" \
+            "| Cell | State | When | Hybrid error | Absolute | Point | Surface error there | Listed |" \
+            "| --- | ---: | --- | ---: | ---: | ---: | ---: | --- |" {*}$missed
+    }
+
+    # Print the points in coded units
+    set indices [roleak::rsm::Indices $count]
+    lappend lines "" "## Points" "" "The factors are in the order of the response surface:\
+        [join [lmap index $indices {string cat x$index " (`" [lindex $factors [expr {$index - 1}]] "`)"}] {, }]." "" \
+        "| Point | [join [lmap index $indices {string cat x $index}] { | }] |" "| ---: |[string repeat { ---: |} $count]"
+    set number 0
+    foreach run $unseen {
+        lappend lines "| $number | [join $run { | }] |"
+        incr number
+    }
+    roleak::write_file $path [join $lines \n]\n
+}
+
+# Names of the factors at the given 1-based indices, in backquotes
+proc roleak::hybrid::Names {factors indices} {
+    return [roleak::mapping::phrase [lmap index $indices {string cat ` [lindex $factors [expr {$index - 1}]] `}]]
+}
+
+proc roleak::cmd::hybrid {corner cells} {
+    lassign [roleak::rsm::factors $corner] record factors inert
+    if {[dict get $record cells] ne $cells} {
+        roleak::fail "the screening record of $corner holds other cells; run roleak screening with these cells"
+    }
+    set plan [dict create params [dict get $record params]]
+    set count [llength $factors]
+    set active [lmap index [roleak::rsm::Indices $count] {expr {$index in $inert ? [continue] : $index}}]
+
+    # Refit the surface from the design's runs, which the cache holds
+    set design [roleak::rsm::design $count]
+    lassign [roleak::rsm::points $plan $factors $design $inert doe] points labels runs
+    set records [roleak::points::leakage $corner $cells $points]
+    set fits [roleak::rsm::fits $cells $runs $labels $records $inert]
+    puts "hybrid $corner: response surface refitted from [llength $runs] design runs"
+
+    # Run the axial points
+    set axialRuns [roleak::hybrid::axial $count $active]
+    lassign [roleak::rsm::points $plan $factors $axialRuns $inert axial] axialPoints axialLabels
+    set before [roleak::runner::launched]
+    set axialRecords [roleak::points::leakage $corner $cells $axialPoints]
+    set axialLaunched [expr {[roleak::runner::launched] - $before}]
+    puts "hybrid $corner: [llength $axialRuns] axial runs over [llength $active] active factors, $axialLaunched sessions started"
+
+    # Fit and correlate
+    set models [roleak::hybrid::models $cells $factors $inert $axialRuns $axialLabels $axialRecords $fits]
+    set correlations [roleak::hybrid::correlations $models $fits $runs]
+
+    # Draw and run the unseen points
+    set seed [roleak::hybrid::seed]
+    lassign [roleak::hybrid::draw $::roleak::hybrid::unseen_count $count [roleak::hybrid::seeded $seed]] unseen refused
+    set unseenPoints [dict create]
+    foreach run $unseen {
+        set coded [dict create]
+        foreach name $factors x $run {
+            dict set coded $name $x
+        }
+        dict set unseenPoints unseen_[dict size $unseenPoints] [roleak::params::point $plan $coded]
+    }
+    set before [roleak::runner::launched]
+    set unseenRecords [roleak::points::leakage $corner $cells $unseenPoints]
+    set unseenLaunched [expr {[roleak::runner::launched] - $before}]
+    puts "hybrid $corner: [llength $unseen] unseen points from seed $seed ($refused refused), $unseenLaunched sessions started"
+
+    # Judge, export and report
+    set verdicts [roleak::hybrid::verdicts $models $fits $unseen [dict keys $unseenPoints] $unseenRecords]
+    set listed [roleak::hybrid::listed $corner]
+    set folder [roleak::hybrid::folder $corner]
+    file mkdir $folder
+    roleak::hybrid::export $folder "Written by bin/roleak hybrid -corner $corner from [roleak::compare::revision]" \
+        $axialRuns $axialLabels $axialRecords $models $correlations $unseen $verdicts $listed
+    dict for {cell states} $verdicts {
+        set values [lmap index [dict keys $states] {dict get $correlations $cell $index}]
+        set misses [llength [lmap {index verdict} $states {expr {[dict get $verdict passed] ? [continue] : $index}}]]
+        puts [format "hybrid %s: %s correlation %.4f to %.4f, %d of %d states miss the unseen-point bound" $corner $cell \
+                  [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] $misses [dict size $states]]
+    }
+    set sessions [list [expr {[dict size $axialPoints] * [llength $cells]}] $axialLaunched \
+                      [expr {[dict size $unseenPoints] * [llength $cells]}] $unseenLaunched]
+    set report [file join $::roleak::compare::reports hybrid_$corner.md]
+    roleak::hybrid::report $report $corner $factors $inert $models $correlations $verdicts $listed $sessions $seed $unseen $refused
+    puts "hybrid $corner: wrote $report and the export in $folder"
+
+    # Hold the misses to the pending list
+    set problems [roleak::hybrid::reconcile $corner $verdicts $listed]
+    if {[llength $problems]} {
+        roleak::fail "hybrid $corner: the unseen-point gate and the pending list disagree:\n[join $problems \n]"
+    }
+}

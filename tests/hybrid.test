@@ -1,0 +1,224 @@
+# Piece-wise quadratic fit, hybrid model and unseen-point gate
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc near {a b {tolerance 1e-12}} {
+    expr {abs($a - $b) <= $tolerance * max(1.0, abs($b))}
+}
+
+# Axial runs
+test axial-runs {the centre comes first, then each active factor from -1 to 1 without 0} -body {
+    set runs [roleak::hybrid::axial 3 {1 3}]
+    list [llength $runs] [lindex $runs 0] [lmap run [lrange $runs 1 8] {lindex $run 0}] [lindex $runs 9]
+} -result {17 {0 0 0} {-1 -0.75 -0.5 -0.25 0.25 0.5 0.75 1} {0 0 -1}}
+
+# Piece-wise fit on a hand case: y0 -25, b- -0.4, q- 0.1, b+ -0.3, q+ 0.05
+proc hand_values {} {
+    set values [dict create]
+    foreach x {-1 -0.75 -0.5 -0.25} {
+        dict set values $x [expr {-25.0 - 0.4 * $x + 0.1 * $x * $x}]
+    }
+    foreach x {0.25 0.5 0.75 1} {
+        dict set values $x [expr {-25.0 - 0.3 * $x + 0.05 * $x * $x}]
+    }
+    return $values
+}
+
+test piecewise-hand {known terms on each side are recovered exactly, with no residual} -body {
+    lassign [roleak::hybrid::piecewise [hand_values] -25.0 hand] terms worst
+    list [lmap found $terms expected {-0.4 0.1 -0.3 0.05} {near $found $expected}] [expr {$worst < 1e-12}]
+} -result {{1 1 1 1} 1}
+
+test piecewise-missing {a side without one of its runs fails and names the run} -body {
+    roleak::hybrid::piecewise [dict remove [hand_values] -0.5] -25.0 "inv_1 state 0 factor 2 (sw_activecd)"
+} -returnCodes error -result {inv_1 state 0 factor 2 (sw_activecd) has no axial run at x = -0.5 on the minus side}
+
+test piecewise-missing-plus {the plus side is held to its runs too} -body {
+    roleak::hybrid::piecewise [dict remove [hand_values] 1] -25.0 hand
+} -returnCodes error -result {hand has no axial run at x = 1 on the plus side}
+
+# Model and prediction
+set coefficients [lrepeat 28 0.0]
+lset coefficients [lsearch -exact [roleak::rsm::terms 6] x1*x3] 0.2
+set model [roleak::hybrid::model -25.0 [list {-0.4 0.1 -0.3 0.05} {0.0 0.0 0.0 0.0} {0.5 0.0 0.7 0.0} \
+    {0.0 0.0 0.0 0.0} {0.0 0.0 0.0 0.0} {0.0 0.0 0.0 0.0}] $coefficients]
+
+test predict-sides {each factor takes the terms of its own side, and the cross term adds in either sign} -body {
+    list [roleak::hybrid::predict $model {0 0 0 0 0 0}] \
+        [near [roleak::hybrid::predict $model {-0.5 0 0 0 0 0}] [expr {-25.0 + 0.2 + 0.025}]] \
+        [near [roleak::hybrid::predict $model {0.5 0 0 0 0 0}] [expr {-25.0 - 0.15 + 0.0125}]] \
+        [near [roleak::hybrid::predict $model {0 0 -1 0 0 0}] -25.5] \
+        [near [roleak::hybrid::predict $model {0 0 1 0 0 0}] -24.3] \
+        [near [roleak::hybrid::predict $model {1 0 -1 0 0 0}] [expr {-25.0 - 0.3 + 0.05 - 0.5 - 0.2}]]
+} -result {-25.0 1 1 1 1 1}
+
+test predict-continuous {the model is continuous at 0 on every axis} -body {
+    set steps {}
+    foreach x {-1e-9 1e-9} {
+        lappend steps [expr {abs([roleak::hybrid::predict $model [list $x 0 0 0 0 0]] + 25.0) < 1e-8}]
+    }
+    set steps
+} -result {1 1}
+
+# Correlation on four points worked by hand
+#
+# x = 1 2 3 4 and y = 2 4 5 4: means 2.5 and 3.75, sum of products of
+# deviations 3.5, sums of squares 5 and 4.75, r = 3.5 / sqrt(23.75).
+test correlation-hand {four points give 3.5 over the root of 23.75} -body {
+    set r [roleak::hybrid::correlation {1 2 3 4} {2 4 5 4}]
+    list [near $r 0.71818484646] [near [roleak::hybrid::correlation {2 4 5 4} {1 2 3 4}] $r] \
+        [near [roleak::hybrid::correlation {1 2 3 4} {4 5 4 2}] -0.71818484646 1e-10]
+} -result {1 1 1}
+
+test correlation-scale {powers of a few pW give the same correlation as their ratios} -body {
+    near [roleak::hybrid::correlation {1e-12 2e-12 3e-12 4e-12} {2e-12 4e-12 5e-12 4e-12}] 0.71818484646 1e-9
+} -result 1
+
+test correlation-short {lists of different lengths fail} -body {
+    roleak::hybrid::correlation {1 2 3 4} {2 4 5}
+} -returnCodes error -result {correlation: 4 and 3 values, at least three pairs needed}
+
+test correlation-garbled {a value that is not a number fails} -body {
+    roleak::hybrid::correlation {1 2 3 4} {2 4 {} 4}
+} -returnCodes error -result {correlation: "" is not a number}
+
+test correlation-flat {a list without spread fails} -body {
+    roleak::hybrid::correlation {1 2 3 4} {2 2 2 2}
+} -returnCodes error -result {correlation: a list of equal values has no spread}
+
+# Points that the fits have seen
+test fitted-points {lattice and axial points are seen, others are not} -body {
+    lmap point {
+        {1 -1 0 1 1 -1} {0 0 0 0 0 0} {0 0 -0.75 0 0 0} {0.25 0 0 0 0 0}
+        {0.3 0 0 0 0 0} {0.25 0.25 0 0 0 0} {1 -1 0 1 1 -0.9999}
+    } {roleak::hybrid::fitted $point}
+} -result {1 1 1 1 0 0 0}
+
+# Replay a fixed list of uniform numbers as a generator
+proc replay {args} {
+    set ::replayed $args
+    return {apply {{} {
+        set ::replayed [lassign $::replayed value]
+        return $value
+    }}}
+}
+
+test draw-refused {a draw on the centre and one on an axial run are refused and drawn again} -body {
+    set generator [replay {*}[lrepeat 6 0.5] 0.875 0.5 0.5 0.5 0.5 0.5 0.1 0.2 0.3 0.4 0.6 0.7]
+    roleak::hybrid::draw 1 6 $generator
+} -result {{{-0.8 -0.6 -0.4 -0.2 0.2 0.4}} 2}
+
+test draw-twice {a point drawn twice is refused the second time} -body {
+    roleak::hybrid::draw 2 2 [replay 0.1 0.2 0.1 0.2 0.3 0.4]
+} -result {{{-0.8 -0.6} {-0.4 -0.2}} 1}
+
+test draw-garbled {a generator that answers outside [0, 1) fails} -body {
+    roleak::hybrid::draw 1 2 [replay 0.1 1.0]
+} -returnCodes error -result {draw: the generator gave "1.0", not a number in [0, 1)}
+
+test draw-seeded {the same seed draws the same points, another seed others} -body {
+    set first [roleak::hybrid::draw 3 6 [roleak::hybrid::seeded 13]]
+    set again [roleak::hybrid::draw 3 6 [roleak::hybrid::seeded 13]]
+    set other [roleak::hybrid::draw 3 6 [roleak::hybrid::seeded 14]]
+    list [expr {$first eq $again}] [expr {$first ne $other}] [llength [lindex $first 0 0]]
+} -result {1 1 6}
+
+test seed-garbled {a seed that is not a positive integer fails} -body {
+    roleak::hybrid::seeded 1.5
+} -returnCodes error -result {the seed must be a positive integer, not "1.5"}
+
+# The unseen-point gate, with 5% and 0.5 pW each the larger bound in turn
+test judge-share {with 5% of P above 0.5 pW, 5% passes and a little more misses} -body {
+    list [dict get [roleak::hybrid::judge {{100e-12 104.99e-12}}] passed] \
+        [dict get [roleak::hybrid::judge {{100e-12 95.01e-12}}] passed] \
+        [dict get [roleak::hybrid::judge {{100e-12 105.01e-12}}] passed] \
+        [dict get [roleak::hybrid::judge {{100e-12 94.99e-12}}] passed]
+} -result {1 1 0 0}
+
+test judge-floor {with 0.5 pW above 5% of P, 0.5 pW passes and a little more misses} -body {
+    list [dict get [roleak::hybrid::judge {{1e-12 1.499e-12}}] passed] \
+        [dict get [roleak::hybrid::judge {{1e-12 1.501e-12}}] passed] \
+        [dict get [roleak::hybrid::judge {{1e-12 0.499e-12}}] passed]
+} -result {1 0 0}
+
+test judge-worst {the worst point is found whichever order the points come in} -body {
+    set points {{100e-12 103e-12} {1e-12 1.6e-12} {20e-12 20.1e-12}}
+    set forward [roleak::hybrid::judge $points]
+    set backward [roleak::hybrid::judge [lreverse $points]]
+    list [dict get $forward point] [dict get $backward point] [dict get $forward passed] \
+        [format %.4f [dict get $forward relative]] [format %.4f [dict get $backward relative]]
+} -result {1 1 0 0.6000 0.6000}
+
+test judge-garbled {a point whose power is not a number fails} -body {
+    roleak::hybrid::judge {{1e-12 1e-12} {nothing 1e-12}}
+} -returnCodes error -result {judge: point 1 has direct "nothing" and predicted "1e-12"}
+
+test judge-empty {a state without points fails} -body {
+    roleak::hybrid::judge {}
+} -returnCodes error -result {judge: no points}
+
+test largest-order {the largest relative error keeps its sign in either order} -body {
+    list [roleak::hybrid::largest {{1.0 1.02} {1.0 0.9}}] [roleak::hybrid::largest {{1.0 0.9} {1.0 1.02}}]
+} -result {-0.09999999999999998 -0.09999999999999998}
+
+# The gate against the pending list
+set pending [file join [scratch hybrid] pending]
+roleak::write_file $pending [join {
+    "spec:part1:other  not a hybrid row"
+    "spec:part3:hybrid:cell_a/1/tt_025C_1v80  misses by 9%"
+    "spec:part3:hybrid:cell_a/2/tt_100C_1v80  another corner"
+} \n]\n
+set roleak::hybrid::pending_list $pending
+
+test listed-corner {only the corner's hybrid rows are read} -body {
+    roleak::hybrid::listed tt_025C_1v80
+} -result {cell_a {1 {misses by 9%}}}
+
+proc verdict {passed} {
+    dict create passed $passed when A relative 0.09 point 3
+}
+
+test reconcile-agree {a listed miss and an unlisted pass agree} -body {
+    roleak::hybrid::reconcile tt_025C_1v80 [dict create cell_a [dict create 0 [verdict 1] 1 [verdict 0]]] \
+        [roleak::hybrid::listed tt_025C_1v80]
+} -result {}
+
+test reconcile-kept-miss {a miss that is not listed is a problem} -body {
+    roleak::hybrid::reconcile tt_025C_1v80 [dict create cell_a [dict create 0 [verdict 0] 1 [verdict 0]]] \
+        [roleak::hybrid::listed tt_025C_1v80]
+} -match glob -result {{cell_a state 0 (A) misses the unseen-point bound by 9.00% (point 3), and * has no row spec:part3:hybrid:cell_a/0/tt_025C_1v80}}
+
+test reconcile-stale {a listed state that passes is a problem} -body {
+    roleak::hybrid::reconcile tt_025C_1v80 [dict create cell_a [dict create 0 [verdict 1] 1 [verdict 1]]] \
+        [roleak::hybrid::listed tt_025C_1v80]
+} -match glob -result {{cell_a state 1 (A) passes the unseen-point bound, but * lists it as spec:part3:hybrid:cell_a/1/tt_025C_1v80}}
+
+test reconcile-unjudged {a listed state that the run did not judge is a problem} -body {
+    roleak::hybrid::reconcile tt_025C_1v80 [dict create cell_a [dict create 0 [verdict 1]]] \
+        [roleak::hybrid::listed tt_025C_1v80]
+} -match glob -result {{* lists spec:part3:hybrid:cell_a/1/tt_025C_1v80, a state that this run did not judge}}
+
+test listed-missing {a missing pending list fails} -body {
+    set roleak::hybrid::pending_list [file join [scratch hybrid_missing] pending]
+    roleak::hybrid::listed tt_025C_1v80
+} -returnCodes error -match glob -result {cannot read */pending}
+set roleak::hybrid::pending_list $pending
+
+# A garbled cached axial result, on inv_1 with sw_polycd a coded 0.25 up
+kit_build hybrid_cache {sky130_fd_sc_hd__inv_1}
+set plan [dict create params [list [dict create name sw_polycd nominal 0.0 step 6.3e-9]]]
+set points [dict create axial_1 [roleak::params::point $plan {sw_polycd 0.25}]]
+
+test cache-garbled {an axial result that was changed in the cache fails and names its folder} -body {
+    quietly {set records [roleak::points::leakage tt_025C_1v80 {sky130_fd_sc_hd__inv_1} $points]}
+    set folder [file dirname [dict get $records axial_1 sky130_fd_sc_hd__inv_1 deck]]
+    set output [file join $folder output.txt]
+    set text [roleak::read_file $output]
+    regexp -line {^i\(vvpwr\) = \S+} $text line
+    roleak::write_file $output [string map [list $line "i(vvpwr) = 4.1e-1x"] $text]
+    set code [catch {quietly {roleak::points::leakage tt_025C_1v80 {sky130_fd_sc_hd__inv_1} $points}} message]
+    list $code [string match "cache $folder holds a result that was stored as good and now fails its check*" $message]
+} -result {1 1}
+
+unset ::env(ROLEAK_BUILD)
+cleanupTests

@@ -108,8 +108,8 @@ of every listed cell's candidate group that no sign-off reads, and the stage fai
 
 ## Process parameters and the response surface
 
-`make statistics` runs the screening and the response surface at tt_025C_1v80 (set `CORNER` for
-another), then the independent check of the fits in Python.
+`make statistics` runs the screening, the response surface and the hybrid model at tt_025C_1v80
+(set `CORNER` for another), then the independent checks of the fits in Python.
 
 `bin/roleak screening` reads the process Monte Carlo block of the kit's `models_global.spice` and
 keeps the parameters that the cells' device models reach, directly or through the kit's
@@ -129,6 +129,20 @@ an inert parameter set to zero, and writes the runs, responses and coefficients 
 `build/rsm/CORNER/` for `check/rsm_check.py`, which refits them with SciPy and must agree within
 1e-6. It also probes a2111o_1 on a 5 by 5 grid of the two parameters ranked highest, direct runs
 against the surface. The report is `reports/rsm_CORNER.md`.
+
+`bin/roleak hybrid` runs each active parameter alone at a coded ±0.25, ±0.5, ±0.75 and ±1 and fits
+ln P on each side of nominal with a quadratic whose intercept is the centre run. The hybrid model of
+a state adds these piece-wise terms to the centre run and takes the 15 cross terms from the response
+surface. An inert parameter has no term and no axial run. The model is then held against 24 points
+drawn uniformly in the coded cube, each run directly in ngspice. At every point its error must be
+at most 5% of the direct power or 0.5 pW, whichever is larger (both from `config/limits.tcl`). The
+seed is `seed` in `config/cells.tcl`, and `ROLEAK_SEED` draws again with another. A state that
+misses must stand on `signoff/pending` as `spec:part3:hybrid:CELL/STATE/CORNER` with its error,
+and it is left out of everything that the model feeds. The stage fails when a state that misses is
+not listed or a listed state passes, so a new seed may fail it until the list follows the new
+draw. The runs, terms, correlations, predictions and verdicts go to `build/hybrid/CORNER/` for
+`check/hybrid_check.py`, which refits the piece-wise terms and the surface and must agree within
+1e-6 and reach the same verdicts. The report is `reports/hybrid_CORNER.md`.
 
 ## Benchmark
 
