@@ -472,3 +472,11 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        marker, is still run again.
      - ``cache-garbled`` in ``tests/hybrid.test`` and ``run-failed-unmarked`` in
        ``tests/runner.test``
+   * - 60
+     - A parameter point whose ngspice exited with an error was dropped from the point records
+       without a message, so a stage failed later on a missing key. Seen on a review draw with
+       seed 14, where nor4b_4 finds no operating point at one unseen point with any solve.
+     - medium
+     - The point stage fails and names every cell point that no solve answered, a crashed session
+       among them.
+     - ``points-crashed`` in ``tests/hybrid.test``

@@ -7,7 +7,8 @@ namespace eval roleak::points {}
 # Points is an ordered dict of label and point (name and value). The answer
 # is a dict of label and cell and the cell's leakage record. A session that
 # ran to its end but failed a check is solved again with the leakage stage's
-# next settings, and a cell that fails them all is an error that names it.
+# next settings. A cell that fails them all, or whose ngspice exits with an
+# error, is an error that names it.
 proc roleak::points::leakage {corner cells points} {
     set pending {}
     dict for {label point} $points {
@@ -17,6 +18,7 @@ proc roleak::points::leakage {corner cells points} {
     }
     set records [dict create]
     set reasons [dict create]
+    set broken {}
     foreach solve $::roleak::measure::solves {
         if {![llength $pending]} {
             break
@@ -37,6 +39,8 @@ proc roleak::points::leakage {corner cells points} {
                 dict set reasons $label $cell [dict get $result error]
                 if {[dict get $result status] eq ""} {
                     lappend again $pair
+                } else {
+                    lappend broken $pair
                 }
                 continue
             }
@@ -53,6 +57,8 @@ proc roleak::points::leakage {corner cells points} {
         }
         set pending $again
     }
+    # Fail on every cell point that no solve answered, a crashed session among them
+    set pending [concat $broken $pending]
     if {[llength $pending]} {
         set lines [lmap pair $pending {
             lassign $pair label cell

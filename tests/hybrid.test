@@ -220,5 +220,11 @@ test cache-garbled {an axial result that was changed in the cache fails and name
     list $code [string match "cache $folder holds a result that was stored as good and now fails its check*" $message]
 } -result {1 1}
 
+test points-crashed {a point whose ngspice exits with an error fails and names it, rather than going missing} -body {
+    set bad [dict create bad [roleak::params::point $plan {sw_polycd -20}]]
+    set code [catch {quietly {roleak::points::leakage tt_025C_1v80 {sky130_fd_sc_hd__inv_1} $bad}} message]
+    list $code [string match "leakage failed at 1 cell points:\nsky130_fd_sc_hd__inv_1 at point bad: *ngspice failed (exit status 1)*Effective channel length <= 0*" $message]
+} -result {1 1}
+
 unset ::env(ROLEAK_BUILD)
 cleanupTests
