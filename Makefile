@@ -8,7 +8,7 @@ STAGE = $(ROLEAK) $(1) $(if $(CORNER),-corner $(CORNER)) $(CELLS)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views models netlists leakage capacitance compare liberty merge readback units paths mapping check reports screening rsm hybrid statistics library-qa test signoff clean
+.PHONY: all views models netlists leakage capacitance compare liberty merge readback units paths mapping check reports screening rsm hybrid moments statistics library-qa test signoff clean
 
 all: check reports statistics
 
@@ -61,9 +61,16 @@ rsm: screening
 hybrid: rsm
 	$(ROLEAK) hybrid -corner $(or $(CORNER),$(STATISTICS_CORNER)) $(CELLS)
 
-statistics: hybrid
-	python3 check/rsm_check.py $(or $(ROLEAK_BUILD),build)/rsm/$(or $(CORNER),$(STATISTICS_CORNER))
-	python3 check/hybrid_check.py $(or $(ROLEAK_BUILD),build)/rsm/$(or $(CORNER),$(STATISTICS_CORNER)) $(or $(ROLEAK_BUILD),build)/hybrid/$(or $(CORNER),$(STATISTICS_CORNER))
+moments: hybrid
+	$(ROLEAK) moments -corner $(or $(CORNER),$(STATISTICS_CORNER)) $(CELLS)
+
+STATISTICS_BUILD = $(or $(ROLEAK_BUILD),build)
+STATISTICS_AT = $(or $(CORNER),$(STATISTICS_CORNER))
+
+statistics: moments
+	python3 check/rsm_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT)
+	python3 check/hybrid_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT) $(STATISTICS_BUILD)/hybrid/$(STATISTICS_AT)
+	python3 check/moments_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT) $(STATISTICS_BUILD)/hybrid/$(STATISTICS_AT) $(STATISTICS_BUILD)/annex/$(STATISTICS_AT)/annex.csv
 
 library-qa:
 	CAPACITANCE=$(CAPACITANCE) $(ROLEAK) library-qa -corner $(or $(CORNER),tt_025C_1v80) $(CELLS)

@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,6 +26,11 @@ CORRELATION_COLUMNS = ("cell", "state", "correlation")
 UNSEEN_COLUMNS = (("cell", "state", "point") + tuple(f"x{i}" for i in FACTORS)
                   + ("direct", "hybrid", "surface"))
 GATE_COLUMNS = ("cell", "state", "passed", "listed")
+
+PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
+PENDING_PREFIX = "spec:part3:hybrid:"
+PENDING_KEY = re.compile(r"([^/\s]+)/([0-9]+)/([^/\s]+)")
+LATTICE = (-1.0, 0.0, 1.0)
 
 
 @dataclass
@@ -212,6 +218,27 @@ def read_unseen(path):
     return tables
 
 
+def read_pending(path, corner):
+    """Line of each (cell, state) that the pending list leaves out at the corner."""
+    listed = {}
+    for number, raw in enumerate(rsm.read_text(path).splitlines(), 1):
+        fields = raw.split(None, 1)
+        if not fields or not fields[0].startswith(PENDING_PREFIX):
+            continue
+        key = fields[0]
+        match = PENDING_KEY.fullmatch(key.removeprefix(PENDING_PREFIX))
+        if match is None:
+            raise ExportError(path, number, f"{key} is not {PENDING_PREFIX}CELL/STATE/CORNER "
+                              "with a decimal state index")
+        cell, state, row_corner = match.groups()
+        if row_corner != corner:
+            continue
+        if (cell, int(state)) in listed:
+            raise ExportError(path, number, f"{key} is listed twice")
+        listed[cell, int(state)] = number
+    return listed
+
+
 def match_states(path, found, states, runs_path):
     for key, (line, _) in found.items():
         if key not in states:
@@ -285,6 +312,17 @@ def hybrid_power(centre, pieces, cross, points):
         return np.exp(hybrid_ln_p(centre, pieces, cross, points))
 
 
+def fitted_place(point, inert):
+    """Where the fits have seen the point on its active coordinates, or None."""
+    active = [x for x, flat in zip(point, inert) if not flat]
+    if all(x in LATTICE for x in active):
+        return "the face-centred lattice"
+    moved = [x for x in active if x != 0.0]
+    if len(moved) == 1 and abs(moved[0]) in LEVELS["plus"]:
+        return "an axial run"
+    return None
+
+
 def pearson(a, b):
     a = np.asarray(a, dtype=float) - np.mean(a)
     b = np.asarray(b, dtype=float) - np.mean(b)
@@ -343,11 +381,43 @@ def compare_points(failures, label, model, tcl, python, limit):
     return relative
 
 
-def check_state(case, inert, limits):
+def check_points(failures, label, points, inert):
+    first = {}
+    for number, point in enumerate(points):
+        place = fitted_place(point, inert)
+        if place is not None:
+            failures.append(f"{label}: unseen point {number} lies on {place} in the active "
+                            "factors, where the fits have seen it")
+        coordinates = tuple(point)
+        if coordinates in first:
+            failures.append(f"{label}: unseen point {number} repeats point {first[coordinates]}")
+        first.setdefault(coordinates, number)
+
+
+def check_pending(path, listed, cases):
+    """Listed states of an exported cell that the export does not hold."""
+    exported = {(case.state.cell, case.state.state) for case in cases}
+    cells = {cell for cell, _ in exported}
+    return [f"{path}:{line}: lists {cell} state {state}, which is not in the export"
+            for (cell, state), line in listed.items()
+            if cell in cells and (cell, state) not in exported]
+
+
+def check_state(case, inert, limits, listed=None, pending="the pending list"):
     failures = []
     state = case.state
     label = state.label
     centre, pieces = refit(case.axial, inert)
+
+    # Hold the gate's listed flag to the pending list
+    if listed is None:
+        listed = case.listed
+    elif listed != case.listed:
+        failures.append(f"{label}: gate.csv says listed {int(case.listed)}, "
+                        f"{pending} says {int(listed)}")
+
+    # Refuse points that the fits have seen
+    check_points(failures, label, case.points, inert)
 
     # Hold the inert entries to zero
     tcl = case.pieces.reshape(pieces.shape)
@@ -385,17 +455,17 @@ def check_state(case, inert, limits):
         failures.append(f"{label}: Tcl says the state {'passes' if case.passed else 'misses'} "
                         f"the unseen-point bound, the check says it "
                         f"{'passes' if passes else 'misses'}")
-    if not passes and not case.listed:
+    if not passes and not listed:
         position, error, allowed = worst_point(hybrid, case.direct, limits.pct, limits.floor)
         failures.append(f"{label}: kept state misses the unseen-point bound at point {position}, "
                         f"hybrid {hybrid[position]:.6e} W against direct "
                         f"{case.direct[position]:.6e} W, error {error:.3e} W "
                         f"where {allowed:.3e} W is allowed")
-    if passes and case.listed:
+    if passes and listed:
         failures.append(f"{label}: listed as left out but meets the unseen-point bound")
 
     return Outcome(failures, ratio, hybrid_relative, surface_relative, correlation_relative,
-                   not passes, case.listed)
+                   not passes, listed)
 
 
 def misses_text(outcomes):
@@ -416,10 +486,16 @@ def main(argv=None):
                         "correlation.csv, unseen.csv and gate.csv")
     parser.add_argument("--limits", default=rsm.LIMITS, metavar="PATH",
                         help=f"limits file with {', '.join(LIMIT_KEYS)} (default {rsm.LIMITS})")
+    parser.add_argument("--pending", default=PENDING, metavar="PATH",
+                        help=f"pending list that leaves states out (default {PENDING})")
+    parser.add_argument("--corner", metavar="NAME",
+                        help="corner of the pending rows (default the hybrid folder's name)")
     arguments = parser.parse_args(argv)
+    corner = arguments.corner or Path(arguments.hybrid_folder).resolve().name
 
     try:
         limits = read_limits(arguments.limits)
+        listed = read_pending(arguments.pending, corner)
         export = rsm.read_export(arguments.rsm_folder)
         cases = read_hybrid(arguments.hybrid_folder, arguments.rsm_folder, export)
     except ExportError as error:
@@ -434,19 +510,27 @@ def main(argv=None):
           f"{len(cells)} cells, {len(cases)} states, inert {', '.join(inert) or 'none'}, "
           f"limit {limits.relative:g}, unseen bound {limits.pct:g}% or {limits.floor:g} W",
           flush=True)
+    print(f"hybrid_check: {arguments.pending} lists {len(listed)} "
+          f"state{'s' * (len(listed) != 1)} at {corner}", flush=True)
 
     # Hold the inert flags to the screening
     factor_failures = rsm.check_factors(export)
     for failure in factor_failures:
         print(failure)
 
+    # Hold the pending list to the exported states
+    pending_failures = check_pending(arguments.pending, listed, cases)
+    for failure in pending_failures:
+        print(failure)
+
     # Check each cell
     passed = 0
-    failed = len(factor_failures)
+    failed = len(factor_failures) + len(pending_failures)
     for cell, members in cells.items():
         outcomes = []
         for case in members:
-            outcome = check_state(case, export.inert, limits)
+            key = case.state.cell, case.state.state
+            outcome = check_state(case, export.inert, limits, key in listed, arguments.pending)
             for failure in outcome.failures:
                 print(failure)
             outcomes.append(outcome)

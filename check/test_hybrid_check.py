@@ -20,6 +20,7 @@ INERT = (5, 6)
 LEVELS = (-1.0, -0.75, -0.5, -0.25, 0.25, 0.5, 0.75, 1.0)
 PCT = 5.0
 FLOOR = 0.5e-12
+CORNER = "tt_025C_1v80"
 
 # Pair (linear, quadratic) on the minus and plus sides, with x5 and x6 inert
 HAND = np.array([[[-0.42, 0.11], [0.37, -0.06]],
@@ -47,6 +48,22 @@ def unseen_points():
     return np.random.default_rng(24).uniform(-1.0, 1.0, (hybrid.POINTS, 6))
 
 
+def pending_key(cell, state, corner=CORNER):
+    return f"{hybrid.PENDING_PREFIX}{cell}/{state}/{corner}"
+
+
+def write_pending(path, listed=(), rows=()):
+    """Rows of other corners and cells around the listed states, which must be ignored."""
+    lines = [f"roleak:liberty:{CELLS[0]}/{CORNER}/present  kit median past the limit",
+             f"{pending_key(CELLS[0], 0, 'tt_100C_1v80')}  listed at another corner",
+             f"{pending_key('sky130_fd_sc_hd__inv_1', 1)}  a cell that the export does not hold",
+             "spec:part3:moments  not built yet"]
+    lines += [f"{pending_key(cell, state)}  misses the unseen-point bound"
+              for cell, state in listed]
+    Path(path).write_text("\n".join(lines + list(rows)) + "\n")
+    return path
+
+
 def hybrid_ln_p(centre, pieces, cross, point):
     """The hybrid model term by term, apart from the check's array form."""
     value = centre
@@ -70,7 +87,7 @@ def axial_rows(centre, pieces, inert=INERT):
     return rows
 
 
-def write_hybrid(folder, models, pieces, tcl=None, inert=INERT):
+def write_hybrid(folder, models, pieces, tcl=None, inert=INERT, points=None):
     folder.mkdir(exist_ok=True)
     tcl = tcl or pieces
     comment = "# Written by test_hybrid_check"
@@ -81,7 +98,7 @@ def write_hybrid(folder, models, pieces, tcl=None, inert=INERT):
 
     design = rsm_tests.DESIGN.copy()
     design[:, [index - 1 for index in inert]] = 0.0
-    points = unseen_points()
+    points = unseen_points() if points is None else points
     random = np.random.default_rng(8)
     for (cell, state), model in models.items():
         prefix = f"{cell},{state}"
@@ -153,6 +170,7 @@ class ExportCase(unittest.TestCase):
         self.pieces = known_pieces(self.models)
         rsm_tests.write_export(self.rsm, self.models, inert=INERT)
         write_hybrid(self.hybrid, self.models, self.pieces)
+        self.pending = write_pending(Path(self.scratch.name) / "pending")
 
     def tearDown(self):
         self.scratch.cleanup()
@@ -170,16 +188,19 @@ class ExportCase(unittest.TestCase):
         return {(case.state.cell, case.state.state): hybrid.check_state(case, export.inert, limits)
                 for case in cases}
 
-    def run_script(self, limits=None):
-        command = [sys.executable, str(SCRIPT), str(self.rsm), str(self.hybrid)]
+    def run_script(self, limits=None, corner=CORNER):
+        command = [sys.executable, str(SCRIPT), str(self.rsm), str(self.hybrid),
+                   "--pending", str(self.pending)]
+        if corner is not None:
+            command += ["--corner", corner]
         if limits is not None:
             command += ["--limits", str(limits)]
         result = subprocess.run(command, capture_output=True, text=True, timeout=120)
         self.output = result.stdout + result.stderr
         return result
 
-    def assert_summary(self, status, summary):
-        result = self.run_script()
+    def assert_summary(self, status, summary, corner=CORNER):
+        result = self.run_script(corner=corner)
         self.assertEqual(result.returncode, status, self.output)
         self.assertEqual(result.stdout.splitlines()[-1], summary)
         return result.stdout.splitlines()
@@ -204,6 +225,37 @@ class FitTest(ExportCase):
         self.assertTrue(np.all(pieces[4:] == 0.0))
         self.assertNotEqual(pieces[0, 0, 0], pieces[0, 1, 0])
 
+    def test_intercept_held(self):
+        # The hand case is an exact quadratic through the centre, so a fit with a free
+        # intercept would pass it too. A cubic plus side of x1 tells the two fits apart.
+        centre = -24.7
+        levels = np.array(hybrid.LEVELS["plus"])
+        rows = axial_rows(centre, np.zeros((6, 2, 2)))
+        for x in levels:
+            rows[1, x] = centre + 0.3 * x ** 3
+        _, pieces = hybrid.refit(rows, (False,) * 4 + (True, True))
+
+        # Normal equations with the intercept at the centre
+        # sum x^2 = 1.875, sum x^3 = 1.5625, sum x^4 = 1.3828125
+        # sum x d = 0.3 sum x^4 = 0.41484375, sum x^2 d = 0.3 sum x^5 = 0.380859375
+        # det = 1.875 * 1.3828125 - 1.5625^2 = 0.1513671875
+        # b = (0.41484375 * 1.3828125 - 1.5625 * 0.380859375) / det
+        # q = (1.875 * 0.380859375 - 1.5625 * 0.41484375) / det
+        linear = -0.021441650390625 / 0.1513671875
+        quadratic = 0.06591796875 / 0.1513671875
+        self.assertAlmostEqual(1.875 * linear + 1.5625 * quadratic, 0.41484375, delta=1e-15)
+        self.assertAlmostEqual(1.5625 * linear + 1.3828125 * quadratic, 0.380859375, delta=1e-15)
+        np.testing.assert_allclose(pieces[0, 1], [linear, quadratic], rtol=0, atol=1e-12)
+        np.testing.assert_allclose(pieces[0, 0], [0.0, 0.0], rtol=0, atol=1e-12)
+        np.testing.assert_allclose(pieces[1:], 0.0, rtol=0, atol=1e-12)
+
+        # Fit the same side with a free intercept
+        matrix = np.column_stack([np.ones(4), levels, levels ** 2])
+        free = np.linalg.lstsq(matrix, 0.3 * levels ** 3, rcond=None)[0]
+        np.testing.assert_allclose(free, [0.04921875, -0.313125, 0.5625], rtol=0, atol=1e-12)
+        self.assertGreater(abs(free[1] - linear), 0.1)
+        self.assertGreater(abs(free[2] - quadratic), 0.1)
+
     def test_exact_export_passes(self):
         export, cases = self.cases()
         self.assertEqual(len(cases), 4)
@@ -212,6 +264,7 @@ class FitTest(ExportCase):
             np.testing.assert_allclose(pieces, self.pieces[case.state.cell, case.state.state],
                                        rtol=0, atol=1e-12)
         lines = self.assert_summary(0, "4 passed, 0 failed")
+        self.assertEqual(lines[1], f"hybrid_check: {self.pending} lists 1 state at {CORNER}")
         for cell in CELLS:
             line = next(text for text in lines if text.startswith(f"{cell}: "))
             self.assertIn("2 of 2 states passed", line)
@@ -448,18 +501,22 @@ class GateTest(unittest.TestCase):
                 self.assertTrue(hybrid.state_passes(modelled[order], direct[order], PCT, FLOOR))
 
 
-class VerdictTest(ExportCase):
-    def miss(self, key, passed, listed):
-        """Put point 5 of the state 10% off the model and set its gate row."""
+class GateCase(ExportCase):
+    def miss(self, key, passed, listed, pending=None):
+        """Put point 5 of the state 10% off the model and set its gate row and pending row."""
         cell, state = key
         power = field_of(self.file("unseen"), f"{cell},{state},5,", "hybrid")
         set_field(self.file("unseen"), f"{cell},{state},5,", "direct", power * 1.1)
         set_field(self.file("gate"), f"{cell},{state},", "passed", str(passed))
         set_field(self.file("gate"), f"{cell},{state},", "listed", str(listed))
+        if listed if pending is None else pending:
+            write_pending(self.pending, [key])
 
     def failures(self, lines):
         return [line for line in lines if line.split(":")[0].endswith(("state 0", "state 1"))]
 
+
+class VerdictTest(GateCase):
     def test_verdict_disagrees(self):
         set_field(self.file("gate"), f"{CELLS[0]},1,", "passed", "0")
         lines = self.assert_summary(1, "3 passed, 1 failed")
@@ -483,15 +540,130 @@ class VerdictTest(ExportCase):
     def test_listed_state_misses(self):
         self.miss((CELLS[1], 0), 0, 1)
         lines = self.assert_summary(0, "4 passed, 0 failed")
+        self.assertEqual(lines[1], f"hybrid_check: {self.pending} lists 2 states at {CORNER}")
         self.assertIn(f"{CELLS[1]}: 2 of 2 states passed", lines[-2])
         self.assertTrue(lines[-2].endswith("1 state misses the unseen-point bound (listed)"))
 
     def test_listed_state_passes(self):
         set_field(self.file("gate"), f"{CELLS[0]},0,", "listed", "1")
+        write_pending(self.pending, [(CELLS[0], 0)])
         lines = self.assert_summary(1, "3 passed, 1 failed")
         self.assertEqual(self.failures(lines),
                          [f"{CELLS[0]} state 0: listed as left out but meets the "
                           "unseen-point bound"])
+
+
+class PendingTest(GateCase):
+    def test_gate_listed_pending_not(self):
+        set_field(self.file("gate"), f"{CELLS[0]},0,", "listed", "1")
+        lines = self.assert_summary(1, "3 passed, 1 failed")
+        self.assertEqual(self.failures(lines),
+                         [f"{CELLS[0]} state 0: gate.csv says listed 1, {self.pending} says 0"])
+
+    def test_pending_listed_gate_not(self):
+        write_pending(self.pending, [(CELLS[0], 0)])
+        lines = self.assert_summary(1, "3 passed, 1 failed")
+        self.assertEqual(self.failures(lines),
+                         [f"{CELLS[0]} state 0: gate.csv says listed 0, {self.pending} says 1",
+                          f"{CELLS[0]} state 0: listed as left out but meets the "
+                          "unseen-point bound"])
+
+    def test_kept_miss_judged_by_pending(self):
+        self.miss((CELLS[1], 0), 0, 1, pending=False)
+        lines = self.assert_summary(1, "3 passed, 1 failed")
+        failures = self.failures(lines)
+        self.assertEqual(len(failures), 2, lines)
+        self.assertEqual(failures[0],
+                         f"{CELLS[1]} state 0: gate.csv says listed 1, {self.pending} says 0")
+        self.assertTrue(failures[1].startswith(f"{CELLS[1]} state 0: kept state misses the "
+                                               "unseen-point bound at point 5"), failures)
+        self.assertTrue(lines[-2].endswith("1 state misses the unseen-point bound (0 listed)"))
+
+    def test_listed_state_not_exported(self):
+        write_pending(self.pending, [(CELLS[1], 7)])
+        lines = self.assert_summary(1, "4 passed, 1 failed")
+        self.assertIn(f"{self.pending}:5: lists {CELLS[1]} state 7, which is not in the export",
+                      lines)
+        self.assertFalse(any("inv_1" in line for line in lines), lines)
+
+    def test_default_corner(self):
+        write_pending(self.pending, rows=[f"{pending_key(CELLS[0], 0, 'hybrid')}  reason"])
+        self.assert_summary(0, "4 passed, 0 failed")
+        lines = self.assert_summary(1, "3 passed, 1 failed", corner=None)
+        self.assertEqual(lines[1], f"hybrid_check: {self.pending} lists 1 state at hybrid")
+        self.assertEqual(self.failures(lines),
+                         [f"{CELLS[0]} state 0: gate.csv says listed 0, {self.pending} says 1",
+                          f"{CELLS[0]} state 0: listed as left out but meets the "
+                          "unseen-point bound"])
+
+    def test_garbled_key(self):
+        for key in (f"{CELLS[0]}/one/{CORNER}", f"{CELLS[0]}/1", f"{CELLS[0]}/-1/{CORNER}",
+                    f"/1/{CORNER}", f"{CELLS[0]}/1/{CORNER}/extra", ""):
+            with self.subTest(key=key):
+                write_pending(self.pending, rows=[f"{hybrid.PENDING_PREFIX}{key}  reason"])
+                self.assert_refused(f"{self.pending}:5:", f"{hybrid.PENDING_PREFIX}{key} is not "
+                                    f"{hybrid.PENDING_PREFIX}CELL/STATE/CORNER")
+
+    def test_listed_twice(self):
+        write_pending(self.pending, [(CELLS[1], 1)] * 2)
+        self.assert_refused(f"{self.pending}:6:", f"{pending_key(CELLS[1], 1)} is listed twice")
+
+    def test_pending_missing(self):
+        self.pending = Path(self.scratch.name) / "absent"
+        self.assert_refused(str(self.pending), "file is missing")
+
+
+class DrawTest(ExportCase):
+    INERT_MASK = (False,) * 4 + (True, True)
+
+    def test_fitted_place(self):
+        for point, place in (((1, 0, -1, 0, 0.37, -0.81), "the face-centred lattice"),
+                             ((0, 0, 0, 0, 0.5, 0.5), "the face-centred lattice"),
+                             ((-1, -1, 1, 1, 0, 0), "the face-centred lattice"),
+                             ((0, -0.75, 0, 0, 0.4, -0.9), "an axial run"),
+                             ((0.5, 0, 0, 0, 0, 0), "an axial run"),
+                             ((0, 0, 0, -0.25, 1, -1), "an axial run"),
+                             ((1, 0, -0.9999, 0, 0, 0), None),
+                             ((0, 0.2501, 0, 0, 0.25, 0), None),
+                             ((0, 0, 0, 0.6, 0, 0), None),
+                             ((0.25, 0.25, 0, 0, 0, 0), None),
+                             ((0.5, 0, 0, 0.0001, 0, 0), None)):
+            with self.subTest(point=point):
+                self.assertEqual(hybrid.fitted_place(point, self.INERT_MASK), place)
+
+    def assert_points_fail(self, points, message):
+        write_hybrid(self.hybrid, self.models, self.pieces, points=points)
+        lines = self.assert_summary(1, "0 passed, 4 failed")
+        failures = [line for line in lines if " state " in line.split(":")[0]]
+        self.assertEqual(failures, [f"{cell} state {state}: {message}"
+                                    for cell in CELLS for state in rsm_tests.STATES])
+
+    def test_lattice_point(self):
+        points = unseen_points()
+        points[3] = (1, 0, -1, 0, 0.37, -0.81)
+        self.assert_points_fail(points, "unseen point 3 lies on the face-centred lattice in "
+                                "the active factors, where the fits have seen it")
+
+    def test_axial_point(self):
+        points = unseen_points()
+        points[17] = (0, -0.75, 0, 0, 0.4, -0.9)
+        self.assert_points_fail(points, "unseen point 17 lies on an axial run in the active "
+                                "factors, where the fits have seen it")
+
+    def test_repeated_point(self):
+        points = unseen_points()
+        points[11] = points[4]
+        self.assert_points_fail(points, "unseen point 11 repeats point 4")
+
+    def test_near_points_pass(self):
+        points = unseen_points()
+        points[3] = (1, 0, -0.9999, 0, 0.37, -0.81)
+        points[17] = (0, 0.2501, 0, 0, 0.4, -0.9)
+        points[20] = (0.75, 0, 0, 0.0001, 0, 0)
+        points[11] = points[4]
+        points[11, 4] += 0.0001
+        write_hybrid(self.hybrid, self.models, self.pieces, points=points)
+        self.assert_summary(0, "4 passed, 0 failed")
 
 
 if __name__ == "__main__":

@@ -36,14 +36,16 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - high
      - Each axis is split at 0 with a half-normal Gauss rule per side, and inert axes are left
        out.
-     - not built yet (moments against a direct sample mean)
+     - ``half-rule-exact``, ``separable-sides`` and ``bilinear`` in ``tests/moments.test``, the
+       moments stage's mean against 100,000 samples of one state, and its time per state in the
+       moments report
    * - 4
      - Two inert factors leave 13 zero response-surface coefficients whose rounding noise differs
        between two correct solvers, failing an element-wise 1e-6 comparison.
      - high
      - Coefficient vectors are compared by norm, predictions and moments value by value.
      - ``check/rsm_check.py`` on every fit of ``make statistics`` and ``check/test_rsm_check.py``
-       for the fits. The moments are not built yet.
+       for the fits, ``check/moments_check.py`` value by value on every state's moments
    * - 5
      - The σ of 200 samples of a one-sided, heavy-tailed P has a standard error of 10 to 14%, so a
        perfect model misses 15% on the draw in many states.
@@ -93,7 +95,8 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - Python integrates each half-axis with its own Gauss-Legendre rule and reads no node from
        Tcl, and a test holds the quadrature's mean and σ of a linear ln P against the closed-form
        lognormal result.
-     - not built yet (``spec:part3:moments``)
+     - ``closed-form-slopes`` and ``closed-form-wide`` in ``tests/moments.test``, the stage's own
+       closed-form check, the planted fault ``half_normal_width`` and ``check/moments_check.py``
    * - 11
      - No stage measures delay or slew, so the written cells carry no timing arcs. A sign-off run
        on the merged library passes its arcs check on capacitance and leakage alone and only notes
@@ -119,7 +122,8 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - high
      - Stop at 1e-8 and use the n + 1 result. Python integrates to 10σ with at least 24 nodes a
        half.
-     - not built yet (closed-form test, Python check)
+     - ``nodes-limit`` and ``closed-form-slopes`` in ``tests/moments.test`` and
+       ``check/moments_check.py``
    * - 14
      - The inert parameters' cross terms hold rounding noise, so a test for all-zero terms keeps
        both inert axes and the quadrature becomes six-dimensional, 27 to 82 minutes for the
@@ -128,7 +132,8 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - A parameter whose screening runs left every state exactly unchanged is inert, and all its
        terms are set to zero in both models.
      - ``screening-active`` in ``tests/statistics.test`` (four active axes) and the Python
-       check's own work-out of the inert factors. The moments' time is not built yet.
+       check's own work-out of the inert factors, ``axes-kept`` in ``tests/moments.test``, and the
+       axes and time per state in the moments report
    * - 15
      - At default tolerances the channel current of an on device in a stack is solver residue
        (inv_1 at A=0: 1.18 pA against 0.125 pA delivered), and the kit's models give no gate
@@ -465,13 +470,15 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        by the model file's path, size and time.
      - ``files-two-builds`` in ``tests/statistics.test``
    * - 59
-     - A cached result that was stored as good and no longer passes its check was run again, so a
-       result changed in the cache went unnoticed.
+     - A result edited in the cache after ngspice wrote it was read as a measurement when its
+       values still parsed (a tripled current went through), and was run again in silence when
+       they did not.
      - medium
-     - The runner refuses such a result and names its cache folder. A cut output, without its end
-       marker, is still run again.
-     - ``cache-garbled`` in ``tests/hybrid.test`` and ``run-failed-unmarked`` in
-       ``tests/runner.test``
+     - Each stored output has a CRC-32 of its bytes beside it, and a run that finds one changed
+       fails and names every such folder. A result that ngspice wrote as it stands but that a
+       changed check now refuses is run again.
+     - ``run-cut``, ``run-changed`` and ``run-failed-unmarked`` in ``tests/runner.test``,
+       ``cache-garbled`` and ``cache-edited`` in ``tests/hybrid.test``
    * - 60
      - A parameter point whose ngspice exited with an error was dropped from the point records
        without a message, so a stage failed later on a missing key. Seen on a review draw with
@@ -480,3 +487,34 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - The point stage fails and names every cell point that no solve answered, a crashed session
        among them.
      - ``points-crashed`` in ``tests/hybrid.test``
+   * - 61
+     - A state whose model misses by under-predicting could not be listed, because the test that
+       holds each pending row to its report read no minus sign. The rows also gave the error as
+       the distance past the bound.
+     - medium
+     - The test reads a signed error, and the rows and the stage give the error beside the bound
+       at that point.
+     - ``cited-hybrid`` in ``tests/skeleton.test``
+   * - 62
+     - The report's surface error for a state that misses was taken at the surface's own worst
+       point, not at the point where the hybrid model misses.
+     - low
+     - The surface error is taken at the same point.
+     - the hybrid-model report
+   * - 63
+     - No test held the piece-wise intercept at the centre run, because the hand cases were exact
+       quadratics through it, and the gate tests picked the same worst point by share and by
+       relative error and never sat exactly on the bound.
+     - low
+     - A cubic side with its fixed-intercept answer worked by hand, a worst pick that differs by
+       share and by relative error in both orders, and errors exactly at the bound.
+     - ``piecewise-cubic``, ``judge-worst`` and ``judge-exact`` in ``tests/hybrid.test``, and the
+       cubic case in ``check/test_hybrid_check.py``
+   * - 64
+     - A draw was compared with the fitted points on all six coordinates, though an inert factor
+       is left at nominal in every fitted run, and the Python check took the pending list's
+       verdicts from the Tcl export.
+     - low
+     - Only the active coordinates are compared, and the Python check reads the pending list and
+       the draw rule for itself.
+     - ``draw-inert`` in ``tests/hybrid.test`` and ``check/test_hybrid_check.py``

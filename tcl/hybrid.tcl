@@ -24,6 +24,10 @@ proc roleak::hybrid::folder {corner} {
     return [roleak::build hybrid $corner]
 }
 
+proc roleak::hybrid::record_path {corner} {
+    return [file join [folder $corner] models.dict]
+}
+
 # Axial runs: the centre, then each active factor alone at every level on both sides
 proc roleak::hybrid::axial {count active} {
     variable levels
@@ -133,8 +137,14 @@ proc roleak::hybrid::correlation {first second} {
 }
 
 # A point that the fits have seen: on the face-centred lattice or an axial run
-proc roleak::hybrid::fitted {point} {
+#
+# Positions (0-based) name the active factors; the others are left at nominal
+# in every fitted run, so only the active coordinates are compared.
+proc roleak::hybrid::fitted {point {positions {}}} {
     variable levels
+    if {[llength $positions]} {
+        set point [lmap position $positions {lindex $point $position}]
+    }
     set lattice 1
     set moved {}
     foreach x $point {
@@ -163,7 +173,7 @@ proc roleak::hybrid::fitted {point} {
 #
 # Each coordinate comes from the generator, a command that answers a number in
 # [0, 1). The answer is the points and the number refused.
-proc roleak::hybrid::draw {count dimension generator} {
+proc roleak::hybrid::draw {count dimension generator {positions {}}} {
     variable digits
     set points {}
     set refused 0
@@ -177,7 +187,7 @@ proc roleak::hybrid::draw {count dimension generator} {
             lappend point [format %.${digits}f [expr {2.0 * $uniform - 1.0}]]
         }
         set point [lmap x $point {expr {$x == 0 ? 0 : double($x)}}]
-        if {[fitted $point] || $point in $points} {
+        if {[fitted $point $positions] || $point in $points} {
             incr refused
             continue
         }
@@ -228,7 +238,8 @@ proc roleak::hybrid::judge {pairs} {
         set share [expr {abs($error) / [allowed $direct]}]
         if {$share > $worst} {
             set worst $share
-            set at [dict create point $position share $share relative [expr {$error / $direct}] absolute $error]
+            set at [dict create point $position share $share relative [expr {$error / $direct}] absolute $error \
+                        allowed [allowed $direct]]
         }
         incr position
     }
@@ -278,9 +289,10 @@ proc roleak::hybrid::reconcile {corner verdicts listed} {
             set named [dict exists $listed $cell $index]
             set key [key $cell $index $corner]
             if {![dict get $verdict passed] && !$named} {
-                lappend problems [format "%s state %s (%s) misses the unseen-point bound by %.2f%% (point %d), and %s has no row %s" \
+                lappend problems [format "%s state %s (%s) has an error of %.2f%% (%.3f pW) at point %d, past its bound there of %.3f pW, and %s has no row %s" \
                     $cell $index [dict get $verdict when] [expr {100.0 * [dict get $verdict relative]}] \
-                    [dict get $verdict point] $pending_list $key]
+                    [expr {1e12 * [dict get $verdict absolute]}] [dict get $verdict point] \
+                    [expr {1e12 * [dict get $verdict allowed]}] $pending_list $key]
             } elseif {[dict get $verdict passed] && $named} {
                 lappend problems "$cell state $index ([dict get $verdict when]) passes the unseen-point bound, but $pending_list lists it as $key"
             }
@@ -336,7 +348,8 @@ proc roleak::hybrid::models {cells factors inert axialRuns axialLabels records f
                 set residual [expr {max($residual, $worst)}]
             }
             set model [model $y0 $pieces [dict get $fits $cell $index coefficients]]
-            dict set models $cell $index [dict create when [dict get $state when] model $model residual $residual]
+            dict set models $cell $index [dict create when [dict get $state when] class [dict get $state class] \
+                                              model $model residual $residual]
         }
     }
     return $models
@@ -380,6 +393,8 @@ proc roleak::hybrid::verdicts {models fits unseen labels records} {
             set verdict [judge [lmap row $rows {lrange $row 0 1}]]
             dict set verdict when [dict get $entry when]
             dict set verdict surface [judge [lmap row $rows {lreplace $row 1 1}]]
+            lassign [lindex $rows [dict get $verdict point]] direct - surface
+            dict set verdict surface_there [expr {($surface - $direct) / $direct}]
             dict set verdict largest [largest [lmap row $rows {lrange $row 0 1}]]
             dict set verdict surface_largest [largest [lmap row $rows {lreplace $row 1 1}]]
             dict set verdict rows $rows
@@ -500,10 +515,10 @@ proc roleak::hybrid::report {path corner factors inert models correlations verdi
     dict for {cell states} $verdicts {
         dict for {index verdict} $states {
             if {![dict get $verdict passed]} {
-                lappend missed [format "| %s | %s | `%s` | %.2f%% | %.3g pW | %d | %.2f%% | %s |" $cell $index \
+                lappend missed [format "| %s | %s | `%s` | %.2f%% | %.3f pW | %d | %.3f pW | %.2f%% | %s |" $cell $index \
                     [string map {| \\|} [dict get $verdict when]] [expr {100.0 * [dict get $verdict relative]}] \
                     [expr {1e12 * [dict get $verdict absolute]}] [dict get $verdict point] \
-                    [expr {100.0 * [dict get $verdict surface relative]}] \
+                    [expr {1e12 * [dict get $verdict allowed]}] [expr {100.0 * [dict get $verdict surface_there]}] \
                     [expr {[dict exists $listed $cell $index] ? "yes" : "no"}]]
             }
         }
@@ -513,9 +528,10 @@ proc roleak::hybrid::report {path corner factors inert models correlations verdi
         lappend lines "Every state of the listed cells passes."
     } else {
         lappend lines "[llength $missed] states miss the bound. Each is left out of everything that the model\
-            feeds and stands on the pending list with its error at the point that misses most." "" \
-            "| Cell | State | When | Hybrid error | Absolute | Point | Surface error there | Listed |" \
-            "| --- | ---: | --- | ---: | ---: | ---: | ---: | --- |" {*}$missed
+            feeds and stands on the pending list with its error at the point that misses most, which is the point\
+            whose error is largest against its bound." "" \
+            "| Cell | State | When | Hybrid error | Absolute | Point | Bound there | Surface error there | Listed |" \
+            "| --- | ---: | --- | ---: | ---: | ---: | ---: | ---: | --- |" {*}$missed
     }
 
     # Print the points in coded units
@@ -537,6 +553,7 @@ proc roleak::hybrid::Names {factors indices} {
 }
 
 proc roleak::cmd::hybrid {corner cells} {
+    file delete [roleak::hybrid::record_path $corner]
     lassign [roleak::rsm::factors $corner] record factors inert
     if {[dict get $record cells] ne $cells} {
         roleak::fail "the screening record of $corner holds other cells; run roleak screening with these cells"
@@ -566,7 +583,8 @@ proc roleak::cmd::hybrid {corner cells} {
 
     # Draw and run the unseen points
     set seed [roleak::hybrid::seed]
-    lassign [roleak::hybrid::draw $::roleak::hybrid::unseen_count $count [roleak::hybrid::seeded $seed]] unseen refused
+    set positions [lmap index $active {expr {$index - 1}}]
+    lassign [roleak::hybrid::draw $::roleak::hybrid::unseen_count $count [roleak::hybrid::seeded $seed] $positions] unseen refused
     set unseenPoints [dict create]
     foreach run $unseen {
         set coded [dict create]
@@ -604,4 +622,21 @@ proc roleak::cmd::hybrid {corner cells} {
     if {[llength $problems]} {
         roleak::fail "hybrid $corner: the unseen-point gate and the pending list disagree:\n[join $problems \n]"
     }
+
+    # Save the models of the states that passed for the moments, and the others apart
+    set kept [dict create]
+    set missed [dict create]
+    set left {}
+    dict for {cell states} $models {
+        dict for {index entry} $states {
+            if {[dict get $verdicts $cell $index passed]} {
+                dict set kept $cell $index [dict remove $entry residual]
+            } else {
+                lappend left [list $cell $index [dict get $entry when] [dict get $verdicts $cell $index relative]]
+                dict set missed $cell $index [dict remove $entry residual]
+            }
+        }
+    }
+    roleak::save_record [roleak::hybrid::record_path $corner] [dict create corner $corner cells $cells \
+        factors $factors inert $inert models $kept left_out $left missed $missed]
 }

@@ -104,35 +104,39 @@ proc roleak::runner::run_each {sessions} {
     # Serve cache hits and queue the rest
     set results {}
     set queue {}
+    set changed {}
     set index 0
     foreach session $sessions {
         set key [key $session]
         set folder [roleak::build cache $key]
         set result [dict create key $key folder $folder cached 0 error "" status ""]
-        set output [file join $folder output.txt]
-        if {[file exists $output] && ![catch {roleak::read_file [file join $folder seconds]} seconds]} {
-            set text [roleak::read_file $output]
+        set stored [Stored $folder]
+        if {$stored eq ""} {
+            lappend queue $index
+        } elseif {[lindex $stored 0] eq "changed"} {
+            lappend changed $folder
+        } else {
+            lassign $stored text seconds
             if {![catch {check $session $text} message]} {
                 dict set result output $text
-                dict set result seconds [string trim $seconds]
+                dict set result seconds $seconds
                 dict set result cached 1
             } elseif {[file exists [file join $folder failed]]} {
                 dict set result error $message
-                dict set result seconds [string trim $seconds]
+                dict set result seconds $seconds
                 dict set result cached 1
-            } elseif {[regexp -line "^$::roleak::deck::end\$" $text]} {
-                # Refuse a whole output that was stored as good and no longer
-                # passes, because it was changed after ngspice wrote it
-                roleak::fail "cache $folder holds a result that was stored as good and now fails its check\
-                    ($message); delete the folder to run the session again"
             } else {
+                # Run a result again that ngspice wrote as it stands but that
+                # its check now refuses, because the check has changed since
                 lappend queue $index
             }
-        } else {
-            lappend queue $index
         }
         lappend results $result
         incr index
+    }
+    if {[llength $changed]} {
+        roleak::fail "[llength $changed] cached results were changed after ngspice wrote them;\
+            delete these folders to run them again:\n[join $changed \n]"
     }
 
     # Keep every worker busy until the queue drains
@@ -258,12 +262,39 @@ proc roleak::runner::Read {channel} {
     set done [list [dict get $entry index] $output $seconds $status]
 }
 
-# Cache a result; the output goes last so its presence marks the folder whole
+# Read a stored result: empty when there is none, "changed" when its
+# output no longer has the checksum it was stored with, else the output and
+# its seconds
+proc roleak::runner::Stored {folder} {
+    set output [file join $folder output.txt]
+    set checksum [file join $folder checksum]
+    if {![file exists $output] || ![file exists $checksum]
+        || [catch {roleak::read_file [file join $folder seconds]} seconds]} {
+        return ""
+    }
+    if {[string trim [roleak::read_file $checksum]] ne [Checksum $output]} {
+        return changed
+    }
+    return [list [roleak::read_file $output] [string trim $seconds]]
+}
+
+# CRC-32 of a file's bytes, because reading it as text folds the carriage
+# returns that ngspice prints
+proc roleak::runner::Checksum {path} {
+    set channel [open $path rb]
+    set bytes [read $channel]
+    close $channel
+    return [zlib crc32 $bytes]
+}
+
+# Cache a result; the output's checksum goes last so its presence marks the folder whole
 #
 # A failed result is marked so, and a later run answers it with its check's
-# message again rather than with a measurement.
+# message again rather than with a measurement. The checksum is a CRC-32,
+# because SHA-256 in Tcl takes half a second on a large output.
 proc roleak::runner::Store {folder deck output seconds {failed 0}} {
     file mkdir $folder
+    file delete [file join $folder checksum]
     file copy -force $deck [file join $folder deck.sp]
     roleak::write_file [file join $folder seconds] $seconds\n
     if {$failed} {
@@ -272,6 +303,7 @@ proc roleak::runner::Store {folder deck output seconds {failed 0}} {
         file delete [file join $folder failed]
     }
     roleak::write_file [file join $folder output.txt] $output
+    roleak::write_file [file join $folder checksum] [Checksum [file join $folder output.txt]]\n
 }
 
 # Count ngspice processes started by this interpreter

@@ -29,6 +29,22 @@ test piecewise-hand {known terms on each side are recovered exactly, with no res
     list [lmap found $terms expected {-0.4 0.1 -0.3 0.05} {near $found $expected}] [expr {$worst < 1e-12}]
 } -result {{1 1 1 1} 1}
 
+# A cubic side, y - y0 = 0.3 x^3, fitted with the intercept held at y0
+#
+# The normal equations over x = 0.25, 0.5, 0.75 and 1 are
+# 1.875 b + 1.5625 q = 0.41484375 and 1.5625 b + 1.3828125 q = 0.380859375,
+# so b = -0.021441650390625 / 0.1513671875 and q = 0.06591796875 / 0.1513671875.
+# A fit with a free intercept gives other terms.
+test piecewise-cubic {a side that no quadratic holds is fitted with its intercept held at the centre} -body {
+    set values [dict create]
+    foreach x {-1 -0.75 -0.5 -0.25 0.25 0.5 0.75 1} {
+        dict set values $x [expr {-25.0 + ($x > 0 ? 0.3 * $x ** 3 : 0.0)}]
+    }
+    lassign [roleak::hybrid::piecewise $values -25.0 cubic] terms
+    list [near [lindex $terms 2] [expr {-0.021441650390625 / 0.1513671875}]] \
+        [near [lindex $terms 3] [expr {0.06591796875 / 0.1513671875}]] [lrange $terms 0 1]
+} -result {1 1 {0.0 0.0}}
+
 test piecewise-missing {a side without one of its runs fails and names the run} -body {
     roleak::hybrid::piecewise [dict remove [hand_values] -0.5] -25.0 "inv_1 state 0 factor 2 (sw_activecd)"
 } -returnCodes error -result {inv_1 state 0 factor 2 (sw_activecd) has no axial run at x = -0.5 on the minus side}
@@ -108,6 +124,11 @@ test draw-refused {a draw on the centre and one on an axial run are refused and 
     roleak::hybrid::draw 1 6 $generator
 } -result {{{-0.8 -0.6 -0.4 -0.2 0.2 0.4}} 2}
 
+test draw-inert {a point on an axial run in its active coordinates is refused whatever its inert ones hold} -body {
+    list [roleak::hybrid::fitted {0.25 0 0 0 0.3 -0.7} {0 1 2 3}] [roleak::hybrid::fitted {0.25 0 0 0 0.3 -0.7}] \
+        [roleak::hybrid::draw 1 3 [replay 0.625 0.5 0.9 0.1 0.2 0.3] {0 1}]
+} -result {1 0 {{{-0.8 -0.6 -0.4}} 1}}
+
 test draw-twice {a point drawn twice is refused the second time} -body {
     roleak::hybrid::draw 2 2 [replay 0.1 0.2 0.1 0.2 0.3 0.4]
 } -result {{{-0.8 -0.6} {-0.4 -0.2}} 1}
@@ -141,13 +162,23 @@ test judge-floor {with 0.5 pW above 5% of P, 0.5 pW passes and a little more mis
         [dict get [roleak::hybrid::judge {{1e-12 0.499e-12}}] passed]
 } -result {1 0 0}
 
-test judge-worst {the worst point is found whichever order the points come in} -body {
-    set points {{100e-12 103e-12} {1e-12 1.6e-12} {20e-12 20.1e-12}}
+test judge-worst {the point furthest past its own bound is the worst in either order, not the largest relative error} -body {
+    set points {{1e-12 1.4e-12} {100e-12 104.5e-12}}
     set forward [roleak::hybrid::judge $points]
     set backward [roleak::hybrid::judge [lreverse $points]]
     list [dict get $forward point] [dict get $backward point] [dict get $forward passed] \
-        [format %.4f [dict get $forward relative]] [format %.4f [dict get $backward relative]]
-} -result {1 1 0 0.6000 0.6000}
+        [format %.3f [dict get $forward relative]] [format %.3f [dict get $backward relative]] \
+        [format %.2f [dict get $forward share]]
+} -result {1 0 1 0.045 0.045 0.90}
+
+test judge-exact {an error exactly at its bound passes, under the floor and under the share} -body {
+    lmap direct {0.5e-12 75e-12} {
+        set allowed [roleak::hybrid::allowed $direct]
+        set predicted [expr {$direct + $allowed}]
+        list [expr {$predicted - $direct == $allowed}] \
+            [dict get [roleak::hybrid::judge [list [list $direct $predicted]]] passed]
+    }
+} -result {{1 1} {1 1}}
 
 test judge-garbled {a point whose power is not a number fails} -body {
     roleak::hybrid::judge {{1e-12 1e-12} {nothing 1e-12}}
@@ -175,7 +206,7 @@ test listed-corner {only the corner's hybrid rows are read} -body {
 } -result {cell_a {1 {misses by 9%}}}
 
 proc verdict {passed} {
-    dict create passed $passed when A relative 0.09 point 3
+    dict create passed $passed when A relative 0.09 absolute 0.6e-12 allowed 0.5e-12 point 3
 }
 
 test reconcile-agree {a listed miss and an unlisted pass agree} -body {
@@ -186,7 +217,7 @@ test reconcile-agree {a listed miss and an unlisted pass agree} -body {
 test reconcile-kept-miss {a miss that is not listed is a problem} -body {
     roleak::hybrid::reconcile tt_025C_1v80 [dict create cell_a [dict create 0 [verdict 0] 1 [verdict 0]]] \
         [roleak::hybrid::listed tt_025C_1v80]
-} -match glob -result {{cell_a state 0 (A) misses the unseen-point bound by 9.00% (point 3), and * has no row spec:part3:hybrid:cell_a/0/tt_025C_1v80}}
+} -match glob -result {{cell_a state 0 (A) has an error of 9.00% (0.600 pW) at point 3, past its bound there of 0.500 pW, and * has no row spec:part3:hybrid:cell_a/0/tt_025C_1v80}}
 
 test reconcile-stale {a listed state that passes is a problem} -body {
     roleak::hybrid::reconcile tt_025C_1v80 [dict create cell_a [dict create 0 [verdict 1] 1 [verdict 1]]] \
@@ -209,15 +240,31 @@ kit_build hybrid_cache {sky130_fd_sc_hd__inv_1}
 set plan [dict create params [list [dict create name sw_polycd nominal 0.0 step 6.3e-9]]]
 set points [dict create axial_1 [roleak::params::point $plan {sw_polycd 0.25}]]
 
-test cache-garbled {an axial result that was changed in the cache fails and names its folder} -body {
-    quietly {set records [roleak::points::leakage tt_025C_1v80 {sky130_fd_sc_hd__inv_1} $points]}
+proc edit_cached {records replacement} {
     set folder [file dirname [dict get $records axial_1 sky130_fd_sc_hd__inv_1 deck]]
     set output [file join $folder output.txt]
     set text [roleak::read_file $output]
-    regexp -line {^i\(vvpwr\) = \S+} $text line
-    roleak::write_file $output [string map [list $line "i(vvpwr) = 4.1e-1x"] $text]
+    regexp -line {^i\(vvpwr\) = (\S+)} $text line value
+    roleak::write_file $output [string map [list $line "i(vvpwr) = [{*}$replacement $value]"] $text]
+    return $folder
+}
+
+test cache-garbled {an axial result garbled in the cache fails and names its folder} -body {
+    quietly {set records [roleak::points::leakage tt_025C_1v80 {sky130_fd_sc_hd__inv_1} $points]}
+    set folder [edit_cached $records {apply {value {string cat $value x}}}]
     set code [catch {quietly {roleak::points::leakage tt_025C_1v80 {sky130_fd_sc_hd__inv_1} $points}} message]
-    list $code [string match "cache $folder holds a result that was stored as good and now fails its check*" $message]
+    list $code [string match "1 cached results were changed after ngspice wrote them;*\n$folder" $message]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test cache-edited {an axial result whose current was tripled in the cache fails rather than being read} -body {
+    quietly {set records [roleak::points::leakage tt_025C_1v80 {sky130_fd_sc_hd__inv_1} $points]}
+    set folder [edit_cached $records {apply {value {expr {3.0 * $value}}}}]
+    set code [catch {quietly {roleak::points::leakage tt_025C_1v80 {sky130_fd_sc_hd__inv_1} $points}} message]
+    list $code [string match "1 cached results were changed after ngspice wrote them;*\n$folder" $message]
+} -cleanup {
+    file delete -force $folder
 } -result {1 1}
 
 test points-crashed {a point whose ngspice exits with an error fails and names it, rather than going missing} -body {

@@ -43,16 +43,29 @@ test run-cached {a stored session is read, not run} -body {
     list [expr {[roleak::runner::launched] - $before}] [dict get $result cached] [value_of $result]
 } -result {0 1 1.25}
 
-test run-cut {a stored output that was cut is run again, not read} -body {
+test run-cut {a stored output that was cut is refused and its folder named} -body {
     set result [lindex [roleak::runner::run [list [tiny_session [tiny_deck fresh 1.25]]]] 0]
     set stored [file join [dict get $result folder] output.txt]
     set text [roleak::read_file $stored]
     roleak::write_file $stored [string range $text 0 [expr {[string first roleak-end $text] - 1}]]
     set before [roleak::runner::launched]
-    set again [lindex [roleak::runner::run [list [tiny_session [tiny_deck fresh 1.25]]]] 0]
-    list [expr {[roleak::runner::launched] - $before}] [dict get $again cached] [value_of $again] \
-        [string match *roleak-end* [roleak::read_file $stored]]
-} -result {1 0 1.25 1}
+    set code [catch {roleak::runner::run [list [tiny_session [tiny_deck fresh 1.25]]]} message]
+    list $code [expr {[roleak::runner::launched] - $before}] \
+        [expr {$message eq "1 cached results were changed after ngspice wrote them; delete these folders to run them again:\n[dict get $result folder]"}]
+} -cleanup {
+    file delete -force [dict get $result folder]
+} -result {1 0 1}
+
+test run-changed {stored outputs whose values were edited are refused, every folder named} -body {
+    set sessions [list [tiny_session [tiny_deck edited_a 0.5]] [tiny_session [tiny_deck edited_b 0.75]]]
+    set results [roleak::runner::run $sessions]
+    foreach result $results {
+        set stored [file join [dict get $result folder] output.txt]
+        roleak::write_file $stored [regsub {v\(a\) = (\S+)} [roleak::read_file $stored] {v(a) = 3.0}]
+    }
+    set code [catch {roleak::runner::run $sessions} message]
+    list $code [llength [lsearch -all [split $message \n] */cache/*]] [string match "2 cached results were changed*" $message]
+} -result {1 2 1}
 
 proc refusing_check {output} {
     roleak::fail "no record 7"
@@ -69,16 +82,16 @@ test run-failed-stored {a session that ends but fails its check is kept as a fai
         [expr {[roleak::runner::launched] - $before}] [dict exists $second output]
 } -result {1 0 1 1 0 0}
 
-test run-failed-unmarked {a whole stored output that fails its check without the failure mark is refused, not run again} -body {
+test run-failed-unmarked {a stored output that its check now refuses, without the failure mark, is run again} -body {
     set deck [tiny_deck refused 0.5]
     set session [dict create deck $deck files {} check refusing_check]
     set first [lindex [roleak::runner::run_each [list $session]] 0]
     file delete [file join [dict get $first folder] failed]
     set before [roleak::runner::launched]
-    set code [catch {roleak::runner::run_each [list $session]} message]
-    list $code [string match "cache */cache/* holds a result that was stored as good and now fails its check (*no record 7); delete the folder*" $message] \
-        [expr {[roleak::runner::launched] - $before}]
-} -result {1 1 0}
+    set second [lindex [roleak::runner::run_each [list $session]] 0]
+    list [dict get $second cached] [expr {[roleak::runner::launched] - $before}] \
+        [file exists [file join [dict get $second folder] failed]]
+} -result {0 1 1}
 
 test run-exit {a failed ngspice exit names its deck and ngspice's complaint} -body {
     roleak::runner::run [list [tiny_session [tiny_deck broken 1 ".include no_such_file.spice"]]]

@@ -108,8 +108,8 @@ of every listed cell's candidate group that no sign-off reads, and the stage fai
 
 ## Process parameters and the response surface
 
-`make statistics` runs the screening, the response surface and the hybrid model at tt_025C_1v80
-(set `CORNER` for another), then the independent checks of the fits in Python.
+`make statistics` runs the screening, the response surface, the hybrid model and its moments at
+tt_025C_1v80 (set `CORNER` for another), then the independent checks in Python.
 
 `bin/roleak screening` reads the process Monte Carlo block of the kit's `models_global.spice` and
 keeps the parameters that the cells' device models reach, directly or through the kit's
@@ -143,6 +143,21 @@ not listed or a listed state passes, so a new seed may fail it until the list fo
 draw. The runs, terms, correlations, predictions and verdicts go to `build/hybrid/CORNER/` for
 `check/hybrid_check.py`, which refits the piece-wise terms and the surface and must agree within
 1e-6 and reach the same verdicts. The report is `reports/hybrid_CORNER.md`.
+
+`bin/roleak moments` integrates the mean and sigma of P for every state that passed, with each
+active parameter a Gaussian of sigma 1/3 in coded units. Each axis is split at 0, where the hybrid
+model has a kink, and each half is integrated with a Gauss rule for the half-normal weight, worked
+out in Tcl from the Stieltjes recurrence. The node count a half is raised until n and n + 1 agree to
+1e-8 in mean and sigma, and the n + 1 result is kept. The stage first holds the quadrature against
+the lognormal closed form of ln P = a x for two slopes and stops if either misses by more than
+1e-6. It also holds the state with the largest sigma/mean against the mean of 100,000 samples of
+its model, within four standard errors. The annex, `build/annex/CORNER/annex.csv` with a copy in
+`reports/annex_CORNER.csv`, has one row per state with the nominal power, mean, sigma, sigma/mean,
+the node count and a first-order transmission-of-moments estimate beside them, and names the
+states left out in its first lines. `check/moments_check.py` integrates every state again with
+its own Gauss-Legendre rule on each half-axis and must agree within 1e-6. The report is
+`reports/moments_CORNER.md`, and `tclsh bench/moments.tcl` times the quadrature of the default
+cells' states.
 
 ## Benchmark
 

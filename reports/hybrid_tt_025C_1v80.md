@@ -1,6 +1,6 @@
 # Hybrid model at tt_025C_1v80
 
-Made by `make statistics` (`bin/roleak hybrid -corner tt_025C_1v80`) from commit 9715112 with uncommitted changes.
+Made by `make statistics` (`bin/roleak hybrid -corner tt_025C_1v80`) from commit 4a65024 with uncommitted changes.
 
 The hybrid model of a state is its centre run y0, plus for each factor a quadratic in x fitted on the side of nominal that x falls on, plus the 15 cross terms of the response surface. Each side's quadratic has its intercept fixed at y0 and is fitted by least squares to the factor's axial runs at x = 0.25, 0.5, 0.75, 1 on that side, the others at 0.
 
@@ -29,12 +29,12 @@ The worst error is the largest relative error over the cell's states and points,
 
 ## States that miss
 
-2 states miss the bound. Each is left out of everything that the model feeds and stands on the pending list with its error at the point that misses most.
+2 states miss the bound. Each is left out of everything that the model feeds and stands on the pending list with its error at the point that misses most, which is the point whose error is largest against its bound.
 
-| Cell | State | When | Hybrid error | Absolute | Point | Surface error there | Listed |
-| --- | ---: | --- | ---: | ---: | ---: | ---: | --- |
-| sky130_fd_sc_hd__nor4b_4 | 1 | `!A&!B&!C&D_N` | 10.00% | 0.598 pW | 22 | 4.94% | yes |
-| sky130_fd_sc_hd__ebufn_8 | 2 | `A&!TE_B` | 9.00% | 0.794 pW | 22 | 6.55% | yes |
+| Cell | State | When | Hybrid error | Absolute | Point | Bound there | Surface error there | Listed |
+| --- | ---: | --- | ---: | ---: | ---: | ---: | ---: | --- |
+| sky130_fd_sc_hd__nor4b_4 | 1 | `!A&!B&!C&D_N` | 10.00% | 0.598 pW | 22 | 0.500 pW | 4.94% | yes |
+| sky130_fd_sc_hd__ebufn_8 | 2 | `A&!TE_B` | 9.00% | 0.794 pW | 22 | 0.500 pW | 4.63% | yes |
 
 ## Points
 
