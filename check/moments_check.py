@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -21,7 +22,8 @@ ANNEX_COLUMNS = ("cell", "state", "when", "class", "nominal (W)", "mean (W)", "s
                  "sigma/mean", "nodes per half", "TOM mean (W)", "TOM sigma (W)")
 FIGURES = {"nominal (W)": "nominal", "mean (W)": "mean", "sigma (W)": "sigma",
            "sigma/mean": "sigma/mean", "TOM mean (W)": "TOM mean", "TOM sigma (W)": "TOM sigma"}
-POSITIVE = ("mean (W)", "sigma (W)")
+POSITIVE = ("nominal (W)", "mean (W)")
+LEFT_OUT = re.compile(r"# Left out by the unseen-point gate: (\S+) state (\d+) \(.*\), -?[0-9.]+%")
 
 
 # Reading
@@ -52,9 +54,12 @@ def annex_row(path, line, row):
     for column in POSITIVE:
         if values[column] <= 0.0:
             raise ExportError(path, line, f"{column} is not a positive number: {row[column]!r}")
+    if values["sigma (W)"] < 0.0:
+        raise ExportError(path, line, f"sigma (W) is negative: {row['sigma (W)']!r}")
     nodes = rsm.integer(path, line, row, "nodes per half")
-    if nodes < 2:
-        raise ExportError(path, line, f"nodes per half is {nodes}, fewer than 2")
+    if nodes < 0:
+        raise ExportError(path, line, f"nodes per half is {nodes}, below 0")
+    values["nodes per half"] = nodes
     return values
 
 
@@ -67,6 +72,19 @@ def read_annex(path, cases):
         if key not in known:
             raise ExportError(path, line, f"{hybrid.label_of(key)} is not in the hybrid export")
     return rows
+
+
+def read_left_out(path):
+    """Line of each state that the annex's leading comments name as left out."""
+    left = {}
+    for number, raw in enumerate(rsm.read_text(path).splitlines(), 1):
+        if not raw.startswith("# Left out"):
+            continue
+        match = LEFT_OUT.fullmatch(raw.strip())
+        if match is None:
+            raise ExportError(path, number, f"cannot read the left-out line {raw.strip()!r}")
+        left[match.group(1), int(match.group(2))] = number
+    return left
 
 
 # Model
@@ -173,7 +191,7 @@ def compare(label, annex, python, limit):
     return failures, worst
 
 
-def check_cell(members, annex, inert, limits, annex_path):
+def check_cell(members, annex, inert, limits, annex_path, left=None):
     """Failures, states checked, states passed, worst difference and sigma/mean range."""
     sigma = 1.0 / limits["process_span_sigmas"]
     failures = []
@@ -183,19 +201,33 @@ def check_cell(members, annex, inert, limits, annex_path):
     for case in members:
         key = case.state.cell, case.state.state
         label = case.state.label
+        if case.listed and key in annex:
+            checked += 1
+            failures.append(f"{label}: listed in gate.csv but present in the annex at "
+                            f"{annex_path}:{annex[key][0]}")
+            continue
+        if left is not None and case.listed != (key in left):
+            checked += 1
+            failures.append(f"{label}: {'listed' if case.listed else 'kept'} in gate.csv but "
+                            f"{'not ' if case.listed else ''}named as left out in {annex_path}")
+            continue
         if case.listed:
-            if key in annex:
-                checked += 1
-                failures.append(f"{label}: listed in gate.csv but present in the annex at "
-                                f"{annex_path}:{annex[key][0]}")
             continue
         checked += 1
         if key not in annex:
             failures.append(f"{label}: kept state has no row in the annex")
             continue
 
-        python = figures(*state_model(case, inert), sigma)
+        model = state_model(case, inert)
+        python = figures(*model, sigma)
         state_failures, relative = compare(label, annex[key][1], python, limits["check_relative"])
+
+        # Hold the node count to the axes: none without an axis, else at least two
+        nodes = annex[key][1]["nodes per half"]
+        axes = active_axes(model[1], model[2])
+        if (nodes == 0) != (not axes) or 0 < nodes < 2:
+            state_failures.append(f"{label}: {nodes} nodes per half in the annex for "
+                                  f"{len(axes)} active axes")
         failures += state_failures
         passed += not state_failures
         worst = max(worst, relative)
@@ -219,6 +251,7 @@ def main(argv=None):
         export = rsm.read_export(arguments.rsm_folder)
         cases = hybrid.read_hybrid(arguments.hybrid_folder, arguments.rsm_folder, export)
         annex = read_annex(arguments.annex, cases)
+        left = read_left_out(arguments.annex)
     except ExportError as error:
         print(f"moments_check: {error}", file=sys.stderr)
         return 2
@@ -236,7 +269,7 @@ def main(argv=None):
     passed = failed = 0
     for cell, members in cells.items():
         failures, checked, cell_passed, worst, ratios = check_cell(
-            members, annex, export.inert, limits, arguments.annex)
+            members, annex, export.inert, limits, arguments.annex, left)
         for failure in failures:
             print(failure)
         if checked:

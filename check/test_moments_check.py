@@ -49,10 +49,12 @@ def relative(value, reference):
     return abs(value - reference) / abs(reference)
 
 
-def annex_lines(models, pieces, listed=()):
-    lines = ["# Written by test_moments_check", "# Run synthetic",
-             f"# Left out: {', '.join(f'{cell} state {state}' for cell, state in listed) or 'none'}",
-             ",".join(moments.ANNEX_COLUMNS)]
+def annex_lines(models, pieces, listed=(), named=None):
+    named = listed if named is None else named
+    lines = ["# Written by test_moments_check", "# Run synthetic"]
+    lines += [f"# Left out by the unseen-point gate: {cell} state {state} (!A&B), 9.00%"
+              for cell, state in named]
+    lines.append(",".join(moments.ANNEX_COLUMNS))
     for (cell, state), model in models.items():
         if (cell, state) in listed:
             continue
@@ -164,6 +166,14 @@ class AxesTest(unittest.TestCase):
         coupled = moments.integrate(CENTRE, pieces, cross_of({(1, 4): 0.3}), SIGMA)
         self.assertGreater(relative(coupled[1], alone[1]), 1e-4)
 
+    def test_no_axis(self):
+        pieces = np.zeros((6, 2, 2))
+        cross = np.zeros((6, 6))
+        values = moments.figures(math.log(3e-12), pieces, cross, SIGMA)
+        self.assertEqual(moments.active_axes(pieces, cross), [])
+        self.assertAlmostEqual(values["mean (W)"] / 3e-12, 1.0, places=14)
+        self.assertEqual(values["sigma (W)"], 0.0)
+
     def test_export_axes(self):
         models = rsm_tests.known_models(inert=INERT)
         pieces = hybrid_tests.known_pieces(models)
@@ -189,8 +199,8 @@ class AnnexCase(unittest.TestCase):
     def tearDown(self):
         self.scratch.cleanup()
 
-    def write_annex(self, listed=()):
-        lines = annex_lines(self.models, self.pieces, listed)
+    def write_annex(self, listed=(), named=None):
+        lines = annex_lines(self.models, self.pieces, listed, named)
         self.annex.write_text("\n".join(lines) + "\n")
 
     def set_field(self, start, column, change):
@@ -263,20 +273,29 @@ class GarbledTest(AnnexCase):
         self.assert_refused(f"{self.annex}:{line}:", "sigma (W) is not a number: 'n/a'")
 
     def test_not_positive(self):
-        for column, value in (("mean (W)", "0"), ("sigma (W)", "-1e-12")):
+        for column, value, words in (("mean (W)", "0", "mean (W) is not a positive number: '0'"),
+                                     ("sigma (W)", "-1e-12", "sigma (W) is negative: '-1e-12'")):
             with self.subTest(column=column):
                 self.write_annex()
                 line = self.set_field(f"{CELLS[0]},0,", column, lambda text: value)
-                self.assert_refused(f"{self.annex}:{line}:",
-                                    f"{column} is not a positive number: '{value}'")
+                self.assert_refused(f"{self.annex}:{line}:", words)
 
     def test_node_count(self):
-        for value, words in (("1", "nodes per half is 1, fewer than 2"),
+        for value, words in (("-1", "nodes per half is -1, below 0"),
                              ("24.5", "nodes per half is not an integer: '24.5'")):
             with self.subTest(value=value):
                 self.write_annex()
                 line = self.set_field(f"{CELLS[1]},1,", "nodes per half", lambda text: value)
                 self.assert_refused(f"{self.annex}:{line}:", words)
+
+    def test_node_count_axes(self):
+        for value in ("0", "1"):
+            with self.subTest(value=value):
+                self.write_annex()
+                self.set_field(f"{CELLS[1]},1,", "nodes per half", lambda text: value)
+                lines = self.assert_summary(1, "3 passed, 1 failed")
+                self.assertIn(f"{CELLS[1]} state 1: {value} nodes per half in the annex for "
+                              "4 active axes", lines)
 
     def test_wrong_header(self):
         for old, new, words in (("TOM sigma (W)", "TOM sigma", "column TOM sigma (W) is missing"),
@@ -330,9 +349,28 @@ class StatesTest(AnnexCase):
                             for line in lines), lines)
 
     def test_kept_state_missing(self):
-        self.write_annex(listed=[(CELLS[0], 0)])
+        self.write_annex(listed=[(CELLS[0], 0)], named=())
         lines = self.assert_summary(1, "3 passed, 1 failed")
         self.assertIn(f"{CELLS[0]} state 0: kept state has no row in the annex", lines)
+
+    def test_kept_state_named_left_out(self):
+        self.write_annex(named=[(CELLS[0], 1)])
+        lines = self.assert_summary(1, "3 passed, 1 failed")
+        self.assertIn(f"{CELLS[0]} state 1: kept in gate.csv but named as left out in "
+                      f"{self.annex}", lines)
+
+    def test_listed_state_not_named(self):
+        self.list_state(CELLS[1], 0)
+        self.write_annex(listed=[(CELLS[1], 0)], named=())
+        lines = self.assert_summary(1, "3 passed, 1 failed")
+        self.assertIn(f"{CELLS[1]} state 0: listed in gate.csv but not named as left out in "
+                      f"{self.annex}", lines)
+
+    def test_left_out_garbled(self):
+        text = self.annex.read_text().replace(
+            "# Run synthetic", "# Run synthetic\n# Left out by the unseen-point gate: somewhere")
+        self.annex.write_text(text)
+        self.assert_refused(f"{self.annex}:3:", "cannot read the left-out line")
 
 
 if __name__ == "__main__":

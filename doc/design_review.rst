@@ -518,3 +518,42 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - Only the active coordinates are compared, and the Python check reads the pending list and
        the draw rule for itself.
      - ``draw-inert`` in ``tests/hybrid.test`` and ``check/test_hybrid_check.py``
+   * - 65
+     - The stage's closed-form check at 1e-6 and its second method (the pick of the widest state
+       and the four-standard-error bound) had no test, so a limit of 0.4, a bound of 1e9 or the
+       narrowest state picked all passed every test.
+     - medium
+     - Both comparisons and the pick are procs of their own, tested just inside and just past
+       each limit and in both orders.
+     - ``agrees-limit``, ``sample-spread`` and ``widest-order`` in ``tests/moments.test``
+   * - 66
+     - A stored output with its checksum, copied into another session's cache folder, was read as
+       that session's result.
+     - low
+     - The checksum file holds the cache key beside the CRC-32, and a key that is not the
+       folder's is refused like a changed output.
+     - ``run-moved`` in ``tests/runner.test``
+   * - 67
+     - The Tcl reader of the pending list passed over a hybrid row whose key it could not read,
+       where the Python reader refused it.
+     - low
+     - Both readers refuse such a row and a row listed twice, naming the line, and both count a
+       row without a reason.
+     - ``listed-garbled`` and ``listed-bare`` in ``tests/hybrid.test`` and the pending tests in
+       ``check/test_hybrid_check.py``
+   * - 68
+     - The Python check of the annex refused a state without an active axis (sigma 0, no nodes)
+       and did not read the annex's own list of states left out.
+     - low
+     - Such a state must have no nodes and sigma 0, and the left-out lines are held to the
+       states that the pending list leaves out.
+     - ``test_no_axis``, ``test_node_count_axes`` and the left-out tests in
+       ``check/test_moments_check.py``
+   * - 69
+     - Nothing fails when the quadrature of a state takes more than the 2 s that the budget gives
+       it.
+     - low
+     - Not fixed, because a limit in seconds would make CI depend on the machine. The stage and
+       ``bench/moments.tcl`` print the time of every state, 0.53 s at most so far.
+     - the moments report and the benchmark
+

@@ -268,11 +268,22 @@ proc roleak::hybrid::key {cell index corner} {
 proc roleak::hybrid::listed {corner} {
     variable pending_list
     set found [dict create]
+    set number 0
     foreach line [split [roleak::read_file $pending_list] \n] {
-        if {[regexp {^spec:part3:hybrid:(\S+)/(\d+)/(\S+)\s+(.*)$} $line -> cell index rowCorner reason]
-            && $rowCorner eq $corner} {
-            dict set found $cell $index $reason
+        incr number
+        if {![regexp {^spec:part3:hybrid:(\S*)(.*)$} $line -> key reason]} {
+            continue
         }
+        if {![regexp {^([^/\s]+)/(\d+)/([^/\s]+)$} $key -> cell index rowCorner]} {
+            roleak::fail "$pending_list:$number: spec:part3:hybrid:$key is not spec:part3:hybrid:CELL/STATE/CORNER with a decimal state index"
+        }
+        if {$rowCorner ne $corner} {
+            continue
+        }
+        if {[dict exists $found $cell $index]} {
+            roleak::fail "$pending_list:$number: spec:part3:hybrid:$key is listed twice"
+        }
+        dict set found $cell $index [string trim $reason]
     }
     return $found
 }

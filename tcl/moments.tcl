@@ -276,6 +276,11 @@ proc roleak::moments::transmission {model sigma} {
     return [list $nominal [expr {$nominal * sqrt($sum)}]]
 }
 
+# Agreement of a value with its reference to a share of the reference
+proc roleak::moments::agrees {value reference share} {
+    return [expr {abs($value - $reference) <= $share * abs($reference)}]
+}
+
 # Closed form of a lognormal P = exp(a x), x Gaussian with the given sigma
 proc roleak::moments::closed_form {slope sigma} {
     set spread [expr {$slope * $slope * $sigma * $sigma}]
@@ -295,7 +300,7 @@ proc roleak::moments::closed_check {sigma} {
         set model [dict create y0 0.0 pieces [list [list $slope 0.0 $slope 0.0]] cross {}]
         lassign [moments $model $sigma] mean sd count
         lassign [closed_form $slope $sigma] exactMean exactSd
-        if {abs($mean - $exactMean) > $closed_tolerance * $exactMean || abs($sd - $exactSd) > $closed_tolerance * $exactSd} {
+        if {![agrees $mean $exactMean $closed_tolerance] || ![agrees $sd $exactSd $closed_tolerance]} {
             roleak::fail [format "closed-form check failed: ln P = %g x gives mean %.9g and sigma %.9g, the closed form %.9g and %.9g" \
                               $slope $mean $sd $exactMean $exactSd]
         }
@@ -324,6 +329,29 @@ proc roleak::moments::sampled {model sigma count seed} {
     set mean [expr {$sum / $count}]
     set spread [expr {sqrt(max($squares / $count - $mean * $mean, 0.0) * $count / ($count - 1))}]
     return [list $mean [expr {$spread / sqrt($count)}]]
+}
+
+# The state with the largest sigma/mean: cell, state index and ratio
+proc roleak::moments::widest {found} {
+    set widest ""
+    dict for {cell states} $found {
+        dict for {index row} $states {
+            set ratio [expr {[dict get $row sigma] / [dict get $row mean]}]
+            if {$widest eq "" || $ratio > [lindex $widest 2]} {
+                set widest [list $cell $index $ratio]
+            }
+        }
+    }
+    if {$widest eq ""} {
+        roleak::fail "moments: no state to sample"
+    }
+    return $widest
+}
+
+# Whether a quadrature mean lies within the allowed standard errors of a sample mean
+proc roleak::moments::sample_agrees {mean sampleMean error} {
+    variable sample_spread
+    return [expr {abs($mean - $sampleMean) <= $sample_spread * $error}]
 }
 
 # Moments of every kept state, with the time each took
@@ -483,16 +511,7 @@ proc roleak::cmd::moments {corner cells} {
     puts [format "moments %s: %d states in %.1f s" $corner $total [expr {([clock milliseconds] - $start) / 1000.0}]]
 
     # Sample the state with the largest sigma/mean as a second method
-    set worst ""
-    dict for {cell states} $found {
-        dict for {index row} $states {
-            set ratio [expr {[dict get $row sigma] / [dict get $row mean]}]
-            if {$worst eq "" || $ratio > [lindex $worst 2]} {
-                set worst [list $cell $index $ratio]
-            }
-        }
-    }
-    lassign $worst cell index
+    lassign [roleak::moments::widest $found] cell index
     set row [dict get $found $cell $index]
     set seed [roleak::hybrid::seed]
     lassign [roleak::moments::sampled [dict get $record models $cell $index model] $sigma \
@@ -500,7 +519,7 @@ proc roleak::cmd::moments {corner cells} {
     set second [list $cell $index [dict get $row when] [dict get $row mean] $sampleMean $error $::roleak::moments::samples $seed]
     puts [format "moments %s: %s state %s, quadrature mean %.6g W, sample mean %.6g W, standard error %.3g W" \
               $corner $cell $index [dict get $row mean] $sampleMean $error]
-    if {abs([dict get $row mean] - $sampleMean) > $::roleak::moments::sample_spread * $error} {
+    if {![roleak::moments::sample_agrees [dict get $row mean] $sampleMean $error]} {
         roleak::fail [format "moments %s: %s state %s: the quadrature mean %.6g W is more than %g standard errors from the sample mean %.6g W" \
                           $corner $cell $index [dict get $row mean] $::roleak::moments::sample_spread $sampleMean]
     }

@@ -263,8 +263,8 @@ proc roleak::runner::Read {channel} {
 }
 
 # Read a stored result: empty when there is none, "changed" when its
-# output no longer has the checksum it was stored with, else the output and
-# its seconds
+# output no longer has the checksum it was stored with or was stored under
+# another key, else the output and its seconds
 proc roleak::runner::Stored {folder} {
     set output [file join $folder output.txt]
     set checksum [file join $folder checksum]
@@ -272,7 +272,7 @@ proc roleak::runner::Stored {folder} {
         || [catch {roleak::read_file [file join $folder seconds]} seconds]} {
         return ""
     }
-    if {[string trim [roleak::read_file $checksum]] ne [Checksum $output]} {
+    if {[string trim [roleak::read_file $checksum]] ne "[file tail $folder] [Checksum $output]"} {
         return changed
     }
     return [list [roleak::read_file $output] [string trim $seconds]]
@@ -303,7 +303,7 @@ proc roleak::runner::Store {folder deck output seconds {failed 0}} {
         file delete [file join $folder failed]
     }
     roleak::write_file [file join $folder output.txt] $output
-    roleak::write_file [file join $folder checksum] [Checksum [file join $folder output.txt]]\n
+    roleak::write_file [file join $folder checksum] "[file tail $folder] [Checksum [file join $folder output.txt]]\n"
 }
 
 # Count ngspice processes started by this interpreter

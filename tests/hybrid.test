@@ -229,6 +229,28 @@ test reconcile-unjudged {a listed state that the run did not judge is a problem}
         [roleak::hybrid::listed tt_025C_1v80]
 } -match glob -result {{* lists spec:part3:hybrid:cell_a/1/tt_025C_1v80, a state that this run did not judge}}
 
+test listed-garbled {a hybrid row whose key cannot be read fails and names its line} -body {
+    set garbled [file join [scratch hybrid_garbled] pending]
+    roleak::write_file $garbled "spec:part1:other  fine\nspec:part3:hybrid:cell_a/one/tt_025C_1v80  garbled\n"
+    set roleak::hybrid::pending_list $garbled
+    try {
+        roleak::hybrid::listed tt_025C_1v80
+    } finally {
+        set roleak::hybrid::pending_list $pending
+    }
+} -returnCodes error -match glob -result {*/pending:2: spec:part3:hybrid:cell_a/one/tt_025C_1v80 is not spec:part3:hybrid:CELL/STATE/CORNER with a decimal state index}
+
+test listed-bare {a hybrid row without a reason still lists its state} -body {
+    set bare [file join [scratch hybrid_bare] pending]
+    roleak::write_file $bare "spec:part3:hybrid:cell_a/4/tt_025C_1v80\n"
+    set roleak::hybrid::pending_list $bare
+    try {
+        roleak::hybrid::listed tt_025C_1v80
+    } finally {
+        set roleak::hybrid::pending_list $pending
+    }
+} -result {cell_a {4 {}}}
+
 test listed-missing {a missing pending list fails} -body {
     set roleak::hybrid::pending_list [file join [scratch hybrid_missing] pending]
     roleak::hybrid::listed tt_025C_1v80

@@ -86,6 +86,12 @@ test closed-form-slopes {the quadrature meets the closed form for a = 0.6 and a 
     }
 } -result {{0.6 1 1 6} {-1.5 1 1 8}}
 
+test agrees-limit {a value just within 1e-6 of its reference agrees and one just past does not, on either side} -body {
+    lmap share {0.99e-6 1.01e-6 -0.99e-6 -1.01e-6} {
+        roleak::moments::agrees [expr {0.206097777 * (1.0 + $share)}] 0.206097777 $::roleak::moments::closed_tolerance
+    }
+} -result {1 0 1 0}
+
 test closed-form-wide {nodes too wide by the root of 2 give sigma 0.300, far from the closed form} -body {
     lassign [roleak::moments::moments [linear 0.6] [expr {$sigma * sqrt(2.0)}]] mean sd
     list [format %.3f $sd] [expr {[relative $sd 0.206097777] > 1e-6}]
@@ -185,6 +191,25 @@ test sampled-closed {the sample mean of exp(0.6 x) lies within four standard err
     lassign [roleak::moments::sampled [linear 0.6] $sigma 20000 13] again
     list [expr {abs($mean - 1.020201340) <= 4.0 * $error}] [expr {$error > 0.0}] [expr {$mean == $again}]
 } -result {1 1 1}
+
+# Second method
+test sample-spread {a mean 3.99 standard errors from the samples agrees and one 4.01 away does not} -body {
+    lmap apart {3.99 4.01 -3.99 -4.01} {
+        roleak::moments::sample_agrees [expr {1e-12 + $apart * 1e-15}] 1e-12 1e-15
+    }
+} -result {1 0 1 0}
+
+test widest-order {the state with the largest sigma/mean is picked in either order} -body {
+    set one [dict create a [dict create 0 [dict create mean 2.0 sigma 0.5] 1 [dict create mean 1.0 sigma 0.3]] \
+                 b [dict create 4 [dict create mean 3.0 sigma 0.6]]]
+    set two [dict create b [dict create 4 [dict create mean 3.0 sigma 0.6]] \
+                 a [dict create 1 [dict create mean 1.0 sigma 0.3] 0 [dict create mean 2.0 sigma 0.5]]]
+    list [lrange [roleak::moments::widest $one] 0 1] [lrange [roleak::moments::widest $two] 0 1]
+} -result {{a 1} {a 1}}
+
+test widest-empty {no state to sample fails} -body {
+    roleak::moments::widest {}
+} -returnCodes error -result {moments: no state to sample}
 
 # Annex
 set folder [scratch moments]

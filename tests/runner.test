@@ -71,6 +71,16 @@ proc refusing_check {output} {
     roleak::fail "no record 7"
 }
 
+test run-moved {an output and checksum moved in from another session's folder are refused} -body {
+    set first [lindex [roleak::runner::run [list [tiny_session [tiny_deck moved_a 1.25]]]] 0]
+    set second [lindex [roleak::runner::run [list [tiny_session [tiny_deck moved_b 0.5]]]] 0]
+    foreach name {output.txt checksum} {
+        file copy -force [file join [dict get $first folder] $name] [file join [dict get $second folder] $name]
+    }
+    set code [catch {roleak::runner::run [list [tiny_session [tiny_deck moved_b 0.5]]]} message]
+    list $code [string match "1 cached results were changed*[dict get $second folder]" $message]
+} -result {1 1}
+
 test run-failed-stored {a session that ends but fails its check is kept as a failure and not run again} -body {
     set deck [tiny_deck refused 0.5]
     set session [dict create deck $deck files {} check refusing_check]
