@@ -67,26 +67,31 @@ class Outcome:
 
 # Reading
 
-def read_limits(path=rsm.LIMITS):
+def read_limit_values(path, keys):
+    """Each named limit of the limits file, which must be a positive number."""
     found = {}
     for number, raw in enumerate(rsm.read_text(path).splitlines(), 1):
         line = raw.strip()
         if not line or line.startswith("#"):
             continue
         fields = line.split(None, 1)
-        if fields[0] in LIMIT_KEYS:
+        if fields[0] in keys:
             found[fields[0]] = number, fields[1] if len(fields) > 1 else ""
 
-    values = []
-    for key in LIMIT_KEYS:
+    limits = {}
+    for key in keys:
         if key not in found:
             raise ExportError(path, 0, f"limit {key} is missing")
         line, value = found[key]
-        limit = rsm.positive(value.removeprefix("{").removesuffix("}").strip())
-        if limit is None:
+        limits[key] = rsm.positive(value.removeprefix("{").removesuffix("}").strip())
+        if limits[key] is None:
             raise ExportError(path, line, f"{key} is not a positive number: {value!r}")
-        values.append(limit)
-    return Limits(*values)
+    return limits
+
+
+def read_limits(path=rsm.LIMITS):
+    limits = read_limit_values(path, LIMIT_KEYS)
+    return Limits(*(limits[key] for key in LIMIT_KEYS))
 
 
 def label_of(key):

@@ -29,24 +29,7 @@ LEFT_OUT = re.compile(r"# Left out by the unseen-point gate: (\S+) state (\d+) \
 # Reading
 
 def read_limits(path=rsm.LIMITS):
-    found = {}
-    for number, raw in enumerate(rsm.read_text(path).splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("#"):
-            continue
-        fields = line.split(None, 1)
-        if fields[0] in LIMIT_KEYS:
-            found[fields[0]] = number, fields[1] if len(fields) > 1 else ""
-
-    limits = {}
-    for key in LIMIT_KEYS:
-        if key not in found:
-            raise ExportError(path, 0, f"limit {key} is missing")
-        line, value = found[key]
-        limits[key] = rsm.positive(value.removeprefix("{").removesuffix("}").strip())
-        if limits[key] is None:
-            raise ExportError(path, line, f"{key} is not a positive number: {value!r}")
-    return limits
+    return hybrid.read_limit_values(path, LIMIT_KEYS)
 
 
 def annex_row(path, line, row):
