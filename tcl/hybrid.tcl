@@ -565,19 +565,12 @@ proc roleak::hybrid::Names {factors indices} {
 
 proc roleak::cmd::hybrid {corner cells} {
     file delete [roleak::hybrid::record_path $corner]
-    lassign [roleak::rsm::factors $corner] record factors inert
-    if {[dict get $record cells] ne $cells} {
-        roleak::fail "the screening record of $corner holds other cells; run roleak screening with these cells"
-    }
-    set plan [dict create params [dict get $record params]]
+    lassign [roleak::rsm::setup $corner $cells] record factors inert plan
     set count [llength $factors]
     set active [lmap index [roleak::rsm::Indices $count] {expr {$index in $inert ? [continue] : $index}}]
 
     # Refit the surface from the design's runs, which the cache holds
-    set design [roleak::rsm::design $count]
-    lassign [roleak::rsm::points $plan $factors $design $inert doe] points labels runs
-    set records [roleak::points::leakage $corner $cells $points]
-    set fits [roleak::rsm::fits $cells $runs $labels $records $inert]
+    lassign [roleak::rsm::surface $corner $cells $plan $factors $inert] runs points fits
     puts "hybrid $corner: response surface refitted from [llength $runs] design runs"
 
     # Run the axial points

@@ -461,25 +461,34 @@ proc roleak::rsm::Removed {count inert} {
     return $removed
 }
 
-proc roleak::cmd::rsm {corner cells} {
-    lassign [roleak::rsm::factors $corner] record factors inert
+# Load the screening record of the listed cells: record, factors, inert factors and plan
+#
+# The plan moves the parameters by the very steps that the screening used.
+proc roleak::rsm::setup {corner cells} {
+    lassign [factors $corner] record factors inert
     if {[dict get $record cells] ne $cells} {
         roleak::fail "the screening record of $corner holds other cells; run roleak screening with these cells"
     }
+    return [list $record $factors $inert [dict create params [dict get $record params]]]
+}
 
-    # Move the parameters by the very steps that the screening used
-    set plan [dict create params [dict get $record params]]
-
-    # Run the design
-    set design [roleak::rsm::design [llength $factors]]
-    lassign [roleak::rsm::points $plan $factors $design $inert doe] points labels runs
-    puts "rsm $corner: [llength $runs] design runs over [join $factors {, }], [dict size $points] distinct points"
-    set before [roleak::runner::launched]
+# Run the design and fit every state: the runs as simulated, the distinct points and the fits
+proc roleak::rsm::surface {corner cells plan factors inert} {
+    lassign [points $plan $factors [design [llength $factors]] $inert doe] points labels runs
     set records [roleak::points::leakage $corner $cells $points]
-    set sessions [list [expr {[dict size $points] * [llength $cells]}] [expr {[roleak::runner::launched] - $before}]]
+    return [list $runs $points [fits $cells $runs $labels $records $inert]]
+}
 
-    # Fit and export
-    set fits [roleak::rsm::fits $cells $runs $labels $records $inert]
+proc roleak::cmd::rsm {corner cells} {
+    lassign [roleak::rsm::setup $corner $cells] record factors inert plan
+
+    # Run the design and fit
+    set before [roleak::runner::launched]
+    lassign [roleak::rsm::surface $corner $cells $plan $factors $inert] runs points fits
+    set sessions [list [expr {[dict size $points] * [llength $cells]}] [expr {[roleak::runner::launched] - $before}]]
+    puts "rsm $corner: [llength $runs] design runs over [join $factors {, }], [dict size $points] distinct points"
+
+    # Export
     set folder [roleak::rsm::folder $corner]
     file mkdir $folder
     roleak::rsm::export $folder $factors $inert $runs $fits \
