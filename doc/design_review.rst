@@ -396,7 +396,7 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - low
      - The revision is taken once a run, and rewritten files under ``reports/`` do not count as
        changes.
-     - ``command-histograms``, ``revision-reports`` in ``tests/compare.test``
+     - ``command-histograms`` in ``tests/compare.test``, ``revision-reports`` in ``tests/report.test``
    * - 49
      - The pending rows cited reports that the commit did not hold (same review).
      - low

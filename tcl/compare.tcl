@@ -1,78 +1,8 @@
 # Kit comparison
 
-package require math::statistics
 package require csv
 
-namespace eval roleak::compare {
-    # Reports land here; tests point it at a scratch folder
-    variable reports [file join [roleak::home] reports]
-}
-
-# Load a record and require its keys
-proc roleak::compare::load {path args} {
-    set record [roleak::load_record $path]
-    foreach key $args {
-        if {![dict exists $record $key]} {
-            roleak::fail "$path: no $key in the record"
-        }
-    }
-    return $record
-}
-
-# Load the records of one cell at one corner, on the layout netlist and the kit's
-#
-# Parts names the measurements to load: leak and kit_leak, and cap and kit_cap.
-proc roleak::compare::records {corner cell {parts {leak kit_leak cap kit_cap}}} {
-    set all [dict create \
-        leak [roleak::measure::record_path leakage $corner $cell] \
-        cap  [roleak::measure::record_path capacitance $corner $cell] \
-        kit_leak [roleak::measure::record_path leakage $corner $cell kit] \
-        kit_cap  [roleak::measure::record_path capacitance $corner $cell kit]]
-    set files [dict create view [roleak::build views $corner $cell.dict]]
-    foreach part $parts {
-        dict set files $part [dict get $all $part]
-    }
-    set records [dict create view [load [dict get $files view] name inputs outputs shipped_leakage \
-                                       shipped_cell_leakage shipped_capacitance]]
-    foreach part $parts {
-        if {$part in {leak kit_leak}} {
-            dict set records $part [load [dict get $files $part] cell corner key states]
-        } else {
-            dict set records $part [load [dict get $files $part] cell corner pins]
-        }
-    }
-    dict for {part record} $records {
-        set name [expr {$part eq "view" ? "name" : "cell"}]
-        if {[dict get $record $name] ne $cell} {
-            roleak::fail "[dict get $files $part]: holds [dict get $record $name], not $cell"
-        }
-        if {$part ne "view" && [dict get $record corner] ne $corner} {
-            roleak::fail "[dict get $files $part]: measured at [dict get $record corner], not $corner"
-        }
-    }
-    foreach part [lsearch -all -inline -glob $parts *leak] {
-        foreach state [dict get $records $part states] {
-            foreach key {index vector when class power power_vpwr power_vpb} {
-                if {![dict exists $state $key]} {
-                    roleak::fail "[dict get $files $part]: a state has no $key"
-                }
-            }
-        }
-    }
-    return [dict merge $records [dict create files $files]]
-}
-
-proc roleak::compare::median {values} {
-    if {![llength $values]} {
-        roleak::fail "median of no values"
-    }
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            roleak::fail "median: $value is not a number"
-        }
-    }
-    return [math::statistics::median $values]
-}
+namespace eval roleak::compare {}
 
 # Pair each measured state with the one shipped leakage_power whose when it satisfies
 proc roleak::compare::match {cell states shipped} {
@@ -126,7 +56,7 @@ proc roleak::compare::cell {cell states shipped} {
             class [dict get $state class] measured $measured shipped $reference error $error \
             power_vpwr [dict get $state power_vpwr] power_vpb [dict get $state power_vpb]]
     }
-    return [dict create median [median $sizes] states $rows]
+    return [dict create median [roleak::report::median $sizes] states $rows]
 }
 
 # Shipped leakage_power groups of a view
@@ -161,34 +91,6 @@ proc roleak::compare::leakage {cell records} {
 # Decide the merge gate on a kit median (a fraction)
 proc roleak::compare::passes {median} {
     return [expr {100.0 * $median <= [roleak::limit kit_median_pct]}]
-}
-
-# Name the commit that made a report
-#
-# A tree counts as changed only outside reports/, because every run rewrites
-# the committed reports and would otherwise mark the next one as changed.
-proc roleak::compare::revision {{home ""}} {
-    if {$home eq ""} {
-        set home [roleak::home]
-    }
-    if {[catch {exec git -C $home rev-parse --short HEAD 2>@1} commit]} {
-        return "a tree outside git"
-    }
-    if {[catch {exec git -C $home status --porcelain -- . ":(exclude)reports" 2>@1} changes]} {
-        return "a tree outside git"
-    }
-    if {[string trim $changes] ne ""} {
-        return "commit $commit with uncommitted changes"
-    }
-    return "commit $commit"
-}
-
-proc roleak::compare::percent {fraction} {
-    return [format %.2f%% [expr {100.0 * $fraction}]]
-}
-
-proc roleak::compare::scaled {value scale} {
-    return [format %.4g [expr {$value / $scale}]]
 }
 
 # Compare the capacitance of every pin with the shipped one, on both netlists
@@ -274,7 +176,8 @@ proc roleak::compare::write_markdown {path corner made results {refused {}} {run
     foreach result $results {
         set merged [expr {[passes [dict get $result median]] ? "yes" : "no"}]
         lappend lines "| [dict get $result cell] | [llength [dict get $result states]]\
-            | [percent [dict get $result median]] | [percent [dict get $result kit_median]]\
+            | [roleak::report::percent [dict get $result median]]\
+            | [roleak::report::percent [dict get $result kit_median]]\
             | $merged | `[string range [dict get $result key] 0 11]` |"
     }
     foreach result $results {
@@ -285,10 +188,13 @@ proc roleak::compare::write_markdown {path corner made results {refused {}} {run
         lappend lines "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
         foreach row [dict get $result states] kitRow [dict get $result kit_states] {
             lappend lines "| `[dict get $row when]` | [dict get $row class]\
-                | [scaled [dict get $row measured] 1e-12] | [scaled [dict get $row power_vpwr] 1e-12]\
-                | [scaled [dict get $row power_vpb] 1e-12] | [scaled [dict get $row shipped] 1e-12]\
-                | [percent [dict get $row error]] | [scaled [dict get $kitRow measured] 1e-12]\
-                | [percent [dict get $kitRow error]] |"
+                | [roleak::report::scaled [dict get $row measured] 1e-12]\
+                | [roleak::report::scaled [dict get $row power_vpwr] 1e-12]\
+                | [roleak::report::scaled [dict get $row power_vpb] 1e-12]\
+                | [roleak::report::scaled [dict get $row shipped] 1e-12]\
+                | [roleak::report::percent [dict get $row error]]\
+                | [roleak::report::scaled [dict get $kitRow measured] 1e-12]\
+                | [roleak::report::percent [dict get $kitRow error]] |"
         }
         lappend lines "" "Pin capacitance is in fF. Measured is the mean over the pin's side states,\
             least and greatest are the side states' own figures, all on the layout netlist."
@@ -298,13 +204,13 @@ proc roleak::compare::write_markdown {path corner made results {refused {}} {run
             set cells [list [dict get $row pin]]
             foreach value [list [dict get $row capacitance layout] [dict get $row least] \
                                [dict get $row greatest] [dict get $row capacitance kit]] {
-                lappend cells [expr {$value eq "" ? "not measured" : [scaled $value 1e-15]}]
+                lappend cells [expr {$value eq "" ? "not measured" : [roleak::report::scaled $value 1e-15]}]
             }
             set theirs [dict get $row capacitance shipped]
-            lappend cells [expr {$theirs eq "" ? "none" : [scaled $theirs 1e-15]}]
+            lappend cells [expr {$theirs eq "" ? "none" : [roleak::report::scaled $theirs 1e-15]}]
             foreach value [list [dict get $row capacitance layout_error] [dict get $row capacitance kit_error] \
                                [dict get $row rise layout_error] [dict get $row fall layout_error]] {
-                lappend cells [expr {$value eq "" ? "" : [percent $value]}]
+                lappend cells [expr {$value eq "" ? "" : [roleak::report::percent $value]}]
             }
             lappend lines "| [join $cells { | }] |"
         }
@@ -321,7 +227,7 @@ proc roleak::cmd::compare {corner cells} {
     foreach cell $cells {
         file delete [roleak::build meas $corner $cell.cmp]
         roleak::attempt refused $cell {
-            set records [roleak::compare::records $corner $cell]
+            set records [roleak::report::records $corner $cell]
             set result [roleak::compare::leakage $cell $records]
             dict set result capacitance [roleak::compare::capacitance_rows [dict get $records view] \
                                              [dict get $records cap] [dict get $records kit_cap]]
@@ -335,16 +241,16 @@ proc roleak::cmd::compare {corner cells} {
                 states [lmap row [dict get $result states] {
                     dict filter $row key index when class measured shipped error
                 }]]
-            puts "compare: $cell kit median [roleak::compare::percent [dict get $result median]]\
+            puts "compare: $cell kit median [roleak::report::percent [dict get $result median]]\
                 over [llength [dict get $result states]] states\
-                ([roleak::compare::percent [dict get $result kit_median]] on the kit netlist)"
+                ([roleak::report::percent [dict get $result kit_median]] on the kit netlist)"
             lappend results $result
         }
     }
 
     # Write the reports
-    variable ::roleak::compare::reports
-    set revision [roleak::compare::revision]
+    variable ::roleak::report::reports
+    set revision [roleak::report::revision]
     set made "Made by `make reports` (`bin/roleak compare -corner $corner`) from $revision"
     set stem [file join $reports kit_comparison_$corner]
     roleak::compare::write_csv $stem.csv $corner "[string map {` ""} $made]." $results $refused

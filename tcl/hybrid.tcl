@@ -470,7 +470,7 @@ proc roleak::hybrid::report {path corner factors inert models correlations verdi
     lassign $sessions axialNeeded axialLaunched unseenNeeded unseenLaunched
     set active [expr {$count - [llength $inert]}]
     set lines [list "# Hybrid model at $corner" "" \
-        "Made by `make statistics` (`bin/roleak hybrid -corner $corner`) from [roleak::compare::revision]." "" \
+        "Made by `make statistics` (`bin/roleak hybrid -corner $corner`) from [roleak::report::revision]." "" \
         "The hybrid model of a state is its centre run y0, plus for each factor a quadratic in x\
         fitted on the side of nominal that x falls on, plus the 15 cross terms of the response\
         surface. Each side's quadratic has its intercept fixed at y0 and is fitted by least squares\
@@ -560,7 +560,7 @@ proc roleak::hybrid::report {path corner factors inert models correlations verdi
 
 # Names of the factors at the given 1-based indices, in backquotes
 proc roleak::hybrid::Names {factors indices} {
-    return [roleak::mapping::phrase [lmap index $indices {string cat ` [lindex $factors [expr {$index - 1}]] `}]]
+    return [roleak::report::phrase [lmap index $indices {string cat ` [lindex $factors [expr {$index - 1}]] `}]]
 }
 
 proc roleak::cmd::hybrid {corner cells} {
@@ -607,7 +607,7 @@ proc roleak::cmd::hybrid {corner cells} {
     set listed [roleak::hybrid::listed $corner]
     set folder [roleak::hybrid::folder $corner]
     file mkdir $folder
-    roleak::hybrid::export $folder "Written by bin/roleak hybrid -corner $corner from [roleak::compare::revision]" \
+    roleak::hybrid::export $folder "Written by bin/roleak hybrid -corner $corner from [roleak::report::revision]" \
         $axialRuns $axialLabels $axialRecords $models $correlations $unseen $verdicts $listed
     dict for {cell states} $verdicts {
         set values [lmap index [dict keys $states] {dict get $correlations $cell $index}]
@@ -617,7 +617,7 @@ proc roleak::cmd::hybrid {corner cells} {
     }
     set sessions [list [expr {[dict size $axialPoints] * [llength $cells]}] $axialLaunched \
                       [expr {[dict size $unseenPoints] * [llength $cells]}] $unseenLaunched]
-    set report [file join $::roleak::compare::reports hybrid_$corner.md]
+    set report [file join $::roleak::report::reports hybrid_$corner.md]
     roleak::hybrid::report $report $corner $factors $inert $models $correlations $verdicts $listed $sessions $seed $unseen $refused
     puts "hybrid $corner: wrote $report and the export in $folder"
 

@@ -75,14 +75,6 @@ proc roleak::mapping::lacks {functions} {
     return $missing
 }
 
-# Join the items that a library lacks into one phrase
-proc roleak::mapping::phrase {items} {
-    if {[llength $items] < 2} {
-        return [join $items]
-    }
-    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
-}
-
 # Require a row of signoff/pending under the given key
 proc roleak::mapping::pending {key} {
     variable pending_list
@@ -180,7 +172,7 @@ proc roleak::mapping::total {counts} {
 # Write the short report of the mapping
 proc roleak::mapping::report {path corner target results reason} {
     set lines [list "# Mapping at $corner" "" \
-        "Made by `make mapping` (`bin/roleak mapping -corner $corner`) from [roleak::compare::revision]." ""]
+        "Made by `make mapping` (`bin/roleak mapping -corner $corner`) from [roleak::report::revision]." ""]
     if {$reason ne ""} {
         lappend lines "ABC cannot map to the merged library, because [string map {"the merged library" it} $reason].\
             Each design is mapped to the candidate library of the listed cells instead, and the\
@@ -216,7 +208,7 @@ proc roleak::cmd::mapping {corner cells} {
     set held [expr {[file exists $merged] ? [roleak::readback::cells_in $merged] : {}}]
     set functions [lmap cell $held {roleak::mapping::function [roleak::deck::view $corner $cell]}]
     set missing [roleak::mapping::lacks $functions]
-    set reason "the merged library lacks [roleak::mapping::phrase $missing]"
+    set reason "the merged library lacks [roleak::report::phrase $missing]"
     if {![llength $held]} {
         set reason "no cell passed the kit median, so no merged library is written"
     }
@@ -239,7 +231,7 @@ proc roleak::cmd::mapping {corner cells} {
             [file tail $target] and proved equal to its source"
         lappend results $top $counts
     }
-    set report [file join $::roleak::compare::reports mapping_$corner.md]
+    set report [file join $::roleak::report::reports mapping_$corner.md]
     roleak::mapping::report $report $corner $target $results [expr {[llength $missing] ? $reason : ""}]
     puts "mapping $corner: wrote $report"
 }

@@ -408,7 +408,7 @@ proc roleak::moments::annex {path corner made found leftOut} {
 # Write the moments report
 proc roleak::moments::report {path corner found closed second leftOut sigma} {
     set lines [list "# Moments at $corner" "" \
-        "Made by `make statistics` (`bin/roleak moments -corner $corner`) from [roleak::compare::revision]." "" \
+        "Made by `make statistics` (`bin/roleak moments -corner $corner`) from [roleak::report::revision]." "" \
         "The mean and sigma of P of every state that passed the unseen-point gate come from a product\
         quadrature of its hybrid model over the active factors, each a Gaussian of sigma [format %.4g $sigma]\
         in coded units. Each axis is split at 0, where the model has a kink, and each half is integrated\
@@ -526,11 +526,11 @@ proc roleak::cmd::moments {corner cells} {
 
     # Write the annex and the report
     set leftOut [lmap row [dict get $record left_out] {expr {[lindex $row 0] in $cells ? $row : [continue]}}]
-    set made "bin/roleak moments -corner $corner from [roleak::compare::revision]"
+    set made "bin/roleak moments -corner $corner from [roleak::report::revision]"
     set annex [file join [roleak::moments::folder $corner] annex.csv]
     roleak::moments::annex $annex $corner $made $found $leftOut
-    file copy -force $annex [file join $::roleak::compare::reports annex_$corner.csv]
-    set report [file join $::roleak::compare::reports moments_$corner.md]
+    file copy -force $annex [file join $::roleak::report::reports annex_$corner.csv]
+    set report [file join $::roleak::report::reports moments_$corner.md]
     roleak::moments::report $report $corner $found $closed $second $leftOut $sigma
     puts "moments $corner: wrote $annex, its copy in reports and $report"
 }

@@ -84,11 +84,11 @@ proc roleak::qa::summary {path corner taken results refused seconds {whole 1}} {
 
     set lines [list "# Library leakage QA at $corner" ""]
     if {$whole} {
-        lappend lines "Made by `make library-qa CORNER=$corner` from [roleak::compare::revision]\
+        lappend lines "Made by `make library-qa CORNER=$corner` from [roleak::report::revision]\
             in [format %.0f $seconds] s." "" "The run takes every cell of the shipped corner that has\
             a function, no ff, latch or statetable group, and shipped leakage."
     } else {
-        lappend lines "Made by `make library-qa CORNER=$corner CELLS=...` from [roleak::compare::revision]\
+        lappend lines "Made by `make library-qa CORNER=$corner CELLS=...` from [roleak::report::revision]\
             in [format %.0f $seconds] s, on the [llength $taken] cells named, not the whole corner."
     }
     lappend lines "" "The run writes views and the netlist with layout junction\
@@ -99,8 +99,8 @@ proc roleak::qa::summary {path corner taken results refused seconds {whole 1}} {
         "| refused | [dict size $refused] |"
     if {[llength $medians]} {
         lappend lines "" "The median of the cells' kit medians is\
-            [roleak::compare::percent [roleak::compare::median $medians]] on the layout netlist and\
-            [roleak::compare::percent [roleak::compare::median $kitMedians]] on the kit netlist."
+            [roleak::report::percent [roleak::report::median $medians]] on the layout netlist and\
+            [roleak::report::percent [roleak::report::median $kitMedians]] on the kit netlist."
     }
 
     # Bands of kit medians
@@ -122,9 +122,9 @@ proc roleak::qa::summary {path corner taken results refused seconds {whole 1}} {
     foreach row [worst $results $worst] {
         set when [expr {[dict get $row when] eq "" ? "(one state)" : "`[dict get $row when]`"}]
         lappend lines "| [dict get $row cell] | $when\
-            | [roleak::compare::scaled [dict get $row measured] 1e-12]\
-            | [roleak::compare::scaled [dict get $row shipped] 1e-12]\
-            | [roleak::compare::percent [dict get $row error]] |"
+            | [roleak::report::scaled [dict get $row measured] 1e-12]\
+            | [roleak::report::scaled [dict get $row shipped] 1e-12]\
+            | [roleak::report::percent [dict get $row error]] |"
     }
 
     # Cells that needed another solver setting
@@ -203,7 +203,7 @@ proc roleak::cmd::library-qa {corner cells} {
         set failed {}
         roleak::attempt failed $cell {
             lappend results [roleak::compare::leakage $cell \
-                                 [roleak::compare::records $corner $cell {leak kit_leak}]]
+                                 [roleak::report::records $corner $cell {leak kit_leak}]]
         }
         dict for {cell reason} $failed {
             dict set refused $cell [list compare $reason]
@@ -211,7 +211,7 @@ proc roleak::cmd::library-qa {corner cells} {
     }
 
     # Keep a run of named cells out of reports/, which holds the whole corner's summary
-    variable ::roleak::compare::reports
+    variable ::roleak::report::reports
     set folder [expr {$whole ? $reports : [roleak::build reports]}]
     set path [file join $folder library_qa_$corner.md]
     roleak::qa::summary $path $corner $cells $results $refused \

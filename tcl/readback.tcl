@@ -24,7 +24,7 @@ proc roleak::readback::files {corner cells} {
     set merged [roleak::build lib $corner ${kit}__$corner.lib]
     set passed {}
     foreach cell $cells {
-        set comparison [roleak::compare::load [roleak::build meas $corner $cell.cmp] median]
+        set comparison [roleak::report::load [roleak::build meas $corner $cell.cmp] median]
         if {[roleak::compare::passes [dict get $comparison median]]} {
             lappend passed $cell
         }
@@ -157,7 +157,7 @@ proc roleak::readback::mismatches {label cell leak reported} {
 }
 
 proc roleak::readback::leakage {corner cell} {
-    set leak [roleak::compare::load [roleak::build meas $corner $cell.leak] cell corner states]
+    set leak [roleak::report::load [roleak::build meas $corner $cell.leak] cell corner states]
     foreach state [dict get $leak states] {
         foreach key {index vector when power} {
             if {![dict exists $state $key]} {
@@ -169,7 +169,7 @@ proc roleak::readback::leakage {corner cell} {
 }
 
 proc roleak::readback::view {corner cell} {
-    return [roleak::compare::load [roleak::build views $corner $cell.dict] name inputs outputs]
+    return [roleak::report::load [roleak::build views $corner $cell.dict] name inputs outputs]
 }
 
 # Join a list of problems, keeping the message short

@@ -349,7 +349,7 @@ proc roleak::rsm::report {path corner factors inert runs sessions fits probes ha
     set full [expr {(1 << $count) + 2 * $count + 1}]
     lassign $sessions needed launched
     set lines [list "# Response surface at $corner" "" \
-        "Made by `make statistics` (`bin/roleak rsm -corner $corner`) from [roleak::compare::revision]." "" \
+        "Made by `make statistics` (`bin/roleak rsm -corner $corner`) from [roleak::report::revision]." "" \
         "The response is ln P of every state. The design is face-centred central composite over the\
         $count kept factors: the 2^($count-1) fraction whose last factor is the product of the others,\
         [expr {2 * $count}] axial runs at a coded 1 and one centre run, [llength $runs] runs. The paper\
@@ -492,7 +492,7 @@ proc roleak::cmd::rsm {corner cells} {
     set folder [roleak::rsm::folder $corner]
     file mkdir $folder
     roleak::rsm::export $folder $factors $inert $runs $fits \
-        "Written by bin/roleak rsm -corner $corner from [roleak::compare::revision]" [dict get $record powers]
+        "Written by bin/roleak rsm -corner $corner from [roleak::report::revision]" [dict get $record powers]
     dict for {cell states} $fits {
         set worst [tcl::mathfunc::max {*}[lmap {index fit} $states {dict get $fit worst}]]
         puts [format "rsm %s: %s fitted over %d states, largest residual of ln P %.3g" $corner $cell [dict size $states] $worst]
@@ -523,7 +523,7 @@ proc roleak::cmd::rsm {corner cells} {
             lappend probes $pair $probe
         }
     }
-    set report [file join $::roleak::compare::reports rsm_$corner.md]
+    set report [file join $::roleak::report::reports rsm_$corner.md]
     roleak::rsm::report $report $corner $factors $inert $runs $sessions $fits $probes $hand
     puts "rsm $corner: wrote $report and the export in $folder"
 }

@@ -130,7 +130,7 @@ proc roleak::screening::Format {value} {
 proc roleak::screening::report {path plan reach ranked sessions} {
     set corner [dict get $plan corner]
     set lines [list "# Process parameters and screening at $corner" "" \
-        "Made by `make statistics` (`bin/roleak screening -corner $corner`) from [roleak::compare::revision]." "" \
+        "Made by `make statistics` (`bin/roleak screening -corner $corner`) from [roleak::report::revision]." "" \
         "The kit's process Monte Carlo block in `continuous/models_global.spice` lists its varied\
         parameters. These [llength [dict get $plan params]] are reached by the device models of the\
         listed cells, directly or through the kit's `sw_func_*` and `sw_tox_lv` definitions. A coded\
@@ -208,7 +208,7 @@ proc roleak::cmd::screening {corner cells} {
     roleak::save_record [roleak::screening::record_path $corner] [dict create corner $corner cells $cells \
         params [dict get $plan params] ranked $ranked sessions $sessions \
         powers [roleak::screening::powers $plan $records $cells]]
-    set report [file join $::roleak::compare::reports screening_$corner.md]
+    set report [file join $::roleak::report::reports screening_$corner.md]
     roleak::screening::report $report $plan $reach $ranked $sessions
     puts "screening $corner: wrote $report"
 }

@@ -154,10 +154,10 @@ proc roleak::writer::check_header {text shipped label} {
 
 # Load what the writer needs for one cell
 proc roleak::writer::inputs {corner cell} {
-    set view [roleak::compare::load [roleak::build views $corner $cell.dict] \
+    set view [roleak::report::load [roleak::build views $corner $cell.dict] \
         name area footprint pins pg_pins]
-    set leak [roleak::compare::load [roleak::build meas $corner $cell.leak] cell corner states]
-    set cap [roleak::compare::load [roleak::build meas $corner $cell.cap] cell corner pins]
+    set leak [roleak::report::load [roleak::build meas $corner $cell.leak] cell corner states]
+    set cap [roleak::report::load [roleak::build meas $corner $cell.cap] cell corner pins]
     foreach record [list $view $leak $cap] key {name cell cell} {
         if {[dict get $record $key] ne $cell} {
             roleak::fail "a record for $cell holds [dict get $record $key]"
@@ -167,7 +167,7 @@ proc roleak::writer::inputs {corner cell} {
 }
 
 proc roleak::writer::header {corner} {
-    return [roleak::compare::load [roleak::build views $corner header.dict] \
+    return [roleak::report::load [roleak::build views $corner header.dict] \
         library text units leakage_scale capacitance_scale]
 }
 
@@ -201,17 +201,17 @@ proc roleak::cmd::merge {corner cells} {
     set kept {}
     set groups {}
     foreach cell $cells {
-        set comparison [roleak::compare::load [roleak::build meas $corner $cell.cmp] cell key median]
+        set comparison [roleak::report::load [roleak::build meas $corner $cell.cmp] cell key median]
         lassign [roleak::writer::inputs $corner $cell] view leak cap
         if {[dict get $comparison key] ne [dict get $leak key]} {
             roleak::fail "$cell: comparison at $corner is older than its leakage run; run compare again"
         }
         set median [dict get $comparison median]
         if {![roleak::compare::passes $median]} {
-            puts "merge: left out $cell (kit median [roleak::compare::percent $median] is past $limit%)"
+            puts "merge: left out $cell (kit median [roleak::report::percent $median] is past $limit%)"
             continue
         }
-        puts "merge: kept $cell (kit median [roleak::compare::percent $median])"
+        puts "merge: kept $cell (kit median [roleak::report::percent $median])"
         lappend kept $cell
         lappend groups [roleak::writer::cell_text $view $leak $cap $header]
     }

@@ -13,27 +13,6 @@ proc shipped {args} {
     lmap {when value} $args {dict create when $when value $value}
 }
 
-# Median
-test median-1 {odd count, unequal values in both orders} {
-    list [roleak::compare::median {0.5 0.1 0.3}] [roleak::compare::median {0.3 0.1 0.5}]
-} {0.3 0.3}
-
-test median-2 {even count takes the mean of the middle two, in both orders} {
-    list [roleak::compare::median {0.4 0.1 0.2 0.9}] [roleak::compare::median {0.9 0.2 0.1 0.4}]
-} {0.30000000000000004 0.30000000000000004}
-
-test median-3 {one value} {
-    roleak::compare::median {0.7}
-} 0.7
-
-test median-4 {no values fail} -body {
-    roleak::compare::median {}
-} -returnCodes error -result {median of no values}
-
-test median-5 {a value that is not a number fails} -body {
-    roleak::compare::median {0.1 {} 0.2}
-} -returnCodes error -result {median:  is not a number}
-
 # Merge gate
 test gate-1 {a kit median just inside the limit passes} {
     roleak::compare::passes [expr {([roleak::limit kit_median_pct] - 1e-6) / 100.0}]
@@ -215,31 +194,5 @@ test command-histograms {the report's header and both histogram captions name on
     list [llength $captions] [expr {[lindex $captions 1] eq $header}] [expr {[lindex $captions 3] eq $header}] \
         [file exists [file join $folder reports histograms kit_comparison_${lib_corner}_class.png]] $sums
 } -result {4 1 1 1 {4 4}}
-
-# Commit named in the reports
-test revision-reports {rewritten reports leave the commit clean, and a changed source does not} -setup {
-    set repo [scratch revision_repo]
-    file mkdir [file join $repo reports] [file join $repo tcl]
-    roleak::write_file [file join $repo reports summary.md] "old\n"
-    roleak::write_file [file join $repo tcl stage.tcl] "# stage\n"
-    exec git -C $repo init -q
-    exec git -C $repo -c user.name=roleak -c user.email=roleak@localhost add -A
-    exec git -C $repo -c user.name=roleak -c user.email=roleak@localhost commit -q -m first
-    set commit [exec git -C $repo rev-parse --short HEAD]
-} -body {
-    roleak::write_file [file join $repo reports summary.md] "new\n"
-    set clean [roleak::compare::revision $repo]
-    roleak::write_file [file join $repo tcl stage.tcl] "# stage, changed\n"
-    list [expr {$clean eq "commit $commit"}] \
-        [expr {[roleak::compare::revision $repo] eq "commit $commit with uncommitted changes"}]
-} -result {1 1}
-
-test revision-outside {a folder outside git is named as such} -setup {
-    set outside [exec mktemp -d]
-} -body {
-    roleak::compare::revision $outside
-} -cleanup {
-    file delete -force $outside
-} -result {a tree outside git}
 
 cleanupTests

@@ -8,7 +8,7 @@ set tie sky130_fd_sc_hd__conb_1
 set kapwr sky130_fd_sc_hd__lpflow_clkbufkapwr_1
 set pair {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}
 set folder [kit_build library [concat $pair [list $tie $kapwr sky130_fd_sc_hd__buf_1]] $corner]
-set ::roleak::compare::reports [file join $folder reports]
+set ::roleak::report::reports [file join $folder reports]
 
 # Run a stage and keep its answer, what it printed and the records it left
 proc stage {kind cells} {
@@ -173,10 +173,10 @@ test qa-cells {the corner's cells with a function, no state and shipped leakage}
 } -result {347 1 0 0}
 
 test qa-run {a QA run of named cells writes its summary under build, lists what it cannot take and fails} -setup {
-    set saved $::roleak::compare::reports
-    set ::roleak::compare::reports [file join $folder committed]
+    set saved $::roleak::report::reports
+    set ::roleak::report::reports [file join $folder committed]
 } -cleanup {
-    set ::roleak::compare::reports $saved
+    set ::roleak::report::reports $saved
 } -body {
     set code [catch {quietly {roleak::cmd::library-qa $corner [list $inverter sky130_fd_sc_hd__nocell_1 $tie]}} message]
     set summary [roleak::read_file [roleak::build reports library_qa_$corner.md]]

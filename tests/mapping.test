@@ -41,10 +41,6 @@ test lacks-gates {a library without an inverter or without a NAND2 or NOR2 lacks
         [roleak::mapping::lacks {}]
 } -result {{{an inverter}} {{a two-input NAND or NOR}} {{an inverter} {a two-input NAND or NOR} {three distinct gate functions}}}
 
-test phrase {the lacking items read as one phrase} -body {
-    list [roleak::mapping::phrase {a}] [roleak::mapping::phrase {a b}] [roleak::mapping::phrase {a b c}]
-} -result {a {a and b} {a, b and c}}
-
 # Pending row
 test pending-missing {a fallback without its pending row fails} -setup {
     set folder [scratch mapping_pending]
@@ -97,7 +93,7 @@ test read-missing {a Liberty file that is not there fails the check} -body {
 # The stage on three kit cells, measured here
 set realCells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1}
 set folder [kit_build mapping $realCells]
-set roleak::compare::reports [file join $folder reports]
+set roleak::report::reports [file join $folder reports]
 quietly {
     foreach stage {leakage capacitance compare liberty merge} {
         roleak::cmd::$stage tt_025C_1v80 $realCells

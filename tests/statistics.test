@@ -221,7 +221,7 @@ test points-shared {runs that differ only in inert factors share a point, simula
 # The stages on the six default cells
 set defaults [lrange [roleak::setting cells] 0 5]
 set folder [kit_build statistics $defaults]
-set roleak::compare::reports [file join $folder reports]
+set roleak::report::reports [file join $folder reports]
 quietly {roleak::cmd::leakage tt_025C_1v80 $defaults}
 
 test reader-seven {the reader keeps seven parameters for the default cells, and every one reaches} -body {

@@ -18,7 +18,7 @@ proc lib_small_build {name} {
         units {time_unit 1ns voltage_unit 1V leakage_power_unit 1nW current_unit 1mA
                pulling_resistance_unit 1kohm capacitive_load_unit {1.0 pf}} \
         leakage_scale 1e-9 capacitance_scale 1e-12]
-    set ::roleak::compare::reports [file join $folder reports]
+    set ::roleak::report::reports [file join $folder reports]
     return $folder
 }
 
