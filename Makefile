@@ -8,9 +8,10 @@ STAGE = $(ROLEAK) $(1) $(if $(CORNER),-corner $(CORNER)) $(CELLS)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views models netlists leakage capacitance compare liberty merge readback units paths mapping check reports screening rsm hybrid moments statistics library-qa test signoff clean
+.PHONY: all views models netlists leakage capacitance compare liberty merge readback units paths mapping check reports screening rsm hybrid hard-points moments statistics library-qa cost test signoff clean
 
 all: check reports statistics
+	$(ROLEAK) cost leakage capacitance paths screening rsm hybrid hard-points moments
 
 views:
 	$(call STAGE,views)
@@ -64,16 +65,25 @@ hybrid: rsm
 moments: hybrid
 	$(ROLEAK) moments -corner $(or $(CORNER),$(STATISTICS_CORNER)) $(CELLS)
 
+hard-points: screening
+	$(ROLEAK) hard-points -corner $(or $(CORNER),$(STATISTICS_CORNER)) $(CELLS)
+
 STATISTICS_BUILD = $(or $(ROLEAK_BUILD),build)
 STATISTICS_AT = $(or $(CORNER),$(STATISTICS_CORNER))
 
-statistics: moments
+statistics: moments hard-points
 	python3 check/rsm_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT)
 	python3 check/hybrid_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT) $(STATISTICS_BUILD)/hybrid/$(STATISTICS_AT)
 	python3 check/moments_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT) $(STATISTICS_BUILD)/hybrid/$(STATISTICS_AT) $(STATISTICS_BUILD)/annex/$(STATISTICS_AT)/annex.csv
+	$(ROLEAK) cost -corner $(STATISTICS_AT) screening rsm hybrid hard-points moments
 
+# Print the cost table also when cells were refused, then give the run's status
 library-qa:
-	CAPACITANCE=$(CAPACITANCE) $(ROLEAK) library-qa -corner $(or $(CORNER),tt_025C_1v80) $(CELLS)
+	CAPACITANCE=$(CAPACITANCE) $(ROLEAK) library-qa -corner $(or $(CORNER),tt_025C_1v80) $(CELLS); \
+	status=$$?; $(ROLEAK) cost -corner $(or $(CORNER),tt_025C_1v80) library-qa && exit $$status
+
+cost:
+	$(ROLEAK) cost $(if $(CORNER),-corner $(CORNER))
 
 test:
 	tclsh tests/all.tcl

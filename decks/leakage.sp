@@ -11,9 +11,12 @@
 * ngspice runs the BSIM4 load on 2 OpenMP threads unless told otherwise,
 * whatever OMP_NUM_THREADS says, and two such sessions on two cores spin for minutes.
 .option num_threads=1
-* A tighter abstol or vntol stops some states of the widest cells converging,
-* and the supply currents do not depend on either.
-.option gmin=@GMIN@ abstol=@ABSTOL@ reltol=@RELTOL@ itl1=50000
+* A tighter abstol stops some states of the widest cells converging. At the
+* default vntol of 1 uV, Newton crawls on the internal nodes of the widest cells
+* (63,000 iterations in one state of nor4b_4), so vntol is 10 uV, which moves a
+* subthreshold current by about 3e-4 of itself. itl1 bounds the direct Newton,
+* and an op that fails it goes on to gmin and source stepping.
+.option gmin=@GMIN@ abstol=@ABSTOL@ reltol=@RELTOL@ vntol=@VNTOL@ itl1=@ITL1@
 .temp @TEMPERATURE@
 
 * reference

@@ -2,7 +2,10 @@
 
 namespace eval roleak::cli {
     # Commands that take the whole library when no cell is named
-    variable whole {library-qa}
+    variable whole {library-qa cost}
+
+    # Commands that take every corner at once
+    variable once {cost}
 }
 namespace eval roleak::cmd {}
 
@@ -41,9 +44,21 @@ proc roleak::cli::main {argv} {
     if {[info commands ::roleak::cmd::$command] eq ""} {
         roleak::fail "unknown command $command\n[usage]"
     }
+    variable once
+    if {$command in $once} {
+        ::roleak::cmd::$command $corners $cells
+        return
+    }
+
+    # Book each corner's sessions to the stage, also when it fails
     foreach corner $corners {
         roleak::corner $corner
-        ::roleak::cmd::$command $corner $cells
+        roleak::cost::begin $command $corner
+        try {
+            ::roleak::cmd::$command $corner $cells
+        } finally {
+            roleak::cost::finish
+        }
     }
 }
 

@@ -186,7 +186,8 @@ proc roleak::deck::sources {bound {reference 0}} {
 # states), point (parameter values, empty for nominal) and models (runtime or kit).
 proc roleak::deck::leakage {corner cell args} {
     variable end
-    set options [dict merge {gmin 1e-18 abstol 1e-16 reltol 1e-6 name leakage states {} point {} models runtime netlist layout} $args]
+    set options [dict merge {gmin 1e-18 abstol 1e-16 reltol 1e-6 vntol 1e-5 itl1 1000 name leakage states {} point {}
+        models runtime netlist layout} $args]
     lassign [bind $corner $cell] view bound ports
     set states [dict get $options states]
     if {![llength $states]} {
@@ -226,7 +227,7 @@ proc roleak::deck::leakage {corner cell args} {
 
     set text [fill leakage [list \
         @CELL@ $cell @CORNER@ $corner @GMIN@ [dict get $options gmin] @ABSTOL@ [dict get $options abstol] \
-        @RELTOL@ [dict get $options reltol] \
+        @RELTOL@ [dict get $options reltol] @VNTOL@ [dict get $options vntol] @ITL1@ [dict get $options itl1] \
         @MODELS@ [models_line $corner [dict get $options models] [dict get $options point]] \
         @TEMPERATURE@ [dict get [roleak::corner $corner] temperature] \
         @POINT@ [point [dict get $options point]] \
@@ -282,18 +283,16 @@ proc roleak::deck::pins {view} {
 # Capacitance deck: one copy of the cell per side state of one pin, in one transient
 #
 # A session holds one pin only, because a session of every pin of a wide cell
-# (mux4_2, 192 copies) ran for minutes in gigabytes.
+# (mux4_2, 192 copies) ran for minutes in gigabytes. A part (index and size)
+# keeps that slice of the pin's side states, numbered from 0 in the deck.
 proc roleak::deck::capacitance {corner cell args} {
     variable end
     variable ramp
-    set options [dict merge {gmin 1e-18 pin {} point {} netlist layout} $args]
+    set options [dict merge {gmin 1e-18 pin {} point {} netlist layout part {}} $args]
     if {[dict size [dict get $options point]]} {
         roleak::fail "capacitance is measured at the nominal point only"
     }
     set pin [dict get $options pin]
-    if {![dict exists $options name]} {
-        dict set options name capacitance_$pin
-    }
     lassign [bind $corner $cell] view bound ports
     set low [dict get $bound VGND]
     set high [dict get $bound VPWR]
@@ -303,6 +302,21 @@ proc roleak::deck::capacitance {corner cell args} {
     }]
     if {![llength $samples]} {
         roleak::fail "$cell has no pin $pin to measure"
+    }
+
+    # Keep one part of the side states, given as its index and size
+    set suffix ""
+    if {[llength [dict get $options part]]} {
+        lassign [dict get $options part] part size
+        if {![string is integer -strict $part] || ![string is integer -strict $size] || $part < 0 || $size < 1
+            || $part * $size >= [llength $samples]} {
+            roleak::fail "$cell pin $pin has no part \"[dict get $options part]\" of its [llength $samples] side states"
+        }
+        set samples [lrange $samples [expr {$part * $size}] [expr {($part + 1) * $size - 1}]]
+        set suffix _part$part
+    }
+    if {![dict exists $options name]} {
+        dict set options name capacitance_$pin$suffix
     }
 
     # Ramp up, settle, ramp down, settle

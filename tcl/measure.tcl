@@ -15,17 +15,22 @@ namespace eval roleak::measure {
     # Applied input levels must match the state to this many volts
     variable input_volts 1e-6
 
-    # Leakage solves in turn for a cell whose session ran but failed a check.
-    # No one setting converges every cell of the library: a211oi_4 needs gmin
-    # 1e-21 in one state, and nand4_2 and o221ai_4 leave 10 fA currents that
-    # cancel only at a tighter abstol. fa_1 with the nfet Vth a coded 1 up
-    # finds no operating point in state !A&!B&!CIN until reltol is eased to
-    # 1e-5. Every solve is held to every check.
+    # Copies of the cell in one capacitance session. Each sky130 device carries
+    # its own model card, and ngspice expands a deck of 32 copies of mux4_2 in
+    # 9.6 s against 0.3 s for 4, so a pin's side states are run 4 to a session.
+    variable copies 4
+
+    # Leakage solves in turn for a cell whose session ran but failed a check,
+    # in the order of cell points rescued per CPU second in the flow's own cost
+    # tables. fa_1 and nor4b_4 find no operating point at some parameter points
+    # until reltol is eased to 1e-5. nand4_2 and o221ai_4 leave 10 fA currents
+    # that cancel only at a tighter abstol, and a211oi_4 needed gmin 1e-21 in
+    # one state. Every solve is held to every check.
     variable solves {
         {}
+        {reltol 1e-5 name leakage_reltol_1e-5}
         {abstol 1e-18 name leakage_abstol_1e-18}
         {gmin 1e-21 name leakage_gmin_1e-21}
-        {reltol 1e-5 name leakage_reltol_1e-5}
     }
 }
 namespace eval roleak::cmd {}
@@ -312,13 +317,28 @@ proc roleak::measure::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# Sessions of one cell: one for leakage, one per pin for capacitance
+# Sessions of one cell: one for leakage, one per part of each pin for capacitance
 proc roleak::measure::sessions {kind corner cell options} {
+    variable copies
     if {$kind ne "capacitance"} {
         return [list [roleak::deck::$kind $corner $cell {*}$options]]
     }
-    set pins [roleak::deck::pins [roleak::deck::view $corner $cell]]
-    return [lmap pin $pins {roleak::deck::capacitance $corner $cell {*}$options pin $pin}]
+    set view [roleak::deck::view $corner $cell]
+    set sides [dict create]
+    foreach sample [roleak::deck::samples $view] {
+        dict incr sides [dict get $sample pin]
+    }
+    set sessions {}
+    foreach pin [roleak::deck::pins $view] {
+        if {[dict get $sides $pin] <= $copies} {
+            lappend sessions [roleak::deck::capacitance $corner $cell {*}$options pin $pin]
+            continue
+        }
+        for {set part 0} {$part * $copies < [dict get $sides $pin]} {incr part} {
+            lappend sessions [roleak::deck::capacitance $corner $cell {*}$options pin $pin part [list $part $copies]]
+        }
+    }
+    return $sessions
 }
 
 # Write each cell's decks, run them together and check every result
@@ -338,6 +358,7 @@ proc roleak::measure::run {kind corner cells {options {}}} {
         }
         foreach session $own {
             dict set session check [list roleak::measure::parse_$kind $session]
+            dict set session setting [solve_name $options]
             lappend sessions $session
             lappend owners $cell
         }
@@ -414,7 +435,9 @@ proc roleak::measure::stage {kind corner cells} {
                 break
             }
             set again {}
-            foreach entry [run $kind $corner $pending [dict merge [list netlist $netlist] $solve]] {
+            set answered 0
+            set entries [run $kind $corner $pending [dict merge [list netlist $netlist] $solve]]
+            foreach entry $entries {
                 dict with entry {}
                 set path [record_path $kind $corner $cell $netlist]
                 if {$failed} {
@@ -435,7 +458,9 @@ proc roleak::measure::stage {kind corner cells} {
                           [tcl::mathop::+ {*}[lmap done $results {dict get $done seconds}]] [llength $results] \
                           [expr {$cached ? " ($cached cached)" : ""}]]
                 dict unset reasons $cell
+                incr answered
             }
+            roleak::cost::outcome [solve_name $solve] $answered [expr {[llength $entries] - $answered}]
             set pending $again
         }
         dict for {cell reason} $reasons {
@@ -456,6 +481,14 @@ proc roleak::measure::stage {kind corner cells} {
     puts [format "%s %s: %d cells in %.1f s, %d ngspice sessions run" $kind $corner [llength $cells] \
               [expr {([clock milliseconds] - $start) / 1000.0}] [roleak::runner::launched]]
     return $refused
+}
+
+# Name the setting that a solve's sessions are booked to (abstol_1e-18)
+proc roleak::measure::solve_name {solve} {
+    if {![dict exists $solve name]} {
+        return default
+    }
+    return [regsub {^leakage_} [dict get $solve name] ""]
 }
 
 # Name a leakage solve's settings (" with gmin 1e-18, abstol 1e-16")

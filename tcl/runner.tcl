@@ -4,6 +4,7 @@ package require sha256
 
 namespace eval roleak::runner {
     variable version ""
+    variable timer ""
     variable launched 0
     variable running {}
     variable done
@@ -29,6 +30,19 @@ proc roleak::runner::version {} {
         }
     }
     return $version
+}
+
+# Find GNU time, which gives each session's CPU seconds
+proc roleak::runner::timer {} {
+    variable timer
+    if {$timer eq ""} {
+        set found [auto_execok time]
+        if {$found eq "" || [catch {exec {*}$found -f %U -o /dev/null true} message]} {
+            roleak::fail "GNU time is needed to count each session's CPU seconds and is not installed"
+        }
+        set timer [lindex $found 0]
+    }
+    return $timer
 }
 
 # Hash the deck, every file it includes and the simulator version
@@ -93,7 +107,8 @@ proc roleak::runner::run {sessions} {
 #
 # A session is a dict of deck (path), files (name and path of each file the
 # deck includes) and check (a command that takes the output and fails when it
-# is incomplete). A result adds key, folder, output, seconds, cached, status
+# is incomplete) and may name the setting (solve) that its cost is booked to.
+# A result adds key, folder, output, seconds, cpu, cached, status
 # (how ngspice ended, empty for exit 0) and error, which names the deck and the
 # cause of a failed session and is empty otherwise. A failed session has no
 # output.
@@ -116,14 +131,16 @@ proc roleak::runner::run_each {sessions} {
         } elseif {[lindex $stored 0] eq "changed"} {
             lappend changed $folder
         } else {
-            lassign $stored text seconds
+            lassign $stored text seconds cpu
             if {![catch {check $session $text} message]} {
                 dict set result output $text
                 dict set result seconds $seconds
+                dict set result cpu $cpu
                 dict set result cached 1
             } elseif {[file exists [file join $folder failed]]} {
                 dict set result error $message
                 dict set result seconds $seconds
+                dict set result cpu $cpu
                 dict set result cached 1
             } else {
                 # Run a result again that ngspice wrote as it stands but that
@@ -144,19 +161,26 @@ proc roleak::runner::run_each {sessions} {
     set running {}
     set total [llength $queue]
     set finished 0
+    set untimed {}
     while {[llength $queue] || [dict size $running]} {
         while {[llength $queue] && [dict size $running] < $workers} {
             set queue [lassign $queue index]
             Start [Idle $workers] $index [lindex $sessions $index]
         }
         vwait [namespace current]::done
-        lassign $done index output seconds status
+        lassign $done index output seconds status cpu
         set session [lindex $sessions $index]
+        set timed [expr {[llength $cpu] == 1}]
+        if {!$timed} {
+            lappend untimed "[dict get $session deck]: [lindex $cpu 1]"
+            set cpu 0.0
+        }
         set result [lindex $results $index]
         incr finished
-        puts [format "ngspice: %s done in %.1f s (%d of %d)" [Label [dict get $session deck]] \
-                  $seconds $finished $total]
+        puts [format "ngspice: %s done in %.1f s, %.1f s CPU (%d of %d)" [Label [dict get $session deck]] \
+                  $seconds $cpu $finished $total]
         dict set result status $status
+        dict set result cpu $cpu
         if {$status ne ""} {
             dict set result error "[dict get $session deck]: ngspice failed ($status)[Cause $output]"
         } elseif {[catch {check $session $output} message]} {
@@ -165,15 +189,27 @@ proc roleak::runner::run_each {sessions} {
             # Keep the output of a session that ran to its end marker but failed
             # its check, because ngspice gives the same deck the same answer and
             # a later run can go straight to the next solve
-            if {[regexp -line "^$::roleak::deck::end\$" $output]} {
-                Store [dict get $result folder] [dict get $session deck] $output $seconds 1
+            if {$timed && [regexp -line "^$::roleak::deck::end\$" $output]} {
+                Store [dict get $result folder] [dict get $session deck] $output $seconds $cpu 1
             }
         } else {
-            Store [dict get $result folder] [dict get $session deck] $output $seconds
+            if {$timed} {
+                Store [dict get $result folder] [dict get $session deck] $output $seconds $cpu
+            }
             dict set result output $output
         }
         dict set result seconds $seconds
         lset results $index $result
+    }
+
+    # Fail once every worker is done, so no ngspice is left running
+    if {[llength $untimed]} {
+        roleak::fail "[llength $untimed] sessions have no CPU seconds:\n[join $untimed \n]"
+    }
+
+    # Book every session, cached or run, to its setting
+    foreach session $sessions result $results {
+        roleak::cost::book [expr {[dict exists $session setting] ? [dict get $session setting] : "default"}] $result
     }
     return $results
 }
@@ -220,12 +256,13 @@ proc roleak::runner::Start {worker index session} {
     # writes notes such as "Starting dynamic gmin stepping" to stderr in the
     # middle of a printed line
     set errors [file join $folder stderr.txt]
-    set command [list env -C $folder OMP_NUM_THREADS=1 ngspice -b deck.sp 2> $errors]
+    set command [list env -C $folder OMP_NUM_THREADS=1 [timer] -f "%U %S" -o cpu.txt \
+                     ngspice -b deck.sp 2> $errors]
     set channel [open |$command r]
     fconfigure $channel -blocking 0 -translation lf
     incr launched
     dict set running $channel [dict create worker $worker index $index output "" \
-                                   errors $errors start [clock milliseconds]]
+                                   errors $errors cpu [file join $folder cpu.txt] start [clock milliseconds]]
     fileevent $channel readable [list [namespace current]::Read $channel]
 }
 
@@ -259,23 +296,50 @@ proc roleak::runner::Read {channel} {
         }
     }
     set seconds [expr {([clock milliseconds] - [dict get $entry start]) / 1000.0}]
-    set done [list [dict get $entry index] $output $seconds $status]
+    if {[catch {Cpu [dict get $entry cpu]} cpu]} {
+        set cpu [list "" $cpu]
+    } else {
+        lassign $cpu cpu killed
+        if {$killed ne ""} {
+            set status $killed
+        }
+    }
+    set done [list [dict get $entry index] $output $seconds $status $cpu]
+}
+
+# User and system seconds that GNU time wrote, and the signal that killed
+# ngspice if one did, since time then exits with 128 plus the signal
+proc roleak::runner::Cpu {path} {
+    if {[catch {roleak::read_file $path} text]} {
+        roleak::fail "GNU time left no CPU seconds in $path"
+    }
+    set lines [split [string trim $text] \n]
+    if {![regexp {^([0-9.]+) ([0-9.]+)$} [lindex $lines end] -> user system]} {
+        roleak::fail "$path: \"[lindex $lines end]\" is not user and system seconds"
+    }
+    set killed ""
+    if {[regexp -line {^Command terminated by signal (\d+)$} $text -> signal]} {
+        set killed "killed by signal $signal"
+    }
+    return [list [expr {$user + $system}] $killed]
 }
 
 # Read a stored result: empty when there is none, "changed" when its
 # output no longer has the checksum it was stored with or was stored under
-# another key, else the output and its seconds
+# another key, else the output, its seconds and its CPU seconds
 proc roleak::runner::Stored {folder} {
     set output [file join $folder output.txt]
     set checksum [file join $folder checksum]
     if {![file exists $output] || ![file exists $checksum]
-        || [catch {roleak::read_file [file join $folder seconds]} seconds]} {
+        || [catch {roleak::read_file [file join $folder seconds]} seconds]
+        || [catch {roleak::read_file [file join $folder cpu]} cpu]
+        || ![string is double -strict [string trim $cpu]]} {
         return ""
     }
     if {[string trim [roleak::read_file $checksum]] ne "[file tail $folder] [Checksum $output]"} {
         return changed
     }
-    return [list [roleak::read_file $output] [string trim $seconds]]
+    return [list [roleak::read_file $output] [string trim $seconds] [string trim $cpu]]
 }
 
 # CRC-32 of a file's bytes, because reading it as text folds the carriage
@@ -292,11 +356,12 @@ proc roleak::runner::Checksum {path} {
 # A failed result is marked so, and a later run answers it with its check's
 # message again rather than with a measurement. The checksum is a CRC-32,
 # because SHA-256 in Tcl takes half a second on a large output.
-proc roleak::runner::Store {folder deck output seconds {failed 0}} {
+proc roleak::runner::Store {folder deck output seconds cpu {failed 0}} {
     file mkdir $folder
     file delete [file join $folder checksum]
     file copy -force $deck [file join $folder deck.sp]
     roleak::write_file [file join $folder seconds] $seconds\n
+    roleak::write_file [file join $folder cpu] $cpu\n
     if {$failed} {
         roleak::write_file [file join $folder failed] "the check failed\n"
     } else {

@@ -16,7 +16,7 @@ test fill-unfilled {a template with a placeholder left fails} -body {
 } -returnCodes error -match glob -result {*leakage.sp: placeholder @CORNER@ is not filled}
 
 test fill-last {a template missing only its end marker fails} -body {
-    roleak::deck::fill leakage {@CELL@ c @CORNER@ k @GMIN@ 1 @ABSTOL@ 1 @RELTOL@ 1 @MODELS@ m @TEMPERATURE@ 25 @POINT@ p
+    roleak::deck::fill leakage {@CELL@ c @CORNER@ k @GMIN@ 1 @ABSTOL@ 1 @RELTOL@ 1 @VNTOL@ 1 @ITL1@ 1 @MODELS@ m @TEMPERATURE@ 25 @POINT@ p
         @SUPPLIES@ s @INPUTS@ i @INSTANCE@ x @STATES@ op}
 } -returnCodes error -match glob -result {*placeholder @END@ is not filled}
 
@@ -25,9 +25,9 @@ test fill-missing-template {a template that does not exist fails} -body {
 } -returnCodes error -match glob -result {cannot read */decks/no_such_deck.sp}
 
 # Leakage deck
-test leakage-options {the leakage deck sets gmin 1e-18 and switches off the transient fallback} -body {
+test leakage-options {the leakage deck sets gmin 1e-18, vntol 10 uV and the Newton bound, and switches off the transient fallback} -body {
     set text [deck_text [roleak::deck::leakage $corner $ebufn]]
-    list [regexp -line {^\.option gmin=1e-18 abstol=1e-16 reltol=1e-6 itl1=50000$} $text] \
+    list [regexp -line {^\.option gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-5 itl1=1000$} $text] \
         [regexp -line {^optran 1 1 1 0 0 0$} $text] [regexp -line {^\.include models\.spice$} $text]
 } -result {1 1 1}
 
@@ -165,6 +165,34 @@ test capacitance-pin {a capacitance deck holds the side states of one pin and sa
     list [file tail [dict get $session deck]] [llength [dict get $session samples]] \
         [regexp -all -line {^Xcell} $text] [regexp -line {^save i\(vramp0\) i\(vramp1\)$} $text]
 } -result {capacitance_Z.sp 2 2 1}
+
+test capacitance-part {a part of a pin keeps its slice of the side states, numbered from 0} -body {
+    set session [roleak::deck::capacitance $corner $ebufn pin Z part {1 1}]
+    set text [deck_text $session]
+    list [file tail [dict get $session deck]] [dict get $session samples] \
+        [regexp -all -line {^Xcell} $text] [regexp -line {^save i\(vramp0\)$} $text]
+} -result {capacitance_Z_part1.sp {{pin Z side {A 1 TE_B 1}}} 1 1}
+
+test capacitance-part-past {a part just past the pin's last side state fails} -body {
+    roleak::deck::capacitance $corner $ebufn pin Z part {2 1}
+} -returnCodes error -result {sky130_fd_sc_hd__ebufn_8 pin Z has no part "2 1" of its 2 side states}
+
+test capacitance-part-garbled {a part that is not an index and a size fails} -body {
+    roleak::deck::capacitance $corner $ebufn pin Z part {0 0}
+} -returnCodes error -result {sky130_fd_sc_hd__ebufn_8 pin Z has no part "0 0" of its 2 side states}
+
+test capacitance-sessions-split {a pin with more side states than copies is split into parts, others are not} -setup {
+    set kept $roleak::measure::copies
+    set roleak::measure::copies 1
+} -body {
+    lmap session [roleak::measure::sessions capacitance $corner $ebufn {}] {file tail [dict get $session deck]}
+} -cleanup {
+    set roleak::measure::copies $kept
+} -result {capacitance_A_part0.sp capacitance_A_part1.sp capacitance_TE_B_part0.sp capacitance_TE_B_part1.sp capacitance_Z_part0.sp capacitance_Z_part1.sp}
+
+test capacitance-sessions-whole {a pin with no more side states than copies keeps one session} -body {
+    lmap session [roleak::measure::sessions capacitance $corner $ebufn {}] {file tail [dict get $session deck]}
+} -result {capacitance_A.sp capacitance_TE_B.sp capacitance_Z.sp}
 
 test capacitance-no-pin {a capacitance deck for a pin that is not measured fails} -body {
     roleak::deck::capacitance $corner $ebufn pin VPWR

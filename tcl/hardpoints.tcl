@@ -1,0 +1,131 @@
+# Hard points of the leakage solver
+
+namespace eval roleak::hardpoints {
+    variable cases [file join [roleak::home] tests cases hard_points.txt]
+    variable pending_list [file join [roleak::home] signoff pending]
+}
+namespace eval roleak::cmd {}
+
+# Read the case file: one label and its coded factor values a line
+proc roleak::hardpoints::read_cases {path factors} {
+    set points [dict create]
+    set number 0
+    foreach line [split [roleak::read_file $path] \n] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {[catch {lassign $line label coded; dict size $coded}] || [llength $line] != 2} {
+            roleak::fail "$path:$number: not a label and a list of factors and coded values"
+        }
+        if {[dict exists $points $label]} {
+            roleak::fail "$path:$number: point $label appears twice"
+        }
+        dict for {name x} $coded {
+            if {$name ni $factors} {
+                roleak::fail "$path:$number: $name is not one of the screened factors"
+            }
+            if {![string is double -strict $x]} {
+                roleak::fail "$path:$number: $name has coded value \"$x\""
+            }
+        }
+        dict set points $label $coded
+    }
+    if {![dict size $points]} {
+        roleak::fail "$path holds no point"
+    }
+    return $points
+}
+
+# Cell points that the pending list names, with their reasons
+proc roleak::hardpoints::listed {corner} {
+    variable pending_list
+    set found [dict create]
+    set number 0
+    foreach line [split [roleak::read_file $pending_list] \n] {
+        incr number
+        if {![regexp {^spec:solver:(\S*)(.*)$} $line -> key reason]} {
+            continue
+        }
+        if {![regexp {^([^/\s]+)/([^/\s]+)/([^/\s]+)$} $key -> cell label rowCorner]} {
+            roleak::fail "$pending_list:$number: spec:solver:$key is not spec:solver:CELL/POINT/CORNER"
+        }
+        if {$rowCorner eq $corner} {
+            dict set found [list $label $cell] [string trim $reason]
+        }
+    }
+    return $found
+}
+
+# Compare the unanswered cell points with the pending list, both ways
+proc roleak::hardpoints::reconcile {corner failures listed} {
+    set problems {}
+    foreach {pair reason} $failures {
+        lassign $pair label cell
+        if {![dict exists $listed $pair]} {
+            lappend problems "$cell at point $label has no answer, and no spec:solver:$cell/$label/$corner row lists it: $reason"
+        }
+    }
+    dict for {pair reason} $listed {
+        if {![dict exists [dict create {*}$failures] $pair]} {
+            lassign $pair label cell
+            lappend problems "spec:solver:$cell/$label/$corner is listed, but a setting answered it"
+        }
+    }
+    return $problems
+}
+
+# Write the report: per point and cell the setting that answered
+proc roleak::hardpoints::report {path corner factors cases cells records failures} {
+    set lines [list "# Hard points of the leakage solver at $corner" "" \
+        "Every cell is solved at each point of tests/cases/hard_points.txt, which its generator\
+        tests/cases/hard_points.tcl writes, with the leakage stage's settings in turn. A cell point is\
+        answered when a setting gives a session that passes every check of the leakage stage. This report\
+        was written by bin/roleak hard-points -corner $corner from [roleak::report::revision]." "" \
+        "| Point | [join [lmap name $factors {string cat `$name`}] { | }] |" \
+        "|[string repeat ---| [expr {[llength $factors] + 1}]]"]
+    dict for {label coded} $cases {
+        lappend lines "| $label | [join [lmap name $factors {
+            expr {[dict exists $coded $name] ? [dict get $coded $name] : 0}
+        }] { | }] |"
+    }
+    lappend lines "" "| Point | [join [lmap cell $cells {string map {sky130_fd_sc_hd__ ""} $cell}] { | }] |" \
+        "|[string repeat ---| [expr {[llength $cells] + 1}]]"
+    set unanswered [dict create {*}$failures]
+    set counts [dict create]
+    dict for {label coded} $cases {
+        set row [list $label]
+        foreach cell $cells {
+            if {[dict exists $unanswered [list $label $cell]]} {
+                set setting "no answer"
+            } else {
+                set setting [dict get $records $label $cell setting]
+            }
+            dict incr counts $setting
+            lappend row $setting
+        }
+        lappend lines "| [join $row { | }] |"
+    }
+    lappend lines "" "| Setting | Cell points |" "|---|---|"
+    dict for {setting count} $counts {
+        lappend lines "| $setting | $count |"
+    }
+    roleak::write_file $path [join $lines \n]\n
+    return $counts
+}
+
+proc roleak::cmd::hard-points {corner cells} {
+    lassign [roleak::rsm::setup $corner $cells] record factors inert plan
+    set cases [roleak::hardpoints::read_cases $roleak::hardpoints::cases $factors]
+    set points [dict map {label coded} $cases {roleak::params::point $plan $coded}]
+    lassign [roleak::points::attempt $corner $cells $points] records failures
+    set path [file join $::roleak::report::reports hard_points_$corner.md]
+    set counts [roleak::hardpoints::report $path $corner $factors $cases $cells $records $failures]
+    puts "hard-points $corner: [dict size $cases] points, [join [lmap {setting count} $counts {string cat "$count by $setting"}] {, }], wrote $path"
+
+    # Hold the unanswered cell points to the pending list
+    set problems [roleak::hardpoints::reconcile $corner $failures [roleak::hardpoints::listed $corner]]
+    if {[llength $problems]} {
+        roleak::fail "hard-points $corner: the solver and the pending list disagree:\n[join $problems \n]"
+    }
+}
