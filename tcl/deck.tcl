@@ -186,7 +186,7 @@ proc roleak::deck::sources {bound {reference 0}} {
 # states), point (parameter values, empty for nominal) and models (runtime or kit).
 proc roleak::deck::leakage {corner cell args} {
     variable end
-    set options [dict merge {gmin 1e-18 abstol 1e-16 reltol 1e-6 vntol 1e-5 itl1 1000 name leakage states {} point {}
+    set options [dict merge {gmin 1e-18 abstol 1e-16 reltol 1e-6 vntol 1e-5 itl1 5000 name leakage states {} point {}
         models runtime netlist layout} $args]
     lassign [bind $corner $cell] view bound ports
     set states [dict get $options states]

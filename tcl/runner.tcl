@@ -179,6 +179,13 @@ proc roleak::runner::run_each {sessions} {
         incr finished
         puts [format "ngspice: %s done in %.1f s, %.1f s CPU (%d of %d)" [Label [dict get $session deck]] \
                   $seconds $cpu $finished $total]
+        # Take an exit status of 1 as a clean end when the deck printed its end
+        # marker and ngspice then complained only that no plot was left, which
+        # it does in batch mode when the deck's last analysis failed
+        if {$status eq "exit status 1" && [regexp -line "^$::roleak::deck::end\$" $output]
+            && [regexp {no simulations run} $output]} {
+            set status ""
+        }
         dict set result status $status
         dict set result cpu $cpu
         if {$status ne ""} {

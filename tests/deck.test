@@ -27,7 +27,7 @@ test fill-missing-template {a template that does not exist fails} -body {
 # Leakage deck
 test leakage-options {the leakage deck sets gmin 1e-18, vntol 10 uV and the Newton bound, and switches off the transient fallback} -body {
     set text [deck_text [roleak::deck::leakage $corner $ebufn]]
-    list [regexp -line {^\.option gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-5 itl1=1000$} $text] \
+    list [regexp -line {^\.option gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-5 itl1=5000$} $text] \
         [regexp -line {^optran 1 1 1 0 0 0$} $text] [regexp -line {^\.include models\.spice$} $text]
 } -result {1 1 1}
 

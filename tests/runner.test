@@ -107,6 +107,12 @@ test run-exit {a failed ngspice exit names its deck and ngspice's complaint} -bo
     roleak::runner::run [list [tiny_session [tiny_deck broken 1 ".include no_such_file.spice"]]]
 } -returnCodes error -match glob -result {*/decks/broken.sp: ngspice failed (exit status 1): *no_such_file.spice*}
 
+test run-last-op-failed {a deck whose last op fails reaches its end and fails its check, not as a crash} -body {
+    set deck [tiny_deck last_op_failed 1 "V2 a 0 2"]
+    set result [lindex [roleak::runner::run_each [list [tiny_session $deck]]] 0]
+    list [dict get $result status] [string match "*/last_op_failed.sp: an operating point did not converge*" [dict get $result error]]
+} -result {{} 1}
+
 test run-incomplete {an output that its check refuses names the deck and is not stored} -body {
     set deck [tiny_deck noend 1]
     roleak::write_file $deck [string map {"echo roleak-end\n" ""} [roleak::read_file $deck]]
