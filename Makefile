@@ -11,7 +11,7 @@ export OMP_NUM_THREADS = 1
 .PHONY: all views models netlists leakage capacitance compare liberty merge readback units paths mapping check reports screening rsm hybrid hard-points moments statistics library-qa cost test signoff clean
 
 all: check reports statistics
-	$(ROLEAK) cost leakage capacitance paths screening rsm hybrid hard-points moments
+	$(ROLEAK) cost leakage capacitance paths screening rsm hybrid hard-points
 
 views:
 	$(call STAGE,views)
@@ -75,7 +75,7 @@ statistics: moments hard-points
 	python3 check/rsm_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT)
 	python3 check/hybrid_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT) $(STATISTICS_BUILD)/hybrid/$(STATISTICS_AT)
 	python3 check/moments_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT) $(STATISTICS_BUILD)/hybrid/$(STATISTICS_AT) $(STATISTICS_BUILD)/annex/$(STATISTICS_AT)/annex.csv
-	$(ROLEAK) cost -corner $(STATISTICS_AT) screening rsm hybrid hard-points moments
+	$(ROLEAK) cost -corner $(STATISTICS_AT) screening rsm hybrid hard-points
 
 # Print the cost table also when cells were refused, then give the run's status
 library-qa:

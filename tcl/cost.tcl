@@ -12,7 +12,7 @@ namespace eval roleak::cost {
     variable columns {setting started cached cpu stored answered failed}
 
     # Stages that run ngspice, in flow order
-    variable stages {leakage capacitance paths screening rsm hybrid moments library-qa}
+    variable stages {leakage capacitance paths screening rsm hybrid hard-points library-qa}
 }
 namespace eval roleak::cmd {}
 
@@ -158,12 +158,16 @@ proc roleak::cost::table {corners stages} {
         }
     }
     dict with sums {}
-    set whole [expr {$run + $stored}]
-    set again [expr {$runAgain + $storedAgain}]
-    lappend lines [format "ngspice CPU %.1f s run now and %.1f s stored in the cache; further solves %.1f s (%s of %.1f s)" \
-                       $run $stored $again \
-                       [expr {$whole > 0 ? [format %.2f%% [expr {100.0 * $again / $whole}]] : "none"}] $whole]
+    lappend lines [format "ngspice CPU %.1f s run now, further solves %.1f s of it (%s); cached sessions took %.1f s, further solves %.1f s of it (%s)" \
+                       $run $runAgain [Share $runAgain $run] $stored $storedAgain [Share $storedAgain $stored]]
     return [join $lines \n]
+}
+
+proc roleak::cost::Share {part whole} {
+    if {$whole <= 0} {
+        return "none run"
+    }
+    return [format %.2f%% [expr {100.0 * $part / $whole}]]
 }
 
 # Print the cost table of the stages named, or of every stage with a cost file

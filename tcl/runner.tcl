@@ -179,11 +179,7 @@ proc roleak::runner::run_each {sessions} {
         incr finished
         puts [format "ngspice: %s done in %.1f s, %.1f s CPU (%d of %d)" [Label [dict get $session deck]] \
                   $seconds $cpu $finished $total]
-        # Take an exit status of 1 as a clean end when the deck printed its end
-        # marker and ngspice then complained only that no plot was left, which
-        # it does in batch mode when the deck's last analysis failed
-        if {$status eq "exit status 1" && [regexp -line "^$::roleak::deck::end\$" $output]
-            && [regexp {no simulations run} $output]} {
+        if {$status eq "exit status 1" && [Finished $output]} {
             set status ""
         }
         dict set result status $status
@@ -219,6 +215,26 @@ proc roleak::runner::run_each {sessions} {
         roleak::cost::book [expr {[dict exists $session setting] ? [dict get $session setting] : "default"}] $result
     }
     return $results
+}
+
+# Whether an exit status of 1 only reports a failed last analysis
+#
+# In batch mode ngspice exits with 1 when the deck's last analysis failed and
+# no plot is left. Such a deck printed its end marker and no error but the
+# failed op and the missing plot, and its check decides, so that the next
+# setting can solve it. Any other error, a model's among them, stays a crash.
+proc roleak::runner::Finished {output} {
+    if {![regexp -line "^$::roleak::deck::end\$" $output] || ![regexp {no simulations run} $output]} {
+        return 0
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {error} $line]
+            && ![regexp {^Error: (The operating point could not be simulated successfully\.|incomplete or empty netlist)$} \
+                     [string trim $line]]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # First line of a failed session's output that says what went wrong

@@ -52,10 +52,17 @@ test finish-empty {a stage that ran no session writes no file} -body {
     list [roleak::cost::finish] [file exists [roleak::build cost tt_025C_1v80 compare.tsv]]
 } -result {{} 0}
 
-test table-share {further solves are the later settings' seconds over all seconds} -body {
+test table-share {further solves are the later settings' seconds over the seconds run, and apart over those cached} -body {
     two_stages
     lindex [split [roleak::cost::table tt_025C_1v80 {leakage hybrid}] \n] end
-} -result {ngspice CPU 56.0 s run now and 4.0 s stored in the cache; further solves 15.0 s (25.00% of 60.0 s)}
+} -result {ngspice CPU 56.0 s run now, further solves 15.0 s of it (26.79%); cached sessions took 4.0 s, further solves 0.0 s of it (0.00%)}
+
+test table-share-cached {a stage whose later setting was cached counts those seconds apart} -body {
+    file delete -force [roleak::build cost]
+    cost_file tt_025C_1v80 rsm [concat [header rsm tt_025C_1v80] [list \
+        "default\t0\t10\t0.000\t30.000\t10\t1" "reltol_1e-5\t0\t1\t0.000\t6.000\t1\t0"]]
+    lindex [split [roleak::cost::table tt_025C_1v80 rsm] \n] end
+} -result {ngspice CPU 0.0 s run now, further solves 0.0 s of it (none run); cached sessions took 36.0 s, further solves 6.0 s of it (16.67%)}
 
 test table-rows {the first setting shows no rescue and later ones their answered count} -body {
     two_stages

@@ -68,7 +68,7 @@ test kapwr-bound {a cell with KAPWR is bound like the others and its power count
 } -result {0 sky130_fd_sc_hd__lpflow_clkbufkapwr_1 {KAPWR VGND VNB VPB VPWR} 1 1}
 
 # Solver settings
-test second-solve {a cell that fails a check with the first setting is solved again and says with what} -body {
+test first-solve-wide {nand4_2 and a211oi_4, which once needed a tighter abstol and a smaller gmin, pass with the first setting} -body {
     set cells {sky130_fd_sc_hd__nand4_2 sky130_fd_sc_hd__a211oi_4}
     quietly {
         roleak::cmd::views $corner $cells
@@ -80,7 +80,21 @@ test second-solve {a cell that fails a check with the first setting is solved ag
         list [dict get [roleak::load_record [roleak::measure::record_path leakage $corner $cell]] solve] \
             [dict get [roleak::load_record [roleak::measure::record_path leakage $corner $cell kit]] solve]
     }]
-} -result {0 {sky130_fd_sc_hd__nand4_2 sky130_fd_sc_hd__a211oi_4} {{{abstol 1e-18} {}} {{gmin 1e-21} {}}}}
+} -result {0 {sky130_fd_sc_hd__nand4_2 sky130_fd_sc_hd__a211oi_4} {{{} {}} {{} {}}}}
+
+test second-solve {a cell whose first setting gives up within its one Newton iteration is solved again and says with what} -setup {
+    set kept $roleak::measure::solves
+    set roleak::measure::solves {{itl1 1} {abstol 1e-17 name leakage_abstol_1e-17}}
+} -body {
+    roleak::cost::begin leakage $corner
+    lassign [stage leakage [list sky130_fd_sc_hd__nand2_1]] code message written
+    set rows $roleak::cost::rows
+    list $code $written [dict get [roleak::load_record [roleak::measure::record_path leakage $corner sky130_fd_sc_hd__nand2_1]] solve] \
+        [dict get $rows default failed] [dict get $rows abstol_1e-17 answered] \
+        [regexp {sky130_fd_sc_hd__nand2_1 on the layout netlist with gmin 1e-18, abstol 1e-17, reltol 1e-6} $::quiet_output]
+} -cleanup {
+    set roleak::measure::solves $kept
+} -result {0 sky130_fd_sc_hd__nand2_1 {abstol 1e-17} 2 2 1}
 
 # A cell with no input
 test tie-one-state {conb_1 has one state, its outputs are held to their functions and, drawing no current, it is refused} -body {

@@ -107,11 +107,24 @@ test run-exit {a failed ngspice exit names its deck and ngspice's complaint} -bo
     roleak::runner::run [list [tiny_session [tiny_deck broken 1 ".include no_such_file.spice"]]]
 } -returnCodes error -match glob -result {*/decks/broken.sp: ngspice failed (exit status 1): *no_such_file.spice*}
 
+# Write a deck whose only op fails on a loop of two sources, with the transient fallback off
+proc failing_deck {name extra} {
+    set path [file join $::folder decks $name.sp]
+    roleak::write_file $path [join [list "* Runner test $name" "V1 a 0 1" "V2 a 0 2" "R1 a 0 1k" {*}$extra \
+        ".control" "optran 1 1 1 0 0 0" "op" "echo roleak-sample 0" "print v(a)" "destroy all" \
+        "echo roleak-end" ".endc" ".end"] \n]\n
+    return $path
+}
+
 test run-last-op-failed {a deck whose last op fails reaches its end and fails its check, not as a crash} -body {
-    set deck [tiny_deck last_op_failed 1 "V2 a 0 2"]
-    set result [lindex [roleak::runner::run_each [list [tiny_session $deck]]] 0]
+    set result [lindex [roleak::runner::run_each [list [tiny_session [failing_deck last_op_failed {}]]]] 0]
     list [dict get $result status] [string match "*/last_op_failed.sp: an operating point did not converge*" [dict get $result error]]
 } -result {{} 1}
+
+test run-last-op-error {a deck whose last op fails after another error stays a crash} -body {
+    set result [lindex [roleak::runner::run_each [list [tiny_session [failing_deck last_op_error {"X1 a b nothing"}]]]] 0]
+    list [dict get $result status] [string match "*/last_op_error.sp: ngspice failed (exit status 1)*" [dict get $result error]]
+} -result {{exit status 1} 1}
 
 test run-incomplete {an output that its check refuses names the deck and is not stored} -body {
     set deck [tiny_deck noend 1]

@@ -243,6 +243,38 @@ test screening-active {the default cells have four active parameters of the six 
     list [llength $active] [llength [lsearch -all -index 1 [lmap row $ranked {list x [dict get $row kept]}] 1]]
 } -result {4 6}
 
+# Solver ladder at the hard points
+proc hard_point {label} {
+    set plan [roleak::params::plan tt_025C_1v80 $::defaults]
+    lassign [roleak::rsm::factors tt_025C_1v80] record factors
+    set cases [roleak::hardpoints::read_cases $roleak::hardpoints::cases $factors]
+    dict create $label [roleak::params::point $plan [dict get $cases $label]]
+}
+
+test solver-rescue {nor4b_4 at corner_mmmm fails the first setting and reltol 1e-5 answers it} -body {
+    roleak::cost::begin solver tt_025C_1v80
+    quietly {lassign [roleak::points::attempt tt_025C_1v80 {sky130_fd_sc_hd__nor4b_4} [hard_point corner_mmmm]] records failures}
+    set rows $roleak::cost::rows
+    list [dict get $records corner_mmmm sky130_fd_sc_hd__nor4b_4 setting] $failures \
+        [dict get $rows default answered] [dict get $rows default failed] \
+        [dict get $rows reltol_1e-5 answered] [dict exists $rows abstol_1e-18]
+} -result {reltol_1e-5 {} 0 1 1 0}
+
+test solver-gives-up {a ladder whose every setting allows one Newton iteration gives up and names the point} -setup {
+    set kept $roleak::measure::solves
+    set roleak::measure::solves {{itl1 1} {itl1 1 reltol 1e-5 name leakage_tight_reltol}}
+} -body {
+    set code [catch {quietly {roleak::points::leakage tt_025C_1v80 {sky130_fd_sc_hd__ebufn_8} [hard_point seed14_unseen_13]}} message]
+    list $code [string match "leakage failed at 1 cell points:\nsky130_fd_sc_hd__ebufn_8 at point seed14_unseen_13: */leakage_tight_reltol_seed14_unseen_13.sp: an operating point did not converge*" $message]
+} -cleanup {
+    set roleak::measure::solves $kept
+} -result {1 1}
+
+test solver-count {the same point with the deck's own count is answered by the first setting} -body {
+    quietly {lassign [roleak::points::attempt tt_025C_1v80 {sky130_fd_sc_hd__ebufn_8} [hard_point seed14_unseen_13]] records failures}
+    list [dict get $records seed14_unseen_13 sky130_fd_sc_hd__ebufn_8 setting] $failures
+} -result {default {}}
+
 test planted-reach {steps 1.5 times too large in a copy of the plan miss the reach test} -body {
     set plan [roleak::params::plan tt_025C_1v80 $defaults]
     set params [lmap param [dict get $plan params] {

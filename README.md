@@ -71,7 +71,7 @@ yet, each with its reason and measured figure.
 | Run-time models | `bin/roleak models` | `build/models/CORNER.spice` |
 | Netlists | `bin/roleak netlists` | `build/netlists/CELL.spice`, the kit subckt with each device's `ad`, `as`, `pd` and `ps` from the layout |
 | Leakage | `bin/roleak leakage` | `build/meas/CORNER/CELL.leak`, and under `kit/` the same for the kit's own netlist |
-| Capacitance | `bin/roleak capacitance` | `build/meas/CORNER/CELL.cap`, one ngspice session a pin, and under `kit/` the same |
+| Capacitance | `bin/roleak capacitance` | `build/meas/CORNER/CELL.cap`, one ngspice session for every four side states of a pin, and under `kit/` the same |
 | Kit comparison | `bin/roleak compare` | `reports/kit_comparison_CORNER.csv` and `.md`, with histograms of the state error per class and per cell in `reports/histograms/` |
 | Liberty writer | `bin/roleak liberty` | `build/cells/CORNER/CELL.lib` |
 | Merge | `bin/roleak merge` | `build/lib/CORNER/sky130_fd_sc_hd__CORNER.lib` |
@@ -85,6 +85,43 @@ specification's limits are in `config/limits.tcl`, which is locked.
 
 Stages run their ngspice sessions on as many workers as `nproc` gives, or `ROLEAK_JOBS`, each
 session on one thread.
+
+## Solver settings and cost
+
+Every leakage deck solves each state with `vntol` at 10 uV and the direct Newton bounded at 5000
+iterations (`itl1`), then with gmin and source stepping, and never with the transient fallback. At
+ngspice's default `vntol` of 1 uV the widest cells crawl (one state of nor4b_4 took 63,000
+iterations), and the looser tolerance moves a subthreshold current by about 3e-4 of itself. A
+session that runs to its end but fails a check is solved again with the next setting of the
+ladder in `tcl/measure.tcl`, in this order:
+
+| Setting | Change from the first | Rescues |
+| --- | --- | --- |
+| `default` | none | |
+| `reltol_1e-5` | reltol 1e-5 | operating points that the first setting cannot find |
+| `abstol_1e-18` | abstol 1e-18 | supply currents that cancel only at a tighter abstol |
+| `gmin_1e-21` | gmin 1e-21 | states that need a smaller gmin |
+
+The order is that of the cell points rescued per CPU second in the cost tables. A session whose
+ngspice exits with an error is not solved again, since another setting cannot mend it.
+
+The runner times every ngspice process with GNU time and keeps its CPU seconds with the result in
+the cache. Each stage books its sessions to their settings and writes `build/cost/CORNER/STAGE.tsv`,
+and `bin/roleak cost ?STAGE ...?` prints the table that `make`, `make statistics` and
+`make library-qa` end with:
+
+| Column | Meaning |
+| --- | --- |
+| started | sessions that ngspice ran in this run |
+| cached | sessions answered from the cache |
+| again | sessions of a later setting, each one solved again |
+| CPU s | CPU seconds of the sessions started |
+| stored s | CPU seconds that the cached sessions took when they ran |
+| rescued | cells or points that a later setting answered |
+| failed | cells or points that the setting left failed |
+
+Its last line gives the share of the further solves in the CPU seconds run now, and apart in those
+that the cached sessions took.
 
 ## Path cross-check and mapping
 
@@ -108,8 +145,9 @@ of every listed cell's candidate group that no sign-off reads, and the stage fai
 
 ## Process parameters and the response surface
 
-`make statistics` runs the screening, the response surface, the hybrid model and its moments at
-tt_025C_1v80 (set `CORNER` for another), then the independent checks in Python.
+`make statistics` runs the screening, the response surface, the hybrid model and its moments and
+the solver's hard points at tt_025C_1v80 (set `CORNER` for another), then the independent checks in
+Python and the cost table of its stages.
 
 `bin/roleak screening` reads the process Monte Carlo block of the kit's `models_global.spice` and
 keeps the parameters that the cells' device models reach, directly or through the kit's
@@ -159,8 +197,18 @@ its own Gauss-Legendre rule on each half-axis and must agree within 1e-6. The re
 `reports/moments_CORNER.md`, and `tclsh bench/moments.tcl` times the quadrature of the default
 cells' states.
 
+`bin/roleak hard-points` solves every cell at the points of `tests/cases/hard_points.txt`, which
+`tclsh tests/cases/hard_points.tcl` writes after `make screening`: the unseen point of seed 14 at
+which nor4b_4 once found no operating point, and the 16 corners of the cube at a coded ±1.2 on the
+active parameters. The report, `reports/hard_points_CORNER.md`, names the setting that answered
+each cell point. A cell point that no setting answers must stand on `signoff/pending` as
+`spec:solver:CELL/POINT/CORNER`, and the stage fails when one is not listed or a listed one is
+answered.
+
 ## Benchmark
 
+`bash bench/cost.sh` runs `make` from an empty cache in `build/bench/cost` (and `make library-qa`
+as well with `QA=1`) and prints the cost table of every stage with the wall time.
 `bash bench/capacitance.sh` runs the capacitance stage from an empty cache in
 `build/bench/capacitance` and prints its wall time, its ngspice session count and the largest
 session's peak memory. No test is timed.
