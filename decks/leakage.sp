@@ -17,6 +17,7 @@
 * subthreshold current by about 3e-4 of itself. itl1 bounds the direct Newton
 * (the floating output of ebufn_8 with its driver off takes 2,000 iterations at
 * some points), and an op that fails it goes on to gmin and source stepping.
+* ngspice raises an itl1 below 100 to 100.
 .option gmin=@GMIN@ abstol=@ABSTOL@ reltol=@RELTOL@ vntol=@VNTOL@ itl1=@ITL1@
 .temp @TEMPERATURE@
 
@@ -36,9 +37,11 @@ VREF REF 0 0
 .control
 set numdgt=12
 * Keep Newton, gmin and source stepping but not the transient fallback,
-* which returns a point that is not a DC solution.
-optran 1 1 1 0 0 0
+* which returns a point that is not a DC solution. A step count of 1 is
+* ngspice's dynamic stepping and 0 leaves the stepping out.
+optran 1 @GMINSTEPS@ @SRCSTEPS@ 0 0 0
 @STATES@
+rusage totiter
 echo @END@
 .endc
 

@@ -186,7 +186,7 @@ proc roleak::deck::sources {bound {reference 0}} {
 # states), point (parameter values, empty for nominal) and models (runtime or kit).
 proc roleak::deck::leakage {corner cell args} {
     variable end
-    set options [dict merge {gmin 1e-18 abstol 1e-16 reltol 1e-6 vntol 1e-5 itl1 5000 name leakage states {} point {}
+    set options [dict merge {gmin 1e-18 abstol 1e-16 reltol 1e-6 vntol 1e-5 itl1 5000 gminsteps 1 srcsteps 1 name leakage states {} point {}
         models runtime netlist layout} $args]
     lassign [bind $corner $cell] view bound ports
     set states [dict get $options states]
@@ -228,6 +228,7 @@ proc roleak::deck::leakage {corner cell args} {
     set text [fill leakage [list \
         @CELL@ $cell @CORNER@ $corner @GMIN@ [dict get $options gmin] @ABSTOL@ [dict get $options abstol] \
         @RELTOL@ [dict get $options reltol] @VNTOL@ [dict get $options vntol] @ITL1@ [dict get $options itl1] \
+        @GMINSTEPS@ [dict get $options gminsteps] @SRCSTEPS@ [dict get $options srcsteps] \
         @MODELS@ [models_line $corner [dict get $options models] [dict get $options point]] \
         @TEMPERATURE@ [dict get [roleak::corner $corner] temperature] \
         @POINT@ [point [dict get $options point]] \

@@ -22,15 +22,14 @@ namespace eval roleak::measure {
 
     # Leakage solves in turn for a cell whose session ran but failed a check,
     # in the order of cell points rescued per CPU second in the flow's own cost
-    # tables. fa_1 and nor4b_4 find no operating point at some parameter points
-    # until reltol is eased to 1e-5. nand4_2 and o221ai_4 leave 10 fA currents
-    # that cancel only at a tighter abstol, and a211oi_4 needed gmin 1e-21 in
-    # one state. Every solve is held to every check.
+    # tables. fa_1, nor4b_4 and nand2_1 find no operating point at some
+    # parameter points until reltol is eased to 1e-5. nand3_4 and o2111ai_4
+    # leave 10 fA currents that cancel only at a tighter abstol. Every solve is
+    # held to every check.
     variable solves {
         {}
         {reltol 1e-5 name leakage_reltol_1e-5}
         {abstol 1e-18 name leakage_abstol_1e-18}
-        {gmin 1e-21 name leakage_gmin_1e-21}
     }
 }
 namespace eval roleak::cmd {}

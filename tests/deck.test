@@ -16,7 +16,7 @@ test fill-unfilled {a template with a placeholder left fails} -body {
 } -returnCodes error -match glob -result {*leakage.sp: placeholder @CORNER@ is not filled}
 
 test fill-last {a template missing only its end marker fails} -body {
-    roleak::deck::fill leakage {@CELL@ c @CORNER@ k @GMIN@ 1 @ABSTOL@ 1 @RELTOL@ 1 @VNTOL@ 1 @ITL1@ 1 @MODELS@ m @TEMPERATURE@ 25 @POINT@ p
+    roleak::deck::fill leakage {@CELL@ c @CORNER@ k @GMIN@ 1 @ABSTOL@ 1 @RELTOL@ 1 @VNTOL@ 1 @ITL1@ 1 @GMINSTEPS@ 1 @SRCSTEPS@ 1 @MODELS@ m @TEMPERATURE@ 25 @POINT@ p
         @SUPPLIES@ s @INPUTS@ i @INSTANCE@ x @STATES@ op}
 } -returnCodes error -match glob -result {*placeholder @END@ is not filled}
 
@@ -28,8 +28,8 @@ test fill-missing-template {a template that does not exist fails} -body {
 test leakage-options {the leakage deck sets gmin 1e-18, vntol 10 uV and the Newton bound, and switches off the transient fallback} -body {
     set text [deck_text [roleak::deck::leakage $corner $ebufn]]
     list [regexp -line {^\.option gmin=1e-18 abstol=1e-16 reltol=1e-6 vntol=1e-5 itl1=5000$} $text] \
-        [regexp -line {^optran 1 1 1 0 0 0$} $text] [regexp -line {^\.include models\.spice$} $text]
-} -result {1 1 1}
+        [regexp -line {^optran 1 1 1 0 0 0$} $text] [regexp -line {^rusage totiter$} $text] [regexp -line {^\.include models\.spice$} $text]
+} -result {1 1 1 1}
 
 test one-thread {every deck holds ngspice to one OpenMP thread} -body {
     set texts [list [deck_text [roleak::deck::leakage $corner $ebufn]] \

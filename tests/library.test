@@ -82,19 +82,19 @@ test first-solve-wide {nand4_2 and a211oi_4, which once needed a tighter abstol 
     }]
 } -result {0 {sky130_fd_sc_hd__nand4_2 sky130_fd_sc_hd__a211oi_4} {{{} {}} {{} {}}}}
 
-test second-solve {a cell whose first setting gives up within its one Newton iteration is solved again and says with what} -setup {
-    set kept $roleak::measure::solves
-    set roleak::measure::solves {{itl1 1} {abstol 1e-17 name leakage_abstol_1e-17}}
-} -body {
+test second-solve {nand3_4 fails the first two settings on the layout netlist, abstol 1e-18 answers it and its record says so} -body {
+    set cells {sky130_fd_sc_hd__nand3_4}
+    quietly {
+        roleak::cmd::views $corner $cells
+        roleak::cmd::netlists $corner $cells
+    }
     roleak::cost::begin leakage $corner
-    lassign [stage leakage [list sky130_fd_sc_hd__nand2_1]] code message written
+    lassign [stage leakage $cells] code message written
     set rows $roleak::cost::rows
-    list $code $written [dict get [roleak::load_record [roleak::measure::record_path leakage $corner sky130_fd_sc_hd__nand2_1]] solve] \
-        [dict get $rows default failed] [dict get $rows abstol_1e-17 answered] \
-        [regexp {sky130_fd_sc_hd__nand2_1 on the layout netlist with gmin 1e-18, abstol 1e-17, reltol 1e-6} $::quiet_output]
-} -cleanup {
-    set roleak::measure::solves $kept
-} -result {0 sky130_fd_sc_hd__nand2_1 {abstol 1e-17} 2 2 1}
+    list $code $written [dict get [roleak::load_record [roleak::measure::record_path leakage $corner sky130_fd_sc_hd__nand3_4]] solve] \
+        [dict get $rows default failed] [dict get $rows reltol_1e-5 failed] [dict get $rows abstol_1e-18 answered] \
+        [regexp {sky130_fd_sc_hd__nand3_4 on the layout netlist with gmin 1e-18, abstol 1e-18, reltol 1e-6} $::quiet_output]
+} -result {0 sky130_fd_sc_hd__nand3_4 {abstol 1e-18} 1 1 1 1}
 
 # A cell with no input
 test tie-one-state {conb_1 has one state, its outputs are held to their functions and, drawing no current, it is refused} -body {

@@ -260,15 +260,23 @@ test solver-rescue {nor4b_4 at corner_mmmm fails the first setting and reltol 1e
         [dict get $rows reltol_1e-5 answered] [dict exists $rows abstol_1e-18]
 } -result {reltol_1e-5 {} 0 1 1 0}
 
-test solver-gives-up {a ladder whose every setting allows one Newton iteration gives up and names the point} -setup {
+test solver-gives-up {a ladder of direct Newton alone at 100 iterations gives up within 100 iterations an op and names the point} -setup {
     set kept $roleak::measure::solves
-    set roleak::measure::solves {{itl1 1} {itl1 1 reltol 1e-5 name leakage_tight_reltol}}
+    set direct {itl1 100 gminsteps 0 srcsteps 0}
+    set roleak::measure::solves [list $direct [concat $direct {reltol 1e-5 name leakage_direct_reltol}]]
 } -body {
-    set code [catch {quietly {roleak::points::leakage tt_025C_1v80 {sky130_fd_sc_hd__ebufn_8} [hard_point seed14_unseen_13]}} message]
-    list $code [string match "leakage failed at 1 cell points:\nsky130_fd_sc_hd__ebufn_8 at point seed14_unseen_13: */leakage_tight_reltol_seed14_unseen_13.sp: an operating point did not converge*" $message]
+    set code [catch {quietly {roleak::points::leakage tt_025C_1v80 {sky130_fd_sc_hd__nor4b_4} [hard_point corner_mmmm]}} message]
+    set session [roleak::deck::leakage tt_025C_1v80 sky130_fd_sc_hd__nor4b_4 {*}$direct \
+                     point [dict get [hard_point corner_mmmm] corner_mmmm] name leakage_corner_mmmm]
+    dict set session check [list roleak::measure::parse_leakage $session]
+    set result [lindex [roleak::runner::run_each [list $session]] 0]
+    regexp -line {^Total iterations = (\d+)} [roleak::read_file [file join [dict get $result folder] output.txt]] -> iterations
+    set ops [expr {2 * [llength [dict get $session states]]}]
+    list $code [string match "leakage failed at 1 cell points:\nsky130_fd_sc_hd__nor4b_4 at point corner_mmmm: */leakage_direct_reltol_corner_mmmm.sp: an operating point did not converge*" $message] \
+        [dict get $result cached] [expr {$iterations <= 100 * $ops}] [expr {$iterations > 100}]
 } -cleanup {
     set roleak::measure::solves $kept
-} -result {1 1}
+} -result {1 1 1 1 1}
 
 test solver-count {the same point with the deck's own count is answered by the first setting} -body {
     quietly {lassign [roleak::points::attempt tt_025C_1v80 {sky130_fd_sc_hd__ebufn_8} [hard_point seed14_unseen_13]] records failures}

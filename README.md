@@ -98,12 +98,15 @@ ladder in `tcl/measure.tcl`, in this order:
 | Setting | Change from the first | Rescues |
 | --- | --- | --- |
 | `default` | none | |
-| `reltol_1e-5` | reltol 1e-5 | operating points that the first setting cannot find |
-| `abstol_1e-18` | abstol 1e-18 | supply currents that cancel only at a tighter abstol |
-| `gmin_1e-21` | gmin 1e-21 | states that need a smaller gmin |
+| `reltol_1e-5` | reltol 1e-5 | operating points that the first setting cannot find (fa_1, nor4b_4 and nand2_1 at some parameter points) |
+| `abstol_1e-18` | abstol 1e-18 | supply currents that cancel only at a tighter abstol (nand3_4 and o2111ai_4) |
 
-The order is that of the cell points rescued per CPU second in the cost tables. A session whose
-ngspice exits with an error is not solved again, since another setting cannot mend it.
+The order is that of the cell points rescued per CPU second in the cost tables of `make`,
+`make statistics` and `make library-qa`. A setting of gmin 1e-21 was dropped because it rescued no
+cell point in any of them. A session whose ngspice exits with an error is not solved again, since
+another setting cannot mend it. ngspice also exits with an error when the last op of a deck fails
+and no plot is left, and such a session is taken as finished when it printed its end marker and
+no other error, so that its check decides.
 
 The runner times every ngspice process with GNU time and keeps its CPU seconds with the result in
 the cache. Each stage books its sessions to their settings and writes `build/cost/CORNER/STAGE.tsv`,
