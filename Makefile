@@ -11,7 +11,7 @@ export OMP_NUM_THREADS = 1
 .PHONY: all views models netlists leakage capacitance compare liberty merge readback units paths mapping check reports screening rsm hybrid hard-points moments statistics library-qa cost test signoff clean
 
 all: check reports statistics
-	$(ROLEAK) cost leakage capacitance paths screening rsm hybrid hard-points
+	$(ROLEAK) cost $(if $(CORNER),-corner $(CORNER)) leakage capacitance paths screening rsm hybrid hard-points
 
 views:
 	$(call STAGE,views)

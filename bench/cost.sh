@@ -24,6 +24,7 @@ if [ "${QA:-0}" = 1 ]; then
 fi
 
 # Print the table of every stage that ran
-tclsh bin/roleak cost > "$folder/cost.txt"
-echo "bench: $(( $(date +%s) - start )) s wall with ${ROLEAK_JOBS:-$(nproc)} workers at commit $(git rev-parse --short HEAD)"
+tclsh bin/roleak cost > "$folder/cost.txt" || { cat "$folder/cost.txt"; exit 1; }
+# Ask nproc without OMP_NUM_THREADS, which GNU nproc takes as its answer
+echo "bench: $(( $(date +%s) - start )) s wall with ${ROLEAK_JOBS:-$(env -u OMP_NUM_THREADS nproc)} workers at commit $(git rev-parse --short HEAD)"
 cat "$folder/cost.txt"

@@ -20,3 +20,6 @@ cells    {
 
 # Seed of the unseen-point draw; ROLEAK_SEED overrides it for a new draw
 seed     13
+
+# Largest share of a run's ngspice CPU seconds that further solves may take, in percent
+further_solves_pct 5

@@ -139,8 +139,8 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        (inv_1 at A=0: 1.18 pA against 0.125 pA delivered), and the kit's models give no gate
        current.
      - medium
-     - The leakage deck sets ``abstol=1e-16`` rather than 1e-18 (row 18) and keeps the default
-       ``vntol`` (row 21). Channel current is to be attributed only at off devices, with a 1% sum
+     - The leakage deck sets ``abstol=1e-16`` rather than 1e-18 (row 18) and a looser ``vntol``
+       (rows 21 and 70). Channel current is to be attributed only at off devices, with a 1% sum
        check.
      - ``leakage-options`` in ``tests/deck.test``; the split is not built yet
    * - 16
@@ -167,8 +167,8 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - Every deck switches the transient fallback off (``optran 1 1 1 0 0 0``). Every parser
        refuses an output that shows a failed, aborted or fallback operating point. The leakage
        deck sets ``abstol=1e-16``, the tightest decade at which every state of the six cells
-       converged, and ``itl1=50000``, which the floating output needs. Between ``abstol`` 1e-17
-       and 1e-12 no supply power moved by more than 1.7e-5.
+       converged. Between ``abstol`` 1e-17 and 1e-12 no supply power moved by more than 1.7e-5.
+       The floating output converges at ``vntol=1e-5`` within the deck's 5000 iterations (row 70).
      - ``parse-solver-*`` in ``tests/measure.test``, ``leakage-options`` in
        ``tests/deck.test``, and every leakage run, which fails on a state that does not converge
    * - 19
@@ -191,8 +191,10 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        junction geometry; against the default it moved no supply power by more than 2e-5 (leakage
        runs of the six default cells before 6ed1197).
      - medium
-     - The leakage deck keeps the default ``vntol``.
-     - ``leakage-options`` in ``tests/deck.test``, and every leakage run
+     - The leakage deck does not tighten ``vntol``. Since row 70 it sets 10 uV, and every state of
+       the ten listed cells agrees with the default of 1 uV within 2.2e-4 (clkinvlp_2).
+     - ``leakage-options`` in ``tests/deck.test``, ``vntol-1e-6`` in ``tests/simulation.test``
+       (within 1e-3), and every leakage run
    * - 22
      - GNU ``nproc`` lowers its count to ``OMP_NUM_THREADS``, which the flow sets to 1 for every
        ngspice run, so every stage ran on one worker.
@@ -261,11 +263,11 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        state whose currents of about 10 fA do not cancel within 1e-3 at ``abstol=1e-16`` (make
        library-qa at d3e46a4).
      - medium
-     - A cell whose session ran but failed a check is solved again at ``abstol=1e-18``, then at
-       gmin 1e-21, and every solve is held to every check. The record and the library summary
-       name the setting that passed (nand4_2 and o221ai_4 at ``abstol=1e-18``, a211oi_4 at gmin
-       1e-21).
-     - ``second-solve`` in ``tests/library.test``, and the library run
+     - A cell whose session ran but failed a check is solved again with the next setting of the
+       ladder, and every solve is held to every check. The record and the library summary name
+       the setting that passed. Since row 70 the three cells pass with the first setting, and
+       nand3_4 and o2111ai_4 pass at ``abstol=1e-18``.
+     - ``first-solve-wide`` and ``second-solve`` in ``tests/library.test``, and the library run
    * - 32
      - conb_1 is two poly resistors, so every supply current is exactly 0 and the current-sum
        check passed on nothing (make library-qa at 7b9964f). Its -100% error against the shipped
@@ -557,3 +559,104 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        ``bench/moments.tcl`` print the time of every state, 0.53 s at most so far.
      - the moments report and the benchmark
 
+   * - 70
+     - At ngspice's default ``vntol`` of 1 uV the direct Newton crawls on the internal nodes of
+       the widest cells. One state of nor4b_4 took 63,223 iterations (2.7 s of its 3.3 s), and a
+       setting that failed ran about 157,000 iterations an op at ``itl1=50000`` (a211oi_4, 7 to
+       17 s). Further solves took 803 of the 2,604 session seconds of ``make`` at e9e40f7.
+     - medium
+     - The leakage deck sets ``vntol=1e-5`` and ``itl1=5000`` with dynamic gmin and source
+       stepping, so a failing op gives up after about 22,000 iterations. Every state of the ten
+       listed cells agrees with the default ``vntol`` within 2.2e-4 of its power. Across the 346
+       cells of the library single currents of at most 8e-17 A moved by up to 1.8e-3 of
+       themselves.
+     - ``leakage-options`` in ``tests/deck.test``, ``vntol-1e-6`` in ``tests/simulation.test``,
+       ``solver-gives-up`` in ``tests/statistics.test`` and the cost tables of ``bench/cost.sh``
+   * - 71
+     - In batch mode ngspice exits with status 1 when the last op of a deck fails and no plot is
+       left, so the runner took such a session for a crash and never tried the next setting
+       (ebufn_8 at screening point ``screen_5_plus``).
+     - medium
+     - An exit status of 1 is a finished session when the output holds the end marker and no
+       error but the failed op and the missing plot. Any other error stays a crash.
+     - ``run-last-op-failed`` and ``run-last-op-error`` in ``tests/runner.test``,
+       ``points-crashed`` in ``tests/hybrid.test``
+   * - 72
+     - A capacitance session held every side state of a pin. ngspice expands a deck of 32 copies
+       of mux4_2 in 9.6 s against 0.3 s for 4, so a pin took about 30 s.
+     - medium
+     - A pin's side states run four copies to a session, and the record takes the samples of all
+       of a pin's sessions. The pin capacitances moved by at most 1.5e-4 of themselves.
+     - ``capacitance-part``, ``capacitance-part-past`` and ``capacitance-sessions-*`` in
+       ``tests/deck.test``, and the kit comparison of ``make``
+   * - 73
+     - Nothing recorded what the further solves of the ladder cost, so its order (abstol 1e-18
+       first, which rescued 5 of 36 sessions in 558 session seconds of ``make`` at e9e40f7, where
+       reltol 1e-5 rescued 24 of 24 in 8.6 s) went unexamined.
+     - medium
+     - The runner keeps every session's CPU seconds from GNU time, each stage books them to its
+       settings, and ``make``, ``make statistics`` and ``make library-qa`` end with the cost
+       table. The ladder is ordered by cell points rescued per CPU second, and gmin 1e-21, which
+       rescued none, is dropped.
+     - ``tests/cost.test`` and the cost tables of ``bench/cost.sh``
+   * - 74
+     - A missing GNU time, or a timing file without seconds, would book a session at 0 s.
+     - low
+     - The runner fails at its first session when GNU time is missing, and fails after its
+       sessions end when one left no seconds, naming each. Such a result is not cached.
+     - ``cpu-missing`` and ``cpu-garbled`` in ``tests/cost.test``
+   * - 75
+     - The unseen point 13 of seed 14 had no answer for nor4b_4 with any setting, and nothing held
+       the ladder at the edge of the cube.
+     - medium
+     - The hard-points stage solves every cell at that point and at the 16 corners of the cube at
+       a coded ±1.2 on the active parameters, and an unanswered cell point must stand on the
+       pending list. With the bounded deck, seed 14's point passes with the first setting.
+     - ``tests/hardpoints.test``, ``solver-rescue`` in ``tests/statistics.test`` and
+       ``reports/hard_points_tt_025C_1v80.md``
+   * - 76
+     - A cost file outlived its run. A stage that failed before its first session kept the file
+       of an earlier run, one that failed half-way wrote a part without a mark, and ``make
+       CORNER=...`` added the other corner's old files to its table.
+     - high
+     - A stage removes its file when it starts, and the title line names the revision, the cell
+       count and whether the stage ended cleanly. The table prints every run it reads, and
+       ``make`` passes its corner.
+     - ``finish-empty``, ``finish-failed`` and ``cost-corner-only`` in ``tests/cost.test``
+   * - 77
+     - Nothing failed when further solves took more than the 5% of a run's ngspice CPU seconds
+       that the design allows.
+     - high
+     - ``bin/roleak cost`` fails past ``further_solves_pct`` in ``config/cells.tcl``, on the
+       seconds run now, or on those of the cached sessions when nothing ran, so ``make``,
+       ``make statistics`` and ``make library-qa`` fail with it.
+     - ``gate-at-limit``, ``gate-past-limit`` and ``gate-nothing`` in ``tests/cost.test``
+   * - 78
+     - The library summary named a second solve by its gmin and abstol alone, so a cell answered
+       at reltol 1e-5 read as the first setting.
+     - medium
+     - The summary gives every option that the answering setting changes.
+     - the library run (``reports/library_qa_tt_025C_1v80.md``)
+   * - 79
+     - The hard-points stage let a pending row excuse a crashed session, and took a row for a
+       cell or point outside the run, a row without a reason and a row given twice.
+     - medium
+     - A crash is always a problem, and a row must name a cell point of the run, give a reason
+       and stand once. A case that leaves out an active factor fails.
+     - ``reconcile-crash``, ``reconcile-other-run``, ``listed-no-reason``, ``listed-twice`` and
+       ``cases-active`` in ``tests/hardpoints.test``
+   * - 80
+     - A session without CPU seconds stops its whole batch, so one missing timing file hides
+       every other session's own result.
+     - low
+     - Not changed, because a figure that cannot be measured must fail rather than count as
+       zero. The runner waits for every worker and names each session without seconds.
+     - ``cpu-missing`` and ``cpu-garbled`` in ``tests/cost.test``
+   * - 81
+     - A run of named cells writes the hard-points report over the committed one, and the case
+       file holds the factors of the listed cells' screening.
+     - low
+     - Not changed. ``make statistics`` is run on the listed cells, and a run of other cells
+       whose screening keeps other factors fails on the case file rather than solving other
+       points.
+     - ``cases-factor`` and ``cases-active`` in ``tests/hardpoints.test``

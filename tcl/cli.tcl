@@ -53,11 +53,15 @@ proc roleak::cli::main {argv} {
     # Book each corner's sessions to the stage, also when it fails
     foreach corner $corners {
         roleak::corner $corner
-        roleak::cost::begin $command $corner
+        roleak::cost::begin $command $corner $cells
+        set status complete
         try {
             ::roleak::cmd::$command $corner $cells
+        } on error {message options} {
+            set status failed
+            return -options $options $message
         } finally {
-            roleak::cost::finish
+            roleak::cost::finish $status
         }
     }
 }

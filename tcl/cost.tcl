@@ -1,9 +1,10 @@
 # Solver cost ledger
 
 namespace eval roleak::cost {
-    # Stage and corner that sessions are booked to, empty outside a stage
+    # Stage, corner and cell count that sessions are booked to, empty outside a stage
     variable stage ""
     variable corner ""
+    variable cells all
 
     # Setting name and its counts, in the order the settings first ran
     variable rows {}
@@ -16,12 +17,15 @@ namespace eval roleak::cost {
 }
 namespace eval roleak::cmd {}
 
-# Open the ledger of one stage at one corner
-proc roleak::cost::begin {stage corner} {
+# Open the ledger of one stage at one corner and remove its earlier file,
+# so that a table never shows a stage's sessions from another run
+proc roleak::cost::begin {stage corner {cells {}}} {
     variable rows
     set [namespace current]::stage $stage
     set [namespace current]::corner $corner
+    set [namespace current]::cells [expr {[llength $cells] ? [llength $cells] : "all"}]
     set rows {}
+    file delete [roleak::build cost $corner $stage.tsv]
 }
 
 # Book one session's result to its setting
@@ -56,18 +60,22 @@ proc roleak::cost::Add {setting column amount} {
     dict set rows $setting $column [expr {[dict get $rows $setting $column] + $amount}]
 }
 
-# Write the stage's ledger to build/cost/CORNER/STAGE.tsv; a stage that ran
-# no session leaves an earlier file alone
-proc roleak::cost::finish {} {
+# Write the stage's ledger to build/cost/CORNER/STAGE.tsv and print its rows
+#
+# The title line names the revision, the cell count and whether the stage ran
+# to its end. A stage that ran no session writes no file.
+proc roleak::cost::finish {{status complete}} {
     variable stage
     variable corner
+    variable cells
     variable rows
     variable columns
     if {$stage eq "" || ![dict size $rows]} {
         set stage ""
         return ""
     }
-    set lines [list "# Roleak solver cost of $stage at $corner" [join $columns \t]]
+    set lines [list "# Roleak solver cost of $stage at $corner from [roleak::report::revision], $cells cells, $status" \
+                   [join $columns \t]]
     dict for {setting counts} $rows {
         set fields [list $setting]
         foreach column [lrange $columns 1 end] {
@@ -81,6 +89,9 @@ proc roleak::cost::finish {} {
     }
     set path [roleak::write_file [roleak::build cost $corner $stage.tsv] [join $lines \n]\n]
     set stage ""
+    foreach line [lrange [split [lindex [table [list $corner] [list [file rootname [file tail $path]]]] 0] \n] 1 end-2] {
+        puts "cost: $line"
+    }
     return $path
 }
 
@@ -88,7 +99,8 @@ proc roleak::cost::finish {} {
 proc roleak::cost::read {path} {
     variable columns
     set lines [split [string trimright [roleak::read_file $path] \n] \n]
-    if {![regexp {^# Roleak solver cost of (\S+) at (\S+)$} [lindex $lines 0] -> stage corner]} {
+    if {![regexp {^# Roleak solver cost of (\S+) at (\S+) from (.+), (\d+|all) cells, (complete|failed)$} [lindex $lines 0] \
+              -> stage corner revision cells status]} {
         roleak::fail "$path: not a Roleak cost file"
     }
     if {[lindex $lines 1] ne [join $columns \t]} {
@@ -105,7 +117,7 @@ proc roleak::cost::read {path} {
         set counts {}
         foreach column [lrange $columns 1 end] value [lrange $fields 1 end] {
             set kind [expr {$column in {cpu stored} ? "double" : "integer"}]
-            if {![string is $kind -strict $value] || $value < 0} {
+            if {![string is $kind -strict $value] || [string is alpha [string index $value end]] || $value < 0} {
                 roleak::fail "$path line $number: $column is \"$value\""
             }
             dict set counts $column $value
@@ -118,19 +130,27 @@ proc roleak::cost::read {path} {
     if {![dict size $rows]} {
         roleak::fail "$path: no setting rows"
     }
-    return [dict create stage $stage corner $corner rows $rows]
+    return [dict create stage $stage corner $corner revision $revision cells $cells status $status rows $rows]
 }
 
 # Cost table of the named stages, in their order, at each corner
 #
 # The first row of a stage is its first setting. The sessions of every later
 # setting are solved again, and what they answered was rescued. A stage whose
-# file is missing fails, so a table never leaves a stage out.
+# file is missing at every corner fails, so a table never leaves a stage out.
+# The answer is the table's text and the share of further solves in the CPU
+# seconds run now, or in those that the cached sessions took when nothing ran.
 proc roleak::cost::table {corners stages} {
     set lines [list [format "%-12s %-13s %-14s %7s %6s %6s %9s %9s %7s %6s" \
                          stage corner setting started cached again "CPU s" "stored s" rescued failed]]
     set sums [dict create run 0.0 runAgain 0.0 stored 0.0 storedAgain 0.0]
+    set runs [dict create]
+    set seen {}
     foreach stage $stages {
+        if {$stage in $seen} {
+            continue
+        }
+        lappend seen $stage
         foreach corner $corners {
             set path [roleak::build cost $corner $stage.tsv]
             if {![file exists $path]} {
@@ -138,7 +158,10 @@ proc roleak::cost::table {corners stages} {
             }
             set found($stage) 1
             set first 1
-            dict for {setting counts} [dict get [read $path] rows] {
+            set file [read $path]
+            dict lappend runs "[dict get $file revision], [dict get $file cells] cells, [dict get $file status]" \
+                "$stage at $corner"
+            dict for {setting counts} [dict get $file rows] {
                 set sessions [expr {[dict get $counts started] + [dict get $counts cached]}]
                 lappend lines [format "%-12s %-13s %-14s %7d %6d %6s %9.1f %9.1f %7s %6d" $stage $corner $setting \
                                    [dict get $counts started] [dict get $counts cached] \
@@ -157,27 +180,43 @@ proc roleak::cost::table {corners stages} {
             roleak::fail "no cost file of stage $stage at [join $corners {, }] under [roleak::build cost]"
         }
     }
+    dict for {run named} $runs {
+        lappend lines "run $run: [join $named {, }]"
+    }
     dict with sums {}
-    lappend lines [format "ngspice CPU %.1f s run now, further solves %.1f s of it (%s); cached sessions took %.1f s, further solves %.1f s of it (%s)" \
+    lappend lines [format "ngspice CPU %.1f s run now, further solves %.1f s of it (%s); cached sessions took %.1f s\
+                           when they ran, counted in every stage that shares them, further solves %.1f s of it (%s)" \
                        $run $runAgain [Share $runAgain $run] $stored $storedAgain [Share $storedAgain $stored]]
-    return [join $lines \n]
+    if {$run > 0} {
+        set share [expr {100.0 * $runAgain / $run}]
+    } elseif {$stored > 0} {
+        set share [expr {100.0 * $storedAgain / $stored}]
+    } else {
+        set share ""
+    }
+    return [list [join $lines \n] $share]
 }
 
 proc roleak::cost::Share {part whole} {
     if {$whole <= 0} {
-        return "none run"
+        return "none"
     }
     return [format %.2f%% [expr {100.0 * $part / $whole}]]
 }
 
 # Print the cost table of the stages named, or of every stage with a cost file
+# at the corners, and hold the further solves to their share of the CPU seconds
 proc roleak::cmd::cost {corners stages} {
     if {![llength $stages]} {
-        set found [lsort -unique [lmap path [glob -nocomplain [roleak::build cost * *.tsv]] {
-            file rootname [file tail $path]
-        }]]
+        set found {}
+        foreach corner $corners {
+            foreach path [glob -nocomplain [roleak::build cost $corner *.tsv]] {
+                lappend found [file rootname [file tail $path]]
+            }
+        }
+        set found [lsort -unique $found]
         if {![llength $found]} {
-            roleak::fail "no cost files under [roleak::build cost]"
+            roleak::fail "no cost files under [roleak::build cost] at [join $corners {, }]"
         }
         set stages [lmap stage $roleak::cost::stages {
             if {$stage ni $found} { continue }
@@ -188,5 +227,13 @@ proc roleak::cmd::cost {corners stages} {
             set stage
         }]
     }
-    puts [roleak::cost::table $corners $stages]
+    lassign [roleak::cost::table $corners $stages] text share
+    puts $text
+    set limit [roleak::setting further_solves_pct]
+    if {$share eq ""} {
+        roleak::fail "cost: no ngspice CPU seconds to hold the further solves to"
+    }
+    if {$share > $limit} {
+        roleak::fail [format "cost: further solves took %.2f%% of the ngspice CPU seconds, more than %s%%" $share $limit]
+    }
 }

@@ -6,8 +6,9 @@ namespace eval roleak::hardpoints {
 }
 namespace eval roleak::cmd {}
 
-# Read the case file: one label and its coded factor values a line
-proc roleak::hardpoints::read_cases {path factors} {
+# Read the case file: one label and its coded factor values a line, every
+# active factor among them
+proc roleak::hardpoints::read_cases {path factors {active {}}} {
     set points [dict create]
     set number 0
     foreach line [split [roleak::read_file $path] \n] {
@@ -27,6 +28,11 @@ proc roleak::hardpoints::read_cases {path factors} {
             }
             if {![string is double -strict $x]} {
                 roleak::fail "$path:$number: $name has coded value \"$x\""
+            }
+        }
+        foreach name $active {
+            if {![dict exists $coded $name]} {
+                roleak::fail "$path:$number: point $label leaves out the active factor $name"
             }
         }
         dict set points $label $coded
@@ -50,25 +56,39 @@ proc roleak::hardpoints::listed {corner} {
         if {![regexp {^([^/\s]+)/([^/\s]+)/([^/\s]+)$} $key -> cell label rowCorner]} {
             roleak::fail "$pending_list:$number: spec:solver:$key is not spec:solver:CELL/POINT/CORNER"
         }
-        if {$rowCorner eq $corner} {
-            dict set found [list $label $cell] [string trim $reason]
+        if {$rowCorner ne $corner} {
+            continue
         }
+        if {[string trim $reason] eq ""} {
+            roleak::fail "$pending_list:$number: spec:solver:$key gives no reason"
+        }
+        if {[dict exists $found [list $label $cell]]} {
+            roleak::fail "$pending_list:$number: spec:solver:$key is listed twice"
+        }
+        dict set found [list $label $cell] [string trim $reason]
     }
     return $found
 }
 
 # Compare the unanswered cell points with the pending list, both ways
-proc roleak::hardpoints::reconcile {corner failures listed} {
+#
+# A crashed session is always a problem, since no setting was tried on it,
+# and a row must name a cell and point of this run.
+proc roleak::hardpoints::reconcile {corner failures crashed listed cells labels} {
     set problems {}
     foreach {pair reason} $failures {
         lassign $pair label cell
-        if {![dict exists $listed $pair]} {
+        if {$pair in $crashed} {
+            lappend problems "$cell at point $label crashed, which no row can excuse: $reason"
+        } elseif {![dict exists $listed $pair]} {
             lappend problems "$cell at point $label has no answer, and no spec:solver:$cell/$label/$corner row lists it: $reason"
         }
     }
     dict for {pair reason} $listed {
-        if {![dict exists [dict create {*}$failures] $pair]} {
-            lassign $pair label cell
+        lassign $pair label cell
+        if {$cell ni $cells || $label ni $labels} {
+            lappend problems "spec:solver:$cell/$label/$corner names a cell point that this run did not solve"
+        } elseif {![dict exists [dict create {*}$failures] $pair]} {
             lappend problems "spec:solver:$cell/$label/$corner is listed, but a setting answered it"
         }
     }
@@ -116,15 +136,17 @@ proc roleak::hardpoints::report {path corner factors cases cells records failure
 
 proc roleak::cmd::hard-points {corner cells} {
     lassign [roleak::rsm::setup $corner $cells] record factors inert plan
-    set cases [roleak::hardpoints::read_cases $roleak::hardpoints::cases $factors]
+    set active [lmap name $factors {expr {[lsearch -exact $factors $name] + 1 in $inert ? [continue] : $name}}]
+    set cases [roleak::hardpoints::read_cases $roleak::hardpoints::cases $factors $active]
     set points [dict map {label coded} $cases {roleak::params::point $plan $coded}]
-    lassign [roleak::points::attempt $corner $cells $points] records failures
+    lassign [roleak::points::attempt $corner $cells $points] records failures crashed
     set path [file join $::roleak::report::reports hard_points_$corner.md]
     set counts [roleak::hardpoints::report $path $corner $factors $cases $cells $records $failures]
     puts "hard-points $corner: [dict size $cases] points, [join [lmap {setting count} $counts {string cat "$count by $setting"}] {, }], wrote $path"
 
     # Hold the unanswered cell points to the pending list
-    set problems [roleak::hardpoints::reconcile $corner $failures [roleak::hardpoints::listed $corner]]
+    set problems [roleak::hardpoints::reconcile $corner $failures $crashed [roleak::hardpoints::listed $corner] \
+                      $cells [dict keys $cases]]
     if {[llength $problems]} {
         roleak::fail "hard-points $corner: the solver and the pending list disagree:\n[join $problems \n]"
     }

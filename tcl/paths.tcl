@@ -315,11 +315,11 @@ proc roleak::paths::simulate {folder spice temperature} {
     set log [file join $folder ngspice.log]
     set timing [file join $folder cpu.txt]
     set status [catch {exec [roleak::runner::timer] -f "%U %S" -o $timing {*}$ngspice -b [file normalize $deck] >& $log}]
-    roleak::cost::book default [dict create cached 0 cpu [lindex [roleak::runner::Cpu $timing] 0]]
     set text [roleak::read_file $log]
     if {$status || [regexp -line -nocase {^\s*error} $text] || ![regexp {Node\s+Voltage} $text]} {
         roleak::fail "ngspice did not solve the written path (log $log)"
     }
+    roleak::cost::book default [dict create cached 0 cpu [lindex [roleak::runner::Cpu $timing] 0]]
     if {![regexp {analysis at TEMP = ([-0-9.]+)} $text -> solved] || abs($solved - $temperature) > 1e-6} {
         roleak::fail "ngspice solved the written path at [expr {[info exists solved] ? "$solved C" : "no stated temperature"}],\
             not $temperature C (log $log)"

@@ -23,8 +23,9 @@ proc roleak::points::leakage {corner cells points} {
 #
 # A session that ran to its end but failed a check is solved again with the
 # leakage stage's next setting. The answer holds the records, each naming the
-# setting that answered it, and a list of label and cell pairs with the reason
-# of each cell point that no setting answered, a crashed session among them.
+# setting that answered it, a list of label and cell pairs with the reason of
+# each cell point that no setting answered, a crashed session among them, and
+# the pairs whose session crashed.
 proc roleak::points::attempt {corner cells points} {
     set pending {}
     dict for {label point} $points {
@@ -83,7 +84,7 @@ proc roleak::points::attempt {corner cells points} {
         lassign $pair label cell
         lappend failures $pair [dict get $reasons $label $cell]
     }
-    return [list $records $failures]
+    return [list $records $failures $broken]
 }
 
 # Natural log of every state's power of a record, by state index

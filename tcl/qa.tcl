@@ -133,18 +133,17 @@ proc roleak::qa::summary {path corner taken results refused seconds {whole 1}} {
     foreach result $results {
         foreach {key netlist} {solve layout kit_solve kit} {
             if {[dict size [dict get $result $key]]} {
-                set options [dict merge {gmin 1e-18 abstol 1e-16} [dict get $result $key]]
-                lappend solved "| [dict get $result cell] | $netlist | [dict get $options gmin]\
-                    | [dict get $options abstol] |"
+                set changes [lmap {name value} [dict get $result $key] {string cat "$name $value"}]
+                lappend solved "| [dict get $result cell] | $netlist | [join $changes {, }] |"
             }
         }
     }
     if {![llength $solved]} {
-        lappend lines "Every cell passed with the first setting (gmin 1e-18, abstol 1e-16)."
+        lappend lines "Every cell passed with the first setting."
     } else {
-        lappend lines "These cells failed a check with the first setting (gmin 1e-18, abstol 1e-16)\
-            and passed every check with the one given." "" \
-            "| Cell | Netlist | gmin | abstol |" "| --- | --- | ---: | ---: |" {*}$solved
+        lappend lines "These cells failed a check with the first setting and passed every check with\
+            the one that changes the options given." "" \
+            "| Cell | Netlist | Changed options |" "| --- | --- | --- |" {*}$solved
     }
 
     # Refused cells

@@ -178,6 +178,10 @@ test capacitance-part-past {a part just past the pin's last side state fails} -b
 } -returnCodes error -result {sky130_fd_sc_hd__ebufn_8 pin Z has no part "2 1" of its 2 side states}
 
 test capacitance-part-garbled {a part that is not an index and a size fails} -body {
+    roleak::deck::capacitance $corner $ebufn pin Z part {first 1}
+} -returnCodes error -result {sky130_fd_sc_hd__ebufn_8 pin Z has no part "first 1" of its 2 side states}
+
+test capacitance-part-empty {a part of size zero fails} -body {
     roleak::deck::capacitance $corner $ebufn pin Z part {0 0}
 } -returnCodes error -result {sky130_fd_sc_hd__ebufn_8 pin Z has no part "0 0" of its 2 side states}
 
@@ -190,8 +194,13 @@ test capacitance-sessions-split {a pin with more side states than copies is spli
     set roleak::measure::copies $kept
 } -result {capacitance_A_part0.sp capacitance_A_part1.sp capacitance_TE_B_part0.sp capacitance_TE_B_part1.sp capacitance_Z_part0.sp capacitance_Z_part1.sp}
 
-test capacitance-sessions-whole {a pin with no more side states than copies keeps one session} -body {
+test capacitance-sessions-whole {a pin with as many side states as copies keeps one session} -setup {
+    set kept $roleak::measure::copies
+    set roleak::measure::copies 2
+} -body {
     lmap session [roleak::measure::sessions capacitance $corner $ebufn {}] {file tail [dict get $session deck]}
+} -cleanup {
+    set roleak::measure::copies $kept
 } -result {capacitance_A.sp capacitance_TE_B.sp capacitance_Z.sp}
 
 test capacitance-no-pin {a capacitance deck for a pin that is not measured fails} -body {

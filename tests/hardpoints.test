@@ -43,6 +43,11 @@ test cases-empty {a file with no point fails} -body {
     roleak::hardpoints::read_cases [file join $folder cases.txt] $factors
 } -returnCodes error -match glob -result {*cases.txt holds no point}
 
+test cases-active {a point that leaves out an active factor fails} -body {
+    case_file {"first {vth 1.2 polycd -1.2}"}
+    roleak::hardpoints::read_cases [file join $folder cases.txt] $factors {vth activecd}
+} -returnCodes error -match glob -result {*cases.txt:1: point first leaves out the active factor activecd}
+
 test cases-missing {a missing case file fails} -body {
     roleak::hardpoints::read_cases [file join $folder none.txt] $factors
 } -returnCodes error -match glob -result {cannot read *none.txt}
@@ -59,18 +64,44 @@ test listed-garbled {a solver row without cell, point and corner fails} -body {
     roleak::hardpoints::listed tt_025C_1v80
 } -returnCodes error -match glob -result {*pending:1: spec:solver:sky130_fd_sc_hd__nor4b_4/tt_025C_1v80 is not spec:solver:CELL/POINT/CORNER}
 
+test listed-no-reason {a solver row without a reason fails} -body {
+    pending_file {"spec:solver:sky130_fd_sc_hd__fa_1/corner_pppp/tt_025C_1v80"}
+    roleak::hardpoints::listed tt_025C_1v80
+} -returnCodes error -match glob -result {*pending:1: spec:solver:sky130_fd_sc_hd__fa_1/corner_pppp/tt_025C_1v80 gives no reason}
+
+test listed-twice {a solver row listed twice fails} -body {
+    pending_file {"spec:solver:sky130_fd_sc_hd__fa_1/corner_pppp/tt_025C_1v80  first"
+        "spec:solver:sky130_fd_sc_hd__fa_1/corner_pppp/tt_025C_1v80  second"}
+    roleak::hardpoints::listed tt_025C_1v80
+} -returnCodes error -match glob -result {*pending:2: spec:solver:sky130_fd_sc_hd__fa_1/corner_pppp/tt_025C_1v80 is listed twice}
+
+set run_cells {sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__inv_1}
+set run_labels {corner_pppp corner_mmmm}
+
 test reconcile-unlisted {an unanswered cell point that no row lists is a problem that names it} -body {
-    roleak::hardpoints::reconcile tt_025C_1v80 {{corner_pppp sky130_fd_sc_hd__fa_1} {no operating point}} {}
+    roleak::hardpoints::reconcile tt_025C_1v80 {{corner_pppp sky130_fd_sc_hd__fa_1} {no operating point}} {} {} \
+        $run_cells $run_labels
 } -result {{sky130_fd_sc_hd__fa_1 at point corner_pppp has no answer, and no spec:solver:sky130_fd_sc_hd__fa_1/corner_pppp/tt_025C_1v80 row lists it: no operating point}}
 
 test reconcile-stale {a listed cell point that a setting answered is a problem} -body {
-    roleak::hardpoints::reconcile tt_025C_1v80 {} {{corner_pppp sky130_fd_sc_hd__fa_1} {no operating point}}
+    roleak::hardpoints::reconcile tt_025C_1v80 {} {} {{corner_pppp sky130_fd_sc_hd__fa_1} {no operating point}} \
+        $run_cells $run_labels
 } -result {{spec:solver:sky130_fd_sc_hd__fa_1/corner_pppp/tt_025C_1v80 is listed, but a setting answered it}}
 
 test reconcile-agree {an unanswered cell point that a row lists is no problem} -body {
-    roleak::hardpoints::reconcile tt_025C_1v80 {{corner_pppp sky130_fd_sc_hd__fa_1} {no operating point}} \
-        {{corner_pppp sky130_fd_sc_hd__fa_1} {listed}}
+    roleak::hardpoints::reconcile tt_025C_1v80 {{corner_pppp sky130_fd_sc_hd__fa_1} {no operating point}} {} \
+        {{corner_pppp sky130_fd_sc_hd__fa_1} {listed}} $run_cells $run_labels
 } -result {}
+
+test reconcile-crash {a crashed cell point is a problem even when a row lists it} -body {
+    roleak::hardpoints::reconcile tt_025C_1v80 {{corner_pppp sky130_fd_sc_hd__fa_1} {ngspice failed (exit status 1)}} \
+        {{corner_pppp sky130_fd_sc_hd__fa_1}} {{corner_pppp sky130_fd_sc_hd__fa_1} {listed}} $run_cells $run_labels
+} -result {{sky130_fd_sc_hd__fa_1 at point corner_pppp crashed, which no row can excuse: ngspice failed (exit status 1)}}
+
+test reconcile-other-run {a row for a cell or a point that this run did not solve is a problem} -body {
+    roleak::hardpoints::reconcile tt_025C_1v80 {} {} \
+        {{corner_pppp sky130_fd_sc_hd__mux4_2} {listed} {corner_pmpm sky130_fd_sc_hd__fa_1} {listed}} $run_cells $run_labels
+} -result {{spec:solver:sky130_fd_sc_hd__mux4_2/corner_pppp/tt_025C_1v80 names a cell point that this run did not solve} {spec:solver:sky130_fd_sc_hd__fa_1/corner_pmpm/tt_025C_1v80 names a cell point that this run did not solve}}
 
 test report-counts {the report counts the cell points each setting answered and those left} -body {
     set records {first {cell_a {setting default} cell_b {setting reltol_1e-5}} second {cell_a {setting default}}}

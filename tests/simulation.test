@@ -47,6 +47,23 @@ proc gmin_worst {nominal} {
     return $worst
 }
 
+# vntol: every state against ngspice's default of 1 uV with the direct Newton
+# given the 50,000 iterations that it then needs
+proc vntol_worst {nominal} {
+    set tight [measured leakage $::cells {vntol 1e-6 itl1 50000 name leakage_vntol}]
+    set worst 0.0
+    foreach cell $::cells {
+        set cellWorst 0.0
+        foreach a [dict get $nominal $cell record states] b [dict get $tight $cell record states] {
+            set cellWorst [expr {max($cellWorst, [relative [dict get $a power] [dict get $b power]])}]
+        }
+        set worst [expr {max($worst, $cellWorst)}]
+        puts [format "simulation: %s %s %d states, %.2e apart at vntol 10 uV and 1 uV" $::corner $cell \
+                  [llength [dict get $nominal $cell record states]] $cellWorst]
+    }
+    return $worst
+}
+
 # The run-time model file against the kit's whole library
 proc identity_worst {nominal} {
     set kit [measured leakage $::cells {models kit name leakage_kit}]
@@ -68,6 +85,10 @@ proc identity_worst {nominal} {
 
 test gmin-1e-21 {one state of every cell agrees within 1e-3 at gmin 1e-21} -body {
     expr {[gmin_worst $nominal] <= 1e-3}
+} -result 1
+
+test vntol-1e-6 {every state of every cell agrees within 1e-3 at vntol 1 uV} -body {
+    expr {[vntol_worst $nominal] <= 1e-3}
 } -result 1
 
 test identity {every state with the run-time models equals the whole library within 1e-9} -body {

@@ -17,6 +17,7 @@ You need a Debian machine with these on PATH:
 | sta (OpenSTA 3.1) | reading the written Liberty back and writing a path as SPICE |
 | yosys | reading the written Liberty and mapping the small designs |
 | gnuplot | drawing the error histograms |
+| GNU time | the CPU seconds of every ngspice session |
 | signoff | the project's sign-off |
 | python3 with NumPy and SciPy | the independent check of the response-surface fits |
 
@@ -109,9 +110,11 @@ and no plot is left, and such a session is taken as finished when it printed its
 no other error, so that its check decides.
 
 The runner times every ngspice process with GNU time and keeps its CPU seconds with the result in
-the cache. Each stage books its sessions to their settings and writes `build/cost/CORNER/STAGE.tsv`,
-and `bin/roleak cost ?STAGE ...?` prints the table that `make`, `make statistics` and
-`make library-qa` end with:
+the cache, so a cache folder written before the timing is run again. Each stage books its sessions
+to their settings, prints its rows when it ends and writes `build/cost/CORNER/STAGE.tsv`, whose
+title line names the revision, the cell count and whether the stage ended cleanly. A stage removes
+its file when it starts. `bin/roleak cost ?STAGE ...?` prints the table that `make`,
+`make statistics` and `make library-qa` end with:
 
 | Column | Meaning |
 | --- | --- |
@@ -120,11 +123,14 @@ and `bin/roleak cost ?STAGE ...?` prints the table that `make`, `make statistics
 | again | sessions of a later setting, each one solved again |
 | CPU s | CPU seconds of the sessions started |
 | stored s | CPU seconds that the cached sessions took when they ran |
-| rescued | cells or points that a later setting answered |
-| failed | cells or points that the setting left failed |
+| rescued | cells on one netlist, or cell points, that a later setting answered |
+| failed | cells on one netlist, or cell points, that the setting left failed |
 
-Its last line gives the share of the further solves in the CPU seconds run now, and apart in those
-that the cached sessions took.
+The table names the run of every file that it reads. Its last line gives the share of the further
+solves in the CPU seconds run now, and apart in those that the cached sessions took when they ran,
+which count in every stage that shares them. The command fails when the further solves take more
+than `further_solves_pct` (5%, in `config/cells.tcl`) of the seconds run now, or of the cached
+seconds when nothing ran.
 
 ## Path cross-check and mapping
 
