@@ -591,7 +591,7 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        ``tests/deck.test``, and the kit comparison of ``make``
    * - 73
      - Nothing recorded what the further solves of the ladder cost, so its order (abstol 1e-18
-       first, which rescued 5 of 36 sessions in 558 session seconds of ``make`` at e9e40f7, where
+       first, which rescued 4 of 36 sessions in 558 session seconds of ``make`` at e9e40f7, where
        reltol 1e-5 rescued 24 of 24 in 8.6 s) went unexamined.
      - medium
      - The runner keeps every session's CPU seconds from GNU time, each stage books them to its

@@ -47,25 +47,21 @@ proc roleak::hardpoints::read_cases {path factors {active {}}} {
 proc roleak::hardpoints::listed {corner} {
     variable pending_list
     set found [dict create]
-    set number 0
-    foreach line [split [roleak::read_file $pending_list] \n] {
-        incr number
-        if {![regexp {^spec:solver:(\S*)(.*)$} $line -> key reason]} {
-            continue
-        }
+    foreach row [roleak::report::pending_rows $pending_list spec:solver:] {
+        lassign $row number key reason
         if {![regexp {^([^/\s]+)/([^/\s]+)/([^/\s]+)$} $key -> cell label rowCorner]} {
             roleak::fail "$pending_list:$number: spec:solver:$key is not spec:solver:CELL/POINT/CORNER"
         }
         if {$rowCorner ne $corner} {
             continue
         }
-        if {[string trim $reason] eq ""} {
+        if {$reason eq ""} {
             roleak::fail "$pending_list:$number: spec:solver:$key gives no reason"
         }
         if {[dict exists $found [list $label $cell]]} {
             roleak::fail "$pending_list:$number: spec:solver:$key is listed twice"
         }
-        dict set found [list $label $cell] [string trim $reason]
+        dict set found [list $label $cell] $reason
     }
     return $found
 }

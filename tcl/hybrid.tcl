@@ -268,12 +268,8 @@ proc roleak::hybrid::key {cell index corner} {
 proc roleak::hybrid::listed {corner} {
     variable pending_list
     set found [dict create]
-    set number 0
-    foreach line [split [roleak::read_file $pending_list] \n] {
-        incr number
-        if {![regexp {^spec:part3:hybrid:(\S*)(.*)$} $line -> key reason]} {
-            continue
-        }
+    foreach row [roleak::report::pending_rows $pending_list spec:part3:hybrid:] {
+        lassign $row number key reason
         if {![regexp {^([^/\s]+)/(\d+)/([^/\s]+)$} $key -> cell index rowCorner]} {
             roleak::fail "$pending_list:$number: spec:part3:hybrid:$key is not spec:part3:hybrid:CELL/STATE/CORNER with a decimal state index"
         }
@@ -283,7 +279,7 @@ proc roleak::hybrid::listed {corner} {
         if {[dict exists $found $cell $index]} {
             roleak::fail "$pending_list:$number: spec:part3:hybrid:$key is listed twice"
         }
-        dict set found $cell $index [string trim $reason]
+        dict set found $cell $index $reason
     }
     return $found
 }

@@ -108,3 +108,17 @@ proc roleak::report::phrase {items} {
     }
     return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
 }
+
+# Rows of the pending list under one prefix: line number, key and reason of each
+proc roleak::report::pending_rows {path prefix} {
+    set rows {}
+    set number 0
+    foreach line [split [roleak::read_file $path] \n] {
+        incr number
+        if {[string first $prefix $line] == 0 && [regexp {^(\S*)(.*)$} [string range $line [string length $prefix] end] \
+                                                     -> key reason]} {
+            lappend rows [list $number $key [string trim $reason]]
+        }
+    }
+    return $rows
+}

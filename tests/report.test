@@ -115,4 +115,17 @@ test revision-outside {a folder outside git is named as such} -setup {
     file delete -force $outside
 } -result {a tree outside git}
 
+test pending-rows {rows under the prefix give line, key and trimmed reason, other rows are passed over} -body {
+    set path [roleak::write_file [file join [scratch report_pending] pending] [join {
+        "spec:solver:a/b/c  no setting converges  "
+        "spec:part4:lookup-table  not built"
+        "spec:solver:d/e/f"
+    } \n]\n]
+    roleak::report::pending_rows $path spec:solver:
+} -result {{1 a/b/c {no setting converges}} {3 d/e/f {}}}
+
+test pending-rows-missing {a missing pending list fails} -body {
+    roleak::report::pending_rows [file join [scratch report_pending] none] spec:solver:
+} -returnCodes error -match glob -result {cannot read *none}
+
 cleanupTests

@@ -1,14 +1,14 @@
 # Hybrid model at tt_025C_1v80
 
-Made by `make statistics` (`bin/roleak hybrid -corner tt_025C_1v80`) from commit b30a039.
+Made by `make statistics` (`bin/roleak hybrid -corner tt_025C_1v80`) from commit f6dc3fe.
 
 The hybrid model of a state is its centre run y0, plus for each factor a quadratic in x fitted on the side of nominal that x falls on, plus the 15 cross terms of the response surface. Each side's quadratic has its intercept fixed at y0 and is fitted by least squares to the factor's axial runs at x = 0.25, 0.5, 0.75, 1 on that side, the others at 0.
 
-`sw_nsd_pw_cj` and `sw_psd_nw_cj` are inert, so their piece-wise and cross terms are exactly zero and they need no axial runs. The 4 active factors need 32 axial runs and the centre. The listed cells need 330 axial sessions, counting the centre, of which those at a coded 1 and the centre are the screening's and the design's own. This run started 239, counting the further solves of sessions that failed a check, and took the rest from the cache.
+`sw_nsd_pw_cj` and `sw_psd_nw_cj` are inert, so their piece-wise and cross terms are exactly zero and they need no axial runs. The 4 active factors need 32 axial runs and the centre. The listed cells need 330 axial sessions, counting the centre, of which those at a coded 1 and the centre are the screening's and the design's own. This run started 234, counting the further solves of sessions that failed a check, and took the rest from the cache.
 
 ## Unseen points
 
-24 points are drawn uniformly in [-1, 1]^6 with seed 13, each coordinate rounded to four decimals. A point on the face-centred lattice or on an axial run would be refused and drawn again (0 were refused in this run). Each point is a direct ngspice session on every cell, with every factor, inert ones too, at its drawn value: 240 sessions. This run started 278, counting the further solves of sessions that failed a check.
+24 points are drawn uniformly in [-1, 1]^6 with seed 13, each coordinate rounded to four decimals. A point on the face-centred lattice or on an axial run would be refused and drawn again (0 were refused in this run). Each point is a direct ngspice session on every cell, with every factor, inert ones too, at its drawn value: 240 sessions. This run started 241, counting the further solves of sessions that failed a check.
 
 A state passes when at every point the model's error is at most 5% of the direct power or 0.5 pW, whichever is larger. The response surface is judged the same way beside it, so the table shows what the piece-wise terms buy. The correlation is that of the hybrid model's P with the measured P over the 45 design runs, beside the 0.88 to 0.94 of the paper as a comparison only.
 
@@ -16,9 +16,9 @@ A state passes when at every point the model's error is at most 5% of the direct
 | --- | ---: | --- | ---: | ---: | ---: | ---: | ---: |
 | sky130_fd_sc_hd__a2111o_1 | 32 | 0.9849 to 0.9977 | 0.0119 | 8.97% | 16.15% | 0 | 0 |
 | sky130_fd_sc_hd__mux4_2 | 64 | 0.9785 to 0.9939 | 0.00446 | -4.63% | 8.51% | 0 | 28 |
-| sky130_fd_sc_hd__fa_1 | 8 | 0.9911 to 0.9930 | 0.00418 | -4.10% | 7.78% | 0 | 1 |
+| sky130_fd_sc_hd__fa_1 | 8 | 0.9911 to 0.9930 | 0.00418 | -4.09% | 7.78% | 0 | 1 |
 | sky130_fd_sc_hd__xnor3_1 | 8 | 0.9927 to 0.9946 | 0.00283 | 3.73% | 6.60% | 0 | 8 |
-| sky130_fd_sc_hd__nor4b_4 | 16 | 0.9910 to 0.9992 | 0.00775 | 10.00% | 11.93% | 1 | 4 |
+| sky130_fd_sc_hd__nor4b_4 | 16 | 0.9910 to 0.9992 | 0.00774 | 9.99% | 11.93% | 1 | 4 |
 | sky130_fd_sc_hd__ebufn_8 | 4 | 0.9938 to 0.9949 | 0.00423 | 9.00% | -7.46% | 1 | 3 |
 | sky130_fd_sc_hd__inv_1 | 2 | 0.9951 to 0.9993 | 0.00431 | -3.17% | 7.02% | 0 | 0 |
 | sky130_fd_sc_hd__nand2_1 | 4 | 0.9951 to 0.9996 | 0.00431 | -3.17% | 7.03% | 0 | 1 |
@@ -33,7 +33,7 @@ The worst error is the largest relative error over the cell's states and points,
 
 | Cell | State | When | Hybrid error | Absolute | Point | Bound there | Surface error there | Listed |
 | --- | ---: | --- | ---: | ---: | ---: | ---: | ---: | --- |
-| sky130_fd_sc_hd__nor4b_4 | 1 | `!A&!B&!C&D_N` | 10.00% | 0.598 pW | 22 | 0.500 pW | 4.94% | yes |
+| sky130_fd_sc_hd__nor4b_4 | 1 | `!A&!B&!C&D_N` | 9.99% | 0.598 pW | 22 | 0.500 pW | 4.94% | yes |
 | sky130_fd_sc_hd__ebufn_8 | 2 | `A&!TE_B` | 9.00% | 0.794 pW | 22 | 0.500 pW | 4.63% | yes |
 
 ## Points

@@ -1,21 +1,21 @@
 # Kit comparison at tt_025C_1v80
 
-Made by `make reports` (`bin/roleak compare -corner tt_025C_1v80`) from commit bee0a3d and the leakage sessions named in the table.
+Made by `make reports` (`bin/roleak compare -corner tt_025C_1v80`) from commit f6dc3fe and the leakage sessions named in the table.
 
 Each state's error is (measured - shipped) / shipped, taken against the shipped `leakage_power` whose `when` the state satisfies. The kit median of a cell is the median of its absolute state errors. Every figure is measured on the layout netlist, the kit's subckt with each device's junction geometry from the layout, and the kit netlist's figure is given beside it. A cell whose kit median on the layout netlist is at most 25% is merged into the corner's library.
 
 | Cell | States | Kit median | On the kit netlist | Merged | Leakage session |
 | --- | ---: | ---: | ---: | --- | --- |
-| sky130_fd_sc_hd__a2111o_1 | 32 | 67.90% | 66.95% | no | `283209a46f08` |
-| sky130_fd_sc_hd__mux4_2 | 64 | 79.04% | 84.14% | no | `165b6bbca385` |
-| sky130_fd_sc_hd__fa_1 | 8 | 28.47% | 28.58% | no | `45a92bac6d89` |
-| sky130_fd_sc_hd__xnor3_1 | 8 | 23.51% | 23.92% | yes | `e8e2279d002f` |
-| sky130_fd_sc_hd__nor4b_4 | 16 | 74.46% | 71.76% | no | `7b073f466232` |
-| sky130_fd_sc_hd__ebufn_8 | 4 | 17.78% | 19.52% | yes | `d9bebbabb188` |
-| sky130_fd_sc_hd__inv_1 | 2 | 39.37% | 43.60% | no | `ac949ea5c68e` |
-| sky130_fd_sc_hd__nand2_1 | 4 | 30.20% | 26.04% | no | `9a525b5c769e` |
-| sky130_fd_sc_hd__nor2_1 | 4 | 65.90% | 64.87% | no | `41dfef0bd408` |
-| sky130_fd_sc_hd__clkinvlp_2 | 2 | 54.01% | 9.55% | no | `716e4d6c1c19` |
+| sky130_fd_sc_hd__a2111o_1 | 32 | 67.90% | 66.95% | no | `3c346177fb70` |
+| sky130_fd_sc_hd__mux4_2 | 64 | 79.04% | 84.14% | no | `11d7ea1deafb` |
+| sky130_fd_sc_hd__fa_1 | 8 | 28.47% | 28.58% | no | `2dc185eb6d79` |
+| sky130_fd_sc_hd__xnor3_1 | 8 | 23.51% | 23.92% | yes | `cde3d5d82036` |
+| sky130_fd_sc_hd__nor4b_4 | 16 | 74.46% | 71.76% | no | `b663ce7f5075` |
+| sky130_fd_sc_hd__ebufn_8 | 4 | 17.78% | 19.52% | yes | `2433a8331f19` |
+| sky130_fd_sc_hd__inv_1 | 2 | 39.37% | 43.60% | no | `86bedf277fb9` |
+| sky130_fd_sc_hd__nand2_1 | 4 | 30.20% | 26.04% | no | `e1aa36d5d2b7` |
+| sky130_fd_sc_hd__nor2_1 | 4 | 65.90% | 64.87% | no | `968e54947e85` |
+| sky130_fd_sc_hd__clkinvlp_2 | 2 | 54.01% | 9.55% | no | `353431d753ed` |
 
 ## sky130_fd_sc_hd__a2111o_1
 
@@ -61,8 +61,8 @@ Pin capacitance is in fF. Measured is the mean over the pin's side states, least
 | Pin | Measured | Least | Greatest | Kit netlist | Shipped | Error | Kit netlist error | Rise error | Fall error |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
 | A1 | 1.802 | 1.448 | 2.018 | 1.797 | 2.412 | -25.28% | -25.48% | -27.88% | -22.48% |
-| A2 | 1.823 | 1.811 | 1.976 | 1.818 | 2.289 | -20.37% | -20.57% | -23.47% | -16.99% |
-| B1 | 1.806 | 1.291 | 2.022 | 1.792 | 2.41 | -25.04% | -25.66% | -29.52% | -19.96% |
+| A2 | 1.823 | 1.811 | 1.976 | 1.818 | 2.289 | -20.37% | -20.57% | -23.47% | -17.00% |
+| B1 | 1.806 | 1.291 | 2.021 | 1.792 | 2.41 | -25.04% | -25.66% | -29.52% | -19.96% |
 | C1 | 1.655 | 1.286 | 2.025 | 1.637 | 2.375 | -30.34% | -31.06% | -34.58% | -25.44% |
 | D1 | 1.436 | 1.292 | 2.056 | 1.433 | 2.347 | -38.83% | -38.93% | -43.91% | -32.74% |
 
@@ -221,7 +221,7 @@ Pin capacitance is in fF. Measured is the mean over the pin's side states, least
 
 | Pin | Measured | Least | Greatest | Kit netlist | Shipped | Error | Kit netlist error | Rise error | Fall error |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| A | 7.346 | 7.225 | 8.075 | 7.326 | 8.585 | -14.43% | -14.67% | -18.84% | -9.52% |
+| A | 7.346 | 7.225 | 8.075 | 7.326 | 8.585 | -14.43% | -14.66% | -18.84% | -9.52% |
 | B | 6.955 | 5.146 | 8.085 | 6.874 | 8.479 | -17.98% | -18.93% | -22.97% | -12.25% |
 | C | 6.427 | 5.145 | 8.099 | 6.352 | 8.379 | -23.30% | -24.19% | -28.49% | -17.22% |
 | D_N | 2.056 | 2.056 | 2.056 | 2.056 | 2.421 | -15.08% | -15.07% | -18.62% | -11.17% |
@@ -266,7 +266,7 @@ Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of th
 
 | When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| `!A&!B` | Y=1 | 0.01758 | 0.01758 | 3.459e-13 | 0.03006 | -41.52% | 0.05869 | 95.24% |
+| `!A&!B` | Y=1 | 0.01758 | 0.01758 | 3.46e-13 | 0.03006 | -41.51% | 0.05868 | 95.23% |
 | `!A&B` | Y=1 | 0.2049 | 0.2049 | 7.17e-12 | 0.2796 | -26.73% | 0.2217 | -20.69% |
 | `A&!B` | Y=1 | 0.1571 | 0.1571 | 5.497e-12 | 0.2199 | -28.57% | 0.2083 | -5.26% |
 | `A&B` | Y=0 | 5.414 | 0.01646 | 5.397 | 7.942 | -31.84% | 5.449 | -31.39% |
@@ -302,7 +302,7 @@ Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of th
 
 | When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| `!A` | Y=1 | 0.01167 | 0.01167 | 3.261e-13 | 0.0444 | -73.72% | 0.05127 | 15.48% |
+| `!A` | Y=1 | 0.01167 | 0.01167 | 3.262e-13 | 0.0444 | -73.72% | 0.05127 | 15.48% |
 | `A` | Y=0 | 0.07615 | 0.0002503 | 0.0759 | 0.1159 | -34.30% | 0.1117 | -3.62% |
 
 Pin capacitance is in fF. Measured is the mean over the pin's side states, least and greatest are the side states' own figures, all on the layout netlist.
@@ -345,7 +345,7 @@ Each histogram counts the states whose error against the shipped table falls in 
 
 ![By state class](histograms/kit_comparison_tt_025C_1v80_class.png)
 
-Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit bee0a3d, the run that wrote this report.
+Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit f6dc3fe, the run that wrote this report.
 
 ### By cell
 
@@ -377,4 +377,4 @@ Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit bee0a3
 
 ![By cell](histograms/kit_comparison_tt_025C_1v80_cell.png)
 
-Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit bee0a3d, the run that wrote this report.
+Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit f6dc3fe, the run that wrote this report.

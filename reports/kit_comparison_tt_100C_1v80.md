@@ -1,21 +1,21 @@
 # Kit comparison at tt_100C_1v80
 
-Made by `make reports` (`bin/roleak compare -corner tt_100C_1v80`) from commit bee0a3d and the leakage sessions named in the table.
+Made by `make reports` (`bin/roleak compare -corner tt_100C_1v80`) from commit f6dc3fe and the leakage sessions named in the table.
 
 Each state's error is (measured - shipped) / shipped, taken against the shipped `leakage_power` whose `when` the state satisfies. The kit median of a cell is the median of its absolute state errors. Every figure is measured on the layout netlist, the kit's subckt with each device's junction geometry from the layout, and the kit netlist's figure is given beside it. A cell whose kit median on the layout netlist is at most 25% is merged into the corner's library.
 
 | Cell | States | Kit median | On the kit netlist | Merged | Leakage session |
 | --- | ---: | ---: | ---: | --- | --- |
-| sky130_fd_sc_hd__a2111o_1 | 32 | 76.23% | 83.65% | no | `d452409c1201` |
-| sky130_fd_sc_hd__mux4_2 | 64 | 95.66% | 96.55% | no | `108b43fd3074` |
-| sky130_fd_sc_hd__fa_1 | 8 | 97.17% | 97.65% | no | `7d99b856a40a` |
-| sky130_fd_sc_hd__xnor3_1 | 8 | 95.99% | 96.69% | no | `bb3fa5a9640a` |
-| sky130_fd_sc_hd__nor4b_4 | 16 | 93.16% | 93.55% | no | `31acb4f15e17` |
-| sky130_fd_sc_hd__ebufn_8 | 4 | 93.56% | 94.68% | no | `2e37918476e2` |
-| sky130_fd_sc_hd__inv_1 | 2 | 53.09% | 53.24% | no | `c4b23fed4670` |
-| sky130_fd_sc_hd__nand2_1 | 4 | 16.57% | 53.56% | yes | `dcbe0af2fda7` |
-| sky130_fd_sc_hd__nor2_1 | 4 | 97.47% | 98.47% | no | `73e065af364f` |
-| sky130_fd_sc_hd__clkinvlp_2 | 2 | 57.33% | 87.60% | no | `af64552725bf` |
+| sky130_fd_sc_hd__a2111o_1 | 32 | 76.23% | 83.65% | no | `41b542749fc1` |
+| sky130_fd_sc_hd__mux4_2 | 64 | 95.66% | 96.55% | no | `e6075a9f5f13` |
+| sky130_fd_sc_hd__fa_1 | 8 | 97.17% | 97.65% | no | `a598f449e353` |
+| sky130_fd_sc_hd__xnor3_1 | 8 | 95.99% | 96.69% | no | `8fb8cf46912d` |
+| sky130_fd_sc_hd__nor4b_4 | 16 | 93.16% | 93.55% | no | `c6480f695cc8` |
+| sky130_fd_sc_hd__ebufn_8 | 4 | 93.56% | 94.68% | no | `84a74b70c341` |
+| sky130_fd_sc_hd__inv_1 | 2 | 53.09% | 53.24% | no | `adb030c29b6a` |
+| sky130_fd_sc_hd__nand2_1 | 4 | 16.57% | 53.56% | yes | `846dcfe338ab` |
+| sky130_fd_sc_hd__nor2_1 | 4 | 97.47% | 98.47% | no | `1b8deb8a3c66` |
+| sky130_fd_sc_hd__clkinvlp_2 | 2 | 57.33% | 87.60% | no | `e94fcecee671` |
 
 ## sky130_fd_sc_hd__a2111o_1
 
@@ -221,9 +221,9 @@ Pin capacitance is in fF. Measured is the mean over the pin's side states, least
 
 | Pin | Measured | Least | Greatest | Kit netlist | Shipped | Error | Kit netlist error | Rise error | Fall error |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| A | 7.597 | 7.463 | 8.362 | 7.583 | 8.85 | -14.16% | -14.32% | -18.03% | -9.92% |
+| A | 7.597 | 7.463 | 8.362 | 7.583 | 8.85 | -14.16% | -14.32% | -18.03% | -9.93% |
 | B | 7.137 | 5.128 | 8.372 | 7.034 | 8.704 | -18.01% | -19.19% | -22.14% | -13.29% |
-| C | 6.545 | 5.121 | 8.385 | 6.437 | 8.564 | -23.57% | -24.83% | -28.19% | -18.20% |
+| C | 6.545 | 5.121 | 8.385 | 6.438 | 8.564 | -23.57% | -24.83% | -28.18% | -18.20% |
 | D_N | 2.122 | 2.122 | 2.122 | 2.122 | 2.483 | -14.55% | -14.54% | -17.61% | -11.25% |
 
 ## sky130_fd_sc_hd__ebufn_8
@@ -345,7 +345,7 @@ Each histogram counts the states whose error against the shipped table falls in 
 
 ![By state class](histograms/kit_comparison_tt_100C_1v80_class.png)
 
-Drawn by gnuplot from `bin/roleak compare -corner tt_100C_1v80` at commit bee0a3d, the run that wrote this report.
+Drawn by gnuplot from `bin/roleak compare -corner tt_100C_1v80` at commit f6dc3fe, the run that wrote this report.
 
 ### By cell
 
@@ -377,4 +377,4 @@ Drawn by gnuplot from `bin/roleak compare -corner tt_100C_1v80` at commit bee0a3
 
 ![By cell](histograms/kit_comparison_tt_100C_1v80_cell.png)
 
-Drawn by gnuplot from `bin/roleak compare -corner tt_100C_1v80` at commit bee0a3d, the run that wrote this report.
+Drawn by gnuplot from `bin/roleak compare -corner tt_100C_1v80` at commit f6dc3fe, the run that wrote this report.

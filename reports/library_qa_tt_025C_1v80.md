@@ -1,6 +1,6 @@
 # Library leakage QA at tt_025C_1v80
 
-Made by `make library-qa CORNER=tt_025C_1v80` from commit b856b67 in 328 s.
+Made by `make library-qa CORNER=tt_025C_1v80` from commit f6dc3fe in 165 s.
 
 The run takes every cell of the shipped corner that has a function, no ff, latch or statetable group, and shipped leakage.
 
@@ -30,15 +30,15 @@ Leakage power is in pW, measured on the layout netlist.
 
 | Cell | When | Measured | Shipped | Error |
 | --- | --- | ---: | ---: | ---: |
-| sky130_fd_sc_hd__a211oi_4 | `A1&A2&B1&C1` | 10.8 | 0.09336 | 11466.52% |
+| sky130_fd_sc_hd__a211oi_4 | `A1&A2&B1&C1` | 10.8 | 0.09336 | 11466.54% |
 | sky130_fd_sc_hd__a2111oi_1 | `A1&A2&B1&C1&D1` | 2.701 | 0.02721 | 9826.44% |
 | sky130_fd_sc_hd__a2111oi_1 | `!A1&A2&B1&C1&D1` | 2.701 | 0.02926 | 9131.35% |
 | sky130_fd_sc_hd__a2111oi_1 | `!A1&!A2&B1&C1&D1` | 2.701 | 0.02926 | 9131.35% |
 | sky130_fd_sc_hd__a2111oi_1 | `A1&!A2&B1&C1&D1` | 2.701 | 0.02926 | 9131.32% |
 | sky130_fd_sc_hd__a2111oi_4 | `A1&A2&B1&C1&D1` | 10.8 | 0.1269 | 8409.79% |
 | sky130_fd_sc_hd__a2111oi_0 | `A1&A2&B1&C1&D1` | 2.573 | 0.03106 | 8184.04% |
-| sky130_fd_sc_hd__a2111oi_0 | `!A1&!A2&B1&C1&D1` | 2.573 | 0.03499 | 7254.21% |
 | sky130_fd_sc_hd__a2111oi_0 | `!A1&A2&B1&C1&D1` | 2.573 | 0.03499 | 7254.21% |
+| sky130_fd_sc_hd__a2111oi_0 | `!A1&!A2&B1&C1&D1` | 2.573 | 0.03499 | 7254.21% |
 | sky130_fd_sc_hd__a2111oi_0 | `A1&!A2&B1&C1&D1` | 2.573 | 0.03499 | 7254.21% |
 | sky130_fd_sc_hd__nor4_1 | `A&B&C&D` | 2.7 | 0.03816 | 6975.60% |
 | sky130_fd_sc_hd__a2111oi_4 | `!A1&A2&B1&C1&D1` | 10.8 | 0.1528 | 6967.44% |
@@ -53,17 +53,16 @@ Leakage power is in pW, measured on the layout netlist.
 
 ## Second solves
 
-These cells failed a check with the first setting (gmin 1e-18, abstol 1e-16) and passed every check with the one given.
+These cells failed a check with the first setting and passed every check with the one that changes the options given.
 
-| Cell | Netlist | gmin | abstol |
-| --- | --- | ---: | ---: |
-| sky130_fd_sc_hd__a211oi_4 | layout | 1e-21 | 1e-16 |
-| sky130_fd_sc_hd__nand4_2 | layout | 1e-18 | 1e-18 |
-| sky130_fd_sc_hd__o221ai_4 | layout | 1e-18 | 1e-18 |
+| Cell | Netlist | Changed options |
+| --- | --- | --- |
+| sky130_fd_sc_hd__nand3_4 | layout | abstol 1e-18 |
+| sky130_fd_sc_hd__o2111ai_4 | layout | abstol 1e-18 |
 
 ## Refused cells
 
 | Cell | Stage | Reason |
 | --- | --- | --- |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | netlists | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4: kit nets not in the layout: a_424_82# (and 18 more) |
-| sky130_fd_sc_hd__conb_1 | leakage | on the layout netlist with gmin 1e-18, abstol 1e-16: sky130_fd_sc_hd__conb_1 state 0 () in build/decks/tt_025C_1v80/sky130_fd_sc_hd__conb_1/leakage.sp: no supply draws any current, so the netlist gives this state no leakage path (and 5 more) |
+| sky130_fd_sc_hd__conb_1 | leakage | on the layout netlist with gmin 1e-18, abstol 1e-16, reltol 1e-6: sky130_fd_sc_hd__conb_1 state 0 () in build/decks/tt_025C_1v80/sky130_fd_sc_hd__conb_1/leakage.sp: no supply draws any current, so the netlist gives this state no leakage path (and 5 more) |

@@ -1,6 +1,6 @@
 # Response surface at tt_025C_1v80
 
-Made by `make statistics` (`bin/roleak rsm -corner tt_025C_1v80`) from commit b30a039.
+Made by `make statistics` (`bin/roleak rsm -corner tt_025C_1v80`) from commit f6dc3fe.
 
 The response is ln P of every state. The design is face-centred central composite over the 6 kept factors: the 2^(6-1) fraction whose last factor is the product of the others, 12 axial runs at a coded 1 and one centre run, 45 runs. The paper used 52, because it replicated the centre run, which carries no information in a deterministic simulator, and the full factorial with the same axial and centre runs would take 77.
 
@@ -13,7 +13,7 @@ The response is ln P of every state. The design is face-centred central composit
 | x5 | `sw_nsd_pw_cj` | yes |
 | x6 | `sw_psd_nw_cj` | yes |
 
-Every term of an inert factor is set to exactly zero, so each state's fit has 15 of the 28 terms. An inert factor stays at its nominal value in the decks, so design runs that differ only in inert factors share one session: the 45 runs of the listed cells need 250 leakage sessions, of which this run started 206 and took the rest from the cache.
+Every term of an inert factor is set to exactly zero, so each state's fit has 15 of the 28 terms. An inert factor stays at its nominal value in the decks, so design runs that differ only in inert factors share one session: the 45 runs of the listed cells need 250 leakage sessions, of which this run started 164 and took the rest from the cache.
 
 ## Fit
 
@@ -25,14 +25,14 @@ The residual is the fitted ln P less the measured one at each design run.
 | sky130_fd_sc_hd__mux4_2 | 64 | 0.0178 | 0.0635 | `!A0&!A1&!A2&!A3&!S0&!S1` |
 | sky130_fd_sc_hd__fa_1 | 8 | 0.0158 | 0.0498 | `!A&!B&!CIN` |
 | sky130_fd_sc_hd__xnor3_1 | 8 | 0.0139 | 0.0323 | `A&!B&C` |
-| sky130_fd_sc_hd__nor4b_4 | 16 | 0.0141 | 0.0696 | `A&!B&!C&D_N` |
+| sky130_fd_sc_hd__nor4b_4 | 16 | 0.0142 | 0.0695 | `A&!B&!C&D_N` |
 | sky130_fd_sc_hd__ebufn_8 | 4 | 0.0237 | 0.0583 | `A&!TE_B` |
 | sky130_fd_sc_hd__inv_1 | 2 | 0.0117 | 0.0375 | `A` |
 | sky130_fd_sc_hd__nand2_1 | 4 | 0.0135 | 0.0375 | `A&B` |
 | sky130_fd_sc_hd__nor2_1 | 4 | 0.016 | 0.107 | `A&!B` |
-| sky130_fd_sc_hd__clkinvlp_2 | 2 | 0.0456 | 0.208 | `A` |
+| sky130_fd_sc_hd__clkinvlp_2 | 2 | 0.0455 | 0.208 | `A` |
 
-By hand, the coefficient of x1 in sky130_fd_sc_hd__a2111o_1 state `!A1&!A2&!B1&!C1&!D1` is the sum of x1 times ln P over the runs, -12.31631433, over the sum of x1 squared, 34: -0.3622445392. The fit gives -0.3622445392.
+By hand, the coefficient of x1 in sky130_fd_sc_hd__a2111o_1 state `!A1&!A2&!B1&!C1&!D1` is the sum of x1 times ln P over the runs, -12.31631428, over the sum of x1 squared, 34: -0.3622445377. The fit gives -0.3622445377.
 
 ## Two-parameter probes
 
