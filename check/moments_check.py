@@ -24,6 +24,8 @@ FIGURES = {"nominal (W)": "nominal", "mean (W)": "mean", "sigma (W)": "sigma",
            "sigma/mean": "sigma/mean", "TOM mean (W)": "TOM mean", "TOM sigma (W)": "TOM sigma"}
 POSITIVE = ("nominal (W)", "mean (W)")
 LEFT_OUT = re.compile(r"# Left out by the unseen-point gate: (\S+) state (\d+) \(.*\), -?[0-9.]+%")
+CARLO_OUT = re.compile(r"# Left out by the Monte Carlo gate: (\S+) state (\d+) \(.*\), "
+                       r"mean -?[0-9.]+%, sigma -?[0-9.]+%")
 
 
 # Reading
@@ -58,16 +60,20 @@ def read_annex(path, cases):
 
 
 def read_left_out(path):
-    """Line of each state that the annex's leading comments name as left out."""
-    left = {}
+    """Line of each state that the annex's leading comments name as left out by the
+    unseen-point gate, and of each that they name as left out by the Monte Carlo gate."""
+    left, carlo = {}, {}
     for number, raw in enumerate(rsm.read_text(path).splitlines(), 1):
         if not raw.startswith("# Left out"):
             continue
-        match = LEFT_OUT.fullmatch(raw.strip())
-        if match is None:
+        for pattern, found in ((LEFT_OUT, left), (CARLO_OUT, carlo)):
+            match = pattern.fullmatch(raw.strip())
+            if match is not None:
+                found[match.group(1), int(match.group(2))] = number
+                break
+        else:
             raise ExportError(path, number, f"cannot read the left-out line {raw.strip()!r}")
-        left[match.group(1), int(match.group(2))] = number
-    return left
+    return left, carlo
 
 
 # Model
@@ -174,8 +180,10 @@ def compare(label, annex, python, limit):
     return failures, worst
 
 
-def check_cell(members, annex, inert, limits, annex_path, left=None):
-    """Failures, states checked, states passed, worst difference and sigma/mean range."""
+def check_cell(members, annex, inert, limits, annex_path, left=None, carlo=()):
+    """Failures, states checked, states passed, worst difference and sigma/mean range.
+
+    A state that the Monte Carlo gate left out must have no row in the annex."""
     sigma = 1.0 / limits["process_span_sigmas"]
     failures = []
     checked = passed = 0
@@ -195,6 +203,14 @@ def check_cell(members, annex, inert, limits, annex_path, left=None):
                             f"{'not ' if case.listed else ''}named as left out in {annex_path}")
             continue
         if case.listed:
+            continue
+        if key in carlo:
+            checked += 1
+            if key in annex:
+                failures.append(f"{label}: left out by the Monte Carlo gate but present in the "
+                                f"annex at {annex_path}:{annex[key][0]}")
+            else:
+                passed += 1
             continue
         checked += 1
         if key not in annex:
@@ -234,7 +250,7 @@ def main(argv=None):
         export = rsm.read_export(arguments.rsm_folder)
         cases = hybrid.read_hybrid(arguments.hybrid_folder, arguments.rsm_folder, export)
         annex = read_annex(arguments.annex, cases)
-        left = read_left_out(arguments.annex)
+        left, carlo = read_left_out(arguments.annex)
     except ExportError as error:
         print(f"moments_check: {error}", file=sys.stderr)
         return 2
@@ -252,7 +268,7 @@ def main(argv=None):
     passed = failed = 0
     for cell, members in cells.items():
         failures, checked, cell_passed, worst, ratios = check_cell(
-            members, annex, export.inert, limits, arguments.annex, left)
+            members, annex, export.inert, limits, arguments.annex, left, carlo)
         for failure in failures:
             print(failure)
         if checked:

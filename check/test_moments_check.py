@@ -49,14 +49,16 @@ def relative(value, reference):
     return abs(value - reference) / abs(reference)
 
 
-def annex_lines(models, pieces, listed=(), named=None):
+def annex_lines(models, pieces, listed=(), named=None, carlo=(), carlo_rows=()):
     named = listed if named is None else named
     lines = ["# Written by test_moments_check", "# Run synthetic"]
     lines += [f"# Left out by the unseen-point gate: {cell} state {state} (!A&B), 9.00%"
               for cell, state in named]
+    lines += [f"# Left out by the Monte Carlo gate: {cell} state {state} (!A&B), mean 1.00%, sigma 16.00%"
+              for cell, state in carlo]
     lines.append(",".join(moments.ANNEX_COLUMNS))
     for (cell, state), model in models.items():
-        if (cell, state) in listed:
+        if (cell, state) in listed or ((cell, state) in carlo and (cell, state) not in carlo_rows):
             continue
         values = moments.figures(model[0], pieces[cell, state],
                                  moments.cross_matrix(model[13:]), SIGMA)
@@ -199,8 +201,8 @@ class AnnexCase(unittest.TestCase):
     def tearDown(self):
         self.scratch.cleanup()
 
-    def write_annex(self, listed=(), named=None):
-        lines = annex_lines(self.models, self.pieces, listed, named)
+    def write_annex(self, listed=(), named=None, carlo=(), carlo_rows=()):
+        lines = annex_lines(self.models, self.pieces, listed, named, carlo, carlo_rows)
         self.annex.write_text("\n".join(lines) + "\n")
 
     def set_field(self, start, column, change):
@@ -365,6 +367,19 @@ class StatesTest(AnnexCase):
         lines = self.assert_summary(1, "3 passed, 1 failed")
         self.assertIn(f"{CELLS[1]} state 0: listed in gate.csv but not named as left out in "
                       f"{self.annex}", lines)
+
+    def test_monte_carlo_left_out(self):
+        self.write_annex(carlo=[(CELLS[0], 1)])
+        lines = self.assert_summary(0, "4 passed, 0 failed")
+        self.assertTrue(any(line.startswith(f"{CELLS[0]}: 2 of 2 states passed")
+                            for line in lines), lines)
+
+    def test_monte_carlo_left_out_present(self):
+        self.write_annex(carlo=[(CELLS[0], 1)], carlo_rows=[(CELLS[0], 1)])
+        lines = self.assert_summary(1, "3 passed, 1 failed")
+        line = rsm_tests.line_of(self.annex.read_text().splitlines(), f"{CELLS[0]},1,")
+        self.assertIn(f"{CELLS[0]} state 1: left out by the Monte Carlo gate but present in the "
+                      f"annex at {self.annex}:{line}", lines)
 
     def test_left_out_garbled(self):
         text = self.annex.read_text().replace(

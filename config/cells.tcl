@@ -21,5 +21,8 @@ cells    {
 # Seed of the unseen-point draw; ROLEAK_SEED overrides it for a new draw
 seed     13
 
+# Seed of the Monte Carlo samples; ROLEAK_MC_SEED overrides it for a new draw
+mc_seed  7
+
 # Largest share of a run's ngspice CPU seconds that further solves may take, in percent
 further_solves_pct 5

@@ -51,8 +51,10 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        perfect model misses 15% on the draw in many states.
      - high
      - The Monte Carlo gate is paired: the hybrid model at the same 200 points against the direct
-       runs.
-     - not built yet (Monte Carlo gate)
+       runs. The quadrature moments and the sample sigma with its bootstrap spread stand beside
+       the paired figures.
+     - ``gate-mean-limit`` and ``gate-sigma-limit`` in ``tests/montecarlo.test``, and the Monte
+       Carlo stage of ``make``
    * - 6
      - A corner whose merged library holds no cell makes the sign-off fail, and a fault that needs
        the sign-off's leakage comparison cannot be caught on a cell that is left out.
@@ -660,3 +662,21 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        whose screening keeps other factors fails on the case file rather than solving other
        points.
      - ``cases-factor`` and ``cases-active`` in ``tests/hardpoints.test``
+   * - 82
+     - With ``vntol`` at 10 uV and every other setting of the ladder, mux4_2 at Monte Carlo sample
+       ``mc_103`` of seed 7 finds no operating point in one state, so the stage had no direct run
+       to hold the model to.
+     - medium
+     - A last setting eases ``vntol`` to 100 uV. At that sample the states that converge at both
+       settings agree within 1.3e-4, and the setting is held to every check. At 30 uV one state
+       converged to a current 2.3 times the one found at 10 uV and 100 uV, so that value is not
+       used.
+     - the Monte Carlo stage of ``make`` and its cost table
+   * - 83
+     - Dropping each state's cross term of largest magnitude moves the model's sigma by at most
+       3.5% against the direct runs (mux4_2), far inside the gate's 15%, so the gate cannot catch
+       that fault.
+     - medium
+     - None in the design, which is not changed to make the fault catchable. The fault stands on
+       ``signoff/pending`` with the measured move.
+     - the cross-term study in ``reports/montecarlo_tt_025C_1v80.md``

@@ -24,12 +24,15 @@ namespace eval roleak::measure {
     # in the order of cell points rescued per CPU second in the flow's own cost
     # tables. fa_1, nor4b_4 and nand2_1 find no operating point at some
     # parameter points until reltol is eased to 1e-5. nand3_4 and o2111ai_4
-    # leave 10 fA currents that cancel only at a tighter abstol. Every solve is
-    # held to every check.
+    # leave 10 fA currents that cancel only at a tighter abstol. mux4_2 at one
+    # Monte Carlo sample finds no operating point in one state until vntol is
+    # eased to 100 uV, which moves the states that converge at both by 1.3e-4.
+    # Every solve is held to every check.
     variable solves {
         {}
         {reltol 1e-5 name leakage_reltol_1e-5}
         {abstol 1e-18 name leakage_abstol_1e-18}
+        {vntol 1e-4 name leakage_vntol_1e-4}
     }
 }
 namespace eval roleak::cmd {}

@@ -101,6 +101,7 @@ ladder in `tcl/measure.tcl`, in this order:
 | `default` | none | |
 | `reltol_1e-5` | reltol 1e-5 | operating points that the first setting cannot find (fa_1, nor4b_4 and nand2_1 at some parameter points) |
 | `abstol_1e-18` | abstol 1e-18 | supply currents that cancel only at a tighter abstol (nand3_4 and o2111ai_4) |
+| `vntol_1e-4` | vntol 100 uV | an operating point that only a looser node tolerance finds (mux4_2 at Monte Carlo sample `mc_103` of seed 7) |
 
 The order is that of the cell points rescued per CPU second in the cost tables of `make`,
 `make statistics` and `make library-qa`. A setting of gmin 1e-21 was dropped because it rescued no
@@ -154,8 +155,8 @@ of every listed cell's candidate group that no sign-off reads, and the stage fai
 
 ## Process parameters and the response surface
 
-`make statistics` runs the screening, the response surface, the hybrid model and its moments and
-the solver's hard points at tt_025C_1v80 (set `CORNER` for another), then the independent checks in
+`make statistics` runs the screening, the response surface, the hybrid model, the Monte Carlo gate,
+the moments and the solver's hard points at tt_025C_1v80 (set `CORNER` for another), then the independent checks in
 Python and the cost table of its stages.
 
 `bin/roleak screening` reads the process Monte Carlo block of the kit's `models_global.spice` and
@@ -191,7 +192,18 @@ draw. The runs, terms, correlations, predictions and verdicts go to `build/hybri
 `check/hybrid_check.py`, which refits the piece-wise terms and the surface and must agree within
 1e-6 and reach the same verdicts. The report is `reports/hybrid_CORNER.md`.
 
-`bin/roleak moments` integrates the mean and sigma of P for every state that passed, with each
+`bin/roleak montecarlo` draws 200 points with every kept parameter a Gaussian of sigma 1/3 in
+coded units, from the seed `mc_seed` in `config/cells.tcl` (`ROLEAK_MC_SEED` draws again), and runs
+every cell at each point directly in ngspice. The hybrid model of every state that passed the
+unseen-point gate is evaluated at the same points, and its mean must lie within 5% and its sigma
+within 15% of the direct runs' (both from `config/limits.tcl`). A state that misses must stand on
+`signoff/pending` as `spec:part4:monte-carlo:CELL/STATE/CORNER` with both errors, and it is left
+out of the annex. The stage fails when a miss is not listed or a listed state passes. Beside the
+paired figures the report gives the quadrature moments of each state and the direct sample sigma
+with its bootstrap spread (1000 resamples, fixed seed), and the sigma error of the model without its
+cross term of largest magnitude. The report is `reports/montecarlo_CORNER.md`.
+
+`bin/roleak moments` integrates the mean and sigma of P for every state that passed both gates, with each
 active parameter a Gaussian of sigma 1/3 in coded units. Each axis is split at 0, where the hybrid
 model has a kink, and each half is integrated with a Gauss rule for the half-normal weight, worked
 out in Tcl from the Stieltjes recurrence. The node count a half is raised until n and n + 1 agree to
