@@ -1,5 +1,7 @@
 # Monte Carlo gate of the hybrid model
 
+package require csv
+
 namespace eval roleak::montecarlo {
     # Sample coordinates are rounded to this many decimals, so that a point is
     # written and cached as it was drawn
@@ -216,7 +218,10 @@ proc roleak::montecarlo::verdicts {models points labels records sigma} {
                 dict get [lindex $state 0] power
             }]
             set model [dict get $entry model]
-            set figures [paired $direct [powers $model $points]]
+            set modelled [powers $model $points]
+            set figures [paired $direct $modelled]
+            dict set figures direct $direct
+            dict set figures modelled $modelled
             dict set figures passed [passes $figures]
             dict set figures when [dict get $entry when]
             dict set figures spread [bootstrap $direct $resamples $bootstrap_seed]
@@ -235,6 +240,30 @@ proc roleak::montecarlo::verdicts {models points labels records sigma} {
         }
     }
     return $verdicts
+}
+
+# Write the samples and the verdicts for the independent check
+proc roleak::montecarlo::export {folder made points verdicts listed} {
+    set samples [list "# $made" [csv::join [concat {cell state point} \
+        [lmap index [roleak::rsm::Indices [llength [lindex $points 0]]] {string cat x $index}] {direct hybrid}]]]
+    set gate [list "# $made" [csv::join {cell state direct_mean direct_sigma model_mean model_sigma mean_error sigma_error passed listed}]]
+    dict for {cell states} $verdicts {
+        dict for {index figures} $states {
+            set number 0
+            foreach point $points direct [dict get $figures direct] modelled [dict get $figures modelled] {
+                lappend samples [csv::join [concat [list $cell $index $number] $point \
+                                                [list [format %.17g $direct] [format %.17g $modelled]]]]
+                incr number
+            }
+            lappend gate [csv::join [concat [list $cell $index] [lmap key {direct_mean direct_sigma model_mean model_sigma mean_error sigma_error} {
+                format %.17g [dict get $figures $key]
+            }] [list [dict get $figures passed] [dict exists $listed $cell $index]]]]
+        }
+    }
+    file mkdir $folder
+    foreach name {samples gate} lines [list $samples $gate] {
+        roleak::write_file [file join $folder $name.csv] [join $lines \n]\n
+    }
 }
 
 # Write the report: per cell the largest paired errors, per state the figures
@@ -342,6 +371,8 @@ proc roleak::cmd::montecarlo {corner cells} {
                   $misses [dict size $states] \
                   [roleak::report::percent [roleak::montecarlo::Largest [lmap {index figures} $states {dict get $figures dropped_sigma_error}]]]]
     }
+    roleak::montecarlo::export [roleak::montecarlo::folder $corner] \
+        "Written by bin/roleak montecarlo -corner $corner from [roleak::report::revision]" $samples $verdicts $listed
     set report [file join $::roleak::report::reports montecarlo_$corner.md]
     roleak::montecarlo::report $report $corner $factors $seed $count $verdicts $listed \
         [list [expr {$count * [llength $cells]}] $launched]

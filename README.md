@@ -91,8 +91,10 @@ session on one thread.
 
 Every leakage deck solves each state with `vntol` at 10 uV and the direct Newton bounded at 5000
 iterations (`itl1`), then with gmin and source stepping, and never with the transient fallback. At
-ngspice's default `vntol` of 1 uV the widest cells crawl (one state of nor4b_4 took 63,000
-iterations), and the looser tolerance moves a subthreshold current by about 3e-4 of itself. A
+ngspice's default `vntol` of 1 uV the widest cells crawl (one state of nor4b_4 took 63,223
+iterations when its deck from `make` at e9e40f7 was profiled), and `vntol-1e-6` in
+`tests/simulation.test` holds every state of the listed cells at 10 uV within 1e-3 of its power at
+1 uV (2.2e-4 at most when it ran at f6dc3fe). A
 session that runs to its end but fails a check is solved again with the next setting of the
 ladder in `tcl/measure.tcl`, in this order:
 
