@@ -205,12 +205,10 @@ def check_cell(members, annex, inert, limits, annex_path, left=None, carlo=()):
         if case.listed:
             continue
         if key in carlo:
-            checked += 1
             if key in annex:
+                checked += 1
                 failures.append(f"{label}: left out by the Monte Carlo gate but present in the "
                                 f"annex at {annex_path}:{annex[key][0]}")
-            else:
-                passed += 1
             continue
         checked += 1
         if key not in annex:

@@ -370,8 +370,8 @@ class StatesTest(AnnexCase):
 
     def test_monte_carlo_left_out(self):
         self.write_annex(carlo=[(CELLS[0], 1)])
-        lines = self.assert_summary(0, "4 passed, 0 failed")
-        self.assertTrue(any(line.startswith(f"{CELLS[0]}: 2 of 2 states passed")
+        lines = self.assert_summary(0, "3 passed, 0 failed")
+        self.assertTrue(any(line.startswith(f"{CELLS[0]}: 1 of 1 states passed")
                             for line in lines), lines)
 
     def test_monte_carlo_left_out_present(self):

@@ -53,8 +53,9 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - The Monte Carlo gate is paired: the hybrid model at the same 200 points against the direct
        runs. The quadrature moments and the sample sigma with its bootstrap spread stand beside
        the paired figures.
-     - ``gate-mean-limit`` and ``gate-sigma-limit`` in ``tests/montecarlo.test``, and the Monte
-       Carlo stage of ``make``
+     - ``gate-mean-limit`` and ``gate-sigma-limit`` in ``tests/montecarlo.test``, the Monte Carlo
+       stage of ``make``, and a draw with seed 8 (code of aea3715, records of f6dc3fe), in which every state
+       passed (largest sigma error -3.18%, a2111o_1)
    * - 6
      - A corner whose merged library holds no cell makes the sign-off fail, and a fault that needs
        the sign-off's leakage comparison cannot be caught on a cell that is left out.
@@ -663,20 +664,53 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        points.
      - ``cases-factor`` and ``cases-active`` in ``tests/hardpoints.test``
    * - 82
-     - With ``vntol`` at 10 uV and every other setting of the ladder, mux4_2 at Monte Carlo sample
-       ``mc_103`` of seed 7 finds no operating point in one state, so the stage had no direct run
-       to hold the model to.
+     - With ``vntol`` at 10 uV and every other setting of the ladder, mux4_2 finds no operating
+       point in one state at Monte Carlo sample ``mc_103`` of seed 7, and again at ``mc_141`` of
+       seed 8, so the stage had no direct run to hold the model to.
      - medium
-     - A last setting eases ``vntol`` to 100 uV. At that sample the states that converge at both
-       settings agree within 1.3e-4, and the setting is held to every check. At 30 uV one state
-       converged to a current 2.3 times the one found at 10 uV and 100 uV, so that value is not
-       used.
-     - the Monte Carlo stage of ``make`` and its cost table
+     - A last setting eases ``vntol`` to 100 uV and is held to every check. At both samples every
+       state also converges at 30 uV or 50 uV, within 6e-7 of its power at 100 uV. Both samples
+       are hard points.
+     - ``solver-vntol-rescue`` in ``tests/statistics.test`` (within 1e-3 of 30 uV and 50 uV), and
+       the hard-points stage
    * - 83
-     - Dropping each state's cross term of largest magnitude moves the model's sigma by at most
-       3.5% against the direct runs (mux4_2), far inside the gate's 15%, so the gate cannot catch
-       that fault.
+     - Without each state's cross term of largest magnitude the model's sigma lies at most 3.47%
+       from the direct runs' (mux4_2), far inside the gate's 15%, so the gate cannot catch that
+       fault.
      - medium
      - None in the design, which is not changed to make the fault catchable. The fault stands on
-       ``signoff/pending`` with the measured move.
-     - the cross-term study in ``reports/montecarlo_tt_025C_1v80.md``
+       ``signoff/pending`` with the measured figure, and the stage fails when a state's sigma
+       without the term lies past 15% while the fault is still listed.
+     - ``cross-term-within``, ``cross-term-past`` and ``cross-term-planted`` in
+       ``tests/montecarlo.test``, and the cross-term study in
+       ``reports/montecarlo_tt_025C_1v80.md``
+   * - 84
+     - The Monte Carlo gate had no independent check, so a wrong prediction or a stale record
+       that dropped a state passed as the annex said.
+     - medium
+     - The stage exports its samples, direct runs, predictions and verdicts, and
+       ``check/montecarlo_check.py`` refits every model, predicts again and recomputes the paired
+       figures and verdicts within 1e-6, and holds them to the pending list and the annex.
+     - ``check/test_montecarlo_check.py``, and ``make statistics``
+   * - 85
+     - The Monte Carlo stage read its factors from the screening and its models from the hybrid
+       record without comparing them, and the moments stage took any Monte Carlo record of the
+       cells.
+     - medium
+     - The stage fails when the hybrid record was fitted over other factors, and its record keeps
+       the CRC-32 of the hybrid record, which the moments stage requires to match.
+     - ``stage-carlo-missing`` and ``stage-carlo-stale`` in ``tests/moments.test``
+   * - 86
+     - A pending row of a Monte Carlo miss could give errors from an earlier run, and a row for a
+       cell outside the run failed a run of other cells.
+     - low
+     - A listed miss must give the measured mean and sigma errors, and rows for other cells are
+       left for their own run.
+     - ``reconcile-stale-errors`` and ``reconcile-other-cell`` in ``tests/montecarlo.test``
+   * - 87
+     - Tcl's generator wraps at 2^31 - 1, so such a seed repeats the draw of a small one, and a
+       seed k times another gives a related stream.
+     - low
+     - A seed must lie from 1 to 2147483646. A review draw should take a seed that is not a
+       multiple of 7, the default.
+     - ``samples-seed-range`` in ``tests/montecarlo.test``

@@ -411,7 +411,7 @@ proc roleak::moments::annex {path corner made found leftOut {missed {}}} {
 }
 
 # Write the moments report
-proc roleak::moments::report {path corner found closed second leftOut sigma} {
+proc roleak::moments::report {path corner found closed second leftOut sigma {missed {}}} {
     set lines [list "# Moments at $corner" "" \
         "Made by `make statistics` (`bin/roleak moments -corner $corner`) from [roleak::report::revision]." "" \
         "The mean and sigma of P of every state that passed the unseen-point gate come from a product\
@@ -469,6 +469,16 @@ proc roleak::moments::report {path corner found closed second leftOut sigma} {
             lappend lines [format "- %s state %s (`%s`), %.2f%%" $cell $index $when [expr {100.0 * $relative}]]
         }
     }
+    if {![llength $missed]} {
+        lappend lines "" "No state was left out by the Monte Carlo gate."
+    } else {
+        lappend lines "" "These states missed the Monte Carlo gate, stand on the pending list and are not in the annex:" ""
+        foreach row $missed {
+            lassign $row cell index when meanError sigmaError
+            lappend lines [format "- %s state %s (`%s`), mean %.2f%%, sigma %.2f%%" $cell $index $when \
+                               [expr {100.0 * $meanError}] [expr {100.0 * $sigmaError}]]
+        }
+    }
     roleak::write_file $path [join $lines \n]\n
 }
 
@@ -507,6 +517,9 @@ proc roleak::cmd::moments {corner cells} {
         roleak::fail "$path is missing: run roleak montecarlo first"
     }
     set carlo [roleak::load_record $path]
+    if {[dict get $carlo hybrid] ne [roleak::montecarlo::digest [roleak::hybrid::record_path $corner]]} {
+        roleak::fail "moments $corner: the Monte Carlo record judged another hybrid record; run roleak montecarlo again"
+    }
     foreach cell $cells {
         if {$cell ni [dict get $carlo cells]} {
             roleak::fail "moments $corner: $cell is not in the Monte Carlo record of $corner"
@@ -556,6 +569,6 @@ proc roleak::cmd::moments {corner cells} {
     roleak::moments::annex $annex $corner $made $found $leftOut $missed
     file copy -force $annex [file join $::roleak::report::reports annex_$corner.csv]
     set report [file join $::roleak::report::reports moments_$corner.md]
-    roleak::moments::report $report $corner $found $closed $second $leftOut $sigma
+    roleak::moments::report $report $corner $found $closed $second $leftOut $sigma $missed
     puts "moments $corner: wrote $annex, its copy in reports and $report"
 }

@@ -42,8 +42,8 @@ proc roleak::montecarlo::samples {count dimension sigma seed} {
     if {$count != [roleak::limit mc_samples]} {
         roleak::fail "the Monte Carlo takes [roleak::limit mc_samples] samples, not $count"
     }
-    if {![string is integer -strict $seed] || $seed < 1} {
-        roleak::fail "the Monte Carlo seed must be a positive integer, not \"$seed\""
+    if {![string is integer -strict $seed] || $seed < 1 || $seed >= 2147483647} {
+        roleak::fail "the Monte Carlo seed must be an integer from 1 to 2147483646, not \"$seed\""
     }
     expr {srand($seed)}
     set normals {}
@@ -141,6 +141,14 @@ proc roleak::montecarlo::drop_largest {model} {
     return [list $model $dropped]
 }
 
+# CRC-32 of a record file, which ties the gate's record to the hybrid record it judged
+proc roleak::montecarlo::digest {path} {
+    set channel [open $path rb]
+    set bytes [read $channel]
+    close $channel
+    return [zlib crc32 $bytes]
+}
+
 # Powers of a model at the sample points
 proc roleak::montecarlo::powers {model points} {
     lmap point $points {expr {exp([roleak::hybrid::predict $model $point])}}
@@ -170,6 +178,9 @@ proc roleak::montecarlo::listed {corner} {
 }
 
 # Hold the gate's verdicts to the pending list, both ways
+#
+# A listed miss must give the errors that this run measured, and a row for a
+# cell outside the run is left for a run of that cell.
 proc roleak::montecarlo::reconcile {corner verdicts listed} {
     set problems {}
     dict for {cell states} $verdicts {
@@ -181,10 +192,15 @@ proc roleak::montecarlo::reconcile {corner verdicts listed} {
                 lappend problems "$cell state $index misses the Monte Carlo gate ($errors) and $key is not listed"
             } elseif {[dict get $figures passed] && [dict exists $listed $cell $index]} {
                 lappend problems "$cell state $index passes the Monte Carlo gate ($errors), but $key lists it"
+            } elseif {![dict get $figures passed] && [string first $errors [dict get $listed $cell $index]] < 0} {
+                lappend problems "$key does not give the measured $errors"
             }
         }
     }
     dict for {cell states} $listed {
+        if {![dict exists $verdicts $cell]} {
+            continue
+        }
         dict for {index reason} $states {
             if {![dict exists $verdicts $cell $index]} {
                 lappend problems "spec:part4:monte-carlo:$cell/$index/$corner names a state that this run did not judge"
@@ -192,6 +208,24 @@ proc roleak::montecarlo::reconcile {corner verdicts listed} {
         }
     }
     return $problems
+}
+
+# Whether the cross-term fault may stay on the pending list: only while no
+# state's sigma, without its largest cross term, lies past the gate's bound
+proc roleak::montecarlo::cross_term {verdicts pending} {
+    set largest 0.0
+    dict for {cell states} $verdicts {
+        dict for {index figures} $states {
+            set largest [expr {max($largest, abs([dict get $figures dropped_sigma_error]))}]
+        }
+    }
+    set listed [llength [roleak::report::pending_rows $pending spec:fault:cross-term]]
+    if {$listed && $largest > [roleak::limit mc_sigma_pct] / 100.0} {
+        return [list [format "without its largest cross term a state's sigma lies %.2f%% from the direct runs',\
+            past the gate's %s%%, so the cross-term fault must be planted and caught, not listed" \
+            [expr {100.0 * $largest}] [roleak::limit mc_sigma_pct]]]
+    }
+    return {}
 }
 
 # Judge every kept state of the hybrid record against its direct runs
@@ -272,14 +306,17 @@ proc roleak::montecarlo::report {path corner factors seed count verdicts listed 
         "Made by `make statistics` (`bin/roleak montecarlo -corner $corner`) from [roleak::report::revision]." "" \
         "$count points are drawn with seed $seed, each of the [llength $factors] kept factors a Gaussian of sigma\
         1/[roleak::limit process_span_sigmas] in coded units, rounded to four decimals. Each point is a direct\
-        ngspice session on every cell: [lindex $sessions 0] sessions, of which this run started [lindex $sessions 1].\
+        ngspice session on every cell: [lindex $sessions 0] sessions. This run started [lindex $sessions 1],\
+        counting the further solves of sessions that failed a check.\
         The hybrid model of every state that passed the unseen-point gate is evaluated at the same points,\
         and its mean must lie within [roleak::limit mc_mean_pct]% and its sigma within\
         [roleak::limit mc_sigma_pct]% of the direct runs' (both from `config/limits.tcl`). The quadrature\
         moments of the annex and the direct sample sigma with its bootstrap spread\
         ($::roleak::montecarlo::resamples resamples, seed $::roleak::montecarlo::bootstrap_seed) stand beside\
         them. The cross-term study drops each state's cross term of largest magnitude and gives how far\
-        the model's sigma then lies from the direct runs'." "" \
+        the model's sigma then lies from the direct runs'. The factors are [join [lmap name $factors {
+            string cat x[expr {[lsearch -exact $factors $name] + 1}] " `$name`"
+        }] {, }]." "" \
         "| Cell | States | Largest mean error | Largest sigma error | Misses | Largest sigma error without the largest cross term |" \
         "| --- | ---: | ---: | ---: | ---: | ---: |"]
     dict for {cell states} $verdicts {
@@ -339,6 +376,10 @@ proc roleak::cmd::montecarlo {corner cells} {
         }
     }
     lassign [roleak::rsm::setup $corner $cells] screening factors inert plan
+    if {[dict get $record factors] ne $factors || [dict get $record inert] ne $inert} {
+        roleak::fail "montecarlo $corner: the hybrid record was fitted over other factors than the screening keeps;\
+            run roleak hybrid again"
+    }
     set sigma [expr {1.0 / [roleak::limit process_span_sigmas]}]
 
     # Draw and run the samples
@@ -379,7 +420,8 @@ proc roleak::cmd::montecarlo {corner cells} {
     puts "montecarlo $corner: wrote $report"
 
     # Hold the misses to the pending list
-    set problems [roleak::montecarlo::reconcile $corner $verdicts $listed]
+    set problems [concat [roleak::montecarlo::reconcile $corner $verdicts $listed] \
+                      [roleak::montecarlo::cross_term $verdicts $roleak::montecarlo::pending_list]]
     if {[llength $problems]} {
         roleak::fail "montecarlo $corner: the Monte Carlo gate and the pending list disagree:\n[join $problems \n]"
     }
@@ -395,5 +437,5 @@ proc roleak::cmd::montecarlo {corner cells} {
         }
     }
     roleak::save_record [roleak::montecarlo::record_path $corner] [dict create corner $corner cells $cells \
-        seed $seed count $count missed $missed]
+        seed $seed count $count missed $missed hybrid [roleak::montecarlo::digest $path]]
 }

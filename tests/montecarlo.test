@@ -45,7 +45,12 @@ test samples-spread {1200 coordinates have a sigma within 10% of 1/3 and four de
 
 test samples-seed-garbled {a seed that is not a positive integer fails} -body {
     roleak::montecarlo::samples 200 6 $sigma seven
-} -returnCodes error -result {the Monte Carlo seed must be a positive integer, not "seven"}
+} -returnCodes error -result {the Monte Carlo seed must be an integer from 1 to 2147483646, not "seven"}
+
+test samples-seed-range {a seed at 2^31 - 1, where Tcl's generator wraps, fails and one below it is taken} -body {
+    list [catch {roleak::montecarlo::samples 200 1 $sigma 2147483647} message] $message \
+        [llength [roleak::montecarlo::samples 200 1 $sigma 2147483646]]
+} -result {1 {the Monte Carlo seed must be an integer from 1 to 2147483646, not "2147483647"} 200}
 
 test paired-hand {four direct runs and a model 10% high give a mean and sigma error of 10%} -body {
     set figures [roleak::montecarlo::paired {1.0 2.0 3.0 4.0} {1.1 2.2 3.3 4.4}]
@@ -134,10 +139,43 @@ test reconcile-both-ways {a miss that no row lists, a listed pass and a row for 
     roleak::montecarlo::reconcile tt_025C_1v80 $verdicts [dict create cell_a {1 listed 5 listed}]
 } -result {{cell_a state 0 misses the Monte Carlo gate (mean 6.00%, sigma 1.00%) and spec:part4:monte-carlo:cell_a/0/tt_025C_1v80 is not listed} {cell_a state 1 passes the Monte Carlo gate (mean 1.00%, sigma 2.00%), but spec:part4:monte-carlo:cell_a/1/tt_025C_1v80 lists it} {spec:part4:monte-carlo:cell_a/5/tt_025C_1v80 names a state that this run did not judge}}
 
-test reconcile-agree {a listed miss and an unlisted pass are no problem} -body {
+test reconcile-agree {a listed miss with its measured errors and an unlisted pass are no problem} -body {
     set verdicts [dict create cell_a [dict create 0 {passed 0 mean_error 0.06 sigma_error 0.01} \
                                           1 {passed 1 mean_error 0.01 sigma_error 0.02}]]
-    roleak::montecarlo::reconcile tt_025C_1v80 $verdicts [dict create cell_a {0 listed}]
+    roleak::montecarlo::reconcile tt_025C_1v80 $verdicts [dict create cell_a {0 {mean 6.00%, sigma 1.00%}}]
+} -result {}
+
+test reconcile-stale-errors {a listed miss whose row gives other errors than measured is a problem} -body {
+    set verdicts [dict create cell_a [dict create 0 {passed 0 mean_error 0.09 sigma_error 0.30}]]
+    roleak::montecarlo::reconcile tt_025C_1v80 $verdicts [dict create cell_a {0 {mean 1.00%, sigma 16.00%}}]
+} -result {{spec:part4:monte-carlo:cell_a/0/tt_025C_1v80 does not give the measured mean 9.00%, sigma 30.00%}}
+
+test reconcile-other-cell {a row for a cell outside the run is left for a run of that cell} -body {
+    set verdicts [dict create cell_a [dict create 1 {passed 1 mean_error 0.01 sigma_error 0.02}]]
+    roleak::montecarlo::reconcile tt_025C_1v80 $verdicts [dict create cell_b {0 {mean 6.00%, sigma 1.00%}}]
+} -result {}
+
+# Cross-term study against the pending list
+proc carlo_verdicts {moved} {
+    dict create cell_a [dict create 0 [dict create dropped_sigma_error $moved] 1 {dropped_sigma_error 0.01}]
+}
+
+test cross-term-within {the cross-term fault may stay listed while every sigma without it is within 15%, either side} -body {
+    pending_file {"spec:fault:cross-term  the gate cannot catch it"}
+    list [roleak::montecarlo::cross_term [carlo_verdicts 0.1499] $roleak::montecarlo::pending_list] \
+        [roleak::montecarlo::cross_term [carlo_verdicts -0.1499] $roleak::montecarlo::pending_list]
+} -result {{} {}}
+
+test cross-term-past {a sigma without the largest cross term just past 15% fails while the fault is listed, either side} -body {
+    pending_file {"spec:fault:cross-term  the gate cannot catch it"}
+    list [llength [roleak::montecarlo::cross_term [carlo_verdicts 0.1501] $roleak::montecarlo::pending_list]] \
+        [llength [roleak::montecarlo::cross_term [carlo_verdicts -0.1501] $roleak::montecarlo::pending_list]] \
+        [string match "*15.01%*past the gate's 15%*" [lindex [roleak::montecarlo::cross_term [carlo_verdicts 0.1501] $roleak::montecarlo::pending_list] 0]]
+} -result {1 1 1}
+
+test cross-term-planted {a sigma past 15% is no problem once the fault is no longer listed} -body {
+    pending_file {"spec:part4:lookup-table  not built"}
+    roleak::montecarlo::cross_term [carlo_verdicts 0.30] $roleak::montecarlo::pending_list
 } -result {}
 
 cleanupTests

@@ -283,6 +283,29 @@ test solver-count {the same point with the deck's own count is answered by the f
     list [dict get $records seed14_unseen_13 sky130_fd_sc_hd__ebufn_8 setting] $failures
 } -result {default {}}
 
+test solver-vntol-rescue {mux4_2 at the two Monte Carlo samples that need vntol 100 uV agrees with the tightest vntol that converges within 1e-3} -body {
+    set worst 0.0
+    foreach {label vntol} {seed7_mc_103 3e-5 seed8_mc_141 5e-5} {
+        set point [dict get [hard_point $label] $label]
+        quietly {lassign [roleak::points::attempt tt_025C_1v80 {sky130_fd_sc_hd__mux4_2} [hard_point $label]] records failures}
+        set rescued [dict get $records $label sky130_fd_sc_hd__mux4_2]
+        set session [roleak::deck::leakage tt_025C_1v80 sky130_fd_sc_hd__mux4_2 vntol $vntol point $point \
+                         name leakage_vntol_${vntol}_$label]
+        dict set session check [list roleak::measure::parse_leakage $session]
+        set result [lindex [roleak::runner::run [list $session]] 0]
+        set tight [roleak::measure::leakage_record $session $result]
+        set apart 0.0
+        foreach a [dict get $rescued states] b [dict get $tight states] {
+            set apart [expr {max($apart, abs([dict get $a power] - [dict get $b power]) / [dict get $b power])}]
+        }
+        set worst [expr {max($worst, $apart)}]
+        puts [format "statistics: mux4_2 at %s answered by %s, %.2e from vntol %s" $label \
+                  [dict get $rescued setting] $apart $vntol]
+        lappend settings [dict get $rescued setting]
+    }
+    list $settings [expr {$worst <= 1e-3}]
+} -result {{vntol_1e-4 vntol_1e-4} 1}
+
 test planted-reach {steps 1.5 times too large in a copy of the plan miss the reach test} -body {
     set plan [roleak::params::plan tt_025C_1v80 $defaults]
     set params [lmap param [dict get $plan params] {

@@ -4,8 +4,10 @@
 # Usage: tclsh tests/cases/hard_points.tcl (after make screening)
 #
 # The case file holds the unseen point of seed 14 at which nor4b_4 found no
-# operating point with any setting (unseen_13), and the 16 corners of the cube
-# at a coded 1.2 on the active factors, the inert ones at 0.
+# operating point with any setting (unseen_13), the two Monte Carlo samples at
+# which mux4_2 needed vntol 100 uV (mc_103 of seed 7 and mc_141 of seed 8),
+# and the 16 corners of the cube at a coded 1.2 on the active factors, the
+# inert ones at 0.
 set home [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $home tcl]
 package require roleak
@@ -31,6 +33,17 @@ foreach name $factors x [lindex $unseen $index] {
     dict set coded $name $x
 }
 lappend lines [list seed${seed}_unseen_$index $coded]
+
+# Add the Monte Carlo samples
+foreach {sampleSeed sample} {7 103 8 141} {
+    set run [lindex [roleak::montecarlo::samples [roleak::limit mc_samples] $count \
+                         [expr {1.0 / [roleak::limit process_span_sigmas]}] $sampleSeed] $sample]
+    set coded [dict create]
+    foreach name $factors x $run {
+        dict set coded $name $x
+    }
+    lappend lines [list seed${sampleSeed}_mc_$sample $coded]
+}
 
 # Add each corner of the active cube
 for {set corner_index 0} {$corner_index < (1 << [llength $active])} {incr corner_index} {

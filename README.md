@@ -103,7 +103,7 @@ ladder in `tcl/measure.tcl`, in this order:
 | `default` | none | |
 | `reltol_1e-5` | reltol 1e-5 | operating points that the first setting cannot find (fa_1, nor4b_4 and nand2_1 at some parameter points) |
 | `abstol_1e-18` | abstol 1e-18 | supply currents that cancel only at a tighter abstol (nand3_4 and o2111ai_4) |
-| `vntol_1e-4` | vntol 100 uV | an operating point that only a looser node tolerance finds (mux4_2 at Monte Carlo sample `mc_103` of seed 7) |
+| `vntol_1e-4` | vntol 100 uV | an operating point that only a looser node tolerance finds (mux4_2 at Monte Carlo samples `mc_103` of seed 7 and `mc_141` of seed 8) |
 
 The order is that of the cell points rescued per CPU second in the cost tables of `make`,
 `make statistics` and `make library-qa`. A setting of gmin 1e-21 was dropped because it rescued no
@@ -195,7 +195,9 @@ draw. The runs, terms, correlations, predictions and verdicts go to `build/hybri
 1e-6 and reach the same verdicts. The report is `reports/hybrid_CORNER.md`.
 
 `bin/roleak montecarlo` draws 200 points with every kept parameter a Gaussian of sigma 1/3 in
-coded units, from the seed `mc_seed` in `config/cells.tcl` (`ROLEAK_MC_SEED` draws again), and runs
+coded units, from the seed `mc_seed` in `config/cells.tcl` (`ROLEAK_MC_SEED` draws again with a
+seed from 1 to 2147483646, best not a multiple of 7, because Tcl's generator relates such
+streams), and runs
 every cell at each point directly in ngspice. The hybrid model of every state that passed the
 unseen-point gate is evaluated at the same points, and its mean must lie within 5% and its sigma
 within 15% of the direct runs' (both from `config/limits.tcl`). A state that misses must stand on
@@ -222,8 +224,8 @@ cells' states.
 
 `bin/roleak hard-points` solves every cell at the points of `tests/cases/hard_points.txt`, which
 `tclsh tests/cases/hard_points.tcl` writes after `make screening`: the unseen point of seed 14 at
-which nor4b_4 once found no operating point, and the 16 corners of the cube at a coded ±1.2 on the
-active parameters. The report, `reports/hard_points_CORNER.md`, names the setting that answered
+which nor4b_4 once found no operating point, the two Monte Carlo samples at which mux4_2 needs
+vntol 100 uV, and the 16 corners of the cube at a coded ±1.2 on the active parameters. The report, `reports/hard_points_CORNER.md`, names the setting that answered
 each cell point. A cell point that no setting answers must stand on `signoff/pending` as
 `spec:solver:CELL/POINT/CORNER`, and the stage fails when one is not listed or a listed one is
 answered.
