@@ -78,6 +78,7 @@ statistics: moments hard-points
 	python3 check/rsm_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT)
 	python3 check/hybrid_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT) $(STATISTICS_BUILD)/hybrid/$(STATISTICS_AT)
 	python3 check/moments_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT) $(STATISTICS_BUILD)/hybrid/$(STATISTICS_AT) $(STATISTICS_BUILD)/annex/$(STATISTICS_AT)/annex.csv
+	python3 check/montecarlo_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT) $(STATISTICS_BUILD)/hybrid/$(STATISTICS_AT) $(STATISTICS_BUILD)/montecarlo/$(STATISTICS_AT) $(STATISTICS_BUILD)/annex/$(STATISTICS_AT)/annex.csv
 	$(ROLEAK) cost -corner $(STATISTICS_AT) screening rsm hybrid montecarlo hard-points
 
 # Print the cost table also when cells were refused, then give the run's status

@@ -203,7 +203,11 @@ within 15% of the direct runs' (both from `config/limits.tcl`). A state that mis
 out of the annex. The stage fails when a miss is not listed or a listed state passes. Beside the
 paired figures the report gives the quadrature moments of each state and the direct sample sigma
 with its bootstrap spread (1000 resamples, fixed seed), and the sigma error of the model without its
-cross term of largest magnitude. The report is `reports/montecarlo_CORNER.md`.
+cross term of largest magnitude. The samples and verdicts go to `build/montecarlo/CORNER/` for
+`check/montecarlo_check.py`, which refits every state's model, predicts it at each point and must
+agree within 1e-6 on the powers and the paired figures. It also reaches the gate's verdicts again
+and holds them to the pending list and to the states that the annex leaves out. The report is
+`reports/montecarlo_CORNER.md`.
 
 `bin/roleak moments` integrates the mean and sigma of P for every state that passed both gates, with each
 active parameter a Gaussian of sigma 1/3 in coded units. Each axis is split at 0, where the hybrid
