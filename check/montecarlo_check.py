@@ -236,13 +236,20 @@ def check_state(case, gate, samples, inert, limits, listed, reference, corner,
     if figures["direct_sigma"] <= 0.0:
         failures.append(f"{label}: the direct runs have no spread")
         return outcome
+    # Hold the errors, which are ratios near zero, to an absolute difference, because
+    # a relative one fails on cancellation when both sides are right
     if gate is not None:
         for name in FIGURES:
-            _, relative = hybrid.relative_worst(gate.figures[name], figures[name])
-            outcome.gate = max(outcome.gate, relative)
-            if not hybrid.values_agree(gate.figures[name], figures[name], limits.relative):
+            if name.endswith("_error"):
+                apart = abs(gate.figures[name] - figures[name])
+                agree = apart <= limits.relative
+            else:
+                _, apart = hybrid.relative_worst(gate.figures[name], figures[name])
+                agree = hybrid.values_agree(gate.figures[name], figures[name], limits.relative)
+            outcome.gate = max(outcome.gate, apart)
+            if not agree:
                 failures.append(f"{label}: {name} is {gate.figures[name]:.10e} in gate.csv and "
-                                f"{figures[name]:.10e} from the check, {relative:.3e} apart")
+                                f"{figures[name]:.10e} from the check, {apart:.3e} apart")
 
     # Apply the gate
     passed = passes(figures, limits)

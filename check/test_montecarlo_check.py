@@ -274,13 +274,16 @@ class PredictionTest(ExportCase):
                     self.assertTrue(failures[0].endswith("2.000e-06 apart"), failures)
 
     def test_gate_figures(self):
+        """Each gate figure just within and just past 1e-6, the errors as an absolute offset."""
         path = self.file("gate")
         start = f"{CELLS[1]},0,"
         for name in montecarlo.FIGURES:
             value = hybrid_tests.field_of(path, start, name)
             for relative, status in ((0.9e-6, 0), (1.1e-6, 1)):
                 with self.subTest(figure=name, relative=relative):
-                    hybrid_tests.set_field(path, start, name, value * (1.0 + relative))
+                    # Errors are held to an absolute difference, other figures to a relative one
+                    changed = value + relative if name.endswith("_error") else value * (1.0 + relative)
+                    hybrid_tests.set_field(path, start, name, changed)
                     lines = self.assert_summary(status, f"{4 - status} passed, {status} failed")
                     failures = self.failures(lines)
                     self.assertEqual(len(failures), status, lines)
