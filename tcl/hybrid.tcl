@@ -259,6 +259,21 @@ proc roleak::hybrid::largest {pairs} {
     return $largest
 }
 
+# Load the hybrid record of a corner for a stage that reads it, holding every cell
+proc roleak::hybrid::load {stage corner cells} {
+    set path [record_path $corner]
+    if {![file exists $path]} {
+        roleak::fail "$path is missing: run roleak hybrid first"
+    }
+    set record [roleak::load_record $path]
+    foreach cell $cells {
+        if {$cell ni [dict get $record cells]} {
+            roleak::fail "$stage $corner: $cell is not in the hybrid record of $corner"
+        }
+    }
+    return $record
+}
+
 # Key of a state's row on the pending list
 proc roleak::hybrid::key {cell index corner} {
     return spec:part3:hybrid:$cell/$index/$corner

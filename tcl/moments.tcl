@@ -500,16 +500,7 @@ proc roleak::cmd::moments {corner cells} {
     }
 
     # Load the kept states' models
-    set path [roleak::hybrid::record_path $corner]
-    if {![file exists $path]} {
-        roleak::fail "$path is missing: run roleak hybrid first"
-    }
-    set record [roleak::load_record $path]
-    foreach cell $cells {
-        if {$cell ni [dict get $record cells]} {
-            roleak::fail "moments $corner: $cell is not in the hybrid record of $corner"
-        }
-    }
+    set record [roleak::hybrid::load moments $corner $cells]
 
     # Leave out the states that miss the Monte Carlo gate
     set path [roleak::montecarlo::record_path $corner]

@@ -365,16 +365,7 @@ proc roleak::montecarlo::Largest {values} {
 
 proc roleak::cmd::montecarlo {corner cells} {
     file delete [roleak::montecarlo::record_path $corner]
-    set path [roleak::hybrid::record_path $corner]
-    if {![file exists $path]} {
-        roleak::fail "$path is missing: run roleak hybrid first"
-    }
-    set record [roleak::load_record $path]
-    foreach cell $cells {
-        if {$cell ni [dict get $record cells]} {
-            roleak::fail "montecarlo $corner: $cell is not in the hybrid record of $corner"
-        }
-    }
+    set record [roleak::hybrid::load montecarlo $corner $cells]
     lassign [roleak::rsm::setup $corner $cells] screening factors inert plan
     if {[dict get $record factors] ne $factors || [dict get $record inert] ne $inert} {
         roleak::fail "montecarlo $corner: the hybrid record was fitted over other factors than the screening keeps;\
@@ -437,5 +428,5 @@ proc roleak::cmd::montecarlo {corner cells} {
         }
     }
     roleak::save_record [roleak::montecarlo::record_path $corner] [dict create corner $corner cells $cells \
-        seed $seed count $count missed $missed hybrid [roleak::montecarlo::digest $path]]
+        seed $seed count $count missed $missed hybrid [roleak::montecarlo::digest [roleak::hybrid::record_path $corner]]]
 }
