@@ -1,10 +1,12 @@
 # Hard points of the leakage solver at tt_025C_1v80
 
-Every cell is solved at each point of tests/cases/hard_points.txt, which its generator tests/cases/hard_points.tcl writes, with the leakage stage's settings in turn. A cell point is answered when a setting gives a session that passes every check of the leakage stage. This report was written by bin/roleak hard-points -corner tt_025C_1v80 from commit f6dc3fe.
+Every cell is solved at each point of tests/cases/hard_points.txt, which its generator tests/cases/hard_points.tcl writes, with the leakage stage's settings in turn. A cell point is answered when a setting gives a session that passes every check of the leakage stage. This report was written by bin/roleak hard-points -corner tt_025C_1v80 from commit 9b19ee9.
 
 | Point | `sw_vth0_sky130_fd_pr__nfet_01v8_mc` | `sw_activecd` | `sw_polycd` | `sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc` | `sw_nsd_pw_cj` | `sw_psd_nw_cj` |
 |---|---|---|---|---|---|---|
 | seed14_unseen_13 | 0.5657 | 0.1789 | 0.5102 | -0.5557 | 0.2767 | -0.6891 |
+| seed7_mc_103 | 0.2696 | 0.0485 | 0.4881 | 0.4123 | -0.1237 | -0.2135 |
+| seed8_mc_141 | 0.5939 | 0.1138 | -0.0446 | 0.3615 | 0.5008 | -0.509 |
 | corner_mmmm | -1.2 | -1.2 | -1.2 | -1.2 | 0 | 0 |
 | corner_pmmm | 1.2 | -1.2 | -1.2 | -1.2 | 0 | 0 |
 | corner_mpmm | -1.2 | 1.2 | -1.2 | -1.2 | 0 | 0 |
@@ -25,6 +27,8 @@ Every cell is solved at each point of tests/cases/hard_points.txt, which its gen
 | Point | a2111o_1 | mux4_2 | fa_1 | xnor3_1 | nor4b_4 | ebufn_8 | inv_1 | nand2_1 | nor2_1 | clkinvlp_2 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | seed14_unseen_13 | default | default | default | default | default | default | default | default | default | default |
+| seed7_mc_103 | default | vntol_1e-4 | default | default | default | default | default | default | default | default |
+| seed8_mc_141 | default | vntol_1e-4 | default | default | default | default | default | default | default | default |
 | corner_mmmm | default | default | default | default | reltol_1e-5 | default | default | default | default | default |
 | corner_pmmm | default | default | default | default | default | default | default | default | default | default |
 | corner_mpmm | default | default | default | default | default | default | default | default | default | default |
@@ -44,6 +48,7 @@ Every cell is solved at each point of tests/cases/hard_points.txt, which its gen
 
 | Setting | Cell points |
 |---|---|
-| default | 162 |
+| default | 180 |
+| vntol_1e-4 | 2 |
 | reltol_1e-5 | 7 |
 | abstol_1e-18 | 1 |

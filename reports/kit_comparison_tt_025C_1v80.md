@@ -1,21 +1,21 @@
 # Kit comparison at tt_025C_1v80
 
-Made by `make reports` (`bin/roleak compare -corner tt_025C_1v80`) from commit f6dc3fe and the leakage sessions named in the table.
+Made by `make reports` (`bin/roleak compare -corner tt_025C_1v80`) from commit 9b19ee9 and the leakage sessions named in the table.
 
 Each state's error is (measured - shipped) / shipped, taken against the shipped `leakage_power` whose `when` the state satisfies. The kit median of a cell is the median of its absolute state errors. Every figure is measured on the layout netlist, the kit's subckt with each device's junction geometry from the layout, and the kit netlist's figure is given beside it. A cell whose kit median on the layout netlist is at most 25% is merged into the corner's library.
 
 | Cell | States | Kit median | On the kit netlist | Merged | Leakage session |
 | --- | ---: | ---: | ---: | --- | --- |
-| sky130_fd_sc_hd__a2111o_1 | 32 | 67.90% | 66.95% | no | `3c346177fb70` |
-| sky130_fd_sc_hd__mux4_2 | 64 | 79.04% | 84.14% | no | `11d7ea1deafb` |
-| sky130_fd_sc_hd__fa_1 | 8 | 28.47% | 28.58% | no | `2dc185eb6d79` |
-| sky130_fd_sc_hd__xnor3_1 | 8 | 23.51% | 23.92% | yes | `cde3d5d82036` |
-| sky130_fd_sc_hd__nor4b_4 | 16 | 74.46% | 71.76% | no | `b663ce7f5075` |
-| sky130_fd_sc_hd__ebufn_8 | 4 | 17.78% | 19.52% | yes | `2433a8331f19` |
-| sky130_fd_sc_hd__inv_1 | 2 | 39.37% | 43.60% | no | `86bedf277fb9` |
-| sky130_fd_sc_hd__nand2_1 | 4 | 30.20% | 26.04% | no | `e1aa36d5d2b7` |
-| sky130_fd_sc_hd__nor2_1 | 4 | 65.90% | 64.87% | no | `968e54947e85` |
-| sky130_fd_sc_hd__clkinvlp_2 | 2 | 54.01% | 9.55% | no | `353431d753ed` |
+| sky130_fd_sc_hd__a2111o_1 | 32 | 67.90% | 66.95% | no | `533b34246a14` |
+| sky130_fd_sc_hd__mux4_2 | 64 | 79.04% | 84.14% | no | `ed06e8fb4446` |
+| sky130_fd_sc_hd__fa_1 | 8 | 28.47% | 28.58% | no | `7df9ba3b28b9` |
+| sky130_fd_sc_hd__xnor3_1 | 8 | 23.51% | 23.92% | yes | `b25717807795` |
+| sky130_fd_sc_hd__nor4b_4 | 16 | 74.46% | 71.76% | no | `cb8848c40303` |
+| sky130_fd_sc_hd__ebufn_8 | 4 | 17.78% | 19.52% | yes | `fdd840ecccfe` |
+| sky130_fd_sc_hd__inv_1 | 2 | 39.37% | 43.60% | no | `34797e91176b` |
+| sky130_fd_sc_hd__nand2_1 | 4 | 30.20% | 26.04% | no | `186cd826f12d` |
+| sky130_fd_sc_hd__nor2_1 | 4 | 65.90% | 64.87% | no | `36b705032682` |
+| sky130_fd_sc_hd__clkinvlp_2 | 2 | 54.01% | 9.55% | no | `0da67a5799f2` |
 
 ## sky130_fd_sc_hd__a2111o_1
 
@@ -345,7 +345,7 @@ Each histogram counts the states whose error against the shipped table falls in 
 
 ![By state class](histograms/kit_comparison_tt_025C_1v80_class.png)
 
-Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit f6dc3fe, the run that wrote this report.
+Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit 9b19ee9, the run that wrote this report.
 
 ### By cell
 
@@ -377,4 +377,4 @@ Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit f6dc3f
 
 ![By cell](histograms/kit_comparison_tt_025C_1v80_cell.png)
 
-Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit f6dc3fe, the run that wrote this report.
+Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit 9b19ee9, the run that wrote this report.

@@ -1,21 +1,21 @@
 # Kit comparison at tt_100C_1v80
 
-Made by `make reports` (`bin/roleak compare -corner tt_100C_1v80`) from commit f6dc3fe and the leakage sessions named in the table.
+Made by `make reports` (`bin/roleak compare -corner tt_100C_1v80`) from commit 9b19ee9 and the leakage sessions named in the table.
 
 Each state's error is (measured - shipped) / shipped, taken against the shipped `leakage_power` whose `when` the state satisfies. The kit median of a cell is the median of its absolute state errors. Every figure is measured on the layout netlist, the kit's subckt with each device's junction geometry from the layout, and the kit netlist's figure is given beside it. A cell whose kit median on the layout netlist is at most 25% is merged into the corner's library.
 
 | Cell | States | Kit median | On the kit netlist | Merged | Leakage session |
 | --- | ---: | ---: | ---: | --- | --- |
-| sky130_fd_sc_hd__a2111o_1 | 32 | 76.23% | 83.65% | no | `41b542749fc1` |
-| sky130_fd_sc_hd__mux4_2 | 64 | 95.66% | 96.55% | no | `e6075a9f5f13` |
-| sky130_fd_sc_hd__fa_1 | 8 | 97.17% | 97.65% | no | `a598f449e353` |
-| sky130_fd_sc_hd__xnor3_1 | 8 | 95.99% | 96.69% | no | `8fb8cf46912d` |
-| sky130_fd_sc_hd__nor4b_4 | 16 | 93.16% | 93.55% | no | `c6480f695cc8` |
-| sky130_fd_sc_hd__ebufn_8 | 4 | 93.56% | 94.68% | no | `84a74b70c341` |
-| sky130_fd_sc_hd__inv_1 | 2 | 53.09% | 53.24% | no | `adb030c29b6a` |
-| sky130_fd_sc_hd__nand2_1 | 4 | 16.57% | 53.56% | yes | `846dcfe338ab` |
-| sky130_fd_sc_hd__nor2_1 | 4 | 97.47% | 98.47% | no | `1b8deb8a3c66` |
-| sky130_fd_sc_hd__clkinvlp_2 | 2 | 57.33% | 87.60% | no | `e94fcecee671` |
+| sky130_fd_sc_hd__a2111o_1 | 32 | 76.23% | 83.65% | no | `ab37cefcdc87` |
+| sky130_fd_sc_hd__mux4_2 | 64 | 95.66% | 96.55% | no | `7d78fba034a6` |
+| sky130_fd_sc_hd__fa_1 | 8 | 97.17% | 97.65% | no | `6d21d35764d6` |
+| sky130_fd_sc_hd__xnor3_1 | 8 | 95.99% | 96.69% | no | `79a69a5a77e6` |
+| sky130_fd_sc_hd__nor4b_4 | 16 | 93.16% | 93.55% | no | `b4b5f3f984cd` |
+| sky130_fd_sc_hd__ebufn_8 | 4 | 93.56% | 94.68% | no | `e0d195ba3afe` |
+| sky130_fd_sc_hd__inv_1 | 2 | 53.09% | 53.24% | no | `e2ff4e8a6fca` |
+| sky130_fd_sc_hd__nand2_1 | 4 | 16.57% | 53.56% | yes | `b899d83e94d6` |
+| sky130_fd_sc_hd__nor2_1 | 4 | 97.47% | 98.47% | no | `95b4dccbc24e` |
+| sky130_fd_sc_hd__clkinvlp_2 | 2 | 57.33% | 87.60% | no | `6ab2da5eceee` |
 
 ## sky130_fd_sc_hd__a2111o_1
 
@@ -345,7 +345,7 @@ Each histogram counts the states whose error against the shipped table falls in 
 
 ![By state class](histograms/kit_comparison_tt_100C_1v80_class.png)
 
-Drawn by gnuplot from `bin/roleak compare -corner tt_100C_1v80` at commit f6dc3fe, the run that wrote this report.
+Drawn by gnuplot from `bin/roleak compare -corner tt_100C_1v80` at commit 9b19ee9, the run that wrote this report.
 
 ### By cell
 
@@ -377,4 +377,4 @@ Drawn by gnuplot from `bin/roleak compare -corner tt_100C_1v80` at commit f6dc3f
 
 ![By cell](histograms/kit_comparison_tt_100C_1v80_cell.png)
 
-Drawn by gnuplot from `bin/roleak compare -corner tt_100C_1v80` at commit f6dc3fe, the run that wrote this report.
+Drawn by gnuplot from `bin/roleak compare -corner tt_100C_1v80` at commit 9b19ee9, the run that wrote this report.

@@ -46,6 +46,13 @@ change and was dropped. nor4b_4's nominal session fell from 3 to 4 s to 0.3 s, a
 mux4_2 on one netlist at one corner from 23 to 33 s (wall, under load) to about 11 s of CPU in 8
 sessions.
 
+## With the Monte Carlo
+
+The Monte Carlo stage and a last setting of vntol 100 uV came after the after run. In `.ci/run` at
+9b19ee9 (a fresh clone on 2 cores) `make` took 873.8 s of ngspice CPU, of which further solves took
+9.1 s (1.04%). The Monte Carlo's 2000 sessions took about 280 s of it, and mux4_2 needed the
+vntol 100 uV setting at one of its samples and at the two samples kept as hard points.
+
 ## Hard points
 
 In the after run every cell was answered at all 17 points of `tests/cases/hard_points.txt`
