@@ -223,25 +223,35 @@ def read_unseen(path):
     return tables
 
 
-def read_pending(path, corner):
-    """Line of each (cell, state) that the pending list leaves out at the corner."""
+def read_pending_rows(path, corner, prefix, need_reason=False):
+    """Line and reason of each (cell, state) that the pending list leaves out at the
+    corner under the prefix; with need_reason a row without a reason is refused."""
     listed = {}
     for number, raw in enumerate(rsm.read_text(path).splitlines(), 1):
         fields = raw.split(None, 1)
-        if not fields or not fields[0].startswith(PENDING_PREFIX):
+        if not fields or not fields[0].startswith(prefix):
             continue
         key = fields[0]
-        match = PENDING_KEY.fullmatch(key.removeprefix(PENDING_PREFIX))
+        reason = fields[1].strip() if len(fields) > 1 else ""
+        match = PENDING_KEY.fullmatch(key.removeprefix(prefix))
         if match is None:
-            raise ExportError(path, number, f"{key} is not {PENDING_PREFIX}CELL/STATE/CORNER "
+            raise ExportError(path, number, f"{key} is not {prefix}CELL/STATE/CORNER "
                               "with a decimal state index")
         cell, state, row_corner = match.groups()
         if row_corner != corner:
             continue
+        if need_reason and not reason:
+            raise ExportError(path, number, f"{key} gives no reason")
         if (cell, int(state)) in listed:
             raise ExportError(path, number, f"{key} is listed twice")
-        listed[cell, int(state)] = number
+        listed[cell, int(state)] = number, reason
     return listed
+
+
+def read_pending(path, corner):
+    """Line of each (cell, state) that the pending list leaves out at the corner."""
+    return {key: number for key, (number, _) in
+            read_pending_rows(path, corner, PENDING_PREFIX).items()}
 
 
 def match_states(path, found, states, runs_path):

@@ -73,26 +73,7 @@ def read_limits(path=rsm.LIMITS):
 
 def read_pending(path, corner):
     """Line and reason of each (cell, state) that the pending list leaves out at the corner."""
-    listed = {}
-    for number, raw in enumerate(rsm.read_text(path).splitlines(), 1):
-        if not raw.startswith(PENDING_PREFIX):
-            continue
-        name = re.match(r"\S*", raw.removeprefix(PENDING_PREFIX)).group()
-        key = PENDING_PREFIX + name
-        reason = raw[len(key):].strip()
-        match = hybrid.PENDING_KEY.fullmatch(name)
-        if match is None:
-            raise ExportError(path, number, f"{key} is not {PENDING_PREFIX}CELL/STATE/CORNER "
-                              "with a decimal state index")
-        cell, state, row_corner = match.groups()
-        if row_corner != corner:
-            continue
-        if not reason:
-            raise ExportError(path, number, f"{key} gives no reason")
-        if (cell, int(state)) in listed:
-            raise ExportError(path, number, f"{key} is listed twice")
-        listed[cell, int(state)] = number, reason
-    return listed
+    return hybrid.read_pending_rows(path, corner, PENDING_PREFIX, need_reason=True)
 
 
 def read_samples(path):

@@ -14,10 +14,10 @@
 * A tighter abstol stops some states of the widest cells converging. At the
 * default vntol of 1 uV, Newton crawls on the internal nodes of the widest cells
 * (63,000 iterations in one state of nor4b_4), so the first setting eases vntol
-* to 10 uV, which moves a subthreshold current by about 3e-4 of itself. itl1 bounds the direct Newton
-* (the floating output of ebufn_8 with its driver off takes 2,000 iterations at
-* some points), and an op that fails it goes on to gmin and source stepping.
-* ngspice raises an itl1 below 100 to 100.
+* to 10 uV, which moves a subthreshold current by about 3e-4 of itself. itl1
+* bounds the direct Newton (the floating output of ebufn_8 with its driver off
+* takes 2,000 iterations at some points), and an op that fails it goes on to
+* gmin and source stepping. ngspice raises an itl1 below 100 to 100.
 .option gmin=@GMIN@ abstol=@ABSTOL@ reltol=@RELTOL@ vntol=@VNTOL@ itl1=@ITL1@
 .temp @TEMPERATURE@
 

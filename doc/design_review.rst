@@ -564,14 +564,16 @@ specification, and rows from 18 on while building. "Not built yet" means that th
 
    * - 70
      - At ngspice's default ``vntol`` of 1 uV the direct Newton crawls on the internal nodes of
-       the widest cells. One state of nor4b_4 took 63,223 iterations (2.7 s of its 3.3 s), and a
+       the widest cells. In a profile of the decks of ``make`` at e9e40f7, one state of nor4b_4
+       took 63,223 iterations (2.7 s of its 3.3 s), and a
        setting that failed ran about 157,000 iterations an op at ``itl1=50000`` (a211oi_4, 7 to
        17 s). Further solves took 803 of the 2,604 session seconds of ``make`` at e9e40f7.
      - medium
      - The leakage deck sets ``vntol=1e-5`` and ``itl1=5000`` with dynamic gmin and source
        stepping, so a failing op gives up after about 22,000 iterations. Every state of the ten
-       listed cells agrees with the default ``vntol`` within 2.2e-4 of its power. Across the 346
-       cells of the library single currents of at most 8e-17 A moved by up to 1.8e-3 of
+       listed cells agrees with the default ``vntol`` within 2.2e-4 of its power (``make test`` at
+       f6dc3fe). Across the 346 cells of the library decks of ``make library-qa`` at e9e40f7,
+       rerun with the new settings, single currents of at most 8e-17 A moved by up to 1.8e-3 of
        themselves.
      - ``leakage-options`` in ``tests/deck.test``, ``vntol-1e-6`` in ``tests/simulation.test``,
        ``solver-gives-up`` in ``tests/statistics.test`` and the cost tables of ``bench/cost.sh``
@@ -586,10 +588,12 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        ``points-crashed`` in ``tests/hybrid.test``
    * - 72
      - A capacitance session held every side state of a pin. ngspice expands a deck of 32 copies
-       of mux4_2 in 9.6 s against 0.3 s for 4, so a pin took about 30 s.
+       of mux4_2 in 9.6 s against 0.3 s for 4, so a pin took about 30 s (profile of the decks of
+       ``make`` at e9e40f7).
      - medium
      - A pin's side states run four copies to a session, and the record takes the samples of all
-       of a pin's sessions. The pin capacitances moved by at most 1.5e-4 of themselves.
+       of a pin's sessions. The pin capacitances of ``make`` at f6dc3fe moved by at most 1.5e-4 of
+       themselves against those of bee0a3d.
      - ``capacitance-part``, ``capacitance-part-past`` and ``capacitance-sessions-*`` in
        ``tests/deck.test``, and the kit comparison of ``make``
    * - 73
@@ -669,14 +673,14 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        seed 8, so the stage had no direct run to hold the model to.
      - medium
      - A last setting eases ``vntol`` to 100 uV and is held to every check. At both samples every
-       state also converges at 30 uV or 50 uV, within 6e-7 of its power at 100 uV. Both samples
-       are hard points.
+       state also converges at 30 uV or 50 uV, within 6.1e-7 of its power at 100 uV
+       (``solver-vntol-rescue`` in ``make test`` at fd1fc3a). Both samples are hard points.
      - ``solver-vntol-rescue`` in ``tests/statistics.test`` (within 1e-3 of 30 uV and 50 uV), and
        the hard-points stage
    * - 83
      - Without each state's cross term of largest magnitude the model's sigma lies at most 3.47%
-       from the direct runs' (mux4_2), far inside the gate's 15%, so the gate cannot catch that
-       fault.
+       from the direct runs' (mux4_2, ``make`` at 9b19ee9), far inside the gate's 15%, so the gate
+       cannot catch that fault.
      - medium
      - None in the design, which is not changed to make the fault catchable. The fault stands on
        ``signoff/pending`` with the measured figure, and the stage fails when a state's sigma

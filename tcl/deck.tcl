@@ -12,6 +12,9 @@ namespace eval roleak::deck {
 
     # AC cross-check: pin biases across the swing and the frequency (Hz)
     variable ac {biases 19 frequency 1e6}
+
+    # First setting of every leakage solve
+    variable solve {gmin 1e-18 abstol 1e-16 reltol 1e-6 vntol 1e-5 itl1 5000 gminsteps 1 srcsteps 1}
 }
 namespace eval roleak::cmd {}
 
@@ -186,8 +189,8 @@ proc roleak::deck::sources {bound {reference 0}} {
 # states), point (parameter values, empty for nominal) and models (runtime or kit).
 proc roleak::deck::leakage {corner cell args} {
     variable end
-    set options [dict merge {gmin 1e-18 abstol 1e-16 reltol 1e-6 vntol 1e-5 itl1 5000 gminsteps 1 srcsteps 1 name leakage states {} point {}
-        models runtime netlist layout} $args]
+    variable solve
+    set options [dict merge $solve {name leakage states {} point {} models runtime netlist layout} $args]
     lassign [bind $corner $cell] view bound ports
     set states [dict get $options states]
     if {![llength $states]} {

@@ -282,21 +282,7 @@ proc roleak::hybrid::key {cell index corner} {
 # States that the pending list leaves out at a corner: a dict of cell and state index and the row's reason
 proc roleak::hybrid::listed {corner} {
     variable pending_list
-    set found [dict create]
-    foreach row [roleak::report::pending_rows $pending_list spec:part3:hybrid:] {
-        lassign $row number key reason
-        if {![regexp {^([^/\s]+)/(\d+)/([^/\s]+)$} $key -> cell index rowCorner]} {
-            roleak::fail "$pending_list:$number: spec:part3:hybrid:$key is not spec:part3:hybrid:CELL/STATE/CORNER with a decimal state index"
-        }
-        if {$rowCorner ne $corner} {
-            continue
-        }
-        if {[dict exists $found $cell $index]} {
-            roleak::fail "$pending_list:$number: spec:part3:hybrid:$key is listed twice"
-        }
-        dict set found $cell $index $reason
-    }
-    return $found
+    return [roleak::report::listed_states $pending_list spec:part3:hybrid: $corner]
 }
 
 # Compare the gate's verdicts with the pending list
@@ -320,15 +306,9 @@ proc roleak::hybrid::reconcile {corner verdicts listed} {
             }
         }
     }
-    dict for {cell states} $listed {
-        if {![dict exists $verdicts $cell]} {
-            continue
-        }
-        dict for {index reason} $states {
-            if {![dict exists $verdicts $cell $index]} {
-                lappend problems "$pending_list lists [key $cell $index $corner], a state that this run did not judge"
-            }
-        }
+    foreach pair [roleak::report::unjudged $listed $verdicts] {
+        lassign $pair cell index
+        lappend problems "$pending_list lists [key $cell $index $corner], a state that this run did not judge"
     }
     return $problems
 }

@@ -24,10 +24,11 @@ namespace eval roleak::measure {
     # in the order of cell points rescued per CPU second in the flow's own cost
     # tables. fa_1, nor4b_4 and nand2_1 find no operating point at some
     # parameter points until reltol is eased to 1e-5. nand3_4 and o2111ai_4
-    # leave 10 fA currents that cancel only at a tighter abstol. mux4_2 at one
-    # Monte Carlo sample finds no operating point in one state until vntol is
-    # eased to 100 uV, which moves the states that converge at both by 1.3e-4.
-    # Every solve is held to every check.
+    # leave 10 fA currents that cancel only at a tighter abstol. mux4_2 at two
+    # Monte Carlo samples finds no operating point in one state until vntol is
+    # eased to 100 uV, whose powers lie within 6.1e-7 of those at the tightest
+    # vntol that converges there (30 or 50 uV). Every solve is held to every
+    # check.
     variable solves {
         {}
         {reltol 1e-5 name leakage_reltol_1e-5}
@@ -493,13 +494,14 @@ proc roleak::measure::solve_name {solve} {
     return [regsub {^leakage_} [dict get $solve name] ""]
 }
 
-# Name a leakage solve's settings (" with gmin 1e-18, abstol 1e-16")
+# Name a leakage solve's settings (" with gmin 1e-18, abstol 1e-16, reltol 1e-6, vntol 1e-5")
 proc roleak::measure::Setting {kind solve} {
     if {$kind ne "leakage"} {
         return ""
     }
-    set options [dict merge {gmin 1e-18 abstol 1e-16 reltol 1e-6} $solve]
-    return " with gmin [dict get $options gmin], abstol [dict get $options abstol], reltol [dict get $options reltol]"
+    set options [dict merge $::roleak::deck::solve $solve]
+    return " with gmin [dict get $options gmin], abstol [dict get $options abstol], reltol [dict get $options reltol],\
+        vntol [dict get $options vntol]"
 }
 
 proc roleak::measure::Summary {kind record} {

@@ -508,7 +508,7 @@ proc roleak::cmd::moments {corner cells} {
         roleak::fail "$path is missing: run roleak montecarlo first"
     }
     set carlo [roleak::load_record $path]
-    if {[dict get $carlo hybrid] ne [roleak::montecarlo::digest [roleak::hybrid::record_path $corner]]} {
+    if {[dict get $carlo hybrid] ne [roleak::runner::checksum [roleak::hybrid::record_path $corner]]} {
         roleak::fail "moments $corner: the Monte Carlo record judged another hybrid record; run roleak montecarlo again"
     }
     foreach cell $cells {

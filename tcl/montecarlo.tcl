@@ -1,6 +1,7 @@
 # Monte Carlo gate of the hybrid model
 
 package require csv
+package require math::statistics
 
 namespace eval roleak::montecarlo {
     # Sample coordinates are rounded to this many decimals, so that a point is
@@ -68,16 +69,10 @@ proc roleak::montecarlo::samples {count dimension sigma seed} {
 
 # Mean and sample sigma of a list of powers
 proc roleak::montecarlo::spread {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        roleak::fail "spread: $count values, at least two needed"
+    if {[llength $values] < 2} {
+        roleak::fail "spread: [llength $values] values, at least two needed"
     }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($squares / ($count - 1))}]]
+    return [list [::math::statistics::mean $values] [::math::statistics::stdev $values]]
 }
 
 # Paired figures of one state: the direct runs' and the model's mean and sigma
@@ -141,14 +136,6 @@ proc roleak::montecarlo::drop_largest {model} {
     return [list $model $dropped]
 }
 
-# CRC-32 of a record file, which ties the gate's record to the hybrid record it judged
-proc roleak::montecarlo::digest {path} {
-    set channel [open $path rb]
-    set bytes [read $channel]
-    close $channel
-    return [zlib crc32 $bytes]
-}
-
 # Powers of a model at the sample points
 proc roleak::montecarlo::powers {model points} {
     lmap point $points {expr {exp([roleak::hybrid::predict $model $point])}}
@@ -157,24 +144,7 @@ proc roleak::montecarlo::powers {model points} {
 # States that the pending list leaves out at a corner, with their reasons
 proc roleak::montecarlo::listed {corner} {
     variable pending_list
-    set found [dict create]
-    foreach row [roleak::report::pending_rows $pending_list spec:part4:monte-carlo:] {
-        lassign $row number key reason
-        if {![regexp {^([^/\s]+)/(\d+)/([^/\s]+)$} $key -> cell index rowCorner]} {
-            roleak::fail "$pending_list:$number: spec:part4:monte-carlo:$key is not spec:part4:monte-carlo:CELL/STATE/CORNER"
-        }
-        if {$rowCorner ne $corner} {
-            continue
-        }
-        if {$reason eq ""} {
-            roleak::fail "$pending_list:$number: spec:part4:monte-carlo:$key gives no reason"
-        }
-        if {[dict exists $found $cell $index]} {
-            roleak::fail "$pending_list:$number: spec:part4:monte-carlo:$key is listed twice"
-        }
-        dict set found $cell $index $reason
-    }
-    return $found
+    return [roleak::report::listed_states $pending_list spec:part4:monte-carlo: $corner 1]
 }
 
 # Hold the gate's verdicts to the pending list, both ways
@@ -197,15 +167,9 @@ proc roleak::montecarlo::reconcile {corner verdicts listed} {
             }
         }
     }
-    dict for {cell states} $listed {
-        if {![dict exists $verdicts $cell]} {
-            continue
-        }
-        dict for {index reason} $states {
-            if {![dict exists $verdicts $cell $index]} {
-                lappend problems "spec:part4:monte-carlo:$cell/$index/$corner names a state that this run did not judge"
-            }
-        }
+    foreach pair [roleak::report::unjudged $listed $verdicts] {
+        lassign $pair cell index
+        lappend problems "spec:part4:monte-carlo:$cell/$index/$corner names a state that this run did not judge"
     }
     return $problems
 }
@@ -428,5 +392,5 @@ proc roleak::cmd::montecarlo {corner cells} {
         }
     }
     roleak::save_record [roleak::montecarlo::record_path $corner] [dict create corner $corner cells $cells \
-        seed $seed count $count missed $missed hybrid [roleak::montecarlo::digest [roleak::hybrid::record_path $corner]]]
+        seed $seed count $count missed $missed hybrid [roleak::runner::checksum [roleak::hybrid::record_path $corner]]]
 }

@@ -314,7 +314,7 @@ proc roleak::paths::simulate {folder spice temperature} {
     set deck [roleak::write_file [file rootname $spice].op.sp [join $lines \n]]
     set log [file join $folder ngspice.log]
     set timing [file join $folder cpu.txt]
-    set status [catch {exec [roleak::runner::timer] -f "%U %S" -o $timing {*}$ngspice -b [file normalize $deck] >& $log}]
+    set status [catch {exec {*}[roleak::runner::timed $timing] {*}$ngspice -b [file normalize $deck] >& $log}]
     set text [roleak::read_file $log]
     if {$status || [regexp -line -nocase {^\s*error} $text] || ![regexp {Node\s+Voltage} $text]} {
         roleak::fail "ngspice did not solve the written path (log $log)"

@@ -45,6 +45,11 @@ proc roleak::runner::timer {} {
     return $timer
 }
 
+# Command prefix that runs a program under GNU time, its seconds written to path
+proc roleak::runner::timed {path} {
+    return [list [timer] -f "%U %S" -o $path]
+}
+
 # Hash the deck, every file it includes and the simulator version
 #
 # An included file enters the key through its own SHA-256, which is kept per
@@ -279,8 +284,7 @@ proc roleak::runner::Start {worker index session} {
     # writes notes such as "Starting dynamic gmin stepping" to stderr in the
     # middle of a printed line
     set errors [file join $folder stderr.txt]
-    set command [list env -C $folder OMP_NUM_THREADS=1 [timer] -f "%U %S" -o cpu.txt \
-                     ngspice -b deck.sp 2> $errors]
+    set command [list env -C $folder OMP_NUM_THREADS=1 {*}[timed cpu.txt] ngspice -b deck.sp 2> $errors]
     set channel [open |$command r]
     fconfigure $channel -blocking 0 -translation lf
     incr launched
@@ -359,7 +363,7 @@ proc roleak::runner::Stored {folder} {
         || ![string is double -strict [string trim $cpu]]} {
         return ""
     }
-    if {[string trim [roleak::read_file $checksum]] ne "[file tail $folder] [Checksum $output]"} {
+    if {[string trim [roleak::read_file $checksum]] ne "[file tail $folder] [checksum $output]"} {
         return changed
     }
     return [list [roleak::read_file $output] [string trim $seconds] [string trim $cpu]]
@@ -367,7 +371,7 @@ proc roleak::runner::Stored {folder} {
 
 # CRC-32 of a file's bytes, because reading it as text folds the carriage
 # returns that ngspice prints
-proc roleak::runner::Checksum {path} {
+proc roleak::runner::checksum {path} {
     set channel [open $path rb]
     set bytes [read $channel]
     close $channel
@@ -391,7 +395,7 @@ proc roleak::runner::Store {folder deck output seconds cpu {failed 0}} {
         file delete [file join $folder failed]
     }
     roleak::write_file [file join $folder output.txt] $output
-    roleak::write_file [file join $folder checksum] "[file tail $folder] [Checksum [file join $folder output.txt]]\n"
+    roleak::write_file [file join $folder checksum] "[file tail $folder] [checksum [file join $folder output.txt]]\n"
 }
 
 # Count ngspice processes started by this interpreter

@@ -42,7 +42,7 @@ test middle-fails {of three cells the middle one fails, is not solved again, the
         [file exists [roleak::build decks $corner sky130_fd_sc_hd__nand2_1 leakage_abstol_1e-18.sp]]
 } -cleanup {
     roleak::write_file $path $saved
-} -match glob -result {1 {leakage tt_025C_1v80: 2 of 3 cells done, 1 refused} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor2_1} {on the layout netlist with gmin 1e-18, abstol 1e-16, reltol 1e-6: */leakage.sp: ngspice failed (exit status 1): *} 0 0 0}
+} -match glob -result {1 {leakage tt_025C_1v80: 2 of 3 cells done, 1 refused} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor2_1} {on the layout netlist with gmin 1e-18, abstol 1e-16, reltol 1e-6, vntol 1e-5: */leakage.sp: ngspice failed (exit status 1): *} 0 0 0}
 
 test unmapped-supply {a cell whose supply the header does not map is refused and names the pin} -setup {
     set path [roleak::build views $corner header.dict]
@@ -55,7 +55,7 @@ test unmapped-supply {a cell whose supply the header does not map is refused and
     list $code $message $written [refusal $kapwr]
 } -cleanup {
     roleak::write_file $path $saved
-} -result {1 {leakage tt_025C_1v80: 1 of 2 cells done, 1 refused} sky130_fd_sc_hd__inv_1 {on the layout netlist with gmin 1e-18, abstol 1e-16, reltol 1e-6: sky130_fd_sc_hd__lpflow_clkbufkapwr_1: pg_pin KAPWR (voltage_name KAPWR) has no voltage_map in the header of sky130_fd_sc_hd__tt_025C_1v80}}
+} -result {1 {leakage tt_025C_1v80: 1 of 2 cells done, 1 refused} sky130_fd_sc_hd__inv_1 {on the layout netlist with gmin 1e-18, abstol 1e-16, reltol 1e-6, vntol 1e-5: sky130_fd_sc_hd__lpflow_clkbufkapwr_1: pg_pin KAPWR (voltage_name KAPWR) has no voltage_map in the header of sky130_fd_sc_hd__tt_025C_1v80}}
 
 test kapwr-bound {a cell with KAPWR is bound like the others and its power counts KAPWR} -body {
     lassign [stage leakage [list $kapwr]] code message written
@@ -93,7 +93,7 @@ test second-solve {nand3_4 fails the first two settings on the layout netlist, a
     set rows $roleak::cost::rows
     list $code $written [dict get [roleak::load_record [roleak::measure::record_path leakage $corner sky130_fd_sc_hd__nand3_4]] solve] \
         [dict get $rows default failed] [dict get $rows reltol_1e-5 failed] [dict get $rows abstol_1e-18 answered] \
-        [regexp {sky130_fd_sc_hd__nand3_4 on the layout netlist with gmin 1e-18, abstol 1e-18, reltol 1e-6} $::quiet_output]
+        [regexp {sky130_fd_sc_hd__nand3_4 on the layout netlist with gmin 1e-18, abstol 1e-18, reltol 1e-6, vntol 1e-5} $::quiet_output]
 } -result {0 sky130_fd_sc_hd__nand3_4 {abstol 1e-18} 1 1 1 1}
 
 # A cell with no input
@@ -102,7 +102,7 @@ test tie-one-state {conb_1 has one state, its outputs are held to their function
     lassign [stage leakage [list $tie]] code message written
     list [llength [dict get $session states]] [dict get [lindex [dict get $session states] 0] expect] \
         $code $written [refusal $tie]
-} -result {1 {HI 1 LO 0} 1 {} {on the layout netlist with gmin 1e-18, abstol 1e-16, reltol 1e-6: sky130_fd_sc_hd__conb_1 state 0 () in */leakage.sp: no supply draws any current, so the netlist gives this state no leakage path}} -match glob
+} -result {1 {HI 1 LO 0} 1 {} {on the layout netlist with gmin 1e-18, abstol 1e-16, reltol 1e-6, vntol 1e-5: sky130_fd_sc_hd__conb_1 state 0 () in */leakage.sp: no supply draws any current, so the netlist gives this state no leakage path}} -match glob
 
 test tie-no-pin {a cell with no pin to measure gets a capacitance record without pins} -body {
     lassign [stage capacitance [list $tie]] code message written

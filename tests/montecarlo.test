@@ -120,7 +120,7 @@ test listed-rows {rows of the corner are read by cell and state} -body {
 test listed-garbled {a row without a decimal state fails} -body {
     pending_file {"spec:part4:monte-carlo:sky130_fd_sc_hd__fa_1/x/tt_025C_1v80  reason"}
     roleak::montecarlo::listed tt_025C_1v80
-} -returnCodes error -match glob -result {*pending:1: spec:part4:monte-carlo:sky130_fd_sc_hd__fa_1/x/tt_025C_1v80 is not spec:part4:monte-carlo:CELL/STATE/CORNER}
+} -returnCodes error -match glob -result {*pending:1: spec:part4:monte-carlo:sky130_fd_sc_hd__fa_1/x/tt_025C_1v80 is not spec:part4:monte-carlo:CELL/STATE/CORNER with a decimal state index}
 
 test listed-twice {a row given twice fails} -body {
     pending_file {"spec:part4:monte-carlo:sky130_fd_sc_hd__fa_1/3/tt_025C_1v80  first"

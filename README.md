@@ -94,9 +94,10 @@ iterations (`itl1`), then with gmin and source stepping, and never with the tran
 ngspice's default `vntol` of 1 uV the widest cells crawl (one state of nor4b_4 took 63,223
 iterations when its deck from `make` at e9e40f7 was profiled), and `vntol-1e-6` in
 `tests/simulation.test` holds every state of the listed cells at 10 uV within 1e-3 of its power at
-1 uV (2.2e-4 at most when it ran at f6dc3fe). A
-session that runs to its end but fails a check is solved again with the next setting of the
-ladder in `tcl/measure.tcl`, in this order:
+1 uV (2.2e-4 at most when it ran at f6dc3fe). A session that runs to its end but fails a check is
+solved again with the next setting of the ladder in `tcl/measure.tcl`, in this order. The cells that
+each setting rescues are those of `make` and `make library-qa` at f6dc3fe and of the Monte Carlo
+draws at 9b19ee9 (seed 7) and aea3715 (seed 8):
 
 | Setting | Change from the first | Rescues |
 | --- | --- | --- |
@@ -106,8 +107,8 @@ ladder in `tcl/measure.tcl`, in this order:
 | `vntol_1e-4` | vntol 100 uV | an operating point that only a looser node tolerance finds (mux4_2 at Monte Carlo samples `mc_103` of seed 7 and `mc_141` of seed 8) |
 
 The order is that of the cell points rescued per CPU second in the cost tables of `make`,
-`make statistics` and `make library-qa`. A setting of gmin 1e-21 was dropped because it rescued no
-cell point in any of them. A session whose ngspice exits with an error is not solved again, since
+`make statistics` and `make library-qa` at f6dc3fe. A setting of gmin 1e-21 was dropped because it
+rescued no cell point in any of them. A session whose ngspice exits with an error is not solved again, since
 another setting cannot mend it. ngspice also exits with an error when the last op of a deck fails
 and no plot is left, and such a session is taken as finished when it printed its end marker and
 no other error, so that its check decides.
