@@ -8,10 +8,10 @@ STAGE = $(ROLEAK) $(1) $(if $(CORNER),-corner $(CORNER)) $(CELLS)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views models netlists leakage capacitance compare liberty merge readback units paths mapping check reports screening rsm hybrid montecarlo hard-points moments statistics library-qa cost test signoff clean
+.PHONY: all views models netlists leakage capacitance compare liberty merge readback units paths mapping check reports screening rsm hybrid table montecarlo hard-points moments statistics library-qa cost test signoff clean
 
 all: check reports statistics
-	$(ROLEAK) cost $(if $(CORNER),-corner $(CORNER)) leakage capacitance paths screening rsm hybrid montecarlo hard-points
+	$(ROLEAK) cost $(if $(CORNER),-corner $(CORNER)) leakage capacitance paths screening rsm hybrid table montecarlo hard-points
 
 views:
 	$(call STAGE,views)
@@ -62,6 +62,9 @@ rsm: screening
 hybrid: rsm
 	$(ROLEAK) hybrid -corner $(or $(CORNER),$(STATISTICS_CORNER)) $(CELLS)
 
+table: hybrid
+	$(ROLEAK) table -corner $(or $(CORNER),$(STATISTICS_CORNER)) $(CELLS)
+
 montecarlo: hybrid
 	$(ROLEAK) montecarlo -corner $(or $(CORNER),$(STATISTICS_CORNER)) $(CELLS)
 
@@ -74,12 +77,12 @@ hard-points: screening
 STATISTICS_BUILD = $(or $(ROLEAK_BUILD),build)
 STATISTICS_AT = $(or $(CORNER),$(STATISTICS_CORNER))
 
-statistics: moments hard-points
+statistics: moments hard-points table
 	python3 check/rsm_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT)
 	python3 check/hybrid_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT) $(STATISTICS_BUILD)/hybrid/$(STATISTICS_AT)
 	python3 check/moments_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT) $(STATISTICS_BUILD)/hybrid/$(STATISTICS_AT) $(STATISTICS_BUILD)/annex/$(STATISTICS_AT)/annex.csv
 	python3 check/montecarlo_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT) $(STATISTICS_BUILD)/hybrid/$(STATISTICS_AT) $(STATISTICS_BUILD)/montecarlo/$(STATISTICS_AT) $(STATISTICS_BUILD)/annex/$(STATISTICS_AT)/annex.csv
-	$(ROLEAK) cost -corner $(STATISTICS_AT) screening rsm hybrid montecarlo hard-points
+	$(ROLEAK) cost -corner $(STATISTICS_AT) screening rsm hybrid table montecarlo hard-points
 
 # Print the cost table also when cells were refused, then give the run's status
 library-qa:

@@ -24,5 +24,8 @@ seed     13
 # Seed of the Monte Carlo samples; ROLEAK_MC_SEED overrides it for a new draw
 mc_seed  7
 
+# Seed of the lookup table's comparison points and study draws; ROLEAK_TABLE_SEED overrides it
+table_seed 11
+
 # Largest share of a run's ngspice CPU seconds that further solves may take, in percent
 further_solves_pct 5

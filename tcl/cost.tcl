@@ -13,7 +13,7 @@ namespace eval roleak::cost {
     variable columns {setting started cached cpu stored answered failed}
 
     # Stages that run ngspice, in flow order
-    variable stages {leakage capacitance paths screening rsm hybrid montecarlo hard-points library-qa}
+    variable stages {leakage capacitance paths screening rsm hybrid table montecarlo hard-points library-qa}
 }
 namespace eval roleak::cmd {}
 

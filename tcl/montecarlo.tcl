@@ -35,26 +35,13 @@ proc roleak::montecarlo::seed {} {
 
 # Draw count points of dimension coordinates, each from N(0, sigma)
 #
-# Normals come from Tcl's own generator by the Box-Muller transform, so that a
-# seed gives the same points on every machine. The count must be the
-# specification's.
+# The count must be the specification's.
 proc roleak::montecarlo::samples {count dimension sigma seed} {
     variable digits
     if {$count != [roleak::limit mc_samples]} {
         roleak::fail "the Monte Carlo takes [roleak::limit mc_samples] samples, not $count"
     }
-    if {![string is integer -strict $seed] || $seed < 1 || $seed >= 2147483647} {
-        roleak::fail "the Monte Carlo seed must be an integer from 1 to 2147483646, not \"$seed\""
-    }
-    expr {srand($seed)}
-    set normals {}
-    set pi [expr {acos(-1.0)}]
-    while {[llength $normals] < $count * $dimension} {
-        set first [expr {1.0 - rand()}]
-        set second [expr {rand()}]
-        set radius [expr {sqrt(-2.0 * log($first))}]
-        lappend normals [expr {$radius * cos(2.0 * $pi * $second)}] [expr {$radius * sin(2.0 * $pi * $second)}]
-    }
+    set normals [normals [expr {$count * $dimension}] $seed]
     set points {}
     for {set index 0} {$index < $count} {incr index} {
         set point {}
@@ -65,6 +52,26 @@ proc roleak::montecarlo::samples {count dimension sigma seed} {
         lappend points $point
     }
     return $points
+}
+
+# Draw count standard normals from a seed
+#
+# Normals come from Tcl's own generator by the Box-Muller transform, so that a
+# seed gives the same values on every machine.
+proc roleak::montecarlo::normals {count seed} {
+    if {![string is integer -strict $seed] || $seed < 1 || $seed >= 2147483647} {
+        roleak::fail "the Monte Carlo seed must be an integer from 1 to 2147483646, not \"$seed\""
+    }
+    expr {srand($seed)}
+    set normals {}
+    set pi [expr {acos(-1.0)}]
+    while {[llength $normals] < $count} {
+        set first [expr {1.0 - rand()}]
+        set second [expr {rand()}]
+        set radius [expr {sqrt(-2.0 * log($first))}]
+        lappend normals [expr {$radius * cos(2.0 * $pi * $second)}] [expr {$radius * sin(2.0 * $pi * $second)}]
+    }
+    return [lrange $normals 0 [expr {$count - 1}]]
 }
 
 # Mean and sample sigma of a list of powers
