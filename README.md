@@ -30,6 +30,8 @@ The two commands that do all of the work are:
                   # then screen the process parameters and fit the response surface at tt_025C_1v80
     make test     # run the test suites
 
+`DEVELOPERS.md` says how the code and its tests are laid out and what every test must hold.
+
 The cell list in `config/cells.tcl` holds the six default cells and four companion cells
 (inv_1, nand2_1, nor2_1 and clkinvlp_2), which give ABC the inverter and two-input NAND and NOR
 that mapping needs. `make` writes one Liberty file per cell to `build/cells/CORNER/`, the merged
@@ -158,8 +160,8 @@ of every listed cell's candidate group that no sign-off reads, and the stage fai
 
 ## Process parameters and the response surface
 
-`make statistics` runs the screening, the response surface, the hybrid model, the Monte Carlo gate,
-the moments and the solver's hard points at tt_025C_1v80 (set `CORNER` for another), then the independent checks in
+`make statistics` runs the screening, the response surface, the hybrid model, the lookup table,
+the Monte Carlo gate, the moments and the solver's hard points at tt_025C_1v80 (set `CORNER` for another), then the independent checks in
 Python and the cost table of its stages.
 
 `bin/roleak screening` reads the process Monte Carlo block of the kit's `models_global.spice` and
@@ -194,6 +196,26 @@ not listed or a listed state passes, so a new seed may fail it until the list fo
 draw. The runs, terms, correlations, predictions and verdicts go to `build/hybrid/CORNER/` for
 `check/hybrid_check.py`, which refits the piece-wise terms and the surface and must agree within
 1e-6 and reach the same verdicts. The report is `reports/hybrid_CORNER.md`.
+
+`bin/roleak table` tabulates ln P of every state on a 5 by 5 grid of the two parameters that the
+screening ranked highest, at coded -1, -0.5, 0, 0.5 and 1 (`lut_levels` in `config/limits.tcl`) with
+the other kept parameters at nominal. The nine points on the two axes are the hybrid stage's axial
+runs and centre, so the cache answers them, and the other 16 are sessions of their own. Between grid
+points the table is interpolated bilinearly in ln P, and a point beyond the table is extrapolated
+from the last interval on that side and counted. The table goes to `build/annex/CORNER/table.csv`,
+with a copy in `reports/table_CORNER.csv`: one row per state and level of the first parameter, and
+a column per level of the second. Its ln P values are written with ten significant digits, and the
+stage interpolates them as written.
+
+The stage then holds the table and the hybrid model against direct ngspice runs at 16 points drawn
+uniformly over the table, none on a grid line, from the seed `table_seed` in `config/cells.tcl`
+(`ROLEAK_TABLE_SEED` draws again). It also repeats the study of section 4 of "Process
+Variation-Aware Estimation of Static Leakage Power in Nano CMOS": with the second parameter at -5%,
+nominal and +5%, 1000 draws of the first from a Gaussian of sigma 1/3 give the nominal, mean,
+median, sigma, best and worst power from the table and from the model. Both are studies and gate
+nothing. The points, draws and summaries go to `build/table/CORNER/` for `check/table_check.py`,
+which interpolates the table again with SciPy and must agree within 1e-6. The report is
+`reports/table_CORNER.md`.
 
 `bin/roleak montecarlo` draws 200 points with every kept parameter a Gaussian of sigma 1/3 in
 coded units, from the seed `mc_seed` in `config/cells.tcl` (`ROLEAK_MC_SEED` draws again with a

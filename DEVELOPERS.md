@@ -1,0 +1,50 @@
+# Developing Roleak
+
+Roleak's code is Tcl 8.6 in `tcl/`, one file to a stage, loaded as the package `roleak` and driven
+by `bin/roleak`. The independent checks are Python in `check/`, each reading the exports that one
+stage writes under `build/` and working the figures again with NumPy and SciPy. You run every
+suite with `make test`, which CI calls, and one Tcl suite with `tclsh tests/all.tcl NAME`.
+
+## Tests
+
+The Tcl suites are `tcltest` files in `tests/`, one per stage, and each runs in an interpreter of
+its own. The Python suites are `unittest` files named `check/test_*.py`. A suite that skips a test,
+prints no totals or exits with an error fails `make test` as a failed test does. No test is timed,
+and a suite that needs ngspice runs it on a few cells and states in a scratch build under
+`build/tests/`.
+
+Every check or measurement that the project writes has short tests of these kinds:
+
+| Kind | What the test holds |
+| --- | --- |
+| Limit | a case just inside and one just past each limit, on each side where the limit has two |
+| Order | unequal values given in both orders wherever the code picks a worst, least or greatest |
+| Bad input | a missing file and a garbled line or value, each of which must fail with a message that names it |
+| Hand value | one figure of each kind that a report gives, worked out by hand in the test's comment or held against a second simulation, tightly enough to catch a factor of 2 or a swapped sense |
+| Interpolation | a point off the grid in both axes, a point in the last interval, a grid point returned exactly and a point beyond the table, on a table whose corners all differ |
+
+A test case that fails is never replaced by one that passes. It stays in, and the miss stands on
+`signoff/pending` with its measured figure until the code meets it.
+
+## Inputs
+
+Files that the project writes for its tests, such as small Liberty, SPICE and Verilog cases and the
+list of hard points, go in `tests/cases/`, with their generator beside them when one made them.
+Files taken from elsewhere go in `tests/fixtures/`. Every fixture is committed, although
+`.gitignore` hides `.spef`, `.def` and `.log` files. A test of a wrong kit name uses the made-up
+name `nokit`.
+
+## Planted faults
+
+A fault is a patch in `tests/faults/` that plants a bug in a copy of the code, with a `[[fault]]`
+entry in `signoff/roleak.toml` that names the command expected to catch it and what it says. The
+patch's first lines say that it is a deliberate test bug, and its comments claim nothing false. A
+fault is added with the part that it tests, and the product never carries a switch that turns a
+bug on.
+
+## Runs and seeds
+
+Every ngspice session runs on one thread in its own folder under `build/runs/`. A random draw
+takes a fixed seed from `config/cells.tcl`, which an environment variable can override for a review
+draw, and the figure of a draw is a score, not a gate. Limits are counts of iterations and samples,
+never seconds.
