@@ -388,7 +388,7 @@ proc roleak::table::export {folder made points compared draws studied} {
 }
 
 # Write the table report
-proc roleak::table::report {path corner names levels sessions seed points refused compared draws studied extrapolated listed} {
+proc roleak::table::report {path corner names levels sessions seed points refused compared draws studied extrapolated missed} {
     variable study_levels
     lassign $sessions gridNeeded gridLaunched pointsNeeded pointsLaunched
     set axis [join $levels {, }]
@@ -430,14 +430,14 @@ proc roleak::table::report {path corner names levels sessions seed points refuse
             [roleak::report::percent $hybridWorst] | $closer |"
     }
     lappend lines "" "### Every state" "" \
-        "A state marked as left out stands on the pending list for the unseen-point gate and is not in the annex." "" \
+        "A state marked as left out missed the unseen-point gate, so it stands on the pending list and is not in the annex." "" \
         "| Cell | State | When | Table worst | Hybrid worst | Hybrid model |" "| --- | ---: | --- | ---: | ---: | --- |"
     dict for {cell states} $compared {
         dict for {index entry} $states {
             lappend lines "| $cell | $index | `[string map {| \\|} [dict get $entry when]]` |\
                 [roleak::report::percent [dict get $entry table_worst]] |\
                 [roleak::report::percent [dict get $entry hybrid_worst]] |\
-                [expr {[dict exists $listed $cell $index] ? "left out" : "in the annex"}] |"
+                [expr {[dict exists $missed $cell $index] ? "left out" : "in the annex"}] |"
         }
     }
     lappend lines "" "### Points" "" "| Point | x1 | x2 |" "| ---: | ---: | ---: |"
@@ -563,6 +563,6 @@ proc roleak::cmd::table {corner cells} {
     roleak::table::report $report $corner $names $levels \
         [list [expr {[dict size $gridPoints] * [llength $cells]}] $gridLaunched \
              [expr {[dict size $comparePoints] * [llength $cells]}] $pointsLaunched] \
-        $seed $points $refused $compared $draws $studied $extrapolated [roleak::hybrid::listed $corner]
+        $seed $points $refused $compared $draws $studied $extrapolated [dict get $record missed]
     puts "table $corner: wrote $report, $annex and the export in $folder"
 }
