@@ -271,7 +271,7 @@ def figures_apart(tcl, python):
     reference = np.abs(python)
 
     # Scale the sigma by the mean, because x1 leaves some states all but unchanged. Their
-    # sigma is rounding noise of order 1e-27 W, which tcllib's one-pass formula clamps to 0.
+    # sigma is rounding noise of order 1e-27 W here and may be exactly 0 in Tcl.
     reference[FIGURES.index("sigma")] = reference[FIGURES.index("mean")]
     with np.errstate(divide="ignore", invalid="ignore"):
         apart = np.abs(tcl - python) / reference
