@@ -19,7 +19,7 @@ You need a Debian machine with these on PATH:
 | gnuplot | drawing the error histograms |
 | GNU time | the CPU seconds of every ngspice session |
 | signoff | the project's sign-off |
-| python3 with NumPy and SciPy | the independent check of the response-surface fits |
+| python3 with NumPy and SciPy | the independent checks of the statistical stages |
 
 `PDK_ROOT` must point at the folder that holds `sky130A`. On a fresh machine, `bash .ci/run`
 installs the Debian and Python packages and runs everything that CI runs.
