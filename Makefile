@@ -8,7 +8,7 @@ STAGE = $(ROLEAK) $(1) $(if $(CORNER),-corner $(CORNER)) $(CELLS)
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all views models netlists leakage capacitance compare liberty merge readback units paths mapping check reports screening rsm hybrid table montecarlo hard-points moments statistics library-qa cost test signoff clean
+.PHONY: all views models netlists leakage capacitance compare liberty merge readback units paths mapping rules check reports screening rsm hybrid table montecarlo hard-points moments statistics library-qa cost test signoff clean
 
 all: check reports statistics
 	$(ROLEAK) cost $(if $(CORNER),-corner $(CORNER)) leakage capacitance paths screening rsm hybrid table montecarlo hard-points
@@ -49,7 +49,10 @@ paths: models netlists
 mapping: merge
 	$(call STAGE,mapping)
 
-check: readback units paths mapping
+rules: merge
+	$(call STAGE,rules)
+
+check: readback units paths mapping rules
 
 reports: compare
 

@@ -27,5 +27,8 @@ mc_seed  7
 # Seed of the lookup table's comparison points and study draws; ROLEAK_TABLE_SEED overrides it
 table_seed 11
 
+# Factor from an exact power of 1000 within which the units rule takes a value for a unit error
+units_factor 2
+
 # Largest share of a run's ngspice CPU seconds that further solves may take, in percent
 further_solves_pct 5

@@ -161,7 +161,7 @@ proc roleak::settle {stage corner cells refused} {
 
 # Load the stages
 apply {{folder} {
-    foreach part {logic liberty kit netlist models deck runner cost measure report compare histogram writer readback paths mapping params points screening rsm hybrid table hardpoints montecarlo moments qa cli} {
+    foreach part {logic liberty kit netlist models deck runner cost measure report compare histogram writer readback paths mapping params points screening rsm hybrid table rules hardpoints montecarlo moments qa cli} {
         set path [file join $folder $part.tcl]
         if {[file exists $path]} {
             uplevel #0 [list source $path]

@@ -1,0 +1,709 @@
+# Rule engine and findings
+
+namespace eval roleak::rules {
+    variable rules {
+        state-missing state-duplicated when-contradicts-function leakage-range
+        related-pg-pin-missing units three-state-capacitance-missing
+    }
+    variable columns {cell when rule measured shipped unit reason edit}
+    variable header_units {time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit capacitive_load_unit}
+
+    # More inputs and internal bits than this make too many states to list
+    variable most_bits 14
+}
+namespace eval roleak::cmd {}
+
+proc roleak::rules::folder {corner} {
+    return [roleak::build rules $corner]
+}
+
+# One finding
+proc roleak::rules::finding {cell when rule measured shipped unit reason edit} {
+    return [dict create cell $cell when $when rule $rule measured $measured shipped $shipped unit $unit \
+                reason $reason edit $edit]
+}
+
+# A value in a header unit, for a finding
+proc roleak::rules::Shown {value scale} {
+    if {$value eq ""} {
+        return ""
+    }
+    return [format %.10g [expr {$value / $scale}]]
+}
+
+# Units of a library group: the simple unit attributes and capacitive_load_unit as "1,pf"
+proc roleak::rules::units {library} {
+    variable header_units
+    set found [dict create]
+    foreach name $header_units {
+        if {$name eq "capacitive_load_unit"} {
+            set load [roleak::liberty::complex $library $name]
+            if {[llength $load] == 1} {
+                dict set found $name [join [lindex $load 0] ,]
+            }
+        } else {
+            set value [roleak::liberty::attribute $library $name ""]
+            if {$value ne ""} {
+                dict set found $name $value
+            }
+        }
+    }
+    return $found
+}
+
+# Leakage and capacitance scales of a file's units, in W and F per unit
+proc roleak::rules::scales {units where} {
+    foreach name {leakage_power_unit capacitive_load_unit} {
+        if {![dict exists $units $name]} {
+            roleak::fail "$where: the library has no $name"
+        }
+    }
+    lassign [split [dict get $units capacitive_load_unit] ,] amount unit
+    if {![string is double -strict $amount]} {
+        roleak::fail "$where: cannot read capacitive_load_unit [dict get $units capacitive_load_unit]"
+    }
+    return [dict create \
+        leakage [roleak::kit::UnitScale [dict get $units leakage_power_unit] W "$where: leakage_power_unit"] \
+        capacitance [expr {$amount * [roleak::kit::UnitScale 1$unit F "$where: capacitive_load_unit"]}] \
+        leakage_unit [string trim [dict get $units leakage_power_unit] {"}] \
+        capacitance_unit [string trim $unit {"}]]
+}
+
+# Findings of a header against the shipped one
+proc roleak::rules::header_findings {units shipped} {
+    set found {}
+    dict for {name value} $shipped {
+        set given [expr {[dict exists $units $name] ? [dict get $units $name] : ""}]
+        if {$given ne $value} {
+            set edit [expr {$name eq "capacitive_load_unit" ? "set capacitive_load_unit ($value);" : "set $name : \"$value\";"}]
+            lappend found [finding "" "" units $given $value "" "the header gives $name as \"$given\" and the shipped header \"$value\"" $edit]
+        }
+    }
+    return $found
+}
+
+# Pins of a cell group: a dict of name and attributes, in file order
+proc roleak::rules::pins {group} {
+    foreach kind {bus bundle} {
+        if {[llength [roleak::liberty::groups $group $kind]]} {
+            roleak::fail "[roleak::liberty::Where $group]: [roleak::liberty::Label $group] has $kind groups, which the rules do not read"
+        }
+    }
+    set pins [dict create]
+    foreach pin [roleak::liberty::groups $group pin] {
+        set attributes [roleak::liberty::attributes $pin]
+        dict set attributes line [dict get $pin line]
+        foreach name [dict get $pin args] {
+            dict set pins $name $attributes
+        }
+    }
+    return $pins
+}
+
+# Internal state bits of a cell: ff and latch variables and statetable nodes
+#
+# The answer is a list of rules, one per group: {kind names attributes}.
+proc roleak::rules::storage {group} {
+    set found {}
+    foreach kind {ff latch} {
+        foreach node [roleak::liberty::groups $group $kind] {
+            lappend found [list $kind [dict get $node args] [roleak::liberty::attributes $node]]
+        }
+    }
+    foreach node [roleak::liberty::groups $group statetable] {
+        lassign [dict get $node args] inputs nodes
+        lappend found [list statetable [list [split $inputs] [split $nodes]] [roleak::liberty::attributes $node]]
+    }
+    return $found
+}
+
+# Values of a pin expression, 1 or 0, for a dict of known values
+proc roleak::rules::Value {text values} {
+    return [roleak::logic::eval [roleak::logic::parse $text] $values]
+}
+
+# Internal assignments that a vector of inputs can reach
+#
+# A latch that is enabled and a clear or preset that is asserted fix the
+# state, and otherwise the stored bit may be either value. A statetable node
+# is fixed where a row that matches the inputs, whatever the node holds, gives
+# L or H.
+proc roleak::rules::reachable {storage vector} {
+    set choices [list [dict create]]
+    foreach entry $storage {
+        lassign $entry kind names attributes
+        set options {}
+        if {$kind eq "statetable"} {
+            lassign $names inputs nodes
+            set fixed [Statetable [dict get $attributes table] $inputs $vector]
+            set values [expr {$fixed eq "" ? {0 1} : [list $fixed]}]
+            foreach value $values {
+                set option [dict create]
+                foreach node $nodes {
+                    dict set option $node $value
+                }
+                lappend options $option
+            }
+        } else {
+            lassign $names bit inverse
+            set clear [expr {[dict exists $attributes clear] && [Value [dict get $attributes clear] $vector]}]
+            set preset [expr {[dict exists $attributes preset] && [Value [dict get $attributes preset] $vector]}]
+            if {$clear && $preset} {
+                set first [Level [Get $attributes clear_preset_var1 N]]
+                set second [Level [Get $attributes clear_preset_var2 N]]
+                foreach a [expr {$first eq "" ? {0 1} : [list $first]}] {
+                    foreach b [expr {$second eq "" ? {0 1} : [list $second]}] {
+                        lappend options [dict create $bit $a $inverse $b]
+                    }
+                }
+            } else {
+                if {$clear} {
+                    set values 0
+                } elseif {$preset} {
+                    set values 1
+                } elseif {$kind eq "latch" && [dict exists $attributes enable] && [Value [dict get $attributes enable] $vector]} {
+                    set values [Value [dict get $attributes data_in] $vector]
+                } else {
+                    set values {0 1}
+                }
+                foreach value $values {
+                    lappend options [dict create $bit $value $inverse [expr {!$value}]]
+                }
+            }
+        }
+        set grown {}
+        foreach choice $choices {
+            foreach option $options {
+                lappend grown [dict merge $choice $option]
+            }
+        }
+        set choices $grown
+    }
+    return $choices
+}
+
+# A value of a dict, or a default where the key is missing
+proc roleak::rules::Get {values key default} {
+    if {[dict exists $values $key]} {
+        return [dict get $values $key]
+    }
+    return $default
+}
+
+# Level of clear_preset_var: L and H fix it, anything else leaves it open
+proc roleak::rules::Level {text} {
+    return [Get {L 0 H 1} [string trim $text] ""]
+}
+
+proc roleak::rules::Statetable {table inputs vector} {
+    foreach row [split $table ,] {
+        set parts [lmap part [split $row :] {string trim $part}]
+        if {[llength $parts] != 3} {
+            roleak::fail "statetable row \"$row\" is not inputs : current : next"
+        }
+        lassign $parts given current next
+        if {$current ne "-"} {
+            continue
+        }
+        set matches 1
+        foreach name $inputs level $given {
+            if {$level eq "-"} {
+                continue
+            }
+            if {![dict exists $vector $name] || [dict get $vector $name] != [Get {L 0 H 1} $level 2]} {
+                set matches 0
+            }
+        }
+        if {$matches && $next in {L H}} {
+            return [dict get {L 0 H 1} $next]
+        }
+    }
+    return ""
+}
+
+# Every state of a cell: inputs, internal bits and the outputs they give
+#
+# Outputs hold 0, 1 or Z, where the three_state expression is true. States
+# that differ only in internal bits that no output shows are merged.
+proc roleak::rules::states {cell inputs outputs storage} {
+    variable most_bits
+    set bits [llength $inputs]
+    foreach entry $storage {
+        incr bits [llength [lindex $entry 1]]
+    }
+    if {$bits > $most_bits} {
+        roleak::fail "$cell: $bits inputs and internal bits, more than the $most_bits that the rules list states for"
+    }
+    set count [llength $inputs]
+    set states {}
+    set seen [dict create]
+    for {set index 0} {$index < (1 << $count)} {incr index} {
+        set vector [dict create]
+        set bit [expr {$count - 1}]
+        foreach input $inputs {
+            dict set vector $input [expr {($index >> $bit) & 1}]
+            incr bit -1
+        }
+        foreach internal [reachable $storage $vector] {
+            set known [dict merge $vector $internal]
+            set shown [dict create]
+            dict for {name attributes} $outputs {
+                if {[dict exists $attributes three_state] && [Value [dict get $attributes three_state] $known]} {
+                    dict set shown $name Z
+                } else {
+                    dict set shown $name [Value [dict get $attributes function] $known]
+                }
+            }
+            set key [list $vector $shown]
+            if {[dict exists $seen $key]} {
+                continue
+            }
+            dict set seen $key 1
+            lappend states [dict create vector $vector outputs $shown internal [expr {[llength $storage] > 0}]]
+        }
+    }
+    return $states
+}
+
+# The when of a state in the shipped style, with the outputs that internal bits set
+proc roleak::rules::state_when {state storage} {
+    set terms [roleak::logic::when [dict get $state vector]]
+    if {[dict get $state internal]} {
+        dict for {name value} [dict get $state outputs] {
+            if {$value ne "Z"} {
+                append terms & [expr {$value ? $name : "!$name"}]
+            }
+        }
+    }
+    return [string trimleft $terms &]
+}
+
+# Whether a when holds in a state; a when that names an output in Z never does
+proc roleak::rules::holds {tree names state} {
+    set values [dict get $state vector]
+    foreach name $names {
+        if {[dict exists $values $name]} {
+            continue
+        }
+        set value [dict get $state outputs $name]
+        if {$value eq "Z"} {
+            return 0
+        }
+        dict set values $name $value
+    }
+    return [roleak::logic::eval $tree $values]
+}
+
+# Whether any values of its names make a when true
+proc roleak::rules::satisfiable {tree names} {
+    set count [llength $names]
+    for {set index 0} {$index < (1 << $count)} {incr index} {
+        set values [dict create]
+        set bit 0
+        foreach name $names {
+            dict set values $name [expr {($index >> $bit) & 1}]
+            incr bit
+        }
+        if {[roleak::logic::eval $tree $values]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Measured power of the state that a when picks, or empty
+proc roleak::rules::Measured {leak tree} {
+    if {$leak eq ""} {
+        return ""
+    }
+    set found {}
+    foreach state [dict get $leak states] {
+        if {[roleak::logic::eval $tree [dict get $state vector]]} {
+            lappend found [dict get $state power]
+        }
+    }
+    return [expr {[llength $found] == 1 ? [lindex $found 0] : ""}]
+}
+
+# Whether a value lies within a factor of a power of 1000 other than 1 from its measurement
+proc roleak::rules::thousands {value measured factor} {
+    if {$value <= 0 || $measured <= 0} {
+        return 0
+    }
+    set decades [expr {log10($value / $measured)}]
+    set power [expr {round($decades / 3.0)}]
+    return [expr {$power != 0 && abs($decades - 3.0 * $power) <= log10($factor)}]
+}
+
+# Findings of one cell group
+#
+# Scales are those of the file's header. Leak and cap are the cell's
+# measurement records, or empty where none exists.
+proc roleak::rules::cell {group scales leak cap} {
+    set cell [lindex [dict get $group args] 0]
+    set where [roleak::liberty::Where $group]
+    set leakageScale [dict get $scales leakage]
+    set leakageUnit [dict get $scales leakage_unit]
+    set factor [roleak::setting units_factor]
+    set found {}
+
+    # Sort the pins
+    set pins [pins $group]
+    set inputs {}
+    set outputs [dict create]
+    dict for {name attributes} $pins {
+        set direction [Get $attributes direction ""]
+        if {$direction in {input inout}} {
+            lappend inputs $name
+        }
+        if {$direction in {output inout}} {
+            if {[dict exists $attributes function]} {
+                dict set outputs $name $attributes
+            } elseif {[dict exists $attributes state_function]} {
+                dict set outputs $name [dict merge $attributes [dict create function [dict get $attributes state_function]]]
+            }
+        }
+    }
+    set storage [storage $group]
+    set internals {}
+    foreach entry $storage {
+        lassign $entry kind names
+        lappend internals {*}[expr {$kind eq "statetable" ? [lindex $names 1] : $names}]
+    }
+    set power ""
+    foreach pin [roleak::liberty::groups $group pg_pin] {
+        if {[roleak::liberty::attribute $pin pg_type ""] eq "primary_power"} {
+            set power [lindex [dict get $pin args] 0]
+            break
+        }
+    }
+
+    # Read the leakage groups
+    set groups {}
+    foreach node [roleak::liberty::groups $group leakage_power] {
+        set nodeWhere "[dict get $node file]:[dict get $node line]"
+        set value [roleak::liberty::number $node value]
+        set when [roleak::liberty::attribute $node when ""]
+        set tree ""
+        set names {}
+        if {$when ne ""} {
+            if {[catch {roleak::logic::parse $when} tree]} {
+                roleak::fail "$nodeWhere: cannot read when \"$when\" of $cell: $tree"
+            }
+            set names [roleak::logic::variables $when]
+        }
+        lappend groups [dict create when $when value $value tree $tree names $names \
+                            pg [roleak::liberty::attribute $node related_pg_pin ""]]
+    }
+
+    # Every leakage group names its supply
+    foreach entry $groups {
+        if {[dict get $entry pg] eq ""} {
+            set edit [expr {$power eq "" ? "add a pg_pin of pg_type primary_power and set related_pg_pin to it"
+                            : "set related_pg_pin : \"$power\";"}]
+            lappend found [finding $cell [dict get $entry when] related-pg-pin-missing "" \
+                [Shown [dict get $entry value] 1.0] $leakageUnit "the leakage_power group has no related_pg_pin" $edit]
+        }
+    }
+
+    # Hold each when to the pins and the function
+    if {[catch {states $cell $inputs $outputs $storage} states]} {
+        roleak::fail "$where: cannot list the states of $cell: $states"
+    }
+    set usable {}
+    foreach entry $groups {
+        set when [dict get $entry when]
+        if {$when eq ""} {
+            continue
+        }
+        set strangers [lmap name [dict get $entry names] {
+            expr {$name in $inputs || [dict exists $outputs $name] ? [continue] : $name}
+        }]
+        set shipped [Shown [dict get $entry value] 1.0]
+        if {[llength $strangers]} {
+            lappend found [finding $cell $when when-contradicts-function "" $shipped $leakageUnit \
+                "the when names [join $strangers {, }], which [expr {[llength $strangers] == 1 ? "is not an input pin" : "are not input pins"}]" \
+                "remove leakage_power { when : \"$when\"; }"]
+            continue
+        }
+        if {![satisfiable [dict get $entry tree] [dict get $entry names]]} {
+            lappend found [finding $cell $when when-contradicts-function "" $shipped $leakageUnit \
+                "the when can never be true" "remove leakage_power { when : \"$when\"; }"]
+            continue
+        }
+        set matched [lmap state $states {
+            expr {[holds [dict get $entry tree] [dict get $entry names] $state] ? $state : [continue]}
+        }]
+        if {![llength $matched]} {
+            lappend found [finding $cell $when when-contradicts-function "" $shipped $leakageUnit \
+                "the when fixes an output to a value that the function cannot give with those inputs" \
+                "remove leakage_power { when : \"$when\"; }"]
+            continue
+        }
+        dict set entry matched $matched
+        lappend usable $entry
+    }
+
+    # Give every state exactly one when
+    if {[llength $inputs] || [llength $internals]} {
+        foreach state $states {
+            set whens [lmap entry $usable {
+                expr {$state in [dict get $entry matched] ? [dict get $entry when] : [continue]}
+            }]
+            set text [state_when $state $storage]
+            if {![llength $whens]} {
+                set measured ""
+                if {$leak ne "" && ![dict get $state internal]} {
+                    set measured [Measured $leak [roleak::logic::parse $text]]
+                }
+                set value [expr {$measured eq "" ? "" : " value : [Shown $measured $leakageScale];"}]
+                set pg [expr {$power eq "" ? "" : " related_pg_pin : \"$power\";"}]
+                lappend found [finding $cell $text state-missing [Shown $measured $leakageScale] "" $leakageUnit \
+                    "no when holds in this state[expr {$measured eq "" ? ", and no measurement of it exists" : ""}]" \
+                    "add leakage_power { when : \"$text\";$value$pg }"]
+            } elseif {[llength $whens] > 1} {
+                lappend found [finding $cell $text state-duplicated "" "" $leakageUnit \
+                    "[llength $whens] whens hold in this state: [join $whens {, }]" \
+                    [join [lmap extra [lrange $whens 1 end] {string cat "remove leakage_power { when : \"$extra\"; }"}] "; "]]
+            }
+        }
+    }
+
+    # Hold cell_leakage_power within its states
+    set values [lmap entry $usable {dict get $entry value}]
+    set total [roleak::liberty::attribute $group cell_leakage_power ""]
+    if {$total ne "" && [llength $values]} {
+        if {![string is double -strict $total]} {
+            roleak::fail "$where: cell_leakage_power of $cell is not a number: $total"
+        }
+        set least [tcl::mathfunc::min {*}$values]
+        set greatest [tcl::mathfunc::max {*}$values]
+        if {$total < $least || $total > $greatest} {
+            set mean [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$values]] / [llength $values]}]
+            lappend found [finding $cell "" leakage-range "" [Shown $total 1.0] $leakageUnit \
+                "cell_leakage_power lies outside its states, which range from [Shown $least 1.0] to [Shown $greatest 1.0]" \
+                "set cell_leakage_power : [Shown $mean 1.0];"]
+        }
+    }
+
+    # Hold each value to its measurement in the header's unit
+    if {$leak ne ""} {
+        foreach entry $usable {
+            set measured [Measured $leak [dict get $entry tree]]
+            if {$measured ne "" && [thousands [expr {[dict get $entry value] * $leakageScale}] $measured $factor]} {
+                lappend found [finding $cell [dict get $entry when] units [Shown $measured $leakageScale] \
+                    [Shown [dict get $entry value] 1.0] $leakageUnit \
+                    "the value lies a power of 1000 from its measurement in the header's unit" \
+                    "set value : [Shown $measured $leakageScale];"]
+            }
+        }
+    }
+    set capacitanceScale [dict get $scales capacitance]
+    set capacitanceUnit [dict get $scales capacitance_unit]
+    if {$cap ne ""} {
+        dict for {name attributes} $pins {
+            if {![dict exists $cap pins $name]} {
+                continue
+            }
+            foreach {attribute key} {capacitance capacitance rise_capacitance rise fall_capacitance fall} {
+                if {![dict exists $attributes $attribute] || ![dict exists $cap pins $name $key]} {
+                    continue
+                }
+                set given [dict get $attributes $attribute]
+                if {![string is double -strict $given]} {
+                    roleak::fail "$where: $attribute of pin $name of $cell is not a number: $given"
+                }
+                set measured [dict get $cap pins $name $key]
+                if {[thousands [expr {$given * $capacitanceScale}] $measured $factor]} {
+                    lappend found [finding $cell "" units [Shown $measured $capacitanceScale] [Shown $given 1.0] \
+                        $capacitanceUnit "$attribute of pin $name lies a power of 1000 from its measurement in the header's unit" \
+                        "pin ($name) { $attribute : [Shown $measured $capacitanceScale]; }"]
+                }
+            }
+        }
+    }
+
+    # Give every three-state pin a capacitance
+    dict for {name attributes} $pins {
+        if {![dict exists $attributes three_state]} {
+            continue
+        }
+        if {[dict exists $attributes capacitance] || [dict exists $attributes rise_capacitance]
+            || [dict exists $attributes fall_capacitance]} {
+            continue
+        }
+        set measured ""
+        if {$cap ne "" && [dict exists $cap pins $name capacitance]} {
+            set measured [Shown [dict get $cap pins $name capacitance] $capacitanceScale]
+        }
+        lappend found [finding $cell "" three-state-capacitance-missing $measured "" $capacitanceUnit \
+            "three-state pin $name has no capacitance[expr {$measured eq "" ? ", and no measurement of it exists" : ""}]" \
+            [expr {$measured eq "" ? "measure pin $name and add its capacitance" : "pin ($name) { capacitance : $measured; }"}]]
+    }
+    return $found
+}
+
+# Measurement records of a cell at a corner, each empty where none exists
+proc roleak::rules::records {corner cell} {
+    set found {}
+    foreach {kind keys} {leakage states capacitance pins} {
+        set path [roleak::measure::record_path $kind $corner $cell]
+        if {![file exists $path]} {
+            lappend found ""
+            continue
+        }
+        set record [roleak::report::load $path cell corner $keys]
+        if {[dict get $record cell] ne $cell || [dict get $record corner] ne $corner} {
+            roleak::fail "$path: holds [dict get $record cell] at [dict get $record corner], not $cell at $corner"
+        }
+        lappend found $record
+    }
+    return $found
+}
+
+# Findings of every cell of a Liberty file, its header held against the shipped units
+#
+# The answer is the findings and the cells that had a measurement.
+proc roleak::rules::findings {path corner shipped} {
+    set library [roleak::liberty::header $path]
+    set units [units $library]
+    set scales [scales $units "$path:[dict get $library line]"]
+    set found [header_findings $units $shipped]
+    set measured {}
+    foreach name [roleak::liberty::cell_names $path] {
+        lassign [records $corner $name] leak cap
+        if {$leak ne "" || $cap ne ""} {
+            lappend measured $name
+        }
+        lappend found {*}[cell [roleak::liberty::cell $path $name] $scales $leak $cap]
+    }
+    return [list $found $measured]
+}
+
+# Write findings as tab-separated lines under a header line
+proc roleak::rules::write {path made source findings} {
+    variable columns
+    set lines [list "# $made" [join [concat file $columns] \t]]
+    foreach entry $findings {
+        set fields [list $source]
+        foreach column $columns {
+            set value [dict get $entry $column]
+            if {[string first \t $value] >= 0 || [string first \n $value] >= 0} {
+                roleak::fail "findings: a $column of [dict get $entry cell] holds a tab or a line break"
+            }
+            lappend fields $value
+        }
+        lappend lines [join $fields \t]
+    }
+    roleak::write_file $path [join $lines \n]\n
+}
+
+# Count the findings of each rule
+proc roleak::rules::counts {findings} {
+    variable rules
+    set counts [dict create]
+    foreach rule $rules {
+        dict set counts $rule 0
+    }
+    foreach entry $findings {
+        dict incr counts [dict get $entry rule]
+    }
+    return $counts
+}
+
+# Findings as one line each, in the order of the full list
+proc roleak::rules::Line {entry} {
+    set parts [list [dict get $entry cell]]
+    if {[dict get $entry when] ne ""} {
+        lappend parts "`[dict get $entry when]`"
+    }
+    lappend parts [dict get $entry rule]
+    foreach {key label} {measured measured shipped shipped} {
+        if {[dict get $entry $key] ne ""} {
+            lappend parts "$label [dict get $entry $key] [dict get $entry unit]"
+        }
+    }
+    lappend parts [dict get $entry reason] "edit: `[dict get $entry edit]`"
+    return [join $parts ", "]
+}
+
+# Write the findings report of a corner
+proc roleak::rules::report {path corner shippedPath shipped shippedCells measured written writtenFiles} {
+    variable rules
+    set shippedCounts [counts $shipped]
+    set writtenCounts [counts $written]
+    set lines [list "# Liberty findings at $corner" "" \
+        "Made by `make` (`bin/roleak rules -corner $corner`) from [roleak::report::revision]." "" \
+        "The rule engine read every one of the $shippedCells cells of the shipped `[file tail $shippedPath]` and\
+        every written file of the corner ([llength $writtenFiles]: [join [lmap name $writtenFiles {string cat ` [file tail $name] `}] {, }]).\
+        The rules that need a measurement ran on the [llength $measured] cells that have one\
+        ([join [lmap name $measured {string map {sky130_fd_sc_hd__ {}} $name}] {, }]). The full lists are\
+        `build/rules/$corner/shipped.tsv` and `build/rules/$corner/written.tsv`, one finding a line with the cell,\
+        the state's when, the rule, the measured and shipped values in the header's unit, the reason and the edit." "" \
+        "| Rule | Shipped | Written |" "| --- | ---: | ---: |"]
+    foreach rule $rules {
+        lappend lines "| `$rule` | [dict get $shippedCounts $rule] | [dict get $writtenCounts $rule] |"
+    }
+    lappend lines "| all | [llength $shipped] | [llength $written] |" "" \
+        "No shipped leakage_power group carries a related_pg_pin, so `related-pg-pin-missing` fires on every one\
+        of them. A finding in a written file fails the stage."
+    foreach rule $rules {
+        set first [lrange [lmap entry $shipped {expr {[dict get $entry rule] eq $rule ? [Line $entry] : [continue]}}] 0 2]
+        lappend lines "" "## `$rule`" ""
+        if {![llength $first]} {
+            lappend lines "No finding in the shipped file."
+        } else {
+            lappend lines "The first [llength $first] of [dict get $shippedCounts $rule] in the shipped file:" ""
+            foreach line $first {
+                lappend lines "- $line"
+            }
+        }
+    }
+    if {[llength $written]} {
+        lappend lines "" "## Written files" ""
+        foreach entry $written {
+            lappend lines "- [Line $entry]"
+        }
+    }
+    roleak::write_file $path [join $lines \n]\n
+}
+
+proc roleak::cmd::rules {corner cells} {
+    set made "Written by bin/roleak rules -corner $corner from [roleak::report::revision]"
+    set shippedPath [roleak::kit::path liberty $corner]
+    set shippedUnits [roleak::rules::units [roleak::liberty::header $shippedPath]]
+    set folder [roleak::rules::folder $corner]
+
+    # Run every rule on the shipped file
+    lassign [roleak::rules::findings $shippedPath $corner $shippedUnits] shipped measured
+    roleak::rules::write [file join $folder shipped.tsv] $made [file tail $shippedPath] $shipped
+    set shippedCells [llength [roleak::liberty::cell_names $shippedPath]]
+    puts "rules $corner: $shippedCells shipped cells, [llength $shipped] findings, [llength $measured] cells measured"
+    dict for {rule count} [roleak::rules::counts $shipped] {
+        puts "rules $corner: shipped $rule $count"
+    }
+
+    # Run every rule on the written files
+    set files [concat [lsort [glob -nocomplain -directory [roleak::build cells $corner] *.lib]] \
+                   [lsort [glob -nocomplain -directory [roleak::build lib $corner] *.lib]]]
+    if {![llength $files]} {
+        roleak::fail "rules $corner: no written Liberty file under [roleak::build cells $corner] or [roleak::build lib $corner]"
+    }
+    set written {}
+    set lines [list "# $made"]
+    foreach path $files {
+        lassign [roleak::rules::findings $path $corner $shippedUnits] found
+        foreach entry $found {
+            lappend written [dict set entry cell "[file tail $path]: [dict get $entry cell]"]
+        }
+    }
+    roleak::rules::write [file join $folder written.tsv] $made written $written
+    puts "rules $corner: [llength $files] written files, [llength $written] findings"
+
+    set report [file join $::roleak::report::reports rules_$corner.md]
+    roleak::rules::report $report $corner $shippedPath $shipped $shippedCells $measured $written $files
+    puts "rules $corner: wrote $report"
+    if {[llength $written]} {
+        roleak::fail "rules $corner: [llength $written] findings in the written files:\n[join [lmap entry $written {roleak::rules::Line $entry}] \n]"
+    }
+}

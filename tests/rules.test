@@ -1,0 +1,235 @@
+# Rule engine
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set scales [dict create leakage 1e-9 leakage_unit 1nW capacitance 1e-12 capacitance_unit pf]
+
+# Parse one cell group from Liberty text
+proc group {text} {
+    return [lindex [roleak::liberty::parse $text test] 0]
+}
+
+# A cell of two inputs with the given leakage groups, total and output pin
+proc nand2 {groups {total 2.0} {output ""}} {
+    if {$output eq ""} {
+        set output {pin ("Y") { direction : "output"; function : "(!A) | (!B)"; }}
+    }
+    set body ""
+    foreach {when value} $groups {
+        append body "leakage_power () { related_pg_pin : \"VPWR\"; value : $value; when : \"$when\"; }\n"
+    }
+    return [group "cell (\"nand2\") {
+        cell_leakage_power : $total;
+        $body
+        pg_pin (\"VPWR\") { pg_type : \"primary_power\"; }
+        pin (\"A\") { direction : \"input\"; capacitance : 0.002; }
+        pin (\"B\") { direction : \"input\"; capacitance : 0.002; }
+        $output
+    }"]
+}
+set full {!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B 3.0}
+
+# Findings of a cell as rule and when pairs
+proc rules_of {found} {
+    return [lmap entry $found {list [dict get $entry rule] [dict get $entry when]}]
+}
+
+test clean {a cell with one when per state, a supply each and its total inside passes} -body {
+    roleak::rules::cell [nand2 $full] $scales "" ""
+} -result {}
+
+test state-missing {a state without a when is named, with the edit that adds it} -body {
+    set found [roleak::rules::cell [nand2 [lrange $full 0 5]] $scales "" ""]
+    list [rules_of $found] [dict get [lindex $found 0] edit]
+} -result {{{state-missing A&B}} {add leakage_power { when : "A&B"; related_pg_pin : "VPWR"; }}}
+
+test state-missing-measured {with a measurement the edit gives the measured value in the header's unit} -body {
+    set leak [dict create states [list [dict create vector {A 1 B 1} power 3.5e-12]]]
+    set found [roleak::rules::cell [nand2 [lrange $full 0 5]] $scales $leak ""]
+    list [dict get [lindex $found 0] measured] [dict get [lindex $found 0] edit]
+} -result {0.0035 {add leakage_power { when : "A&B"; value : 0.0035; related_pg_pin : "VPWR"; }}}
+
+test state-duplicated {two whens that hold in the same states are named on each} -body {
+    set found [roleak::rules::cell [nand2 [concat $full {A 2.7}]] $scales "" ""]
+    list [rules_of $found] [dict get [lindex $found 0] edit]
+} -result {{{state-duplicated A&!B} {state-duplicated A&B}} {remove leakage_power { when : "A"; }}}
+
+test when-stranger {a when that names a pin that is not an input contradicts the function} -body {
+    rules_of [roleak::rules::cell [nand2 [concat $full {A&C 2.7}]] $scales "" ""]
+} -result {{when-contradicts-function A&C}}
+
+test when-never {a when that can never be true contradicts the function} -body {
+    rules_of [roleak::rules::cell [nand2 [concat $full {A&!A 2.7}]] $scales "" ""]
+} -result {{when-contradicts-function A&!A}}
+
+test when-output {a when that fixes the output to a value that the inputs cannot give contradicts, and a right one does not} -body {
+    set wrong {!A&!B&!Y 1.0 !A&B 2.0 A&!B 2.5 A&B 3.0}
+    set right {!A&!B&Y 1.0 !A&B 2.0 A&!B 2.5 A&B&!Y 3.0}
+    list [rules_of [roleak::rules::cell [nand2 $wrong] $scales "" ""]] \
+        [rules_of [roleak::rules::cell [nand2 $right] $scales "" ""]]
+} -result {{{when-contradicts-function !A&!B&!Y} {state-missing !A&!B}} {}}
+
+test range-above {a total just above the greatest state fires, in either order of the states} -body {
+    set up [roleak::rules::cell [nand2 $full 3.0000001] $scales "" ""]
+    set down [roleak::rules::cell [nand2 {A&B 3.0 A&!B 2.5 !A&B 2.0 !A&!B 1.0} 3.0000001] $scales "" ""]
+    list [dict get [lindex $up 0] reason] [dict get [lindex $up 0] edit] [dict get [lindex $down 0] reason]
+} -result {{cell_leakage_power lies outside its states, which range from 1 to 3} {set cell_leakage_power : 2.125;} {cell_leakage_power lies outside its states, which range from 1 to 3}}
+
+test range-below {a total just below the least state fires, in either order of the states} -body {
+    set up [roleak::rules::cell [nand2 $full 0.9999999] $scales "" ""]
+    set down [roleak::rules::cell [nand2 {A&B 3.0 A&!B 2.5 !A&B 2.0 !A&!B 1.0} 0.9999999] $scales "" ""]
+    list [rules_of $up] [dict get [lindex $up 0] shipped] [rules_of $down]
+} -result {{{leakage-range {}}} 0.9999999 {{leakage-range {}}}}
+
+test range-edges {a total equal to the least or the greatest state does not fire} -body {
+    list [roleak::rules::cell [nand2 $full 1.0] $scales "" ""] [roleak::rules::cell [nand2 $full 3.0] $scales "" ""]
+} -result {{} {}}
+
+test related-pg-pin {a leakage group without related_pg_pin fires with the cell's primary power pin} -body {
+    set cell [group {cell ("inv") {
+        cell_leakage_power : 1.5;
+        leakage_power () { value : 1.0; when : "A"; }
+        leakage_power () { related_pg_pin : "VPWR"; value : 2.0; when : "!A"; }
+        pg_pin ("VPWR") { pg_type : "primary_power"; }
+        pin ("A") { direction : "input"; }
+        pin ("Y") { direction : "output"; function : "(!A)"; }
+    }}]
+    set found [roleak::rules::cell $cell $scales "" ""]
+    list [rules_of $found] [dict get [lindex $found 0] edit]
+} -result {{{related-pg-pin-missing A}} {set related_pg_pin : "VPWR";}}
+
+test units-header {a header unit that differs from the shipped one fires, and equal ones do not} -body {
+    set shipped {leakage_power_unit 1nW capacitive_load_unit 1,pf}
+    list [rules_of [roleak::rules::header_findings {leakage_power_unit 1pW capacitive_load_unit 1,pf} $shipped]] \
+        [dict get [lindex [roleak::rules::header_findings {leakage_power_unit 1pW capacitive_load_unit 1,pf} $shipped] 0] edit] \
+        [roleak::rules::header_findings $shipped $shipped]
+} -result {{{units {}}} {set leakage_power_unit : "1nW";} {}}
+
+test units-thousand {a value within a factor of 2 of 1000 times its measurement fires, and one just past it does not} -body {
+    list [roleak::rules::thousands 1.99e-9 1e-12 2] [roleak::rules::thousands 2.01e-9 1e-12 2] \
+        [roleak::rules::thousands 0.51e-15 1e-12 2] [roleak::rules::thousands 0.49e-15 1e-12 2] \
+        [roleak::rules::thousands 1.9e-12 1e-12 2] [roleak::rules::thousands 1e-6 1e-12 2]
+} -result {1 0 1 0 0 1}
+
+test units-value {a state written 1000 times its measurement in the header's unit fires with the measured value} -body {
+    set leak [dict create states [list [dict create vector {A 1 B 1} power 3.0e-12] [dict create vector {A 0 B 0} power 1.0e-12]]]
+    set found [roleak::rules::cell [nand2 {!A&!B 0.001 !A&B 2.0 A&!B 2.5 A&B 3.0}] $scales $leak ""]
+    list [rules_of $found] [dict get [lindex $found 0] measured] [dict get [lindex $found 0] edit]
+} -result {{{units A&B}} 0.003 {set value : 0.003;}}
+
+test units-capacitance {a pin capacitance 1000 times its measurement fires} -body {
+    set cap [dict create pins [dict create A [dict create capacitance 2e-18] B [dict create capacitance 2e-15]]]
+    set found [roleak::rules::cell [nand2 $full] $scales "" $cap]
+    list [rules_of $found] [dict get [lindex $found 0] reason]
+} -result {{{units {}}} {capacitance of pin A lies a power of 1000 from its measurement in the header's unit}}
+
+test three-state {a three-state pin without capacitance fires, and one with it does not} -body {
+    set bare {pin ("Z") { direction : "output"; function : "(A)"; three_state : "(B)"; }}
+    set loaded {pin ("Z") { direction : "output"; function : "(A)"; three_state : "(B)"; capacitance : 0.01; }}
+    set groups {!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B 3.0}
+    set found [roleak::rules::cell [nand2 $groups 2.0 $bare] $scales "" ""]
+    list [rules_of $found] [dict get [lindex $found 0] edit] [roleak::rules::cell [nand2 $groups 2.0 $loaded] $scales "" ""]
+} -result {{{three-state-capacitance-missing {}}} {measure pin Z and add its capacitance} {}}
+
+test three-state-when {a when that fixes a floating output never holds} -body {
+    set pin {pin ("Z") { direction : "output"; function : "(A)"; three_state : "(B)"; capacitance : 0.01; }}
+    rules_of [roleak::rules::cell [nand2 {!A&!B 1.0 !A&B&!Z 2.0 A&!B 2.5 A&B 3.0} 2.0 $pin] $scales "" ""]
+} -result {{when-contradicts-function !A&B&!Z} {state-missing !A&B}}
+
+# A flip-flop and a latch whose whens name their outputs
+set flop {cell ("dff") {
+    cell_leakage_power : 2.0;
+    BODY
+    pg_pin ("VPWR") { pg_type : "primary_power"; }
+    ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "D"; }
+    pin ("CLK") { direction : "input"; }
+    pin ("D") { direction : "input"; }
+    pin ("Q") { direction : "output"; function : "IQ"; }
+}}
+proc flop {whens} {
+    set body ""
+    foreach when $whens {
+        append body "leakage_power () { related_pg_pin : \"VPWR\"; value : 2.0; when : \"$when\"; }\n"
+    }
+    return [group [string map [list BODY $body] $::flop]]
+}
+set flopWhens {CLK&D&!Q !CLK&!D&!Q CLK&!D&Q !CLK&D&Q !CLK&D&!Q CLK&!D&!Q CLK&D&Q !CLK&!D&Q}
+
+test flop-states {a flip-flop's stored bit may take either value, so eight whens cover it and seven do not} -body {
+    list [roleak::rules::cell [flop $flopWhens] $scales "" ""] [rules_of [roleak::rules::cell [flop [lrange $flopWhens 1 end]] $scales "" ""]]
+} -result {{} {{state-missing CLK&D&!Q}}}
+
+test latch-states {an enabled latch holds its data, so a when against it contradicts the function} -body {
+    set latch {cell ("dlat") {
+        cell_leakage_power : 2.0;
+        BODY
+        pg_pin ("VPWR") { pg_type : "primary_power"; }
+        latch ("IQ","IQ_N") { enable : "GATE"; data_in : "D"; }
+        pin ("GATE") { direction : "input"; }
+        pin ("D") { direction : "input"; }
+        pin ("Q") { direction : "output"; function : "IQ"; }
+    }}
+    set body ""
+    foreach when {GATE&D&Q GATE&!D&!Q !GATE&D&Q !GATE&D&!Q !GATE&!D&Q !GATE&!D&!Q GATE&D&!Q} {
+        append body "leakage_power () { related_pg_pin : \"VPWR\"; value : 2.0; when : \"$when\"; }\n"
+    }
+    rules_of [roleak::rules::cell [group [string map [list BODY $body] $latch]] $scales "" ""]
+} -result {{when-contradicts-function GATE&D&!Q}}
+
+test statetable-states {a statetable node that a row fixes takes that value only} -body {
+    set table {L L : - : L,L H : - : H,H - : - : N}
+    list [roleak::rules::Statetable $table {CLK GATE} {CLK 0 GATE 1}] [roleak::rules::Statetable $table {CLK GATE} {CLK 1 GATE 0}]
+} -result {1 {}}
+
+test garbled-when {a when that cannot be read fails and names its line} -body {
+    roleak::rules::cell [nand2 [concat $full {A&&B 2.0}]] $scales "" ""
+} -returnCodes error -match glob -result {test:*: cannot read when "A&&B" of nand2*}
+
+test garbled-value {a leakage value that is not a number fails} -body {
+    roleak::rules::cell [nand2 {!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B three}] $scales "" ""
+} -returnCodes error -match glob -result {*value of leakage_power is not a number: three}
+
+# A small library file whose header and cells the file reader takes
+proc library {folder body} {
+    set text [string map [list BODY $body] {library ("small") {
+    leakage_power_unit : "1nW";
+    capacitive_load_unit(1.0000000000, "pf");
+BODY
+}
+}]
+    return [roleak::write_file [file join $folder small.lib] $text]
+}
+
+test file-reads {a file's cells are each judged and its header held against the shipped units} -setup {
+    set folder [scratch rules_file]
+    set ::env(ROLEAK_BUILD) $folder
+} -body {
+    set path [library $folder {
+    cell ("inv") {
+        cell_leakage_power : 1.5;
+        leakage_power () { related_pg_pin : "VPWR"; value : 1.0; when : "A"; }
+        pg_pin ("VPWR") { pg_type : "primary_power"; }
+        pin ("A") { direction : "input"; }
+        pin ("Y") { direction : "output"; function : "(!A)"; }
+    }}]
+    lassign [roleak::rules::findings $path tt_025C_1v80 {leakage_power_unit 1pW capacitive_load_unit 1.0000000000,pf}] found measured
+    list [rules_of $found] $measured
+} -cleanup {
+    unset ::env(ROLEAK_BUILD)
+} -result {{{units {}} {state-missing !A} {leakage-range {}}} {}}
+
+test file-garbled {a garbled line of a file fails} -setup {
+    set folder [scratch rules_file]
+} -body {
+    set path [library $folder {
+    cell ("inv") {
+        cell_leakage_power 1.5;
+    }}]
+    roleak::rules::findings $path tt_025C_1v80 {}
+} -returnCodes error -match glob -result {*small.lib:*}
+
+test file-missing {a missing file fails} -body {
+    roleak::rules::findings [file join [scratch rules_file] none.lib] tt_025C_1v80 {}
+} -returnCodes error -match glob -result {cannot read *none.lib}
+
+cleanupTests
