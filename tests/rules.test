@@ -78,8 +78,8 @@ test range-above {a total just above the greatest state fires, in either order o
 test range-below {a total just below the least state fires, in either order of the states} -body {
     set up [roleak::rules::cell [nand2 $full 0.9999999] $scales "" ""]
     set down [roleak::rules::cell [nand2 {A&B 3.0 A&!B 2.5 !A&B 2.0 !A&!B 1.0} 0.9999999] $scales "" ""]
-    list [rules_of $up] [dict get [lindex $up 0] shipped] [rules_of $down]
-} -result {{{leakage-range {}}} 0.9999999 {{leakage-range {}}}}
+    list [rules_of $up] [dict get [lindex $up 0] shipped] [dict get [lindex $down 0] reason]
+} -result {{{leakage-range {}}} 0.9999999 {cell_leakage_power lies outside its states, which range from 1 to 3}}
 
 test range-edges {a total equal to the least or the greatest state does not fire} -body {
     list [roleak::rules::cell [nand2 $full 1.0] $scales "" ""] [roleak::rules::cell [nand2 $full 3.0] $scales "" ""]

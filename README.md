@@ -82,12 +82,38 @@ yet, each with its reason and measured figure.
 | Units | `bin/roleak units` | the written values against the header's units |
 | Path cross-check | `bin/roleak paths` | `build/paths/CORNER/`, a path through every listed cell written by OpenSTA's `write_path_spice` and held against the deck writer's port order and supplies |
 | Mapping | `bin/roleak mapping` | `reports/mapping_CORNER.md`, the designs in `tests/cases/` mapped with `abc -liberty` and proved equal to their sources |
+| Rules | `bin/roleak rules` | `build/rules/CORNER/shipped.tsv` and `written.tsv`, the findings of the rule engine on the shipped file and every written file, and `reports/rules_CORNER.md` |
 
 Every command takes `-corner NAME` and a list of cells, and defaults to `config/cells.tcl`. The
 specification's limits are in `config/limits.tcl`, which is locked.
 
 Stages run their ngspice sessions on as many workers as `nproc` gives, or `ROLEAK_JOBS`, each
 session on one thread.
+
+## Rule engine
+
+`bin/roleak rules` reads every cell of the shipped Liberty file of the corner and every written
+file, with the measurement records where a cell has them, and writes one finding a line: the
+cell, the state's `when` (empty for a rule on the cell or a pin), the rule, the measured and
+shipped values in the header's unit, the reason and the edit that you would make in the Liberty
+file.
+
+| Rule | Fires when |
+| --- | --- |
+| `state-missing` | no `when` holds in a state |
+| `state-duplicated` | more than one `when` holds in a state |
+| `when-contradicts-function` | a `when` names a pin that is not an input or an output, can never be true, or fixes an output to a value that the function cannot give |
+| `leakage-range` | `cell_leakage_power` lies below the least or above the greatest state |
+| `related-pg-pin-missing` | a `leakage_power` group has no `related_pg_pin` |
+| `units` | a header unit differs from the shipped header, or a value lies within a factor of `units_factor` (2, in `config/cells.tcl`) of a power of 1000 other than 1 from its measurement |
+| `three-state-capacitance-missing` | a pin with `three_state` has no capacitance |
+
+A state is an input vector and, for a cell with an `ff`, `latch` or `statetable` group, a value
+of each stored bit that the inputs allow: an enabled latch holds its data, an asserted clear or
+preset fixes the bit, and a statetable row that matches the inputs whatever the node holds fixes
+the node. A `when` may name an output, and holds only where the output takes that value. The rule
+engine gives a state's `when` with the outputs that show its stored bits (`CLK&D&!Q`). A finding
+in a written file fails the stage, and so `make`.
 
 ## Solver settings and cost
 
