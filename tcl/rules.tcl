@@ -70,16 +70,42 @@ proc roleak::rules::scales {units where} {
 }
 
 # Findings of a header against the shipped one
+#
+# The leakage and capacitance units are held by their scale, so that 1nW and
+# 1.0nW or pf and pF agree, and the others by their text.
 proc roleak::rules::header_findings {units shipped} {
     set found {}
     dict for {name value} $shipped {
         set given [expr {[dict exists $units $name] ? [dict get $units $name] : ""}]
-        if {$given ne $value} {
-            set edit [expr {$name eq "capacitive_load_unit" ? "set capacitive_load_unit ($value);" : "set $name : \"$value\";"}]
-            lappend found [finding "" "" units $given $value "" "the header gives $name as \"$given\" and the shipped header \"$value\"" $edit]
+        if {$given ne "" && $name in {leakage_power_unit capacitive_load_unit}} {
+            set same [expr {abs([UnitOf $name $given] / [UnitOf $name $value] - 1.0) < 1e-9}]
+        } else {
+            set same [expr {[string tolower $given] eq [string tolower $value]}]
         }
+        if {$same} {
+            continue
+        }
+        if {$name eq "capacitive_load_unit"} {
+            lassign [split $value ,] amount unit
+            set edit "set capacitive_load_unit ($amount,\"$unit\");"
+        } else {
+            set edit "set $name : \"$value\";"
+        }
+        lappend found [finding "" "" units "" $value "" "the header gives $name as \"$given\" and the shipped header \"$value\"" $edit]
     }
     return $found
+}
+
+# Scale of a leakage or capacitance unit as a units dict holds it
+proc roleak::rules::UnitOf {name text} {
+    if {$name eq "leakage_power_unit"} {
+        return [roleak::kit::UnitScale $text W $name]
+    }
+    lassign [split $text ,] amount unit
+    if {![string is double -strict $amount]} {
+        roleak::fail "cannot read capacitive_load_unit $text"
+    }
+    return [expr {$amount * [roleak::kit::UnitScale 1$unit F $name]}]
 }
 
 # Pins of a cell group: a dict of name and attributes, in file order
@@ -102,7 +128,7 @@ proc roleak::rules::pins {group} {
 
 # Internal state bits of a cell: ff and latch variables and statetable nodes
 #
-# The answer is a list of rules, one per group: {kind names attributes}.
+# The answer is a list of storage groups: {kind names attributes}.
 proc roleak::rules::storage {group} {
     set found {}
     foreach kind {ff latch} {
@@ -112,7 +138,7 @@ proc roleak::rules::storage {group} {
     }
     foreach node [roleak::liberty::groups $group statetable] {
         lassign [dict get $node args] inputs nodes
-        lappend found [list statetable [list [split $inputs] [split $nodes]] [roleak::liberty::attributes $node]]
+        lappend found [list statetable [list [regexp -all -inline {\S+} $inputs] [regexp -all -inline {\S+} $nodes]] [roleak::liberty::attributes $node]]
     }
     return $found
 }
@@ -135,14 +161,11 @@ proc roleak::rules::reachable {storage vector} {
         set options {}
         if {$kind eq "statetable"} {
             lassign $names inputs nodes
-            set fixed [Statetable [dict get $attributes table] $inputs $vector]
-            set values [expr {$fixed eq "" ? {0 1} : [list $fixed]}]
-            foreach value $values {
-                set option [dict create]
-                foreach node $nodes {
-                    dict set option $node $value
-                }
-                lappend options $option
+            set fixed [Statetable [dict get $attributes table] $inputs $nodes $vector]
+            set options [list [dict create]]
+            foreach node $nodes {
+                set values [expr {[dict exists $fixed $node] ? [list [dict get $fixed $node]] : {0 1}}]
+                set options [concat {*}[lmap option $options {lmap value $values {dict merge $option [dict create $node $value]}}]]
             }
         } else {
             lassign $names bit inverse
@@ -195,14 +218,18 @@ proc roleak::rules::Level {text} {
     return [Get {L 0 H 1} [string trim $text] ""]
 }
 
-proc roleak::rules::Statetable {table inputs vector} {
+proc roleak::rules::Statetable {table inputs nodes vector} {
+    set fixed [dict create]
     foreach row [split $table ,] {
-        set parts [lmap part [split $row :] {string trim $part}]
+        set parts [lmap part [split $row :] {regexp -all -inline {\S+} $part}]
         if {[llength $parts] != 3} {
             roleak::fail "statetable row \"$row\" is not inputs : current : next"
         }
         lassign $parts given current next
-        if {$current ne "-"} {
+        if {[llength $given] != [llength $inputs] || [llength $current] != [llength $nodes] || [llength $next] != [llength $nodes]} {
+            roleak::fail "statetable row \"$row\" does not give [llength $inputs] inputs and [llength $nodes] nodes"
+        }
+        if {[lsearch -all -inline -not -exact $current -] ne ""} {
             continue
         }
         set matches 1
@@ -214,11 +241,16 @@ proc roleak::rules::Statetable {table inputs vector} {
                 set matches 0
             }
         }
-        if {$matches && $next in {L H}} {
-            return [dict get {L 0 H 1} $next]
+        if {!$matches} {
+            continue
+        }
+        foreach node $nodes level $next {
+            if {$level in {L H} && ![dict exists $fixed $node]} {
+                dict set fixed $node [dict get {L 0 H 1} $level]
+            }
         }
     }
-    return ""
+    return $fixed
 }
 
 # Every state of a cell: inputs, internal bits and the outputs they give
@@ -311,18 +343,29 @@ proc roleak::rules::satisfiable {tree names} {
     return 0
 }
 
-# Measured power of the state that a when picks, or empty
-proc roleak::rules::Measured {leak tree} {
+# Measured power of the one input vector that the states share, or empty
+#
+# A when may name outputs, so it is matched through the states that it holds
+# in and never evaluated on a measured vector alone.
+proc roleak::rules::Measured {leak states} {
     if {$leak eq ""} {
         return ""
     }
-    set found {}
+    set vectors [lsort -unique [lmap state $states {Key [dict get $state vector]}]]
+    if {[llength $vectors] != 1} {
+        return ""
+    }
     foreach state [dict get $leak states] {
-        if {[roleak::logic::eval $tree [dict get $state vector]]} {
-            lappend found [dict get $state power]
+        if {[Key [dict get $state vector]] eq [lindex $vectors 0]} {
+            return [dict get $state power]
         }
     }
-    return [expr {[llength $found] == 1 ? [lindex $found 0] : ""}]
+    return ""
+}
+
+# A vector as text that does not depend on the order of its pins
+proc roleak::rules::Key {vector} {
+    return [lsort -stride 2 -index 0 $vector]
 }
 
 # Whether a value lies within a factor of a power of 1000 other than 1 from its measurement
@@ -370,13 +413,13 @@ proc roleak::rules::cell {group scales leak cap} {
         lassign $entry kind names
         lappend internals {*}[expr {$kind eq "statetable" ? [lindex $names 1] : $names}]
     }
-    set power ""
+    set supplies {}
     foreach pin [roleak::liberty::groups $group pg_pin] {
         if {[roleak::liberty::attribute $pin pg_type ""] eq "primary_power"} {
-            set power [lindex [dict get $pin args] 0]
-            break
+            lappend supplies [lindex [dict get $pin args] 0]
         }
     }
+    set power [expr {[llength $supplies] == 1 ? [lindex $supplies 0] : ""}]
 
     # Read the leakage groups
     set groups {}
@@ -399,8 +442,14 @@ proc roleak::rules::cell {group scales leak cap} {
     # Every leakage group names its supply
     foreach entry $groups {
         if {[dict get $entry pg] eq ""} {
-            set edit [expr {$power eq "" ? "add a pg_pin of pg_type primary_power and set related_pg_pin to it"
-                            : "set related_pg_pin : \"$power\";"}]
+            switch -- [llength $supplies] {
+                0 { set edit "add a pg_pin of pg_type primary_power and set related_pg_pin to it" }
+                1 { set edit "set related_pg_pin : \"$power\";" }
+                default {
+                    set edit "give one leakage_power group for each of [join [lmap name $supplies {string cat \" $name \"}] {, }],\
+                        each with its related_pg_pin"
+                }
+            }
             lappend found [finding $cell [dict get $entry when] related-pg-pin-missing "" \
                 [Shown [dict get $entry value] 1.0] $leakageUnit "the leakage_power group has no related_pg_pin" $edit]
         }
@@ -411,22 +460,32 @@ proc roleak::rules::cell {group scales leak cap} {
         roleak::fail "$where: cannot list the states of $cell: $states"
     }
     set usable {}
+    set rejected 0
     foreach entry $groups {
         set when [dict get $entry when]
         if {$when eq ""} {
             continue
         }
-        set strangers [lmap name [dict get $entry names] {
-            expr {$name in $inputs || [dict exists $outputs $name] ? [continue] : $name}
-        }]
+        set strangers {}
+        foreach name [dict get $entry names] {
+            if {$name in $inputs || [dict exists $outputs $name]} {
+                continue
+            }
+            if {[dict exists $pins $name] && [Get [dict get $pins $name] direction ""] in {output inout}} {
+                lappend strangers "$name, an output without a function"
+            } else {
+                lappend strangers "$name, which is neither an input nor an output"
+            }
+        }
         set shipped [Shown [dict get $entry value] 1.0]
         if {[llength $strangers]} {
+            incr rejected
             lappend found [finding $cell $when when-contradicts-function "" $shipped $leakageUnit \
-                "the when names [join $strangers {, }], which [expr {[llength $strangers] == 1 ? "is not an input pin" : "are not input pins"}]" \
-                "remove leakage_power { when : \"$when\"; }"]
+                "the when names [join $strangers {, and }]" "remove leakage_power { when : \"$when\"; }"]
             continue
         }
         if {![satisfiable [dict get $entry tree] [dict get $entry names]]} {
+            incr rejected
             lappend found [finding $cell $when when-contradicts-function "" $shipped $leakageUnit \
                 "the when can never be true" "remove leakage_power { when : \"$when\"; }"]
             continue
@@ -435,6 +494,7 @@ proc roleak::rules::cell {group scales leak cap} {
             expr {[holds [dict get $entry tree] [dict get $entry names] $state] ? $state : [continue]}
         }]
         if {![llength $matched]} {
+            incr rejected
             lappend found [finding $cell $when when-contradicts-function "" $shipped $leakageUnit \
                 "the when fixes an output to a value that the function cannot give with those inputs" \
                 "remove leakage_power { when : \"$when\"; }"]
@@ -445,7 +505,7 @@ proc roleak::rules::cell {group scales leak cap} {
     }
 
     # Give every state exactly one when
-    if {[llength $inputs] || [llength $internals]} {
+    if {[llength $inputs] || [llength $internals] || [llength $usable]} {
         foreach state $states {
             set whens [lmap entry $usable {
                 expr {$state in [dict get $entry matched] ? [dict get $entry when] : [continue]}
@@ -453,8 +513,8 @@ proc roleak::rules::cell {group scales leak cap} {
             set text [state_when $state $storage]
             if {![llength $whens]} {
                 set measured ""
-                if {$leak ne "" && ![dict get $state internal]} {
-                    set measured [Measured $leak [roleak::logic::parse $text]]
+                if {![dict get $state internal]} {
+                    set measured [Measured $leak [list $state]]
                 }
                 set value [expr {$measured eq "" ? "" : " value : [Shown $measured $leakageScale];"}]
                 set pg [expr {$power eq "" ? "" : " related_pg_pin : \"$power\";"}]
@@ -481,7 +541,7 @@ proc roleak::rules::cell {group scales leak cap} {
         if {$total < $least || $total > $greatest} {
             set mean [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$values]] / [llength $values]}]
             lappend found [finding $cell "" leakage-range "" [Shown $total 1.0] $leakageUnit \
-                "cell_leakage_power lies outside its states, which range from [Shown $least 1.0] to [Shown $greatest 1.0]" \
+                "cell_leakage_power lies outside its states, which range from [Shown $least 1.0] to [Shown $greatest 1.0][expr {$rejected ? " without the whens that contradict the function" : ""}]" \
                 "set cell_leakage_power : [Shown $mean 1.0];"]
         }
     }
@@ -489,7 +549,7 @@ proc roleak::rules::cell {group scales leak cap} {
     # Hold each value to its measurement in the header's unit
     if {$leak ne ""} {
         foreach entry $usable {
-            set measured [Measured $leak [dict get $entry tree]]
+            set measured [Measured $leak [dict get $entry matched]]
             if {$measured ne "" && [thousands [expr {[dict get $entry value] * $leakageScale}] $measured $factor]} {
                 lappend found [finding $cell [dict get $entry when] units [Shown $measured $leakageScale] \
                     [Shown [dict get $entry value] 1.0] $leakageUnit \
@@ -563,29 +623,38 @@ proc roleak::rules::records {corner cell} {
 
 # Findings of every cell of a Liberty file, its header held against the shipped units
 #
-# The answer is the findings and the cells that had a measurement.
+# The whole file is parsed, so that a garbled line between cells fails too.
+# The answer is the findings, the cells that had a measurement, and the
+# counts of cells and leakage groups.
 proc roleak::rules::findings {path corner shipped} {
-    set library [roleak::liberty::header $path]
+    set library [roleak::liberty::load $path]
     set units [units $library]
     set scales [scales $units "$path:[dict get $library line]"]
     set found [header_findings $units $shipped]
     set measured {}
-    foreach name [roleak::liberty::cell_names $path] {
+    set cells [roleak::liberty::cells $library]
+    if {![llength $cells]} {
+        roleak::fail "$path holds no cell"
+    }
+    set groups 0
+    foreach group $cells {
+        set name [lindex [dict get $group args] 0]
         lassign [records $corner $name] leak cap
         if {$leak ne "" || $cap ne ""} {
             lappend measured $name
         }
-        lappend found {*}[cell [roleak::liberty::cell $path $name] $scales $leak $cap]
+        incr groups [llength [roleak::liberty::groups $group leakage_power]]
+        lappend found {*}[cell $group $scales $leak $cap]
     }
-    return [list $found $measured]
+    return [list $found $measured [llength $cells] $groups]
 }
 
 # Write findings as tab-separated lines under a header line
-proc roleak::rules::write {path made source findings} {
+proc roleak::rules::write {path made findings} {
     variable columns
     set lines [list "# $made" [join [concat file $columns] \t]]
     foreach entry $findings {
-        set fields [list $source]
+        set fields [list [dict get $entry file]]
         foreach column $columns {
             set value [dict get $entry $column]
             if {[string first \t $value] >= 0 || [string first \n $value] >= 0} {
@@ -628,7 +697,7 @@ proc roleak::rules::Line {entry} {
 }
 
 # Write the findings report of a corner
-proc roleak::rules::report {path corner shippedPath shipped shippedCells measured written writtenFiles} {
+proc roleak::rules::report {path corner shippedPath shipped shippedCells groups measured written writtenFiles} {
     variable rules
     set shippedCounts [counts $shipped]
     set writtenCounts [counts $written]
@@ -645,8 +714,10 @@ proc roleak::rules::report {path corner shippedPath shipped shippedCells measure
         lappend lines "| `$rule` | [dict get $shippedCounts $rule] | [dict get $writtenCounts $rule] |"
     }
     lappend lines "| all | [llength $shipped] | [llength $written] |" "" \
-        "No shipped leakage_power group carries a related_pg_pin, so `related-pg-pin-missing` fires on every one\
-        of them. A finding in a written file fails the stage."
+        [expr {[dict get $shippedCounts related-pg-pin-missing] == $groups
+               ? "None of the $groups shipped leakage_power groups carries a related_pg_pin, so `related-pg-pin-missing` fires on every one of them."
+               : "[dict get $shippedCounts related-pg-pin-missing] of the $groups shipped leakage_power groups carry no related_pg_pin."}]\
+        A finding in a written file fails the stage."
     foreach rule $rules {
         set first [lrange [lmap entry $shipped {expr {[dict get $entry rule] eq $rule ? [Line $entry] : [continue]}}] 0 2]
         lappend lines "" "## `$rule`" ""
@@ -662,7 +733,7 @@ proc roleak::rules::report {path corner shippedPath shipped shippedCells measure
     if {[llength $written]} {
         lappend lines "" "## Written files" ""
         foreach entry $written {
-            lappend lines "- [Line $entry]"
+            lappend lines "- [dict get $entry file]: [Line $entry]"
         }
     }
     roleak::write_file $path [join $lines \n]\n
@@ -675,9 +746,9 @@ proc roleak::cmd::rules {corner cells} {
     set folder [roleak::rules::folder $corner]
 
     # Run every rule on the shipped file
-    lassign [roleak::rules::findings $shippedPath $corner $shippedUnits] shipped measured
-    roleak::rules::write [file join $folder shipped.tsv] $made [file tail $shippedPath] $shipped
-    set shippedCells [llength [roleak::liberty::cell_names $shippedPath]]
+    lassign [roleak::rules::findings $shippedPath $corner $shippedUnits] found measured shippedCells groups
+    set shipped [lmap entry $found {dict set entry file [file tail $shippedPath]}]
+    roleak::rules::write [file join $folder shipped.tsv] $made $shipped
     puts "rules $corner: $shippedCells shipped cells, [llength $shipped] findings, [llength $measured] cells measured"
     dict for {rule count} [roleak::rules::counts $shipped] {
         puts "rules $corner: shipped $rule $count"
@@ -690,20 +761,17 @@ proc roleak::cmd::rules {corner cells} {
         roleak::fail "rules $corner: no written Liberty file under [roleak::build cells $corner] or [roleak::build lib $corner]"
     }
     set written {}
-    set lines [list "# $made"]
     foreach path $files {
         lassign [roleak::rules::findings $path $corner $shippedUnits] found
-        foreach entry $found {
-            lappend written [dict set entry cell "[file tail $path]: [dict get $entry cell]"]
-        }
+        lappend written {*}[lmap entry $found {dict set entry file [file tail $path]}]
     }
-    roleak::rules::write [file join $folder written.tsv] $made written $written
+    roleak::rules::write [file join $folder written.tsv] $made $written
     puts "rules $corner: [llength $files] written files, [llength $written] findings"
 
     set report [file join $::roleak::report::reports rules_$corner.md]
-    roleak::rules::report $report $corner $shippedPath $shipped $shippedCells $measured $written $files
+    roleak::rules::report $report $corner $shippedPath $shipped $shippedCells $groups $measured $written $files
     puts "rules $corner: wrote $report"
     if {[llength $written]} {
-        roleak::fail "rules $corner: [llength $written] findings in the written files:\n[join [lmap entry $written {roleak::rules::Line $entry}] \n]"
+        roleak::fail "rules $corner: [llength $written] findings in the written files:\n[join [lmap entry $written {string cat [dict get $entry file] ": " [roleak::rules::Line $entry]}] \n]"
     }
 }

@@ -178,8 +178,64 @@ test latch-states {an enabled latch holds its data, so a when against it contrad
 
 test statetable-states {a statetable node that a row fixes takes that value only} -body {
     set table {L L : - : L,L H : - : H,H - : - : N}
-    list [roleak::rules::Statetable $table {CLK GATE} {CLK 0 GATE 1}] [roleak::rules::Statetable $table {CLK GATE} {CLK 1 GATE 0}]
-} -result {1 {}}
+    list [roleak::rules::Statetable $table {CLK GATE} M0 {CLK 0 GATE 1}] [roleak::rules::Statetable $table {CLK GATE} M0 {CLK 1 GATE 0}]
+} -result {{M0 1} {}}
+
+test statetable-two-nodes {a row sets each of two nodes from its own column} -body {
+    set table {H L : - - : H L, L H : - - : L H, L L : - - : N N}
+    list [roleak::rules::reachable [list [list statetable {{S R} {IQ IQN}} [dict create table $table]]] {S 1 R 0}] \
+        [llength [roleak::rules::reachable [list [list statetable {{S R} {IQ IQN}} [dict create table $table]]] {S 0 R 0}]]
+} -result {{{IQ 1 IQN 0}} 4}
+
+test statetable-garbled {a row whose columns do not fit the inputs and nodes fails} -body {
+    roleak::rules::Statetable {H : - : H} {S R} IQ {S 1 R 0}
+} -returnCodes error -result {statetable row "H : - : H" does not give 2 inputs and 1 nodes}
+
+test clear-and-preset {clear and preset together take clear_preset_var1 and var2} -body {
+    set storage [list [list ff {IQ IQ_N} [dict create clear "!RESET_B" preset "!SET_B" clear_preset_var1 L clear_preset_var2 L]]]
+    list [roleak::rules::reachable $storage {RESET_B 0 SET_B 0}] [roleak::rules::reachable $storage {RESET_B 0 SET_B 1}] \
+        [roleak::rules::reachable $storage {RESET_B 1 SET_B 0}] [llength [roleak::rules::reachable $storage {RESET_B 1 SET_B 1}]]
+} -result {{{IQ 0 IQ_N 0}} {{IQ 0 IQ_N 1}} {{IQ 1 IQ_N 0}} 2}
+
+test measured-output-when {a measured state whose when names an output takes its measurement through the function} -body {
+    set leak [dict create states [list [dict create vector {B 1 A 1} power 3.0e-12]]]
+    set found [roleak::rules::cell [nand2 {!A&!B&Y 1.0 !A&B&Y 2.0 A&!B&Y 2.5 A&B&!Y 3.0}] $scales $leak ""]
+    list [rules_of $found] [dict get [lindex $found 0] measured]
+} -result {{{units A&B&!Y}} 0.003}
+
+test no-input-duplicated {a cell without inputs whose two whens both hold is named} -body {
+    set cell [group {cell ("conb") {
+        cell_leakage_power : 1.0;
+        leakage_power () { related_pg_pin : "VPWR"; value : 1.0; when : "HI"; }
+        leakage_power () { related_pg_pin : "VPWR"; value : 1.0; when : "!LO"; }
+        pg_pin ("VPWR") { pg_type : "primary_power"; }
+        pin ("HI") { direction : "output"; function : "1"; }
+        pin ("LO") { direction : "output"; function : "0"; }
+    }}]
+    rules_of [roleak::rules::cell $cell $scales "" ""]
+} -result {{state-duplicated {}}}
+
+test output-without-function {a when naming an output without a function says so} -body {
+    set found [roleak::rules::cell [nand2 [concat $full {A&W 2.7}] 2.0 {pin ("Y") { direction : "output"; function : "(!A) | (!B)"; } pin ("W") { direction : "output"; }}] $scales "" ""]
+    dict get [lindex $found 0] reason
+} -result {the when names W, an output without a function}
+
+test two-supplies {with two primary supplies the edit names both} -body {
+    set cell [group {cell ("shift") {
+        cell_leakage_power : 1.0;
+        leakage_power () { value : 1.0; when : "A"; }
+        leakage_power () { related_pg_pin : "VPWR"; value : 1.0; when : "!A"; }
+        pg_pin ("LOWLVPWR") { pg_type : "primary_power"; }
+        pg_pin ("VPWR") { pg_type : "primary_power"; }
+        pin ("A") { direction : "input"; }
+        pin ("X") { direction : "output"; function : "A"; }
+    }}]
+    dict get [lindex [roleak::rules::cell $cell $scales "" ""] 0] edit
+} -result {give one leakage_power group for each of "LOWLVPWR", "VPWR", each with its related_pg_pin}
+
+test units-header-scale {units of the same scale in another spelling agree} -body {
+    roleak::rules::header_findings {leakage_power_unit 1.0nW capacitive_load_unit 1,pF} {leakage_power_unit 1nW capacitive_load_unit 1.0000000000,pf}
+} -result {}
 
 test garbled-when {a when that cannot be read fails and names its line} -body {
     roleak::rules::cell [nand2 [concat $full {A&&B 2.0}]] $scales "" ""
@@ -212,11 +268,11 @@ test file-reads {a file's cells are each judged and its header held against the 
         pin ("A") { direction : "input"; }
         pin ("Y") { direction : "output"; function : "(!A)"; }
     }}]
-    lassign [roleak::rules::findings $path tt_025C_1v80 {leakage_power_unit 1pW capacitive_load_unit 1.0000000000,pf}] found measured
-    list [rules_of $found] $measured
+    lassign [roleak::rules::findings $path tt_025C_1v80 {leakage_power_unit 1pW capacitive_load_unit 1.0000000000,pf}] found measured cells groups
+    list [rules_of $found] $measured $cells $groups
 } -cleanup {
     unset ::env(ROLEAK_BUILD)
-} -result {{{units {}} {state-missing !A} {leakage-range {}}} {}}
+} -result {{{units {}} {state-missing !A} {leakage-range {}}} {} 1 1}
 
 test file-garbled {a garbled line of a file fails} -setup {
     set folder [scratch rules_file]
@@ -224,6 +280,20 @@ test file-garbled {a garbled line of a file fails} -setup {
     set path [library $folder {
     cell ("inv") {
         cell_leakage_power 1.5;
+    }}]
+    roleak::rules::findings $path tt_025C_1v80 {}
+} -returnCodes error -match glob -result {*small.lib:*}
+
+test file-garbled-between {a garbled line between two cells fails} -setup {
+    set folder [scratch rules_file]
+} -body {
+    set path [library $folder {
+    cell ("inv") {
+        cell_leakage_power : 1.5;
+    }
+    this line is garbled ;;; ((
+    cell ("buf") {
+        cell_leakage_power : 1.5;
     }}]
     roleak::rules::findings $path tt_025C_1v80 {}
 } -returnCodes error -match glob -result {*small.lib:*}
