@@ -718,3 +718,54 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - A seed must lie from 1 to 2147483646. A review draw should take a seed that is not a
        multiple of 7, the default.
      - ``samples-seed-range`` in ``tests/montecarlo.test``
+   * - 88
+     - The rule engine parsed each cell of a file from its first line to the next cell's and
+       dropped the rest, so a garbled line between cells or after the last one passed.
+     - high
+     - Every file is parsed whole (2 s for the shipped file), so any garbled line fails the stage.
+     - ``file-garbled-between`` in ``tests/rules.test``
+   * - 89
+     - A measured cell whose ``when`` names an output stopped the stage, because the ``when`` was
+       evaluated on the measured inputs alone.
+     - medium
+     - A ``when`` is matched to its states through the function, and a measurement to the one input
+       vector that those states share.
+     - ``measured-output-when`` in ``tests/rules.test``
+   * - 90
+     - A statetable of two nodes gave both nodes one value, and a row of the wrong width was
+       passed over.
+     - medium
+     - Each node takes its own column, and a row that does not fit the inputs and nodes fails.
+     - ``statetable-two-nodes`` and ``statetable-garbled`` in ``tests/rules.test``
+   * - 91
+     - The ``related_pg_pin`` edit named the first primary supply of a cell with two, a guess for
+       the level shifters.
+     - low
+     - With more than one primary supply the edit asks for a group for each, naming them all.
+     - ``two-supplies`` in ``tests/rules.test``
+   * - 92
+     - A cell without inputs was never held for two ``when`` strings that both hold.
+     - low
+     - The state check runs whenever a cell has a usable ``when``.
+     - ``no-input-duplicated`` in ``tests/rules.test``
+   * - 93
+     - Header units were held by their text, so ``1,pF`` differed from ``1.0000000000,pf``, and the
+       file's unit stood in the measured column.
+     - low
+     - Leakage and capacitance units are held by their scale, the others by their text without
+       case, and the measured column stays empty.
+     - ``units-header`` and ``units-header-scale`` in ``tests/rules.test``
+   * - 94
+     - A ``when`` that named an output without a function was reported as naming a non-input, and
+       the range reason did not say that such groups were left out.
+     - low
+     - The reason names the output as one without a function, and the range reason says when
+       contradicting groups were left out.
+     - ``output-without-function`` in ``tests/rules.test``
+   * - 95
+     - The written findings carried the file in the cell column, and the report's sentence on
+       ``related_pg_pin`` did not follow the counts.
+     - low
+     - Each finding carries its file in a column of its own, and the sentence is made from the
+       count of groups and findings.
+     - ``make``, in ``reports/rules_CORNER.md``
