@@ -768,4 +768,4 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - low
      - Each finding carries its file in a column of its own, and the sentence is made from the
        count of groups and findings.
-     - ``make``, in ``reports/rules_CORNER.md``
+     - ``make``, in ``reports/rules_tt_025C_1v80.md`` and ``reports/rules_tt_100C_1v80.md``
