@@ -1,0 +1,59 @@
+# Liberty findings at tt_100C_1v80
+
+Made by `make` (`bin/roleak rules -corner tt_100C_1v80`) from commit 9e01367.
+
+The rule engine read every one of the 428 cells of the shipped `sky130_fd_sc_hd__tt_100C_1v80.lib` and every written file of the corner (11: `sky130_fd_sc_hd__a2111o_1.lib`, `sky130_fd_sc_hd__clkinvlp_2.lib`, `sky130_fd_sc_hd__ebufn_8.lib`, `sky130_fd_sc_hd__fa_1.lib`, `sky130_fd_sc_hd__inv_1.lib`, `sky130_fd_sc_hd__mux4_2.lib`, `sky130_fd_sc_hd__nand2_1.lib`, `sky130_fd_sc_hd__nor2_1.lib`, `sky130_fd_sc_hd__nor4b_4.lib`, `sky130_fd_sc_hd__xnor3_1.lib`, `sky130_fd_sc_hd__tt_100C_1v80.lib`). The rules that need a measurement ran on the 10 cells that have one (a2111o_1, clkinvlp_2, ebufn_8, fa_1, inv_1, mux4_2, nand2_1, nor2_1, nor4b_4, xnor3_1). The full lists are `build/rules/tt_100C_1v80/shipped.tsv` and `build/rules/tt_100C_1v80/written.tsv`, one finding a line with the cell, the state's when, the rule, the measured and shipped values in the header's unit, the reason and the edit.
+
+| Rule | Shipped | Written |
+| --- | ---: | ---: |
+| `state-missing` | 0 | 0 |
+| `state-duplicated` | 0 | 0 |
+| `when-contradicts-function` | 0 | 0 |
+| `leakage-range` | 0 | 0 |
+| `related-pg-pin-missing` | 6244 | 0 |
+| `units` | 0 | 0 |
+| `three-state-capacitance-missing` | 0 | 0 |
+| all | 6244 | 0 |
+
+None of the 6244 shipped leakage_power groups carries a related_pg_pin, so `related-pg-pin-missing` fires on every one of them.
+A
+finding
+in
+a
+written
+file
+fails
+the
+stage."
+
+## `state-missing`
+
+No finding in the shipped file.
+
+## `state-duplicated`
+
+No finding in the shipped file.
+
+## `when-contradicts-function`
+
+No finding in the shipped file.
+
+## `leakage-range`
+
+No finding in the shipped file.
+
+## `related-pg-pin-missing`
+
+The first 3 of 6244 in the shipped file:
+
+- sky130_fd_sc_hd__a2111o_1, `A1&A2&B1&!C1&!D1`, related-pg-pin-missing, shipped 0.1507075 1nW, the leakage_power group has no related_pg_pin, edit: `set related_pg_pin : "VPWR";`
+- sky130_fd_sc_hd__a2111o_1, `A1&A2&B1&C1&D1`, related-pg-pin-missing, shipped 0.0578729 1nW, the leakage_power group has no related_pg_pin, edit: `set related_pg_pin : "VPWR";`
+- sky130_fd_sc_hd__a2111o_1, `A1&A2&B1&C1&!D1`, related-pg-pin-missing, shipped 0.0724 1nW, the leakage_power group has no related_pg_pin, edit: `set related_pg_pin : "VPWR";`
+
+## `units`
+
+No finding in the shipped file.
+
+## `three-state-capacitance-missing`
+
+No finding in the shipped file.
