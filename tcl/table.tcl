@@ -30,10 +30,14 @@ proc roleak::table::annex_path {corner} {
 
 # The seed of the comparison points and the study's draws: ROLEAK_TABLE_SEED, else the default run's
 proc roleak::table::seed {} {
+    set seed [roleak::setting table_seed]
     if {[info exists ::env(ROLEAK_TABLE_SEED)] && $::env(ROLEAK_TABLE_SEED) ne ""} {
-        return $::env(ROLEAK_TABLE_SEED)
+        set seed $::env(ROLEAK_TABLE_SEED)
     }
-    return [roleak::setting table_seed]
+    if {![string is integer -strict $seed] || $seed < 1 || $seed >= 2147483647} {
+        roleak::fail "the table seed must be an integer from 1 to 2147483646, not \"$seed\""
+    }
+    return $seed
 }
 
 # Hold an axis to at least two numbers in rising order
@@ -409,7 +413,8 @@ proc roleak::table::report {path corner names levels sessions seed points refuse
         this run). Each point is a direct ngspice session on every cell with the other parameters at nominal,\
         $pointsNeeded sessions of which this run started $pointsLaunched. The table and the hybrid model are held\
         against them, including states that the unseen-point gate leaves out of the annex. This is a study, not a\
-        gate. A state's worst error is its largest relative error over the points, with its sign." ""]
+        gate. A state's worst error is its largest relative error over the points, with its sign, positive where\
+        the table or the model lies above the direct run." ""]
     set beyond 0
     dict for {cell states} $compared {
         dict for {index entry} $states {
@@ -430,7 +435,8 @@ proc roleak::table::report {path corner names levels sessions seed points refuse
             [roleak::report::percent $hybridWorst] | $closer |"
     }
     lappend lines "" "### Every state" "" \
-        "A state marked as left out missed the unseen-point gate, so it stands on the pending list and is not in the annex." "" \
+        "A state marked as left out missed the unseen-point gate, so it stands on the pending list and is not in\
+        `annex.csv`. The table holds every state." "" \
         "| Cell | State | When | Table worst | Hybrid worst | Hybrid model |" "| --- | ---: | --- | ---: | ---: | --- |"
     dict for {cell states} $compared {
         dict for {index entry} $states {

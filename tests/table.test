@@ -183,8 +183,8 @@ test summary-order {best and worst are the least and greatest in either order} -
     set up [roleak::table::summary {1.0 2.0 4.0 9.0}]
     set down [roleak::table::summary {9.0 4.0 2.0 1.0}]
     list [dict get $up best] [dict get $up worst] [dict get $up median] [dict get $up mean] \
-        [dict get $down best] [dict get $down worst] [dict get $down median]
-} -result {1.0 9.0 3.0 4.0 1.0 9.0 3.0}
+        [dict get $down best] [dict get $down worst] [dict get $down median] [format %.4f [dict get $up sigma]]
+} -result {1.0 9.0 3.0 4.0 1.0 9.0 3.0 3.5590}
 
 # A model of one cell's state 3 whose ln P is -20 - x1 on the first factor alone
 set model [dict create y0 -20.0 pieces {{-1.0 0.0 -1.0 0.0} {0.0 0.0 0.0 0.0} {0.0 0.0 0.0 0.0}} cross {}]
@@ -215,6 +215,24 @@ test compare-worst {the worst error keeps its sign and is the largest of either 
     list [format %.4f [dict get $found inv_1 3 table_worst]] [format %.4f [dict get $reversed inv_1 3 table_worst]] \
         [format %.4f [dict get $found inv_1 3 hybrid_worst]]
 } -result {0.0309 0.0309 0.0309}
+
+test compare-worst-negative {a larger negative error is the worst, and the model's own error is kept apart} -body {
+    set tables [dict create inv_1 [dict create 3 [dict create when A table $linear]]]
+    # The model lies 1% above the table everywhere
+    set high [dict replace $model y0 [expr {-20.0 + log(1.01)}]]
+    set models [dict create inv_1 [dict create 3 $high]]
+    set records [dict create]
+    set labels {}
+    # Direct powers 4% above the table at the first point and 3% below at the second
+    foreach point {{0.2 0.3} {-0.7 0.1}} share {1.04 0.97} {
+        set label table_[llength $labels]
+        lappend labels $label
+        dict set records $label inv_1 states [list [dict create index 3 when A \
+            power [expr {$share * exp(-20.0 - [lindex $point 0])}]]]
+    }
+    set found [roleak::table::compare $tables $models 3 {0 2} {{0.2 0.3} {-0.7 0.1}} $labels $records]
+    list [format %.4f [dict get $found inv_1 3 table_worst]] [format %.4f [dict get $found inv_1 3 hybrid_worst]]
+} -result {-0.0385 0.0412}
 
 test compare-no-model {a state without a hybrid model fails} -body {
     set tables [dict create inv_1 [dict create 3 [dict create when A table $linear]]]

@@ -8,8 +8,9 @@ suite with `make test`, which CI calls, and one Tcl suite with `tclsh tests/all.
 ## Tests
 
 The Tcl suites are `tcltest` files in `tests/`, one per stage, and each runs in an interpreter of
-its own. The Python suites are `unittest` files named `check/test_*.py`. A suite that skips a test,
-prints no totals or exits with an error fails `make test` as a failed test does. No test is timed,
+its own. The Python suites are `unittest` files named `check/test_*.py`. A Tcl suite that skips a test,
+prints no totals or exits with an error fails `make test` as a failed test does, while the Python
+runner reports a skipped test without failing, so a Python test must never skip. No test is timed,
 and a suite that needs ngspice runs it on a few cells and states in a scratch build under
 `build/tests/`.
 
@@ -46,5 +47,5 @@ bug on.
 
 Every ngspice session runs on one thread in its own folder under `build/runs/`. A random draw
 takes a fixed seed from `config/cells.tcl`, which an environment variable can override for a review
-draw, and the figure of a draw is a score, not a gate. Limits are counts of iterations and samples,
-never seconds.
+draw. The gates run on the fixed seeds, and a review draw with another seed gives a score. Solver
+and sampling limits are counts of iterations and samples, never seconds.
