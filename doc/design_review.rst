@@ -769,3 +769,56 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - Each finding carries its file in a column of its own, and the sentence is made from the
        count of groups and findings.
      - ``make``, in ``reports/rules_tt_025C_1v80.md`` and ``reports/rules_tt_100C_1v80.md``
+   * - 96
+     - The Python check of the lookup table recomputes only the table's side, so a wrong hybrid
+       prediction in the comparison or the study (a swapped axis, a scale of 1.5) passes it.
+     - high
+     - Not mended yet: the check must rebuild each model through ``check/hybrid_check.py`` and
+       predict it at the 16 points and the 1000 draws. The hybrid model itself is checked by
+       ``check/hybrid_check.py`` at the design and unseen points.
+     - none yet
+   * - 97
+     - ``compare-worst`` could not tell the signed largest from the largest magnitude, nor the
+       model's error from the table's.
+     - medium
+     - A case whose negative error is the larger, with a model 1% above the table.
+     - ``compare-worst-negative`` in ``tests/table.test``
+   * - 98
+     - The table report's figures (worst per cell, the states where the table is closer, the study
+       differences and the widest state) have no test, so a reversed sign passes.
+     - medium
+     - Not mended yet: a test on a small compared and studied set with hand values is needed.
+     - none yet
+   * - 99
+     - The report's "left out" label follows only the unseen-point gate, because the table stage
+       runs before the Monte Carlo, and the annex table holds every state.
+     - low
+     - The report says that the label is the unseen-point gate's, that such a state is not in
+       ``annex.csv`` and that the table holds every state.
+     - ``reports/table_tt_025C_1v80.md``
+   * - 100
+     - The study sigma had no Tcl test, and a seed at 2^31 - 1 failed only after the comparison's
+       sessions had run, under the Monte Carlo's name.
+     - low
+     - ``summary-order`` holds the sample sigma, and the table's seed is checked first under its
+       own name.
+     - ``summary-order`` in ``tests/table.test``
+   * - 101
+     - ``DEVELOPERS.md`` claimed that a Python skip fails ``make test``, that a seeded draw is never
+       a gate, and that no limit is in seconds.
+     - low
+     - The three sentences now say what holds.
+     - reading ``DEVELOPERS.md``
+   * - 102
+     - The Python tests of the table use a hand case on a table whose corners are equal, have no
+       last-interval case inside the table, and no study case just inside the limit.
+     - low
+     - Not mended yet.
+     - none yet
+   * - 103
+     - ``check_axis`` and ``make`` take NaN and Inf as numbers, and such an entry fails later
+       without naming its grid point. The flow cannot give one, since every entry is the log of a
+       positive power.
+     - low
+     - Not mended yet.
+     - none yet
