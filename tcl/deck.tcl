@@ -183,14 +183,101 @@ proc roleak::deck::sources {bound {reference 0}} {
     return [join $lines \n]
 }
 
+# Operating-point values that the mechanism split prints for every device
+#
+# id is the channel current, igidl and igisl the gate-induced drain and source
+# leakage, igs, igd and igb the gate tunnelling, ibd and ibs the junction
+# currents and isub the impact ionisation current, all in BSIM4's own sense
+# (see roleak::measure::mechanism). vgs, vds and vth, with the signs turned for a
+# pfet, tell an off device from an on one.
+namespace eval roleak::deck {
+    variable device_values {id igidl igisl igs igd igb ibd ibs isub vgs vds vth}
+}
+
+# Devices of a cell for the mechanism split, with the names that ngspice gives their values
+#
+# Each device is a dict of name, model, type (nfet, pfet or other), drain,
+# gate, source, bulk, w (as the netlist writes it, in microns under the kit's
+# scale) and prefix (@m.xcell.x0.msky130_fd_pr__nfet_01v8). A device that is
+# neither an nfet nor a pfet (the poly resistor of conb_1, or a kit cell
+# that a hierarchical cell instantiates) has type other and no prefix, and
+# the split names it rather than reading it. Only the cell's own subckt block
+# is read.
+proc roleak::deck::devices {corner cell netlist} {
+    set block [roleak::models::block [roleak::netlist::text $cell $netlist] $cell]
+    if {$block eq ""} {
+        roleak::fail "the $netlist netlist of $cell holds no subckt $cell"
+    }
+
+    # Set aside the instances of other subckts, whose lines the device reader refuses
+    set others {}
+    set kept {}
+    foreach statement [roleak::models::statements $block] {
+        set words [regexp -all -inline {\S+} [string map {+ " "} $statement]]
+        set at [lsearch -regexp $words =]
+        set model [lindex $words [expr {$at < 0 ? "end" : $at - 1}]]
+        if {[string match -nocase x* [lindex $words 0]] && ![string match *fet* $model]} {
+            lappend others [dict create name [lindex $words 0] model $model type other drain "" gate "" \
+                                source "" bulk "" parameters {w 0.0} line 0]
+            continue
+        }
+        lappend kept $statement
+    }
+    set found [concat [roleak::netlist::devices [join $kept \n] "$cell ($netlist netlist)"] $others]
+    set fets [lmap device $found {
+        if {![string match *fet* [dict get $device model]]} { continue }
+        dict get $device model
+    }]
+    set instances [roleak::models::instances [roleak::models::path $corner] [lsort -unique $fets]]
+    set devices {}
+    foreach device $found {
+        set model [dict get $device model]
+        set type other
+        set prefix ""
+        if {[string match *pfet* $model]} {
+            set type pfet
+        } elseif {[string match *nfet* $model]} {
+            set type nfet
+        }
+        if {$type ne "other"} {
+            set prefix "@m.xcell.[string tolower [dict get $device name]].[dict get $instances $model]"
+        }
+        lappend devices [dict create name [dict get $device name] model $model type $type \
+            drain [dict get $device drain] gate [dict get $device gate] source [dict get $device source] \
+            bulk [dict get $device bulk] w [dict get $device parameters w] prefix $prefix]
+    }
+    return $devices
+}
+
+# Names that each frame prints for the devices: nfets with VGND at 0 V, pfets with VPWR at 0 V
+#
+# Each device is read in the frame where its own body rail is at 0 V, as
+# each supply's current is.
+proc roleak::deck::device_names {devices} {
+    variable device_values
+    set names {ground {} power {}}
+    foreach device $devices {
+        if {[dict get $device type] eq "other"} {
+            continue
+        }
+        set frame [expr {[dict get $device type] eq "nfet" ? "ground" : "power"}]
+        foreach value $device_values {
+            dict lappend names $frame "[dict get $device prefix]\[$value\]"
+        }
+    }
+    return $names
+}
+
 # Leakage deck: one operating point per state in a single session
 #
 # Options: gmin, abstol, reltol, name (deck file name), states (a subset of the cell's
-# states), point (parameter values, empty for nominal) and models (runtime or kit).
+# states), point (parameter values, empty for nominal), models (runtime or kit)
+# and mechanism (1 to print every device's operating-point currents as well).
 proc roleak::deck::leakage {corner cell args} {
     variable end
     variable solve
-    set options [dict merge $solve {name leakage states {} point {} models runtime netlist layout} $args]
+    set options [dict merge $solve {name leakage states {} point {} models runtime netlist layout mechanism 0} \
+                     $args]
     lassign [bind $corner $cell] view bound ports
     set states [dict get $options states]
     if {![llength $states]} {
@@ -217,6 +304,17 @@ proc roleak::deck::leakage {corner cell args} {
     # they are lost to rounding at the 1e-3 level. Each plot is dropped after
     # printing, so a failed op leaves nothing behind to be read as its result.
     set shift [expr {-[dict get $bound VPWR]}]
+    set devices {}
+    set deviceNames {ground {} power {}}
+    set gate {}
+    if {[dict get $options mechanism]} {
+        if {[dict get $options models] ne "runtime"} {
+            roleak::fail "the mechanism split needs the run-time models, not [dict get $options models]"
+        }
+        set devices [devices $corner $cell [dict get $options netlist]]
+        set deviceNames [device_names $devices]
+        set gate [roleak::models::gate_current [roleak::models::path $corner]]
+    }
     set control {}
     foreach state $states {
         dict for {input value} [dict get $state vector] {
@@ -224,7 +322,15 @@ proc roleak::deck::leakage {corner cell args} {
         }
         foreach frame {ground power} reference [list 0 $shift] {
             lappend control "alter VREF dc=$reference" op \
-                "echo roleak-$frame [dict get $state index]" "print [join $names]" "destroy all"
+                "echo roleak-$frame [dict get $state index]" "print [join $names]"
+
+            # One print a device keeps each control line short
+            set printed [dict get $deviceNames $frame]
+            set count [llength $::roleak::deck::device_values]
+            for {set at 0} {$at < [llength $printed]} {incr at $count} {
+                lappend control "print [join [lrange $printed $at [expr {$at + $count - 1}]]]"
+            }
+            lappend control "destroy all"
         }
     }
 
@@ -242,7 +348,8 @@ proc roleak::deck::leakage {corner cell args} {
                      [dict get $options netlist] [dict get $options point]]
     return [dict merge $session [dict create cell $cell corner $corner gmin [dict get $options gmin] \
         netlist [dict get $options netlist] supplies $bound shift $shift inputs $inputs outputs $outputs \
-        names $names states $states point [dict get $options point]]]
+        names $names states $states point [dict get $options point] devices $devices \
+        device_names $deviceNames gate $gate]]
 }
 
 # Pins to measure and the side states of each

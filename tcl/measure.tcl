@@ -6,6 +6,12 @@ namespace eval roleak::measure {
     # Supply currents must cancel to this share of the largest
     variable supply_sum 1e-3
 
+    # The mechanism split: each body rail's current against its devices' body
+    # currents, as a share of the larger body rail's current, and the
+    # attributed currents against the current the supplies deliver
+    variable body_sum 1e-3
+    variable attributed_sum 1e-2
+
     # A pin has settled when the last 0.4 ns of its window holds less than this
     # share of its charge. Floating internal nodes (a three-state output with
     # its driver off) keep drawing charge through subthreshold channels at
@@ -90,8 +96,14 @@ proc roleak::measure::parse_leakage {session output} {
     set names [dict get $session names]
     set supplies [dict get $session supplies]
     set level [list 0 [dict get $supplies VGND] 1 [dict get $supplies VPWR]]
-    set frames [list ground [records $output roleak-ground $names] \
-                    power [records $output roleak-power $names]]
+    set deviceNames {ground {} power {}}
+    if {[dict exists $session device_names]} {
+        set deviceNames [dict get $session device_names]
+    }
+    set frames {}
+    foreach frame {ground power} {
+        dict set frames $frame [records $output roleak-$frame [concat $names [dict get $deviceNames $frame]]]
+    }
     set shifts [list ground 0.0 power [dict get $session shift]]
     set parsed {}
     foreach state [dict get $session states] {
@@ -116,6 +128,9 @@ proc roleak::measure::parse_leakage {session output} {
                 set name i(v[string tolower $supply])
                 dict set values $name [dict get $frames power $index $name]
             }
+        }
+        foreach name [dict get $deviceNames power] {
+            dict set values $name [dict get $frames power $index $name]
         }
         lappend parsed $index $values
     }
@@ -192,21 +207,249 @@ proc roleak::measure::state {state values supplies} {
 }
 
 # Check every state of a finished session and build its record
+#
+# A session that printed its devices' values gives each state a mechanism
+# split as well, and the record says whether the models give gate current.
 proc roleak::measure::leakage_record {session result} {
     set values [parse_leakage $session [dict get $result output]]
+    set devices [expr {[dict exists $session devices] ? [dict get $session devices] : {}}]
     set states {}
     foreach state [dict get $session states] {
         set where "[dict get $session cell] state [dict get $state index] ([dict get $state when])"
-        if {[catch {state $state [dict get $values [dict get $state index]] [dict get $session supplies]} \
-                 record]} {
+        set printed [dict get $values [dict get $state index]]
+        if {[catch {state $state $printed [dict get $session supplies]} record]} {
             roleak::fail "$where in [dict get $session deck]: $record"
+        }
+        if {[llength $devices]} {
+            dict set record mechanism [mechanism $devices $printed [dict get $record currents] \
+                                           [dict get $session supplies] [dict get $session gate]]
         }
         lappend states $record
     }
-    return [dict create cell [dict get $session cell] corner [dict get $session corner] \
+    set record [dict create cell [dict get $session cell] corner [dict get $session corner] \
                 gmin [dict get $session gmin] key [dict get $result key] \
                 deck [file join [dict get $result folder] deck.sp] seconds [dict get $result seconds] \
                 supplies [dict get $session supplies] states $states]
+    if {[llength $devices]} {
+        dict set record gate [dict get $session gate]
+    }
+    return $record
+}
+
+# Split one state's leakage by mechanism and device
+#
+# devices are those of roleak::deck::devices, printed the state's printed
+# values (each device's from the frame where its body rail is at 0 V),
+# currents the current that each supply delivers (A) and supplies their
+# volts. gate is roleak::models::gate_current's answer for the models.
+#
+# Sign conventions. ngspice gives a BSIM4 instance's values in the device's
+# own sense, with the signs turned for a pfet, so one rule serves both:
+# - ibd and ibs are the junction currents from the body into the drain and
+#   the source, negative when the junction is reverse-biased;
+# - igidl, igisl and isub (impact ionisation, at the end that acts as the
+#   drain) and igb flow from the diffusion or gate into the body.
+# The body current of a device, B = igidl + igisl + isub + igb - ibd - ibs,
+# therefore flows out of an nfet's body into its rail and from a pfet's rail
+# into its body. A supply delivers the current that flows from it into the
+# cell, so the pfets' body rail delivers the sum of their B and the nfets'
+# body rail delivers minus the sum of theirs. Each body rail must agree with
+# that sum within body_sum of the larger of the body rails' currents (at
+# 1e-24 A a rail's own current is rounding, and the larger rail sets what the
+# state resolves).
+#
+# Attribution. A device is on when its gate-source voltage, taken from the
+# end that acts as the source, exceeds its threshold (max(vgs, vgs - vds) >
+# vth, signs turned for a pfet). The supplies that are not at 0 V and every
+# net that on devices join to them make up the high side. Each current that
+# crosses from the high side to the rest is attributed once, where it
+# crosses: an off device's channel current (|id|), GIDL or GISL, a junction
+# or impact ionisation between a diffusion and a body on opposite sides. A
+# stack of off devices thus counts its current once, and an on device's
+# channel, whose current at these tolerances is solver residue, is never
+# read. Each such current flows from the high side, so its magnitude is
+# taken. The attributed currents must add up to the current that the
+# supplies deliver within attributed_sum of it, or the split is void.
+#
+# The answer is a dict of status (ok or void), reason, parts (channel, gidl,
+# junction and impact, in A), attributed, delivered, off (the off devices),
+# types (attributed current of each device model), dominant (mechanism,
+# type and share of the attributed current), top (at each supply not at 0 V,
+# the device that carries most of its current: device, model, w and current)
+# and body (each body rail's devices' sum and its own current).
+proc roleak::measure::mechanism {devices printed currents supplies gate} {
+    variable body_sum
+    variable attributed_sum
+    set answer [dict create status ok reason ""]
+
+    # Read each device's printed values, and refuse what the split cannot read
+    if {[llength [dict get $gate modelled]]} {
+        return [dict replace $answer status void reason "the model cards\
+            [join [dict get $gate modelled] {, }] give gate current, which the split does not attribute"]
+    }
+    set values {}
+    foreach device $devices {
+        set name [dict get $device name]
+        if {[dict get $device type] eq "other"} {
+            return [dict replace $answer status void reason \
+                "element $name ([dict get $device model]) is not a transistor, and the split does not read it"]
+        }
+        foreach value $::roleak::deck::device_values {
+            set key "[dict get $device prefix]\[$value\]"
+            if {![dict exists $printed $key]} {
+                roleak::fail "device $name has no printed $value ($key)"
+            }
+            dict set values $name $value [dict get $printed $key]
+        }
+        set sum [expr {abs([dict get $values $name igs]) + abs([dict get $values $name igd]) \
+                           + abs([dict get $values $name igb])}]
+        if {$sum != 0.0} {
+            return [dict replace $answer status void reason [format "device %s prints %.4g A of gate current\
+                although no model card sets igcmod or igbmod" $name $sum]]
+        }
+    }
+
+    # Body currents against each body rail
+    set body {}
+    foreach device $devices {
+        set bulk [dict get $device bulk]
+        if {![dict exists $supplies $bulk]} {
+            return [dict replace $answer status void reason \
+                "device [dict get $device name] has its body on $bulk, which is not a supply"]
+        }
+        set v [dict get $values [dict get $device name]]
+        set B [expr {[dict get $v igidl] + [dict get $v igisl] + [dict get $v isub] + [dict get $v igb] \
+                         - [dict get $v ibd] - [dict get $v ibs]}]
+        set sign [expr {[dict get $device type] eq "pfet" ? 1.0 : -1.0}]
+        if {[dict exists $body $bulk type] && [dict get $body $bulk type] ne [dict get $device type]} {
+            return [dict replace $answer status void reason "$bulk is the body of both nfets and pfets"]
+        }
+        dict set body $bulk type [dict get $device type]
+        dict set body $bulk devices [expr {([dict exists $body $bulk devices] ? [dict get $body $bulk devices] : 0.0) \
+                                          + $sign * $B}]
+        dict set body $bulk supply [dict get $currents $bulk]
+    }
+    set larger 0.0
+    dict for {bulk sums} $body {
+        set larger [expr {max($larger, abs([dict get $sums supply]))}]
+    }
+    dict for {bulk sums} $body {
+        set gap [expr {[dict get $sums devices] - [dict get $sums supply]}]
+        if {abs($gap) > $body_sum * $larger} {
+            return [dict replace $answer status void body $body reason [format "the body currents of the\
+                devices on %s sum to %.4g A against its own %.4g A, more than %g of the larger body rail's\
+                %.4g A apart" $bulk [dict get $sums devices] [dict get $sums supply] $body_sum $larger]]
+        }
+    }
+    dict set answer body $body
+
+    # The high side: the supplies not at 0 V and the nets that on devices join to them
+    set off {}
+    foreach device $devices {
+        set v [dict get $values [dict get $device name]]
+        if {max([dict get $v vgs], [dict get $v vgs] - [dict get $v vds]) <= [dict get $v vth]} {
+            lappend off [dict get $device name]
+        }
+    }
+    set feeds {}
+    dict for {supply volts} $supplies {
+        if {$volts != 0.0} {
+            dict set feeds $supply $supply
+        }
+    }
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach device $devices {
+            if {[dict get $device name] in $off} {
+                continue
+            }
+            foreach {one other} [list [dict get $device drain] [dict get $device source] \
+                                     [dict get $device source] [dict get $device drain]] {
+                if {[dict exists $feeds $one] && ![dict exists $feeds $other]} {
+                    dict set feeds $other [dict get $feeds $one]
+                    set grown 1
+                }
+            }
+        }
+    }
+
+    # Attribute each current that crosses from the high side, at the supply that feeds it
+    set parts {channel 0.0 gidl 0.0 junction 0.0 impact 0.0}
+    set carried {}
+    set types {}
+    foreach device $devices {
+        set name [dict get $device name]
+        set v [dict get $values $name]
+        foreach key {drain source bulk model} {
+            set $key [dict get $device $key]
+        }
+        set end [expr {[dict get $v vds] >= 0 ? $drain : $source}]
+        set crossings [list [list channel $drain $source [dict get $v id] [expr {$name in $off}]] \
+            [list gidl $drain $bulk [dict get $v igidl] 1] [list gidl $source $bulk [dict get $v igisl] 1] \
+            [list junction $drain $bulk [dict get $v ibd] 1] [list junction $source $bulk [dict get $v ibs] 1] \
+            [list impact $end $bulk [dict get $v isub] 1]]
+        foreach crossing $crossings {
+            lassign $crossing part one other current counted
+            if {!$counted || [dict exists $feeds $one] == [dict exists $feeds $other]} {
+                continue
+            }
+            set supply [dict get $feeds [expr {[dict exists $feeds $one] ? $one : $other}]]
+            set current [expr {abs($current)}]
+            dict set parts $part [expr {[dict get $parts $part] + $current}]
+            dict set carried $supply $name [expr {([dict exists $carried $supply $name] ? \
+                [dict get $carried $supply $name] : 0.0) + $current}]
+            dict set types $model [expr {([dict exists $types $model] ? [dict get $types $model] : 0.0) + $current}]
+        }
+    }
+    set attributed [tcl::mathop::+ 0.0 {*}[dict values $parts]]
+    set delivered 0.0
+    dict for {supply volts} $supplies {
+        if {$volts != 0.0} {
+            set delivered [expr {$delivered + [dict get $currents $supply]}]
+        }
+    }
+    dict set answer parts $parts
+    dict set answer attributed $attributed
+    dict set answer delivered $delivered
+    dict set answer off $off
+    dict set answer types $types
+    if {$delivered <= 0.0 || abs($attributed - $delivered) > $attributed_sum * $delivered} {
+        return [dict replace $answer status void reason [format "the attributed currents sum to %.4g A\
+            against %.4g A delivered, more than %g of it apart" $attributed $delivered $attributed_sum]]
+    }
+
+    # The greatest part, device model and device at each supply; a tie goes to the first
+    dict set answer dominant [dict create mechanism [Greatest $parts] type [Greatest $types] \
+        share [expr {[dict get $parts [Greatest $parts]] / $attributed}] \
+        type_share [expr {[dict get $types [Greatest $types]] / $attributed}]]
+    set top {}
+    dict for {supply volts} $supplies {
+        if {$volts == 0.0 || ![dict exists $carried $supply]} {
+            continue
+        }
+        set name [Greatest [dict get $carried $supply]]
+        foreach device $devices {
+            if {[dict get $device name] eq $name} {
+                break
+            }
+        }
+        dict set top $supply [dict create device $name model [dict get $device model] w [dict get $device w] \
+                                  current [dict get $carried $supply $name]]
+    }
+    dict set answer top $top
+    return $answer
+}
+
+# Key of the greatest value of a dict; of equal values the first
+proc roleak::measure::Greatest {values} {
+    set best ""
+    dict for {key value} $values {
+        if {$best eq "" || $value > [dict get $values $best]} {
+            set best $key
+        }
+    }
+    return $best
 }
 
 # Parse a capacitance session: one record of four charges per sample
@@ -424,7 +667,9 @@ proc roleak::measure::record_path {kind corner cell {netlist layout}} {
 # A leakage cell whose session ran to its end but failed a check is solved
 # again with the next setting of solves, and its record names the setting that
 # passed. A cell whose deck could not be written or whose ngspice exited with
-# an error is not solved again, since another setting cannot mend it.
+# an error is not solved again, since another setting cannot mend it. The
+# leakage sessions of the layout netlist also print every device's
+# operating-point values for the mechanism split.
 proc roleak::measure::stage {kind corner cells} {
     variable solves
     set start [clock milliseconds]
@@ -439,7 +684,11 @@ proc roleak::measure::stage {kind corner cells} {
             }
             set again {}
             set answered 0
-            set entries [run $kind $corner $pending [dict merge [list netlist $netlist] $solve]]
+            set options [list netlist $netlist]
+            if {$kind eq "leakage" && $netlist eq "layout"} {
+                lappend options mechanism 1
+            }
+            set entries [run $kind $corner $pending [dict merge $options $solve]]
             foreach entry $entries {
                 dict with entry {}
                 set path [record_path $kind $corner $cell $netlist]

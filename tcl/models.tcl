@@ -237,3 +237,80 @@ proc roleak::cmd::models {corner cells} {
     puts "models $corner: [file size $path] bytes, [llength [roleak::models::defined $path]] subckts in $path"
     roleak::settle models $corner $cells $refused
 }
+
+# Text of a model file, read again only when its size or time changes
+proc roleak::models::Text {path} {
+    variable texts
+    if {![file exists $path]} {
+        roleak::fail "$path is missing: run roleak models first"
+    }
+    set stamp [list $path [file size $path] [file mtime $path]]
+    if {![info exists texts] || [lindex $texts 0] ne $stamp} {
+        set texts [list $stamp [roleak::read_file $path]]
+    }
+    return [lindex $texts 1]
+}
+
+# Name the BSIM4 instance inside each device subckt of a model file
+#
+# The mechanism split reads a device's operating-point currents as
+# @m.xcell.xN.INSTANCE[name], so each device subckt must hold exactly one M
+# line. The answer maps each device to its instance name in lower case, as
+# ngspice spells it.
+proc roleak::models::instances {path devices} {
+    set text [Text $path]
+    set names {}
+    foreach device $devices {
+        set block [block $text $device]
+        if {$block eq ""} {
+            roleak::fail "$path defines no subckt $device"
+        }
+        set found {}
+        foreach statement [statements $block] {
+            set word [lindex [regexp -all -inline {\S+} $statement] 0]
+            if {[string match -nocase m* $word]} {
+                lappend found [string tolower $word]
+            }
+        }
+        if {[llength $found] != 1} {
+            roleak::fail "$path: subckt $device holds [llength $found] M lines, not the one whose currents\
+                the mechanism split reads"
+        }
+        dict set names $device [lindex $found 0]
+    }
+    return $names
+}
+
+# Tell whether a model file's cards give gate current
+#
+# BSIM4 models gate tunnelling only with igcmod or igbmod set; both default
+# to 0. The answer is a dict of cards (the number of .model cards read) and
+# modelled (the cards that set either to anything but 0).
+proc roleak::models::gate_current {path} {
+    set cards 0
+    set modelled {}
+    foreach statement [statements [Text $path]] {
+        set words [regexp -all -inline {\S+} [string map {= " = " + " "} $statement]]
+        if {[string tolower [lindex $words 0]] ne ".model"} {
+            continue
+        }
+        incr cards
+        foreach key {igcmod igbmod} {
+            set at [lsearch -exact [string tolower $words] $key]
+            if {$at < 0} {
+                continue
+            }
+            set value [lindex $words [expr {$at + 2}]]
+            if {[lindex $words [expr {$at + 1}]] ne "=" || ![string is double -strict $value]} {
+                roleak::fail "$path: cannot read $key of model card [lindex $words 1]"
+            }
+            if {$value != 0} {
+                lappend modelled [lindex $words 1]
+            }
+        }
+    }
+    if {!$cards} {
+        roleak::fail "$path holds no .model card"
+    }
+    return [dict create cards $cards modelled [lsort -unique $modelled]]
+}

@@ -42,7 +42,7 @@ test middle-fails {of three cells the middle one fails, is not solved again, the
         [file exists [roleak::build decks $corner sky130_fd_sc_hd__nand2_1 leakage_abstol_1e-18.sp]]
 } -cleanup {
     roleak::write_file $path $saved
-} -match glob -result {1 {leakage tt_025C_1v80: 2 of 3 cells done, 1 refused} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor2_1} {on the layout netlist with gmin 1e-18, abstol 1e-16, reltol 1e-6, vntol 1e-5: */leakage.sp: ngspice failed (exit status 1): *} 0 0 0}
+} -match glob -result {1 {leakage tt_025C_1v80: 2 of 3 cells done, 1 refused} {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nor2_1} {on the layout netlist with gmin 1e-18, abstol 1e-16, reltol 1e-6, vntol 1e-5: */models/tt_025C_1v80.spice defines no subckt sky130_fd_pr__nfet_nothing} 0 0 0}
 
 test unmapped-supply {a cell whose supply the header does not map is refused and names the pin} -setup {
     set path [roleak::build views $corner header.dict]
