@@ -52,9 +52,13 @@ proc roleak::compare::cell {cell states shipped} {
         set measured [dict get $state power]
         set error [expr {($measured - $reference) / $reference}]
         lappend sizes [expr {abs($error)}]
-        lappend rows [dict create index [dict get $state index] when [dict get $state when] \
+        set row [dict create index [dict get $state index] when [dict get $state when] \
             class [dict get $state class] measured $measured shipped $reference error $error \
             power_vpwr [dict get $state power_vpwr] power_vpb [dict get $state power_vpb]]
+        if {[dict exists $state mechanism]} {
+            dict set row mechanism [dict get $state mechanism]
+        }
+        lappend rows $row
     }
     return [dict create median [roleak::report::median $sizes] states $rows]
 }
@@ -72,15 +76,27 @@ proc roleak::compare::shipped {view states} {
 }
 
 # Leakage comparison of one cell on both netlists
+#
+# Every state of the layout netlist's record must carry its mechanism split.
 proc roleak::compare::leakage {cell records} {
     set view [dict get $records view]
     set leak [dict get $records leak]
+    foreach state [dict get $leak states] {
+        if {![dict exists $state mechanism]} {
+            roleak::fail "$cell: state [dict get $state when] of the layout netlist's record has no mechanism\
+                split, so run roleak leakage again"
+        }
+    }
+    if {![dict exists $leak gate]} {
+        roleak::fail "$cell: the layout netlist's record does not say whether the models give gate current"
+    }
     set result [cell $cell [dict get $leak states] [shipped $view [dict get $leak states]]]
     set kit [cell $cell [dict get $records kit_leak states] [shipped $view [dict get $records kit_leak states]]]
     dict set result cell $cell
     dict set result key [dict get $leak key]
     dict set result kit_median [dict get $kit median]
     dict set result kit_states [dict get $kit states]
+    dict set result gate [dict get $leak gate]
     foreach {part key} {leak solve kit_leak kit_solve} {
         set record [dict get $records $part]
         dict set result $key [expr {[dict exists $record solve] ? [dict get $record solve] : {}}]
@@ -122,6 +138,58 @@ proc roleak::compare::capacitance_rows {view cap kitCap} {
     return $rows
 }
 
+# Name a mechanism of the split in words
+proc roleak::compare::mechanism_name {part} {
+    return [dict get {channel channel gidl {GIDL and GISL} junction junction impact {impact ionisation}} $part]
+}
+
+# Dominant mechanism and device type of a row, or void
+proc roleak::compare::dominant {row} {
+    set split [dict get $row mechanism]
+    if {[dict get $split status] ne "ok"} {
+        return [list void void]
+    }
+    return [list [mechanism_name [dict get $split dominant mechanism]] \
+                [string map {sky130_fd_pr__ ""} [dict get $split dominant type]]]
+}
+
+# Name the device that carries most of a supply's current (X1 pfet_01v8_hvt, W 1 um)
+proc roleak::compare::top_device {split supply} {
+    if {![dict exists $split top $supply]} {
+        return "none"
+    }
+    set top [dict get $split top $supply]
+    return [format "%s %s, W %.3g um" [dict get $top device] [string map {sky130_fd_pr__ ""} [dict get $top model]] \
+                [dict get $top w]]
+}
+
+# Count the states per dominant device type and mechanism, with each type's median absolute error
+proc roleak::compare::by_dominant {results} {
+    set types {}
+    set mechanisms {}
+    set total 0
+    foreach result $results {
+        foreach row [dict get $result states] {
+            lassign [dominant $row] mechanism type
+            dict lappend types $type [expr {abs([dict get $row error])}]
+            dict incr mechanisms $mechanism
+            incr total
+        }
+    }
+    set rows {}
+    foreach type [lsort [dict keys $types]] {
+        set errors [dict get $types $type]
+        lappend rows [dict create type $type states [llength $errors] share [expr {[llength $errors] / double($total)}] \
+                          median [roleak::report::median $errors]]
+    }
+    set counts {}
+    foreach mechanism [lsort [dict keys $mechanisms]] {
+        lappend counts [dict create mechanism $mechanism states [dict get $mechanisms $mechanism] \
+                            share [expr {[dict get $mechanisms $mechanism] / double($total)}]]
+    }
+    return [dict create types $rows mechanisms $counts total $total]
+}
+
 proc roleak::compare::error_of {ours theirs} {
     if {$ours eq "" || $theirs eq "" || $theirs == 0} {
         return ""
@@ -138,15 +206,23 @@ proc roleak::compare::write_csv {path corner made results {refused {}}} {
     dict for {cell reason} $refused {
         lappend lines "# Refused, so not in the table: $cell ([lindex [split $reason \n] 0])"
     }
-    lappend lines [csv::join {cell when class measured_w shipped_w error_pct kit_netlist_w kit_netlist_error_pct}]
+    lappend lines [csv::join {cell when class measured_w shipped_w error_pct kit_netlist_w kit_netlist_error_pct
+        split dominant_mechanism dominant_device channel_pct gidl_pct junction_pct impact_pct}]
     foreach result $results {
         foreach row [dict get $result states] kitRow [dict get $result kit_states] {
+            set split [dict get $row mechanism]
+            set shares [lmap part {channel gidl junction impact} {
+                if {[dict get $split status] ne "ok"} { string cat "" } else {
+                    format %.3f [expr {100.0 * [dict get $split parts $part] / [dict get $split attributed]}]
+                }
+            }]
             lappend lines [csv::join [list [dict get $result cell] [dict get $row when] \
                 [dict get $row class] [format %.6e [dict get $row measured]] \
                 [format %.6e [dict get $row shipped]] \
                 [format %.3f [expr {100.0 * [dict get $row error]}]] \
                 [format %.6e [dict get $kitRow measured]] \
-                [format %.3f [expr {100.0 * [dict get $kitRow error]}]]]]
+                [format %.3f [expr {100.0 * [dict get $kitRow error]}]] \
+                [dict get $split status] {*}[dominant $row] {*}$shares]]
         }
     }
     roleak::write_file $path [join $lines \n]\n
@@ -180,13 +256,17 @@ proc roleak::compare::write_markdown {path corner made results {refused {}} {run
             | [roleak::report::percent [dict get $result kit_median]]\
             | $merged | `[string range [dict get $result key] 0 11]` |"
     }
+    if {[llength $results]} {
+        lappend lines {*}[mechanism_section $results]
+    }
     foreach result $results {
         lappend lines "" "## [dict get $result cell]" ""
         lappend lines "Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of the measured\
             figure, and the part of any other supply (KAPWR) is in the measured figure only."
-        lappend lines "" "| When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error |"
-        lappend lines "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"
+        lappend lines "" "| When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error | Mechanism | Device |"
+        lappend lines "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |"
         foreach row [dict get $result states] kitRow [dict get $result kit_states] {
+            lassign [dominant $row] mechanism type
             lappend lines "| `[dict get $row when]` | [dict get $row class]\
                 | [roleak::report::scaled [dict get $row measured] 1e-12]\
                 | [roleak::report::scaled [dict get $row power_vpwr] 1e-12]\
@@ -194,7 +274,29 @@ proc roleak::compare::write_markdown {path corner made results {refused {}} {run
                 | [roleak::report::scaled [dict get $row shipped] 1e-12]\
                 | [roleak::report::percent [dict get $row error]]\
                 | [roleak::report::scaled [dict get $kitRow measured] 1e-12]\
-                | [roleak::report::percent [dict get $kitRow error]] |"
+                | [roleak::report::percent [dict get $kitRow error]] | $mechanism | $type |"
+        }
+        lappend lines "" "Each part is a share of the current that the split attributes, and the last two columns\
+            name the device that carries most of each supply's current (none where the supply feeds\
+            no current across)."
+        lappend lines "" "| When | Channel | GIDL and GISL | Junction | Impact ionisation | At VPWR | At VPB |"
+        lappend lines "| --- | ---: | ---: | ---: | ---: | --- | --- |"
+        set voids {}
+        foreach row [dict get $result states] {
+            set split [dict get $row mechanism]
+            if {[dict get $split status] ne "ok"} {
+                lappend lines "| `[dict get $row when]` | void | void | void | void | | |"
+                lappend voids "- `[dict get $row when]`: [string map {` '} [dict get $split reason]]"
+                continue
+            }
+            set shares [lmap part {channel gidl junction impact} {
+                roleak::report::percent [expr {[dict get $split parts $part] / [dict get $split attributed]}]
+            }]
+            lappend lines "| `[dict get $row when]` | [join $shares { | }] | [top_device $split VPWR]\
+                | [top_device $split VPB] |"
+        }
+        if {[llength $voids]} {
+            lappend lines "" "The split is void in these states:" "" {*}$voids
         }
         lappend lines "" "Pin capacitance is in fF. Measured is the mean over the pin's side states,\
             least and greatest are the side states' own figures, all on the layout netlist."
@@ -219,6 +321,39 @@ proc roleak::compare::write_markdown {path corner made results {refused {}} {run
         lappend lines {*}[roleak::histogram::section $results $corner [file dirname $path] $run]
     }
     roleak::write_file $path [join $lines \n]\n
+}
+
+# Summary of the split over every compared state
+proc roleak::compare::mechanism_section {results} {
+    set counts [by_dominant $results]
+    set lines [list "" "## Leakage by mechanism" "" \
+        "Each state's current is split by mechanism at its operating point, from the BSIM4 currents that\
+        ngspice gives for every device in the same session. A current is attributed once, where it\
+        leaves the nets that the supplies hold high: an off device's channel, GIDL or GISL, a junction or\
+        impact ionisation. The split is void for a state whose parts do not add up to the current that\
+        the supplies deliver within 1%, or whose body currents do not match VPB and VNB, and the state\
+        is named in its cell's table. The dominant mechanism and device type carry the largest share of\
+        the attributed current." ""]
+    set cards [lsort -unique [lmap result $results {dict get $result gate cards}]]
+    set modelled [lsort -unique [concat {*}[lmap result $results {dict get $result gate modelled}]]]
+    if {![llength $modelled]} {
+        lappend lines "Gate current is not modelled. Every model card of the corner's run-time model file\
+            ([join $cards { or }] cards) sets igcmod and igbmod to 0, so no gate share is given." ""
+    } else {
+        lappend lines "The model cards [join $modelled {, }] give gate current, which the split does not\
+            attribute, so the states of their cells are void." ""
+    }
+    lappend lines "| Dominant device type | States | Share of states | Median absolute error |" \
+        "| --- | ---: | ---: | ---: |"
+    foreach row [dict get $counts types] {
+        lappend lines "| [dict get $row type] | [dict get $row states] | [roleak::report::percent [dict get $row share]]\
+            | [roleak::report::percent [dict get $row median]] |"
+    }
+    lappend lines "" "| Dominant mechanism | States | Share of states |" "| --- | ---: | ---: |"
+    foreach row [dict get $counts mechanisms] {
+        lappend lines "| [dict get $row mechanism] | [dict get $row states] | [roleak::report::percent [dict get $row share]] |"
+    }
+    return $lines
 }
 
 proc roleak::cmd::compare {corner cells} {

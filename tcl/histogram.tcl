@@ -63,16 +63,21 @@ proc roleak::histogram::count {groups} {
     return $counts
 }
 
-# Group the states of comparison results by class and by cell
+# Group the states of comparison results by class, by cell or by dominant device type
 proc roleak::histogram::groups {results by} {
     set groups [dict create]
     foreach result $results {
         foreach row [dict get $result states] {
-            set name [expr {$by eq "cell" ? [dict get $result cell] : [dict get $row class]}]
+            switch -- $by {
+                cell { set name [dict get $result cell] }
+                class { set name [dict get $row class] }
+                device { set name [lindex [roleak::compare::dominant $row] 1] }
+                default { roleak::fail "histogram: cannot group by $by" }
+            }
             dict lappend groups $name [expr {100.0 * [dict get $row error]}]
         }
     }
-    if {$by eq "class"} {
+    if {$by ne "cell"} {
         set groups [dict create {*}[concat {*}[lsort -index 0 [lmap {key value} $groups {list $key $value}]]]]
     }
     return $groups
@@ -167,7 +172,7 @@ proc roleak::histogram::section {results corner folder run} {
         "Each histogram counts the states whose error against the shipped table falls in each\
         bin, on the layout netlist. A bin holds its lower edge, and the last bin holds every error\
         of +1000% and above. The drawings label the bins by their lower edges."]
-    foreach by {class cell} heading {"By state class" "By cell"} {
+    foreach by {class cell device} heading {"By state class" "By cell" "By dominant device type"} {
         set counts [count [groups $results $by]]
         set png [file join $folder histograms kit_comparison_${corner}_$by.png]
         draw $counts $png "State error against the shipped table at $corner, [string tolower $heading]" \

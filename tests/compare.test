@@ -192,7 +192,8 @@ test command-histograms {the report's header and both histogram captions name on
         lappend sums [tcl::mathop::+ {*}[lmap row $table {string trim [lindex [split $row |] $column]}]]
     }
     list [llength $captions] [expr {[lindex $captions 1] eq $header}] [expr {[lindex $captions 3] eq $header}] \
+        [expr {[lindex $captions 5] eq $header}] \
         [file exists [file join $folder reports histograms kit_comparison_${lib_corner}_class.png]] $sums
-} -result {4 1 1 1 {4 4}}
+} -result {6 1 1 1 1 {4 4}}
 
 cleanupTests

@@ -24,6 +24,66 @@ test fill-missing-template {a template that does not exist fails} -body {
     roleak::deck::fill no_such_deck {}
 } -returnCodes error -match glob -result {cannot read */decks/no_such_deck.sp}
 
+# Device prints of the mechanism split
+test mechanism-prints {each nfet prints in the ground frame and each pfet in the power frame, one print a device} -body {
+    set session [roleak::deck::leakage $corner $ebufn mechanism 1 name leakage_mechanism]
+    set text [deck_text $session]
+    set devices [dict get $session devices]
+    set nfets [llength [lsearch -all -index 5 $devices nfet]]
+    set pfets [llength [lsearch -all -index 5 $devices pfet]]
+    set blocks [regexp -all -inline {echo roleak-(ground|power) 0\n[^\n]*\n((?:print @m[^\n]*\n)*)} $text]
+    set printed [lmap {all frame lines} $blocks {list $frame [regexp -all {print @m} $lines]}]
+    list [expr {$nfets + $pfets == [llength $devices]}] [expr {$nfets > 0 && $pfets > 0}] \
+        [string equal $printed [list [list ground $nfets] [list power $pfets]]] \
+        [regexp -line {^print @m\.xcell\.x\S+\.msky130_fd_pr__nfet_01v8\[id\] .*\[vth\]$} $text]
+} -result {1 1 1 1}
+
+test mechanism-names {the names of each frame follow the devices, twelve values a device} -body {
+    set names [roleak::deck::device_names {
+        {name X1 type pfet prefix @m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt}
+        {name R0 type other prefix ""}
+        {name X0 type nfet prefix @m.xcell.x0.msky130_fd_pr__nfet_01v8}}]
+    list [llength [dict get $names ground]] [lindex [dict get $names ground] 0] \
+        [llength [dict get $names power]] [lindex [dict get $names power] end]
+} -result {12 {@m.xcell.x0.msky130_fd_pr__nfet_01v8[id]} 12 {@m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt[vth]}}
+
+test mechanism-kit-models {the split with the kit's whole library fails} -body {
+    roleak::deck::leakage $corner $ebufn mechanism 1 models kit name leakage_kit_models
+} -returnCodes error -result {the mechanism split needs the run-time models, not kit}
+
+# BSIM4 instances and gate current of a model file
+proc model_file {text} {
+    roleak::write_file [file join [scratch deck_models] models.spice] $text
+}
+
+test instances-one {the single M line of each device subckt is named in lower case} -body {
+    roleak::models::instances [model_file ".subckt dev_a d g s b\nMdev_a d g s b nmod l=1 w=1\n.ends\n"] dev_a
+} -result {dev_a mdev_a}
+
+test instances-two {a device subckt with two M lines fails} -body {
+    roleak::models::instances [model_file ".subckt dev_a d g s b\nm1 d g s b nmod\nm2 d g s b nmod\n.ends\n"] dev_a
+} -returnCodes error -match glob -result {*models.spice: subckt dev_a holds 2 M lines, not the one whose currents the mechanism split reads}
+
+test instances-missing {a device that the file does not define fails} -body {
+    roleak::models::instances [model_file ".subckt dev_a d g s b\nm1 d g s b nmod\n.ends\n"] dev_b
+} -returnCodes error -match glob -result {*models.spice defines no subckt dev_b}
+
+test gate-none {cards that set igcmod and igbmod to 0, or leave them out, give no gate current} -body {
+    roleak::models::gate_current [model_file ".model n.0 nmos level = 54\n+ igcmod = 0 igbmod = 0.0\n.model p.0 pmos level = 54\n"]
+} -result {cards 2 modelled {}}
+
+test gate-modelled {a card that sets igbmod is named} -body {
+    roleak::models::gate_current [model_file ".model n.0 nmos level = 54\n+ igcmod = 0 igbmod = 1\n.model p.0 pmos level = 54 igcmod=0\n"]
+} -result {cards 2 modelled n.0}
+
+test gate-garbled {a card whose igcmod cannot be read fails} -body {
+    roleak::models::gate_current [model_file ".model n.0 nmos level = 54\n+ igcmod = x\n"]
+} -returnCodes error -match glob -result {*models.spice: cannot read igcmod of model card n.0}
+
+test gate-no-cards {a file without a model card fails} -body {
+    roleak::models::gate_current [model_file "* nothing\n"]
+} -returnCodes error -match glob -result {*models.spice holds no .model card}
+
 # Leakage deck
 test leakage-options {the leakage deck sets gmin 1e-18, vntol 10 uV and the Newton bound, and switches off the transient fallback} -body {
     set text [deck_text [roleak::deck::leakage $corner $ebufn]]

@@ -33,11 +33,19 @@ test bin-labels {the first and last bins are labelled by their edges} -body {
 } -result {{-100% to -90%} {1000% and above}}
 
 # Counts and groups
+proc split_of {type} {
+    if {$type eq "void"} {
+        return {status void reason "the attributed currents do not add up"}
+    }
+    dict create status ok dominant [dict create mechanism gidl type sky130_fd_pr__$type]
+}
 set results [list \
     [dict create cell sky130_fd_sc_hd__b states [list \
-        [dict create class Y=1 error 0.25] [dict create class Y=0 error -0.95]]] \
+        [dict create class Y=1 error 0.25 mechanism [split_of pfet_01v8_hvt]] \
+        [dict create class Y=0 error -0.95 mechanism [split_of nfet_01v8]]]] \
     [dict create cell sky130_fd_sc_hd__a states [list \
-        [dict create class Y=0 error 12.0] [dict create class X=1 error 0.05]]]]
+        [dict create class Y=0 error 12.0 mechanism [split_of pfet_01v8_hvt]] \
+        [dict create class X=1 error 0.05 mechanism [split_of void]]]]]
 
 test count-groups {each group counts its own errors} -body {
     set counts [roleak::histogram::count {a {-95 25 25} b {1200}}]
@@ -56,6 +64,14 @@ test groups-by-class {classes are sorted and gather the errors of every cell in 
 test groups-by-cell {cells keep the order of the results} -body {
     dict keys [roleak::histogram::groups $results cell]
 } -result {sky130_fd_sc_hd__b sky130_fd_sc_hd__a}
+
+test groups-by-device {dominant device types are sorted, and a void split is a group of its own} -body {
+    roleak::histogram::groups $results device
+} -result {nfet_01v8 -95.0 pfet_01v8_hvt {25.0 1200.0} void 5.0}
+
+test groups-unknown {grouping by anything else fails} -body {
+    roleak::histogram::groups $results pin
+} -returnCodes error -result {histogram: cannot group by pin}
 
 test table-rows {the table has a row a bin and a column a group} -body {
     set lines [roleak::histogram::table [roleak::histogram::count {sky130_fd_sc_hd__a {5 1500}}] {sky130_fd_sc_hd__ ""}]
@@ -90,7 +106,8 @@ test section-images {the report section names the run under each drawing} -body 
     set lines [roleak::histogram::section $results tt_025C_1v80 $folder "a test run"]
     list [llength [lsearch -all $lines {Drawn by gnuplot from a test run.}]] \
         [file exists [file join $folder histograms kit_comparison_tt_025C_1v80_class.png]] \
-        [file exists [file join $folder histograms kit_comparison_tt_025C_1v80_cell.png]]
-} -result {2 1 1}
+        [file exists [file join $folder histograms kit_comparison_tt_025C_1v80_cell.png]] \
+        [file exists [file join $folder histograms kit_comparison_tt_025C_1v80_device.png]]
+} -result {3 1 1 1}
 
 cleanupTests

@@ -172,6 +172,251 @@ foreach {name text} {
     } -returnCodes error -match glob -result "/build/decks/*: * (\"$text\")"
 }
 
+# Mechanism split of an inverter at A=1: the nfet X0 is on, the pfet X1 is off
+set fets {
+    {name X0 model sky130_fd_pr__nfet_01v8 type nfet drain VGND gate A source Y bulk VNB w 0.65
+     prefix @m.xcell.x0.msky130_fd_pr__nfet_01v8}
+    {name X1 model sky130_fd_pr__pfet_01v8_hvt type pfet drain VPWR gate A source Y bulk VPB w 1.0
+     prefix @m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt}
+}
+set no_gate {cards 2 modelled {}}
+
+# Printed values of a device; name value pairs override the off or on defaults
+proc fet_values {prefix state args} {
+    set values [dict create id 0.0 igidl 0.0 igisl 0.0 igs 0.0 igd 0.0 igb 0.0 ibd 0.0 ibs 0.0 isub 0.0 \
+                    vgs [expr {$state eq "on" ? 1.8 : -1.8}] vds [expr {$state eq "on" ? 0.0 : -1.8}] vth 0.8]
+    set values [dict merge $values $args]
+    set printed {}
+    dict for {name value} $values {
+        dict set printed "$prefix\[$name\]" $value
+    }
+    return $printed
+}
+
+# The off pfet carries 4e-15 A of channel, 1.5e-12 A of GISL and 6e-16 A of junction at Y
+proc inverter_printed {args} {
+    set options [dict merge {pfet {} nfet {}} $args]
+    dict merge [fet_values @m.xcell.x0.msky130_fd_pr__nfet_01v8 on {*}[dict get $options nfet]] \
+        [fet_values @m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt off id 4e-15 igisl 1.5e-12 ibs -6e-16 \
+             {*}[dict get $options pfet]]
+}
+
+proc inverter_currents {{vpwr 4e-15} {vpb 1.5006e-12} {vnb 0.0}} {
+    dict create VPWR $vpwr VPB $vpb VGND [expr {-($vpwr + $vpb + $vnb)}] VNB $vnb
+}
+
+test split-parts {the off pfet's channel, GISL and junction make the parts, and the on nfet adds nothing} -body {
+    set split [roleak::measure::mechanism $fets [inverter_printed] [inverter_currents] $supplies $no_gate]
+    list [dict get $split status] [lmap part {channel gidl junction impact} {format %.4g [dict get $split parts $part]}] \
+        [dict get $split off] [dict get $split dominant mechanism] [dict get $split dominant type] \
+        [dict get $split top VPB device] [dict get $split top VPWR device]
+} -result {ok {4e-15 1.5e-12 6e-16 0} X1 gidl sky130_fd_pr__pfet_01v8_hvt X1 X1}
+
+# Body rails: VPB's own 1.5006e-12 A against the pfet's body current
+foreach {name factor expect} {over 1.0011 void under 1.0009 ok below 0.9989 void above 0.9991 ok} {
+    test split-body-$name "a VPB current of $factor times the pfet's body current gives a $expect split" -body {
+        set split [roleak::measure::mechanism $fets [inverter_printed] \
+                       [inverter_currents 4e-15 [expr {$factor * 1.5006e-12}]] $supplies $no_gate]
+        list [dict get $split status] [string match "*body currents of the devices on VPB*" [dict get $split reason]]
+    } -result [list $expect [expr {$expect eq "void"}]]
+}
+
+test split-body-vnb {a VNB current just past 1e-3 of the larger body rail's from its nfet gives a void split} -body {
+    set split [roleak::measure::mechanism $fets [inverter_printed nfet {ibs -1e-15}] \
+                   [inverter_currents 4e-15 1.5006e-12 [expr {-1e-15 - 1.0011e-3 * 1.5006e-12}]] $supplies $no_gate]
+    list [dict get $split status] [string match "*devices on VNB sum to -1e-15 A*" [dict get $split reason]]
+} -result {void 1}
+
+test split-body-vnb-inside {a VNB current just inside 1e-3 of the larger body rail's passes} -body {
+    set split [roleak::measure::mechanism $fets [inverter_printed nfet {ibs -1e-15}] \
+                   [inverter_currents 4e-15 1.5006e-12 [expr {-1e-15 - 0.999e-3 * 1.5006e-12}]] $supplies $no_gate]
+    dict get $split status
+} -result ok
+
+# Attributed currents against the 1.5046e-12 A delivered, with VPWR moved to open a gap
+foreach {name gap expect} {over 1.0011e-2 void under 0.999e-2 ok low -1.0011e-2 void high -0.999e-2 ok} {
+    test split-sum-$name "attributed currents $gap of the delivered current apart give a $expect split" -body {
+        set delivered [expr {1.5046e-12 / (1.0 - $gap)}]
+        set split [roleak::measure::mechanism $fets [inverter_printed] \
+                       [inverter_currents [expr {$delivered - 1.5006e-12}]] $supplies $no_gate]
+        list [dict get $split status] [string match "*attributed currents sum to*" [dict get $split reason]]
+    } -result [list $expect [expr {$expect eq "void"}]]
+}
+
+test split-missing-device {a device whose values were not printed fails and names it} -body {
+    roleak::measure::mechanism $fets [dict remove [inverter_printed] {@m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt[igisl]}] \
+        [inverter_currents] $supplies $no_gate
+} -returnCodes error -result {device X1 has no printed igisl (@m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt[igisl])}
+
+test split-gate-printed {a printed gate current where no card models it gives a void split} -body {
+    dict get [roleak::measure::mechanism $fets [inverter_printed pfet {igb 1e-18}] [inverter_currents] \
+                  $supplies $no_gate] reason
+} -result {device X1 prints 1e-18 A of gate current although no model card sets igcmod or igbmod}
+
+test split-gate-modelled {models that give gate current make the split void and are named} -body {
+    dict get [roleak::measure::mechanism $fets [inverter_printed] [inverter_currents] $supplies \
+                  {cards 2 modelled {nshort_model.0}}] reason
+} -result {the model cards nshort_model.0 give gate current, which the split does not attribute}
+
+test split-other {an element that is no transistor gives a void split that names it} -body {
+    set devices [linsert $fets end {name R0 model sky130_fd_pr__res_generic_po type other drain VPWR gate ""
+                                    source HI bulk "" w 0.48 prefix ""}]
+    dict get [roleak::measure::mechanism $devices [inverter_printed] [inverter_currents] $supplies $no_gate] reason
+} -result {element R0 (sky130_fd_pr__res_generic_po) is not a transistor, and the split does not read it}
+
+test split-body-net {a body on a net that is no supply gives a void split} -body {
+    set devices [lreplace $fets 1 1 [dict replace [lindex $fets 1] bulk nwell]]
+    dict get [roleak::measure::mechanism $devices [inverter_printed] [inverter_currents] $supplies $no_gate] reason
+} -result {device X1 has its body on nwell, which is not a supply}
+
+# On or off: max(vgs, vgs - vds) against vth
+foreach {name vgs vds expect} {above 0.8001 0.0 X1 at 0.8 0.0 {X0 X1} reverse -1.0 -1.8001 X1 reverse-off -1.0 -1.7999 {X0 X1}} {
+    test split-threshold-$name "a gate drive of max($vgs, $vgs - $vds) against vth 0.8 leaves off: $expect" -body {
+        set printed [inverter_printed nfet [list vgs $vgs vds $vds]]
+        dict get [roleak::measure::mechanism $fets $printed [inverter_currents] $supplies $no_gate] off
+    } -result $expect
+}
+
+# A NAND2 with both inputs low: two off nfets in series under the output, which the on pfets hold high
+set nand {
+    {name XA model sky130_fd_pr__nfet_01v8 type nfet drain Y gate A source mid bulk VNB w 0.65
+     prefix @m.xcell.xa.msky130_fd_pr__nfet_01v8}
+    {name XB model sky130_fd_pr__nfet_01v8 type nfet drain mid gate B source VGND bulk VNB w 0.65
+     prefix @m.xcell.xb.msky130_fd_pr__nfet_01v8}
+    {name XC model sky130_fd_pr__pfet_01v8_hvt type pfet drain Y gate A source VPWR bulk VPB w 1.0
+     prefix @m.xcell.xc.msky130_fd_pr__pfet_01v8_hvt}
+    {name XD model sky130_fd_pr__pfet_01v8_hvt type pfet drain Y gate B source VPWR bulk VPB w 1.0
+     prefix @m.xcell.xd.msky130_fd_pr__pfet_01v8_hvt}
+}
+
+proc nand_printed {{first XA} {second XB}} {
+    dict merge \
+        [fet_values @m.xcell.[string tolower $first].msky130_fd_pr__nfet_01v8 off vgs -0.1 vds 1.7 id 3e-14 \
+             igidl 2e-13 ibd -5e-15] \
+        [fet_values @m.xcell.[string tolower $second].msky130_fd_pr__nfet_01v8 off vgs 0.0 vds 0.1 id 3e-14] \
+        [fet_values @m.xcell.xc.msky130_fd_pr__pfet_01v8_hvt on vgs 1.8 vds 0.0] \
+        [fet_values @m.xcell.xd.msky130_fd_pr__pfet_01v8_hvt on vgs 1.8 vds 0.0]
+}
+
+test split-stack {a stack of off devices counts its current once, where it leaves the high side} -body {
+    set split [roleak::measure::mechanism $nand [nand_printed] \
+                   [dict create VPWR 2.35e-13 VPB 0.0 VGND -3e-14 VNB -2.05e-13] $supplies $no_gate]
+    list [dict get $split status] [format %.4g [dict get $split parts channel]] \
+        [format %.4g [dict get $split attributed]] [dict get $split top VPWR device] [dict get $split dominant mechanism]
+} -result {ok 3e-14 2.35e-13 XA gidl}
+
+# The device of greatest current at a supply, given in both orders
+foreach order {{X0 X1} {X1 X0}} {
+    test split-top-[join $order -] "of two pfets at VPB the one of greater current is named, listed as $order" -body {
+        set pfets {}
+        foreach name $order {
+            lappend pfets [dict create name $name model sky130_fd_pr__pfet_01v8_hvt type pfet drain VPWR gate A \
+                               source Y bulk VPB w [expr {$name eq "X1" ? 1.0 : 0.42}] \
+                               prefix @m.xcell.[string tolower $name].msky130_fd_pr__pfet_01v8_hvt]
+        }
+        set printed [dict merge \
+            [fet_values @m.xcell.x0.msky130_fd_pr__pfet_01v8_hvt off igisl 2e-13] \
+            [fet_values @m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt off igisl 5e-13]]
+        set split [roleak::measure::mechanism $pfets $printed [dict create VPWR 0.0 VPB 7e-13 VGND -7e-13 VNB 0.0] \
+                       $supplies $no_gate]
+        list [dict get $split top VPB device] [dict get $split top VPB w]
+    } -result {X1 1.0}
+}
+
+foreach values {{channel 1.0 gidl 2.0} {gidl 2.0 channel 1.0}} {
+    test greatest-[lindex $values 0] "the greatest of two unequal values is picked, given as $values" -body {
+        roleak::measure::Greatest $values
+    } -result gidl
+}
+
+test greatest-tie {of two equal values the first is picked} -body {
+    roleak::measure::Greatest {junction 1.0 channel 1.0}
+} -result junction
+
+# Printed device lines in a session's output
+proc mechanism_session {} {
+    set session [inverter_session]
+    set names {ground {} power {}}
+    foreach value $::roleak::deck::device_values {
+        dict lappend names ground "@m.xcell.x0.msky130_fd_pr__nfet_01v8\[$value\]"
+        dict lappend names power "@m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt\[$value\]"
+    }
+    dict set session device_names $names
+    dict set session devices $::fets
+    dict set session gate $::no_gate
+    return $session
+}
+
+proc mechanism_output {{drop ""}} {
+    set lines {}
+    foreach line [split [inverter_output] \n] {
+        lappend lines $line
+        if {[regexp {^v\(y\) = } $line]} {
+            set frame [expr {[string match *ground* $marker] ? "ground" : "power"}]
+            set prefix [expr {$frame eq "ground" ? "@m.xcell.x0.msky130_fd_pr__nfet_01v8"
+                                                  : "@m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt"}]
+            foreach value $::roleak::deck::device_values {
+                if {"$marker $value" ne $drop} {
+                    lappend lines "$prefix\[$value\] = 0.0"
+                }
+            }
+        }
+        if {[string match roleak-* $line]} {
+            set marker $line
+        }
+    }
+    return [join $lines \n]
+}
+
+test parse-devices {each frame's device lines are read into the state's values} -body {
+    set session [mechanism_session]
+    set parsed [roleak::measure::parse_leakage $session [mechanism_output]]
+    list [dict exists $parsed 1 {@m.xcell.x0.msky130_fd_pr__nfet_01v8[igidl]}] \
+        [dict exists $parsed 1 {@m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt[igisl]}]
+} -result {1 1}
+
+test parse-device-missing {a device line missing from the output fails and names the line it wanted} -body {
+    set session [mechanism_session]
+    dict set session check [list roleak::measure::parse_leakage $session]
+    roleak::runner::check $session [mechanism_output "roleak-power 1 igisl"]
+} -returnCodes error -match glob -result {/build/decks/tt_025C_1v80/inv/leakage.sp: output line *: roleak-power 1 wants @m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt\[igisl\], got *}
+
+# Hand check on inv_1 at tt_025C_1v80, state A, from the session of the report's run
+# (tests/cases/inv_1_mechanism holds its deck and ngspice output). The power frame prints, for the off pfet X1:
+#   id 4.570836333536e-15, igisl 1.499078281239e-12, ibs -6.63512444593e-16, isub 2.636630903876e-20,
+#   ibd 3.6e-25 and igidl 0; with vgs = vds = -1.8, max(vgs, vgs - vds) = 0 < vth 0.835, so X1 is off.
+# X1's drain and body sit on VPWR and VPB, both high, so only its Y end crosses:
+#   channel  4.570836333536e-15 A  (0.304% of the sum)
+#   GISL     1.499078281239e-12 A  (99.652%)
+#   junction 6.63512444593e-16 A   (0.044%)
+#   impact   2.636630903876e-20 A  (0.000%)
+#   sum      1.504312656383e-12 A
+# The on nfet X0 joins Y to VGND, and its body is VNB, so it crosses nothing.
+# The supplies deliver 4.57083633385e-15 + 1.49974182005e-12 = 1.50431265638385e-12 A, so the
+# power is 1.8 x 1.50431265638385e-12 = 2.7078 pW.
+test hand-inv-1 {inv_1 at A: the split of the report's session against the parts worked by hand} -body {
+    set folder [file join $cases inv_1_mechanism]
+    set session [dict create deck [file join $folder deck.sp] cell sky130_fd_sc_hd__inv_1 corner tt_025C_1v80 \
+        gmin 1e-18 supplies $supplies shift -1.8 inputs A outputs Y \
+        names {v(a) i(vvpwr) i(vvpb) i(vvgnd) i(vvnb) v(y)} \
+        states [list [dict replace [inverter_state 0] class Y=1] [dict replace [inverter_state 1] class Y=0]] \
+        devices $fets gate $no_gate]
+    dict set session device_names [roleak::deck::device_names $fets]
+    set record [roleak::measure::leakage_record $session \
+        [dict create key k folder $folder seconds 0 output [roleak::read_file [file join $folder output.txt]]]]
+    set state [lindex [dict get $record states] 1]
+    set split [dict get $state mechanism]
+    set hand {channel 4.570836333536e-15 gidl 1.499078281239e-12 junction 6.63512444593e-16 impact 2.636630903876e-20}
+    set worst 0.0
+    dict for {part value} $hand {
+        set worst [expr {max($worst, abs([dict get $split parts $part] - $value) / $value)}]
+    }
+    list [expr {$worst < 1e-12}] [format %.4f [expr {[dict get $state power] * 1e12}]] \
+        [lmap part {channel gidl junction impact} {
+            roleak::report::percent [expr {[dict get $split parts $part] / [dict get $split attributed]}]
+        }] [dict get $split top VPB device] [dict get $split top VPWR device]
+} -result {1 2.7078 {0.30% 99.65% 0.04% 0.00%} X1 X1}
+
 # Capacitance records
 proc capacitance_session {} {
     dict create deck /build/decks/cap.sp cell buf corner tt_025C_1v80 swing 1.8 \
