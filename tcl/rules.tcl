@@ -713,11 +713,10 @@ proc roleak::rules::report {path corner shippedPath shipped shippedCells groups 
     foreach rule $rules {
         lappend lines "| `$rule` | [dict get $shippedCounts $rule] | [dict get $writtenCounts $rule] |"
     }
-    lappend lines "| all | [llength $shipped] | [llength $written] |" "" \
-        [expr {[dict get $shippedCounts related-pg-pin-missing] == $groups
-               ? "None of the $groups shipped leakage_power groups carries a related_pg_pin, so `related-pg-pin-missing` fires on every one of them."
-               : "[dict get $shippedCounts related-pg-pin-missing] of the $groups shipped leakage_power groups carry no related_pg_pin."}]\
-        A finding in a written file fails the stage."
+    set supplies [expr {[dict get $shippedCounts related-pg-pin-missing] == $groups
+        ? "None of the $groups shipped leakage_power groups carries a related_pg_pin, so `related-pg-pin-missing` fires on every one of them."
+        : "[dict get $shippedCounts related-pg-pin-missing] of the $groups shipped leakage_power groups carry no related_pg_pin."}]
+    lappend lines "| all | [llength $shipped] | [llength $written] |" "" "$supplies A finding in a written file fails the stage."
     foreach rule $rules {
         set first [lrange [lmap entry $shipped {expr {[dict get $entry rule] eq $rule ? [Line $entry] : [continue]}}] 0 2]
         lappend lines "" "## `$rule`" ""
