@@ -30,5 +30,8 @@ table_seed 11
 # Factor from an exact power of 1000 within which the units rule takes a value for a unit error
 units_factor 2
 
+# Factor between a shipped state's leakage and its measurement past which the rules report it
+measurement_factor 2
+
 # Largest share of a run's ngspice CPU seconds that further solves may take, in percent
 further_solves_pct 5

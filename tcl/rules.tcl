@@ -3,13 +3,19 @@
 namespace eval roleak::rules {
     variable rules {
         state-missing state-duplicated when-contradicts-function leakage-range
-        related-pg-pin-missing units three-state-capacitance-missing
+        related-pg-pin-missing units state-against-measurement three-state-capacitance-missing
     }
     variable columns {cell when rule measured shipped unit reason edit}
     variable header_units {time_unit voltage_unit current_unit pulling_resistance_unit leakage_power_unit capacitive_load_unit}
 
     # More inputs and internal bits than this make too many states to list
     variable most_bits 14
+
+    # Mechanisms of the split as a reason names them
+    variable mechanism_names {
+        channel "channel current of off devices" gidl "GIDL and GISL"
+        junction "junction current" impact "impact ionisation"
+    }
 }
 namespace eval roleak::cmd {}
 
@@ -343,11 +349,12 @@ proc roleak::rules::satisfiable {tree names} {
     return 0
 }
 
-# Measured power of the one input vector that the states share, or empty
+# Measured state of the one input vector that the states share, or empty
 #
 # A when may name outputs, so it is matched through the states that it holds
-# in and never evaluated on a measured vector alone.
-proc roleak::rules::Measured {leak states} {
+# in and never evaluated on a measured vector alone. Where a record lists the
+# vector more than once, the state of greatest power is taken.
+proc roleak::rules::MeasuredState {leak states} {
     if {$leak eq ""} {
         return ""
     }
@@ -355,12 +362,25 @@ proc roleak::rules::Measured {leak states} {
     if {[llength $vectors] != 1} {
         return ""
     }
+    set found ""
     foreach state [dict get $leak states] {
-        if {[Key [dict get $state vector]] eq [lindex $vectors 0]} {
-            return [dict get $state power]
+        if {[Key [dict get $state vector]] ne [lindex $vectors 0]} {
+            continue
+        }
+        if {$found eq "" || [dict get $state power] > [dict get $found power]} {
+            set found $state
         }
     }
-    return ""
+    return $found
+}
+
+# Measured power of the one input vector that the states share, or empty
+proc roleak::rules::Measured {leak states} {
+    set state [MeasuredState $leak $states]
+    if {$state eq ""} {
+        return ""
+    }
+    return [dict get $state power]
 }
 
 # A vector as text that does not depend on the order of its pins
@@ -378,6 +398,110 @@ proc roleak::rules::thousands {value measured factor} {
     return [expr {$power != 0 && abs($decades - 3.0 * $power) <= log10($factor)}]
 }
 
+# Factor past which a shipped state disagrees with its measurement
+proc roleak::rules::measurement_factor {} {
+    set factor [roleak::setting measurement_factor]
+    if {![string is double -strict $factor] || !($factor > 1.0 && $factor < Inf)} {
+        roleak::fail "config/cells.tcl: measurement_factor must be a number above 1, not \"$factor\""
+    }
+    return $factor
+}
+
+# A ratio with the fewest digits, from 3, that still show it past the factor
+proc roleak::rules::Ratio {ratio factor} {
+    for {set digits 3} {$digits < 12} {incr digits} {
+        set text [format %.${digits}g $ratio]
+        if {$text > $factor} {
+            break
+        }
+    }
+    return $text
+}
+
+# Reason of a shipped value against its measured state, or empty within the factor
+#
+# Value and the state's power are in W. The reason gives the ratio and what
+# carries the measured current: the dominant mechanism and device model, and
+# the device with the largest current over the supplies that the split lists.
+proc roleak::rules::against {value state factor source} {
+    variable mechanism_names
+    set power [dict get $state power]
+    set name [Get $state when [roleak::logic::when [dict get $state vector]]]
+    if {![string is double -strict $power] || !($power > 0.0)} {
+        roleak::fail "$source: state $name has power \"$power\", not a positive number"
+    }
+    if {$value <= 0.0} {
+        set text "the shipped value is not above zero, unlike the measured one"
+    } elseif {$value / $power > $factor} {
+        set text "the shipped value is [Ratio [expr {$value / $power}] $factor] times the measured one"
+    } elseif {$power / $value > $factor} {
+        set text "the shipped value is a factor of [Ratio [expr {$power / $value}] $factor] below the measured one"
+    } else {
+        return ""
+    }
+
+    # Read the split
+    set split [dict get $state mechanism]
+    if {[catch {dict size $split}] || ![dict exists $split status]} {
+        roleak::fail "$source: the mechanism split of state $name cannot be read"
+    }
+    switch -- [dict get $split status] {
+        void {
+            return "$text, whose split by mechanism is void because [Get $split reason {no reason is given}]"
+        }
+        ok {}
+        default {
+            roleak::fail "$source: the mechanism split of state $name has status \"[dict get $split status]\""
+        }
+    }
+    foreach key {mechanism type share type_share} {
+        if {![dict exists $split dominant $key]} {
+            roleak::fail "$source: the mechanism split of state $name has no dominant $key"
+        }
+    }
+    foreach key {share type_share} {
+        if {![string is double -strict [dict get $split dominant $key]]} {
+            roleak::fail "$source: the dominant $key of state $name is not a number"
+        }
+    }
+    set mechanism [dict get $split dominant mechanism]
+    if {![dict exists $mechanism_names $mechanism]} {
+        roleak::fail "$source: the mechanism split of state $name names an unknown mechanism \"$mechanism\""
+    }
+    set share [format %.3g [expr {100.0 * [dict get $split dominant share]}]]
+    set typeShare [format %.3g [expr {100.0 * [dict get $split dominant type_share]}]]
+    set model [dict get $split dominant type]
+    append text ", whose current is $share% [dict get $mechanism_names $mechanism],\
+        [expr {$typeShare == 100 ? "in $model" : "$typeShare% of it in $model"}]"
+
+    # Name the device with the largest current over the supplies
+    set best ""
+    set top [Get $split top {}]
+    if {[catch {dict size $top}]} {
+        roleak::fail "$source: the top devices of state $name cannot be read"
+    }
+    dict for {supply device} $top {
+        foreach key {device w current} {
+            if {![dict exists $device $key]} {
+                roleak::fail "$source: the top device at $supply of state $name has no $key"
+            }
+        }
+        foreach key {w current} {
+            if {![string is double -strict [dict get $device $key]]} {
+                roleak::fail "$source: the top device at $supply of state $name has a $key that is not a number"
+            }
+        }
+        if {$best eq "" || [dict get $device current] > [dict get $best current]} {
+            set best [dict merge $device [dict create supply $supply]]
+        }
+    }
+    if {$best ne ""} {
+        append text ", the largest share through [dict get $best device]\
+            (W [format %g [dict get $best w]] um) at [dict get $best supply]"
+    }
+    return $text
+}
+
 # Findings of one cell group
 #
 # Scales are those of the file's header. Leak and cap are the cell's
@@ -388,6 +512,7 @@ proc roleak::rules::cell {group scales leak cap} {
     set leakageScale [dict get $scales leakage]
     set leakageUnit [dict get $scales leakage_unit]
     set factor [roleak::setting units_factor]
+    set measurementFactor [measurement_factor]
     set found {}
 
     # Sort the pins
@@ -546,15 +671,33 @@ proc roleak::rules::cell {group scales leak cap} {
         }
     }
 
-    # Hold each value to its measurement in the header's unit
+    # Hold each value to its measurement
+    #
+    # A value that the units rule takes for a unit error is not reported again
+    # against the measurement, since the edit is the same.
     if {$leak ne ""} {
+        set source [Get $leak path "the leakage record of $cell"]
         foreach entry $usable {
-            set measured [Measured $leak [dict get $entry matched]]
-            if {$measured ne "" && [thousands [expr {[dict get $entry value] * $leakageScale}] $measured $factor]} {
-                lappend found [finding $cell [dict get $entry when] units [Shown $measured $leakageScale] \
-                    [Shown [dict get $entry value] 1.0] $leakageUnit \
-                    "the value lies a power of 1000 from its measurement in the header's unit" \
-                    "set value : [Shown $measured $leakageScale];"]
+            set state [MeasuredState $leak [dict get $entry matched]]
+            if {$state eq ""} {
+                continue
+            }
+            if {![dict exists $state mechanism]} {
+                roleak::fail "$source: state [Get $state when [roleak::logic::when [dict get $state vector]]] has no mechanism split,\
+                    so the record predates it and the cell must be measured again"
+            }
+            set measured [dict get $state power]
+            set value [expr {[dict get $entry value] * $leakageScale}]
+            set shown [list [Shown $measured $leakageScale] [Shown [dict get $entry value] 1.0] $leakageUnit]
+            set edit "set value : [Shown $measured $leakageScale];"
+            if {[thousands $value $measured $factor]} {
+                lappend found [finding $cell [dict get $entry when] units {*}$shown \
+                    "the value lies a power of 1000 from its measurement in the header's unit" $edit]
+                continue
+            }
+            set reason [against $value $state $measurementFactor $source]
+            if {$reason ne ""} {
+                lappend found [finding $cell [dict get $entry when] state-against-measurement {*}$shown $reason $edit]
             }
         }
     }
@@ -616,7 +759,7 @@ proc roleak::rules::records {corner cell} {
         if {[dict get $record cell] ne $cell || [dict get $record corner] ne $corner} {
             roleak::fail "$path: holds [dict get $record cell] at [dict get $record corner], not $cell at $corner"
         }
-        lappend found $record
+        lappend found [dict set record path $path]
     }
     return $found
 }
@@ -716,7 +859,10 @@ proc roleak::rules::report {path corner shippedPath shipped shippedCells groups 
     set supplies [expr {[dict get $shippedCounts related-pg-pin-missing] == $groups
         ? "None of the $groups shipped leakage_power groups carries a related_pg_pin, so `related-pg-pin-missing` fires on every one of them."
         : "[dict get $shippedCounts related-pg-pin-missing] of the $groups shipped leakage_power groups carry no related_pg_pin."}]
-    lappend lines "| all | [llength $shipped] | [llength $written] |" "" "$supplies A finding in a written file fails the stage."
+    lappend lines "| all | [llength $shipped] | [llength $written] |" "" \
+        "$supplies The factor of [measurement_factor] in `state-against-measurement` is the project's setting\
+        `measurement_factor` in `config/cells.tcl`, not a limit of the specification. A finding in a written\
+        file fails the stage."
     foreach rule $rules {
         set first [lrange [lmap entry $shipped {expr {[dict get $entry rule] eq $rule ? [Line $entry] : [continue]}}] 0 2]
         lappend lines "" "## `$rule`" ""

@@ -34,6 +34,34 @@ proc rules_of {found} {
     return [lmap entry $found {list [dict get $entry rule] [dict get $entry when]}]
 }
 
+# Mechanism splits as the leakage stage writes them, one mostly GIDL at VPB and one mostly channel at VPWR
+set gidl {status ok reason {} dominant {mechanism gidl type sky130_fd_pr__pfet_01v8_hvt share 0.99652 type_share 1.0}
+    top {VPWR {device X1 model sky130_fd_pr__pfet_01v8_hvt w 1.0 current 4.57e-15} VPB {device X1 model sky130_fd_pr__pfet_01v8_hvt w 1.0 current 1.4997e-12}}}
+set channel {status ok reason {} dominant {mechanism channel type sky130_fd_pr__nfet_01v8 share 0.6 type_share 0.639}
+    top {VPWR {device X3 model sky130_fd_pr__nfet_01v8 w 0.65 current 2.0e-11}}}
+
+# A measured state with its mechanism split
+proc measured {vector power {split ""}} {
+    if {$split eq ""} {
+        set split $::gidl
+    }
+    return [dict create vector $vector power $power mechanism $split]
+}
+
+# Run a script with one setting replaced, or removed where the value is "-"
+proc with_setting {key value script} {
+    roleak::setting kit
+    set savedSettings $roleak::cache(settings)
+    if {$value eq "-"} {
+        dict unset roleak::cache(settings) $key
+    } else {
+        dict set roleak::cache(settings) $key $value
+    }
+    set code [catch {uplevel 1 $script} result options]
+    set roleak::cache(settings) $savedSettings
+    return -options $options $result
+}
+
 test clean {a cell with one when per state, a supply each and its total inside passes} -body {
     roleak::rules::cell [nand2 $full] $scales "" ""
 } -result {}
@@ -111,8 +139,8 @@ test units-thousand {a value within a factor of 2 of 1000 times its measurement 
         [roleak::rules::thousands 1.9e-12 1e-12 2] [roleak::rules::thousands 1e-6 1e-12 2]
 } -result {1 0 1 0 0 1}
 
-test units-value {a state written 1000 times its measurement in the header's unit fires with the measured value} -body {
-    set leak [dict create states [list [dict create vector {A 1 B 1} power 3.0e-12] [dict create vector {A 0 B 0} power 1.0e-12]]]
+test units-value {a state written 1000 times its measurement in the header's unit fires as units alone, with the measured value} -body {
+    set leak [dict create states [list [measured {A 1 B 1} 3.0e-12] [measured {A 0 B 0} 1.0e-12]]]
     set found [roleak::rules::cell [nand2 {!A&!B 0.001 !A&B 2.0 A&!B 2.5 A&B 3.0}] $scales $leak ""]
     list [rules_of $found] [dict get [lindex $found 0] measured] [dict get [lindex $found 0] edit]
 } -result {{{units A&B}} 0.003 {set value : 0.003;}}
@@ -198,10 +226,105 @@ test clear-and-preset {clear and preset together take clear_preset_var1 and var2
 } -result {{{IQ 0 IQ_N 0}} {{IQ 0 IQ_N 1}} {{IQ 1 IQ_N 0}} 2}
 
 test measured-output-when {a measured state whose when names an output takes its measurement through the function} -body {
-    set leak [dict create states [list [dict create vector {B 1 A 1} power 3.0e-12]]]
+    set leak [dict create states [list [measured {B 1 A 1} 3.0e-12]]]
     set found [roleak::rules::cell [nand2 {!A&!B&Y 1.0 !A&B&Y 2.0 A&!B&Y 2.5 A&B&!Y 3.0}] $scales $leak ""]
     list [rules_of $found] [dict get [lindex $found 0] measured]
 } -result {{{units A&B&!Y}} 0.003}
+
+test against-above {a value just past the factor above its measurement fires with the mechanism, and one just inside does not} -body {
+    set leak [dict create states [list [measured {A 1 B 1} 1.0e-9]]]
+    set found [roleak::rules::cell [nand2 {!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B 2.0001}] $scales $leak ""]
+    set entry [lindex $found 0]
+    list [rules_of $found] [dict get $entry measured] [dict get $entry shipped] [dict get $entry reason] [dict get $entry edit] \
+        [roleak::rules::cell [nand2 {!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B 1.9999}] $scales $leak ""]
+} -result {{{state-against-measurement A&B}} 1 2.0001 {the shipped value is 2.0001 times the measured one, whose current is 99.7% GIDL and GISL, in sky130_fd_pr__pfet_01v8_hvt, the largest share through X1 (W 1 um) at VPB} {set value : 1;} {}}
+
+test against-below {a value just past the factor below its measurement fires, and one just inside does not} -body {
+    set leak [dict create states [list [measured {A 1 B 1} 1.0e-9 $channel]]]
+    set below [expr {1 / 2.0001}]
+    set inside [expr {1 / 1.9999}]
+    list [dict get [lindex [roleak::rules::cell [nand2 "!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B $below"] $scales $leak ""] 0] reason] \
+        [roleak::rules::cell [nand2 "!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B $inside"] $scales $leak ""]
+} -result {{the shipped value is a factor of 2.0001 below the measured one, whose current is 60% channel current of off devices, 63.9% of it in sky130_fd_pr__nfet_01v8, the largest share through X3 (W 0.65 um) at VPWR} {}}
+
+# Worked by hand: 10.5 pW shipped against 2.725 pW measured is 3.853 times
+test against-hand {the ratio of inv_1's state A, 10.5 pW shipped against 2.725 pW measured, is 3.85} -body {
+    set leak [dict create states [list [measured {A 1 B 1} 2.725e-12]]]
+    set found [roleak::rules::cell [nand2 {!A&!B 0.009 !A&B 0.01 A&!B 0.011 A&B 0.0105} 0.01] $scales $leak ""]
+    list [dict get [lindex $found 0] measured] [lindex [split [dict get [lindex $found 0] reason] ,] 0]
+} -result {0.002725 {the shipped value is 3.85 times the measured one}}
+
+test against-zero {a shipped value of zero fires against any measurement} -body {
+    set leak [dict create states [list [measured {A 1 B 1} 1.0e-9]]]
+    set found [roleak::rules::cell [nand2 {!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B 0} 1.0] $scales $leak ""]
+    list [rules_of $found] [lindex [split [dict get [lindex $found 0] reason] ,] 0]
+} -result {{{state-against-measurement A&B}} {the shipped value is not above zero}}
+
+test against-top-device {the device with the largest current over the supplies is named, in either order of the supplies} -body {
+    set names {}
+    foreach top {
+        {VPWR {device X4 w 0.42 current 3.0e-12} VPB {device X7 w 1.0 current 2.0e-12}}
+        {VPB {device X7 w 1.0 current 2.0e-12} VPWR {device X4 w 0.42 current 3.0e-12}}
+        {VPWR {device X4 w 0.42 current 2.0e-12} VPB {device X7 w 1.0 current 3.0e-12}}
+        {VPB {device X7 w 1.0 current 3.0e-12} VPWR {device X4 w 0.42 current 2.0e-12}}
+    } {
+        set split [dict replace $gidl top $top]
+        set leak [dict create states [list [measured {A 1 B 1} 1.0e-9 $split]]]
+        set reason [dict get [lindex [roleak::rules::cell [nand2 {!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B 3.0}] $scales $leak ""] 0] reason]
+        lappend names [lindex [split $reason ,] end]
+    }
+    set names
+} -result {{ the largest share through X4 (W 0.42 um) at VPWR} { the largest share through X4 (W 0.42 um) at VPWR} { the largest share through X7 (W 1 um) at VPB} { the largest share through X7 (W 1 um) at VPB}}
+
+test against-greatest-state {a when whose vector was measured twice takes the state of greatest power, in either order} -body {
+    set small [dict create vector {CLK 1 D 1} power 0.5e-9 mechanism $gidl]
+    set large [dict create vector {CLK 1 D 1} power 0.8e-9 mechanism $channel]
+    set answers {}
+    foreach states [list [list $small $large] [list $large $small]] {
+        set found [roleak::rules::cell [flop $flopWhens] $scales [dict create states $states] ""]
+        lappend answers [lmap entry $found {list [dict get $entry when] [dict get $entry measured] [lindex [split [dict get $entry reason] ,] 1]}]
+    }
+    set answers
+} -result {{{CLK&D&!Q 0.8 { whose current is 60% channel current of off devices}} {CLK&D&Q 0.8 { whose current is 60% channel current of off devices}}} {{CLK&D&!Q 0.8 { whose current is 60% channel current of off devices}} {CLK&D&Q 0.8 { whose current is 60% channel current of off devices}}}}
+
+test against-void {a void split is named with its reason} -body {
+    set split {status void reason {the attributed currents sum to 1e-12 A against 2e-12 A delivered, more than 0.01 of it apart}}
+    set leak [dict create states [list [measured {A 1 B 1} 1.0e-9 $split]]]
+    dict get [lindex [roleak::rules::cell [nand2 {!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B 3.0}] $scales $leak ""] 0] reason
+} -result {the shipped value is 3 times the measured one, whose split by mechanism is void because the attributed currents sum to 1e-12 A against 2e-12 A delivered, more than 0.01 of it apart}
+
+test against-no-split {a measured state without a mechanism split fails and names its record, even within the factor} -body {
+    set leak [dict create path build/meas/tt_025C_1v80/nand2.leak states [list [dict create vector {A 1 B 1} power 3.0e-12]]]
+    roleak::rules::cell [nand2 {!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B 0.003}] $scales $leak ""
+} -returnCodes error -result {build/meas/tt_025C_1v80/nand2.leak: state A&B has no mechanism split, so the record predates it and the cell must be measured again}
+
+test against-garbled-split {a split with an unknown status or a share that is not a number fails} -body {
+    set answers {}
+    foreach split [list [dict replace $gidl status maybe] [dict replace $gidl dominant {mechanism gidl type x share high type_share 1.0}]] {
+        set leak [dict create path nand2.leak states [list [measured {A 1 B 1} 1.0e-9 $split]]]
+        catch {roleak::rules::cell [nand2 {!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B 3.0}] $scales $leak ""} message
+        lappend answers $message
+    }
+    set answers
+} -result {{nand2.leak: the mechanism split of state A&B has status "maybe"} {nand2.leak: the dominant share of state A&B is not a number}}
+
+test against-bad-power {a measured power that is not above zero fails} -body {
+    set leak [dict create path nand2.leak states [list [measured {A 1 B 1} 0.0]]]
+    roleak::rules::cell [nand2 $full] $scales $leak ""
+} -returnCodes error -result {nand2.leak: state A&B has power "0.0", not a positive number}
+
+test factor-setting {measurement_factor must be a number above 1, and a missing one fails by name} -body {
+    set answers {}
+    foreach value {two 1 0.5 Inf 1.0001 -} {
+        set code [catch {with_setting measurement_factor $value {roleak::rules::measurement_factor}} message]
+        lappend answers $code $message
+    }
+    set answers
+} -result {1 {config/cells.tcl: measurement_factor must be a number above 1, not "two"} 1 {config/cells.tcl: measurement_factor must be a number above 1, not "1"} 1 {config/cells.tcl: measurement_factor must be a number above 1, not "0.5"} 1 {config/cells.tcl: measurement_factor must be a number above 1, not "Inf"} 0 1.0001 1 {config/cells.tcl has no setting measurement_factor}}
+
+test factor-garbled-cell {a garbled measurement_factor fails the rules on a cell} -body {
+    with_setting measurement_factor 2x {roleak::rules::cell [nand2 $full] $scales "" ""}
+} -returnCodes error -result {config/cells.tcl: measurement_factor must be a number above 1, not "2x"}
 
 test no-input-duplicated {a cell without inputs whose two whens both hold is named} -body {
     set cell [group {cell ("conb") {
@@ -244,6 +367,18 @@ test garbled-when {a when that cannot be read fails and names its line} -body {
 test garbled-value {a leakage value that is not a number fails} -body {
     roleak::rules::cell [nand2 {!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B three}] $scales "" ""
 } -returnCodes error -match glob -result {*value of leakage_power is not a number: three}
+
+test report-factor {the report gives the factor as a project setting, and its paragraph stays on one line} -setup {
+    set folder [scratch rules_report]
+} -body {
+    set path [file join $folder rules.md]
+    set entry [dict create file small.lib cell inv when A rule state-against-measurement measured 1 shipped 3 unit 1nW \
+                   reason "the shipped value is 3 times the measured one" edit "set value : 1;"]
+    roleak::rules::report $path tt_025C_1v80 small.lib [list $entry] 1 1 inv {} small.lib
+    set lines [split [roleak::read_file $path] \n]
+    list [lsearch -inline -glob $lines {*| `state-against-measurement` |*}] \
+        [lsearch -inline -glob $lines {*The factor of 2 in `state-against-measurement` is the project's setting*A finding in a written file fails the stage.}]
+} -result {{| `state-against-measurement` | 1 | 0 |} {0 of the 1 shipped leakage_power groups carry no related_pg_pin. The factor of 2 in `state-against-measurement` is the project's setting `measurement_factor` in `config/cells.tcl`, not a limit of the specification. A finding in a written file fails the stage.}}
 
 # A small library file whose header and cells the file reader takes
 proc library {folder body} {
