@@ -106,6 +106,7 @@ file.
 | `leakage-range` | `cell_leakage_power` lies below the least or above the greatest state |
 | `related-pg-pin-missing` | a `leakage_power` group has no `related_pg_pin` |
 | `units` | a header unit differs from the shipped header, or a value lies within a factor of `units_factor` (2, in `config/cells.tcl`) of a power of 1000 other than 1 from its measurement |
+| `state-against-measurement` | a state's value is more than a factor of `measurement_factor` (2, in `config/cells.tcl`) above or below its measurement |
 | `three-state-capacitance-missing` | a pin with `three_state` has no capacitance |
 
 A state is an input vector and, for a cell with an `ff`, `latch` or `statetable` group, a value
@@ -114,6 +115,16 @@ preset fixes the bit, and a statetable row that matches the inputs whatever the 
 the node. A `when` may name an output, and holds only where the output takes that value. The rule
 engine gives a state's `when` with the outputs that show its stored bits (`CLK&D&!Q`). A finding
 in a written file fails the stage, and so `make`.
+
+The factor of `state-against-measurement` is a project setting, not a limit of the specification.
+Its reason gives the ratio and what carries the measured current, from the state's split by
+mechanism: the dominant mechanism and its share, the device model that carries most of the current
+and the one device with the largest current over VPWR and VPB, with its width. Where the split is
+void, the reason says why. A value that the `units` rule takes for a unit error is reported by
+that rule alone, since the edit is the same. Where a record lists a vector more than once, the
+state of greatest power is taken. A measured state whose record has no split by mechanism stops the
+stage and names the record, because such a record predates the split and you must run the leakage
+stage again.
 
 ## Solver settings and cost
 
