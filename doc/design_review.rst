@@ -822,3 +822,71 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - low
      - Not mended yet.
      - none yet
+   * - 104
+     - The attribution sum is a current balance at the cut, so it holds for any on and off call.
+       With every printed vth raised to 10, all 14 states of inv_1, nand2_1 and ebufn_8 stayed
+       within 2e-7 and inv_1's top device at VPWR became the on pfet.
+     - high
+     - A device whose gate sits within the rail share of a rail is on or off by that rail, from net
+       voltages worked out from the supplies, the inputs and the printed vgs and vds. A device that
+       conducts with its gate at its off rail, or a net that two devices put more than 1 mV apart,
+       makes the split void. The sum stays as a check of the readings.
+     - ``split-gate-rail``, ``split-net-volts`` and ``split-threshold-*`` in ``tests/measure.test``
+   * - 105
+     - In nand2_1 at A&!B the nfet whose gate is high, pulled towards cut-off by its own source, sat
+       at the cut and was named, while widening the nfet with its gate low raised the state 3.3
+       times.
+     - medium
+     - The gate's rail decides, so the upper nfet joins its nets and the lower one is named.
+     - ``split-stack-gate-forward`` and ``split-stack-gate-reverse`` in ``tests/measure.test``
+   * - 106
+     - Parallel fingers were named one by one. ebufn_8 at !A&!TE_B named one of eight output pfets
+       (12% of the state) by the fourth digit.
+     - medium
+     - Devices of one model, gate, body and pair of diffusions are taken together, with their count
+       and total W.
+     - ``split-top-*`` in ``tests/measure.test``, ``against-fingers`` in ``tests/rules.test``
+   * - 107
+     - The rule's line joined the dominant mechanism to a device of another model, and gave the
+       model's share as a share of the mechanism. The report's column held a device type under the
+       name Device.
+     - medium
+     - The line gives the model's share of the state, and the named device with its own model, share
+       and main mechanism. The column is Device type.
+     - ``against-line`` in ``tests/rules.test``
+   * - 108
+     - A body rail that is also a channel rail (the isowell level shifters, nfet bodies on VGND) was
+       held to body currents only, so every state would be void.
+     - low
+     - Each body rail is held to the sum of every device terminal current on it. Not run on those
+       cells, which the netlist stage refuses.
+     - ``split-body-on-ground`` in ``tests/measure.test``
+   * - 109
+     - The report gave the top device only at VPWR and VPB, so a KAPWR device was never shown.
+     - low
+     - The table has a column for each supply that feeds a top device in the cell. No test covers a
+       KAPWR record yet.
+     - none yet
+   * - 110
+     - The body limit tests moved the larger rail with VPB, about 10% either side of the limit, and
+       no test held a pfet around its threshold.
+     - low
+     - The larger rail is held fixed and VPB is placed 1.0011e-3 and 0.999e-3 of it away. Two pfet
+       cases sit at 1e-4 V either side of their threshold.
+     - ``split-body-*`` and ``split-threshold-pfet-*`` in ``tests/measure.test``
+   * - 111
+     - The hand check took a device list written in the test, so a misread netlist would pass, and
+       checked one state.
+     - low
+     - The list is read from the case's layout netlist, and state !A is checked as well.
+     - ``hand-inv-1`` in ``tests/measure.test``
+   * - 112
+     - The committed kit comparison and rules reports came from uncommitted work or an older commit.
+     - low
+     - Both are written again by the CI run that each report names in its first lines.
+     - ``reports/kit_comparison_tt_025C_1v80.md``, ``reports/rules_tt_025C_1v80.md``
+   * - 113
+     - The closing paragraph of the rules report was written one word a line.
+     - low
+     - The paragraph is joined into one line.
+     - ``report-factor`` in ``tests/rules.test``

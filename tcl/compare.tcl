@@ -153,14 +153,37 @@ proc roleak::compare::dominant {row} {
                 [string map {sky130_fd_pr__ ""} [dict get $split dominant type]]]
 }
 
-# Name the device that carries most of a supply's current (X1 pfet_01v8_hvt, W 1 um)
+# Name the device that carries most of a supply's current (X0 and 7 more fingers, pfet_01v8_hvt, W 8 um, 97% GIDL and GISL)
 proc roleak::compare::top_device {split supply} {
     if {![dict exists $split top $supply]} {
         return "none"
     }
     set top [dict get $split top $supply]
-    return [format "%s %s, W %.3g um" [dict get $top device] [string map {sky130_fd_pr__ ""} [dict get $top model]] \
-                [dict get $top w]]
+    set name [dict get $top device]
+    if {[dict get $top fingers] > 1} {
+        append name " and [expr {[dict get $top fingers] - 1}] more fingers"
+    }
+    return [format "%s, %s, W %.3g um, %s of the state, mostly %s" $name \
+                [string map {sky130_fd_pr__ ""} [dict get $top model]] [dict get $top w] \
+                [roleak::report::percent [dict get $top share]] [mechanism_name [dict get $top mechanism]]]
+}
+
+# Supplies that feed a top device in any state, VPWR and VPB first
+proc roleak::compare::top_supplies {results} {
+    set supplies {VPWR VPB}
+    foreach result $results {
+        foreach row [dict get $result states] {
+            set split [dict get $row mechanism]
+            if {[dict exists $split top]} {
+                foreach supply [dict keys [dict get $split top]] {
+                    if {$supply ni $supplies} {
+                        lappend supplies $supply
+                    }
+                }
+            }
+        }
+    }
+    return $supplies
 }
 
 # Count the states per dominant device type and mechanism, with each type's median absolute error
@@ -207,7 +230,7 @@ proc roleak::compare::write_csv {path corner made results {refused {}}} {
         lappend lines "# Refused, so not in the table: $cell ([lindex [split $reason \n] 0])"
     }
     lappend lines [csv::join {cell when class measured_w shipped_w error_pct kit_netlist_w kit_netlist_error_pct
-        split dominant_mechanism dominant_device channel_pct gidl_pct junction_pct impact_pct}]
+        split dominant_mechanism dominant_device_type channel_pct gidl_pct junction_pct impact_pct}]
     foreach result $results {
         foreach row [dict get $result states] kitRow [dict get $result kit_states] {
             set split [dict get $row mechanism]
@@ -263,7 +286,7 @@ proc roleak::compare::write_markdown {path corner made results {refused {}} {run
         lappend lines "" "## [dict get $result cell]" ""
         lappend lines "Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of the measured\
             figure, and the part of any other supply (KAPWR) is in the measured figure only."
-        lappend lines "" "| When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error | Mechanism | Device |"
+        lappend lines "" "| When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error | Mechanism | Device type |"
         lappend lines "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |"
         foreach row [dict get $result states] kitRow [dict get $result kit_states] {
             lassign [dominant $row] mechanism type
@@ -276,24 +299,25 @@ proc roleak::compare::write_markdown {path corner made results {refused {}} {run
                 | [roleak::report::scaled [dict get $kitRow measured] 1e-12]\
                 | [roleak::report::percent [dict get $kitRow error]] | $mechanism | $type |"
         }
-        lappend lines "" "Each part is a share of the current that the split attributes, and the last two columns\
-            name the device that carries most of each supply's current (none where the supply feeds\
-            no current across)."
-        lappend lines "" "| When | Channel | GIDL and GISL | Junction | Impact ionisation | At VPWR | At VPB |"
-        lappend lines "| --- | ---: | ---: | ---: | ---: | --- | --- |"
+        lappend lines "" "Each part is a share of the current that the split attributes. The last columns name\
+            the device that carries most of each supply's current, with its parallel fingers taken\
+            together, its share of the state and its own main mechanism (none where the supply feeds no\
+            current across)."
+        set feeds [top_supplies [list $result]]
+        lappend lines "" "| When | Channel | GIDL and GISL | Junction | Impact ionisation | [join [lmap supply $feeds {string cat "At " $supply}] { | }] |"
+        lappend lines "| --- | ---: | ---: | ---: | ---: |[string repeat { --- |} [llength $feeds]]"
         set voids {}
         foreach row [dict get $result states] {
             set split [dict get $row mechanism]
             if {[dict get $split status] ne "ok"} {
-                lappend lines "| `[dict get $row when]` | void | void | void | void | | |"
+                lappend lines "| `[dict get $row when]` | void | void | void | void |[string repeat { |} [llength $feeds]]"
                 lappend voids "- `[dict get $row when]`: [string map {` '} [dict get $split reason]]"
                 continue
             }
             set shares [lmap part {channel gidl junction impact} {
                 roleak::report::percent [expr {[dict get $split parts $part] / [dict get $split attributed]}]
             }]
-            lappend lines "| `[dict get $row when]` | [join $shares { | }] | [top_device $split VPWR]\
-                | [top_device $split VPB] |"
+            lappend lines "| `[dict get $row when]` | [join $shares { | }] | [join [lmap supply $feeds {top_device $split $supply}] { | }] |"
         }
         if {[llength $voids]} {
             lappend lines "" "The split is void in these states:" "" {*}$voids

@@ -204,7 +204,12 @@ namespace eval roleak::deck {
 # the split names it rather than reading it. Only the cell's own subckt block
 # is read.
 proc roleak::deck::devices {corner cell netlist} {
-    set block [roleak::models::block [roleak::netlist::text $cell $netlist] $cell]
+    return [device_list $cell $netlist [roleak::netlist::text $cell $netlist] [roleak::models::path $corner]]
+}
+
+# Devices of a cell's own subckt in a netlist text, named for the model file at path
+proc roleak::deck::device_list {cell netlist text path} {
+    set block [roleak::models::block $text $cell]
     if {$block eq ""} {
         roleak::fail "the $netlist netlist of $cell holds no subckt $cell"
     }
@@ -228,7 +233,7 @@ proc roleak::deck::devices {corner cell netlist} {
         if {![string match *fet* [dict get $device model]]} { continue }
         dict get $device model
     }]
-    set instances [roleak::models::instances [roleak::models::path $corner] [lsort -unique $fets]]
+    set instances [roleak::models::instances $path [lsort -unique $fets]]
     set devices {}
     foreach device $found {
         set model [dict get $device model]

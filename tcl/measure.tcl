@@ -12,6 +12,9 @@ namespace eval roleak::measure {
     variable body_sum 1e-3
     variable attributed_sum 1e-2
 
+    # Two devices must put a net within this many volts of each other
+    variable net_volts 1e-3
+
     # A pin has settled when the last 0.4 ns of its window holds less than this
     # share of its charge. Floating internal nodes (a three-state output with
     # its driver off) keep drawing charge through subthreshold channels at
@@ -221,8 +224,12 @@ proc roleak::measure::leakage_record {session result} {
             roleak::fail "$where in [dict get $session deck]: $record"
         }
         if {[llength $devices]} {
+            set levels {}
+            dict for {input value} [dict get $state vector] {
+                dict set levels $input [dict get $session supplies [expr {$value ? "VPWR" : "VGND"}]]
+            }
             dict set record mechanism [mechanism $devices $printed [dict get $record currents] \
-                                           [dict get $session supplies] [dict get $session gate]]
+                                           [dict get $session supplies] [dict get $session gate] $levels]
         }
         lappend states $record
     }
@@ -240,49 +247,61 @@ proc roleak::measure::leakage_record {session result} {
 #
 # devices are those of roleak::deck::devices, printed the state's printed
 # values (each device's from the frame where its body rail is at 0 V),
-# currents the current that each supply delivers (A) and supplies their
-# volts. gate is roleak::models::gate_current's answer for the models.
+# currents the current that each supply delivers (A), supplies their volts,
+# gate roleak::models::gate_current's answer for the models and levels the
+# volts of the inputs in the state.
 #
 # Sign conventions. ngspice gives a BSIM4 instance's values in the device's
 # own sense, with the signs turned for a pfet, so one rule serves both:
+# - id is the channel current from the end that acts as the drain (the
+#   drain when vds >= 0, else the source) to the other, as a magnitude;
 # - ibd and ibs are the junction currents from the body into the drain and
 #   the source, negative when the junction is reverse-biased;
 # - igidl, igisl and isub (impact ionisation, at the end that acts as the
 #   drain) and igb flow from the diffusion or gate into the body.
-# The body current of a device, B = igidl + igisl + isub + igb - ibd - ibs,
-# therefore flows out of an nfet's body into its rail and from a pfet's rail
-# into its body. A supply delivers the current that flows from it into the
-# cell, so the pfets' body rail delivers the sum of their B and the nfets'
-# body rail delivers minus the sum of theirs. Each body rail must agree with
-# that sum within body_sum of the larger of the body rails' currents (at
-# 1e-24 A a rail's own current is rounding, and the larger rail sets what the
-# state resolves).
+# The current into the drain is then (+-id) + igidl + isub - ibd, into the
+# source (-+id) + igisl - ibs and into the body ibd + ibs - igidl - igisl -
+# isub - igb, and a pfet's real currents are these with the sign turned. A
+# supply delivers the current that flows from it into the cell, which is the
+# sum of the real currents into every device terminal on it. Each rail that
+# carries a body must agree with that sum within body_sum of the larger of
+# the body rails' currents (at 1e-24 A a rail's own current is rounding, and
+# the larger rail sets what the state resolves).
 #
-# Attribution. A device is on when its gate-source voltage, taken from the
-# end that acts as the source, exceeds its threshold (max(vgs, vgs - vds) >
-# vth, signs turned for a pfet). The supplies that are not at 0 V and every
-# net that on devices join to them make up the high side. Each current that
-# crosses from the high side to the rest is attributed once, where it
-# crosses: an off device's channel current (|id|), GIDL or GISL, a junction
-# or impact ionisation between a diffusion and a body on opposite sides. A
-# stack of off devices thus counts its current once, and an on device's
-# channel, whose current at these tolerances is solver residue, is never
-# read. Each such current flows from the high side, so its magnitude is
-# taken. The attributed currents must add up to the current that the
+# On and off. Every net's voltage follows from the supplies and inputs
+# through the printed vgs and vds. A device whose gate sits within the
+# state's rail share of a rail is on or off by that rail, so a stacked
+# device that its own source pulls towards cut-off still joins its nets.
+# A device with its gate between the rails is on when max(vgs, vgs - vds) >
+# vth. A device whose gate sits at its off rail but that is on by the second
+# rule, or a net that two devices put more than net_volts apart, makes the
+# split void.
+#
+# Attribution. The supplies that are not at 0 V and every net that on
+# devices join to them make up the high side. Each current that crosses
+# from the high side to the rest is attributed once, where it crosses: an
+# off device's channel current (|id|), GIDL or GISL, a junction or impact
+# ionisation between a diffusion and a body on opposite sides. A stack of
+# off devices thus counts its current once, and an on device's channel is
+# never read. Each such current flows from the high side, so its magnitude
+# is taken. The attributed currents must add up to the current that the
 # supplies deliver within attributed_sum of it, or the split is void.
 #
 # The answer is a dict of status (ok or void), reason, parts (channel, gidl,
 # junction and impact, in A), attributed, delivered, off (the off devices),
 # types (attributed current of each device model), dominant (mechanism,
-# type and share of the attributed current), top (at each supply not at 0 V,
-# the device that carries most of its current: device, model, w and current)
-# and body (each body rail's devices' sum and its own current).
-proc roleak::measure::mechanism {devices printed currents supplies gate} {
+# type and their shares of the attributed current), top (at each supply not
+# at 0 V, the device that carries most of its current, its parallel fingers
+# taken together: device, fingers, model, w, current, mechanism and share of
+# the attributed current) and rails (each body rail's own current and its
+# devices' sum).
+proc roleak::measure::mechanism {devices printed currents supplies gate levels} {
     variable body_sum
     variable attributed_sum
+    variable net_volts
     set answer [dict create status ok reason ""]
 
-    # Read each device's printed values, and refuse what the split cannot read
+    # Refuse what the split cannot read
     if {[llength [dict get $gate modelled]]} {
         return [dict replace $answer status void reason "the model cards\
             [join [dict get $gate modelled] {, }] give gate current, which the split does not attribute"]
@@ -307,53 +326,119 @@ proc roleak::measure::mechanism {devices printed currents supplies gate} {
             return [dict replace $answer status void reason [format "device %s prints %.4g A of gate current\
                 although no model card sets igcmod or igbmod" $name $sum]]
         }
+        if {![dict exists $supplies [dict get $device bulk]]} {
+            return [dict replace $answer status void reason \
+                "device $name has its body on [dict get $device bulk], which is not a supply"]
+        }
     }
 
-    # Body currents against each body rail
-    set body {}
+    # Sum the real terminal currents on each net
+    set into {}
+    set bodies {}
     foreach device $devices {
-        set bulk [dict get $device bulk]
-        if {![dict exists $supplies $bulk]} {
-            return [dict replace $answer status void reason \
-                "device [dict get $device name] has its body on $bulk, which is not a supply"]
-        }
         set v [dict get $values [dict get $device name]]
-        set B [expr {[dict get $v igidl] + [dict get $v igisl] + [dict get $v isub] + [dict get $v igb] \
-                         - [dict get $v ibd] - [dict get $v ibs]}]
-        set sign [expr {[dict get $device type] eq "pfet" ? 1.0 : -1.0}]
-        if {[dict exists $body $bulk type] && [dict get $body $bulk type] ne [dict get $device type]} {
-            return [dict replace $answer status void reason "$bulk is the body of both nfets and pfets"]
+        set sign [expr {[dict get $device type] eq "pfet" ? -1.0 : 1.0}]
+        set forward [expr {[dict get $v vds] >= 0}]
+        set channel [expr {$forward ? [dict get $v id] : -[dict get $v id]}]
+        set impact [dict get $v isub]
+        set terminals [list \
+            [dict get $device drain] [expr {$channel + [dict get $v igidl] - [dict get $v ibd] + ($forward ? $impact : 0.0)}] \
+            [dict get $device source] [expr {-$channel + [dict get $v igisl] - [dict get $v ibs] + ($forward ? 0.0 : $impact)}] \
+            [dict get $device bulk] [expr {[dict get $v ibd] + [dict get $v ibs] - [dict get $v igidl] \
+                                               - [dict get $v igisl] - $impact - [dict get $v igb]}]]
+        foreach {net current} $terminals {
+            dict set into $net [expr {([dict exists $into $net] ? [dict get $into $net] : 0.0) + $sign * $current}]
         }
-        dict set body $bulk type [dict get $device type]
-        dict set body $bulk devices [expr {([dict exists $body $bulk devices] ? [dict get $body $bulk devices] : 0.0) \
-                                          + $sign * $B}]
-        dict set body $bulk supply [dict get $currents $bulk]
+        dict set bodies [dict get $device bulk] 1
     }
+
+    # Hold each body rail to its devices' currents
+    set rails {}
     set larger 0.0
-    dict for {bulk sums} $body {
-        set larger [expr {max($larger, abs([dict get $sums supply]))}]
+    foreach rail [dict keys $bodies] {
+        set larger [expr {max($larger, abs([dict get $currents $rail]))}]
+        dict set rails $rail [dict create devices [dict get $into $rail] supply [dict get $currents $rail]]
     }
-    dict for {bulk sums} $body {
+    dict set answer rails $rails
+    dict for {rail sums} $rails {
         set gap [expr {[dict get $sums devices] - [dict get $sums supply]}]
         if {abs($gap) > $body_sum * $larger} {
-            return [dict replace $answer status void body $body reason [format "the body currents of the\
-                devices on %s sum to %.4g A against its own %.4g A, more than %g of the larger body rail's\
-                %.4g A apart" $bulk [dict get $sums devices] [dict get $sums supply] $body_sum $larger]]
+            return [dict replace $answer status void reason [format "the currents of the devices on %s sum to\
+                %.4g A against its own %.4g A, more than %g of the larger body rail's %.4g A apart" $rail \
+                [dict get $sums devices] [dict get $sums supply] $body_sum $larger]]
         }
     }
-    dict set answer body $body
 
-    # The high side: the supplies not at 0 V and the nets that on devices join to them
+    # Work out every net's voltage from the supplies and inputs
+    set volts [dict merge $supplies $levels]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach device $devices {
+            set v [dict get $values [dict get $device name]]
+            set sign [expr {[dict get $device type] eq "pfet" ? -1.0 : 1.0}]
+            set source [dict get $device source]
+            set offsets [list $source 0.0 [dict get $device gate] [expr {$sign * [dict get $v vgs]}] \
+                             [dict get $device drain] [expr {$sign * [dict get $v vds]}]]
+            set base ""
+            foreach {net offset} $offsets {
+                if {[dict exists $volts $net]} {
+                    set base [expr {[dict get $volts $net] - $offset}]
+                    break
+                }
+            }
+            if {$base eq ""} {
+                continue
+            }
+            foreach {net offset} $offsets {
+                set found [expr {$base + $offset}]
+                if {![dict exists $volts $net]} {
+                    dict set volts $net $found
+                    set grown 1
+                } elseif {abs([dict get $volts $net] - $found) > $net_volts} {
+                    return [dict replace $answer status void reason [format "net %s lies at %.6g V by the\
+                        supplies and inputs but at %.6g V through device %s" $net [dict get $volts $net] $found \
+                        [dict get $device name]]]
+                }
+            }
+        }
+    }
+
+    # Tell on from off, by the gate's rail where it sits at one
+    set high [dict get $supplies VPWR]
+    set share [expr {[roleak::limit state_rail_pct] / 100.0 * $high}]
     set off {}
     foreach device $devices {
-        set v [dict get $values [dict get $device name]]
-        if {max([dict get $v vgs], [dict get $v vgs] - [dict get $v vds]) <= [dict get $v vth]} {
-            lappend off [dict get $device name]
+        set name [dict get $device name]
+        set v [dict get $values $name]
+        set conducts [expr {max([dict get $v vgs], [dict get $v vgs] - [dict get $v vds]) > [dict get $v vth]}]
+        set level ""
+        if {[dict exists $volts [dict get $device gate]]} {
+            set at [dict get $volts [dict get $device gate]]
+            if {$at >= $high - $share} {
+                set level 1
+            } elseif {$at <= $share} {
+                set level 0
+            }
+        }
+        if {$level eq ""} {
+            set on $conducts
+        } else {
+            set on [expr {$level == ([dict get $device type] eq "nfet")}]
+            if {!$on && $conducts} {
+                return [dict replace $answer status void reason "device $name conducts at its operating point\
+                    although its gate sits at its off rail"]
+            }
+        }
+        if {!$on} {
+            lappend off $name
         }
     }
+
+    # The high side: the supplies not at 0 V and the nets that on devices join to them
     set feeds {}
-    dict for {supply volts} $supplies {
-        if {$volts != 0.0} {
+    dict for {supply level} $supplies {
+        if {$level != 0.0} {
             dict set feeds $supply $supply
         }
     }
@@ -381,9 +466,10 @@ proc roleak::measure::mechanism {devices printed currents supplies gate} {
     foreach device $devices {
         set name [dict get $device name]
         set v [dict get $values $name]
-        foreach key {drain source bulk model} {
+        foreach key {drain source bulk model gate} {
             set $key [dict get $device $key]
         }
+        set group [list $model $gate $bulk [lsort [list $drain $source]]]
         set end [expr {[dict get $v vds] >= 0 ? $drain : $source}]
         set crossings [list [list channel $drain $source [dict get $v id] [expr {$name in $off}]] \
             [list gidl $drain $bulk [dict get $v igidl] 1] [list gidl $source $bulk [dict get $v igisl] 1] \
@@ -397,15 +483,23 @@ proc roleak::measure::mechanism {devices printed currents supplies gate} {
             set supply [dict get $feeds [expr {[dict exists $feeds $one] ? $one : $other}]]
             set current [expr {abs($current)}]
             dict set parts $part [expr {[dict get $parts $part] + $current}]
-            dict set carried $supply $name [expr {([dict exists $carried $supply $name] ? \
-                [dict get $carried $supply $name] : 0.0) + $current}]
+            if {![dict exists $carried $supply $group]} {
+                dict set carried $supply $group [dict create names {} w 0.0 parts {channel 0.0 gidl 0.0 junction 0.0 impact 0.0}]
+            }
+            set entry [dict get $carried $supply $group]
+            if {$name ni [dict get $entry names]} {
+                dict lappend entry names $name
+                dict set entry w [expr {[dict get $entry w] + [dict get $device w]}]
+            }
+            dict set entry parts $part [expr {[dict get $entry parts $part] + $current}]
+            dict set carried $supply $group $entry
             dict set types $model [expr {([dict exists $types $model] ? [dict get $types $model] : 0.0) + $current}]
         }
     }
     set attributed [tcl::mathop::+ 0.0 {*}[dict values $parts]]
     set delivered 0.0
-    dict for {supply volts} $supplies {
-        if {$volts != 0.0} {
+    dict for {supply level} $supplies {
+        if {$level != 0.0} {
             set delivered [expr {$delivered + [dict get $currents $supply]}]
         }
     }
@@ -419,23 +513,19 @@ proc roleak::measure::mechanism {devices printed currents supplies gate} {
             against %.4g A delivered, more than %g of it apart" $attributed $delivered $attributed_sum]]
     }
 
-    # The greatest part, device model and device at each supply; a tie goes to the first
+    # Pick the greatest part, device model and finger group at each supply; a tie goes to the first
     dict set answer dominant [dict create mechanism [Greatest $parts] type [Greatest $types] \
         share [expr {[dict get $parts [Greatest $parts]] / $attributed}] \
         type_share [expr {[dict get $types [Greatest $types]] / $attributed}]]
     set top {}
-    dict for {supply volts} $supplies {
-        if {$volts == 0.0 || ![dict exists $carried $supply]} {
-            continue
-        }
-        set name [Greatest [dict get $carried $supply]]
-        foreach device $devices {
-            if {[dict get $device name] eq $name} {
-                break
-            }
-        }
-        dict set top $supply [dict create device $name model [dict get $device model] w [dict get $device w] \
-                                  current [dict get $carried $supply $name]]
+    dict for {supply groups} $carried {
+        set totals [dict map {group entry} $groups {tcl::mathop::+ {*}[dict values [dict get $entry parts]]}]
+        set group [Greatest $totals]
+        set entry [dict get $groups $group]
+        dict set top $supply [dict create device [lindex [dict get $entry names] 0] \
+            fingers [llength [dict get $entry names]] model [lindex $group 0] w [dict get $entry w] \
+            current [dict get $totals $group] mechanism [Greatest [dict get $entry parts]] \
+            share [expr {[dict get $totals $group] / $attributed}]]
     }
     dict set answer top $top
     return $answer

@@ -471,8 +471,8 @@ proc roleak::rules::against {value state factor source} {
     set share [format %.3g [expr {100.0 * [dict get $split dominant share]}]]
     set typeShare [format %.3g [expr {100.0 * [dict get $split dominant type_share]}]]
     set model [dict get $split dominant type]
-    append text ", whose current is $share% [dict get $mechanism_names $mechanism],\
-        [expr {$typeShare == 100 ? "in $model" : "$typeShare% of it in $model"}]"
+    append text ", whose current is $share% [dict get $mechanism_names $mechanism], with\
+        $typeShare% of the state in $model devices"
 
     # Name the device with the largest current over the supplies
     set best ""
@@ -481,12 +481,16 @@ proc roleak::rules::against {value state factor source} {
         roleak::fail "$source: the top devices of state $name cannot be read"
     }
     dict for {supply device} $top {
-        foreach key {device w current} {
+        foreach key {device fingers model w current mechanism share} {
             if {![dict exists $device $key]} {
                 roleak::fail "$source: the top device at $supply of state $name has no $key"
             }
         }
-        foreach key {w current} {
+        if {![dict exists $mechanism_names [dict get $device mechanism]]} {
+            roleak::fail "$source: the top device at $supply of state $name names an unknown mechanism\
+                \"[dict get $device mechanism]\""
+        }
+        foreach key {fingers w current share} {
             if {![string is double -strict [dict get $device $key]]} {
                 roleak::fail "$source: the top device at $supply of state $name has a $key that is not a number"
             }
@@ -496,8 +500,12 @@ proc roleak::rules::against {value state factor source} {
         }
     }
     if {$best ne ""} {
-        append text ", the largest share through [dict get $best device]\
-            (W [format %g [dict get $best w]] um) at [dict get $best supply]"
+        set fingers [dict get $best fingers]
+        append text ", and the device of greatest current is [dict get $best device]\
+            [expr {$fingers > 1 ? "with [expr {$fingers - 1}] more fingers " : ""}]([dict get $best model],\
+            W [format %g [dict get $best w]] um) at [dict get $best supply], with\
+            [format %.3g [expr {100.0 * [dict get $best share]}]]% of the state, mostly\
+            [dict get $mechanism_names [dict get $best mechanism]]"
     }
     return $text
 }

@@ -181,103 +181,131 @@ set fets {
 }
 set no_gate {cards 2 modelled {}}
 
-# Printed values of a device; name value pairs override the off or on defaults
-proc fet_values {prefix state args} {
+# Printed values of a device at the given net voltages, with vgs and vds turned for a pfet
+proc fet {device volts args} {
+    set sign [expr {[dict get $device type] eq "pfet" ? -1.0 : 1.0}]
+    set source [dict get $volts [dict get $device source]]
     set values [dict create id 0.0 igidl 0.0 igisl 0.0 igs 0.0 igd 0.0 igb 0.0 ibd 0.0 ibs 0.0 isub 0.0 \
-                    vgs [expr {$state eq "on" ? 1.8 : -1.8}] vds [expr {$state eq "on" ? 0.0 : -1.8}] vth 0.8]
-    set values [dict merge $values $args]
+        vgs [expr {$sign * ([dict get $volts [dict get $device gate]] - $source)}] \
+        vds [expr {$sign * ([dict get $volts [dict get $device drain]] - $source)}] vth 0.8]
     set printed {}
-    dict for {name value} $values {
-        dict set printed "$prefix\[$name\]" $value
+    dict for {name value} [dict merge $values $args] {
+        dict set printed "[dict get $device prefix]\[$name\]" $value
     }
     return $printed
 }
 
 # The off pfet carries 4e-15 A of channel, 1.5e-12 A of GISL and 6e-16 A of junction at Y
 proc inverter_printed {args} {
-    set options [dict merge {pfet {} nfet {}} $args]
-    dict merge [fet_values @m.xcell.x0.msky130_fd_pr__nfet_01v8 on {*}[dict get $options nfet]] \
-        [fet_values @m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt off id 4e-15 igisl 1.5e-12 ibs -6e-16 \
-             {*}[dict get $options pfet]]
+    set options [dict merge {a 1.8 y 0.0 pfet {} nfet {}} $args]
+    set volts [dict create VGND 0.0 VPWR 1.8 VNB 0.0 VPB 1.8 A [dict get $options a] Y [dict get $options y]]
+    dict merge [fet [lindex $::fets 0] $volts {*}[dict get $options nfet]] \
+        [fet [lindex $::fets 1] $volts id 4e-15 igisl 1.5e-12 ibs -6e-16 {*}[dict get $options pfet]]
 }
 
 proc inverter_currents {{vpwr 4e-15} {vpb 1.5006e-12} {vnb 0.0}} {
     dict create VPWR $vpwr VPB $vpb VGND [expr {-($vpwr + $vpb + $vnb)}] VNB $vnb
 }
 
+proc inverter_split {printed {currents ""} {levels {A 1.8}} {devices ""}} {
+    if {$currents eq ""} {
+        set currents [inverter_currents]
+    }
+    if {$devices eq ""} {
+        set devices $::fets
+    }
+    roleak::measure::mechanism $devices $printed $currents $::supplies $::no_gate $levels
+}
+
 test split-parts {the off pfet's channel, GISL and junction make the parts, and the on nfet adds nothing} -body {
-    set split [roleak::measure::mechanism $fets [inverter_printed] [inverter_currents] $supplies $no_gate]
+    set split [inverter_split [inverter_printed]]
     list [dict get $split status] [lmap part {channel gidl junction impact} {format %.4g [dict get $split parts $part]}] \
         [dict get $split off] [dict get $split dominant mechanism] [dict get $split dominant type] \
-        [dict get $split top VPB device] [dict get $split top VPWR device]
-} -result {ok {4e-15 1.5e-12 6e-16 0} X1 gidl sky130_fd_pr__pfet_01v8_hvt X1 X1}
+        [dict get $split top VPB device] [dict get $split top VPB mechanism] [dict get $split top VPWR device]
+} -result {ok {4e-15 1.5e-12 6e-16 0} X1 gidl sky130_fd_pr__pfet_01v8_hvt X1 gidl X1}
 
-# Body rails: VPB's own 1.5006e-12 A against the pfet's body current
-foreach {name factor expect} {over 1.0011 void under 1.0009 ok below 0.9989 void above 0.9991 ok} {
-    test split-body-$name "a VPB current of $factor times the pfet's body current gives a $expect split" -body {
-        set split [roleak::measure::mechanism $fets [inverter_printed] \
-                       [inverter_currents 4e-15 [expr {$factor * 1.5006e-12}]] $supplies $no_gate]
-        list [dict get $split status] [string match "*body currents of the devices on VPB*" [dict get $split reason]]
+# Body rails: the nfet's 3e-12 A at VNB is the larger rail, and VPB is moved from the pfet's 1.5006e-12 A
+foreach {name gap expect} {over 1.0011e-3 void under 0.999e-3 ok below -1.0011e-3 void above -0.999e-3 ok} {
+    test split-body-$name "a VPB current $gap of the larger body rail from its pfet's gives a $expect split" -body {
+        set split [inverter_split [inverter_printed nfet {ibd 3e-12}] \
+                       [inverter_currents 4e-15 [expr {1.5006e-12 + $gap * 3e-12}] 3e-12]]
+        list [dict get $split status] [string match "*devices on VPB sum to*" [dict get $split reason]]
     } -result [list $expect [expr {$expect eq "void"}]]
 }
 
-test split-body-vnb {a VNB current just past 1e-3 of the larger body rail's from its nfet gives a void split} -body {
-    set split [roleak::measure::mechanism $fets [inverter_printed nfet {ibs -1e-15}] \
-                   [inverter_currents 4e-15 1.5006e-12 [expr {-1e-15 - 1.0011e-3 * 1.5006e-12}]] $supplies $no_gate]
-    list [dict get $split status] [string match "*devices on VNB sum to -1e-15 A*" [dict get $split reason]]
-} -result {void 1}
-
-test split-body-vnb-inside {a VNB current just inside 1e-3 of the larger body rail's passes} -body {
-    set split [roleak::measure::mechanism $fets [inverter_printed nfet {ibs -1e-15}] \
-                   [inverter_currents 4e-15 1.5006e-12 [expr {-1e-15 - 0.999e-3 * 1.5006e-12}]] $supplies $no_gate]
-    dict get $split status
-} -result ok
+foreach {name gap expect} {over 1.0011e-3 void under 0.999e-3 ok} {
+    test split-body-vnb-$name "a VNB current $gap of the larger body rail from its nfet's gives a $expect split" -body {
+        set split [inverter_split [inverter_printed nfet {ibs -1e-15}] \
+                       [inverter_currents 4e-15 1.5006e-12 [expr {-1e-15 - $gap * 1.5006e-12}]]]
+        list [dict get $split status] [string match "*devices on VNB sum to -1e-15 A*" [dict get $split reason]]
+    } -result [list $expect [expr {$expect eq "void"}]]
+}
 
 # Attributed currents against the 1.5046e-12 A delivered, with VPWR moved to open a gap
 foreach {name gap expect} {over 1.0011e-2 void under 0.999e-2 ok low -1.0011e-2 void high -0.999e-2 ok} {
     test split-sum-$name "attributed currents $gap of the delivered current apart give a $expect split" -body {
         set delivered [expr {1.5046e-12 / (1.0 - $gap)}]
-        set split [roleak::measure::mechanism $fets [inverter_printed] \
-                       [inverter_currents [expr {$delivered - 1.5006e-12}]] $supplies $no_gate]
+        set split [inverter_split [inverter_printed] [inverter_currents [expr {$delivered - 1.5006e-12}]]]
         list [dict get $split status] [string match "*attributed currents sum to*" [dict get $split reason]]
     } -result [list $expect [expr {$expect eq "void"}]]
 }
 
 test split-missing-device {a device whose values were not printed fails and names it} -body {
-    roleak::measure::mechanism $fets [dict remove [inverter_printed] {@m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt[igisl]}] \
-        [inverter_currents] $supplies $no_gate
+    inverter_split [dict remove [inverter_printed] {@m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt[igisl]}]
 } -returnCodes error -result {device X1 has no printed igisl (@m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt[igisl])}
 
 test split-gate-printed {a printed gate current where no card models it gives a void split} -body {
-    dict get [roleak::measure::mechanism $fets [inverter_printed pfet {igb 1e-18}] [inverter_currents] \
-                  $supplies $no_gate] reason
+    dict get [inverter_split [inverter_printed pfet {igb 1e-18}]] reason
 } -result {device X1 prints 1e-18 A of gate current although no model card sets igcmod or igbmod}
 
 test split-gate-modelled {models that give gate current make the split void and are named} -body {
     dict get [roleak::measure::mechanism $fets [inverter_printed] [inverter_currents] $supplies \
-                  {cards 2 modelled {nshort_model.0}}] reason
+                  {cards 2 modelled {nshort_model.0}} {A 1.8}] reason
 } -result {the model cards nshort_model.0 give gate current, which the split does not attribute}
 
 test split-other {an element that is no transistor gives a void split that names it} -body {
     set devices [linsert $fets end {name R0 model sky130_fd_pr__res_generic_po type other drain VPWR gate ""
                                     source HI bulk "" w 0.48 prefix ""}]
-    dict get [roleak::measure::mechanism $devices [inverter_printed] [inverter_currents] $supplies $no_gate] reason
+    dict get [inverter_split [inverter_printed] "" {A 1.8} $devices] reason
 } -result {element R0 (sky130_fd_pr__res_generic_po) is not a transistor, and the split does not read it}
 
 test split-body-net {a body on a net that is no supply gives a void split} -body {
     set devices [lreplace $fets 1 1 [dict replace [lindex $fets 1] bulk nwell]]
-    dict get [roleak::measure::mechanism $devices [inverter_printed] [inverter_currents] $supplies $no_gate] reason
+    dict get [inverter_split [inverter_printed] "" {A 1.8} $devices] reason
 } -result {device X1 has its body on nwell, which is not a supply}
 
-# On or off: max(vgs, vgs - vds) against vth
-foreach {name vgs vds expect} {above 0.8001 0.0 X1 at 0.8 0.0 {X0 X1} reverse -1.0 -1.8001 X1 reverse-off -1.0 -1.7999 {X0 X1}} {
-    test split-threshold-$name "a gate drive of max($vgs, $vgs - $vds) against vth 0.8 leaves off: $expect" -body {
-        set printed [inverter_printed nfet [list vgs $vgs vds $vds]]
-        dict get [roleak::measure::mechanism $fets $printed [inverter_currents] $supplies $no_gate] off
+test split-body-on-ground {an nfet whose body is on VGND is held with its channel current on that rail} -body {
+    set devices [lreplace $fets 0 0 [dict replace [lindex $fets 0] bulk VGND]]
+    set currents [inverter_currents]
+    dict set currents VNB 0.0
+    set split [inverter_split [inverter_printed y 1e-9 nfet {id 1.5046e-12 ibs -2e-16}] $currents {A 1.8} $devices]
+    list [dict get $split status] [format %.4g [dict get $split rails VGND devices]]
+} -result {ok -1.505e-12}
+
+# On and off: by the gate's rail, and between the rails by max(vgs, vgs - vds) against vth 0.8
+foreach {name a expect} {nfet-on 0.8001 {} nfet-off 0.7999 X0} {
+    test split-threshold-$name "with A at $a V, between the rails, the devices left off are $expect" -body {
+        dict get [inverter_split [inverter_printed a $a] "" [list A $a]] off
     } -result $expect
 }
 
-# A NAND2 with both inputs low: two off nfets in series under the output, which the on pfets hold high
+foreach {name a expect} {pfet-on 0.9999 {} pfet-off 1.0001 X1} {
+    test split-threshold-$name "with A at $a V the pfet, whose drive is 1.8 - A, is off: $expect" -body {
+        dict get [inverter_split [inverter_printed a $a y 1.8] "" [list A $a]] off
+    } -result $expect
+}
+
+test split-gate-rail {a device that conducts with its gate at its off rail gives a void split} -body {
+    dict get [inverter_split [inverter_printed a 0.0 y 1.8 nfet {vth -2.0} pfet {vth 0.8}] "" {A 0.0}] reason
+} -result {device X0 conducts at its operating point although its gate sits at its off rail}
+
+test split-net-volts {a net that two devices put more than 1 mV apart gives a void split} -body {
+    set printed [inverter_printed]
+    dict set printed {@m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt[vds]} -1.7985
+    dict get [inverter_split $printed] reason
+} -match glob -result {net * lies at * V by the supplies and inputs but at * V through device *}
+
+# A NAND2 at A=1, B=0: XA, whose gate is high, is pulled towards cut-off by its own source at mid
 set nand {
     {name XA model sky130_fd_pr__nfet_01v8 type nfet drain Y gate A source mid bulk VNB w 0.65
      prefix @m.xcell.xa.msky130_fd_pr__nfet_01v8}
@@ -289,38 +317,57 @@ set nand {
      prefix @m.xcell.xd.msky130_fd_pr__pfet_01v8_hvt}
 }
 
-proc nand_printed {{first XA} {second XB}} {
-    dict merge \
-        [fet_values @m.xcell.[string tolower $first].msky130_fd_pr__nfet_01v8 off vgs -0.1 vds 1.7 id 3e-14 \
-             igidl 2e-13 ibd -5e-15] \
-        [fet_values @m.xcell.[string tolower $second].msky130_fd_pr__nfet_01v8 off vgs 0.0 vds 0.1 id 3e-14] \
-        [fet_values @m.xcell.xc.msky130_fd_pr__pfet_01v8_hvt on vgs 1.8 vds 0.0] \
-        [fet_values @m.xcell.xd.msky130_fd_pr__pfet_01v8_hvt on vgs 1.8 vds 0.0]
+proc nand_printed {a b mid args} {
+    set volts [dict create VGND 0.0 VPWR 1.8 VNB 0.0 VPB 1.8 A $a B $b Y 1.8 mid $mid]
+    set printed {}
+    foreach device $::nand {
+        set extra {}
+        if {[dict exists $args [dict get $device name]]} {
+            set extra [dict get $args [dict get $device name]]
+        }
+        set printed [dict merge $printed [fet $device $volts {*}$extra]]
+    }
+    return $printed
+}
+
+foreach order {forward reverse} {
+    test split-stack-gate-$order "a stacked device whose gate is high joins its nets, so the off one below is named ($order)" -body {
+        set devices [expr {$order eq "forward" ? $nand : [lreverse $nand]}]
+        set printed [nand_printed 1.8 0.0 1.5 XB {id 3e-14}]
+        set split [roleak::measure::mechanism $devices $printed [dict create VPWR 3e-14 VPB 0.0 VGND -3e-14 VNB 0.0] \
+                       $supplies $no_gate {A 1.8 B 0.0}]
+        list [dict get $split status] [lsort [dict get $split off]] [dict get $split top VPWR device]
+    } -result {ok {XB XC} XB}
 }
 
 test split-stack {a stack of off devices counts its current once, where it leaves the high side} -body {
-    set split [roleak::measure::mechanism $nand [nand_printed] \
-                   [dict create VPWR 2.35e-13 VPB 0.0 VGND -3e-14 VNB -2.05e-13] $supplies $no_gate]
+    set printed [nand_printed 0.0 0.0 0.1 XA {id 3e-14 igidl 2e-13 ibd -5e-15} XB {id 3e-14}]
+    set split [roleak::measure::mechanism $nand $printed \
+                   [dict create VPWR 2.35e-13 VPB 0.0 VGND -3e-14 VNB -2.05e-13] $supplies $no_gate {A 0.0 B 0.0}]
     list [dict get $split status] [format %.4g [dict get $split parts channel]] \
         [format %.4g [dict get $split attributed]] [dict get $split top VPWR device] [dict get $split dominant mechanism]
 } -result {ok 3e-14 2.35e-13 XA gidl}
 
-# The device of greatest current at a supply, given in both orders
-foreach order {{X0 X1} {X1 X0}} {
-    test split-top-[join $order -] "of two pfets at VPB the one of greater current is named, listed as $order" -body {
+# The device of greatest current at a supply: two parallel fingers of 2e-13 A against one of 3e-13 A
+foreach order {{X0 X1 X2} {X2 X1 X0}} {
+    test split-top-[join $order -] "parallel fingers are taken together and outweigh a single device, listed as $order" -body {
         set pfets {}
         foreach name $order {
             lappend pfets [dict create name $name model sky130_fd_pr__pfet_01v8_hvt type pfet drain VPWR gate A \
-                               source Y bulk VPB w [expr {$name eq "X1" ? 1.0 : 0.42}] \
+                               source [expr {$name eq "X2" ? "Z" : "Y"}] bulk VPB w 1.0 \
                                prefix @m.xcell.[string tolower $name].msky130_fd_pr__pfet_01v8_hvt]
         }
-        set printed [dict merge \
-            [fet_values @m.xcell.x0.msky130_fd_pr__pfet_01v8_hvt off igisl 2e-13] \
-            [fet_values @m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt off igisl 5e-13]]
+        set volts {VPWR 1.8 VPB 1.8 A 1.8 Y 0.0 Z 0.0}
+        set printed {}
+        foreach device $pfets {
+            set current [expr {[dict get $device name] eq "X2" ? 3e-13 : 2e-13}]
+            set printed [dict merge $printed [fet $device $volts igisl $current]]
+        }
         set split [roleak::measure::mechanism $pfets $printed [dict create VPWR 0.0 VPB 7e-13 VGND -7e-13 VNB 0.0] \
-                       $supplies $no_gate]
-        list [dict get $split top VPB device] [dict get $split top VPB w]
-    } -result {X1 1.0}
+                       $supplies $no_gate {A 1.8}]
+        set top [dict get $split top VPB]
+        list [dict get $top device] [dict get $top fingers] [dict get $top w] [format %.4g [dict get $top share]]
+    } -result [list [expr {[lindex $order 0] eq "X0" ? "X0" : "X1"}] 2 2.0 0.5714]
 }
 
 foreach values {{channel 1.0 gidl 2.0} {gidl 2.0 channel 1.0}} {
@@ -382,9 +429,11 @@ test parse-device-missing {a device line missing from the output fails and names
 } -returnCodes error -match glob -result {/build/decks/tt_025C_1v80/inv/leakage.sp: output line *: roleak-power 1 wants @m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt\[igisl\], got *}
 
 # Hand check on inv_1 at tt_025C_1v80, state A, from the session of the report's run
-# (tests/cases/inv_1_mechanism holds its deck and ngspice output). The power frame prints, for the off pfet X1:
+# (tests/cases/inv_1_mechanism holds its deck, layout netlist and ngspice output). The power frame prints,
+# for the off pfet X1:
 #   id 4.570836333536e-15, igisl 1.499078281239e-12, ibs -6.63512444593e-16, isub 2.636630903876e-20,
-#   ibd 3.6e-25 and igidl 0; with vgs = vds = -1.8, max(vgs, vgs - vds) = 0 < vth 0.835, so X1 is off.
+#   ibd 3.6e-25 and igidl 0. Its gate A sits at VPWR, so X1 is off (and with vgs = vds = -1.8,
+#   max(vgs, vgs - vds) = 0 < vth 0.835 agrees).
 # X1's drain and body sit on VPWR and VPB, both high, so only its Y end crosses:
 #   channel  4.570836333536e-15 A  (0.304% of the sum)
 #   GISL     1.499078281239e-12 A  (99.652%)
@@ -400,8 +449,15 @@ test hand-inv-1 {inv_1 at A: the split of the report's session against the parts
         gmin 1e-18 supplies $supplies shift -1.8 inputs A outputs Y \
         names {v(a) i(vvpwr) i(vvpb) i(vvgnd) i(vvnb) v(y)} \
         states [list [dict replace [inverter_state 0] class Y=1] [dict replace [inverter_state 1] class Y=0]] \
-        devices $fets gate $no_gate]
-    dict set session device_names [roleak::deck::device_names $fets]
+        gate $no_gate]
+    set models [roleak::write_file [file join [scratch hand_inv_1] models.spice] [join {
+        ".subckt sky130_fd_pr__nfet_01v8 d g s b" "Msky130_fd_pr__nfet_01v8 d g s b nshort_model" ".ends"
+        ".subckt sky130_fd_pr__pfet_01v8_hvt d g s b" "Msky130_fd_pr__pfet_01v8_hvt d g s b phighvt_model" ".ends"
+    } \n]]
+    set devices [roleak::deck::device_list sky130_fd_sc_hd__inv_1 layout \
+                     [roleak::read_file [file join $folder cell.spice]] $models]
+    dict set session devices $devices
+    dict set session device_names [roleak::deck::device_names $devices]
     set record [roleak::measure::leakage_record $session \
         [dict create key k folder $folder seconds 0 output [roleak::read_file [file join $folder output.txt]]]]
     set state [lindex [dict get $record states] 1]
@@ -411,11 +467,14 @@ test hand-inv-1 {inv_1 at A: the split of the report's session against the parts
     dict for {part value} $hand {
         set worst [expr {max($worst, abs([dict get $split parts $part] - $value) / $value)}]
     }
+    set other [dict get [lindex [dict get $record states] 0] mechanism]
     list [expr {$worst < 1e-12}] [format %.4f [expr {[dict get $state power] * 1e12}]] \
         [lmap part {channel gidl junction impact} {
             roleak::report::percent [expr {[dict get $split parts $part] / [dict get $split attributed]}]
-        }] [dict get $split top VPB device] [dict get $split top VPWR device]
-} -result {1 2.7078 {0.30% 99.65% 0.04% 0.00%} X1 X1}
+        }] [dict get $split top VPB device] [dict get $split top VPWR device] \
+        [dict get $other status] [dict get $other dominant mechanism] [dict get $other dominant type] \
+        [dict get $other off]
+} -result {1 2.7078 {0.30% 99.65% 0.04% 0.00%} X1 X1 ok channel sky130_fd_pr__nfet_01v8 X0}
 
 # Capacitance records
 proc capacitance_session {} {

@@ -36,9 +36,10 @@ proc rules_of {found} {
 
 # Mechanism splits as the leakage stage writes them, one mostly GIDL at VPB and one mostly channel at VPWR
 set gidl {status ok reason {} dominant {mechanism gidl type sky130_fd_pr__pfet_01v8_hvt share 0.99652 type_share 1.0}
-    top {VPWR {device X1 model sky130_fd_pr__pfet_01v8_hvt w 1.0 current 4.57e-15} VPB {device X1 model sky130_fd_pr__pfet_01v8_hvt w 1.0 current 1.4997e-12}}}
+    top {VPWR {device X1 fingers 1 model sky130_fd_pr__pfet_01v8_hvt w 1.0 current 4.57e-15 mechanism channel share 0.003}
+         VPB {device X1 fingers 1 model sky130_fd_pr__pfet_01v8_hvt w 1.0 current 1.4997e-12 mechanism gidl share 0.997}}}
 set channel {status ok reason {} dominant {mechanism channel type sky130_fd_pr__nfet_01v8 share 0.6 type_share 0.639}
-    top {VPWR {device X3 model sky130_fd_pr__nfet_01v8 w 0.65 current 2.0e-11}}}
+    top {VPWR {device X3 fingers 1 model sky130_fd_pr__nfet_01v8 w 0.65 current 2.0e-11 mechanism channel share 0.4}}}
 
 # A measured state with its mechanism split
 proc measured {vector power {split ""}} {
@@ -237,7 +238,7 @@ test against-above {a value just past the factor above its measurement fires wit
     set entry [lindex $found 0]
     list [rules_of $found] [dict get $entry measured] [dict get $entry shipped] [dict get $entry reason] [dict get $entry edit] \
         [roleak::rules::cell [nand2 {!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B 1.9999}] $scales $leak ""]
-} -result {{{state-against-measurement A&B}} 1 2.0001 {the shipped value is 2.0001 times the measured one, whose current is 99.7% GIDL and GISL, in sky130_fd_pr__pfet_01v8_hvt, the largest share through X1 (W 1 um) at VPB} {set value : 1;} {}}
+} -result {{{state-against-measurement A&B}} 1 2.0001 {the shipped value is 2.0001 times the measured one, whose current is 99.7% GIDL and GISL, with 100% of the state in sky130_fd_pr__pfet_01v8_hvt devices, and the device of greatest current is X1 (sky130_fd_pr__pfet_01v8_hvt, W 1 um) at VPB, with 99.7% of the state, mostly GIDL and GISL} {set value : 1;} {}}
 
 test against-below {a value just past the factor below its measurement fires, and one just inside does not} -body {
     set leak [dict create states [list [measured {A 1 B 1} 1.0e-9 $channel]]]
@@ -245,7 +246,7 @@ test against-below {a value just past the factor below its measurement fires, an
     set inside [expr {1 / 1.9999}]
     list [dict get [lindex [roleak::rules::cell [nand2 "!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B $below"] $scales $leak ""] 0] reason] \
         [roleak::rules::cell [nand2 "!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B $inside"] $scales $leak ""]
-} -result {{the shipped value is a factor of 2.0001 below the measured one, whose current is 60% channel current of off devices, 63.9% of it in sky130_fd_pr__nfet_01v8, the largest share through X3 (W 0.65 um) at VPWR} {}}
+} -result {{the shipped value is a factor of 2.0001 below the measured one, whose current is 60% channel current of off devices, with 63.9% of the state in sky130_fd_pr__nfet_01v8 devices, and the device of greatest current is X3 (sky130_fd_pr__nfet_01v8, W 0.65 um) at VPWR, with 40% of the state, mostly channel current of off devices} {}}
 
 # Worked by hand: 10.5 pW shipped against 2.725 pW measured is 3.853 times
 test against-hand {the ratio of inv_1's state A, 10.5 pW shipped against 2.725 pW measured, is 3.85} -body {
@@ -262,19 +263,38 @@ test against-zero {a shipped value of zero fires against any measurement} -body 
 
 test against-top-device {the device with the largest current over the supplies is named, in either order of the supplies} -body {
     set names {}
+    set fingers {fingers 1 model sky130_fd_pr__pfet_01v8_hvt mechanism gidl share 0.5}
     foreach top {
         {VPWR {device X4 w 0.42 current 3.0e-12} VPB {device X7 w 1.0 current 2.0e-12}}
         {VPB {device X7 w 1.0 current 2.0e-12} VPWR {device X4 w 0.42 current 3.0e-12}}
         {VPWR {device X4 w 0.42 current 2.0e-12} VPB {device X7 w 1.0 current 3.0e-12}}
         {VPB {device X7 w 1.0 current 3.0e-12} VPWR {device X4 w 0.42 current 2.0e-12}}
     } {
+        set top [dict map {supply device} $top {dict merge $fingers $device}]
         set split [dict replace $gidl top $top]
         set leak [dict create states [list [measured {A 1 B 1} 1.0e-9 $split]]]
         set reason [dict get [lindex [roleak::rules::cell [nand2 {!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B 3.0}] $scales $leak ""] 0] reason]
-        lappend names [lindex [split $reason ,] end]
+        regexp {device of greatest current is (\S+) .* at (\S+),} $reason -> device supply
+        lappend names $device $supply
     }
     set names
-} -result {{ the largest share through X4 (W 0.42 um) at VPWR} { the largest share through X4 (W 0.42 um) at VPWR} { the largest share through X7 (W 1 um) at VPB} { the largest share through X7 (W 1 um) at VPB}}
+} -result {X4 VPWR X4 VPWR X7 VPB X7 VPB}
+
+test against-line {the line names the top device with its fingers, own model, share and mechanism, apart from the dominant type} -body {
+    set split {status ok reason {} dominant {mechanism channel type sky130_fd_pr__nfet_01v8 share 0.547 type_share 0.547}
+        top {VPWR {device X3 fingers 4 model sky130_fd_pr__nfet_01v8 w 2.6 current 4.5e-13 mechanism channel share 0.137}
+             VPB {device X17 fingers 1 model sky130_fd_pr__pfet_01v8_hvt w 1.0 current 1.5e-12 mechanism gidl share 0.452}}}
+    set leak [dict create states [list [measured {A 1 B 1} 1.0e-9 $split]]]
+    dict get [lindex [roleak::rules::cell [nand2 {!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B 3.0}] $scales $leak ""] 0] reason
+} -result {the shipped value is 3 times the measured one, whose current is 54.7% channel current of off devices, with 54.7% of the state in sky130_fd_pr__nfet_01v8 devices, and the device of greatest current is X17 (sky130_fd_pr__pfet_01v8_hvt, W 1 um) at VPB, with 45.2% of the state, mostly GIDL and GISL}
+
+test against-fingers {a device with parallel fingers is named with their count and total width} -body {
+    set split [dict replace $gidl top {VPB {device X0 fingers 8 model sky130_fd_pr__pfet_01v8_hvt w 8.0 current 1.2e-11
+                                            mechanism gidl share 0.97}}]
+    set leak [dict create states [list [measured {A 1 B 1} 1.0e-9 $split]]]
+    set reason [dict get [lindex [roleak::rules::cell [nand2 {!A&!B 1.0 !A&B 2.0 A&!B 2.5 A&B 3.0}] $scales $leak ""] 0] reason]
+    lindex [regexp -inline {device of greatest current is [^)]*\)} $reason] 0
+} -result {device of greatest current is X0 with 7 more fingers (sky130_fd_pr__pfet_01v8_hvt, W 8 um)}
 
 test against-greatest-state {a when whose vector was measured twice takes the state of greatest power, in either order} -body {
     set small [dict create vector {CLK 1 D 1} power 0.5e-9 mechanism $gidl]

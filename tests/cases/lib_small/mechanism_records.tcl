@@ -23,9 +23,12 @@ foreach path [lsort [glob [file join $folder *.leak]]] {
         dict set state mechanism [dict create status ok reason "" parts $parts attributed $delivered \
             delivered $delivered off [expr {$pfet ? "X1" : "X0"}] types [list $type $delivered] \
             dominant [dict create mechanism [expr {$pfet ? "gidl" : "channel"}] type $type share 0.9 type_share 1.0] \
-            top [dict create VPWR [dict create device X0 model sky130_fd_pr__nfet_01v8 w 0.65 current $minor] \
-                     VPB [dict create device X1 model sky130_fd_pr__pfet_01v8_hvt w 1.0 current $major]] \
-            body {}]
+            top [dict create \
+                VPWR [dict create device X0 fingers 1 model sky130_fd_pr__nfet_01v8 w 0.65 current $minor \
+                          mechanism channel share 0.1] \
+                VPB [dict create device X1 fingers 1 model sky130_fd_pr__pfet_01v8_hvt w 1.0 current $major \
+                         mechanism gidl share 0.9]] \
+            rails {}]
         set state
     }]
     set lines [list $head "# Mechanism splits added by mechanism_records.tcl, made up, not from ngspice"]

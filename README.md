@@ -75,7 +75,7 @@ yet, each with its reason and measured figure.
 | Netlists | `bin/roleak netlists` | `build/netlists/CELL.spice`, the kit subckt with each device's `ad`, `as`, `pd` and `ps` from the layout |
 | Leakage | `bin/roleak leakage` | `build/meas/CORNER/CELL.leak`, and under `kit/` the same for the kit's own netlist |
 | Capacitance | `bin/roleak capacitance` | `build/meas/CORNER/CELL.cap`, one ngspice session for every four side states of a pin, and under `kit/` the same |
-| Kit comparison | `bin/roleak compare` | `reports/kit_comparison_CORNER.csv` and `.md`, with histograms of the state error per class and per cell in `reports/histograms/` |
+| Kit comparison | `bin/roleak compare` | `reports/kit_comparison_CORNER.csv` and `.md`, with each state's split by mechanism and histograms of the state error per class, per cell and per dominant device type in `reports/histograms/` |
 | Liberty writer | `bin/roleak liberty` | `build/cells/CORNER/CELL.lib` |
 | Merge | `bin/roleak merge` | `build/lib/CORNER/sky130_fd_sc_hd__CORNER.lib` |
 | Read-back | `bin/roleak readback` | OpenSTA's `report_power` against the measurements |
@@ -89,6 +89,43 @@ specification's limits are in `config/limits.tcl`, which is locked.
 
 Stages run their ngspice sessions on as many workers as `nproc` gives, or `ROLEAK_JOBS`, each
 session on one thread.
+
+## Leakage by mechanism
+
+The leakage session of the layout netlist also prints, in every state, the BSIM4 operating-point
+values of each device (`id`, `igidl`, `igisl`, `igs`, `igd`, `igb`, `ibd`, `ibs`, `isub`, `vgs`,
+`vds` and `vth`, read as `@m.xcell.x0.msky130_fd_pr__nfet_01v8[id]`). An nfet is read in the
+frame with VGND at 0 V and a pfet in the frame with VPWR at 0 V, where its own body rail is at
+0 V. Each state's record then carries a split of its current by mechanism.
+
+A device is off when max(vgs, vgs - vds) is at most vth, with ngspice's signs turned for a pfet.
+The supplies that are not at 0 V, and every net that on devices join to them, form the high side.
+Each current that leaves the high side is attributed once, where it leaves: an off device's
+channel current, GIDL or GISL, a junction current or impact ionisation (`isub`). A stack of off
+devices therefore counts its current once, and the channel current of an on device, which at the
+leakage deck's tolerances is solver residue, is never used. `isub` is not among the quantities
+that the design names, but without it the nfets' body currents miss I(VNB) by far more than the
+check allows (inv_1 at A=0, tt_025C_1v80, in the leakage run at 4a98778: 8.2e-17 A of isub in
+7.1e-16 A), so it is read and reported as its own part.
+
+Two checks hold the split to the supply currents of the same session:
+
+| Check | Limit | When it misses |
+| --- | --- | --- |
+| the body currents of the devices on each body rail against that rail's own current | 1e-3 of the larger of the body rails' currents | the split is void for the state |
+| the attributed currents against the current that the supplies deliver | 1% of the delivered current | the split is void for the state |
+
+The larger of the body rails sets the scale because a rail that carries 1e-24 A carries only
+rounding. A void split is named with its reason in the kit comparison, and its state counts as
+`void` in the histograms. A device line missing from ngspice's output fails the session. The
+kit's model cards set `igcmod` and `igbmod` to 0, so gate current is not modelled, and the report
+says so once. A card that sets either makes every split void, and a gate current printed where no
+card models it makes that state's split void.
+
+The kit comparison gives, per state, each part's share, the dominant mechanism and device type,
+and the device (instance, model and W) that carries most of the current at VPWR and at VPB, with
+a summary of states and median absolute error per dominant device type. You can see there which
+devices the shipped tables and this kit's models disagree on.
 
 ## Rule engine
 
@@ -119,12 +156,12 @@ in a written file fails the stage, and so `make`.
 The factor of `state-against-measurement` is a project setting, not a limit of the specification.
 Its reason gives the ratio and what carries the measured current, from the state's split by
 mechanism: the dominant mechanism and its share, the device model that carries most of the current
-and the one device with the largest current over VPWR and VPB, with its width. Where the split is
-void, the reason says why. A value that the `units` rule takes for a unit error is reported by
-that rule alone, since the edit is the same. Where a record lists a vector more than once, the
-state of greatest power is taken. A measured state whose record has no split by mechanism stops the
-stage and names the record, because such a record predates the split and you must run the leakage
-stage again.
+and the device, with its parallel fingers taken together, of greatest current over the supplies,
+with its model, width, share of the state and main mechanism. Where the split is void, the reason
+says why. A value that the `units` rule takes for a unit error is reported by that rule alone,
+since the edit is the same. Where a record lists a vector more than once, the state of greatest
+power is taken. A measured state whose record has no split by mechanism stops the stage and names
+the record, because such a record predates the split and you must run the leakage stage again.
 
 ## Solver settings and cost
 
