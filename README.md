@@ -127,6 +127,13 @@ and the device (instance, model and W) that carries most of the current at VPWR 
 a summary of states and median absolute error per dominant device type. You can see there which
 devices the shipped tables and this kit's models disagree on.
 
+In the CI run at 614929c, 124 of the 144 states of the ten listed cells at tt_025C_1v80 are
+carried mostly by GIDL and GISL in pfet_01v8_hvt devices, with a median absolute error of 74.9%,
+and the other 20 by the channel of an off nfet_01v8, with 42.8%. The measurement lies above the
+shipped value in 96 of those 124 states and below it in 19 of the 20. At tt_100C_1v80 the channel
+carries 137 states and the junction 7, split by type into 69 nfet_01v8 states (median 90.3%) and
+75 pfet_01v8_hvt states (96.4%), and every measurement but one lies below the shipped value.
+
 ## Rule engine
 
 `bin/roleak rules` reads every cell of the shipped Liberty file of the corner and every written
