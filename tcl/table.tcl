@@ -391,6 +391,95 @@ proc roleak::table::export {folder made points compared draws studied} {
     roleak::write_file [file join $folder study.csv] [join $rows \n]\n
 }
 
+# Worst errors of each cell over its states, and the number of states where the table is closer
+#
+# The answer is a dict of cell and the dict of states, table_worst,
+# hybrid_worst and closer.
+proc roleak::table::worst {compared} {
+    set found [dict create]
+    dict for {cell states} $compared {
+        if {![dict size $states]} {
+            roleak::fail "table: $cell has no compared state"
+        }
+        set tableErrors {}
+        set hybridErrors {}
+        set closer 0
+        dict for {index entry} $states {
+            foreach key {table_worst hybrid_worst} {
+                if {![dict exists $entry $key] || ![string is double -strict [dict get $entry $key]]} {
+                    roleak::fail "table: $cell state $index has no numeric $key"
+                }
+            }
+            set tableError [dict get $entry table_worst]
+            set hybridError [dict get $entry hybrid_worst]
+            lappend tableErrors $tableError
+            lappend hybridErrors $hybridError
+            if {abs($tableError) < abs($hybridError)} {
+                incr closer
+            }
+        }
+        dict set found $cell [dict create states [dict size $states] closer $closer \
+            table_worst [roleak::montecarlo::Largest $tableErrors] \
+            hybrid_worst [roleak::montecarlo::Largest $hybridErrors]]
+    }
+    if {![dict size $found]} {
+        roleak::fail "table: no compared state"
+    }
+    return $found
+}
+
+# One figure of a study summary, which must be a number
+proc roleak::table::Figure {sources source key where} {
+    if {![dict exists $sources $source $key]} {
+        roleak::fail "table study: $where has no $source $key"
+    }
+    set value [dict get $sources $source $key]
+    if {![string is double -strict $value]} {
+        roleak::fail "table study: $where has a $source $key of \"$value\", not a number"
+    }
+    return $value
+}
+
+# Largest difference of the model's study figures from the table's in each cell, and the widest sigma
+#
+# A difference keeps its sign and is relative to the table's figure, except
+# the sigma's, which is relative to the table's mean because x1 leaves some
+# states with almost no spread. The answer is a dict of cell and figure and
+# difference, and the cell, state and difference whose sigma differs most.
+proc roleak::table::differences {studied} {
+    set keys {nominal mean median sigma best worst}
+    set found [dict create]
+    set widest {}
+    dict for {cell states} $studied {
+        foreach key $keys {
+            set gaps {}
+            dict for {index byLevel} $states {
+                dict for {y sources} $byLevel {
+                    set where "$cell state $index at x2 = $y"
+                    set referenceKey [expr {$key eq "sigma" ? "mean" : $key}]
+                    set reference [Figure $sources table $referenceKey $where]
+                    if {$reference <= 0} {
+                        roleak::fail "table study: $where has a table $referenceKey of $reference, not a positive power"
+                    }
+                    set gap [expr {([Figure $sources hybrid $key $where] - [Figure $sources table $key $where]) / $reference}]
+                    lappend gaps $gap
+                    if {$key eq "sigma" && ($widest eq "" || abs($gap) > abs([lindex $widest 2]))} {
+                        set widest [list $cell $index $gap]
+                    }
+                }
+            }
+            if {![llength $gaps]} {
+                roleak::fail "table study: $cell has no studied state"
+            }
+            dict set found $cell $key [roleak::montecarlo::Largest $gaps]
+        }
+    }
+    if {$widest eq ""} {
+        roleak::fail "table study: no studied state"
+    }
+    return [list $found $widest]
+}
+
 # Write the table report
 proc roleak::table::report {path corner names levels sessions seed points refused compared draws studied extrapolated missed} {
     variable study_levels
@@ -425,14 +514,9 @@ proc roleak::table::report {path corner names levels sessions seed points refuse
     }
     lappend lines "$beyond of the comparison's interpolations lay beyond the table." "" \
         "| Cell | States | Table worst | Hybrid worst | States where the table is closer |" "| --- | ---: | ---: | ---: | ---: |"
-    dict for {cell states} $compared {
-        set tableWorst [roleak::montecarlo::Largest [lmap {index entry} $states {dict get $entry table_worst}]]
-        set hybridWorst [roleak::montecarlo::Largest [lmap {index entry} $states {dict get $entry hybrid_worst}]]
-        set closer [llength [lmap {index entry} $states {
-            expr {abs([dict get $entry table_worst]) < abs([dict get $entry hybrid_worst]) ? $index : [continue]}
-        }]]
-        lappend lines "| $cell | [dict size $states] | [roleak::report::percent $tableWorst] |\
-            [roleak::report::percent $hybridWorst] | $closer |"
+    dict for {cell figures} [worst $compared] {
+        lappend lines "| $cell | [dict get $figures states] | [roleak::report::percent [dict get $figures table_worst]] |\
+            [roleak::report::percent [dict get $figures hybrid_worst]] | [dict get $figures closer] |"
     }
     lappend lines "" "### Every state" "" \
         "A state marked as left out missed the unseen-point gate, so it stands on the pending list and is not in\
@@ -472,26 +556,9 @@ proc roleak::table::report {path corner names levels sessions seed points refuse
         to the table's mean instead, because x1 leaves some states almost unchanged and their sigma near zero." "" \
         "| Cell | Nominal | Mean | Median | Sigma | Best | Worst |" "| --- | ---: | ---: | ---: | ---: | ---: | ---: |"
     set keys {nominal mean median sigma best worst}
-    set widest ""
-    set widestGap -1.0
-    dict for {cell states} $studied {
-        set row "| $cell |"
-        foreach key $keys {
-            set gaps {}
-            dict for {index byLevel} $states {
-                dict for {y sources} $byLevel {
-                    set reference [dict get $sources table [expr {$key eq "sigma" ? "mean" : $key}]]
-                    set gap [expr {([dict get $sources hybrid $key] - [dict get $sources table $key]) / $reference}]
-                    lappend gaps $gap
-                    if {$key eq "sigma" && abs($gap) > $widestGap} {
-                        set widestGap [expr {abs($gap)}]
-                        set widest [list $cell $index]
-                    }
-                }
-            }
-            append row " [roleak::report::percent [roleak::montecarlo::Largest $gaps]] |"
-        }
-        lappend lines $row
+    lassign [differences $studied] gaps widest
+    dict for {cell byKey} $gaps {
+        lappend lines "| $cell | [join [lmap key $keys {roleak::report::percent [dict get $byKey $key]}] { | }] |"
     }
 
     # Print the state whose sigma differs most in the paper's layout

@@ -254,4 +254,177 @@ test annex-comma {a when with a comma fails} -body {
     roleak::table::annex [file join $folder table.csv] tt_025C_1v80 made {first second} $tables
 } -returnCodes error -result {table annex: inv_1 state 3 has a comma in "A,B"}
 
+# Worst errors by hand, per state: table, model and whether the table is closer
+#
+#   inv_1    0  A       +2.0%  -3.0%  closer
+#            1  !A      -0.5%  +2.5%  closer
+#   nand2_1  0  !A&!B   -4.5%  +1.5%
+#            1  !A&B    +1.0%  -3.5%  closer
+#            2  A&!B    +3.0%  -2.0%
+#
+# inv_1's worst is +2.0% for the table and -3.0% for the model, nand2_1's is
+# -4.5% and -3.5%, and the table is closer in 2 and 1 states. The least or the
+# greatest signed error, a magnitude, a swapped column or a closer count
+# taken on signed errors or in the other sense each changes one of these.
+set compared_errors {
+    inv_1 0 A 0.020 -0.030
+    inv_1 1 !A -0.005 0.025
+    nand2_1 0 !A&!B -0.045 0.015
+    nand2_1 1 !A&B 0.010 -0.035
+    nand2_1 2 A&!B 0.030 -0.020
+}
+
+# Build the compared set, with the cells and states in either order
+proc compared_set {errors {order forward}} {
+    if {$order eq "reverse"} {
+        set errors [concat {*}[lreverse [lmap {cell index when table hybrid} $errors {list $cell $index $when $table $hybrid}]]]
+    }
+    set compared [dict create]
+    foreach {cell index when table hybrid} $errors {
+        # Flag nand2_1 state 2's one point as lying beyond the table
+        set beyond [expr {$cell eq "nand2_1" && $index == 2}]
+        dict set compared $cell $index [dict create when $when table_worst $table hybrid_worst $hybrid \
+            rows [list [list 1e-9 [expr {1e-9 * (1 + $table)}] [expr {1e-9 * (1 + $hybrid)}] $beyond]]]
+    }
+    return $compared
+}
+
+proc worst_figures {compared} {
+    set figures {}
+    dict for {cell found} [roleak::table::worst $compared] {
+        lappend figures $cell [dict get $found states] [dict get $found closer] \
+            [format %.4f [dict get $found table_worst]] [format %.4f [dict get $found hybrid_worst]]
+    }
+    return $figures
+}
+
+test report-worst {each cell's worst signed errors and the states where the table is closer, by hand} -body {
+    worst_figures [compared_set $compared_errors]
+} -result {inv_1 2 2 0.0200 -0.0300 nand2_1 3 1 -0.0450 -0.0350}
+
+test report-worst-order {the worst errors and counts do not depend on the order of cells and states} -body {
+    worst_figures [compared_set $compared_errors reverse]
+} -result {nand2_1 3 1 -0.0450 -0.0350 inv_1 2 2 0.0200 -0.0300}
+
+test report-closer-edge {the table is closer only when its error is smaller in magnitude} -body {
+    # Equal magnitudes of either sign are not closer, and 3.00% against 3.01% is
+    worst_figures [compared_set {
+        inv_1 0 A 0.0300 -0.0300
+        inv_1 1 !A -0.0300 0.0301
+        inv_1 2 B 0.0301 -0.0300
+    }]
+} -result {inv_1 3 1 0.0301 0.0301}
+
+test report-worst-garbled {a state without a numeric worst error fails and names it} -body {
+    set compared [compared_set $compared_errors]
+    dict set compared nand2_1 1 table_worst n/a
+    set missing [compared_set $compared_errors]
+    dict unset missing inv_1 0 hybrid_worst
+    list [catch {roleak::table::worst $compared} first] $first [catch {roleak::table::worst $missing} second] $second \
+        [catch {roleak::table::worst {}} third] $third [catch {roleak::table::worst {inv_1 {}}} fourth] $fourth
+} -result {1 {table: nand2_1 state 1 has no numeric table_worst} 1 {table: inv_1 state 0 has no numeric hybrid_worst} 1 {table: no compared state} 1 {table: inv_1 has no compared state}}
+
+# Study differences by hand, the model equal to the table except as listed
+#
+# The table's summary is the same at every state and level (pW): nominal 10,
+# mean 12, median 11, sigma 2, best 8 and worst 20. Each change gives the
+# model's figure and its difference, relative to the table's figure except
+# the sigma's, which is relative to the table's mean of 12:
+#
+#   inv_1    0  x2 = 0     mean 12.3    +0.3 / 12 = +2.5%
+#            0  x2 = -0.5  sigma 1.52   -0.48 / 12 = -4.0%
+#            0  x2 = 0.5   best 7.6     -0.4 / 8 = -5.0%
+#            1  x2 = -0.5  mean 11.4    -0.6 / 12 = -5.0%
+#            1  x2 = -0.5  sigma 2.6    +0.6 / 12 = +5.0%
+#   nand2_1  0  x2 = 0.5   sigma 2.72   +0.72 / 12 = +6.0%
+#            1  x2 = 0.5   mean 12.72   +0.72 / 12 = +6.0%
+#            1  x2 = 0     worst 21     +1 / 20 = +5.0%
+#            2  x2 = -0.5  mean 11.64   -0.36 / 12 = -3.0%
+#            2  x2 = 0     sigma 1.04   -0.96 / 12 = -8.0%
+#
+# inv_1 gives mean -5.0%, sigma +5.0% and best -5.0%, and nand2_1 mean +6.0%,
+# sigma -8.0% and worst +5.0%, the other figures 0. The widest sigma is
+# nand2_1 state 2 at -8.0%, where the greatest signed difference would name
+# state 0. A sigma taken against the model's mean gives 5.26% in inv_1.
+set study_changes {
+    inv_1 0 0 mean 12.3
+    inv_1 0 -0.5 sigma 1.52
+    inv_1 0 0.5 best 7.6
+    inv_1 1 -0.5 mean 11.4
+    inv_1 1 -0.5 sigma 2.6
+    nand2_1 0 0.5 sigma 2.72
+    nand2_1 1 0.5 mean 12.72
+    nand2_1 1 0 worst 21
+    nand2_1 2 -0.5 mean 11.64
+    nand2_1 2 0 sigma 1.04
+}
+
+# Build the studied set in pW from the changes, with the states in either order
+proc studied_set {changes {order forward}} {
+    set base {nominal 10 mean 12 median 11 sigma 2 best 8 worst 20}
+    set states {inv_1 0 inv_1 1 nand2_1 0 nand2_1 1 nand2_1 2}
+    if {$order eq "reverse"} {
+        set states [concat {*}[lreverse [lmap {cell index} $states {list $cell $index}]]]
+    }
+    set studied [dict create]
+    foreach {cell index} $states {
+        foreach y {-0.5 0 0.5} {
+            set table [dict map {key value} $base {expr {1e-12 * $value}}]
+            set hybrid $table
+            foreach {changedCell changedIndex changedLevel key value} $changes {
+                if {$changedCell eq $cell && $changedIndex == $index && $changedLevel == $y} {
+                    dict set hybrid $key [expr {1e-12 * $value}]
+                }
+            }
+            dict set studied $cell $index $y [dict create table $table hybrid $hybrid]
+        }
+    }
+    return $studied
+}
+
+proc difference_figures {studied} {
+    lassign [roleak::table::differences $studied] gaps widest
+    set figures {}
+    dict for {cell byKey} $gaps {
+        lappend figures $cell [dict map {key gap} $byKey {format %.4f $gap}]
+    }
+    lassign $widest cell index gap
+    return [list $figures [list $cell $index [format %.4f $gap]]]
+}
+
+test report-study {each cell's largest study differences and the widest sigma, by hand} -body {
+    difference_figures [studied_set $study_changes]
+} -result {{inv_1 {nominal 0.0000 mean -0.0500 median 0.0000 sigma 0.0500 best -0.0500 worst 0.0000} nand2_1 {nominal 0.0000 mean 0.0600 median 0.0000 sigma -0.0800 best 0.0000 worst 0.0500}} {nand2_1 2 -0.0800}}
+
+test report-study-order {the study differences and the widest state do not depend on the order of states} -body {
+    difference_figures [studied_set $study_changes reverse]
+} -result {{nand2_1 {nominal 0.0000 mean 0.0600 median 0.0000 sigma -0.0800 best 0.0000 worst 0.0500} inv_1 {nominal 0.0000 mean -0.0500 median 0.0000 sigma 0.0500 best -0.0500 worst 0.0000}} {nand2_1 2 -0.0800}}
+
+test report-study-garbled {a missing or garbled study figure and a table mean of zero fail and name the state} -body {
+    set missing [studied_set $study_changes]
+    dict unset missing nand2_1 2 0 hybrid sigma
+    set garbled [studied_set $study_changes]
+    dict set garbled inv_1 1 0.5 table worst n/a
+    set zero [studied_set $study_changes]
+    dict set zero inv_1 0 -0.5 table mean 0.0
+    lmap studied [list $missing $garbled $zero {}] {
+        catch {roleak::table::differences $studied} message
+        set message
+    }
+} -result {{table study: nand2_1 state 2 at x2 = 0 has no hybrid sigma} {table study: inv_1 state 1 at x2 = 0.5 has a table worst of "n/a", not a number} {table study: inv_1 state 0 at x2 = -0.5 has a table mean of 0.0, not a positive power} {table study: no studied state}}
+
+test report-written {the written report shows the hand figures of the comparison and the study} -body {
+    set folder [scratch table_report]
+    set path [file join $folder table.md]
+    roleak::table::report $path tt_025C_1v80 {first second} $levels {250 0 160 0} 11 {{0.2 0.3}} 0 \
+        [compared_set $compared_errors] {-0.1 0.2 1.2} [studied_set $study_changes] 15 [dict create nand2_1 [dict create 1 {}]]
+    set lines [split [roleak::read_file $path] \n]
+    lmap pattern {
+        {*interpolations lay beyond*} {| inv_1 | 2 |*} {| nand2_1 | 3 |*} {| nand2_1 | 1 |*}
+        {| inv_1 | 0.00% |*} {| nand2_1 | 0.00% |*} {The state whose sigma*} {| Mean |*} {| Sigma |*}
+    } {
+        lsearch -inline -glob $lines $pattern
+    }
+} -result {{1 of the comparison's interpolations lay beyond the table.} {| inv_1 | 2 | 2.00% | -3.00% | 2 |} {| nand2_1 | 3 | -4.50% | -3.50% | 1 |} {| nand2_1 | 1 | `!A&B` | 1.00% | -3.50% | left out |} {| inv_1 | 0.00% | -5.00% | 0.00% | 5.00% | -5.00% | 0.00% |} {| nand2_1 | 0.00% | 6.00% | 0.00% | -8.00% | 0.00% | 5.00% |} {The state whose sigma differs most from the table's, relative to its mean, is nand2_1 state 2 (`A&!B`), in pW:} {| Mean | 12 | 12 | 12 | 11.64 | 12 | 12 |} {| Sigma | 2 | 2 | 2 | 2 | 1.04 | 2 |}}
+
 cleanupTests
