@@ -258,18 +258,18 @@ test annex-comma {a when with a comma fails} -body {
 #
 #   inv_1    0  A       +2.0%  -3.0%  closer
 #            1  !A      -0.5%  +2.5%  closer
-#   nand2_1  0  !A&!B   -4.5%  +1.5%
+#   nand2_1  0  !A&!B   -4.5%  +4.0%
 #            1  !A&B    +1.0%  -3.5%  closer
 #            2  A&!B    +3.0%  -2.0%
 #
 # inv_1's worst is +2.0% for the table and -3.0% for the model, nand2_1's is
-# -4.5% and -3.5%, and the table is closer in 2 and 1 states. The least or the
+# -4.5% and +4.0%, and the table is closer in 2 and 1 states. The least or the
 # greatest signed error, a magnitude, a swapped column or a closer count
 # taken on signed errors or in the other sense each changes one of these.
 set compared_errors {
     inv_1 0 A 0.020 -0.030
     inv_1 1 !A -0.005 0.025
-    nand2_1 0 !A&!B -0.045 0.015
+    nand2_1 0 !A&!B -0.045 0.040
     nand2_1 1 !A&B 0.010 -0.035
     nand2_1 2 A&!B 0.030 -0.020
 }
@@ -300,11 +300,11 @@ proc worst_figures {compared} {
 
 test report-worst {each cell's worst signed errors and the states where the table is closer, by hand} -body {
     worst_figures [compared_set $compared_errors]
-} -result {inv_1 2 2 0.0200 -0.0300 nand2_1 3 1 -0.0450 -0.0350}
+} -result {inv_1 2 2 0.0200 -0.0300 nand2_1 3 1 -0.0450 0.0400}
 
 test report-worst-order {the worst errors and counts do not depend on the order of cells and states} -body {
     worst_figures [compared_set $compared_errors reverse]
-} -result {nand2_1 3 1 -0.0450 -0.0350 inv_1 2 2 0.0200 -0.0300}
+} -result {nand2_1 3 1 -0.0450 0.0400 inv_1 2 2 0.0200 -0.0300}
 
 test report-closer-edge {the table is closer only when its error is smaller in magnitude} -body {
     # Equal magnitudes of either sign are not closer, and 3.00% against 3.01% is
@@ -425,6 +425,6 @@ test report-written {the written report shows the hand figures of the comparison
     } {
         lsearch -inline -glob $lines $pattern
     }
-} -result {{1 of the comparison's interpolations lay beyond the table.} {| inv_1 | 2 | 2.00% | -3.00% | 2 |} {| nand2_1 | 3 | -4.50% | -3.50% | 1 |} {| nand2_1 | 1 | `!A&B` | 1.00% | -3.50% | left out |} {| inv_1 | 0.00% | -5.00% | 0.00% | 5.00% | -5.00% | 0.00% |} {| nand2_1 | 0.00% | 6.00% | 0.00% | -8.00% | 0.00% | 5.00% |} {The state whose sigma differs most from the table's, relative to its mean, is nand2_1 state 2 (`A&!B`), in pW:} {| Mean | 12 | 12 | 12 | 11.64 | 12 | 12 |} {| Sigma | 2 | 2 | 2 | 2 | 1.04 | 2 |}}
+} -result {{1 of the comparison's interpolations lay beyond the table.} {| inv_1 | 2 | 2.00% | -3.00% | 2 |} {| nand2_1 | 3 | -4.50% | 4.00% | 1 |} {| nand2_1 | 1 | `!A&B` | 1.00% | -3.50% | left out |} {| inv_1 | 0.00% | -5.00% | 0.00% | 5.00% | -5.00% | 0.00% |} {| nand2_1 | 0.00% | 6.00% | 0.00% | -8.00% | 0.00% | 5.00% |} {The state whose sigma differs most from the table's, relative to its mean, is nand2_1 state 2 (`A&!B`), in pW:} {| Mean | 12 | 12 | 12 | 11.64 | 12 | 12 |} {| Sigma | 2 | 2 | 2 | 2 | 1.04 | 2 |}}
 
 cleanupTests
