@@ -617,10 +617,9 @@ proc roleak::cmd::table {corner cells} {
     puts "table $corner: [llength $points] comparison points from seed $seed ($refused refused), $pointsLaunched sessions started"
     set models [roleak::table::models $record $cells]
     set compared [roleak::table::compare $tables $models $count $positions $points [dict keys $comparePoints] $compareRecords]
-    dict for {cell states} $compared {
+    dict for {cell worst} [roleak::table::worst $compared] {
         puts [format "table %s: %s worst error of the table %s, of the hybrid model %s" $corner $cell \
-            [roleak::report::percent [roleak::montecarlo::Largest [lmap {index entry} $states {dict get $entry table_worst}]]] \
-            [roleak::report::percent [roleak::montecarlo::Largest [lmap {index entry} $states {dict get $entry hybrid_worst}]]]]
+            [roleak::report::percent [dict get $worst table_worst]] [roleak::report::percent [dict get $worst hybrid_worst]]]
     }
 
     # Repeat the paper's study over the first parameter
