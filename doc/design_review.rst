@@ -787,8 +787,12 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - The table report's figures (worst per cell, the states where the table is closer, the study
        differences and the widest state) have no test, so a reversed sign passes.
      - medium
-     - Not mended yet: a test on a small compared and studied set with hand values is needed.
-     - none yet
+     - The report takes its figures from ``roleak::table::worst`` and ``roleak::table::differences``,
+       which are held against hand values on two cells and five states, given in both orders. A
+       missing or garbled figure fails and names its state. No figure was found wrong.
+     - ``report-worst``, ``report-worst-order``, ``report-closer-edge``, ``report-worst-garbled``,
+       ``report-study``, ``report-study-order``, ``report-study-garbled`` and ``report-written`` in
+       ``tests/table.test``
    * - 99
      - The report's "left out" label follows only the unseen-point gate, because the table stage
        runs before the Monte Carlo, and the annex table holds every state.
