@@ -40,7 +40,15 @@ proc roleak::table::seed {} {
     return $seed
 }
 
-# Hold an axis to at least two numbers in rising order
+# Whether a number is neither NaN nor infinite
+#
+# Tcl's string is double takes NaN, Inf and an overflowing 1e400, and a NaN
+# compares false with every number, so it would pass the rising test.
+proc roleak::table::Finite {value} {
+    return [expr {$value > -Inf && $value < Inf}]
+}
+
+# Hold an axis to at least two finite numbers in rising order
 proc roleak::table::check_axis {levels label} {
     if {[llength $levels] < 2} {
         roleak::fail "$label has [llength $levels] levels, at least two needed"
@@ -49,6 +57,9 @@ proc roleak::table::check_axis {levels label} {
     foreach level $levels {
         if {![string is double -strict $level]} {
             roleak::fail "$label: level \"$level\" is not a number"
+        }
+        if {![Finite $level]} {
+            roleak::fail "$label: level \"$level\" is not a finite number"
         }
         if {$previous ne "" && $level <= $previous} {
             roleak::fail "$label: levels must rise, and $level follows $previous"
@@ -91,6 +102,9 @@ proc roleak::table::make {first second entries label} {
             set value [dict get $entries $x $y]
             if {![string is double -strict $value]} {
                 roleak::fail "$label: entry \"$value\" at ($x, $y) is not a number"
+            }
+            if {![Finite $value]} {
+                roleak::fail "$label: entry \"$value\" at ($x, $y) is not a finite number"
             }
             lappend row $value
         }

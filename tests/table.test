@@ -107,6 +107,22 @@ test axis-order {levels that do not rise fail, and one level alone fails} -body 
         [catch {roleak::table::check_axis {-1 zero 1} axis} fourth] $fourth
 } -result {1 {axis: levels must rise, and 0 follows 0} 1 {axis: levels must rise, and 0.5 follows 1} 1 {axis has 1 levels, at least two needed} 1 {axis: level "zero" is not a number}}
 
+test axis-not-finite {NaN and Inf levels fail by name, and so does an overflowing level} -body {
+    lmap axis {{-1 NaN 1} {-1 0 Inf} {-Inf 0 1} {-1 0 1e400}} {
+        catch {roleak::table::check_axis $axis lut_levels} message
+        set message
+    }
+} -result {{lut_levels: level "NaN" is not a finite number} {lut_levels: level "Inf" is not a finite number} {lut_levels: level "-Inf" is not a finite number} {lut_levels: level "1e400" is not a finite number}}
+
+test make-not-finite {NaN and Inf entries fail and name their grid point} -body {
+    lmap value {NaN nan Inf -Inf} {
+        set entries [entries $rows $levels]
+        dict set entries 0.5 1 $value
+        catch {roleak::table::make $levels $levels $entries "inv_1 state 0"} message
+        set message
+    }
+} -result {{inv_1 state 0: entry "NaN" at (0.5, 1) is not a finite number} {inv_1 state 0: entry "nan" at (0.5, 1) is not a finite number} {inv_1 state 0: entry "Inf" at (0.5, 1) is not a finite number} {inv_1 state 0: entry "-Inf" at (0.5, 1) is not a finite number}}
+
 test pair-ranked {the two active factors ranked highest are taken, passing over an inert one} -body {
     list [roleak::table::pair {a b c d} {}] [roleak::table::pair {a b c d} {1}] [roleak::table::pair {a b c d} {2 3}]
 } -result {{0 1} {1 2} {0 3}}
