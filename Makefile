@@ -85,7 +85,7 @@ statistics: moments hard-points table
 	python3 check/hybrid_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT) $(STATISTICS_BUILD)/hybrid/$(STATISTICS_AT)
 	python3 check/moments_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT) $(STATISTICS_BUILD)/hybrid/$(STATISTICS_AT) $(STATISTICS_BUILD)/annex/$(STATISTICS_AT)/annex.csv
 	python3 check/montecarlo_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT) $(STATISTICS_BUILD)/hybrid/$(STATISTICS_AT) $(STATISTICS_BUILD)/montecarlo/$(STATISTICS_AT) $(STATISTICS_BUILD)/annex/$(STATISTICS_AT)/annex.csv
-	python3 check/table_check.py $(STATISTICS_BUILD)/table/$(STATISTICS_AT) $(STATISTICS_BUILD)/annex/$(STATISTICS_AT)/table.csv
+	python3 check/table_check.py $(STATISTICS_BUILD)/rsm/$(STATISTICS_AT) $(STATISTICS_BUILD)/hybrid/$(STATISTICS_AT) $(STATISTICS_BUILD)/table/$(STATISTICS_AT) $(STATISTICS_BUILD)/annex/$(STATISTICS_AT)/table.csv
 	$(ROLEAK) cost -corner $(STATISTICS_AT) screening rsm hybrid table montecarlo hard-points
 
 # Print the cost table also when cells were refused, then give the run's status

@@ -295,7 +295,10 @@ Variation-Aware Estimation of Static Leakage Power in Nano CMOS": with the secon
 nominal and +5%, 1000 draws of the first from a Gaussian of sigma 1/3 give the nominal, mean,
 median, sigma, best and worst power from the table and from the model. Both are studies and gate
 nothing. The points, draws and summaries go to `build/table/CORNER/` for `check/table_check.py`,
-which interpolates the table again with SciPy and must agree within 1e-6. The report is
+which interpolates the table again with SciPy and rebuilds each state's hybrid model from the
+response-surface and hybrid exports as `check/hybrid_check.py` does. It places x1 and x2 on the two
+active parameters ranked highest, with the others at nominal. The table's and the model's powers
+at the points and figures over the draws must agree with the check's within 1e-6. The report is
 `reports/table_CORNER.md`.
 
 `bin/roleak montecarlo` draws 200 points with every kept parameter a Gaussian of sigma 1/3 in
