@@ -773,10 +773,16 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - The Python check of the lookup table recomputes only the table's side, so a wrong hybrid
        prediction in the comparison or the study (a swapped axis, a scale of 1.5) passes it.
      - high
-     - Not mended yet: the check must rebuild each model through ``check/hybrid_check.py`` and
-       predict it at the 16 points and the 1000 draws. The hybrid model itself is checked by
-       ``check/hybrid_check.py`` at the design and unseen points.
-     - none yet
+     - The check rebuilds each state's hybrid model from the response-surface and hybrid exports
+       through the functions of ``check/hybrid_check.py``, with x1 and x2 on the two active
+       parameters ranked highest and the others at nominal. The exported prediction at each of the
+       16 points and the model's six figures at each study level must agree with it within 1e-6, and
+       a table state that the hybrid export lacks fails. On the CI build at b99cea7 the predictions
+       agreed within 1.1e-14 and the figures within 7.2e-15.
+     - ``test_points_swapped_axes``, ``test_points_scaled``, ``test_study_swapped_axes``,
+       ``test_study_scaled``, ``test_point_limit``, ``test_study_limit``,
+       ``test_point_worst_in_both_orders``, ``test_hybrid_hand_value`` and
+       ``test_state_not_in_hybrid`` in ``check/test_table_check.py``, and ``make statistics``
    * - 97
      - ``compare-worst`` could not tell the signed largest from the largest magnitude, nor the
        model's error from the table's.
@@ -817,15 +823,23 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - The Python tests of the table use a hand case on a table whose corners are equal, have no
        last-interval case inside the table, and no study case just inside the limit.
      - low
-     - Not mended yet.
-     - none yet
+     - The hand cases use a table whose four corners all differ, with a point off the grid in both
+       axes, points in the last interval of both axes and of each axis, a point beyond the table,
+       and every grid entry returned exactly. The study's median is tested just inside and just past
+       the limit on both sides.
+     - ``InterpolationTest`` and ``StudyTest.test_median`` in ``check/test_table_check.py``
    * - 103
      - ``check_axis`` and ``make`` take NaN and Inf as numbers, and such an entry fails later
        without naming its grid point. The flow cannot give one, since every entry is the log of a
        positive power.
      - low
-     - Not mended yet.
-     - none yet
+     - ``check_axis`` and ``make`` refuse a NaN, Inf or overflowing value as not a finite number,
+       naming the level or grid point. The Python check refuses them by level, by line and grid
+       point in the annex, and by line and column in every other file it reads.
+     - ``axis-not-finite`` and ``make-not-finite`` in ``tests/table.test``, and ``LevelsTest``,
+       ``AnnexTest.test_not_finite``, ``AnnexTest.test_level_not_finite``,
+       ``FilesTest.test_not_finite`` and ``FilesTest.test_model_not_finite`` in
+       ``check/test_table_check.py``
    * - 104
      - The attribution sum is a current balance at the cut, so it holds for any on and off call.
        With every printed vth raised to 10, all 14 states of inv_1, nand2_1 and ebufn_8 stayed
