@@ -777,8 +777,9 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        through the functions of ``check/hybrid_check.py``, with x1 and x2 on the two active
        parameters ranked highest and the others at nominal. The exported prediction at each of the
        16 points and the model's six figures at each study level must agree with it within 1e-6, and
-       a table state that the hybrid export lacks fails. On the CI build at b99cea7 the predictions
-       agreed within 1.1e-14 and the figures within 7.2e-15.
+       a table state that the hybrid export lacks fails. On a copy of the CI build of b99cea7, with the
+       table stage run again at a75d973, the predictions agreed within 1.1e-14 and the figures within
+       7.2e-15.
      - ``test_points_swapped_axes``, ``test_points_scaled``, ``test_study_swapped_axes``,
        ``test_study_scaled``, ``test_point_limit``, ``test_study_limit``,
        ``test_point_worst_in_both_orders``, ``test_hybrid_hand_value`` and
