@@ -312,6 +312,13 @@ def refit(axial, inert):
     return centre, pieces
 
 
+def model_of(case, inert):
+    """Centre, pieces and cross terms of a state's hybrid model, refitted from its exports."""
+    centre, pieces = refit(case.axial, inert)
+    cross = rsm.fit(case.state.points, case.state.ln_p, inert)[0][CROSS]
+    return centre, pieces, cross
+
+
 def hybrid_ln_p(centre, pieces, cross, points):
     points = np.atleast_2d(np.asarray(points, dtype=float))
     side = (points > 0.0).astype(int)

@@ -80,9 +80,8 @@ def read_left_out(path):
 
 def state_model(case, inert):
     """Centre ln P, pieces (factor, side, linear/quadratic) and the upper cross matrix."""
-    centre, pieces = hybrid.refit(case.axial, inert)
-    surface = rsm.fit(case.state.points, case.state.ln_p, inert)[0]
-    return centre, pieces, cross_matrix(surface[hybrid.CROSS])
+    centre, pieces, cross = hybrid.model_of(case, inert)
+    return centre, pieces, cross_matrix(cross)
 
 
 def cross_matrix(cross):

@@ -129,9 +129,7 @@ def read_carlo_figures(path, carlo):
 
 def predicted(case, inert, points):
     """ln P of the state's hybrid model, refitted from the axial runs and the design runs."""
-    centre, pieces = hybrid.refit(case.axial, inert)
-    cross = rsm.fit(case.state.points, case.state.ln_p, inert)[0][hybrid.CROSS]
-    return hybrid.hybrid_ln_p(centre, pieces, cross, points)
+    return hybrid.hybrid_ln_p(*hybrid.model_of(case, inert), points)
 
 
 def paired(direct, modelled):

@@ -301,13 +301,6 @@ def table_axes(export, path):
     return tuple(active[:2])
 
 
-def rebuild(case, inert):
-    """Centre, piece-wise terms and cross terms, refitted as hybrid_check does."""
-    centre, pieces = hybrid.refit(case.axial, inert)
-    cross = rsm.fit(case.state.points, case.state.ln_p, inert)[0][hybrid.CROSS]
-    return centre, pieces, cross
-
-
 def model_power(model, axes, x1, x2):
     """Hybrid power with x1 and x2 on their factors and every other factor at nominal."""
     x1, x2 = np.broadcast_arrays(np.asarray(x1, dtype=float), np.asarray(x2, dtype=float))
@@ -486,7 +479,7 @@ def main(argv=None):
             outcome = outcomes[key] = Outcome()
             model = None
             if key in cases:
-                model = rebuild(cases[key], export.inert)
+                model = hybrid.model_of(cases[key], export.inert)
             else:
                 outcome.failures.append(f"{label}: in {arguments.annex}:{tables[key].line} but "
                                         f"not in the hybrid export {arguments.hybrid_folder}")

@@ -385,7 +385,7 @@ class ScriptTest(ExportCase):
         export = rsm.read_export(self.rsm)
         case = next(case for case in hybrid.read_hybrid(self.hybrid, self.rsm, export)
                     if (case.state.cell, case.state.state) == (CELLS[0], 1))
-        model = table.rebuild(case, export.inert)
+        model = hybrid.model_of(case, export.inert)
         found = table.model_power(model, AXES, [0.5], [-0.5])[0]
         self.assertAlmostEqual(math.log(found), -26.56275, delta=1e-9)
 
@@ -502,20 +502,23 @@ class HybridTest(ExportCase):
         _, lines, _ = self.run_check()
         return lines
 
-    def test_point_limit(self):
-        path = self.file("points")
-        start = f"{CELLS[1]},0,5,"
-        power = hybrid_tests.field_of(path, start, "hybrid")
+    def assert_limit(self, kind, start, column, named):
+        """Move one exported hybrid figure just within and just past 1e-6 on both sides."""
+        path = self.file(kind)
+        value = hybrid_tests.field_of(path, start, column)
         for relative, status in ((0.99e-6, 0), (-0.99e-6, 0), (1.01e-6, 1), (-1.01e-6, 1)):
             with self.subTest(relative=relative):
-                hybrid_tests.set_field(path, start, "hybrid", power * (1.0 + relative))
+                hybrid_tests.set_field(path, start, column, value * (1.0 + relative))
                 lines = self.assert_summary(status, f"{4 - status} passed, {status} failed")
                 failures = self.failures(lines)
                 self.assertEqual(len(failures), status, lines)
                 if status:
-                    self.assertTrue(failures[0].startswith(
-                        f"{CELLS[1]} state 0: hybrid power at point 5 is "), failures)
+                    self.assertTrue(failures[0].startswith(named), failures)
                     self.assertTrue(failures[0].endswith("1.010e-06 apart"), failures)
+
+    def test_point_limit(self):
+        self.assert_limit("points", f"{CELLS[1]},0,5,", "hybrid",
+                          f"{CELLS[1]} state 0: hybrid power at point 5 is ")
 
     def test_point_worst_in_both_orders(self):
         path = self.file("points")
@@ -532,53 +535,33 @@ class HybridTest(ExportCase):
                 self.assertTrue(failures[0].endswith("3.000e-06 apart"), failures)
 
     def test_study_limit(self):
-        path = self.file("study")
-        start = f"{CELLS[1]},1,0.5,hybrid,"
-        worst = hybrid_tests.field_of(path, start, "worst")
-        for relative, status in ((0.99e-6, 0), (-0.99e-6, 0), (1.01e-6, 1), (-1.01e-6, 1)):
-            with self.subTest(relative=relative):
-                hybrid_tests.set_field(path, start, "worst", worst * (1.0 + relative))
-                lines = self.assert_summary(status, f"{4 - status} passed, {status} failed")
-                failures = self.failures(lines)
-                self.assertEqual(len(failures), status, lines)
-                if status:
-                    self.assertTrue(failures[0].startswith(
-                        f"{CELLS[1]} state 1: hybrid worst at x2 = 0.5 is "), failures)
-                    self.assertTrue(failures[0].endswith("1.010e-06 apart"), failures)
+        self.assert_limit("study", f"{CELLS[1]},1,0.5,hybrid,", "worst",
+                          f"{CELLS[1]} state 1: hybrid worst at x2 = 0.5 is ")
+
+    def assert_model_fails(self, count, pattern, **model):
+        """A model that Tcl got wrong fails every state, each failure in the given form."""
+        lines = self.rewrite(**model)
+        self.assertEqual(lines[-1], "0 passed, 4 failed")
+        failures = self.failures(lines)
+        self.assertEqual(len(failures), count, lines)
+        for failure in failures:
+            self.assertRegex(failure, pattern)
 
     def test_points_swapped_axes(self):
-        lines = self.rewrite(points_model=(SWAPPED, 1.0))
-        self.assertEqual(lines[-1], "0 passed, 4 failed")
-        failures = self.failures(lines)
-        self.assertEqual(len(failures), 4, lines)
-        for failure in failures:
-            self.assertRegex(failure, r" state [01]: hybrid power at point [0-9]+ is ")
+        self.assert_model_fails(4, r" state [01]: hybrid power at point [0-9]+ is ",
+                                points_model=(SWAPPED, 1.0))
 
     def test_points_scaled(self):
-        lines = self.rewrite(points_model=(AXES, 1.5))
-        self.assertEqual(lines[-1], "0 passed, 4 failed")
-        failures = self.failures(lines)
-        self.assertEqual(len(failures), 4, lines)
-        for failure in failures:
-            self.assertRegex(failure, r" state [01]: hybrid power at point [0-9]+ is .*, "
-                                      r"5\.000e-01 apart$")
+        self.assert_model_fails(4, r" state [01]: hybrid power at point [0-9]+ is .*, "
+                                   r"5\.000e-01 apart$", points_model=(AXES, 1.5))
 
     def test_study_swapped_axes(self):
-        lines = self.rewrite(study_model=(SWAPPED, 1.0))
-        self.assertEqual(lines[-1], "0 passed, 4 failed")
-        failures = self.failures(lines)
-        self.assertEqual(len(failures), 12, lines)
-        for failure in failures:
-            self.assertRegex(failure, r" state [01]: hybrid [a-z]+ at x2 = -?0(\.5)? is ")
+        self.assert_model_fails(12, r" state [01]: hybrid [a-z]+ at x2 = -?0(\.5)? is ",
+                                study_model=(SWAPPED, 1.0))
 
     def test_study_scaled(self):
-        lines = self.rewrite(study_model=(AXES, 1.5))
-        self.assertEqual(lines[-1], "0 passed, 4 failed")
-        failures = self.failures(lines)
-        self.assertEqual(len(failures), 12, lines)
-        for failure in failures:
-            self.assertRegex(failure, r" state [01]: hybrid [a-z]+ at x2 = -?0(\.5)? is .*, "
-                                      r"5\.000e-01 apart$")
+        self.assert_model_fails(12, r" state [01]: hybrid [a-z]+ at x2 = -?0(\.5)? is .*, "
+                                    r"5\.000e-01 apart$", study_model=(AXES, 1.5))
 
 
 class MissingStateTest(ExportCase):
