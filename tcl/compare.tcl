@@ -140,7 +140,7 @@ proc roleak::compare::capacitance_rows {view cap kitCap} {
 
 # Name a mechanism of the split in words
 proc roleak::compare::mechanism_name {part} {
-    return [dict get {channel channel gidl {GIDL and GISL} junction junction impact {impact ionisation}} $part]
+    return [dict get $::roleak::measure::mechanism_names $part]
 }
 
 # Dominant mechanism and device type of a row, or void

@@ -15,6 +15,12 @@ namespace eval roleak::measure {
     # Two devices must put a net within this many volts of each other
     variable net_volts 1e-3
 
+    # Words for the parts of the split
+    variable mechanism_names {
+        channel "channel current of off devices" gidl "GIDL and GISL"
+        junction "junction current" impact "impact ionisation"
+    }
+
     # A pin has settled when the last 0.4 ns of its window holds less than this
     # share of its charge. Floating internal nodes (a three-state output with
     # its driver off) keep drawing charge through subthreshold channels at

@@ -10,12 +10,6 @@ namespace eval roleak::rules {
 
     # More inputs and internal bits than this make too many states to list
     variable most_bits 14
-
-    # Mechanisms of the split as a reason names them
-    variable mechanism_names {
-        channel "channel current of off devices" gidl "GIDL and GISL"
-        junction "junction current" impact "impact ionisation"
-    }
 }
 namespace eval roleak::cmd {}
 
@@ -424,7 +418,7 @@ proc roleak::rules::Ratio {ratio factor} {
 # carries the measured current: the dominant mechanism and device model, and
 # the device with the largest current over the supplies that the split lists.
 proc roleak::rules::against {value state factor source} {
-    variable mechanism_names
+    set mechanism_names $::roleak::measure::mechanism_names
     set power [dict get $state power]
     set name [Get $state when [roleak::logic::when [dict get $state vector]]]
     if {![string is double -strict $power] || !($power > 0.0)} {
