@@ -1,6 +1,6 @@
 # Kit comparison at tt_025C_1v80
 
-Made by `make reports` (`bin/roleak compare -corner tt_025C_1v80`) from commit 614929c and the leakage sessions named in the table.
+Made by `make reports` (`bin/roleak compare -corner tt_025C_1v80`) from commit 928302f and the leakage sessions named in the table.
 
 Each state's error is (measured - shipped) / shipped, taken against the shipped `leakage_power` whose `when` the state satisfies. The kit median of a cell is the median of its absolute state errors. Every figure is measured on the layout netlist, the kit's subckt with each device's junction geometry from the layout, and the kit netlist's figure is given beside it. A cell whose kit median on the layout netlist is at most 25% is merged into the corner's library.
 
@@ -31,7 +31,7 @@ Gate current is not modelled. Every model card of the corner's run-time model fi
 | Dominant mechanism | States | Share of states |
 | --- | ---: | ---: |
 | GIDL and GISL | 124 | 86.11% |
-| channel | 20 | 13.89% |
+| channel current of off devices | 20 | 13.89% |
 
 ## sky130_fd_sc_hd__a2111o_1
 
@@ -41,73 +41,73 @@ Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of th
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
 | `!A1&!A2&!B1&!C1&!D1` | X=0 | 3.338 | 0.6384 | 2.7 | 10.55 | -68.37% | 3.448 | -67.33% | GIDL and GISL | pfet_01v8_hvt |
 | `!A1&!A2&!B1&!C1&D1` | X=1 | 2.913 | 0.2133 | 2.7 | 1.795 | 62.33% | 2.946 | 64.19% | GIDL and GISL | pfet_01v8_hvt |
-| `!A1&!A2&!B1&C1&!D1` | X=1 | 0.3308 | 0.2109 | 0.1199 | 0.914 | -63.81% | 0.3932 | -56.98% | channel | nfet_01v8 |
+| `!A1&!A2&!B1&C1&!D1` | X=1 | 0.3308 | 0.2109 | 0.1199 | 0.914 | -63.81% | 0.3932 | -56.98% | channel current of off devices | nfet_01v8 |
 | `!A1&!A2&!B1&C1&D1` | X=1 | 2.906 | 0.2059 | 2.7 | 0.4483 | 548.22% | 2.945 | 556.83% | GIDL and GISL | pfet_01v8_hvt |
-| `!A1&!A2&B1&!C1&!D1` | X=1 | 0.3051 | 0.2108 | 0.09431 | 0.8205 | -62.82% | 0.401 | -51.13% | channel | nfet_01v8 |
+| `!A1&!A2&B1&!C1&!D1` | X=1 | 0.3051 | 0.2108 | 0.09431 | 0.8205 | -62.82% | 0.401 | -51.13% | channel current of off devices | nfet_01v8 |
 | `!A1&!A2&B1&!C1&D1` | X=1 | 2.906 | 0.2059 | 2.7 | 0.4413 | 558.58% | 2.945 | 567.42% | GIDL and GISL | pfet_01v8_hvt |
-| `!A1&!A2&B1&C1&!D1` | X=1 | 0.3271 | 0.2058 | 0.1212 | 0.4435 | -26.25% | 0.3924 | -11.52% | channel | nfet_01v8 |
+| `!A1&!A2&B1&C1&!D1` | X=1 | 0.3271 | 0.2058 | 0.1212 | 0.4435 | -26.25% | 0.3924 | -11.52% | channel current of off devices | nfet_01v8 |
 | `!A1&!A2&B1&C1&D1` | X=1 | 2.906 | 0.2054 | 2.7 | 0.4191 | 593.31% | 2.945 | 602.59% | GIDL and GISL | pfet_01v8_hvt |
 | `!A1&A2&!B1&!C1&!D1` | X=0 | 3.525 | 0.8257 | 2.7 | 11.01 | -67.99% | 3.612 | -67.20% | GIDL and GISL | pfet_01v8_hvt |
 | `!A1&A2&!B1&!C1&D1` | X=1 | 2.913 | 0.2133 | 2.7 | 1.795 | 62.33% | 2.946 | 64.19% | GIDL and GISL | pfet_01v8_hvt |
-| `!A1&A2&!B1&C1&!D1` | X=1 | 0.3308 | 0.2109 | 0.1199 | 0.914 | -63.81% | 0.3932 | -56.98% | channel | nfet_01v8 |
+| `!A1&A2&!B1&C1&!D1` | X=1 | 0.3308 | 0.2109 | 0.1199 | 0.914 | -63.81% | 0.3932 | -56.98% | channel current of off devices | nfet_01v8 |
 | `!A1&A2&!B1&C1&D1` | X=1 | 2.906 | 0.2059 | 2.7 | 0.4483 | 548.22% | 2.945 | 556.83% | GIDL and GISL | pfet_01v8_hvt |
-| `!A1&A2&B1&!C1&!D1` | X=1 | 0.3051 | 0.2108 | 0.09431 | 0.8205 | -62.82% | 0.401 | -51.12% | channel | nfet_01v8 |
+| `!A1&A2&B1&!C1&!D1` | X=1 | 0.3051 | 0.2108 | 0.09431 | 0.8205 | -62.82% | 0.401 | -51.12% | channel current of off devices | nfet_01v8 |
 | `!A1&A2&B1&!C1&D1` | X=1 | 2.906 | 0.2059 | 2.7 | 0.4413 | 558.58% | 2.945 | 567.42% | GIDL and GISL | pfet_01v8_hvt |
-| `!A1&A2&B1&C1&!D1` | X=1 | 0.3271 | 0.2058 | 0.1212 | 0.4435 | -26.25% | 0.3924 | -11.52% | channel | nfet_01v8 |
+| `!A1&A2&B1&C1&!D1` | X=1 | 0.3271 | 0.2058 | 0.1212 | 0.4435 | -26.25% | 0.3924 | -11.52% | channel current of off devices | nfet_01v8 |
 | `!A1&A2&B1&C1&D1` | X=1 | 2.906 | 0.2054 | 2.7 | 0.4191 | 593.31% | 2.945 | 602.59% | GIDL and GISL | pfet_01v8_hvt |
 | `A1&!A2&!B1&!C1&!D1` | X=0 | 3.477 | 0.7779 | 2.7 | 10.81 | -67.82% | 3.598 | -66.70% | GIDL and GISL | pfet_01v8_hvt |
 | `A1&!A2&!B1&!C1&D1` | X=1 | 2.913 | 0.2133 | 2.7 | 1.795 | 62.33% | 2.946 | 64.19% | GIDL and GISL | pfet_01v8_hvt |
-| `A1&!A2&!B1&C1&!D1` | X=1 | 0.3308 | 0.2109 | 0.1199 | 0.914 | -63.81% | 0.3932 | -56.98% | channel | nfet_01v8 |
+| `A1&!A2&!B1&C1&!D1` | X=1 | 0.3308 | 0.2109 | 0.1199 | 0.914 | -63.81% | 0.3932 | -56.98% | channel current of off devices | nfet_01v8 |
 | `A1&!A2&!B1&C1&D1` | X=1 | 2.906 | 0.2059 | 2.7 | 0.4483 | 548.22% | 2.945 | 556.83% | GIDL and GISL | pfet_01v8_hvt |
-| `A1&!A2&B1&!C1&!D1` | X=1 | 0.3051 | 0.2108 | 0.09431 | 0.8205 | -62.82% | 0.401 | -51.13% | channel | nfet_01v8 |
+| `A1&!A2&B1&!C1&!D1` | X=1 | 0.3051 | 0.2108 | 0.09431 | 0.8205 | -62.82% | 0.401 | -51.13% | channel current of off devices | nfet_01v8 |
 | `A1&!A2&B1&!C1&D1` | X=1 | 2.906 | 0.2059 | 2.7 | 0.4413 | 558.58% | 2.945 | 567.42% | GIDL and GISL | pfet_01v8_hvt |
-| `A1&!A2&B1&C1&!D1` | X=1 | 0.3271 | 0.2058 | 0.1212 | 0.4435 | -26.25% | 0.3924 | -11.52% | channel | nfet_01v8 |
+| `A1&!A2&B1&C1&!D1` | X=1 | 0.3271 | 0.2058 | 0.1212 | 0.4435 | -26.25% | 0.3924 | -11.52% | channel current of off devices | nfet_01v8 |
 | `A1&!A2&B1&C1&D1` | X=1 | 2.906 | 0.2054 | 2.7 | 0.4191 | 593.31% | 2.945 | 602.59% | GIDL and GISL | pfet_01v8_hvt |
-| `A1&A2&!B1&!C1&!D1` | X=1 | 0.3593 | 0.2162 | 0.1432 | 2.012 | -82.14% | 0.5014 | -75.09% | channel | nfet_01v8 |
+| `A1&A2&!B1&!C1&!D1` | X=1 | 0.3593 | 0.2162 | 0.1432 | 2.012 | -82.14% | 0.5014 | -75.09% | channel current of off devices | nfet_01v8 |
 | `A1&A2&!B1&!C1&D1` | X=1 | 2.908 | 0.2063 | 2.701 | 0.5702 | 409.95% | 2.946 | 416.61% | GIDL and GISL | pfet_01v8_hvt |
-| `A1&A2&!B1&C1&!D1` | X=1 | 0.3281 | 0.2062 | 0.1219 | 0.5442 | -39.72% | 0.3928 | -27.81% | channel | nfet_01v8 |
+| `A1&A2&!B1&C1&!D1` | X=1 | 0.3281 | 0.2062 | 0.1219 | 0.5442 | -39.72% | 0.3928 | -27.81% | channel current of off devices | nfet_01v8 |
 | `A1&A2&!B1&C1&D1` | X=1 | 2.906 | 0.2054 | 2.7 | 0.436 | 566.47% | 2.945 | 575.36% | GIDL and GISL | pfet_01v8_hvt |
-| `A1&A2&B1&!C1&!D1` | X=1 | 0.3024 | 0.2062 | 0.09615 | 0.5403 | -44.04% | 0.4005 | -25.88% | channel | nfet_01v8 |
+| `A1&A2&B1&!C1&!D1` | X=1 | 0.3024 | 0.2062 | 0.09615 | 0.5403 | -44.04% | 0.4005 | -25.88% | channel current of off devices | nfet_01v8 |
 | `A1&A2&B1&!C1&D1` | X=1 | 2.906 | 0.2054 | 2.701 | 0.4304 | 575.23% | 2.945 | 584.32% | GIDL and GISL | pfet_01v8_hvt |
-| `A1&A2&B1&C1&!D1` | X=1 | 0.327 | 0.2054 | 0.1216 | 0.4352 | -24.87% | 0.3924 | -9.83% | channel | nfet_01v8 |
+| `A1&A2&B1&C1&!D1` | X=1 | 0.327 | 0.2054 | 0.1216 | 0.4352 | -24.87% | 0.3924 | -9.83% | channel current of off devices | nfet_01v8 |
 | `A1&A2&B1&C1&D1` | X=1 | 2.906 | 0.2052 | 2.7 | 0.4162 | 598.13% | 2.945 | 607.49% | GIDL and GISL | pfet_01v8_hvt |
 
 Each part is a share of the current that the split attributes. The last columns name the device that carries most of each supply's current, with its parallel fingers taken together, its share of the state and its own main mechanism (none where the supply feeds no current across).
 
 | When | Channel | GIDL and GISL | Junction | Impact ionisation | At VPWR | At VPB |
 | --- | ---: | ---: | ---: | ---: | --- | --- |
-| `!A1&!A2&!B1&!C1&!D1` | 19.04% | 80.84% | 0.11% | 0.01% | X8, nfet_01v8, W 0.65 um, 6.13% of the state, mostly channel | X7, pfet_01v8_hvt, W 1 um, 80.87% of the state, mostly GIDL and GISL |
-| `!A1&!A2&!B1&!C1&D1` | 7.27% | 92.63% | 0.09% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.04% of the state, mostly channel | X10, pfet_01v8_hvt, W 1 um, 92.68% of the state, mostly GIDL and GISL |
-| `!A1&!A2&!B1&C1&!D1` | 63.31% | 35.70% | 0.95% | 0.04% | X1, nfet_01v8, W 0.65 um, 62.00% of the state, mostly channel | X11, pfet_01v8_hvt, W 1 um, 35.76% of the state, mostly GIDL and GISL |
-| `!A1&!A2&!B1&C1&D1` | 7.03% | 92.86% | 0.10% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel | X10, pfet_01v8_hvt, W 1 um, 92.91% of the state, mostly GIDL and GISL |
-| `!A1&!A2&B1&!C1&!D1` | 68.60% | 30.14% | 1.21% | 0.05% | X1, nfet_01v8, W 0.65 um, 67.22% of the state, mostly channel | X3, pfet_01v8_hvt, W 1 um, 30.23% of the state, mostly GIDL and GISL |
-| `!A1&!A2&B1&!C1&D1` | 7.03% | 92.84% | 0.12% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel | X10, pfet_01v8_hvt, W 1 um, 92.90% of the state, mostly GIDL and GISL |
-| `!A1&!A2&B1&C1&!D1` | 62.48% | 36.39% | 1.08% | 0.04% | X1, nfet_01v8, W 0.65 um, 62.70% of the state, mostly channel | X11, pfet_01v8_hvt, W 1 um, 36.52% of the state, mostly GIDL and GISL |
-| `!A1&!A2&B1&C1&D1` | 7.02% | 92.87% | 0.11% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel | X10, pfet_01v8_hvt, W 1 um, 92.92% of the state, mostly GIDL and GISL |
-| `!A1&A2&!B1&!C1&!D1` | 23.33% | 76.54% | 0.11% | 0.02% | X8, nfet_01v8, W 0.65 um, 5.80% of the state, mostly channel | X7, pfet_01v8_hvt, W 1 um, 76.58% of the state, mostly GIDL and GISL |
-| `!A1&A2&!B1&!C1&D1` | 7.27% | 92.63% | 0.09% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.04% of the state, mostly channel | X10, pfet_01v8_hvt, W 1 um, 92.68% of the state, mostly GIDL and GISL |
-| `!A1&A2&!B1&C1&!D1` | 63.31% | 35.70% | 0.95% | 0.04% | X1, nfet_01v8, W 0.65 um, 62.00% of the state, mostly channel | X11, pfet_01v8_hvt, W 1 um, 35.76% of the state, mostly GIDL and GISL |
-| `!A1&A2&!B1&C1&D1` | 7.03% | 92.86% | 0.10% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel | X10, pfet_01v8_hvt, W 1 um, 92.91% of the state, mostly GIDL and GISL |
-| `!A1&A2&B1&!C1&!D1` | 68.60% | 30.14% | 1.21% | 0.05% | X1, nfet_01v8, W 0.65 um, 67.22% of the state, mostly channel | X3, pfet_01v8_hvt, W 1 um, 30.23% of the state, mostly GIDL and GISL |
-| `!A1&A2&B1&!C1&D1` | 7.03% | 92.84% | 0.12% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel | X10, pfet_01v8_hvt, W 1 um, 92.90% of the state, mostly GIDL and GISL |
-| `!A1&A2&B1&C1&!D1` | 62.48% | 36.39% | 1.08% | 0.04% | X1, nfet_01v8, W 0.65 um, 62.70% of the state, mostly channel | X11, pfet_01v8_hvt, W 1 um, 36.52% of the state, mostly GIDL and GISL |
-| `!A1&A2&B1&C1&D1` | 7.02% | 92.87% | 0.11% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel | X10, pfet_01v8_hvt, W 1 um, 92.92% of the state, mostly GIDL and GISL |
-| `A1&!A2&!B1&!C1&!D1` | 22.26% | 77.59% | 0.13% | 0.01% | X8, nfet_01v8, W 0.65 um, 5.88% of the state, mostly channel | X7, pfet_01v8_hvt, W 1 um, 77.63% of the state, mostly GIDL and GISL |
-| `A1&!A2&!B1&!C1&D1` | 7.27% | 92.63% | 0.09% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.04% of the state, mostly channel | X10, pfet_01v8_hvt, W 1 um, 92.68% of the state, mostly GIDL and GISL |
-| `A1&!A2&!B1&C1&!D1` | 63.31% | 35.70% | 0.95% | 0.04% | X1, nfet_01v8, W 0.65 um, 62.00% of the state, mostly channel | X11, pfet_01v8_hvt, W 1 um, 35.76% of the state, mostly GIDL and GISL |
-| `A1&!A2&!B1&C1&D1` | 7.03% | 92.86% | 0.10% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel | X10, pfet_01v8_hvt, W 1 um, 92.91% of the state, mostly GIDL and GISL |
-| `A1&!A2&B1&!C1&!D1` | 68.60% | 30.14% | 1.21% | 0.05% | X1, nfet_01v8, W 0.65 um, 67.22% of the state, mostly channel | X3, pfet_01v8_hvt, W 1 um, 30.23% of the state, mostly GIDL and GISL |
-| `A1&!A2&B1&!C1&D1` | 7.03% | 92.84% | 0.12% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel | X10, pfet_01v8_hvt, W 1 um, 92.90% of the state, mostly GIDL and GISL |
-| `A1&!A2&B1&C1&!D1` | 62.48% | 36.39% | 1.08% | 0.04% | X1, nfet_01v8, W 0.65 um, 62.70% of the state, mostly channel | X11, pfet_01v8_hvt, W 1 um, 36.52% of the state, mostly GIDL and GISL |
-| `A1&!A2&B1&C1&D1` | 7.02% | 92.87% | 0.11% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel | X10, pfet_01v8_hvt, W 1 um, 92.92% of the state, mostly GIDL and GISL |
-| `A1&A2&!B1&!C1&!D1` | 59.75% | 38.58% | 1.62% | 0.04% | X1, nfet_01v8, W 0.65 um, 57.07% of the state, mostly channel | X5, pfet_01v8_hvt, W 1 um, 19.64% of the state, mostly GIDL and GISL |
-| `A1&A2&!B1&!C1&D1` | 7.04% | 92.80% | 0.15% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.05% of the state, mostly channel | X10, pfet_01v8_hvt, W 1 um, 92.85% of the state, mostly GIDL and GISL |
-| `A1&A2&!B1&C1&!D1` | 62.39% | 36.20% | 1.37% | 0.04% | X1, nfet_01v8, W 0.65 um, 62.51% of the state, mostly channel | X11, pfet_01v8_hvt, W 1 um, 36.31% of the state, mostly GIDL and GISL |
-| `A1&A2&!B1&C1&D1` | 7.02% | 92.86% | 0.12% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel | X10, pfet_01v8_hvt, W 1 um, 92.91% of the state, mostly GIDL and GISL |
-| `A1&A2&B1&!C1&!D1` | 67.71% | 30.65% | 1.59% | 0.05% | X1, nfet_01v8, W 0.65 um, 67.82% of the state, mostly channel | X3, pfet_01v8_hvt, W 1 um, 30.82% of the state, mostly GIDL and GISL |
-| `A1&A2&B1&!C1&D1` | 7.02% | 92.85% | 0.13% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel | X10, pfet_01v8_hvt, W 1 um, 92.90% of the state, mostly GIDL and GISL |
-| `A1&A2&B1&C1&!D1` | 62.36% | 36.41% | 1.18% | 0.04% | X1, nfet_01v8, W 0.65 um, 62.72% of the state, mostly channel | X11, pfet_01v8_hvt, W 1 um, 36.54% of the state, mostly GIDL and GISL |
-| `A1&A2&B1&C1&D1` | 7.01% | 92.87% | 0.12% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel | X10, pfet_01v8_hvt, W 1 um, 92.92% of the state, mostly GIDL and GISL |
+| `!A1&!A2&!B1&!C1&!D1` | 19.04% | 80.84% | 0.11% | 0.01% | X8, nfet_01v8, W 0.65 um, 6.13% of the state, mostly channel current of off devices | X7, pfet_01v8_hvt, W 1 um, 80.87% of the state, mostly GIDL and GISL |
+| `!A1&!A2&!B1&!C1&D1` | 7.27% | 92.63% | 0.09% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.04% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 1 um, 92.68% of the state, mostly GIDL and GISL |
+| `!A1&!A2&!B1&C1&!D1` | 63.31% | 35.70% | 0.95% | 0.04% | X1, nfet_01v8, W 0.65 um, 62.00% of the state, mostly channel current of off devices | X11, pfet_01v8_hvt, W 1 um, 35.76% of the state, mostly GIDL and GISL |
+| `!A1&!A2&!B1&C1&D1` | 7.03% | 92.86% | 0.10% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 1 um, 92.91% of the state, mostly GIDL and GISL |
+| `!A1&!A2&B1&!C1&!D1` | 68.60% | 30.14% | 1.21% | 0.05% | X1, nfet_01v8, W 0.65 um, 67.22% of the state, mostly channel current of off devices | X3, pfet_01v8_hvt, W 1 um, 30.23% of the state, mostly GIDL and GISL |
+| `!A1&!A2&B1&!C1&D1` | 7.03% | 92.84% | 0.12% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 1 um, 92.90% of the state, mostly GIDL and GISL |
+| `!A1&!A2&B1&C1&!D1` | 62.48% | 36.39% | 1.08% | 0.04% | X1, nfet_01v8, W 0.65 um, 62.70% of the state, mostly channel current of off devices | X11, pfet_01v8_hvt, W 1 um, 36.52% of the state, mostly GIDL and GISL |
+| `!A1&!A2&B1&C1&D1` | 7.02% | 92.87% | 0.11% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 1 um, 92.92% of the state, mostly GIDL and GISL |
+| `!A1&A2&!B1&!C1&!D1` | 23.33% | 76.54% | 0.11% | 0.02% | X8, nfet_01v8, W 0.65 um, 5.80% of the state, mostly channel current of off devices | X7, pfet_01v8_hvt, W 1 um, 76.58% of the state, mostly GIDL and GISL |
+| `!A1&A2&!B1&!C1&D1` | 7.27% | 92.63% | 0.09% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.04% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 1 um, 92.68% of the state, mostly GIDL and GISL |
+| `!A1&A2&!B1&C1&!D1` | 63.31% | 35.70% | 0.95% | 0.04% | X1, nfet_01v8, W 0.65 um, 62.00% of the state, mostly channel current of off devices | X11, pfet_01v8_hvt, W 1 um, 35.76% of the state, mostly GIDL and GISL |
+| `!A1&A2&!B1&C1&D1` | 7.03% | 92.86% | 0.10% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 1 um, 92.91% of the state, mostly GIDL and GISL |
+| `!A1&A2&B1&!C1&!D1` | 68.60% | 30.14% | 1.21% | 0.05% | X1, nfet_01v8, W 0.65 um, 67.22% of the state, mostly channel current of off devices | X3, pfet_01v8_hvt, W 1 um, 30.23% of the state, mostly GIDL and GISL |
+| `!A1&A2&B1&!C1&D1` | 7.03% | 92.84% | 0.12% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 1 um, 92.90% of the state, mostly GIDL and GISL |
+| `!A1&A2&B1&C1&!D1` | 62.48% | 36.39% | 1.08% | 0.04% | X1, nfet_01v8, W 0.65 um, 62.70% of the state, mostly channel current of off devices | X11, pfet_01v8_hvt, W 1 um, 36.52% of the state, mostly GIDL and GISL |
+| `!A1&A2&B1&C1&D1` | 7.02% | 92.87% | 0.11% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 1 um, 92.92% of the state, mostly GIDL and GISL |
+| `A1&!A2&!B1&!C1&!D1` | 22.26% | 77.59% | 0.13% | 0.01% | X8, nfet_01v8, W 0.65 um, 5.88% of the state, mostly channel current of off devices | X7, pfet_01v8_hvt, W 1 um, 77.63% of the state, mostly GIDL and GISL |
+| `A1&!A2&!B1&!C1&D1` | 7.27% | 92.63% | 0.09% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.04% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 1 um, 92.68% of the state, mostly GIDL and GISL |
+| `A1&!A2&!B1&C1&!D1` | 63.31% | 35.70% | 0.95% | 0.04% | X1, nfet_01v8, W 0.65 um, 62.00% of the state, mostly channel current of off devices | X11, pfet_01v8_hvt, W 1 um, 35.76% of the state, mostly GIDL and GISL |
+| `A1&!A2&!B1&C1&D1` | 7.03% | 92.86% | 0.10% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 1 um, 92.91% of the state, mostly GIDL and GISL |
+| `A1&!A2&B1&!C1&!D1` | 68.60% | 30.14% | 1.21% | 0.05% | X1, nfet_01v8, W 0.65 um, 67.22% of the state, mostly channel current of off devices | X3, pfet_01v8_hvt, W 1 um, 30.23% of the state, mostly GIDL and GISL |
+| `A1&!A2&B1&!C1&D1` | 7.03% | 92.84% | 0.12% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 1 um, 92.90% of the state, mostly GIDL and GISL |
+| `A1&!A2&B1&C1&!D1` | 62.48% | 36.39% | 1.08% | 0.04% | X1, nfet_01v8, W 0.65 um, 62.70% of the state, mostly channel current of off devices | X11, pfet_01v8_hvt, W 1 um, 36.52% of the state, mostly GIDL and GISL |
+| `A1&!A2&B1&C1&D1` | 7.02% | 92.87% | 0.11% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 1 um, 92.92% of the state, mostly GIDL and GISL |
+| `A1&A2&!B1&!C1&!D1` | 59.75% | 38.58% | 1.62% | 0.04% | X1, nfet_01v8, W 0.65 um, 57.07% of the state, mostly channel current of off devices | X5, pfet_01v8_hvt, W 1 um, 19.64% of the state, mostly GIDL and GISL |
+| `A1&A2&!B1&!C1&D1` | 7.04% | 92.80% | 0.15% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.05% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 1 um, 92.85% of the state, mostly GIDL and GISL |
+| `A1&A2&!B1&C1&!D1` | 62.39% | 36.20% | 1.37% | 0.04% | X1, nfet_01v8, W 0.65 um, 62.51% of the state, mostly channel current of off devices | X11, pfet_01v8_hvt, W 1 um, 36.31% of the state, mostly GIDL and GISL |
+| `A1&A2&!B1&C1&D1` | 7.02% | 92.86% | 0.12% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 1 um, 92.91% of the state, mostly GIDL and GISL |
+| `A1&A2&B1&!C1&!D1` | 67.71% | 30.65% | 1.59% | 0.05% | X1, nfet_01v8, W 0.65 um, 67.82% of the state, mostly channel current of off devices | X3, pfet_01v8_hvt, W 1 um, 30.82% of the state, mostly GIDL and GISL |
+| `A1&A2&B1&!C1&D1` | 7.02% | 92.85% | 0.13% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 1 um, 92.90% of the state, mostly GIDL and GISL |
+| `A1&A2&B1&C1&!D1` | 62.36% | 36.41% | 1.18% | 0.04% | X1, nfet_01v8, W 0.65 um, 62.72% of the state, mostly channel current of off devices | X11, pfet_01v8_hvt, W 1 um, 36.54% of the state, mostly GIDL and GISL |
+| `A1&A2&B1&C1&D1` | 7.01% | 92.87% | 0.12% | 0.01% | X1, nfet_01v8, W 0.65 um, 7.06% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 1 um, 92.92% of the state, mostly GIDL and GISL |
 
 Pin capacitance is in fF. Measured is the mean over the pin's side states, least and greatest are the side states' own figures, all on the layout netlist.
 
@@ -194,70 +194,70 @@ Each part is a share of the current that the split attributes. The last columns 
 
 | When | Channel | GIDL and GISL | Junction | Impact ionisation | At VPWR | At VPB |
 | --- | ---: | ---: | ---: | ---: | --- | --- |
-| `!A0&!A1&!A2&!A3&!S0&!S1` | 3.87% | 95.99% | 0.14% | 0.00% | X21, nfet_01v8, W 0.42 um, 0.98% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 95.99% of the state, mostly GIDL and GISL |
-| `!A0&!A1&!A2&!A3&!S0&S1` | 2.14% | 97.77% | 0.09% | 0.00% | X19, nfet_01v8, W 0.42 um, 0.68% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 66.23% of the state, mostly GIDL and GISL |
-| `!A0&!A1&!A2&!A3&S0&!S1` | 2.14% | 97.77% | 0.10% | 0.00% | X21, nfet_01v8, W 0.42 um, 0.68% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 66.23% of the state, mostly GIDL and GISL |
-| `!A0&!A1&!A2&!A3&S0&S1` | 1.22% | 98.70% | 0.07% | 0.00% | X11, nfet_01v8, W 0.42 um, 0.39% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 50.55% of the state, mostly GIDL and GISL |
-| `!A0&!A1&!A2&A3&!S0&!S1` | 5.03% | 94.83% | 0.14% | 0.00% | X24, special_nfet_01v8, W 0.36 um, 1.29% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 94.84% of the state, mostly GIDL and GISL |
-| `!A0&!A1&!A2&A3&!S0&S1` | 2.95% | 96.95% | 0.09% | 0.00% | X24, special_nfet_01v8, W 0.36 um, 0.90% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 65.67% of the state, mostly GIDL and GISL |
-| `!A0&!A1&!A2&A3&S0&!S1` | 1.36% | 98.59% | 0.05% | 0.00% | X21, nfet_01v8, W 0.42 um, 0.37% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 36.02% of the state, mostly GIDL and GISL |
-| `!A0&!A1&!A2&A3&S0&S1` | 4.40% | 95.53% | 0.07% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 3.26% of the state, mostly channel | X7, pfet_01v8_hvt, W 0.42 um, 32.37% of the state, mostly GIDL and GISL |
-| `!A0&!A1&A2&!A3&!S0&!S1` | 1.99% | 97.95% | 0.06% | 0.00% | X21, nfet_01v8, W 0.42 um, 0.44% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 43.33% of the state, mostly GIDL and GISL |
-| `!A0&!A1&A2&!A3&!S0&S1` | 5.96% | 93.96% | 0.07% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 4.09% of the state, mostly channel | X10, pfet_01v8_hvt, W 0.42 um, 40.56% of the state, mostly GIDL and GISL |
-| `!A0&!A1&A2&!A3&S0&!S1` | 2.95% | 96.95% | 0.10% | 0.00% | X1, special_nfet_01v8, W 0.36 um, 0.90% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 65.67% of the state, mostly GIDL and GISL |
-| `!A0&!A1&A2&!A3&S0&S1` | 1.85% | 98.08% | 0.07% | 0.00% | X1, special_nfet_01v8, W 0.36 um, 0.68% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 50.23% of the state, mostly GIDL and GISL |
-| `!A0&!A1&A2&A3&!S0&!S1` | 1.96% | 97.97% | 0.06% | 0.00% | X21, nfet_01v8, W 0.42 um, 0.44% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 43.34% of the state, mostly GIDL and GISL |
-| `!A0&!A1&A2&A3&!S0&S1` | 5.93% | 93.99% | 0.08% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 4.09% of the state, mostly channel | X10, pfet_01v8_hvt, W 0.42 um, 40.58% of the state, mostly GIDL and GISL |
-| `!A0&!A1&A2&A3&S0&!S1` | 1.34% | 98.60% | 0.06% | 0.00% | X21, nfet_01v8, W 0.42 um, 0.37% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 36.02% of the state, mostly GIDL and GISL |
-| `!A0&!A1&A2&A3&S0&S1` | 4.38% | 95.55% | 0.07% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 3.27% of the state, mostly channel | X7, pfet_01v8_hvt, W 0.42 um, 32.37% of the state, mostly GIDL and GISL |
-| `!A0&A1&!A2&!A3&!S0&!S1` | 5.03% | 94.83% | 0.14% | 0.00% | X27, special_nfet_01v8, W 0.36 um, 1.29% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 94.84% of the state, mostly GIDL and GISL |
-| `!A0&A1&!A2&!A3&!S0&S1` | 2.95% | 96.95% | 0.09% | 0.00% | X27, special_nfet_01v8, W 0.36 um, 0.90% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 65.68% of the state, mostly GIDL and GISL |
-| `!A0&A1&!A2&!A3&S0&!S1` | 5.96% | 93.96% | 0.08% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 4.09% of the state, mostly channel | X13, pfet_01v8_hvt, W 0.42 um, 40.56% of the state, mostly GIDL and GISL |
-| `!A0&A1&!A2&!A3&S0&S1` | 0.91% | 99.04% | 0.04% | 0.00% | X26, nfet_01v8, W 0.42 um, 0.31% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 30.82% of the state, mostly GIDL and GISL |
-| `!A0&A1&!A2&A3&!S0&!S1` | 6.16% | 93.71% | 0.13% | 0.00% | X27, special_nfet_01v8, W 0.36 um, 1.28% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 93.71% of the state, mostly GIDL and GISL |
-| `!A0&A1&!A2&A3&!S0&S1` | 3.75% | 96.15% | 0.09% | 0.00% | X27, special_nfet_01v8, W 0.36 um, 0.89% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 65.13% of the state, mostly GIDL and GISL |
-| `!A0&A1&!A2&A3&S0&!S1` | 2.97% | 96.98% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.45% of the state, mostly channel | X17, pfet_01v8_hvt, W 0.54 um, 31.87% of the state, mostly GIDL and GISL |
-| `!A0&A1&!A2&A3&S0&S1` | 2.35% | 97.60% | 0.04% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.12% of the state, mostly channel | X25, pfet_01v8_hvt, W 0.54 um, 27.68% of the state, mostly GIDL and GISL |
-| `!A0&A1&A2&!A3&!S0&!S1` | 2.52% | 97.42% | 0.06% | 0.00% | X27, special_nfet_01v8, W 0.36 um, 0.59% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 43.09% of the state, mostly GIDL and GISL |
-| `!A0&A1&A2&!A3&!S0&S1` | 6.60% | 93.32% | 0.07% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 4.06% of the state, mostly channel | X10, pfet_01v8_hvt, W 0.42 um, 40.29% of the state, mostly GIDL and GISL |
-| `!A0&A1&A2&!A3&S0&!S1` | 6.60% | 93.32% | 0.08% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 4.06% of the state, mostly channel | X13, pfet_01v8_hvt, W 0.42 um, 40.29% of the state, mostly GIDL and GISL |
-| `!A0&A1&A2&!A3&S0&S1` | 1.30% | 98.66% | 0.04% | 0.00% | X1, special_nfet_01v8, W 0.36 um, 0.42% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 30.70% of the state, mostly GIDL and GISL |
-| `!A0&A1&A2&A3&!S0&!S1` | 2.50% | 97.44% | 0.06% | 0.00% | X27, special_nfet_01v8, W 0.36 um, 0.59% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 43.10% of the state, mostly GIDL and GISL |
-| `!A0&A1&A2&A3&!S0&S1` | 6.57% | 93.35% | 0.08% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 4.06% of the state, mostly channel | X10, pfet_01v8_hvt, W 0.42 um, 40.30% of the state, mostly GIDL and GISL |
-| `!A0&A1&A2&A3&S0&!S1` | 2.96% | 96.99% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.45% of the state, mostly channel | X17, pfet_01v8_hvt, W 0.54 um, 31.87% of the state, mostly GIDL and GISL |
-| `!A0&A1&A2&A3&S0&S1` | 2.34% | 97.62% | 0.04% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.13% of the state, mostly channel | X25, pfet_01v8_hvt, W 0.54 um, 27.68% of the state, mostly GIDL and GISL |
-| `A0&!A1&!A2&!A3&!S0&!S1` | 8.56% | 91.33% | 0.10% | 0.01% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 5.48% of the state, mostly channel | X20, pfet_01v8_hvt, W 0.42 um, 54.32% of the state, mostly GIDL and GISL |
-| `A0&!A1&!A2&!A3&!S0&S1` | 1.36% | 98.59% | 0.05% | 0.00% | X19, nfet_01v8, W 0.42 um, 0.37% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 36.02% of the state, mostly GIDL and GISL |
-| `A0&!A1&!A2&!A3&S0&!S1` | 2.95% | 96.95% | 0.10% | 0.00% | X9, special_nfet_01v8, W 0.36 um, 0.90% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 65.67% of the state, mostly GIDL and GISL |
-| `A0&!A1&!A2&!A3&S0&S1` | 1.85% | 98.08% | 0.07% | 0.00% | X9, special_nfet_01v8, W 0.36 um, 0.68% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 50.23% of the state, mostly GIDL and GISL |
-| `A0&!A1&!A2&A3&!S0&!S1` | 9.40% | 90.50% | 0.10% | 0.01% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 5.43% of the state, mostly channel | X20, pfet_01v8_hvt, W 0.42 um, 53.83% of the state, mostly GIDL and GISL |
-| `A0&!A1&!A2&A3&!S0&S1` | 1.81% | 98.14% | 0.05% | 0.00% | X24, special_nfet_01v8, W 0.36 um, 0.49% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 35.86% of the state, mostly GIDL and GISL |
-| `A0&!A1&!A2&A3&S0&!S1` | 1.81% | 98.14% | 0.05% | 0.00% | X9, special_nfet_01v8, W 0.36 um, 0.49% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 35.85% of the state, mostly GIDL and GISL |
-| `A0&!A1&!A2&A3&S0&S1` | 4.92% | 95.01% | 0.06% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 3.25% of the state, mostly channel | X7, pfet_01v8_hvt, W 0.42 um, 32.19% of the state, mostly GIDL and GISL |
-| `A0&!A1&A2&!A3&!S0&!S1` | 3.81% | 96.14% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.88% of the state, mostly channel | X17, pfet_01v8_hvt, W 0.54 um, 37.56% of the state, mostly GIDL and GISL |
-| `A0&!A1&A2&!A3&!S0&S1` | 2.97% | 96.98% | 0.04% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.45% of the state, mostly channel | X25, pfet_01v8_hvt, W 0.54 um, 31.87% of the state, mostly GIDL and GISL |
-| `A0&!A1&A2&!A3&S0&!S1` | 3.75% | 96.15% | 0.10% | 0.00% | X9, special_nfet_01v8, W 0.36 um, 0.89% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 65.13% of the state, mostly GIDL and GISL |
-| `A0&!A1&A2&!A3&S0&S1` | 2.47% | 97.45% | 0.07% | 0.00% | X9, special_nfet_01v8, W 0.36 um, 0.68% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 49.91% of the state, mostly GIDL and GISL |
-| `A0&!A1&A2&A3&!S0&!S1` | 3.79% | 96.15% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.88% of the state, mostly channel | X17, pfet_01v8_hvt, W 0.54 um, 37.56% of the state, mostly GIDL and GISL |
-| `A0&!A1&A2&A3&!S0&S1` | 2.95% | 97.00% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.45% of the state, mostly channel | X25, pfet_01v8_hvt, W 0.54 um, 31.87% of the state, mostly GIDL and GISL |
-| `A0&!A1&A2&A3&S0&!S1` | 1.79% | 98.16% | 0.06% | 0.00% | X9, special_nfet_01v8, W 0.36 um, 0.49% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 35.86% of the state, mostly GIDL and GISL |
-| `A0&!A1&A2&A3&S0&S1` | 4.90% | 95.03% | 0.07% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 3.25% of the state, mostly channel | X7, pfet_01v8_hvt, W 0.42 um, 32.20% of the state, mostly GIDL and GISL |
-| `A0&A1&!A2&!A3&!S0&!S1` | 8.52% | 91.36% | 0.11% | 0.01% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 5.48% of the state, mostly channel | X20, pfet_01v8_hvt, W 0.42 um, 54.35% of the state, mostly GIDL and GISL |
-| `A0&A1&!A2&!A3&!S0&S1` | 1.34% | 98.61% | 0.05% | 0.00% | X19, nfet_01v8, W 0.42 um, 0.37% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 36.03% of the state, mostly GIDL and GISL |
-| `A0&A1&!A2&!A3&S0&!S1` | 5.93% | 93.99% | 0.08% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 4.09% of the state, mostly channel | X13, pfet_01v8_hvt, W 0.42 um, 40.58% of the state, mostly GIDL and GISL |
-| `A0&A1&!A2&!A3&S0&S1` | 0.90% | 99.06% | 0.05% | 0.00% | X26, nfet_01v8, W 0.42 um, 0.31% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 30.83% of the state, mostly GIDL and GISL |
-| `A0&A1&!A2&A3&!S0&!S1` | 9.36% | 90.53% | 0.11% | 0.01% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 5.43% of the state, mostly channel | X20, pfet_01v8_hvt, W 0.42 um, 53.85% of the state, mostly GIDL and GISL |
-| `A0&A1&!A2&A3&!S0&S1` | 1.79% | 98.16% | 0.05% | 0.00% | X24, special_nfet_01v8, W 0.36 um, 0.49% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 35.86% of the state, mostly GIDL and GISL |
-| `A0&A1&!A2&A3&S0&!S1` | 2.95% | 96.99% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.45% of the state, mostly channel | X17, pfet_01v8_hvt, W 0.54 um, 31.87% of the state, mostly GIDL and GISL |
-| `A0&A1&!A2&A3&S0&S1` | 2.34% | 97.62% | 0.04% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.13% of the state, mostly channel | X25, pfet_01v8_hvt, W 0.54 um, 27.68% of the state, mostly GIDL and GISL |
-| `A0&A1&A2&!A3&!S0&!S1` | 3.79% | 96.15% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.88% of the state, mostly channel | X17, pfet_01v8_hvt, W 0.54 um, 37.56% of the state, mostly GIDL and GISL |
-| `A0&A1&A2&!A3&!S0&S1` | 2.95% | 97.00% | 0.04% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.45% of the state, mostly channel | X25, pfet_01v8_hvt, W 0.54 um, 31.87% of the state, mostly GIDL and GISL |
-| `A0&A1&A2&!A3&S0&!S1` | 6.57% | 93.35% | 0.08% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 4.06% of the state, mostly channel | X13, pfet_01v8_hvt, W 0.42 um, 40.30% of the state, mostly GIDL and GISL |
-| `A0&A1&A2&!A3&S0&S1` | 1.28% | 98.67% | 0.05% | 0.00% | X1, special_nfet_01v8, W 0.36 um, 0.42% of the state, mostly channel | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 30.71% of the state, mostly GIDL and GISL |
-| `A0&A1&A2&A3&!S0&!S1` | 3.77% | 96.17% | 0.06% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.88% of the state, mostly channel | X17, pfet_01v8_hvt, W 0.54 um, 37.57% of the state, mostly GIDL and GISL |
-| `A0&A1&A2&A3&!S0&S1` | 2.94% | 97.01% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.45% of the state, mostly channel | X25, pfet_01v8_hvt, W 0.54 um, 31.88% of the state, mostly GIDL and GISL |
-| `A0&A1&A2&A3&S0&!S1` | 2.94% | 97.01% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.45% of the state, mostly channel | X17, pfet_01v8_hvt, W 0.54 um, 31.88% of the state, mostly GIDL and GISL |
-| `A0&A1&A2&A3&S0&S1` | 2.32% | 97.63% | 0.04% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.13% of the state, mostly channel | X25, pfet_01v8_hvt, W 0.54 um, 27.68% of the state, mostly GIDL and GISL |
+| `!A0&!A1&!A2&!A3&!S0&!S1` | 3.87% | 95.99% | 0.14% | 0.00% | X21, nfet_01v8, W 0.42 um, 0.98% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 95.99% of the state, mostly GIDL and GISL |
+| `!A0&!A1&!A2&!A3&!S0&S1` | 2.14% | 97.77% | 0.09% | 0.00% | X19, nfet_01v8, W 0.42 um, 0.68% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 66.23% of the state, mostly GIDL and GISL |
+| `!A0&!A1&!A2&!A3&S0&!S1` | 2.14% | 97.77% | 0.10% | 0.00% | X21, nfet_01v8, W 0.42 um, 0.68% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 66.23% of the state, mostly GIDL and GISL |
+| `!A0&!A1&!A2&!A3&S0&S1` | 1.22% | 98.70% | 0.07% | 0.00% | X11, nfet_01v8, W 0.42 um, 0.39% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 50.55% of the state, mostly GIDL and GISL |
+| `!A0&!A1&!A2&A3&!S0&!S1` | 5.03% | 94.83% | 0.14% | 0.00% | X24, special_nfet_01v8, W 0.36 um, 1.29% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 94.84% of the state, mostly GIDL and GISL |
+| `!A0&!A1&!A2&A3&!S0&S1` | 2.95% | 96.95% | 0.09% | 0.00% | X24, special_nfet_01v8, W 0.36 um, 0.90% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 65.67% of the state, mostly GIDL and GISL |
+| `!A0&!A1&!A2&A3&S0&!S1` | 1.36% | 98.59% | 0.05% | 0.00% | X21, nfet_01v8, W 0.42 um, 0.37% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 36.02% of the state, mostly GIDL and GISL |
+| `!A0&!A1&!A2&A3&S0&S1` | 4.40% | 95.53% | 0.07% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 3.26% of the state, mostly channel current of off devices | X7, pfet_01v8_hvt, W 0.42 um, 32.37% of the state, mostly GIDL and GISL |
+| `!A0&!A1&A2&!A3&!S0&!S1` | 1.99% | 97.95% | 0.06% | 0.00% | X21, nfet_01v8, W 0.42 um, 0.44% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 43.33% of the state, mostly GIDL and GISL |
+| `!A0&!A1&A2&!A3&!S0&S1` | 5.96% | 93.96% | 0.07% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 4.09% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 0.42 um, 40.56% of the state, mostly GIDL and GISL |
+| `!A0&!A1&A2&!A3&S0&!S1` | 2.95% | 96.95% | 0.10% | 0.00% | X1, special_nfet_01v8, W 0.36 um, 0.90% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 65.67% of the state, mostly GIDL and GISL |
+| `!A0&!A1&A2&!A3&S0&S1` | 1.85% | 98.08% | 0.07% | 0.00% | X1, special_nfet_01v8, W 0.36 um, 0.68% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 50.23% of the state, mostly GIDL and GISL |
+| `!A0&!A1&A2&A3&!S0&!S1` | 1.96% | 97.97% | 0.06% | 0.00% | X21, nfet_01v8, W 0.42 um, 0.44% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 43.34% of the state, mostly GIDL and GISL |
+| `!A0&!A1&A2&A3&!S0&S1` | 5.93% | 93.99% | 0.08% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 4.09% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 0.42 um, 40.58% of the state, mostly GIDL and GISL |
+| `!A0&!A1&A2&A3&S0&!S1` | 1.34% | 98.60% | 0.06% | 0.00% | X21, nfet_01v8, W 0.42 um, 0.37% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 36.02% of the state, mostly GIDL and GISL |
+| `!A0&!A1&A2&A3&S0&S1` | 4.38% | 95.55% | 0.07% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 3.27% of the state, mostly channel current of off devices | X7, pfet_01v8_hvt, W 0.42 um, 32.37% of the state, mostly GIDL and GISL |
+| `!A0&A1&!A2&!A3&!S0&!S1` | 5.03% | 94.83% | 0.14% | 0.00% | X27, special_nfet_01v8, W 0.36 um, 1.29% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 94.84% of the state, mostly GIDL and GISL |
+| `!A0&A1&!A2&!A3&!S0&S1` | 2.95% | 96.95% | 0.09% | 0.00% | X27, special_nfet_01v8, W 0.36 um, 0.90% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 65.68% of the state, mostly GIDL and GISL |
+| `!A0&A1&!A2&!A3&S0&!S1` | 5.96% | 93.96% | 0.08% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 4.09% of the state, mostly channel current of off devices | X13, pfet_01v8_hvt, W 0.42 um, 40.56% of the state, mostly GIDL and GISL |
+| `!A0&A1&!A2&!A3&S0&S1` | 0.91% | 99.04% | 0.04% | 0.00% | X26, nfet_01v8, W 0.42 um, 0.31% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 30.82% of the state, mostly GIDL and GISL |
+| `!A0&A1&!A2&A3&!S0&!S1` | 6.16% | 93.71% | 0.13% | 0.00% | X27, special_nfet_01v8, W 0.36 um, 1.28% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 93.71% of the state, mostly GIDL and GISL |
+| `!A0&A1&!A2&A3&!S0&S1` | 3.75% | 96.15% | 0.09% | 0.00% | X27, special_nfet_01v8, W 0.36 um, 0.89% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 65.13% of the state, mostly GIDL and GISL |
+| `!A0&A1&!A2&A3&S0&!S1` | 2.97% | 96.98% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.45% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 0.54 um, 31.87% of the state, mostly GIDL and GISL |
+| `!A0&A1&!A2&A3&S0&S1` | 2.35% | 97.60% | 0.04% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.12% of the state, mostly channel current of off devices | X25, pfet_01v8_hvt, W 0.54 um, 27.68% of the state, mostly GIDL and GISL |
+| `!A0&A1&A2&!A3&!S0&!S1` | 2.52% | 97.42% | 0.06% | 0.00% | X27, special_nfet_01v8, W 0.36 um, 0.59% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 43.09% of the state, mostly GIDL and GISL |
+| `!A0&A1&A2&!A3&!S0&S1` | 6.60% | 93.32% | 0.07% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 4.06% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 0.42 um, 40.29% of the state, mostly GIDL and GISL |
+| `!A0&A1&A2&!A3&S0&!S1` | 6.60% | 93.32% | 0.08% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 4.06% of the state, mostly channel current of off devices | X13, pfet_01v8_hvt, W 0.42 um, 40.29% of the state, mostly GIDL and GISL |
+| `!A0&A1&A2&!A3&S0&S1` | 1.30% | 98.66% | 0.04% | 0.00% | X1, special_nfet_01v8, W 0.36 um, 0.42% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 30.70% of the state, mostly GIDL and GISL |
+| `!A0&A1&A2&A3&!S0&!S1` | 2.50% | 97.44% | 0.06% | 0.00% | X27, special_nfet_01v8, W 0.36 um, 0.59% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 43.10% of the state, mostly GIDL and GISL |
+| `!A0&A1&A2&A3&!S0&S1` | 6.57% | 93.35% | 0.08% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 4.06% of the state, mostly channel current of off devices | X10, pfet_01v8_hvt, W 0.42 um, 40.30% of the state, mostly GIDL and GISL |
+| `!A0&A1&A2&A3&S0&!S1` | 2.96% | 96.99% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.45% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 0.54 um, 31.87% of the state, mostly GIDL and GISL |
+| `!A0&A1&A2&A3&S0&S1` | 2.34% | 97.62% | 0.04% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.13% of the state, mostly channel current of off devices | X25, pfet_01v8_hvt, W 0.54 um, 27.68% of the state, mostly GIDL and GISL |
+| `A0&!A1&!A2&!A3&!S0&!S1` | 8.56% | 91.33% | 0.10% | 0.01% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 5.48% of the state, mostly channel current of off devices | X20, pfet_01v8_hvt, W 0.42 um, 54.32% of the state, mostly GIDL and GISL |
+| `A0&!A1&!A2&!A3&!S0&S1` | 1.36% | 98.59% | 0.05% | 0.00% | X19, nfet_01v8, W 0.42 um, 0.37% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 36.02% of the state, mostly GIDL and GISL |
+| `A0&!A1&!A2&!A3&S0&!S1` | 2.95% | 96.95% | 0.10% | 0.00% | X9, special_nfet_01v8, W 0.36 um, 0.90% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 65.67% of the state, mostly GIDL and GISL |
+| `A0&!A1&!A2&!A3&S0&S1` | 1.85% | 98.08% | 0.07% | 0.00% | X9, special_nfet_01v8, W 0.36 um, 0.68% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 50.23% of the state, mostly GIDL and GISL |
+| `A0&!A1&!A2&A3&!S0&!S1` | 9.40% | 90.50% | 0.10% | 0.01% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 5.43% of the state, mostly channel current of off devices | X20, pfet_01v8_hvt, W 0.42 um, 53.83% of the state, mostly GIDL and GISL |
+| `A0&!A1&!A2&A3&!S0&S1` | 1.81% | 98.14% | 0.05% | 0.00% | X24, special_nfet_01v8, W 0.36 um, 0.49% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 35.86% of the state, mostly GIDL and GISL |
+| `A0&!A1&!A2&A3&S0&!S1` | 1.81% | 98.14% | 0.05% | 0.00% | X9, special_nfet_01v8, W 0.36 um, 0.49% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 35.85% of the state, mostly GIDL and GISL |
+| `A0&!A1&!A2&A3&S0&S1` | 4.92% | 95.01% | 0.06% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 3.25% of the state, mostly channel current of off devices | X7, pfet_01v8_hvt, W 0.42 um, 32.19% of the state, mostly GIDL and GISL |
+| `A0&!A1&A2&!A3&!S0&!S1` | 3.81% | 96.14% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.88% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 0.54 um, 37.56% of the state, mostly GIDL and GISL |
+| `A0&!A1&A2&!A3&!S0&S1` | 2.97% | 96.98% | 0.04% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.45% of the state, mostly channel current of off devices | X25, pfet_01v8_hvt, W 0.54 um, 31.87% of the state, mostly GIDL and GISL |
+| `A0&!A1&A2&!A3&S0&!S1` | 3.75% | 96.15% | 0.10% | 0.00% | X9, special_nfet_01v8, W 0.36 um, 0.89% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 65.13% of the state, mostly GIDL and GISL |
+| `A0&!A1&A2&!A3&S0&S1` | 2.47% | 97.45% | 0.07% | 0.00% | X9, special_nfet_01v8, W 0.36 um, 0.68% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 49.91% of the state, mostly GIDL and GISL |
+| `A0&!A1&A2&A3&!S0&!S1` | 3.79% | 96.15% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.88% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 0.54 um, 37.56% of the state, mostly GIDL and GISL |
+| `A0&!A1&A2&A3&!S0&S1` | 2.95% | 97.00% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.45% of the state, mostly channel current of off devices | X25, pfet_01v8_hvt, W 0.54 um, 31.87% of the state, mostly GIDL and GISL |
+| `A0&!A1&A2&A3&S0&!S1` | 1.79% | 98.16% | 0.06% | 0.00% | X9, special_nfet_01v8, W 0.36 um, 0.49% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 35.86% of the state, mostly GIDL and GISL |
+| `A0&!A1&A2&A3&S0&S1` | 4.90% | 95.03% | 0.07% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 3.25% of the state, mostly channel current of off devices | X7, pfet_01v8_hvt, W 0.42 um, 32.20% of the state, mostly GIDL and GISL |
+| `A0&A1&!A2&!A3&!S0&!S1` | 8.52% | 91.36% | 0.11% | 0.01% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 5.48% of the state, mostly channel current of off devices | X20, pfet_01v8_hvt, W 0.42 um, 54.35% of the state, mostly GIDL and GISL |
+| `A0&A1&!A2&!A3&!S0&S1` | 1.34% | 98.61% | 0.05% | 0.00% | X19, nfet_01v8, W 0.42 um, 0.37% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 36.03% of the state, mostly GIDL and GISL |
+| `A0&A1&!A2&!A3&S0&!S1` | 5.93% | 93.99% | 0.08% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 4.09% of the state, mostly channel current of off devices | X13, pfet_01v8_hvt, W 0.42 um, 40.58% of the state, mostly GIDL and GISL |
+| `A0&A1&!A2&!A3&S0&S1` | 0.90% | 99.06% | 0.05% | 0.00% | X26, nfet_01v8, W 0.42 um, 0.31% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 30.83% of the state, mostly GIDL and GISL |
+| `A0&A1&!A2&A3&!S0&!S1` | 9.36% | 90.53% | 0.11% | 0.01% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 5.43% of the state, mostly channel current of off devices | X20, pfet_01v8_hvt, W 0.42 um, 53.85% of the state, mostly GIDL and GISL |
+| `A0&A1&!A2&A3&!S0&S1` | 1.79% | 98.16% | 0.05% | 0.00% | X24, special_nfet_01v8, W 0.36 um, 0.49% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 35.86% of the state, mostly GIDL and GISL |
+| `A0&A1&!A2&A3&S0&!S1` | 2.95% | 96.99% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.45% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 0.54 um, 31.87% of the state, mostly GIDL and GISL |
+| `A0&A1&!A2&A3&S0&S1` | 2.34% | 97.62% | 0.04% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.13% of the state, mostly channel current of off devices | X25, pfet_01v8_hvt, W 0.54 um, 27.68% of the state, mostly GIDL and GISL |
+| `A0&A1&A2&!A3&!S0&!S1` | 3.79% | 96.15% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.88% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 0.54 um, 37.56% of the state, mostly GIDL and GISL |
+| `A0&A1&A2&!A3&!S0&S1` | 2.95% | 97.00% | 0.04% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.45% of the state, mostly channel current of off devices | X25, pfet_01v8_hvt, W 0.54 um, 31.87% of the state, mostly GIDL and GISL |
+| `A0&A1&A2&!A3&S0&!S1` | 6.57% | 93.35% | 0.08% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 4.06% of the state, mostly channel current of off devices | X13, pfet_01v8_hvt, W 0.42 um, 40.30% of the state, mostly GIDL and GISL |
+| `A0&A1&A2&!A3&S0&S1` | 1.28% | 98.67% | 0.05% | 0.00% | X1, special_nfet_01v8, W 0.36 um, 0.42% of the state, mostly channel current of off devices | X2 and 1 more fingers, pfet_01v8_hvt, W 2 um, 30.71% of the state, mostly GIDL and GISL |
+| `A0&A1&A2&A3&!S0&!S1` | 3.77% | 96.17% | 0.06% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.88% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 0.54 um, 37.57% of the state, mostly GIDL and GISL |
+| `A0&A1&A2&A3&!S0&S1` | 2.94% | 97.01% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.45% of the state, mostly channel current of off devices | X25, pfet_01v8_hvt, W 0.54 um, 31.88% of the state, mostly GIDL and GISL |
+| `A0&A1&A2&A3&S0&!S1` | 2.94% | 97.01% | 0.05% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.45% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 0.54 um, 31.88% of the state, mostly GIDL and GISL |
+| `A0&A1&A2&A3&S0&S1` | 2.32% | 97.63% | 0.04% | 0.00% | X4 and 1 more fingers, nfet_01v8, W 1.3 um, 2.13% of the state, mostly channel current of off devices | X25, pfet_01v8_hvt, W 0.54 um, 27.68% of the state, mostly GIDL and GISL |
 
 Pin capacitance is in fF. Measured is the mean over the pin's side states, least and greatest are the side states' own figures, all on the layout netlist.
 
@@ -289,14 +289,14 @@ Each part is a share of the current that the split attributes. The last columns 
 
 | When | Channel | GIDL and GISL | Junction | Impact ionisation | At VPWR | At VPB |
 | --- | ---: | ---: | ---: | ---: | --- | --- |
-| `!A&!B&!CIN` | 2.70% | 97.20% | 0.09% | 0.00% | X11, nfet_01v8, W 0.42 um, 0.72% of the state, mostly channel | X25, pfet_01v8_hvt, W 1 um, 48.62% of the state, mostly GIDL and GISL |
-| `!A&!B&CIN` | 2.74% | 97.21% | 0.04% | 0.00% | X20, nfet_01v8, W 0.65 um, 1.85% of the state, mostly channel | X8, pfet_01v8_hvt, W 0.42 um, 36.46% of the state, mostly GIDL and GISL |
-| `!A&B&!CIN` | 4.36% | 95.57% | 0.06% | 0.00% | X20, nfet_01v8, W 0.65 um, 2.84% of the state, mostly channel | X19, pfet_01v8_hvt, W 0.42 um, 56.15% of the state, mostly GIDL and GISL |
-| `!A&B&CIN` | 2.83% | 97.13% | 0.04% | 0.00% | X24, nfet_01v8, W 0.65 um, 1.84% of the state, mostly channel | X3, pfet_01v8_hvt, W 0.42 um, 36.43% of the state, mostly GIDL and GISL |
-| `A&!B&!CIN` | 4.56% | 95.38% | 0.06% | 0.00% | X20, nfet_01v8, W 0.65 um, 2.85% of the state, mostly channel | X19, pfet_01v8_hvt, W 0.42 um, 56.26% of the state, mostly GIDL and GISL |
-| `A&!B&CIN` | 4.36% | 95.57% | 0.06% | 0.00% | X24, nfet_01v8, W 0.65 um, 2.84% of the state, mostly channel | X6, pfet_01v8_hvt, W 0.42 um, 56.15% of the state, mostly GIDL and GISL |
-| `A&B&!CIN` | 4.47% | 95.46% | 0.07% | 0.00% | X24, nfet_01v8, W 0.65 um, 2.80% of the state, mostly channel | X3, pfet_01v8_hvt, W 0.42 um, 55.25% of the state, mostly GIDL and GISL |
-| `A&B&CIN` | 3.25% | 96.71% | 0.04% | 0.00% | X20, nfet_01v8, W 0.65 um, 1.59% of the state, mostly channel | X8, pfet_01v8_hvt, W 0.42 um, 31.36% of the state, mostly GIDL and GISL |
+| `!A&!B&!CIN` | 2.70% | 97.20% | 0.09% | 0.00% | X11, nfet_01v8, W 0.42 um, 0.72% of the state, mostly channel current of off devices | X25, pfet_01v8_hvt, W 1 um, 48.62% of the state, mostly GIDL and GISL |
+| `!A&!B&CIN` | 2.74% | 97.21% | 0.04% | 0.00% | X20, nfet_01v8, W 0.65 um, 1.85% of the state, mostly channel current of off devices | X8, pfet_01v8_hvt, W 0.42 um, 36.46% of the state, mostly GIDL and GISL |
+| `!A&B&!CIN` | 4.36% | 95.57% | 0.06% | 0.00% | X20, nfet_01v8, W 0.65 um, 2.84% of the state, mostly channel current of off devices | X19, pfet_01v8_hvt, W 0.42 um, 56.15% of the state, mostly GIDL and GISL |
+| `!A&B&CIN` | 2.83% | 97.13% | 0.04% | 0.00% | X24, nfet_01v8, W 0.65 um, 1.84% of the state, mostly channel current of off devices | X3, pfet_01v8_hvt, W 0.42 um, 36.43% of the state, mostly GIDL and GISL |
+| `A&!B&!CIN` | 4.56% | 95.38% | 0.06% | 0.00% | X20, nfet_01v8, W 0.65 um, 2.85% of the state, mostly channel current of off devices | X19, pfet_01v8_hvt, W 0.42 um, 56.26% of the state, mostly GIDL and GISL |
+| `A&!B&CIN` | 4.36% | 95.57% | 0.06% | 0.00% | X24, nfet_01v8, W 0.65 um, 2.84% of the state, mostly channel current of off devices | X6, pfet_01v8_hvt, W 0.42 um, 56.15% of the state, mostly GIDL and GISL |
+| `A&B&!CIN` | 4.47% | 95.46% | 0.07% | 0.00% | X24, nfet_01v8, W 0.65 um, 2.80% of the state, mostly channel current of off devices | X3, pfet_01v8_hvt, W 0.42 um, 55.25% of the state, mostly GIDL and GISL |
+| `A&B&CIN` | 3.25% | 96.71% | 0.04% | 0.00% | X20, nfet_01v8, W 0.65 um, 1.59% of the state, mostly channel current of off devices | X8, pfet_01v8_hvt, W 0.42 um, 31.36% of the state, mostly GIDL and GISL |
 
 Pin capacitance is in fF. Measured is the mean over the pin's side states, least and greatest are the side states' own figures, all on the layout netlist.
 
@@ -325,14 +325,14 @@ Each part is a share of the current that the split attributes. The last columns 
 
 | When | Channel | GIDL and GISL | Junction | Impact ionisation | At VPWR | At VPB |
 | --- | ---: | ---: | ---: | ---: | --- | --- |
-| `!A&!B&!C` | 10.87% | 89.01% | 0.11% | 0.01% | X16, nfet_01v8, W 0.65 um, 1.73% of the state, mostly channel | X17, pfet_01v8_hvt, W 1 um, 22.78% of the state, mostly GIDL and GISL |
-| `!A&!B&C` | 6.21% | 93.70% | 0.08% | 0.00% | X7, nfet_01v8, W 0.65 um, 1.21% of the state, mostly channel | X17, pfet_01v8_hvt, W 1 um, 15.99% of the state, mostly GIDL and GISL |
-| `!A&B&!C` | 4.36% | 95.55% | 0.09% | 0.00% | X11, nfet_01v8, W 0.64 um, 1.18% of the state, mostly channel | X17, pfet_01v8_hvt, W 1 um, 16.18% of the state, mostly GIDL and GISL |
-| `!A&B&C` | 5.26% | 94.65% | 0.09% | 0.00% | X16, nfet_01v8, W 0.65 um, 1.23% of the state, mostly channel | X17, pfet_01v8_hvt, W 1 um, 16.16% of the state, mostly GIDL and GISL |
-| `A&!B&!C` | 7.61% | 92.28% | 0.11% | 0.01% | X7, nfet_01v8, W 0.65 um, 1.43% of the state, mostly channel | X4, pfet_01v8_hvt, W 1 um, 18.81% of the state, mostly GIDL and GISL |
-| `A&!B&C` | 8.65% | 91.24% | 0.10% | 0.01% | X16, nfet_01v8, W 0.65 um, 1.42% of the state, mostly channel | X19, pfet_01v8_hvt, W 1 um, 18.77% of the state, mostly GIDL and GISL |
-| `A&B&!C` | 6.50% | 93.40% | 0.10% | 0.00% | X16, nfet_01v8, W 0.65 um, 1.44% of the state, mostly channel | X13, pfet_01v8_hvt, W 1 um, 19.03% of the state, mostly GIDL and GISL |
-| `A&B&C` | 3.56% | 96.37% | 0.07% | 0.00% | X6, nfet_01v8, W 0.64 um, 1.03% of the state, mostly channel | X4, pfet_01v8_hvt, W 1 um, 14.05% of the state, mostly GIDL and GISL |
+| `!A&!B&!C` | 10.87% | 89.01% | 0.11% | 0.01% | X16, nfet_01v8, W 0.65 um, 1.73% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 1 um, 22.78% of the state, mostly GIDL and GISL |
+| `!A&!B&C` | 6.21% | 93.70% | 0.08% | 0.00% | X7, nfet_01v8, W 0.65 um, 1.21% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 1 um, 15.99% of the state, mostly GIDL and GISL |
+| `!A&B&!C` | 4.36% | 95.55% | 0.09% | 0.00% | X11, nfet_01v8, W 0.64 um, 1.18% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 1 um, 16.18% of the state, mostly GIDL and GISL |
+| `!A&B&C` | 5.26% | 94.65% | 0.09% | 0.00% | X16, nfet_01v8, W 0.65 um, 1.23% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 1 um, 16.16% of the state, mostly GIDL and GISL |
+| `A&!B&!C` | 7.61% | 92.28% | 0.11% | 0.01% | X7, nfet_01v8, W 0.65 um, 1.43% of the state, mostly channel current of off devices | X4, pfet_01v8_hvt, W 1 um, 18.81% of the state, mostly GIDL and GISL |
+| `A&!B&C` | 8.65% | 91.24% | 0.10% | 0.01% | X16, nfet_01v8, W 0.65 um, 1.42% of the state, mostly channel current of off devices | X19, pfet_01v8_hvt, W 1 um, 18.77% of the state, mostly GIDL and GISL |
+| `A&B&!C` | 6.50% | 93.40% | 0.10% | 0.00% | X16, nfet_01v8, W 0.65 um, 1.44% of the state, mostly channel current of off devices | X13, pfet_01v8_hvt, W 1 um, 19.03% of the state, mostly GIDL and GISL |
+| `A&B&C` | 3.56% | 96.37% | 0.07% | 0.00% | X6, nfet_01v8, W 0.64 um, 1.03% of the state, mostly channel current of off devices | X4, pfet_01v8_hvt, W 1 um, 14.05% of the state, mostly GIDL and GISL |
 
 Pin capacitance is in fF. Measured is the mean over the pin's side states, least and greatest are the side states' own figures, all on the layout netlist.
 
@@ -349,7 +349,7 @@ Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of th
 | When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error | Mechanism | Device type |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
 | `!A&!B&!C&!D_N` | Y=0 | 11.03 | 0.2378 | 10.79 | 4.341 | 154.14% | 11.12 | 156.16% | GIDL and GISL | pfet_01v8_hvt |
-| `!A&!B&!C&D_N` | Y=1 | 5.974 | 3.274 | 2.7 | 18.45 | -67.62% | 6.272 | -66.00% | channel | nfet_01v8 |
+| `!A&!B&!C&D_N` | Y=1 | 5.974 | 3.274 | 2.7 | 18.45 | -67.62% | 6.272 | -66.00% | channel current of off devices | nfet_01v8 |
 | `!A&!B&C&!D_N` | Y=0 | 11 | 0.208 | 10.8 | 0.4944 | 2125.93% | 11.11 | 2147.78% | GIDL and GISL | pfet_01v8_hvt |
 | `!A&!B&C&D_N` | Y=0 | 3.208 | 0.03156 | 3.176 | 12.17 | -73.65% | 3.41 | -71.99% | GIDL and GISL | pfet_01v8_hvt |
 | `!A&B&!C&!D_N` | Y=0 | 11.01 | 0.2079 | 10.8 | 0.4974 | 2112.70% | 11.12 | 2134.82% | GIDL and GISL | pfet_01v8_hvt |
@@ -369,22 +369,22 @@ Each part is a share of the current that the split attributes. The last columns 
 
 | When | Channel | GIDL and GISL | Junction | Impact ionisation | At VPWR | At VPB |
 | --- | ---: | ---: | ---: | ---: | --- | --- |
-| `!A&!B&!C&!D_N` | 2.14% | 97.84% | 0.02% | 0.00% | X15, nfet_01v8, W 0.65 um, 1.86% of the state, mostly channel | X0 and 3 more fingers, pfet_01v8_hvt, W 4 um, 97.84% of the state, mostly GIDL and GISL |
-| `!A&!B&!C&D_N` | 54.67% | 45.17% | 0.13% | 0.04% | X3 and 3 more fingers, nfet_01v8, W 2.6 um, 13.67% of the state, mostly channel | X17, pfet_01v8_hvt, W 1 um, 45.19% of the state, mostly GIDL and GISL |
-| `!A&!B&C&!D_N` | 1.88% | 98.08% | 0.04% | 0.00% | X15, nfet_01v8, W 0.65 um, 1.86% of the state, mostly channel | X0 and 3 more fingers, pfet_01v8_hvt, W 4 um, 98.10% of the state, mostly GIDL and GISL |
-| `!A&!B&C&D_N` | 0.98% | 98.84% | 0.18% | 0.00% | X13 and 3 more fingers, pfet_01v8_hvt, W 4 um, 0.73% of the state, mostly channel | X17, pfet_01v8_hvt, W 1 um, 84.16% of the state, mostly GIDL and GISL |
-| `!A&B&!C&!D_N` | 1.88% | 98.07% | 0.05% | 0.00% | X15, nfet_01v8, W 0.65 um, 1.86% of the state, mostly channel | X0 and 3 more fingers, pfet_01v8_hvt, W 4 um, 98.09% of the state, mostly GIDL and GISL |
-| `!A&B&!C&D_N` | 1.00% | 98.76% | 0.24% | 0.00% | X7 and 3 more fingers, pfet_01v8_hvt, W 4 um, 0.73% of the state, mostly channel | X17, pfet_01v8_hvt, W 1 um, 86.95% of the state, mostly GIDL and GISL |
-| `!A&B&C&!D_N` | 1.86% | 98.09% | 0.05% | 0.00% | X15, nfet_01v8, W 0.65 um, 1.86% of the state, mostly channel | X0 and 3 more fingers, pfet_01v8_hvt, W 4 um, 98.11% of the state, mostly GIDL and GISL |
-| `!A&B&C&D_N` | 0.36% | 99.43% | 0.22% | 0.00% | X17, pfet_01v8_hvt, W 1 um, 0.26% of the state, mostly channel | X17, pfet_01v8_hvt, W 1 um, 84.56% of the state, mostly GIDL and GISL |
-| `A&!B&!C&!D_N` | 1.87% | 98.05% | 0.07% | 0.00% | X15, nfet_01v8, W 0.65 um, 1.86% of the state, mostly channel | X0 and 3 more fingers, pfet_01v8_hvt, W 4 um, 98.07% of the state, mostly GIDL and GISL |
-| `A&!B&!C&D_N` | 1.00% | 98.63% | 0.36% | 0.00% | X20 and 3 more fingers, pfet_01v8_hvt, W 4 um, 0.74% of the state, mostly channel | X17, pfet_01v8_hvt, W 1 um, 88.07% of the state, mostly GIDL and GISL |
-| `A&!B&C&!D_N` | 1.86% | 98.08% | 0.06% | 0.00% | X15, nfet_01v8, W 0.65 um, 1.86% of the state, mostly channel | X0 and 3 more fingers, pfet_01v8_hvt, W 4 um, 98.11% of the state, mostly GIDL and GISL |
-| `A&!B&C&D_N` | 0.34% | 99.37% | 0.29% | 0.00% | X17, pfet_01v8_hvt, W 1 um, 0.26% of the state, mostly channel | X17, pfet_01v8_hvt, W 1 um, 84.52% of the state, mostly GIDL and GISL |
-| `A&B&!C&!D_N` | 1.86% | 98.08% | 0.06% | 0.00% | X15, nfet_01v8, W 0.65 um, 1.86% of the state, mostly channel | X0 and 3 more fingers, pfet_01v8_hvt, W 4 um, 98.10% of the state, mostly GIDL and GISL |
-| `A&B&!C&D_N` | 0.36% | 99.32% | 0.32% | 0.00% | X17, pfet_01v8_hvt, W 1 um, 0.27% of the state, mostly channel | X17, pfet_01v8_hvt, W 1 um, 87.34% of the state, mostly GIDL and GISL |
-| `A&B&C&!D_N` | 1.86% | 98.09% | 0.05% | 0.00% | X15, nfet_01v8, W 0.65 um, 1.86% of the state, mostly channel | X0 and 3 more fingers, pfet_01v8_hvt, W 4 um, 98.11% of the state, mostly GIDL and GISL |
-| `A&B&C&D_N` | 0.29% | 99.46% | 0.25% | 0.00% | X17, pfet_01v8_hvt, W 1 um, 0.26% of the state, mostly channel | X17, pfet_01v8_hvt, W 1 um, 84.58% of the state, mostly GIDL and GISL |
+| `!A&!B&!C&!D_N` | 2.14% | 97.84% | 0.02% | 0.00% | X15, nfet_01v8, W 0.65 um, 1.86% of the state, mostly channel current of off devices | X0 and 3 more fingers, pfet_01v8_hvt, W 4 um, 97.84% of the state, mostly GIDL and GISL |
+| `!A&!B&!C&D_N` | 54.67% | 45.17% | 0.13% | 0.04% | X3 and 3 more fingers, nfet_01v8, W 2.6 um, 13.67% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 1 um, 45.19% of the state, mostly GIDL and GISL |
+| `!A&!B&C&!D_N` | 1.88% | 98.08% | 0.04% | 0.00% | X15, nfet_01v8, W 0.65 um, 1.86% of the state, mostly channel current of off devices | X0 and 3 more fingers, pfet_01v8_hvt, W 4 um, 98.10% of the state, mostly GIDL and GISL |
+| `!A&!B&C&D_N` | 0.98% | 98.84% | 0.18% | 0.00% | X13 and 3 more fingers, pfet_01v8_hvt, W 4 um, 0.73% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 1 um, 84.16% of the state, mostly GIDL and GISL |
+| `!A&B&!C&!D_N` | 1.88% | 98.07% | 0.05% | 0.00% | X15, nfet_01v8, W 0.65 um, 1.86% of the state, mostly channel current of off devices | X0 and 3 more fingers, pfet_01v8_hvt, W 4 um, 98.09% of the state, mostly GIDL and GISL |
+| `!A&B&!C&D_N` | 1.00% | 98.76% | 0.24% | 0.00% | X7 and 3 more fingers, pfet_01v8_hvt, W 4 um, 0.73% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 1 um, 86.95% of the state, mostly GIDL and GISL |
+| `!A&B&C&!D_N` | 1.86% | 98.09% | 0.05% | 0.00% | X15, nfet_01v8, W 0.65 um, 1.86% of the state, mostly channel current of off devices | X0 and 3 more fingers, pfet_01v8_hvt, W 4 um, 98.11% of the state, mostly GIDL and GISL |
+| `!A&B&C&D_N` | 0.36% | 99.43% | 0.22% | 0.00% | X17, pfet_01v8_hvt, W 1 um, 0.26% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 1 um, 84.56% of the state, mostly GIDL and GISL |
+| `A&!B&!C&!D_N` | 1.87% | 98.05% | 0.07% | 0.00% | X15, nfet_01v8, W 0.65 um, 1.86% of the state, mostly channel current of off devices | X0 and 3 more fingers, pfet_01v8_hvt, W 4 um, 98.07% of the state, mostly GIDL and GISL |
+| `A&!B&!C&D_N` | 1.00% | 98.63% | 0.36% | 0.00% | X20 and 3 more fingers, pfet_01v8_hvt, W 4 um, 0.74% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 1 um, 88.07% of the state, mostly GIDL and GISL |
+| `A&!B&C&!D_N` | 1.86% | 98.08% | 0.06% | 0.00% | X15, nfet_01v8, W 0.65 um, 1.86% of the state, mostly channel current of off devices | X0 and 3 more fingers, pfet_01v8_hvt, W 4 um, 98.11% of the state, mostly GIDL and GISL |
+| `A&!B&C&D_N` | 0.34% | 99.37% | 0.29% | 0.00% | X17, pfet_01v8_hvt, W 1 um, 0.26% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 1 um, 84.52% of the state, mostly GIDL and GISL |
+| `A&B&!C&!D_N` | 1.86% | 98.08% | 0.06% | 0.00% | X15, nfet_01v8, W 0.65 um, 1.86% of the state, mostly channel current of off devices | X0 and 3 more fingers, pfet_01v8_hvt, W 4 um, 98.10% of the state, mostly GIDL and GISL |
+| `A&B&!C&D_N` | 0.36% | 99.32% | 0.32% | 0.00% | X17, pfet_01v8_hvt, W 1 um, 0.27% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 1 um, 87.34% of the state, mostly GIDL and GISL |
+| `A&B&C&!D_N` | 1.86% | 98.09% | 0.05% | 0.00% | X15, nfet_01v8, W 0.65 um, 1.86% of the state, mostly channel current of off devices | X0 and 3 more fingers, pfet_01v8_hvt, W 4 um, 98.11% of the state, mostly GIDL and GISL |
+| `A&B&C&D_N` | 0.29% | 99.46% | 0.25% | 0.00% | X17, pfet_01v8_hvt, W 1 um, 0.26% of the state, mostly channel current of off devices | X17, pfet_01v8_hvt, W 1 um, 84.58% of the state, mostly GIDL and GISL |
 
 Pin capacitance is in fF. Measured is the mean over the pin's side states, least and greatest are the side states' own figures, all on the layout netlist.
 
@@ -410,10 +410,10 @@ Each part is a share of the current that the split attributes. The last columns 
 
 | When | Channel | GIDL and GISL | Junction | Impact ionisation | At VPWR | At VPB |
 | --- | ---: | ---: | ---: | ---: | --- | --- |
-| `!A&!TE_B` | 3.04% | 96.94% | 0.02% | 0.00% | X14 and 1 more fingers, nfet_01v8, W 1.3 um, 1.83% of the state, mostly channel | X0 and 7 more fingers, pfet_01v8_hvt, W 8 um, 96.95% of the state, mostly GIDL and GISL |
-| `!A&TE_B` | 12.16% | 87.60% | 0.23% | 0.01% | X14 and 1 more fingers, nfet_01v8, W 1.3 um, 11.78% of the state, mostly channel | X27, pfet_01v8_hvt, W 1 um, 77.88% of the state, mostly GIDL and GISL |
-| `A&!TE_B` | 25.50% | 74.42% | 0.07% | 0.02% | X2 and 7 more fingers, nfet_01v8, W 5.2 um, 22.52% of the state, mostly channel | X17 and 1 more fingers, pfet_01v8_hvt, W 2 um, 74.43% of the state, mostly GIDL and GISL |
-| `A&TE_B` | 0.78% | 99.11% | 0.12% | 0.00% | X1 and 7 more fingers, pfet_01v8_hvt, W 7.52 um, 0.48% of the state, mostly channel | X17 and 1 more fingers, pfet_01v8_hvt, W 2 um, 65.60% of the state, mostly GIDL and GISL |
+| `!A&!TE_B` | 3.04% | 96.94% | 0.02% | 0.00% | X14 and 1 more fingers, nfet_01v8, W 1.3 um, 1.83% of the state, mostly channel current of off devices | X0 and 7 more fingers, pfet_01v8_hvt, W 8 um, 96.95% of the state, mostly GIDL and GISL |
+| `!A&TE_B` | 12.16% | 87.60% | 0.23% | 0.01% | X14 and 1 more fingers, nfet_01v8, W 1.3 um, 11.78% of the state, mostly channel current of off devices | X27, pfet_01v8_hvt, W 1 um, 77.88% of the state, mostly GIDL and GISL |
+| `A&!TE_B` | 25.50% | 74.42% | 0.07% | 0.02% | X2 and 7 more fingers, nfet_01v8, W 5.2 um, 22.52% of the state, mostly channel current of off devices | X17 and 1 more fingers, pfet_01v8_hvt, W 2 um, 74.43% of the state, mostly GIDL and GISL |
+| `A&TE_B` | 0.78% | 99.11% | 0.12% | 0.00% | X1 and 7 more fingers, pfet_01v8_hvt, W 7.52 um, 0.48% of the state, mostly channel current of off devices | X17 and 1 more fingers, pfet_01v8_hvt, W 2 um, 65.60% of the state, mostly GIDL and GISL |
 
 Pin capacitance is in fF. Measured is the mean over the pin's side states, least and greatest are the side states' own figures, all on the layout netlist.
 
@@ -429,15 +429,15 @@ Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of th
 
 | When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error | Mechanism | Device type |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
-| `!A` | Y=1 | 0.2049 | 0.2049 | 1.751e-11 | 0.1958 | 4.63% | 0.2217 | 13.25% | channel | nfet_01v8 |
+| `!A` | Y=1 | 0.2049 | 0.2049 | 1.751e-11 | 0.1958 | 4.63% | 0.2217 | 13.25% | channel current of off devices | nfet_01v8 |
 | `A` | Y=0 | 2.708 | 0.008228 | 2.7 | 10.46 | -74.11% | 2.725 | -73.95% | GIDL and GISL | pfet_01v8_hvt |
 
 Each part is a share of the current that the split attributes. The last columns name the device that carries most of each supply's current, with its parallel fingers taken together, its share of the state and its own main mechanism (none where the supply feeds no current across).
 
 | When | Channel | GIDL and GISL | Junction | Impact ionisation | At VPWR | At VPB |
 | --- | ---: | ---: | ---: | ---: | --- | --- |
-| `!A` | 99.37% | 0.00% | 0.55% | 0.07% | X0, nfet_01v8, W 0.65 um, 100.00% of the state, mostly channel | none |
-| `A` | 0.30% | 99.65% | 0.04% | 0.00% | X1, pfet_01v8_hvt, W 1 um, 0.30% of the state, mostly channel | X1, pfet_01v8_hvt, W 1 um, 99.70% of the state, mostly GIDL and GISL |
+| `!A` | 99.37% | 0.00% | 0.55% | 0.07% | X0, nfet_01v8, W 0.65 um, 100.00% of the state, mostly channel current of off devices | none |
+| `A` | 0.30% | 99.65% | 0.04% | 0.00% | X1, pfet_01v8_hvt, W 1 um, 0.30% of the state, mostly channel current of off devices | X1, pfet_01v8_hvt, W 1 um, 99.70% of the state, mostly GIDL and GISL |
 
 Pin capacitance is in fF. Measured is the mean over the pin's side states, least and greatest are the side states' own figures, all on the layout netlist.
 
@@ -451,19 +451,19 @@ Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of th
 
 | When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error | Mechanism | Device type |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
-| `!A&!B` | Y=1 | 0.01758 | 0.01758 | 3.46e-13 | 0.03006 | -41.51% | 0.05868 | 95.23% | channel | nfet_01v8 |
-| `!A&B` | Y=1 | 0.2049 | 0.2049 | 7.17e-12 | 0.2796 | -26.73% | 0.2217 | -20.69% | channel | nfet_01v8 |
-| `A&!B` | Y=1 | 0.1571 | 0.1571 | 5.497e-12 | 0.2199 | -28.57% | 0.2083 | -5.26% | channel | nfet_01v8 |
+| `!A&!B` | Y=1 | 0.01758 | 0.01758 | 3.46e-13 | 0.03006 | -41.51% | 0.05868 | 95.23% | channel current of off devices | nfet_01v8 |
+| `!A&B` | Y=1 | 0.2049 | 0.2049 | 7.17e-12 | 0.2796 | -26.73% | 0.2217 | -20.69% | channel current of off devices | nfet_01v8 |
+| `A&!B` | Y=1 | 0.1571 | 0.1571 | 5.497e-12 | 0.2199 | -28.57% | 0.2083 | -5.26% | channel current of off devices | nfet_01v8 |
 | `A&B` | Y=0 | 5.414 | 0.01646 | 5.397 | 7.942 | -31.84% | 5.449 | -31.39% | GIDL and GISL | pfet_01v8_hvt |
 
 Each part is a share of the current that the split attributes. The last columns name the device that carries most of each supply's current, with its parallel fingers taken together, its share of the state and its own main mechanism (none where the supply feeds no current across).
 
 | When | Channel | GIDL and GISL | Junction | Impact ionisation | At VPWR | At VPB |
 | --- | ---: | ---: | ---: | ---: | --- | --- |
-| `!A&!B` | 93.50% | 0.00% | 6.45% | 0.05% | X3, nfet_01v8, W 0.65 um, 100.00% of the state, mostly channel | none |
-| `!A&B` | 99.37% | 0.00% | 0.55% | 0.07% | X3, nfet_01v8, W 0.65 um, 100.00% of the state, mostly channel | none |
-| `A&!B` | 98.76% | 0.00% | 1.22% | 0.01% | X2, nfet_01v8, W 0.65 um, 99.03% of the state, mostly channel | none |
-| `A&B` | 0.30% | 99.69% | 0.01% | 0.00% | X0, pfet_01v8_hvt, W 1 um, 0.15% of the state, mostly channel | X0, pfet_01v8_hvt, W 1 um, 49.85% of the state, mostly GIDL and GISL |
+| `!A&!B` | 93.50% | 0.00% | 6.45% | 0.05% | X3, nfet_01v8, W 0.65 um, 100.00% of the state, mostly channel current of off devices | none |
+| `!A&B` | 99.37% | 0.00% | 0.55% | 0.07% | X3, nfet_01v8, W 0.65 um, 100.00% of the state, mostly channel current of off devices | none |
+| `A&!B` | 98.76% | 0.00% | 1.22% | 0.01% | X2, nfet_01v8, W 0.65 um, 99.03% of the state, mostly channel current of off devices | none |
+| `A&B` | 0.30% | 99.69% | 0.01% | 0.00% | X0, pfet_01v8_hvt, W 1 um, 0.15% of the state, mostly channel current of off devices | X0, pfet_01v8_hvt, W 1 um, 49.85% of the state, mostly GIDL and GISL |
 
 Pin capacitance is in fF. Measured is the mean over the pin's side states, least and greatest are the side states' own figures, all on the layout netlist.
 
@@ -478,7 +478,7 @@ Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of th
 
 | When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error | Mechanism | Device type |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
-| `!A&!B` | Y=1 | 0.4083 | 0.4083 | 7.952e-11 | 0.5535 | -26.24% | 0.4435 | -19.88% | channel | nfet_01v8 |
+| `!A&!B` | Y=1 | 0.4083 | 0.4083 | 7.952e-11 | 0.5535 | -26.24% | 0.4435 | -19.88% | channel current of off devices | nfet_01v8 |
 | `!A&B` | Y=0 | 2.708 | 0.008228 | 2.7 | 4.253 | -36.33% | 2.725 | -35.93% | GIDL and GISL | pfet_01v8_hvt |
 | `A&!B` | Y=0 | 0.1255 | 0.005835 | 0.1196 | 2.769 | -95.47% | 0.1715 | -93.81% | GIDL and GISL | pfet_01v8_hvt |
 | `A&B` | Y=0 | 2.701 | 0.0008322 | 2.7 | 0.3034 | 790.12% | 2.723 | 797.44% | GIDL and GISL | pfet_01v8_hvt |
@@ -487,10 +487,10 @@ Each part is a share of the current that the split attributes. The last columns 
 
 | When | Channel | GIDL and GISL | Junction | Impact ionisation | At VPWR | At VPB |
 | --- | ---: | ---: | ---: | ---: | --- | --- |
-| `!A&!B` | 99.74% | 0.00% | 0.19% | 0.07% | X1, nfet_01v8, W 0.65 um, 50.00% of the state, mostly channel | none |
-| `!A&B` | 0.30% | 99.65% | 0.04% | 0.00% | X3, pfet_01v8_hvt, W 1 um, 0.30% of the state, mostly channel | X3, pfet_01v8_hvt, W 1 um, 99.70% of the state, mostly GIDL and GISL |
-| `A&!B` | 4.65% | 94.13% | 1.22% | 0.00% | X0, pfet_01v8_hvt, W 1 um, 4.65% of the state, mostly channel | X0, pfet_01v8_hvt, W 1 um, 94.26% of the state, mostly GIDL and GISL |
-| `A&B` | 0.03% | 99.92% | 0.05% | 0.00% | X0, pfet_01v8_hvt, W 1 um, 0.03% of the state, mostly channel | X3, pfet_01v8_hvt, W 1 um, 99.96% of the state, mostly GIDL and GISL |
+| `!A&!B` | 99.74% | 0.00% | 0.19% | 0.07% | X1, nfet_01v8, W 0.65 um, 50.00% of the state, mostly channel current of off devices | none |
+| `!A&B` | 0.30% | 99.65% | 0.04% | 0.00% | X3, pfet_01v8_hvt, W 1 um, 0.30% of the state, mostly channel current of off devices | X3, pfet_01v8_hvt, W 1 um, 99.70% of the state, mostly GIDL and GISL |
+| `A&!B` | 4.65% | 94.13% | 1.22% | 0.00% | X0, pfet_01v8_hvt, W 1 um, 4.65% of the state, mostly channel current of off devices | X0, pfet_01v8_hvt, W 1 um, 94.26% of the state, mostly GIDL and GISL |
+| `A&B` | 0.03% | 99.92% | 0.05% | 0.00% | X0, pfet_01v8_hvt, W 1 um, 0.03% of the state, mostly channel current of off devices | X3, pfet_01v8_hvt, W 1 um, 99.96% of the state, mostly GIDL and GISL |
 
 Pin capacitance is in fF. Measured is the mean over the pin's side states, least and greatest are the side states' own figures, all on the layout netlist.
 
@@ -505,15 +505,15 @@ Leakage power is in pW. The VPWR and VPB columns are those supplies' parts of th
 
 | When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error | Mechanism | Device type |
 | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
-| `!A` | Y=1 | 0.01167 | 0.01167 | 3.262e-13 | 0.0444 | -73.72% | 0.05127 | 15.48% | channel | nfet_01v8 |
+| `!A` | Y=1 | 0.01167 | 0.01167 | 3.262e-13 | 0.0444 | -73.72% | 0.05127 | 15.48% | channel current of off devices | nfet_01v8 |
 | `A` | Y=0 | 0.07615 | 0.0002503 | 0.0759 | 0.1159 | -34.30% | 0.1117 | -3.62% | GIDL and GISL | pfet_01v8_hvt |
 
 Each part is a share of the current that the split attributes. The last columns name the device that carries most of each supply's current, with its parallel fingers taken together, its share of the state and its own main mechanism (none where the supply feeds no current across).
 
 | When | Channel | GIDL and GISL | Junction | Impact ionisation | At VPWR | At VPB |
 | --- | ---: | ---: | ---: | ---: | --- | --- |
-| `!A` | 90.77% | 0.00% | 9.19% | 0.04% | X0, nfet_01v8, W 0.55 um, 100.00% of the state, mostly channel | none |
-| `A` | 0.33% | 99.08% | 0.59% | 0.00% | X1 and 1 more fingers, pfet_01v8_hvt, W 2 um, 0.33% of the state, mostly channel | X1 and 1 more fingers, pfet_01v8_hvt, W 2 um, 99.67% of the state, mostly GIDL and GISL |
+| `!A` | 90.77% | 0.00% | 9.19% | 0.04% | X0, nfet_01v8, W 0.55 um, 100.00% of the state, mostly channel current of off devices | none |
+| `A` | 0.33% | 99.08% | 0.59% | 0.00% | X1 and 1 more fingers, pfet_01v8_hvt, W 2 um, 0.33% of the state, mostly channel current of off devices | X1 and 1 more fingers, pfet_01v8_hvt, W 2 um, 99.67% of the state, mostly GIDL and GISL |
 
 Pin capacitance is in fF. Measured is the mean over the pin's side states, least and greatest are the side states' own figures, all on the layout netlist.
 
@@ -555,7 +555,7 @@ Each histogram counts the states whose error against the shipped table falls in 
 
 ![By state class](histograms/kit_comparison_tt_025C_1v80_class.png)
 
-Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit 614929c, the run that wrote this report.
+Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit 928302f, the run that wrote this report.
 
 ### By cell
 
@@ -587,7 +587,7 @@ Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit 614929
 
 ![By cell](histograms/kit_comparison_tt_025C_1v80_cell.png)
 
-Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit 614929c, the run that wrote this report.
+Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit 928302f, the run that wrote this report.
 
 ### By dominant device type
 
@@ -619,4 +619,4 @@ Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit 614929
 
 ![By dominant device type](histograms/kit_comparison_tt_025C_1v80_device.png)
 
-Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit 614929c, the run that wrote this report.
+Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit 928302f, the run that wrote this report.

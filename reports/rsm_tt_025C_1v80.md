@@ -1,6 +1,6 @@
 # Response surface at tt_025C_1v80
 
-Made by `make statistics` (`bin/roleak rsm -corner tt_025C_1v80`) from commit 614929c.
+Made by `make statistics` (`bin/roleak rsm -corner tt_025C_1v80`) from commit 928302f.
 
 The response is ln P of every state. The design is face-centred central composite over the 6 kept factors: the 2^(6-1) fraction whose last factor is the product of the others, 12 axial runs at a coded 1 and one centre run, 45 runs. The paper used 52, because it replicated the centre run, which carries no information in a deterministic simulator, and the full factorial with the same axial and centre runs would take 77.
 

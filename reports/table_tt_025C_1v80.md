@@ -1,6 +1,6 @@
 # Lookup table at tt_025C_1v80
 
-Made by `make statistics` (`bin/roleak table -corner tt_025C_1v80`) from commit 614929c.
+Made by `make statistics` (`bin/roleak table -corner tt_025C_1v80`) from commit 928302f.
 
 The table holds ln P of every state on a 5 by 5 grid of the two parameters that the screening ranked highest, `sw_vth0_sky130_fd_pr__nfet_01v8_mc` (x1) and `sw_activecd` (x2), at coded -1, -0.5, 0, 0.5, 1 (a coded 1 is 10% of the reference quantity), with the other kept parameters at nominal. The points on the two axes are the hybrid model's axial runs and its centre, and the others are sessions of their own. The grid takes 250 sessions for the listed cells, and this run started 145, counting further solves, and took the rest from the cache. The table is `build/annex/tt_025C_1v80/table.csv`, with a copy in `reports/table_tt_025C_1v80.csv`.
 
