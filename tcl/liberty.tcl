@@ -1,387 +1,228 @@
-# Liberty reader
+# Liberty writer and merge
 
-namespace eval roleak::liberty {
-    variable index
-    array set index {}
-
-    # Comments, strings and continuations before words, and a catch-all last
-    # so that every stray character turns up as a token of its own.
-    variable pattern {/\*(?:[^*]|\*+[^*/])*\*+/|"(?:[^"\\]|\\.)*"|\\[ \t\r]*\n|[^\s"{}():;,\\/]+|[{}():;,]|\S}
+namespace eval roleak::writer {
+    variable pin_attributes {direction function three_state related_power_pin related_ground_pin power_down_function}
 }
 
-# Parse Liberty text into a list of nodes
-#
-# A group is {kind group type T args {...} line N file F body {...}}, a simple
-# attribute {kind simple name N value V quoted 0|1 line N} and a complex one
-# {kind complex name N args {...} raw TEXT line N}.  With -open, groups still
-# open at the end are closed there (the header of a library); with -first,
-# parsing stops after the first whole statement.
-proc roleak::liberty::parse {text file args} {
-    variable pattern
-    set base 1
-    set open 0
-    set single 0
-    foreach {option value} $args {
-        switch -- $option {
-            -line  { set base $value }
-            -open  { set open $value }
-            -first { set single $value }
-            default { roleak::fail "unknown option $option" }
-        }
-    }
-
-    # Tokenise and note where lines break
-    set breaks {}
-    foreach pair [regexp -all -indices -inline {\n} $text] {
-        lappend breaks [lindex $pair 0]
-    }
-    set tokens {}
-    set offsets {}
-    foreach pair [regexp -all -indices -inline $pattern $text] {
-        lassign $pair start end
-        set token [string range $text $start $end]
-        if {[string match {/[*]*} $token] || ([string index $token 0] eq "\\" && $end > $start)} {
-            continue
-        }
-        lappend tokens $token
-        lappend offsets $start
-    }
-    set count [llength $tokens]
-
-    set stack {}
-    set body {}
-    set position 0
-    while {$position < $count} {
-        set token [lindex $tokens $position]
-        set offset [lindex $offsets $position]
-
-        # Close a group
-        if {$token eq "\}"} {
-            if {![llength $stack]} {
-                Stop $file $base $breaks $offset "unmatched \"\}\""
-            }
-            set group [lindex $stack end]
-            set stack [lrange $stack 0 end-1]
-            dict set group body $body
-            set body [dict get $group parent]
-            dict unset group parent
-            lappend body $group
-            incr position
-            if {$single && ![llength $stack]} {
-                break
-            }
-            continue
-        }
-
-        if {![Word $token]} {
-            Stop $file $base $breaks $offset [Unexpected $token]
-        }
-        set name $token
-        set line [Line $base $breaks $offset]
-        set next [lindex $tokens [incr position]]
-
-        # Read a simple attribute
-        if {$next eq ":"} {
-            set values {}
-            set quoted 0
-            incr position
-            while {$position < $count && [Word [lindex $tokens $position]]} {
-                if {[llength $values] && [Line $base $breaks [lindex $offsets $position]] != $line} {
-                    break
-                }
-                lappend values [lindex $tokens $position]
-                incr position
-            }
-            set ending [lindex $tokens $position]
-            if {$ending in [list "\"" "\\" "/"]} {
-                Stop $file $base $breaks [lindex $offsets $position] [Unexpected $ending]
-            }
-            if {![llength $values]} {
-                Stop $file $base $breaks [At $offsets $position $offset] "attribute $name has no value"
-            }
-            if {[llength $values] == 1 && [string index [lindex $values 0] 0] eq "\""} {
-                set quoted 1
-            }
-            set value [join [lmap item $values {Unquote $item}] " "]
-            if {$ending eq ";"} {
-                incr position
-            } elseif {$ending ne "\}" && $position < $count
-                      && [Line $base $breaks [lindex $offsets $position]] == $line} {
-                Stop $file $base $breaks [lindex $offsets $position] "expected \";\" after attribute $name"
-            }
-            lappend body [dict create kind simple name $name value $value quoted $quoted line $line]
-            if {$single && ![llength $stack]} {
-                break
-            }
-            continue
-        }
-
-        if {$next ne "("} {
-            Stop $file $base $breaks [At $offsets $position $offset] \
-                "expected \":\" or \"(\" after $name"
-        }
-
-        # Read the arguments of a group or complex attribute
-        set opening [lindex $offsets $position]
-        set arguments {}
-        set current {}
-        incr position
-        while 1 {
-            if {$position >= $count} {
-                Stop $file $base $breaks $opening "\"(\" after $name is not closed"
-            }
-            set token [lindex $tokens $position]
-            if {$token eq ")"} {
-                if {[llength $current] || [llength $arguments]} {
-                    lappend arguments [join $current " "]
-                }
-                break
-            }
-            if {$token eq ","} {
-                lappend arguments [join $current " "]
-                set current {}
-            } elseif {[Word $token]} {
-                lappend current [Unquote $token]
-            } else {
-                Stop $file $base $breaks [lindex $offsets $position] [Unexpected $token]
-            }
-            incr position
-        }
-        set raw [string range $text [expr {$opening + 1}] [expr {[lindex $offsets $position] - 1}]]
-        set next [lindex $tokens [incr position]]
-
-        # Open a group
-        if {$next eq "\{"} {
-            incr position
-            lappend stack [dict create kind group type $name args $arguments line $line \
-                               file $file parent $body]
-            set body {}
-            continue
-        }
-
-        # Keep a complex attribute, whose semicolon may be left out at a line end
-        if {$next eq ";"} {
-            incr position
-        } elseif {$next ne "\}" && $position < $count
-                  && [Line $base $breaks [lindex $offsets $position]] == $line} {
-            Stop $file $base $breaks [lindex $offsets $position] "expected \";\" or \"\{\" after $name (...)"
-        }
-        lappend body [dict create kind complex name $name args $arguments \
-                          raw [regsub -all {\\[ \t\r]*\n} $raw " "] line $line]
-        if {$single && ![llength $stack]} {
-            break
-        }
-    }
-
-    # Close what the text left open
-    while {[llength $stack]} {
-        set group [lindex $stack end]
-        if {!$open} {
-            roleak::fail "$file:[dict get $group line]: group [dict get $group type] is not closed"
-        }
-        set stack [lrange $stack 0 end-1]
-        dict set group body $body
-        set body [dict get $group parent]
-        dict unset group parent
-        lappend body $group
-    }
-    return $body
+proc roleak::writer::shipped_path {corner} {
+    return [roleak::kit::path liberty $corner]
 }
 
-proc roleak::liberty::Word {token} {
-    return [expr {$token ne "" && $token ne "\"" && [string first [string index $token 0] "\{\}():;,/\\"] < 0}]
-}
-
-proc roleak::liberty::At {offsets position fallback} {
-    if {$position < [llength $offsets]} {
-        return [lindex $offsets $position]
-    }
-    return $fallback
-}
-
-proc roleak::liberty::Unquote {token} {
-    if {[string index $token 0] eq "\""} {
-        return [regsub -all {\\[ \t\r]*\n} [string range $token 1 end-1] ""]
-    }
-    return $token
-}
-
-proc roleak::liberty::Unexpected {token} {
-    switch -- $token {
-        "\"" { return "string is not closed" }
-        "/"  { return "stray \"/\" or a comment that is not closed" }
-        "\\" { return "backslash not at a line end" }
-    }
-    return "unexpected \"$token\""
-}
-
-proc roleak::liberty::Line {base breaks offset} {
-    return [expr {$base + [lsearch -sorted -integer -bisect $breaks [expr {$offset - 1}]] + 1}]
-}
-
-proc roleak::liberty::Stop {file base breaks offset message} {
-    roleak::fail "$file:[Line $base $breaks $offset]: $message"
-}
-
-# Parse a whole Liberty file, for files of a few thousand lines
-proc roleak::liberty::load {path} {
-    set nodes [parse [roleak::read_file $path] $path]
-    if {[llength $nodes] != 1 || [dict get [lindex $nodes 0] kind] ne "group"} {
-        roleak::fail "$path: expected one library group"
-    }
-    return [lindex $nodes 0]
-}
-
-# Index a large Liberty file by the lines on which its cells start
-proc roleak::liberty::Index {path} {
-    variable index
+# Read the header of a Liberty file, up to its first cell group
+proc roleak::writer::header_of {path} {
     if {![file readable $path]} {
         roleak::fail "cannot read $path"
     }
-    set stamp [list [file mtime $path] [file size $path]]
-    if {[info exists index($path)] && [dict get $index($path) stamp] eq $stamp} {
-        return $index($path)
-    }
-
-    set lines [split [roleak::read_file $path] \n]
-    set cells {}
-    set starts {}
-    foreach number [lsearch -all -glob $lines {*cell*(*}] {
-        if {[regexp {^\s*cell\s*\(\s*"?([^"()\s]+)"?\s*\)} [lindex $lines $number] -> name]} {
-            dict lappend cells $name $number
-            lappend starts $number
+    set channel [open $path r]
+    set text ""
+    set found 0
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^\s*cell\s*\(} $line]} {
+            set found 1
+            break
         }
+        append text $line \n
     }
-    if {![llength $starts]} {
-        roleak::fail "$path: no cell groups found"
+    close $channel
+    if {!$found} {
+        roleak::fail "$path: no cell group after the header"
     }
-    set index($path) [dict create stamp $stamp lines $lines cells $cells starts $starts]
-    return $index($path)
+    return $text
 }
 
-proc roleak::liberty::cell_names {path} {
-    return [dict keys [dict get [Index $path] cells]]
-}
-
-# Raw text from the first line up to the first cell
-proc roleak::liberty::header_text {path} {
-    set record [Index $path]
-    set first [lindex [dict get $record starts] 0]
-    return [join [lrange [dict get $record lines] 0 [expr {$first - 1}]] \n]\n
-}
-
-# Parse the library group of a large file down to its first cell
-proc roleak::liberty::header {path} {
-    set nodes [parse [header_text $path] $path -open 1]
-    set library [lindex $nodes 0]
-    if {[llength $nodes] != 1 || [dict get $library kind] ne "group" || [dict get $library type] ne "library"} {
-        roleak::fail "$path:1: expected a library group before the first cell"
-    }
-    return $library
-}
-
-# Parse one cell group of a large file
-proc roleak::liberty::cell {path name} {
-    set record [Index $path]
-    set cells [dict get $record cells]
-    if {![dict exists $cells $name]} {
-        roleak::fail "$path has no cell $name"
-    }
-    set found [dict get $cells $name]
-    if {[llength $found] > 1} {
-        roleak::fail "$path:[expr {[lindex $found 1] + 1}]: cell $name is defined again"
-    }
-    set start [lindex $found 0]
-    set starts [dict get $record starts]
-    set next [lindex $starts [expr {[lsearch -sorted -integer $starts $start] + 1}]]
-    if {$next eq ""} {
-        set next [llength [dict get $record lines]]
-    }
-    set text [join [lrange [dict get $record lines] $start [expr {$next - 1}]] \n]
-    set group [lindex [parse $text $path -line [expr {$start + 1}] -first 1] 0]
-    if {[dict get $group kind] ne "group" || [dict get $group type] ne "cell"} {
-        roleak::fail "$path:[expr {$start + 1}]: expected the group of cell $name"
-    }
-    return $group
-}
-
-# Child groups, optionally of one type
-proc roleak::liberty::groups {group {type ""}} {
-    set found {}
-    foreach node [dict get $group body] {
-        if {[dict get $node kind] eq "group" && ($type eq "" || [dict get $node type] eq $type)} {
-            lappend found $node
-        }
-    }
-    return $found
-}
-
-# Child group of a type whose first argument is the given name
-proc roleak::liberty::group {group type name} {
-    foreach node [groups $group $type] {
-        if {[lindex [dict get $node args] 0] eq $name} {
-            return $node
-        }
-    }
-    roleak::fail "[Where $group]: [Label $group] has no $type ($name)"
-}
-
-proc roleak::liberty::cells {library} {
-    return [groups $library cell]
-}
-
-# Simple attributes of a group as a dict, in file order
-proc roleak::liberty::attributes {group} {
-    set found {}
-    foreach node [dict get $group body] {
-        if {[dict get $node kind] eq "simple" && ![dict exists $found [dict get $node name]]} {
-            dict set found [dict get $node name] [dict get $node value]
-        }
-    }
-    return $found
-}
-
-# One simple attribute; without a default a missing one is an error
-proc roleak::liberty::attribute {group name args} {
-    foreach node [dict get $group body] {
-        if {[dict get $node kind] eq "simple" && [dict get $node name] eq $name} {
-            return [dict get $node value]
-        }
-    }
-    if {[llength $args]} {
-        return [lindex $args 0]
-    }
-    roleak::fail "[Where $group]: [Label $group] has no attribute $name"
-}
-
-# A simple attribute that must be a number
-proc roleak::liberty::number {group name} {
-    set value [attribute $group $name]
+# Write a number with 10 significant digits and no exponent
+proc roleak::writer::number {value} {
     if {![string is double -strict $value]} {
-        roleak::fail "[Where $group]: $name of [Label $group] is not a number: $value"
+        roleak::fail "cannot write $value as a Liberty number"
     }
-    return [expr {double($value)}]
+    if {$value == 0} {
+        return 0.0
+    }
+    set exponent [expr {int(floor(log10(abs($value))))}]
+    set decimals [expr {max(1, 9 - $exponent)}]
+    return [format %.*f $decimals $value]
 }
 
-# Argument lists of every complex attribute of a name
-proc roleak::liberty::complex {group name} {
-    set found {}
-    foreach node [dict get $group body] {
-        if {[dict get $node kind] eq "complex" && [dict get $node name] eq $name} {
-            lappend found [dict get $node args]
+# Convert a value in SI to the header's unit
+proc roleak::writer::in_unit {value scale} {
+    return [number [expr {$value / $scale}]]
+}
+
+# Build the text of one cell group
+proc roleak::writer::cell_text {view leak cap header} {
+    variable pin_attributes
+    set cell [dict get $view name]
+    set power_scale [dict get $header leakage_scale]
+    set capacitance_scale [dict get $header capacitance_scale]
+    set states [dict get $leak states]
+    if {![llength $states]} {
+        roleak::fail "$cell: no measured states"
+    }
+    set lines [list "    cell (\"$cell\") \{"]
+
+    # State leakage
+    set total 0.0
+    foreach state $states {
+        set power [dict get $state power]
+        set total [expr {$total + $power}]
+        lappend lines "        leakage_power () \{" \
+            "            related_pg_pin : \"VPWR\";" \
+            "            value : [in_unit $power $power_scale];" \
+            "            when : \"[dict get $state when]\";" \
+            "        \}"
+    }
+
+    # Cell attributes
+    lappend lines "        area : [number [dict get $view area]];" \
+        "        cell_footprint : \"[dict get $view footprint]\";" \
+        "        cell_leakage_power : [in_unit [expr {$total / [llength $states]}] $power_scale];"
+
+    # Power and ground pins
+    dict for {pin attributes} [dict get $view pg_pins] {
+        lappend lines "        pg_pin (\"$pin\") \{"
+        dict for {name value} $attributes {
+            lappend lines "            $name : \"$value\";"
+        }
+        lappend lines "        \}"
+    }
+
+    # Signal pins with measured capacitance
+    set measured [dict get $cap pins]
+    dict for {pin attributes} [dict get $view pins] {
+        set written [dict create]
+        dict for {name value} $attributes {
+            if {$name ni $pin_attributes} {
+                roleak::fail "$cell: pin $pin has attribute $name, which the writer does not carry"
+            }
+            dict set written $name "\"$value\""
+        }
+        if {[dict exists $measured $pin]} {
+            foreach {name key} {capacitance capacitance rise_capacitance rise fall_capacitance fall} {
+                if {![dict exists $measured $pin $key]} {
+                    roleak::fail "$cell: capacitance record has no $key for pin $pin"
+                }
+                dict set written $name [in_unit [dict get $measured $pin $key] $capacitance_scale]
+            }
+        } elseif {[dict exists $attributes direction] && [dict get $attributes direction] eq "input"} {
+            roleak::fail "$cell: input pin $pin has no measured capacitance"
+        }
+        lappend lines "        pin (\"$pin\") \{"
+        foreach name [lsort [dict keys $written]] {
+            lappend lines "            $name : [dict get $written $name];"
+        }
+        lappend lines "        \}"
+    }
+    lappend lines "    \}"
+    return [join $lines \n]\n
+}
+
+# Build a whole library from the header and cell groups
+proc roleak::writer::library_text {command header cells} {
+    set text "/* Generated by Roleak with `$command` from its own ngspice measurements. */\n"
+    append text "/* The header is the kit's own, unchanged. */\n"
+    append text [dict get $header text]
+    append text [join $cells \n]
+    append text "\n\}\n"
+    return $text
+}
+
+# Require the header of a written library to equal the shipped one
+proc roleak::writer::check_header {text shipped label} {
+    if {![regexp {^/\* Generated by Roleak [^\n]*\*/\n/\*[^\n]*\*/\n(.*)$} $text -> rest]} {
+        roleak::fail "$label: does not begin with the Roleak comment lines"
+    }
+    set written ""
+    foreach line [split $rest \n] {
+        if {[regexp {^\s*cell\s*\(} $line]} {
+            break
+        }
+        append written $line \n
+    }
+    if {$written eq $shipped} {
+        return
+    }
+    set ours [split $written \n]
+    set theirs [split $shipped \n]
+    for {set index 0} {$index < max([llength $ours], [llength $theirs])} {incr index} {
+        if {[lindex $ours $index] ne [lindex $theirs $index]} {
+            break
         }
     }
-    return $found
+    roleak::fail "$label: header differs from the shipped one at header line [expr {$index + 1}]\
+        (written \"[string trim [lindex $ours $index]]\", shipped \"[string trim [lindex $theirs $index]]\")"
 }
 
-proc roleak::liberty::Where {group} {
-    return [dict get $group file]:[dict get $group line]
-}
-
-proc roleak::liberty::Label {group} {
-    set label [dict get $group type]
-    if {[llength [dict get $group args]]} {
-        append label " ([join [dict get $group args] {, }])"
+# Load what the writer needs for one cell
+proc roleak::writer::inputs {corner cell} {
+    set view [roleak::report::load [roleak::build views $corner $cell.dict] \
+        name area footprint pins pg_pins]
+    set leak [roleak::report::load [roleak::build meas $corner $cell.leak] cell corner states]
+    set cap [roleak::report::load [roleak::build meas $corner $cell.cap] cell corner pins]
+    foreach record [list $view $leak $cap] key {name cell cell} {
+        if {[dict get $record $key] ne $cell} {
+            roleak::fail "a record for $cell holds [dict get $record $key]"
+        }
     }
-    return $label
+    return [list $view $leak $cap]
+}
+
+proc roleak::writer::header {corner} {
+    return [roleak::report::load [roleak::build views $corner header.dict] \
+        library text units leakage_scale capacitance_scale]
+}
+
+# Write a library after checking its header against the kit
+proc roleak::writer::write {path command header cells shipped} {
+    set text [library_text $command $header $cells]
+    check_header $text $shipped $path
+    roleak::write_file $path $text
+}
+
+proc roleak::cmd::liberty {corner cells} {
+    set header [roleak::writer::header $corner]
+    set shipped [roleak::writer::header_of [roleak::writer::shipped_path $corner]]
+    foreach cell $cells {
+        lassign [roleak::writer::inputs $corner $cell] view leak cap
+        set path [roleak::build cells $corner $cell.lib]
+        roleak::writer::write $path "bin/roleak liberty -corner $corner $cell" $header \
+            [list [roleak::writer::cell_text $view $leak $cap $header]] $shipped
+        puts "liberty: wrote $path ([llength [dict get $leak states]] states)"
+    }
+}
+
+proc roleak::cmd::merge {corner cells} {
+    set header [roleak::writer::header $corner]
+    set shipped [roleak::writer::header_of [roleak::writer::shipped_path $corner]]
+    set limit [roleak::limit kit_median_pct]
+    set kit [roleak::setting kit]
+    set path [roleak::build lib $corner ${kit}__$corner.lib]
+
+    # Sort the cells by the merge gate
+    set kept {}
+    set groups {}
+    foreach cell $cells {
+        set comparison [roleak::report::load [roleak::build meas $corner $cell.cmp] cell key median]
+        lassign [roleak::writer::inputs $corner $cell] view leak cap
+        if {[dict get $comparison key] ne [dict get $leak key]} {
+            roleak::fail "$cell: comparison at $corner is older than its leakage run; run compare again"
+        }
+        set median [dict get $comparison median]
+        if {![roleak::compare::passes $median]} {
+            puts "merge: left out $cell (kit median [roleak::report::percent $median] is past $limit%)"
+            continue
+        }
+        puts "merge: kept $cell (kit median [roleak::report::percent $median])"
+        lappend kept $cell
+        lappend groups [roleak::writer::cell_text $view $leak $cap $header]
+    }
+
+    # Drop the old library when no cell passes, so sign-off never reads a stale one
+    if {![llength $kept]} {
+        file delete $path
+        puts stderr "merge: NO CELL PASSED the kit median of $limit% at $corner;\
+            no merged library is written and $corner drops out of sign-off"
+        return
+    }
+    roleak::writer::write $path "bin/roleak merge -corner $corner" $header $groups $shipped
+    puts "merge: wrote $path with [llength $kept] of [llength $cells] cells"
 }
