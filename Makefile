@@ -3,6 +3,7 @@
 CORNER ?=
 CELLS ?=
 STATISTICS_CORNER ?= tt_025C_1v80
+CAPACITANCE ?=
 ROLEAK = tclsh bin/roleak
 STAGE = $(ROLEAK) $(1) $(if $(CORNER),-corner $(CORNER)) $(CELLS)
 

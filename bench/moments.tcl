@@ -11,7 +11,7 @@ package require roleak
 
 set corner [expr {[info exists ::env(CORNER)] && $::env(CORNER) ne "" ? $::env(CORNER) : "tt_025C_1v80"}]
 set cells [lrange [roleak::setting cells] 0 5]
-set path [roleak::hybrid::record_path $corner]
+set path [roleak::hybrid_record_path $corner]
 if {[catch {roleak::load_record $path} record]} {
     puts stderr "bench: $record; run make statistics first"
     exit 1

@@ -312,11 +312,17 @@ def refit(axial, inert):
     return centre, pieces
 
 
-def model_of(case, inert):
+def surface_of(case, inert):
+    """A state's response-surface coefficients, refitted from its design runs."""
+    return rsm.fit(case.state.points, case.state.ln_p, inert)[0]
+
+
+def model_of(case, inert, surface=None):
     """Centre, pieces and cross terms of a state's hybrid model, refitted from its exports."""
+    if surface is None:
+        surface = surface_of(case, inert)
     centre, pieces = refit(case.axial, inert)
-    cross = rsm.fit(case.state.points, case.state.ln_p, inert)[0][CROSS]
-    return centre, pieces, cross
+    return centre, pieces, surface[CROSS]
 
 
 def hybrid_ln_p(centre, pieces, cross, points):
@@ -429,7 +435,8 @@ def check_state(case, inert, limits, listed=None, pending="the pending list"):
     failures = []
     state = case.state
     label = state.label
-    centre, pieces = refit(case.axial, inert)
+    surface = surface_of(case, inert)
+    centre, pieces, cross = model_of(case, inert, surface)
 
     # Hold the gate's listed flag to the pending list
     if listed is None:
@@ -456,8 +463,6 @@ def check_state(case, inert, limits, listed=None, pending="the pending list"):
         failures.append(f"{label}: piece-wise norm ratio {ratio:.3e} exceeds {limits.relative:g}")
 
     # Compare predictions at the unseen points
-    surface = rsm.fit(state.points, state.ln_p, inert)[0]
-    cross = surface[CROSS]
     hybrid = hybrid_power(centre, pieces, cross, case.points)
     hybrid_relative = compare_points(failures, label, "hybrid", case.hybrid, hybrid,
                                      limits.relative)

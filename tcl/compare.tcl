@@ -138,36 +138,6 @@ proc roleak::compare::capacitance_rows {view cap kitCap} {
     return $rows
 }
 
-# Name a mechanism of the split in words
-proc roleak::compare::mechanism_name {part} {
-    return [dict get $::roleak::measure::mechanism_names $part]
-}
-
-# Dominant mechanism and device type of a row, or void
-proc roleak::compare::dominant {row} {
-    set split [dict get $row mechanism]
-    if {[dict get $split status] ne "ok"} {
-        return [list void void]
-    }
-    return [list [mechanism_name [dict get $split dominant mechanism]] \
-                [string map {sky130_fd_pr__ ""} [dict get $split dominant type]]]
-}
-
-# Name the device that carries most of a supply's current (X0 and 7 more fingers, pfet_01v8_hvt, W 8 um, 97% GIDL and GISL)
-proc roleak::compare::top_device {split supply} {
-    if {![dict exists $split top $supply]} {
-        return "none"
-    }
-    set top [dict get $split top $supply]
-    set name [dict get $top device]
-    if {[dict get $top fingers] > 1} {
-        append name " and [expr {[dict get $top fingers] - 1}] more fingers"
-    }
-    return [format "%s, %s, W %.3g um, %s of the state, mostly %s" $name \
-                [string map {sky130_fd_pr__ ""} [dict get $top model]] [dict get $top w] \
-                [roleak::report::percent [dict get $top share]] [mechanism_name [dict get $top mechanism]]]
-}
-
 # Supplies that feed a top device in any state, VPWR and VPB first
 proc roleak::compare::top_supplies {results} {
     set supplies {VPWR VPB}
@@ -193,7 +163,7 @@ proc roleak::compare::by_dominant {results} {
     set total 0
     foreach result $results {
         foreach row [dict get $result states] {
-            lassign [dominant $row] mechanism type
+            lassign [roleak::mechanism::dominant $row] mechanism type
             dict lappend types $type [expr {abs([dict get $row error])}]
             dict incr mechanisms $mechanism
             incr total
@@ -245,7 +215,7 @@ proc roleak::compare::write_csv {path corner made results {refused {}}} {
                 [format %.3f [expr {100.0 * [dict get $row error]}]] \
                 [format %.6e [dict get $kitRow measured]] \
                 [format %.3f [expr {100.0 * [dict get $kitRow error]}]] \
-                [dict get $split status] {*}[dominant $row] {*}$shares]]
+                [dict get $split status] {*}[roleak::mechanism::dominant $row] {*}$shares]]
         }
     }
     roleak::write_file $path [join $lines \n]\n
@@ -289,7 +259,7 @@ proc roleak::compare::write_markdown {path corner made results {refused {}} {run
         lappend lines "" "| When | Class | Measured | VPWR | VPB | Shipped | Error | Kit netlist | Its error | Mechanism | Device type |"
         lappend lines "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |"
         foreach row [dict get $result states] kitRow [dict get $result kit_states] {
-            lassign [dominant $row] mechanism type
+            lassign [roleak::mechanism::dominant $row] mechanism type
             lappend lines "| `[dict get $row when]` | [dict get $row class]\
                 | [roleak::report::scaled [dict get $row measured] 1e-12]\
                 | [roleak::report::scaled [dict get $row power_vpwr] 1e-12]\
@@ -317,7 +287,7 @@ proc roleak::compare::write_markdown {path corner made results {refused {}} {run
             set shares [lmap part {channel gidl junction impact} {
                 roleak::report::percent [expr {[dict get $split parts $part] / [dict get $split attributed]}]
             }]
-            lappend lines "| `[dict get $row when]` | [join $shares { | }] | [join [lmap supply $feeds {top_device $split $supply}] { | }] |"
+            lappend lines "| `[dict get $row when]` | [join $shares { | }] | [join [lmap supply $feeds {roleak::mechanism::top_device $split $supply}] { | }] |"
         }
         if {[llength $voids]} {
             lappend lines "" "The split is void in these states:" "" {*}$voids
@@ -386,7 +356,7 @@ proc roleak::cmd::compare {corner cells} {
     foreach cell $cells {
         file delete [roleak::build meas $corner $cell.cmp]
         roleak::attempt refused $cell {
-            set records [roleak::report::records $corner $cell]
+            set records [roleak::measure::cell_records $corner $cell]
             set result [roleak::compare::leakage $cell $records]
             dict set result capacitance [roleak::compare::capacitance_rows [dict get $records view] \
                                              [dict get $records cap] [dict get $records kit_cap]]

@@ -1,8 +1,6 @@
 # Deck writer
 
 namespace eval roleak::deck {
-    variable end roleak-end
-
     # Capacitance ramps (s): rise, settle, fall, settle, with one window per edge
     variable ramp {
         rise_start 0.2e-9 fall_start 2.4e-9 slew 0.1e-9 stop 4.4e-9 step 2e-12
@@ -17,23 +15,6 @@ namespace eval roleak::deck {
     variable solve {gmin 1e-18 abstol 1e-16 reltol 1e-6 vntol 1e-5 itl1 5000 gminsteps 1 srcsteps 1}
 }
 namespace eval roleak::cmd {}
-
-# Load a cell view and the header written by `roleak views`
-proc roleak::deck::view {corner cell} {
-    set path [roleak::build views $corner $cell.dict]
-    if {![file exists $path]} {
-        roleak::fail "$path is missing: run roleak views first"
-    }
-    return [roleak::load_record $path]
-}
-
-proc roleak::deck::header {corner} {
-    set path [roleak::build views $corner header.dict]
-    if {![file exists $path]} {
-        roleak::fail "$path is missing: run roleak views first"
-    }
-    return [roleak::load_record $path]
-}
 
 # Bind every pg_pin of the cell to the header's voltage_map
 #
@@ -81,8 +62,8 @@ proc roleak::deck::supplies {header view} {
 
 # Load a cell's view and bind its supplies and ports
 proc roleak::deck::bind {corner cell} {
-    set view [view $corner $cell]
-    set bound [supplies [header $corner] $view]
+    set view [roleak::view $corner $cell]
+    set bound [supplies [roleak::header $corner] $view]
     return [list $view $bound [ports $view $bound]]
 }
 
@@ -152,14 +133,14 @@ proc roleak::deck::folder {corner cell name text {models runtime} {netlist layou
     if {$netlist eq "kit"} {
         set name kit_$name
     }
-    set cellFile [roleak::write_file [file join $folder $netlist.spice] [roleak::netlist::text $cell $netlist]]
+    set cellFile [roleak::write_file [file join $folder $netlist.spice] [roleak::netlists::text $cell $netlist]]
     set deck [roleak::write_file [file join $folder $name.sp] $text]
     set files [list cell.spice $cellFile]
     if {$models eq "kit"} {
         return [dict create deck $deck files $files]
     }
     if {[dict size $point]} {
-        return [dict create deck $deck files [concat [roleak::params::files $corner $point] $files]]
+        return [dict create deck $deck files [concat [roleak::models::point_files $corner $point] $files]]
     }
     set path [roleak::models::path $corner]
     if {![file exists $path]} {
@@ -188,7 +169,7 @@ proc roleak::deck::sources {bound {reference 0}} {
 # id is the channel current, igidl and igisl the gate-induced drain and source
 # leakage, igs, igd and igb the gate tunnelling, ibd and ibs the junction
 # currents and isub the impact ionisation current, all in BSIM4's own sense
-# (see roleak::measure::mechanism). vgs, vds and vth, with the signs turned for a
+# (see roleak::mechanism::split_state). vgs, vds and vth, with the signs turned for a
 # pfet, tell an off device from an on one.
 namespace eval roleak::deck {
     variable device_values {id igidl igisl igs igd igb ibd ibs isub vgs vds vth}
@@ -204,7 +185,7 @@ namespace eval roleak::deck {
 # the split names it rather than reading it. Only the cell's own subckt block
 # is read.
 proc roleak::deck::devices {corner cell netlist} {
-    return [device_list $cell $netlist [roleak::netlist::text $cell $netlist] [roleak::models::path $corner]]
+    return [device_list $cell $netlist [roleak::netlists::text $cell $netlist] [roleak::models::path $corner]]
 }
 
 # Devices of a cell's own subckt in a netlist text, named for the model file at path
@@ -228,7 +209,7 @@ proc roleak::deck::device_list {cell netlist text path} {
         }
         lappend kept $statement
     }
-    set found [concat [roleak::netlist::devices [join $kept \n] "$cell ($netlist netlist)"] $others]
+    set found [concat [roleak::netlists::devices [join $kept \n] "$cell ($netlist netlist)"] $others]
     set fets [lmap device $found {
         if {![string match *fet* [dict get $device model]]} { continue }
         dict get $device model
@@ -279,7 +260,7 @@ proc roleak::deck::device_names {devices} {
 # states), point (parameter values, empty for nominal), models (runtime or kit)
 # and mechanism (1 to print every device's operating-point currents as well).
 proc roleak::deck::leakage {corner cell args} {
-    variable end
+    variable ::roleak::end
     variable solve
     set options [dict merge $solve {name leakage states {} point {} models runtime netlist layout mechanism 0} \
                      $args]
@@ -402,7 +383,7 @@ proc roleak::deck::pins {view} {
 # (mux4_2, 192 copies) ran for minutes in gigabytes. A part (index and size)
 # keeps that slice of the pin's side states, numbered from 0 in the deck.
 proc roleak::deck::capacitance {corner cell args} {
-    variable end
+    variable ::roleak::end
     variable ramp
     set options [dict merge {gmin 1e-18 pin {} point {} netlist layout part {}} $args]
     if {[dict size [dict get $options point]]} {
@@ -496,7 +477,7 @@ proc roleak::deck::capacitance {corner cell args} {
 # Each bias gives C = Im(-I) / (2 pi f) for a 1 V AC source on the pin, with the
 # side inputs tied to the rails and the outputs left open, as in the transient.
 proc roleak::deck::ac_capacitance {corner cell pin side args} {
-    variable end
+    variable ::roleak::end
     variable ac
     set options [dict merge {gmin 1e-18 name ac_capacitance netlist layout} $args]
     lassign [bind $corner $cell] view bound ports

@@ -1,6 +1,6 @@
 # Hard points of the leakage solver
 
-namespace eval roleak::hardpoints {
+namespace eval roleak::hard_points {
     variable cases [file join [roleak::home] tests cases hard_points.txt]
     variable pending_list [file join [roleak::home] signoff pending]
 }
@@ -8,7 +8,7 @@ namespace eval roleak::cmd {}
 
 # Read the case file: one label and its coded factor values a line, every
 # active factor among them
-proc roleak::hardpoints::read_cases {path factors {active {}}} {
+proc roleak::hard_points::read_cases {path factors {active {}}} {
     set points [dict create]
     set number 0
     foreach line [split [roleak::read_file $path] \n] {
@@ -44,10 +44,10 @@ proc roleak::hardpoints::read_cases {path factors {active {}}} {
 }
 
 # Cell points that the pending list names, with their reasons
-proc roleak::hardpoints::listed {corner} {
+proc roleak::hard_points::listed {corner} {
     variable pending_list
     set found [dict create]
-    foreach row [roleak::report::pending_rows $pending_list spec:solver:] {
+    foreach row [roleak::pending::rows $pending_list spec:solver:] {
         lassign $row number key reason
         if {![regexp {^([^/\s]+)/([^/\s]+)/([^/\s]+)$} $key -> cell label rowCorner]} {
             roleak::fail "$pending_list:$number: spec:solver:$key is not spec:solver:CELL/POINT/CORNER"
@@ -70,7 +70,7 @@ proc roleak::hardpoints::listed {corner} {
 #
 # A crashed session is always a problem, since no setting was tried on it,
 # and a row must name a cell and point of this run.
-proc roleak::hardpoints::reconcile {corner failures crashed listed cells labels} {
+proc roleak::hard_points::reconcile {corner failures crashed listed cells labels} {
     set problems {}
     foreach {pair reason} $failures {
         lassign $pair label cell
@@ -92,7 +92,7 @@ proc roleak::hardpoints::reconcile {corner failures crashed listed cells labels}
 }
 
 # Write the report: per point and cell the setting that answered
-proc roleak::hardpoints::report {path corner factors cases cells records failures} {
+proc roleak::hard_points::report {path corner factors cases cells records failures} {
     set lines [list "# Hard points of the leakage solver at $corner" "" \
         "Every cell is solved at each point of tests/cases/hard_points.txt, which its generator\
         tests/cases/hard_points.tcl writes, with the leakage stage's settings in turn. A cell point is\
@@ -133,15 +133,15 @@ proc roleak::hardpoints::report {path corner factors cases cells records failure
 proc roleak::cmd::hard-points {corner cells} {
     lassign [roleak::rsm::setup $corner $cells] record factors inert plan
     set active [lmap name $factors {expr {[lsearch -exact $factors $name] + 1 in $inert ? [continue] : $name}}]
-    set cases [roleak::hardpoints::read_cases $roleak::hardpoints::cases $factors $active]
+    set cases [roleak::hard_points::read_cases $roleak::hard_points::cases $factors $active]
     set points [dict map {label coded} $cases {roleak::params::point $plan $coded}]
     lassign [roleak::points::attempt $corner $cells $points] records failures crashed
     set path [file join $::roleak::report::reports hard_points_$corner.md]
-    set counts [roleak::hardpoints::report $path $corner $factors $cases $cells $records $failures]
+    set counts [roleak::hard_points::report $path $corner $factors $cases $cells $records $failures]
     puts "hard-points $corner: [dict size $cases] points, [join [lmap {setting count} $counts {string cat "$count by $setting"}] {, }], wrote $path"
 
     # Hold the unanswered cell points to the pending list
-    set problems [roleak::hardpoints::reconcile $corner $failures $crashed [roleak::hardpoints::listed $corner] \
+    set problems [roleak::hard_points::reconcile $corner $failures $crashed [roleak::hard_points::listed $corner] \
                       $cells [dict keys $cases]]
     if {[llength $problems]} {
         roleak::fail "hard-points $corner: the solver and the pending list disagree:\n[join $problems \n]"

@@ -71,7 +71,7 @@ proc roleak::histogram::groups {results by} {
             switch -- $by {
                 cell { set name [dict get $result cell] }
                 class { set name [dict get $row class] }
-                device { set name [lindex [roleak::compare::dominant $row] 1] }
+                device { set name [lindex [roleak::mechanism::dominant $row] 1] }
                 default { roleak::fail "histogram: cannot group by $by" }
             }
             dict lappend groups $name [expr {100.0 * [dict get $row error]}]

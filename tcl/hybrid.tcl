@@ -24,10 +24,6 @@ proc roleak::hybrid::folder {corner} {
     return [roleak::build hybrid $corner]
 }
 
-proc roleak::hybrid::record_path {corner} {
-    return [file join [folder $corner] models.dict]
-}
-
 # Axial runs: the centre, then each active factor alone at every level on both sides
 proc roleak::hybrid::axial {count active} {
     variable levels
@@ -246,22 +242,17 @@ proc roleak::hybrid::judge {pairs} {
     return [dict merge $at [dict create passed [expr {$worst <= 1.0}]]]
 }
 
-# Largest relative error over a state's points
-proc roleak::hybrid::largest {pairs} {
-    set largest 0.0
-    foreach pair $pairs {
+# Relative error of each prediction against its direct run
+proc roleak::hybrid::errors {pairs} {
+    return [lmap pair $pairs {
         lassign $pair direct predicted
-        set relative [expr {($predicted - $direct) / $direct}]
-        if {abs($relative) > abs($largest)} {
-            set largest $relative
-        }
-    }
-    return $largest
+        expr {($predicted - $direct) / $direct}
+    }]
 }
 
 # Load the hybrid record of a corner for a stage that reads it, holding every cell
 proc roleak::hybrid::load {stage corner cells} {
-    set path [record_path $corner]
+    set path [roleak::hybrid_record_path $corner]
     if {![file exists $path]} {
         roleak::fail "$path is missing: run roleak hybrid first"
     }
@@ -282,7 +273,7 @@ proc roleak::hybrid::key {cell index corner} {
 # States that the pending list leaves out at a corner: a dict of cell and state index and the row's reason
 proc roleak::hybrid::listed {corner} {
     variable pending_list
-    return [roleak::report::listed_states $pending_list spec:part3:hybrid: $corner]
+    return [roleak::pending::listed_states $pending_list spec:part3:hybrid: $corner]
 }
 
 # Compare the gate's verdicts with the pending list
@@ -306,7 +297,7 @@ proc roleak::hybrid::reconcile {corner verdicts listed} {
             }
         }
     }
-    foreach pair [roleak::report::unjudged $listed $verdicts] {
+    foreach pair [roleak::pending::unjudged $listed $verdicts] {
         lassign $pair cell index
         lappend problems "$pending_list lists [key $cell $index $corner], a state that this run did not judge"
     }
@@ -397,8 +388,8 @@ proc roleak::hybrid::verdicts {models fits unseen labels records} {
             dict set verdict surface [judge [lmap row $rows {lreplace $row 1 1}]]
             lassign [lindex $rows [dict get $verdict point]] direct - surface
             dict set verdict surface_there [expr {($surface - $direct) / $direct}]
-            dict set verdict largest [largest [lmap row $rows {lrange $row 0 1}]]
-            dict set verdict surface_largest [largest [lmap row $rows {lreplace $row 1 1}]]
+            dict set verdict largest [roleak::largest [errors [lmap row $rows {lrange $row 0 1}]]]
+            dict set verdict surface_largest [roleak::largest [errors [lmap row $rows {lreplace $row 1 1}]]]
             dict set verdict rows $rows
             dict set verdicts $cell $index $verdict
         }
@@ -412,7 +403,7 @@ proc roleak::hybrid::export {folder made axialRuns axialLabels records models co
     set pieces [list "# $made" [csv::join {cell state factor side linear quadratic}]]
     set correlation [list "# $made" [csv::join {cell state correlation}]]
     set points [list "# $made" [csv::join [concat {cell state point} \
-        [lmap index [roleak::rsm::Indices [llength [lindex $unseen 0]]] {string cat x $index}] {direct hybrid surface}]]]
+        [lmap index [roleak::rsm::indices [llength [lindex $unseen 0]]] {string cat x $index}] {direct hybrid surface}]]]
     set gate [list "# $made" [csv::join {cell state passed listed}]]
     dict for {cell states} $models {
         set logs [responses $records $axialLabels $cell]
@@ -420,7 +411,7 @@ proc roleak::hybrid::export {folder made axialRuns axialLabels records models co
             foreach run $axialRuns log $logs {
                 set factor 0
                 set x 0
-                foreach value $run position [roleak::rsm::Indices [llength $run]] {
+                foreach value $run position [roleak::rsm::indices [llength $run]] {
                     if {$value != 0} {
                         set factor $position
                         set x $value
@@ -537,7 +528,7 @@ proc roleak::hybrid::report {path corner factors inert models correlations verdi
     }
 
     # Print the points in coded units
-    set indices [roleak::rsm::Indices $count]
+    set indices [roleak::rsm::indices $count]
     lappend lines "" "## Points" "" "The factors are in the order of the response surface:\
         [join [lmap index $indices {string cat x$index " (`" [lindex $factors [expr {$index - 1}]] "`)"}] {, }]." "" \
         "| Point | [join [lmap index $indices {string cat x $index}] { | }] |" "| ---: |[string repeat { ---: |} $count]"
@@ -555,10 +546,10 @@ proc roleak::hybrid::Names {factors indices} {
 }
 
 proc roleak::cmd::hybrid {corner cells} {
-    file delete [roleak::hybrid::record_path $corner]
+    file delete [roleak::hybrid_record_path $corner]
     lassign [roleak::rsm::setup $corner $cells] record factors inert plan
     set count [llength $factors]
-    set active [lmap index [roleak::rsm::Indices $count] {expr {$index in $inert ? [continue] : $index}}]
+    set active [lmap index [roleak::rsm::indices $count] {expr {$index in $inert ? [continue] : $index}}]
 
     # Refit the surface from the design's runs, which the cache holds
     lassign [roleak::rsm::surface $corner $cells $plan $factors $inert] runs points fits
@@ -632,6 +623,6 @@ proc roleak::cmd::hybrid {corner cells} {
             }
         }
     }
-    roleak::save_record [roleak::hybrid::record_path $corner] [dict create corner $corner cells $cells \
+    roleak::save_record [roleak::hybrid_record_path $corner] [dict create corner $corner cells $cells \
         factors $factors inert $inert models $kept left_out $left missed $missed]
 }

@@ -4,7 +4,6 @@ namespace eval roleak::kit {
     variable cache
     array set cache {}
 }
-namespace eval roleak::cmd {}
 
 # Folder of the PDK named in the settings
 proc roleak::kit::pdk_root {} {
@@ -76,9 +75,9 @@ proc roleak::kit::header {corner} {
     if {[info exists cache(header,$path)]} {
         return $cache(header,$path)
     }
-    set library [roleak::liberty::header $path]
+    set library [roleak::lib::header $path]
     set where "$path:[dict get $library line]"
-    set attributes [roleak::liberty::attributes $library]
+    set attributes [roleak::lib::attributes $library]
 
     # Units and their scales
     set units {}
@@ -90,21 +89,21 @@ proc roleak::kit::header {corner} {
     if {![dict exists $units leakage_power_unit]} {
         roleak::fail "$where: library has no leakage_power_unit"
     }
-    set load [roleak::liberty::complex $library capacitive_load_unit]
+    set load [roleak::lib::complex $library capacitive_load_unit]
     if {[llength $load] != 1 || [llength [lindex $load 0]] != 2} {
         roleak::fail "$where: library needs one capacitive_load_unit (number, unit)"
     }
     lassign [lindex $load 0] amount unit
     set amount [Number $amount "$where: capacitive_load_unit"]
     dict set units capacitive_load_unit [list $amount $unit]
-    set leakage [UnitScale [dict get $units leakage_power_unit] W "$where: leakage_power_unit"]
-    set capacitance [expr {$amount * [UnitScale 1$unit F "$where: capacitive_load_unit"]}]
+    set leakage [unit_scale [dict get $units leakage_power_unit] W "$where: leakage_power_unit"]
+    set capacitance [expr {$amount * [unit_scale 1$unit F "$where: capacitive_load_unit"]}]
 
     # Operating conditions
     set conditions {}
-    foreach group [roleak::liberty::groups $library operating_conditions] {
+    foreach group [roleak::lib::groups $library operating_conditions] {
         set values {}
-        dict for {name value} [roleak::liberty::attributes $group] {
+        dict for {name value} [roleak::lib::attributes $group] {
             dict set values $name [Plain $value]
         }
         dict set conditions [lindex [dict get $group args] 0] $values
@@ -112,7 +111,7 @@ proc roleak::kit::header {corner} {
 
     # Supply voltages
     set voltages {}
-    foreach arguments [roleak::liberty::complex $library voltage_map] {
+    foreach arguments [roleak::lib::complex $library voltage_map] {
         if {[llength $arguments] != 2} {
             roleak::fail "$where: voltage_map needs a name and a voltage: $arguments"
         }
@@ -146,12 +145,12 @@ proc roleak::kit::header {corner} {
 
     set record [dict create \
         library [lindex [dict get $library args] 0] \
-        text [roleak::liberty::header_text $path] \
+        text [roleak::lib::header_text $path] \
         units $units \
         leakage_scale $leakage \
         capacitance_scale $capacitance \
         operating_conditions $conditions \
-        default_operating_conditions [roleak::liberty::attribute $library default_operating_conditions] \
+        default_operating_conditions [roleak::lib::attribute $library default_operating_conditions] \
         voltage_map $voltages \
         thresholds $thresholds \
         nom $nominal]
@@ -160,7 +159,7 @@ proc roleak::kit::header {corner} {
 }
 
 # Scale of a unit such as 1nW or 1pf against its SI unit
-proc roleak::kit::UnitScale {text base where} {
+proc roleak::kit::unit_scale {text base where} {
     set prefixes {"" 1.0 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
     if {![regexp -nocase "^\\s*(\[0-9.eE+-\]*)\\s*(\[munpf\]?)$base\\s*$" $text -> amount prefix]
         || ($amount ne "" && ![string is double -strict $amount])} {
@@ -173,7 +172,7 @@ proc roleak::kit::UnitScale {text base where} {
 }
 
 # Index the subckts of the kit SPICE file
-proc roleak::kit::Netlists {} {
+proc roleak::kit::netlists {} {
     variable cache
     set path [path spice]
     if {[info exists cache(spice,$path)]} {
@@ -255,7 +254,7 @@ proc roleak::kit::Netlists {} {
 # The text holds the cell's own .subckt block followed by those of any kit
 # subckts that it instantiates, so that a deck can include it alone.
 proc roleak::kit::subckt {cell} {
-    set netlists [Netlists]
+    set netlists [netlists]
     set path [path spice]
     if {![dict exists $netlists $cell]} {
         roleak::fail "$path has no subckt $cell"
@@ -327,7 +326,7 @@ proc roleak::kit::area {cell} {
 proc roleak::kit::view {corner cell} {
     set header [header $corner]
     set liberty [path liberty $corner]
-    set group [roleak::liberty::cell $liberty $cell]
+    set group [roleak::lib::cell $liberty $cell]
     set netlist [subckt $cell]
     set area [area $cell]
     set where "$liberty:[dict get $group line]"
@@ -335,7 +334,7 @@ proc roleak::kit::view {corner cell} {
     set capacitanceScale [dict get $header capacitance_scale]
 
     foreach kind {bus bundle} {
-        if {[llength [roleak::liberty::groups $group $kind]]} {
+        if {[llength [roleak::lib::groups $group $kind]]} {
             roleak::fail "$where: cell $cell has $kind groups, which are not read"
         }
     }
@@ -346,8 +345,8 @@ proc roleak::kit::view {corner cell} {
     set capacitances {}
     set outputs {}
     set pinLines {}
-    foreach pin [roleak::liberty::groups $group pin] {
-        set attributes [roleak::liberty::attributes $pin]
+    foreach pin [roleak::lib::groups $group pin] {
+        set attributes [roleak::lib::attributes $pin]
         set pinWhere "$liberty:[dict get $pin line]"
         if {![dict exists $attributes direction]} {
             roleak::fail "$pinWhere: pin [dict get $pin args] has no direction"
@@ -407,19 +406,19 @@ proc roleak::kit::view {corner cell} {
 
     # Power and ground pins
     set pgPins {}
-    foreach pin [roleak::liberty::groups $group pg_pin] {
-        dict set pgPins [lindex [dict get $pin args] 0] [roleak::liberty::attributes $pin]
+    foreach pin [roleak::lib::groups $group pg_pin] {
+        dict set pgPins [lindex [dict get $pin args] 0] [roleak::lib::attributes $pin]
     }
 
     # Shipped leakage, for comparison only
     set leakage {}
-    foreach power [roleak::liberty::groups $group leakage_power] {
+    foreach power [roleak::lib::groups $group leakage_power] {
         set powerWhere "$liberty:[dict get $power line]"
-        set when [roleak::liberty::attribute $power when ""]
-        set value [Scale [roleak::liberty::attribute $power value] $leakageScale "$powerWhere: value"]
+        set when [roleak::lib::attribute $power when ""]
+        set value [Scale [roleak::lib::attribute $power value] $leakageScale "$powerWhere: value"]
         lappend leakage [dict create when $when value $value]
     }
-    set cellLeakage [Scale [roleak::liberty::attribute $group cell_leakage_power] $leakageScale \
+    set cellLeakage [Scale [roleak::lib::attribute $group cell_leakage_power] $leakageScale \
                          "$where: cell_leakage_power"]
 
     # Check that the netlist and Liberty agree on the pins
@@ -439,37 +438,8 @@ proc roleak::kit::view {corner cell} {
         pg_pins $pgPins \
         inputs $inputs \
         outputs $outputs \
-        footprint [roleak::liberty::attribute $group cell_footprint ""] \
+        footprint [roleak::lib::attribute $group cell_footprint ""] \
         shipped_leakage $leakage \
         shipped_cell_leakage $cellLeakage \
         shipped_capacitance $capacitances]
-}
-
-# Write the header record and one view per cell; answer the refused cells
-proc roleak::kit::views {corner cells} {
-    set start [clock milliseconds]
-    set folder [roleak::build views $corner]
-    set header [roleak::kit::header $corner]
-    roleak::save_record [file join $folder header.dict] $header
-    puts "views $corner: header of [dict get $header library]"
-    set refused {}
-    foreach cell $cells {
-        file delete [file join $folder $cell.dict]
-        roleak::attempt refused $cell {
-            set view [roleak::kit::view $corner $cell]
-            set states [roleak::logic::states $view]
-            set classes [lsort -unique [lmap state $states {dict get $state class}]]
-            roleak::save_record [file join $folder $cell.dict] $view
-            puts "views $corner: $cell, inputs [join [dict get $view inputs] {, }],\
-                [llength $states] states in [llength $classes] classes,\
-                [llength [dict get $view shipped_leakage]] shipped leakage groups"
-        }
-    }
-    puts [format "views %s: %d cells in %.2f s" $corner [llength $cells] \
-              [expr {([clock milliseconds] - $start) / 1000.0}]]
-    return $refused
-}
-
-proc roleak::cmd::views {corner cells} {
-    roleak::settle views $corner $cells [roleak::kit::views $corner $cells]
 }

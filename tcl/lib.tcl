@@ -1,6 +1,6 @@
 # Liberty reader
 
-namespace eval roleak::liberty {
+namespace eval roleak::lib {
     variable index
     array set index {}
 
@@ -16,7 +16,7 @@ namespace eval roleak::liberty {
 # {kind complex name N args {...} raw TEXT line N}.  With -open, groups still
 # open at the end are closed there (the header of a library); with -first,
 # parsing stops after the first whole statement.
-proc roleak::liberty::parse {text file args} {
+proc roleak::lib::parse {text file args} {
     variable pattern
     set base 1
     set open 0
@@ -188,25 +188,25 @@ proc roleak::liberty::parse {text file args} {
     return $body
 }
 
-proc roleak::liberty::Word {token} {
+proc roleak::lib::Word {token} {
     return [expr {$token ne "" && $token ne "\"" && [string first [string index $token 0] "\{\}():;,/\\"] < 0}]
 }
 
-proc roleak::liberty::At {offsets position fallback} {
+proc roleak::lib::At {offsets position fallback} {
     if {$position < [llength $offsets]} {
         return [lindex $offsets $position]
     }
     return $fallback
 }
 
-proc roleak::liberty::Unquote {token} {
+proc roleak::lib::Unquote {token} {
     if {[string index $token 0] eq "\""} {
         return [regsub -all {\\[ \t\r]*\n} [string range $token 1 end-1] ""]
     }
     return $token
 }
 
-proc roleak::liberty::Unexpected {token} {
+proc roleak::lib::Unexpected {token} {
     switch -- $token {
         "\"" { return "string is not closed" }
         "/"  { return "stray \"/\" or a comment that is not closed" }
@@ -215,16 +215,16 @@ proc roleak::liberty::Unexpected {token} {
     return "unexpected \"$token\""
 }
 
-proc roleak::liberty::Line {base breaks offset} {
+proc roleak::lib::Line {base breaks offset} {
     return [expr {$base + [lsearch -sorted -integer -bisect $breaks [expr {$offset - 1}]] + 1}]
 }
 
-proc roleak::liberty::Stop {file base breaks offset message} {
+proc roleak::lib::Stop {file base breaks offset message} {
     roleak::fail "$file:[Line $base $breaks $offset]: $message"
 }
 
 # Parse a whole Liberty file, for files of a few thousand lines
-proc roleak::liberty::load {path} {
+proc roleak::lib::load {path} {
     set nodes [parse [roleak::read_file $path] $path]
     if {[llength $nodes] != 1 || [dict get [lindex $nodes 0] kind] ne "group"} {
         roleak::fail "$path: expected one library group"
@@ -233,7 +233,7 @@ proc roleak::liberty::load {path} {
 }
 
 # Index a large Liberty file by the lines on which its cells start
-proc roleak::liberty::Index {path} {
+proc roleak::lib::Index {path} {
     variable index
     if {![file readable $path]} {
         roleak::fail "cannot read $path"
@@ -259,19 +259,19 @@ proc roleak::liberty::Index {path} {
     return $index($path)
 }
 
-proc roleak::liberty::cell_names {path} {
+proc roleak::lib::cell_names {path} {
     return [dict keys [dict get [Index $path] cells]]
 }
 
 # Raw text from the first line up to the first cell
-proc roleak::liberty::header_text {path} {
+proc roleak::lib::header_text {path} {
     set record [Index $path]
     set first [lindex [dict get $record starts] 0]
     return [join [lrange [dict get $record lines] 0 [expr {$first - 1}]] \n]\n
 }
 
 # Parse the library group of a large file down to its first cell
-proc roleak::liberty::header {path} {
+proc roleak::lib::header {path} {
     set nodes [parse [header_text $path] $path -open 1]
     set library [lindex $nodes 0]
     if {[llength $nodes] != 1 || [dict get $library kind] ne "group" || [dict get $library type] ne "library"} {
@@ -281,7 +281,7 @@ proc roleak::liberty::header {path} {
 }
 
 # Parse one cell group of a large file
-proc roleak::liberty::cell {path name} {
+proc roleak::lib::cell {path name} {
     set record [Index $path]
     set cells [dict get $record cells]
     if {![dict exists $cells $name]} {
@@ -306,7 +306,7 @@ proc roleak::liberty::cell {path name} {
 }
 
 # Child groups, optionally of one type
-proc roleak::liberty::groups {group {type ""}} {
+proc roleak::lib::groups {group {type ""}} {
     set found {}
     foreach node [dict get $group body] {
         if {[dict get $node kind] eq "group" && ($type eq "" || [dict get $node type] eq $type)} {
@@ -317,21 +317,21 @@ proc roleak::liberty::groups {group {type ""}} {
 }
 
 # Child group of a type whose first argument is the given name
-proc roleak::liberty::group {group type name} {
+proc roleak::lib::group {group type name} {
     foreach node [groups $group $type] {
         if {[lindex [dict get $node args] 0] eq $name} {
             return $node
         }
     }
-    roleak::fail "[Where $group]: [Label $group] has no $type ($name)"
+    roleak::fail "[where $group]: [label $group] has no $type ($name)"
 }
 
-proc roleak::liberty::cells {library} {
+proc roleak::lib::cells {library} {
     return [groups $library cell]
 }
 
 # Simple attributes of a group as a dict, in file order
-proc roleak::liberty::attributes {group} {
+proc roleak::lib::attributes {group} {
     set found {}
     foreach node [dict get $group body] {
         if {[dict get $node kind] eq "simple" && ![dict exists $found [dict get $node name]]} {
@@ -342,7 +342,7 @@ proc roleak::liberty::attributes {group} {
 }
 
 # One simple attribute; without a default a missing one is an error
-proc roleak::liberty::attribute {group name args} {
+proc roleak::lib::attribute {group name args} {
     foreach node [dict get $group body] {
         if {[dict get $node kind] eq "simple" && [dict get $node name] eq $name} {
             return [dict get $node value]
@@ -351,20 +351,20 @@ proc roleak::liberty::attribute {group name args} {
     if {[llength $args]} {
         return [lindex $args 0]
     }
-    roleak::fail "[Where $group]: [Label $group] has no attribute $name"
+    roleak::fail "[where $group]: [label $group] has no attribute $name"
 }
 
 # A simple attribute that must be a number
-proc roleak::liberty::number {group name} {
+proc roleak::lib::number {group name} {
     set value [attribute $group $name]
     if {![string is double -strict $value]} {
-        roleak::fail "[Where $group]: $name of [Label $group] is not a number: $value"
+        roleak::fail "[where $group]: $name of [label $group] is not a number: $value"
     }
     return [expr {double($value)}]
 }
 
 # Argument lists of every complex attribute of a name
-proc roleak::liberty::complex {group name} {
+proc roleak::lib::complex {group name} {
     set found {}
     foreach node [dict get $group body] {
         if {[dict get $node kind] eq "complex" && [dict get $node name] eq $name} {
@@ -374,11 +374,11 @@ proc roleak::liberty::complex {group name} {
     return $found
 }
 
-proc roleak::liberty::Where {group} {
+proc roleak::lib::where {group} {
     return [dict get $group file]:[dict get $group line]
 }
 
-proc roleak::liberty::Label {group} {
+proc roleak::lib::label {group} {
     set label [dict get $group type]
     if {[llength [dict get $group args]]} {
         append label " ([join [dict get $group args] {, }])"

@@ -1,6 +1,6 @@
 # Library-wide leakage QA
 
-namespace eval roleak::qa {
+namespace eval roleak::library_qa {
     # Upper edges of the kit median bands (percent)
     variable bands {10 25 50 100}
     variable worst 20
@@ -11,25 +11,25 @@ namespace eval roleak::cmd {}
 #
 # A cell is taken when a pin has a function, it holds no ff, latch or
 # statetable group, and the shipped file gives its leakage.
-proc roleak::qa::cells {corner} {
+proc roleak::library_qa::cells {corner} {
     set path [roleak::kit::path liberty $corner]
     set cells {}
-    foreach name [roleak::liberty::cell_names $path] {
-        set group [roleak::liberty::cell $path $name]
+    foreach name [roleak::lib::cell_names $path] {
+        set group [roleak::lib::cell $path $name]
         set sequential 0
         foreach type {ff latch ff_bank latch_bank statetable} {
-            if {[llength [roleak::liberty::groups $group $type]]} {
+            if {[llength [roleak::lib::groups $group $type]]} {
                 set sequential 1
             }
         }
         set function 0
-        foreach pin [roleak::liberty::groups $group pin] {
-            if {[dict exists [roleak::liberty::attributes $pin] function]} {
+        foreach pin [roleak::lib::groups $group pin] {
+            if {[dict exists [roleak::lib::attributes $pin] function]} {
                 set function 1
             }
         }
-        set leakage [expr {[llength [roleak::liberty::groups $group leakage_power]]
-                           || [dict exists [roleak::liberty::attributes $group] cell_leakage_power]}]
+        set leakage [expr {[llength [roleak::lib::groups $group leakage_power]]
+                           || [dict exists [roleak::lib::attributes $group] cell_leakage_power]}]
         if {$function && !$sequential && $leakage} {
             lappend cells $name
         }
@@ -38,7 +38,7 @@ proc roleak::qa::cells {corner} {
 }
 
 # Count kit medians (fractions) into the bands, the last open
-proc roleak::qa::banded {medians} {
+proc roleak::library_qa::banded {medians} {
     variable bands
     set counts [lrepeat [expr {[llength $bands] + 1}] 0]
     foreach median $medians {
@@ -58,7 +58,7 @@ proc roleak::qa::banded {medians} {
 }
 
 # The states with the largest absolute error, greatest first
-proc roleak::qa::worst {results count} {
+proc roleak::library_qa::worst {results count} {
     set rows {}
     foreach result $results {
         foreach row [dict get $result states] {
@@ -74,7 +74,7 @@ proc roleak::qa::worst {results count} {
 }
 
 # Write the summary of a library run
-proc roleak::qa::summary {path corner taken results refused seconds {whole 1}} {
+proc roleak::library_qa::summary {path corner taken results refused seconds {whole 1}} {
     variable bands
     variable worst
     set medians [lmap result $results {dict get $result median}]
@@ -173,18 +173,18 @@ proc roleak::cmd::library-qa {corner cells} {
     set start [clock milliseconds]
     set whole [expr {![llength $cells]}]
     if {$whole} {
-        set cells [roleak::qa::cells $corner]
+        set cells [roleak::library_qa::cells $corner]
     }
     puts "library-qa $corner: [llength $cells] cells"
     set refused {}
     set alive $cells
     set stages [list \
-        views    {roleak::kit::views} \
+        views    {roleak::views::write} \
         models   {roleak::models::write} \
-        netlists {roleak::netlist::write_all} \
-        leakage  {roleak::measure::stage leakage}]
+        netlists {roleak::netlists::write_all} \
+        leakage  {roleak::leakage::stage}]
     if {[info exists ::env(CAPACITANCE)] && $::env(CAPACITANCE) eq "1"} {
-        lappend stages capacitance {roleak::measure::stage capacitance}
+        lappend stages capacitance {roleak::capacitance::stage}
     }
     foreach {stage command} $stages {
         dict for {cell reason} [{*}$command $corner $alive] {
@@ -202,7 +202,7 @@ proc roleak::cmd::library-qa {corner cells} {
         set failed {}
         roleak::attempt failed $cell {
             lappend results [roleak::compare::leakage $cell \
-                                 [roleak::report::records $corner $cell {leak kit_leak}]]
+                                 [roleak::measure::cell_records $corner $cell {leak kit_leak}]]
         }
         dict for {cell reason} $failed {
             dict set refused $cell [list compare $reason]
@@ -213,7 +213,7 @@ proc roleak::cmd::library-qa {corner cells} {
     variable ::roleak::report::reports
     set folder [expr {$whole ? $reports : [roleak::build reports]}]
     set path [file join $folder library_qa_$corner.md]
-    roleak::qa::summary $path $corner $cells $results $refused \
+    roleak::library_qa::summary $path $corner $cells $results $refused \
         [expr {([clock milliseconds] - $start) / 1000.0}] $whole
     puts "library-qa $corner: [llength $results] cells compared, [dict size $refused] refused, wrote $path"
     if {[dict size $refused]} {

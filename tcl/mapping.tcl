@@ -92,14 +92,14 @@ proc roleak::mapping::pending {key} {
 # It serves the mapping alone while the merged library lacks gates that ABC
 # needs, and no sign-off reads it.
 proc roleak::mapping::candidates {corner cells path} {
-    set header [roleak::writer::header $corner]
-    set shipped [roleak::writer::header_of [roleak::writer::shipped_path $corner]]
+    set header [roleak::liberty::header $corner]
+    set shipped [roleak::liberty::header_of [roleak::liberty::shipped_path $corner]]
     set groups {}
     foreach cell $cells {
-        lassign [roleak::writer::inputs $corner $cell] view leak cap
-        lappend groups [roleak::writer::cell_text $view $leak $cap $header]
+        lassign [roleak::liberty::inputs $corner $cell] view leak cap
+        lappend groups [roleak::liberty::cell_text $view $leak $cap $header]
     }
-    roleak::writer::write $path "bin/roleak mapping -corner $corner" $header $groups $shipped
+    roleak::liberty::write $path "bin/roleak mapping -corner $corner" $header $groups $shipped
     return $path
 }
 
@@ -206,7 +206,7 @@ proc roleak::cmd::mapping {corner cells} {
     # Map to the merged library if ABC can use it
     set merged [roleak::build lib $corner [roleak::setting kit]__$corner.lib]
     set held [expr {[file exists $merged] ? [roleak::readback::cells_in $merged] : {}}]
-    set functions [lmap cell $held {roleak::mapping::function [roleak::deck::view $corner $cell]}]
+    set functions [lmap cell $held {roleak::mapping::function [roleak::view $corner $cell]}]
     set missing [roleak::mapping::lacks $functions]
     set reason "the merged library lacks [roleak::report::phrase $missing]"
     if {![llength $held]} {

@@ -1,5 +1,7 @@
 # Run-time model file
 
+package require sha256
+
 namespace eval roleak::models {}
 namespace eval roleak::cmd {}
 
@@ -153,7 +155,7 @@ proc roleak::models::write {corner cells} {
     set owned {}
     foreach cell $cells {
         roleak::attempt refused $cell {
-            dict set owned $cell [dict get [roleak::deck::view $corner $cell] devices]
+            dict set owned $cell [dict get [roleak::view $corner $cell] devices]
         }
     }
     set devices [lsort -unique [concat {*}[dict values $owned]]]
@@ -313,4 +315,88 @@ proc roleak::models::gate_current {path} {
         roleak::fail "$path holds no .model card"
     }
     return [dict create cards $cards modelled [lsort -unique $modelled]]
+}
+
+# Split a run-time model file into its parameter part and its device part
+#
+# Each copied file begins with a label line "* sky130A/...". The parameter
+# files and models_global.spice form the parameter part, the rest the devices.
+proc roleak::models::split_models {text label} {
+    set parts [dict create head {} params {} devices {}]
+    set where head
+    foreach line [split $text \n] {
+        if {[regexp {^\* (\S+/\S+\.spice)(:.*)?$} $line -> path]} {
+            set tail [file tail $path]
+            set where [expr {[string match parameters_*.spice $tail] || $tail eq "models_global.spice" ? "params" : "devices"}]
+        }
+        dict lappend parts $where $line
+    }
+    if {![llength [dict get $parts params]] || ![llength [dict get $parts devices]]} {
+        roleak::fail "$label: cannot find both the parameter files and the devices"
+    }
+    return [dict create params [join [concat [dict get $parts head] [dict get $parts params]] \n]\n \
+                devices [join [dict get $parts devices] \n]\n]
+}
+
+# Find the one defining line of a name: a list of {index value}
+proc roleak::models::defining {params name} {
+    set found {}
+    set index 0
+    foreach line [split $params \n] {
+        if {[regexp "^\\s*(?:\\.param|\\+)\\s*$name\\s*=\\s*(.*?)\\s*$" $line -> value]} {
+            lappend found [list $index $value]
+        }
+        incr index
+    }
+    if {[llength $found] != 1} {
+        roleak::fail "$name has [llength $found] defining lines in the run-time parameter files, not one"
+    }
+    return $found
+}
+
+# Write a parameter part with the point's values in the defining lines
+proc roleak::models::substitute {params point} {
+    set lines [split $params \n]
+    dict for {name value} $point {
+        if {![string is double -strict $value]} {
+            roleak::fail "$name: point value \"$value\" is not a number"
+        }
+        lassign [lindex [defining $params $name] 0] index
+        set line [lindex $lines $index]
+        regexp {^(\s*(?:\.param|\+)\s*)} $line -> lead
+        lset lines $index "$lead$name = [format %.12g $value]"
+    }
+    return [join $lines \n]
+}
+
+# Write the files of one parameter point: its parameter part and the shared devices
+#
+# The point is a dict of name and value; the answer is the pair of files.
+proc roleak::models::point_files {corner point} {
+    variable ::roleak::cache
+    set path [path $corner]
+    if {![file exists $path]} {
+        roleak::fail "$path is missing: run roleak models first"
+    }
+
+    # Split the model file again whenever it or the build folder changes
+    set key points,[file normalize $path],[file size $path],[file mtime $path]
+    set folder [roleak::points_folder $corner]
+    set devices [file join $folder devices.spice]
+    if {![info exists cache($key)]} {
+        set cache($key) [split_models [roleak::read_file $path] $path]
+        if {![file exists $devices] || [roleak::read_file $devices] ne [dict get $cache($key) devices]} {
+            roleak::write_file $devices [dict get $cache($key) devices]
+        }
+    } elseif {![file exists $devices]} {
+        roleak::write_file $devices [dict get $cache($key) devices]
+    }
+    set parts $cache($key)
+    set text [substitute [dict get $parts params] $point]
+    set name [string range [sha2::sha256 -hex [lsort -stride 2 $point]] 0 15]
+    set params [file join $folder params_$name.spice]
+    if {![file exists $params] || [roleak::read_file $params] ne $text} {
+        roleak::write_file $params $text
+    }
+    return [list params.spice $params devices.spice $devices]
 }

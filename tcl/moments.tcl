@@ -503,12 +503,12 @@ proc roleak::cmd::moments {corner cells} {
     set record [roleak::hybrid::load moments $corner $cells]
 
     # Leave out the states that miss the Monte Carlo gate
-    set path [roleak::montecarlo::record_path $corner]
+    set path [roleak::montecarlo_record_path $corner]
     if {![file exists $path]} {
         roleak::fail "$path is missing: run roleak montecarlo first"
     }
     set carlo [roleak::load_record $path]
-    if {[dict get $carlo hybrid] ne [roleak::runner::checksum [roleak::hybrid::record_path $corner]]} {
+    if {[dict get $carlo hybrid] ne [roleak::runner::checksum [roleak::hybrid_record_path $corner]]} {
         roleak::fail "moments $corner: the Monte Carlo record judged another hybrid record; run roleak montecarlo again"
     }
     foreach cell $cells {

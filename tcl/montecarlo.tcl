@@ -21,10 +21,6 @@ proc roleak::montecarlo::folder {corner} {
     return [roleak::build montecarlo $corner]
 }
 
-proc roleak::montecarlo::record_path {corner} {
-    return [file join [folder $corner] montecarlo.dict]
-}
-
 # The seed of the samples: ROLEAK_MC_SEED, else the default run's
 proc roleak::montecarlo::seed {} {
     if {[info exists ::env(ROLEAK_MC_SEED)] && $::env(ROLEAK_MC_SEED) ne ""} {
@@ -151,7 +147,7 @@ proc roleak::montecarlo::powers {model points} {
 # States that the pending list leaves out at a corner, with their reasons
 proc roleak::montecarlo::listed {corner} {
     variable pending_list
-    return [roleak::report::listed_states $pending_list spec:part4:monte-carlo: $corner 1]
+    return [roleak::pending::listed_states $pending_list spec:part4:monte-carlo: $corner 1]
 }
 
 # Hold the gate's verdicts to the pending list, both ways
@@ -174,7 +170,7 @@ proc roleak::montecarlo::reconcile {corner verdicts listed} {
             }
         }
     }
-    foreach pair [roleak::report::unjudged $listed $verdicts] {
+    foreach pair [roleak::pending::unjudged $listed $verdicts] {
         lassign $pair cell index
         lappend problems "spec:part4:monte-carlo:$cell/$index/$corner names a state that this run did not judge"
     }
@@ -190,7 +186,7 @@ proc roleak::montecarlo::cross_term {verdicts pending} {
             set largest [expr {max($largest, abs([dict get $figures dropped_sigma_error]))}]
         }
     }
-    set listed [llength [roleak::report::pending_rows $pending spec:fault:cross-term]]
+    set listed [llength [roleak::pending::rows $pending spec:fault:cross-term]]
     if {$listed && $largest > [roleak::limit mc_sigma_pct] / 100.0} {
         return [list [format "without its largest cross term a state's sigma lies %.2f%% from the direct runs',\
             past the gate's %s%%, so the cross-term fault must be planted and caught, not listed" \
@@ -250,7 +246,7 @@ proc roleak::montecarlo::verdicts {models points labels records sigma} {
 # Write the samples and the verdicts for the independent check
 proc roleak::montecarlo::export {folder made points verdicts listed} {
     set samples [list "# $made" [csv::join [concat {cell state point} \
-        [lmap index [roleak::rsm::Indices [llength [lindex $points 0]]] {string cat x $index}] {direct hybrid}]]]
+        [lmap index [roleak::rsm::indices [llength [lindex $points 0]]] {string cat x $index}] {direct hybrid}]]]
     set gate [list "# $made" [csv::join {cell state direct_mean direct_sigma model_mean model_sigma mean_error sigma_error passed listed}]]
     dict for {cell states} $verdicts {
         dict for {index figures} $states {
@@ -296,8 +292,8 @@ proc roleak::montecarlo::report {path corner factors seed count verdicts listed 
         set moved [lmap {index figures} $states {dict get $figures dropped_sigma_error}]
         set misses [llength [lmap {index figures} $states {expr {[dict get $figures passed] ? [continue] : $index}}]]
         lappend lines [format "| %s | %d | %s | %s | %d | %s |" $cell [dict size $states] \
-                           [roleak::report::percent [Largest $meanErrors]] [roleak::report::percent [Largest $sigmaErrors]] \
-                           $misses [roleak::report::percent [Largest $moved]]]
+                           [roleak::report::percent [roleak::largest $meanErrors]] [roleak::report::percent [roleak::largest $sigmaErrors]] \
+                           $misses [roleak::report::percent [roleak::largest $moved]]]
     }
     lappend lines "" "## States" "" \
         "| Cell | State | When | Direct mean, pW | Model mean, pW | Mean error | Direct sigma, pW | Bootstrap spread, pW | Model sigma, pW | Sigma error | Quadrature mean, pW | Quadrature sigma, pW | Largest cross term | Sigma error without it | Passed |" \
@@ -323,19 +319,8 @@ proc roleak::montecarlo::report {path corner factors seed count verdicts listed 
     roleak::write_file $path [join $lines \n]\n
 }
 
-# Value of largest magnitude, with its sign
-proc roleak::montecarlo::Largest {values} {
-    set largest 0.0
-    foreach value $values {
-        if {abs($value) > abs($largest)} {
-            set largest $value
-        }
-    }
-    return $largest
-}
-
 proc roleak::cmd::montecarlo {corner cells} {
-    file delete [roleak::montecarlo::record_path $corner]
+    file delete [roleak::montecarlo_record_path $corner]
     set record [roleak::hybrid::load montecarlo $corner $cells]
     lassign [roleak::rsm::setup $corner $cells] screening factors inert plan
     if {[dict get $record factors] ne $factors || [dict get $record inert] ne $inert} {
@@ -369,10 +354,10 @@ proc roleak::cmd::montecarlo {corner cells} {
         set misses [llength [lmap {index figures} $states {expr {[dict get $figures passed] ? [continue] : $index}}]]
         puts [format "montecarlo %s: %s largest mean error %s, largest sigma error %s, %d of %d states miss, sigma error %s without the largest cross term" \
                   $corner $cell \
-                  [roleak::report::percent [roleak::montecarlo::Largest [lmap {index figures} $states {dict get $figures mean_error}]]] \
-                  [roleak::report::percent [roleak::montecarlo::Largest [lmap {index figures} $states {dict get $figures sigma_error}]]] \
+                  [roleak::report::percent [roleak::largest [lmap {index figures} $states {dict get $figures mean_error}]]] \
+                  [roleak::report::percent [roleak::largest [lmap {index figures} $states {dict get $figures sigma_error}]]] \
                   $misses [dict size $states] \
-                  [roleak::report::percent [roleak::montecarlo::Largest [lmap {index figures} $states {dict get $figures dropped_sigma_error}]]]]
+                  [roleak::report::percent [roleak::largest [lmap {index figures} $states {dict get $figures dropped_sigma_error}]]]]
     }
     roleak::montecarlo::export [roleak::montecarlo::folder $corner] \
         "Written by bin/roleak montecarlo -corner $corner from [roleak::report::revision]" $samples $verdicts $listed
@@ -398,6 +383,6 @@ proc roleak::cmd::montecarlo {corner cells} {
             }
         }
     }
-    roleak::save_record [roleak::montecarlo::record_path $corner] [dict create corner $corner cells $cells \
-        seed $seed count $count missed $missed hybrid [roleak::runner::checksum [roleak::hybrid::record_path $corner]]]
+    roleak::save_record [roleak::montecarlo_record_path $corner] [dict create corner $corner cells $cells \
+        seed $seed count $count missed $missed hybrid [roleak::runner::checksum [roleak::hybrid_record_path $corner]]]
 }

@@ -1,17 +1,17 @@
 # Netlist with layout junction geometry
 
-namespace eval roleak::netlist {
+namespace eval roleak::netlists {
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
     variable geometry {ad as pd ps}
 }
 namespace eval roleak::cmd {}
 
-proc roleak::netlist::path {cell} {
+proc roleak::netlists::path {cell} {
     return [roleak::build netlists $cell.spice]
 }
 
 # Text of a cell's netlist for the decks; the layout one unless kit is asked for
-proc roleak::netlist::text {cell {netlist layout}} {
+proc roleak::netlists::text {cell {netlist layout}} {
     switch -- $netlist {
         kit {
             return [dict get [roleak::kit::subckt $cell] text]
@@ -28,7 +28,7 @@ proc roleak::netlist::text {cell {netlist layout}} {
 }
 
 # Read a SPICE number with its scale suffix (1e+06u, 0.65, 150n)
-proc roleak::netlist::number {text} {
+proc roleak::netlists::number {text} {
     variable suffixes
     if {[string is double -strict $text]} {
         return [expr {double($text)}]
@@ -45,7 +45,7 @@ proc roleak::netlist::number {text} {
 # numeric parameters and line (its line number in the text). A two-terminal
 # device, the poly resistor of conb_1, has its ends as drain and source and
 # no gate or bulk.
-proc roleak::netlist::devices {text label} {
+proc roleak::netlists::devices {text label} {
     set devices {}
     set resistors {}
     set lines [split $text \n]
@@ -126,13 +126,13 @@ proc roleak::netlist::devices {text label} {
 }
 
 # Pairing key: model, gate, bulk, unordered drain and source, W and L
-proc roleak::netlist::key {device} {
+proc roleak::netlists::key {device} {
     set ends [lsort [list [dict get $device drain] [dict get $device source]]]
     return [list [dict get $device model] [dict get $device gate] [dict get $device bulk] $ends \
                 [format %.6g [dict get $device parameters w]] [format %.6g [dict get $device parameters l]]]
 }
 
-proc roleak::netlist::describe {device} {
+proc roleak::netlists::describe {device} {
     if {[dict get $device gate] eq ""} {
         return [format "%s (%s, ends %s and %s, w %.6g, l %.6g)" \
                     [dict get $device name] [dict get $device model] [dict get $device drain] \
@@ -145,7 +145,7 @@ proc roleak::netlist::describe {device} {
 }
 
 # Nets of a device list, each with the devices and terminals that touch it
-proc roleak::netlist::touches {devices} {
+proc roleak::netlists::touches {devices} {
     set nets {}
     foreach device $devices {
         set size [format "%.6g %.6g" [dict get $device parameters w] [dict get $device parameters l]]
@@ -166,7 +166,7 @@ proc roleak::netlist::touches {devices} {
 # net of the other side touches the same devices in the same way. Ports are
 # never renamed. A net that the kit splits and the layout joins finds no
 # partner and stays as it is.
-proc roleak::netlist::rename {kit extracted ports} {
+proc roleak::netlists::rename {kit extracted ports} {
     set kitNets [touches $kit]
     set layoutNets [touches $extracted]
     set kitOnly [lmap net [dict keys $kitNets] {
@@ -206,7 +206,7 @@ proc roleak::netlist::rename {kit extracted ports} {
 # Parallel fingers share a key, so the extracted devices of a key are taken in
 # order. A pair whose drain and source are exchanged takes the geometry the
 # other way round.
-proc roleak::netlist::pair {cell kit extracted} {
+proc roleak::netlists::pair {cell kit extracted} {
     variable geometry
     set pool {}
     foreach device $extracted {
@@ -272,7 +272,7 @@ proc roleak::netlist::pair {cell kit extracted} {
 }
 
 # Add the paired geometry to every device line of the kit subckt
-proc roleak::netlist::annotate {cell text paired} {
+proc roleak::netlists::annotate {cell text paired} {
     variable geometry
     set lines {}
     foreach line [split [string trimright $text \n] \n] {
@@ -291,7 +291,7 @@ proc roleak::netlist::annotate {cell text paired} {
 }
 
 # Extract a cell from its .mag view with magic in batch mode
-proc roleak::netlist::extract {cell} {
+proc roleak::netlists::extract {cell} {
     set mag [file join [roleak::kit::folder] mag $cell.mag]
     if {![file exists $mag]} {
         roleak::fail "kit layout missing: $mag"
@@ -324,8 +324,8 @@ proc roleak::netlist::extract {cell} {
 # A cell built of other kit cells (macro_sparecell) keeps its own block as the
 # kit has it and takes each child's netlist, which is paired with the child's
 # own layout. Such a cell may hold no device of its own.
-proc roleak::netlist::write {cell} {
-    set netlists [roleak::kit::Netlists]
+proc roleak::netlists::write {cell} {
+    set netlists [roleak::kit::netlists]
     set subckt [roleak::kit::subckt $cell]
     set entry [dict get $netlists $cell]
     set children {}
@@ -380,13 +380,13 @@ proc roleak::netlist::write {cell} {
 }
 
 # Write the netlist of every cell; answer the refused cells
-proc roleak::netlist::write_all {corner cells} {
+proc roleak::netlists::write_all {corner cells} {
     set start [clock milliseconds]
     set refused {}
     foreach cell $cells {
-        file delete [roleak::netlist::path $cell]
+        file delete [roleak::netlists::path $cell]
         roleak::attempt refused $cell {
-            set written [roleak::netlist::write $cell]
+            set written [roleak::netlists::write $cell]
             set renamed [lmap {layout kit} [dict get $written renamed] {string cat $layout " as " $kit}]
             set where [expr {[dict exists $written children]
                              ? "in its children's layouts ([join [dict get $written children] {, }])" : "with the layout"}]
@@ -399,5 +399,5 @@ proc roleak::netlist::write_all {corner cells} {
 }
 
 proc roleak::cmd::netlists {corner cells} {
-    roleak::settle netlists $corner $cells [roleak::netlist::write_all $corner $cells]
+    roleak::settle netlists $corner $cells [roleak::netlists::write_all $corner $cells]
 }

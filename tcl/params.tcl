@@ -14,10 +14,6 @@ proc roleak::params::global_path {} {
     return [file join [file dirname [roleak::models::library]] continuous models_global.spice]
 }
 
-proc roleak::params::folder {corner} {
-    return [roleak::build points $corner]
-}
-
 # Read the process Monte Carlo block: each vary line with its distribution and sigma
 #
 # The kit writes the block as comments, "*    statistics{", "*       process{",
@@ -45,27 +41,6 @@ proc roleak::params::vary {text label} {
         dict set found $name [dict create dist $dist sigma [expr {double($sigma)}] percent [expr {$percent ne ""}]]
     }
     roleak::fail "$label: the process statistics block has no end"
-}
-
-# Split a run-time model file into its parameter part and its device part
-#
-# Each copied file begins with a label line "* sky130A/...". The parameter
-# files and models_global.spice form the parameter part, the rest the devices.
-proc roleak::params::split_models {text label} {
-    set parts [dict create head {} params {} devices {}]
-    set where head
-    foreach line [split $text \n] {
-        if {[regexp {^\* (\S+/\S+\.spice)(:.*)?$} $line -> path]} {
-            set tail [file tail $path]
-            set where [expr {[string match parameters_*.spice $tail] || $tail eq "models_global.spice" ? "params" : "devices"}]
-        }
-        dict lappend parts $where $line
-    }
-    if {![llength [dict get $parts params]] || ![llength [dict get $parts devices]]} {
-        roleak::fail "$label: cannot find both the parameter files and the devices"
-    }
-    return [dict create params [join [concat [dict get $parts head] [dict get $parts params]] \n]\n \
-                devices [join [dict get $parts devices] \n]\n]
 }
 
 # Definitions of .param names: name and expression, from .param and "+" lines
@@ -160,7 +135,7 @@ proc roleak::params::device_of {name} {
 # part. Corner files write "{NOMINAL+corner_factor*C} + process_mc_factor*...",
 # and the Monte Carlo term is off in a run-time model file.
 proc roleak::params::nominal {params name} {
-    set lines [Defining $params $name]
+    set lines [roleak::models::defining $params $name]
     set value [lindex $lines 0 1]
     if {[string is double -strict $value]} {
         return [expr {double($value)}]
@@ -172,74 +147,12 @@ proc roleak::params::nominal {params name} {
     roleak::fail "cannot read the nominal value of $name from \"$value\""
 }
 
-# Find the one defining line of a name: a list of {index value}
-proc roleak::params::Defining {params name} {
-    set found {}
-    set index 0
-    foreach line [split $params \n] {
-        if {[regexp "^\\s*(?:\\.param|\\+)\\s*$name\\s*=\\s*(.*?)\\s*$" $line -> value]} {
-            lappend found [list $index $value]
-        }
-        incr index
-    }
-    if {[llength $found] != 1} {
-        roleak::fail "$name has [llength $found] defining lines in the run-time parameter files, not one"
-    }
-    return $found
-}
-
-# Write a parameter part with the point's values in the defining lines
-proc roleak::params::substitute {params point} {
-    set lines [split $params \n]
-    dict for {name value} $point {
-        if {![string is double -strict $value]} {
-            roleak::fail "$name: point value \"$value\" is not a number"
-        }
-        lassign [lindex [Defining $params $name] 0] index
-        set line [lindex $lines $index]
-        regexp {^(\s*(?:\.param|\+)\s*)} $line -> lead
-        lset lines $index "$lead$name = [format %.12g $value]"
-    }
-    return [join $lines \n]
-}
-
-# Write the files of one parameter point: its parameter part and the shared devices
-#
-# The point is a dict of name and value; the answer is the pair of files.
-proc roleak::params::files {corner point} {
-    variable ::roleak::cache
-    set path [roleak::models::path $corner]
-    if {![file exists $path]} {
-        roleak::fail "$path is missing: run roleak models first"
-    }
-
-    # Split the model file again whenever it or the build folder changes
-    set key points,[file normalize $path],[file size $path],[file mtime $path]
-    set devices [file join [folder $corner] devices.spice]
-    if {![info exists cache($key)]} {
-        set cache($key) [split_models [roleak::read_file $path] $path]
-        if {![file exists $devices] || [roleak::read_file $devices] ne [dict get $cache($key) devices]} {
-            roleak::write_file $devices [dict get $cache($key) devices]
-        }
-    } elseif {![file exists $devices]} {
-        roleak::write_file $devices [dict get $cache($key) devices]
-    }
-    set parts $cache($key)
-    set text [substitute [dict get $parts params] $point]
-    set name [string range [sha2::sha256 -hex [lsort -stride 2 $point]] 0 15]
-    set params [file join [folder $corner] params_$name.spice]
-    if {![file exists $params] || [roleak::read_file $params] ne $text} {
-        roleak::write_file $params $text
-    }
-    return [list params.spice $params devices.spice [file join [folder $corner] devices.spice]]
-}
-
 # Device sizes of the listed cells: a list of {model w l}, narrowest first
 proc roleak::params::sizes {cells models} {
     set sizes {}
     foreach cell $cells {
-        set text [roleak::netlist::text $cell]
-        foreach device [roleak::netlist::devices $text $cell] {
+        set text [roleak::netlists::text $cell]
+        foreach device [roleak::netlists::devices $text $cell] {
             set model [dict get $device model]
             if {$model ni $models} {
                 continue
@@ -294,11 +207,11 @@ proc roleak::params::reference_deck {corner sizes point name} {
         @MODELS@ [roleak::deck::models_line $corner runtime $point] @POINT@ [roleak::deck::point $point] \
         @TEMPERATURE@ [dict get [roleak::corner $corner] temperature] \
         @VDD@ $vdd @NEAR@ [expr {$vdd - $vth_drain}] @FAR@ $vth_drain \
-        @DEVICES@ [join $devices \n] @PRINTS@ [join $prints \n] @END@ $::roleak::deck::end]]
+        @DEVICES@ [join $devices \n] @PRINTS@ [join $prints \n] @END@ $::roleak::end]]
     set folder [roleak::build decks $corner reference]
     set deck [roleak::write_file [file join $folder $name.sp] $text]
     if {[dict size $point]} {
-        set files [roleak::params::files $corner $point]
+        set files [roleak::models::point_files $corner $point]
     } else {
         set files [list models.spice [roleak::models::path $corner]]
     }
@@ -327,7 +240,7 @@ proc roleak::params::parse_reference {session output} {
             dict set found $number cgso [expr {double($value)}]
         }
     }
-    if {![regexp -line "^$::roleak::deck::end\$" $output]} {
+    if {![regexp -line "^$::roleak::end\$" $output]} {
         roleak::fail "reference: the run did not reach its end marker"
     }
     set devices {}
@@ -382,7 +295,7 @@ proc roleak::params::plan {corner cells} {
     if {![file exists $path]} {
         roleak::fail "$path is missing: run roleak models first"
     }
-    set parts [split_models [roleak::read_file $path] $path]
+    set parts [roleak::models::split_models [roleak::read_file $path] $path]
     set varied [vary [roleak::read_file [global_path]] [roleak::models::label [global_path]]]
     set definitions [definitions [dict get $parts params]]
     set texts [device_texts [dict get $parts devices]]

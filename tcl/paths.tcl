@@ -114,7 +114,7 @@ proc roleak::paths::split_netlist {cell text} {
 proc roleak::paths::subckt_file {folder cells} {
     set blocks {}
     foreach cell $cells {
-        set parts [split_netlist $cell [roleak::netlist::text $cell]]
+        set parts [split_netlist $cell [roleak::netlists::text $cell]]
         set body [roleak::write_file [file join $folder bodies $cell.spice] [dict get $parts body]]
         lappend blocks [dict get $parts header] ".include \"[file normalize $body]\"" .ends ""
     }
@@ -319,7 +319,7 @@ proc roleak::paths::simulate {folder spice temperature} {
     if {$status || [regexp -line -nocase {^\s*error} $text] || ![regexp {Node\s+Voltage} $text]} {
         roleak::fail "ngspice did not solve the written path (log $log)"
     }
-    roleak::cost::book default [dict create cached 0 cpu [lindex [roleak::runner::Cpu $timing] 0]]
+    roleak::cost::book default [dict create cached 0 cpu [lindex [roleak::runner::cpu $timing] 0]]
     if {![regexp {analysis at TEMP = ([-0-9.]+)} $text -> solved] || abs($solved - $temperature) > 1e-6} {
         roleak::fail "ngspice solved the written path at [expr {[info exists solved] ? "$solved C" : "no stated temperature"}],\
             not $temperature C (log $log)"

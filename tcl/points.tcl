@@ -21,70 +21,33 @@ proc roleak::points::leakage {corner cells points} {
 
 # Measure every cell at every point in one batch of sessions a setting
 #
-# A session that ran to its end but failed a check is solved again with the
-# leakage stage's next setting. The answer holds the records, each naming the
-# setting that answered it, a list of label and cell pairs with the reason of
-# each cell point that no setting answered, a crashed session among them, and
-# the pairs whose session crashed.
+# The cell points climb the leakage stage's ladder of settings. The answer
+# holds the records, each naming the setting that answered it, a list of
+# label and cell pairs with the reason of each cell point that no setting
+# answered, a crashed session among them, and the pairs whose session
+# crashed or whose deck could not be written.
 proc roleak::points::attempt {corner cells points} {
-    set pending {}
+    set items {}
     dict for {label point} $points {
         foreach cell $cells {
-            lappend pending [list $label $cell]
+            lappend items [dict create key [list $label $cell] cell $cell options [dict create point $point] suffix $label]
         }
     }
+    set solved [roleak::measure::ladder [roleak::leakage::kind] $corner $items]
     set records [dict create]
-    set reasons [dict create]
-    set broken {}
-    foreach solve $::roleak::measure::solves {
-        if {![llength $pending]} {
-            break
-        }
-        set sessions {}
-        foreach pair $pending {
-            lassign $pair label cell
-            set name [expr {[dict exists $solve name] ? "[dict get $solve name]_$label" : "leakage_$label"}]
-            set options [dict merge $solve [dict create point [dict get $points $label] name $name]]
-            set session [roleak::deck::leakage $corner $cell {*}$options]
-            dict set session check [list roleak::measure::parse_leakage $session]
-            dict set session setting [roleak::measure::solve_name $solve]
-            lappend sessions $session
-        }
-        set again {}
-        set answered 0
-        foreach pair $pending session $sessions result [roleak::runner::run_each $sessions] {
-            lassign $pair label cell
-            if {[dict get $result error] ne ""} {
-                dict set reasons $label $cell [dict get $result error]
-                if {[dict get $result status] eq ""} {
-                    lappend again $pair
-                } else {
-                    lappend broken $pair
-                }
-                continue
-            }
-            if {[catch {roleak::measure::leakage_record $session $result} record]} {
-                dict set reasons $label $cell $record
-                lappend again $pair
-                continue
-            }
-            dict set record solve [dict remove $solve name]
-            dict set record setting [roleak::measure::solve_name $solve]
-            dict set records $label $cell $record
-            if {[dict exists $reasons $label $cell]} {
-                dict unset reasons $label $cell
-            }
-            incr answered
-        }
-        roleak::cost::outcome [roleak::measure::solve_name $solve] $answered [expr {[llength $pending] - $answered}]
-        set pending $again
+    dict for {key entry} [dict get $solved answers] {
+        lassign $key label cell
+        set solve [dict get $entry solve]
+        set record [dict get $entry record]
+        dict set record solve [dict remove $solve name]
+        dict set record setting [roleak::measure::solve_name $solve]
+        dict set records $label $cell $record
     }
     set failures {}
-    foreach pair [concat $broken $pending] {
-        lassign $pair label cell
-        lappend failures $pair [dict get $reasons $label $cell]
+    foreach key [concat [dict get $solved broken] [dict get $solved unanswered]] {
+        lappend failures $key [lindex [dict get $solved reasons $key] end 1]
     }
-    return [list $records $failures $broken]
+    return [list $records $failures [dict get $solved broken]]
 }
 
 # Natural log of every state's power of a record, by state index

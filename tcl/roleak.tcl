@@ -6,6 +6,9 @@ namespace eval roleak {
     variable home [file dirname [file dirname [file normalize [info script]]]]
     variable cache
     array set cache {}
+
+    # Last line of every deck's output, so a cut-off session shows
+    variable end roleak-end
 }
 
 # Raise a flow error
@@ -26,6 +29,50 @@ proc roleak::build {args} {
         set top [file join [home] build]
     }
     return [file join $top {*}$args]
+}
+
+# Load a cell view and the header written by `roleak views`
+proc roleak::view {corner cell} {
+    set path [build views $corner $cell.dict]
+    if {![file exists $path]} {
+        fail "$path is missing: run roleak views first"
+    }
+    return [load_record $path]
+}
+
+proc roleak::header {corner} {
+    set path [build views $corner header.dict]
+    if {![file exists $path]} {
+        fail "$path is missing: run roleak views first"
+    }
+    return [load_record $path]
+}
+
+# Record of a cell: the layout netlist's under meas/CORNER, the kit's under meas/CORNER/kit
+proc roleak::record_path {kind corner cell {netlist layout}} {
+    set extension [dict get {leakage leak capacitance cap} $kind]
+    if {$netlist eq "kit"} {
+        return [build meas $corner kit $cell.$extension]
+    }
+    return [build meas $corner $cell.$extension]
+}
+
+# Parameter files of the points at a corner
+proc roleak::points_folder {corner} {
+    return [build points $corner]
+}
+
+# Records of the statistical stages
+proc roleak::screening_record_path {corner} {
+    return [build points $corner screening.dict]
+}
+
+proc roleak::hybrid_record_path {corner} {
+    return [build hybrid $corner models.dict]
+}
+
+proc roleak::montecarlo_record_path {corner} {
+    return [build montecarlo $corner montecarlo.dict]
 }
 
 proc roleak::read_file {path} {
@@ -126,6 +173,17 @@ proc roleak::load_record {path} {
     return $record
 }
 
+# Value of largest magnitude, with its sign; of equal magnitudes the first
+proc roleak::largest {values} {
+    set largest 0.0
+    foreach value $values {
+        if {abs($value) > abs($largest)} {
+            set largest $value
+        }
+    }
+    return $largest
+}
+
 # Run a stage's work on one cell, keeping the reason if it cannot be done
 #
 # The reason lands in the named dict under the cell. A flow error gives its
@@ -161,11 +219,14 @@ proc roleak::settle {stage corner cells refused} {
 
 # Load the stages
 apply {{folder} {
-    foreach part {logic liberty kit netlist models deck runner cost measure report compare histogram writer readback paths mapping params points screening rsm hybrid table rules hardpoints montecarlo moments qa cli} {
+    foreach part {logic lib kit views netlists models deck runner cost report pending measure mechanism leakage
+                  capacitance compare histogram liberty merge readback units paths mapping params points screening
+                  rsm hybrid table rules hard_points montecarlo moments library_qa cli} {
         set path [file join $folder $part.tcl]
-        if {[file exists $path]} {
-            uplevel #0 [list source $path]
+        if {![file exists $path]} {
+            roleak::fail "the roleak package has no $part.tcl in $folder"
         }
+        uplevel #0 [list source $path]
     }
 }} [file dirname [file normalize [info script]]]
 

@@ -149,7 +149,7 @@ proc roleak::rsm::points {plan factors runs inert prefix} {
     foreach run $runs {
         set coded [dict create]
         set used {}
-        foreach name $factors x $run index [Indices [llength $factors]] {
+        foreach name $factors x $run index [indices [llength $factors]] {
             if {$index in $inert} {
                 lappend used 0
             } else {
@@ -166,7 +166,7 @@ proc roleak::rsm::points {plan factors runs inert prefix} {
     return [list $points $labels $simulated]
 }
 
-proc roleak::rsm::Indices {count} {
+proc roleak::rsm::indices {count} {
     set indices {}
     for {set index 1} {$index <= $count} {incr index} {
         lappend indices $index
@@ -186,7 +186,7 @@ proc roleak::rsm::Label {prefix point points} {
 
 # Load the screening record and order the kept factors by rank
 proc roleak::rsm::factors {corner} {
-    set path [roleak::screening::record_path $corner]
+    set path [roleak::screening_record_path $corner]
     if {![file exists $path]} {
         roleak::fail "$path is missing: run roleak screening first"
     }
@@ -244,7 +244,7 @@ proc roleak::rsm::export {folder factors inert runs fits made powers} {
     roleak::write_file [file join $folder screening.csv] [join $lines \n]\n
 
     set lines [list "# $made" [csv::join {index name inert}]]
-    foreach name $factors index [Indices [llength $factors]] {
+    foreach name $factors index [indices [llength $factors]] {
         lappend lines [csv::join [list $index $name [expr {$index in $inert}]]]
     }
     roleak::write_file [file join $folder factors.csv] [join $lines \n]\n
@@ -356,7 +356,7 @@ proc roleak::rsm::report {path corner factors inert runs sessions fits probes ha
         used $paper_runs, because it replicated the centre run, which carries no information in a\
         deterministic simulator, and the full factorial with the same axial and centre runs would take\
         $full." "" "| Factor | Name | Inert |" "| ---: | --- | --- |"]
-    foreach name $factors index [Indices $count] {
+    foreach name $factors index [indices $count] {
         lappend lines "| x$index | `$name` | [expr {$index in $inert ? "yes" : "no"}] |"
     }
     lappend lines "" "Every term of an inert factor is set to exactly zero, so each state's fit has\

@@ -37,12 +37,12 @@ proc roleak::rules::units {library} {
     set found [dict create]
     foreach name $header_units {
         if {$name eq "capacitive_load_unit"} {
-            set load [roleak::liberty::complex $library $name]
+            set load [roleak::lib::complex $library $name]
             if {[llength $load] == 1} {
                 dict set found $name [join [lindex $load 0] ,]
             }
         } else {
-            set value [roleak::liberty::attribute $library $name ""]
+            set value [roleak::lib::attribute $library $name ""]
             if {$value ne ""} {
                 dict set found $name $value
             }
@@ -63,8 +63,8 @@ proc roleak::rules::scales {units where} {
         roleak::fail "$where: cannot read capacitive_load_unit [dict get $units capacitive_load_unit]"
     }
     return [dict create \
-        leakage [roleak::kit::UnitScale [dict get $units leakage_power_unit] W "$where: leakage_power_unit"] \
-        capacitance [expr {$amount * [roleak::kit::UnitScale 1$unit F "$where: capacitive_load_unit"]}] \
+        leakage [roleak::kit::unit_scale [dict get $units leakage_power_unit] W "$where: leakage_power_unit"] \
+        capacitance [expr {$amount * [roleak::kit::unit_scale 1$unit F "$where: capacitive_load_unit"]}] \
         leakage_unit [string trim [dict get $units leakage_power_unit] {"}] \
         capacitance_unit [string trim $unit {"}]]
 }
@@ -99,25 +99,25 @@ proc roleak::rules::header_findings {units shipped} {
 # Scale of a leakage or capacitance unit as a units dict holds it
 proc roleak::rules::UnitOf {name text} {
     if {$name eq "leakage_power_unit"} {
-        return [roleak::kit::UnitScale $text W $name]
+        return [roleak::kit::unit_scale $text W $name]
     }
     lassign [split $text ,] amount unit
     if {![string is double -strict $amount]} {
         roleak::fail "cannot read capacitive_load_unit $text"
     }
-    return [expr {$amount * [roleak::kit::UnitScale 1$unit F $name]}]
+    return [expr {$amount * [roleak::kit::unit_scale 1$unit F $name]}]
 }
 
 # Pins of a cell group: a dict of name and attributes, in file order
 proc roleak::rules::pins {group} {
     foreach kind {bus bundle} {
-        if {[llength [roleak::liberty::groups $group $kind]]} {
-            roleak::fail "[roleak::liberty::Where $group]: [roleak::liberty::Label $group] has $kind groups, which the rules do not read"
+        if {[llength [roleak::lib::groups $group $kind]]} {
+            roleak::fail "[roleak::lib::where $group]: [roleak::lib::label $group] has $kind groups, which the rules do not read"
         }
     }
     set pins [dict create]
-    foreach pin [roleak::liberty::groups $group pin] {
-        set attributes [roleak::liberty::attributes $pin]
+    foreach pin [roleak::lib::groups $group pin] {
+        set attributes [roleak::lib::attributes $pin]
         dict set attributes line [dict get $pin line]
         foreach name [dict get $pin args] {
             dict set pins $name $attributes
@@ -132,13 +132,13 @@ proc roleak::rules::pins {group} {
 proc roleak::rules::storage {group} {
     set found {}
     foreach kind {ff latch} {
-        foreach node [roleak::liberty::groups $group $kind] {
-            lappend found [list $kind [dict get $node args] [roleak::liberty::attributes $node]]
+        foreach node [roleak::lib::groups $group $kind] {
+            lappend found [list $kind [dict get $node args] [roleak::lib::attributes $node]]
         }
     }
-    foreach node [roleak::liberty::groups $group statetable] {
+    foreach node [roleak::lib::groups $group statetable] {
         lassign [dict get $node args] inputs nodes
-        lappend found [list statetable [list [regexp -all -inline {\S+} $inputs] [regexp -all -inline {\S+} $nodes]] [roleak::liberty::attributes $node]]
+        lappend found [list statetable [list [regexp -all -inline {\S+} $inputs] [regexp -all -inline {\S+} $nodes]] [roleak::lib::attributes $node]]
     }
     return $found
 }
@@ -418,7 +418,7 @@ proc roleak::rules::Ratio {ratio factor} {
 # carries the measured current: the dominant mechanism and device model, and
 # the device with the largest current over the supplies that the split lists.
 proc roleak::rules::against {value state factor source} {
-    set mechanism_names $::roleak::measure::mechanism_names
+    set mechanism_names $::roleak::mechanism::names
     set power [dict get $state power]
     set name [Get $state when [roleak::logic::when [dict get $state vector]]]
     if {![string is double -strict $power] || !($power > 0.0)} {
@@ -510,12 +510,9 @@ proc roleak::rules::against {value state factor source} {
 # measurement records, or empty where none exists.
 proc roleak::rules::cell {group scales leak cap} {
     set cell [lindex [dict get $group args] 0]
-    set where [roleak::liberty::Where $group]
-    set leakageScale [dict get $scales leakage]
-    set leakageUnit [dict get $scales leakage_unit]
+    set where [roleak::lib::where $group]
     set factor [roleak::setting units_factor]
     set measurementFactor [measurement_factor]
-    set found {}
 
     # Sort the pins
     set pins [pins $group]
@@ -541,8 +538,8 @@ proc roleak::rules::cell {group scales leak cap} {
         lappend internals {*}[expr {$kind eq "statetable" ? [lindex $names 1] : $names}]
     }
     set supplies {}
-    foreach pin [roleak::liberty::groups $group pg_pin] {
-        if {[roleak::liberty::attribute $pin pg_type ""] eq "primary_power"} {
+    foreach pin [roleak::lib::groups $group pg_pin] {
+        if {[roleak::lib::attribute $pin pg_type ""] eq "primary_power"} {
             lappend supplies [lindex [dict get $pin args] 0]
         }
     }
@@ -550,10 +547,10 @@ proc roleak::rules::cell {group scales leak cap} {
 
     # Read the leakage groups
     set groups {}
-    foreach node [roleak::liberty::groups $group leakage_power] {
+    foreach node [roleak::lib::groups $group leakage_power] {
         set nodeWhere "[dict get $node file]:[dict get $node line]"
-        set value [roleak::liberty::number $node value]
-        set when [roleak::liberty::attribute $node when ""]
+        set value [roleak::lib::number $node value]
+        set when [roleak::lib::attribute $node when ""]
         set tree ""
         set names {}
         if {$when ne ""} {
@@ -563,36 +560,74 @@ proc roleak::rules::cell {group scales leak cap} {
             set names [roleak::logic::variables $when]
         }
         lappend groups [dict create when $when value $value tree $tree names $names \
-                            pg [roleak::liberty::attribute $node related_pg_pin ""]]
+                            pg [roleak::lib::attribute $node related_pg_pin ""]]
     }
 
-    # Every leakage group names its supply
-    foreach entry $groups {
-        if {[dict get $entry pg] eq ""} {
-            switch -- [llength $supplies] {
-                0 { set edit "add a pg_pin of pg_type primary_power and set related_pg_pin to it" }
-                1 { set edit "set related_pg_pin : \"$power\";" }
-                default {
-                    set edit "give one leakage_power group for each of [join [lmap name $supplies {string cat \" $name \"}] {, }],\
-                        each with its related_pg_pin"
-                }
-            }
-            lappend found [finding $cell [dict get $entry when] related-pg-pin-missing "" \
-                [Shown [dict get $entry value] 1.0] $leakageUnit "the leakage_power group has no related_pg_pin" $edit]
-        }
-    }
-
-    # Hold each when to the pins and the function
+    # List the states
     if {[catch {states $cell $inputs $outputs $storage} states]} {
         roleak::fail "$where: cannot list the states of $cell: $states"
     }
+
+    # Give every leakage group its supply
+    set found [supply_findings $cell $groups $supplies $scales]
+
+    # Hold each when to the pins and the function
+    lassign [when_findings $cell $groups $pins $inputs $outputs $states $scales] contradictions usable
+    lappend found {*}$contradictions
+
+    # Give every state exactly one when
+    if {[llength $inputs] || [llength $internals] || [llength $usable]} {
+        lappend found {*}[state_findings $cell $states $usable $storage $leak $power $scales]
+    }
+
+    # Hold cell_leakage_power within its states
+    lappend found {*}[range_findings $cell $where $group $usable [llength $contradictions] $scales]
+
+    # Hold each value and pin capacitance to its measurement
+    lappend found {*}[measurement_findings $cell $usable $leak $factor $measurementFactor $scales]
+    lappend found {*}[capacitance_findings $cell $where $pins $cap $factor $scales]
+
+    # Give every three-state pin a capacitance
+    lappend found {*}[three_state_findings $cell $pins $cap $scales]
+    return $found
+}
+
+# Findings of leakage groups that name no supply
+proc roleak::rules::supply_findings {cell groups supplies scales} {
+    set found {}
+    foreach entry $groups {
+        if {[dict get $entry pg] ne ""} {
+            continue
+        }
+        switch -- [llength $supplies] {
+            0 { set edit "add a pg_pin of pg_type primary_power and set related_pg_pin to it" }
+            1 { set edit "set related_pg_pin : \"[lindex $supplies 0]\";" }
+            default {
+                set edit "give one leakage_power group for each of [join [lmap name $supplies {string cat \" $name \"}] {, }],\
+                    each with its related_pg_pin"
+            }
+        }
+        lappend found [finding $cell [dict get $entry when] related-pg-pin-missing "" \
+            [Shown [dict get $entry value] 1.0] [dict get $scales leakage_unit] "the leakage_power group has no related_pg_pin" $edit]
+    }
+    return $found
+}
+
+# Findings of whens that the pins or the function contradict
+#
+# The answer is the findings and the usable groups. Each usable group carries
+# the states that its when holds in as matched.
+proc roleak::rules::when_findings {cell groups pins inputs outputs states scales} {
+    set leakageUnit [dict get $scales leakage_unit]
+    set found {}
     set usable {}
-    set rejected 0
     foreach entry $groups {
         set when [dict get $entry when]
         if {$when eq ""} {
             continue
         }
+
+        # Name the pins that are neither inputs nor outputs with a function
         set strangers {}
         foreach name [dict get $entry names] {
             if {$name in $inputs || [dict exists $outputs $name]} {
@@ -606,13 +641,13 @@ proc roleak::rules::cell {group scales leak cap} {
         }
         set shipped [Shown [dict get $entry value] 1.0]
         if {[llength $strangers]} {
-            incr rejected
             lappend found [finding $cell $when when-contradicts-function "" $shipped $leakageUnit \
                 "the when names [join $strangers {, and }]" "remove leakage_power { when : \"$when\"; }"]
             continue
         }
+
+        # Match the when to the states
         if {![satisfiable [dict get $entry tree] [dict get $entry names]]} {
-            incr rejected
             lappend found [finding $cell $when when-contradicts-function "" $shipped $leakageUnit \
                 "the when can never be true" "remove leakage_power { when : \"$when\"; }"]
             continue
@@ -621,7 +656,6 @@ proc roleak::rules::cell {group scales leak cap} {
             expr {[holds [dict get $entry tree] [dict get $entry names] $state] ? $state : [continue]}
         }]
         if {![llength $matched]} {
-            incr rejected
             lappend found [finding $cell $when when-contradicts-function "" $shipped $leakageUnit \
                 "the when fixes an output to a value that the function cannot give with those inputs" \
                 "remove leakage_power { when : \"$when\"; }"]
@@ -630,105 +664,138 @@ proc roleak::rules::cell {group scales leak cap} {
         dict set entry matched $matched
         lappend usable $entry
     }
+    return [list $found $usable]
+}
 
-    # Give every state exactly one when
-    if {[llength $inputs] || [llength $internals] || [llength $usable]} {
-        foreach state $states {
-            set whens [lmap entry $usable {
-                expr {$state in [dict get $entry matched] ? [dict get $entry when] : [continue]}
-            }]
-            set text [state_when $state $storage]
-            if {![llength $whens]} {
-                set measured ""
-                if {![dict get $state internal]} {
-                    set measured [Measured $leak [list $state]]
-                }
-                set value [expr {$measured eq "" ? "" : " value : [Shown $measured $leakageScale];"}]
-                set pg [expr {$power eq "" ? "" : " related_pg_pin : \"$power\";"}]
-                lappend found [finding $cell $text state-missing [Shown $measured $leakageScale] "" $leakageUnit \
-                    "no when holds in this state[expr {$measured eq "" ? ", and no measurement of it exists" : ""}]" \
-                    "add leakage_power { when : \"$text\";$value$pg }"]
-            } elseif {[llength $whens] > 1} {
-                lappend found [finding $cell $text state-duplicated "" "" $leakageUnit \
-                    "[llength $whens] whens hold in this state: [join $whens {, }]" \
-                    [join [lmap extra [lrange $whens 1 end] {string cat "remove leakage_power { when : \"$extra\"; }"}] "; "]]
+# Findings of states that no when or more than one when holds in
+#
+# Power is the cell's only primary supply, or empty where it has none or several.
+proc roleak::rules::state_findings {cell states usable storage leak power scales} {
+    set leakageScale [dict get $scales leakage]
+    set leakageUnit [dict get $scales leakage_unit]
+    set found {}
+    foreach state $states {
+        set whens [lmap entry $usable {
+            expr {$state in [dict get $entry matched] ? [dict get $entry when] : [continue]}
+        }]
+        set text [state_when $state $storage]
+        if {![llength $whens]} {
+            set measured ""
+            if {![dict get $state internal]} {
+                set measured [Measured $leak [list $state]]
             }
+            set value [expr {$measured eq "" ? "" : " value : [Shown $measured $leakageScale];"}]
+            set pg [expr {$power eq "" ? "" : " related_pg_pin : \"$power\";"}]
+            lappend found [finding $cell $text state-missing [Shown $measured $leakageScale] "" $leakageUnit \
+                "no when holds in this state[expr {$measured eq "" ? ", and no measurement of it exists" : ""}]" \
+                "add leakage_power { when : \"$text\";$value$pg }"]
+        } elseif {[llength $whens] > 1} {
+            lappend found [finding $cell $text state-duplicated "" "" $leakageUnit \
+                "[llength $whens] whens hold in this state: [join $whens {, }]" \
+                [join [lmap extra [lrange $whens 1 end] {string cat "remove leakage_power { when : \"$extra\"; }"}] "; "]]
         }
     }
+    return $found
+}
 
-    # Hold cell_leakage_power within its states
+# Finding of a cell_leakage_power outside the values of the usable whens
+#
+# Rejected counts the whens that contradict the function. They are left out of
+# the range, and the reason says so where there are any.
+proc roleak::rules::range_findings {cell where group usable rejected scales} {
     set values [lmap entry $usable {dict get $entry value}]
-    set total [roleak::liberty::attribute $group cell_leakage_power ""]
-    if {$total ne "" && [llength $values]} {
-        if {![string is double -strict $total]} {
-            roleak::fail "$where: cell_leakage_power of $cell is not a number: $total"
+    set total [roleak::lib::attribute $group cell_leakage_power ""]
+    if {$total eq "" || ![llength $values]} {
+        return {}
+    }
+    if {![string is double -strict $total]} {
+        roleak::fail "$where: cell_leakage_power of $cell is not a number: $total"
+    }
+    set least [tcl::mathfunc::min {*}$values]
+    set greatest [tcl::mathfunc::max {*}$values]
+    if {$total < $least || $total > $greatest} {
+        set mean [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$values]] / [llength $values]}]
+        return [list [finding $cell "" leakage-range "" [Shown $total 1.0] [dict get $scales leakage_unit] \
+            "cell_leakage_power lies outside its states, which range from [Shown $least 1.0] to [Shown $greatest 1.0][expr {$rejected ? " without the whens that contradict the function" : ""}]" \
+            "set cell_leakage_power : [Shown $mean 1.0];"]]
+    }
+    return {}
+}
+
+# Findings of the units and state-against-measurement rules on leakage values
+#
+# A value that the units rule takes for a unit error is not reported again
+# against the measurement, since the edit is the same.
+proc roleak::rules::measurement_findings {cell usable leak factor measurementFactor scales} {
+    if {$leak eq ""} {
+        return {}
+    }
+    set leakageScale [dict get $scales leakage]
+    set leakageUnit [dict get $scales leakage_unit]
+    set source [Get $leak path "the leakage record of $cell"]
+    set found {}
+    foreach entry $usable {
+        set state [MeasuredState $leak [dict get $entry matched]]
+        if {$state eq ""} {
+            continue
         }
-        set least [tcl::mathfunc::min {*}$values]
-        set greatest [tcl::mathfunc::max {*}$values]
-        if {$total < $least || $total > $greatest} {
-            set mean [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$values]] / [llength $values]}]
-            lappend found [finding $cell "" leakage-range "" [Shown $total 1.0] $leakageUnit \
-                "cell_leakage_power lies outside its states, which range from [Shown $least 1.0] to [Shown $greatest 1.0][expr {$rejected ? " without the whens that contradict the function" : ""}]" \
-                "set cell_leakage_power : [Shown $mean 1.0];"]
+        if {![dict exists $state mechanism]} {
+            roleak::fail "$source: state [Get $state when [roleak::logic::when [dict get $state vector]]] has no mechanism split,\
+                so the record predates it and the cell must be measured again"
+        }
+        set measured [dict get $state power]
+        set value [expr {[dict get $entry value] * $leakageScale}]
+        set shown [list [Shown $measured $leakageScale] [Shown [dict get $entry value] 1.0] $leakageUnit]
+        set edit "set value : [Shown $measured $leakageScale];"
+        if {[thousands $value $measured $factor]} {
+            lappend found [finding $cell [dict get $entry when] units {*}$shown \
+                "the value lies a power of 1000 from its measurement in the header's unit" $edit]
+            continue
+        }
+        set reason [against $value $state $measurementFactor $source]
+        if {$reason ne ""} {
+            lappend found [finding $cell [dict get $entry when] state-against-measurement {*}$shown $reason $edit]
         }
     }
+    return $found
+}
 
-    # Hold each value to its measurement
-    #
-    # A value that the units rule takes for a unit error is not reported again
-    # against the measurement, since the edit is the same.
-    if {$leak ne ""} {
-        set source [Get $leak path "the leakage record of $cell"]
-        foreach entry $usable {
-            set state [MeasuredState $leak [dict get $entry matched]]
-            if {$state eq ""} {
-                continue
-            }
-            if {![dict exists $state mechanism]} {
-                roleak::fail "$source: state [Get $state when [roleak::logic::when [dict get $state vector]]] has no mechanism split,\
-                    so the record predates it and the cell must be measured again"
-            }
-            set measured [dict get $state power]
-            set value [expr {[dict get $entry value] * $leakageScale}]
-            set shown [list [Shown $measured $leakageScale] [Shown [dict get $entry value] 1.0] $leakageUnit]
-            set edit "set value : [Shown $measured $leakageScale];"
-            if {[thousands $value $measured $factor]} {
-                lappend found [finding $cell [dict get $entry when] units {*}$shown \
-                    "the value lies a power of 1000 from its measurement in the header's unit" $edit]
-                continue
-            }
-            set reason [against $value $state $measurementFactor $source]
-            if {$reason ne ""} {
-                lappend found [finding $cell [dict get $entry when] state-against-measurement {*}$shown $reason $edit]
-            }
-        }
+# Findings of the units rule on pin capacitances
+proc roleak::rules::capacitance_findings {cell where pins cap factor scales} {
+    if {$cap eq ""} {
+        return {}
     }
     set capacitanceScale [dict get $scales capacitance]
     set capacitanceUnit [dict get $scales capacitance_unit]
-    if {$cap ne ""} {
-        dict for {name attributes} $pins {
-            if {![dict exists $cap pins $name]} {
+    set found {}
+    dict for {name attributes} $pins {
+        if {![dict exists $cap pins $name]} {
+            continue
+        }
+        foreach {attribute key} {capacitance capacitance rise_capacitance rise fall_capacitance fall} {
+            if {![dict exists $attributes $attribute] || ![dict exists $cap pins $name $key]} {
                 continue
             }
-            foreach {attribute key} {capacitance capacitance rise_capacitance rise fall_capacitance fall} {
-                if {![dict exists $attributes $attribute] || ![dict exists $cap pins $name $key]} {
-                    continue
-                }
-                set given [dict get $attributes $attribute]
-                if {![string is double -strict $given]} {
-                    roleak::fail "$where: $attribute of pin $name of $cell is not a number: $given"
-                }
-                set measured [dict get $cap pins $name $key]
-                if {[thousands [expr {$given * $capacitanceScale}] $measured $factor]} {
-                    lappend found [finding $cell "" units [Shown $measured $capacitanceScale] [Shown $given 1.0] \
-                        $capacitanceUnit "$attribute of pin $name lies a power of 1000 from its measurement in the header's unit" \
-                        "pin ($name) { $attribute : [Shown $measured $capacitanceScale]; }"]
-                }
+            set given [dict get $attributes $attribute]
+            if {![string is double -strict $given]} {
+                roleak::fail "$where: $attribute of pin $name of $cell is not a number: $given"
+            }
+            set measured [dict get $cap pins $name $key]
+            if {[thousands [expr {$given * $capacitanceScale}] $measured $factor]} {
+                lappend found [finding $cell "" units [Shown $measured $capacitanceScale] [Shown $given 1.0] \
+                    $capacitanceUnit "$attribute of pin $name lies a power of 1000 from its measurement in the header's unit" \
+                    "pin ($name) { $attribute : [Shown $measured $capacitanceScale]; }"]
             }
         }
     }
+    return $found
+}
 
-    # Give every three-state pin a capacitance
+# Findings of three-state pins without a capacitance
+proc roleak::rules::three_state_findings {cell pins cap scales} {
+    set capacitanceScale [dict get $scales capacitance]
+    set capacitanceUnit [dict get $scales capacitance_unit]
+    set found {}
     dict for {name attributes} $pins {
         if {![dict exists $attributes three_state]} {
             continue
@@ -752,7 +819,7 @@ proc roleak::rules::cell {group scales leak cap} {
 proc roleak::rules::records {corner cell} {
     set found {}
     foreach {kind keys} {leakage states capacitance pins} {
-        set path [roleak::measure::record_path $kind $corner $cell]
+        set path [roleak::record_path $kind $corner $cell]
         if {![file exists $path]} {
             lappend found ""
             continue
@@ -772,12 +839,12 @@ proc roleak::rules::records {corner cell} {
 # The answer is the findings, the cells that had a measurement, and the
 # counts of cells and leakage groups.
 proc roleak::rules::findings {path corner shipped} {
-    set library [roleak::liberty::load $path]
+    set library [roleak::lib::load $path]
     set units [units $library]
     set scales [scales $units "$path:[dict get $library line]"]
     set found [header_findings $units $shipped]
     set measured {}
-    set cells [roleak::liberty::cells $library]
+    set cells [roleak::lib::cells $library]
     if {![llength $cells]} {
         roleak::fail "$path holds no cell"
     }
@@ -788,7 +855,7 @@ proc roleak::rules::findings {path corner shipped} {
         if {$leak ne "" || $cap ne ""} {
             lappend measured $name
         }
-        incr groups [llength [roleak::liberty::groups $group leakage_power]]
+        incr groups [llength [roleak::lib::groups $group leakage_power]]
         lappend found {*}[cell $group $scales $leak $cap]
     }
     return [list $found $measured [llength $cells] $groups]
@@ -889,7 +956,7 @@ proc roleak::rules::report {path corner shippedPath shipped shippedCells groups 
 proc roleak::cmd::rules {corner cells} {
     set made "Written by bin/roleak rules -corner $corner from [roleak::report::revision]"
     set shippedPath [roleak::kit::path liberty $corner]
-    set shippedUnits [roleak::rules::units [roleak::liberty::header $shippedPath]]
+    set shippedUnits [roleak::rules::units [roleak::lib::header $shippedPath]]
     set folder [roleak::rules::folder $corner]
 
     # Run every rule on the shipped file

@@ -197,7 +197,7 @@ proc roleak::runner::run_each {sessions} {
             # Keep the output of a session that ran to its end marker but failed
             # its check, because ngspice gives the same deck the same answer and
             # a later run can go straight to the next solve
-            if {$timed && [regexp -line "^$::roleak::deck::end\$" $output]} {
+            if {$timed && [regexp -line "^$::roleak::end\$" $output]} {
                 Store [dict get $result folder] [dict get $session deck] $output $seconds $cpu 1
             }
         } else {
@@ -229,7 +229,7 @@ proc roleak::runner::run_each {sessions} {
 # failed op and the missing plot, and its check decides, so that the next
 # setting can solve it. Any other error, a model's among them, stays a crash.
 proc roleak::runner::Finished {output} {
-    if {![regexp -line "^$::roleak::deck::end\$" $output] || ![regexp {no simulations run} $output]} {
+    if {![regexp -line "^$::roleak::end\$" $output] || ![regexp {no simulations run} $output]} {
         return 0
     }
     foreach line [split $output \n] {
@@ -323,7 +323,7 @@ proc roleak::runner::Read {channel} {
         }
     }
     set seconds [expr {([clock milliseconds] - [dict get $entry start]) / 1000.0}]
-    if {[catch {Cpu [dict get $entry cpu]} cpu]} {
+    if {[catch {cpu [dict get $entry cpu]} cpu]} {
         set cpu [list "" $cpu]
     } else {
         lassign $cpu cpu killed
@@ -336,7 +336,7 @@ proc roleak::runner::Read {channel} {
 
 # User and system seconds that GNU time wrote, and the signal that killed
 # ngspice if one did, since time then exits with 128 plus the signal
-proc roleak::runner::Cpu {path} {
+proc roleak::runner::cpu {path} {
     if {[catch {roleak::read_file $path} text]} {
         roleak::fail "GNU time left no CPU seconds in $path"
     }

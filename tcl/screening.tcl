@@ -3,10 +3,6 @@
 namespace eval roleak::screening {}
 namespace eval roleak::cmd {}
 
-proc roleak::screening::record_path {corner} {
-    return [roleak::build points $corner screening.dict]
-}
-
 # Labels of the screening points: the centre and each parameter at -1 and +1
 proc roleak::screening::points {plan} {
     set points [dict create centre [roleak::params::point $plan {}]]
@@ -106,7 +102,7 @@ proc roleak::screening::rank {effects count} {
 proc roleak::screening::centre_check {corner cells records} {
     set problems {}
     foreach cell $cells {
-        set path [roleak::measure::record_path leakage $corner $cell]
+        set path [roleak::record_path leakage $corner $cell]
         if {![file exists $path]} {
             roleak::fail "$path is missing: run roleak leakage first"
         }
@@ -205,7 +201,7 @@ proc roleak::cmd::screening {corner cells} {
 
     # Save the ranking and every state's power for the design and its check
     set sessions [expr {[dict size $points] * [llength $cells]}]
-    roleak::save_record [roleak::screening::record_path $corner] [dict create corner $corner cells $cells \
+    roleak::save_record [roleak::screening_record_path $corner] [dict create corner $corner cells $cells \
         params [dict get $plan params] ranked $ranked sessions $sessions \
         powers [roleak::screening::powers $plan $records $cells]]
     set report [file join $::roleak::report::reports screening_$corner.md]

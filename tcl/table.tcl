@@ -75,7 +75,7 @@ proc roleak::table::check_axis {levels label} {
 # below every active one.
 proc roleak::table::pair {factors inert} {
     set positions {}
-    foreach index [roleak::rsm::Indices [llength $factors]] {
+    foreach index [roleak::rsm::indices [llength $factors]] {
         if {$index ni $inert} {
             lappend positions [expr {$index - 1}]
         }
@@ -299,8 +299,8 @@ proc roleak::table::compare {tables models count positions points labels records
                 lappend rows [list [dict get $power $index] [expr {exp($log)}] $hybrid $extrapolated]
             }
             dict set found $cell $index [dict create when [dict get $entry when] rows $rows \
-                table_worst [roleak::hybrid::largest [lmap row $rows {lrange $row 0 1}]] \
-                hybrid_worst [roleak::hybrid::largest [lmap row $rows {list [lindex $row 0] [lindex $row 2]}]]]
+                table_worst [roleak::largest [roleak::hybrid::errors [lmap row $rows {lrange $row 0 1}]]] \
+                hybrid_worst [roleak::largest [roleak::hybrid::errors [lmap row $rows {list [lindex $row 0] [lindex $row 2]}]]]]
         }
     }
     return $found
@@ -433,8 +433,8 @@ proc roleak::table::worst {compared} {
             }
         }
         dict set found $cell [dict create states [dict size $states] closer $closer \
-            table_worst [roleak::montecarlo::Largest $tableErrors] \
-            hybrid_worst [roleak::montecarlo::Largest $hybridErrors]]
+            table_worst [roleak::largest $tableErrors] \
+            hybrid_worst [roleak::largest $hybridErrors]]
     }
     if {![dict size $found]} {
         roleak::fail "table: no compared state"
@@ -485,7 +485,7 @@ proc roleak::table::differences {studied} {
             if {![llength $gaps]} {
                 roleak::fail "table study: $cell has no studied state"
             }
-            dict set found $cell $key [roleak::montecarlo::Largest $gaps]
+            dict set found $cell $key [roleak::largest $gaps]
         }
     }
     if {$widest eq ""} {

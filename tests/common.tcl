@@ -8,9 +8,8 @@ set home [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $home tcl]
 package require roleak
 
-# Cases and fixtures
+# Cases that the project writes
 set cases [file join $home tests cases]
-set fixtures [file join $home tests fixtures]
 
 # Give each suite its own scratch folder under build/
 proc scratch {name} {

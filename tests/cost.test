@@ -168,23 +168,23 @@ test read-missing {a missing cost file fails} -body {
 
 test cpu-parse {GNU time's user and system seconds are added} -body {
     roleak::write_file [file join $folder cpu.txt] "1.25 0.50\n"
-    roleak::runner::Cpu [file join $folder cpu.txt]
+    roleak::runner::cpu [file join $folder cpu.txt]
 } -result {1.75 {}}
 
 test cpu-signal {a session killed by a signal is named so, not by time's exit status} -body {
     roleak::write_file [file join $folder cpu.txt] "Command terminated by signal 9\n0.40 0.01\n"
-    lassign [roleak::runner::Cpu [file join $folder cpu.txt]] cpu killed
+    lassign [roleak::runner::cpu [file join $folder cpu.txt]] cpu killed
     list [format %.2f $cpu] $killed
 } -result {0.41 {killed by signal 9}}
 
 test cpu-garbled {a timing file without seconds fails} -body {
     roleak::write_file [file join $folder cpu.txt] "Command exited with non-zero status 1\n"
-    roleak::runner::Cpu [file join $folder cpu.txt]
+    roleak::runner::cpu [file join $folder cpu.txt]
 } -returnCodes error -match glob -result {*cpu.txt: "Command exited with non-zero status 1" is not user and system seconds}
 
 test cpu-missing {a missing timing file fails} -body {
     file delete [file join $folder cpu.txt]
-    roleak::runner::Cpu [file join $folder cpu.txt]
+    roleak::runner::cpu [file join $folder cpu.txt]
 } -returnCodes error -match glob -result {GNU time left no CPU seconds in *cpu.txt}
 
 # Write a small deck that prints one record after a transient long enough to time

@@ -112,7 +112,7 @@ test leakage-gmin {the gmin option reaches the deck} -body {
 } -result {1e-21 1 leakage_gmin.sp}
 
 test leakage-subset {a subset of the states gets a deck of its own} -body {
-    set states [lrange [roleak::logic::states [roleak::deck::view $corner $ebufn]] 3 3]
+    set states [lrange [roleak::logic::states [roleak::view $corner $ebufn]] 3 3]
     set session [roleak::deck::leakage $corner $ebufn states $states name one]
     list [llength [dict get $session states]] [regexp -all {echo roleak-ground} [deck_text $session]]
 } -result {1 1}
@@ -144,10 +144,10 @@ test leakage-kit-netlist {the kit netlist gets decks and a subckt of its own} -b
 } -result {kit_leakage.sp kit.spice 0}
 
 test leakage-no-netlist {a deck without its layout netlist fails} -body {
-    file rename [roleak::netlist::path $ebufn] [roleak::netlist::path $ebufn].away
+    file rename [roleak::netlists::path $ebufn] [roleak::netlists::path $ebufn].away
     roleak::deck::leakage $corner $ebufn
 } -cleanup {
-    file rename [roleak::netlist::path $ebufn].away [roleak::netlist::path $ebufn]
+    file rename [roleak::netlists::path $ebufn].away [roleak::netlists::path $ebufn]
 } -returnCodes error -match glob -result {*netlists/sky130_fd_sc_hd__ebufn_8.spice is missing: run roleak netlists first}
 
 test leakage-kit {the kit variant reads the whole library in place} -body {
@@ -169,52 +169,52 @@ test leakage-no-models {a deck without its run-time model file fails} -body {
 
 # Supplies and ports
 test supplies-missing {a cell without a VGND port fails} -body {
-    set view [roleak::deck::view $corner $ebufn]
+    set view [roleak::view $corner $ebufn]
     dict set view ports [lsearch -all -inline -not -exact [dict get $view ports] VGND]
-    roleak::deck::supplies [roleak::deck::header $corner] $view
+    roleak::deck::supplies [roleak::header $corner] $view
 } -returnCodes error -result {sky130_fd_sc_hd__ebufn_8 has no supply port VGND}
 
 test supplies-unmapped {a supply without a voltage_map entry fails and names the cell and pin} -body {
-    set header [roleak::deck::header $corner]
+    set header [roleak::header $corner]
     dict unset header voltage_map VNB
-    roleak::deck::supplies $header [roleak::deck::view $corner $ebufn]
+    roleak::deck::supplies $header [roleak::view $corner $ebufn]
 } -returnCodes error -result {sky130_fd_sc_hd__ebufn_8: pg_pin VNB (voltage_name VNB) has no voltage_map in the header of sky130_fd_sc_hd__tt_025C_1v80}
 
 test supplies-voltage-name {a supply is mapped by its pg_pin's voltage_name} -body {
-    set header [roleak::deck::header $corner]
+    set header [roleak::header $corner]
     dict set header voltage_map KAPWR 1.8
-    set view [roleak::deck::view $corner $ebufn]
+    set view [roleak::view $corner $ebufn]
     dict lappend view ports KAPWR
     dict set view pg_pins KAPWR {voltage_name KAPWR pg_type backup_power}
     roleak::deck::supplies $header $view
 } -result {VPWR 1.8 VPB 1.8 VGND 0.0 VNB 0.0 KAPWR 1.8}
 
 test supplies-third-level {a supply at neither 0 V nor VPWR's voltage fails} -body {
-    set header [roleak::deck::header $corner]
+    set header [roleak::header $corner]
     dict set header voltage_map LOWLVPWR 1.2
-    set view [roleak::deck::view $corner $ebufn]
+    set view [roleak::view $corner $ebufn]
     dict lappend view ports LOWLVPWR
     dict set view pg_pins LOWLVPWR {voltage_name LOWLVPWR pg_type primary_power}
     roleak::deck::supplies $header $view
 } -returnCodes error -result {sky130_fd_sc_hd__ebufn_8: pg_pin LOWLVPWR is at 1.2 V, neither 0 V nor VPWR's 1.8 V}
 
 test supplies-no-vnb {a cell whose pg_pins hold no VNB binds the others} -body {
-    set view [roleak::deck::view $corner $ebufn]
+    set view [roleak::view $corner $ebufn]
     dict set view ports [lsearch -all -inline -not -exact [dict get $view ports] VNB]
     dict unset view pg_pins VNB
-    roleak::deck::supplies [roleak::deck::header $corner] $view
+    roleak::deck::supplies [roleak::header $corner] $view
 } -result {VPWR 1.8 VPB 1.8 VGND 0.0}
 
 test ports-unknown {a port that is neither supply nor pin fails} -body {
-    set view [roleak::deck::view $corner $ebufn]
-    set bound [roleak::deck::supplies [roleak::deck::header $corner] $view]
+    set view [roleak::view $corner $ebufn]
+    set bound [roleak::deck::supplies [roleak::header $corner] $view]
     dict lappend view ports EXTRA
     roleak::deck::ports $view $bound
 } -returnCodes error -result {sky130_fd_sc_hd__ebufn_8: port EXTRA is neither a supply nor a pin of the view}
 
 # Capacitance samples and decks
 test samples-three-state {inputs against every side state, Z only where its driver is off} -body {
-    lmap sample [roleak::deck::samples [roleak::deck::view $corner $ebufn]] {
+    lmap sample [roleak::deck::samples [roleak::view $corner $ebufn]] {
         list [dict get $sample pin] [dict get $sample side]
     }
 } -result {{A {TE_B 0}} {A {TE_B 1}} {TE_B {A 0}} {TE_B {A 1}} {Z {A 0 TE_B 1}} {Z {A 1 TE_B 1}}}
@@ -246,21 +246,21 @@ test capacitance-part-empty {a part of size zero fails} -body {
 } -returnCodes error -result {sky130_fd_sc_hd__ebufn_8 pin Z has no part "0 0" of its 2 side states}
 
 test capacitance-sessions-split {a pin with more side states than copies is split into parts, others are not} -setup {
-    set kept $roleak::measure::copies
-    set roleak::measure::copies 1
+    set kept $roleak::capacitance::copies
+    set roleak::capacitance::copies 1
 } -body {
-    lmap session [roleak::measure::sessions capacitance $corner $ebufn {}] {file tail [dict get $session deck]}
+    lmap session [roleak::capacitance::sessions $corner $ebufn {}] {file tail [dict get $session deck]}
 } -cleanup {
-    set roleak::measure::copies $kept
+    set roleak::capacitance::copies $kept
 } -result {capacitance_A_part0.sp capacitance_A_part1.sp capacitance_TE_B_part0.sp capacitance_TE_B_part1.sp capacitance_Z_part0.sp capacitance_Z_part1.sp}
 
 test capacitance-sessions-whole {a pin with as many side states as copies keeps one session} -setup {
-    set kept $roleak::measure::copies
-    set roleak::measure::copies 2
+    set kept $roleak::capacitance::copies
+    set roleak::capacitance::copies 2
 } -body {
-    lmap session [roleak::measure::sessions capacitance $corner $ebufn {}] {file tail [dict get $session deck]}
+    lmap session [roleak::capacitance::sessions $corner $ebufn {}] {file tail [dict get $session deck]}
 } -cleanup {
-    set roleak::measure::copies $kept
+    set roleak::capacitance::copies $kept
 } -result {capacitance_A.sp capacitance_TE_B.sp capacitance_Z.sp}
 
 test capacitance-no-pin {a capacitance deck for a pin that is not measured fails} -body {
@@ -268,7 +268,7 @@ test capacitance-no-pin {a capacitance deck for a pin that is not measured fails
 } -returnCodes error -result {sky130_fd_sc_hd__ebufn_8 has no pin VPWR to measure}
 
 test pins-order {the pins are measured in sample order} -body {
-    roleak::deck::pins [roleak::deck::view $corner $ebufn]
+    roleak::deck::pins [roleak::view $corner $ebufn]
 } -result {A TE_B Z}
 
 test ac-biases {the AC deck steps 19 biases from rail to rail} -body {

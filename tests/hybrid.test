@@ -189,7 +189,7 @@ test judge-empty {a state without points fails} -body {
 } -returnCodes error -result {judge: no points}
 
 test largest-order {the largest relative error keeps its sign in either order} -body {
-    list [roleak::hybrid::largest {{1.0 1.02} {1.0 0.9}}] [roleak::hybrid::largest {{1.0 0.9} {1.0 1.02}}]
+    list [roleak::largest [roleak::hybrid::errors {{1.0 1.02} {1.0 0.9}}]] [roleak::largest [roleak::hybrid::errors {{1.0 0.9} {1.0 1.02}}]]
 } -result {-0.09999999999999998 -0.09999999999999998}
 
 # The gate against the pending list

@@ -14,8 +14,8 @@ set ::roleak::report::reports [file join $folder reports]
 proc stage {kind cells} {
     set code [catch {quietly {roleak::cmd::$kind $::corner $cells}} message]
     set written [lmap cell $cells {
-        set both [expr {[file exists [roleak::measure::record_path $kind $::corner $cell]]
-                        && [file exists [roleak::measure::record_path $kind $::corner $cell kit]]}]
+        set both [expr {[file exists [roleak::record_path $kind $::corner $cell]]
+                        && [file exists [roleak::record_path $kind $::corner $cell kit]]}]
         if {!$both} { continue }
         set cell
     }]
@@ -31,14 +31,14 @@ proc refusal {cell} {
 
 # Refusals
 test middle-fails {of three cells the middle one fails, is not solved again, the other two are written and the stage fails} -setup {
-    set path [roleak::netlist::path sky130_fd_sc_hd__nand2_1]
+    set path [roleak::netlists::path sky130_fd_sc_hd__nand2_1]
     set saved [roleak::read_file $path]
     roleak::write_file $path [string map {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_nothing} $saved]
 } -body {
     lassign [stage leakage $pair] code message written
     list $code $message $written [refusal sky130_fd_sc_hd__nand2_1] \
-        [file exists [roleak::measure::record_path leakage $corner sky130_fd_sc_hd__nand2_1]] \
-        [file exists [roleak::measure::record_path leakage $corner sky130_fd_sc_hd__nand2_1 kit]] \
+        [file exists [roleak::record_path leakage $corner sky130_fd_sc_hd__nand2_1]] \
+        [file exists [roleak::record_path leakage $corner sky130_fd_sc_hd__nand2_1 kit]] \
         [file exists [roleak::build decks $corner sky130_fd_sc_hd__nand2_1 leakage_abstol_1e-18.sp]]
 } -cleanup {
     roleak::write_file $path $saved
@@ -59,7 +59,7 @@ test unmapped-supply {a cell whose supply the header does not map is refused and
 
 test kapwr-bound {a cell with KAPWR is bound like the others and its power counts KAPWR} -body {
     lassign [stage leakage [list $kapwr]] code message written
-    set record [roleak::load_record [roleak::measure::record_path leakage $corner $kapwr]]
+    set record [roleak::load_record [roleak::record_path leakage $corner $kapwr]]
     set state [lindex [dict get $record states] 0]
     set parts [dict get $state parts]
     list $code $written [lsort [dict keys [dict get $record supplies]]] \
@@ -77,8 +77,8 @@ test first-solve-wide {nand4_2 and a211oi_4, which once needed a tighter abstol 
     }
     lassign [stage leakage $cells] code message written
     list $code $written [lmap cell $cells {
-        list [dict get [roleak::load_record [roleak::measure::record_path leakage $corner $cell]] solve] \
-            [dict get [roleak::load_record [roleak::measure::record_path leakage $corner $cell kit]] solve]
+        list [dict get [roleak::load_record [roleak::record_path leakage $corner $cell]] solve] \
+            [dict get [roleak::load_record [roleak::record_path leakage $corner $cell kit]] solve]
     }]
 } -result {0 {sky130_fd_sc_hd__nand4_2 sky130_fd_sc_hd__a211oi_4} {{{} {}} {{} {}}}}
 
@@ -91,7 +91,7 @@ test second-solve {nand3_4 fails the first two settings on the layout netlist, a
     roleak::cost::begin leakage $corner
     lassign [stage leakage $cells] code message written
     set rows $roleak::cost::rows
-    list $code $written [dict get [roleak::load_record [roleak::measure::record_path leakage $corner sky130_fd_sc_hd__nand3_4]] solve] \
+    list $code $written [dict get [roleak::load_record [roleak::record_path leakage $corner sky130_fd_sc_hd__nand3_4]] solve] \
         [dict get $rows default failed] [dict get $rows reltol_1e-5 failed] [dict get $rows abstol_1e-18 answered] \
         [regexp {sky130_fd_sc_hd__nand3_4 on the layout netlist with gmin 1e-18, abstol 1e-18, reltol 1e-6, vntol 1e-5} $::quiet_output]
 } -result {0 sky130_fd_sc_hd__nand3_4 {abstol 1e-18} 1 1 1 1}
@@ -106,7 +106,7 @@ test tie-one-state {conb_1 has one state, its outputs are held to their function
 
 test tie-no-pin {a cell with no pin to measure gets a capacitance record without pins} -body {
     lassign [stage capacitance [list $tie]] code message written
-    list $code $written [dict get [roleak::load_record [roleak::measure::record_path capacitance $corner $tie]] pins]
+    list $code $written [dict get [roleak::load_record [roleak::record_path capacitance $corner $tie]] pins]
 } -result {0 sky130_fd_sc_hd__conb_1 {}}
 
 test tie-wrong-function {a tie output whose function says otherwise is refused} -setup {
@@ -126,7 +126,7 @@ test tie-wrong-function {a tie output whose function says otherwise is refused} 
 set twin sky130_fd_sc_hd__roleak_buf2
 apply {{twin corner} {
     set path [roleak::kit::path spice]
-    set netlists [roleak::kit::Netlists]
+    set netlists [roleak::kit::netlists]
     set text [list ".subckt $twin A VGND VNB VPB VPWR X" \
                   "X1 A VGND VNB VPB VPWR mid sky130_fd_sc_hd__inv_1" \
                   "X2 mid VGND VNB VPB VPWR X sky130_fd_sc_hd__inv_1" ".ends"]
@@ -140,16 +140,16 @@ apply {{twin corner} {
 }} $twin $corner
 
 test hierarchy-netlist {the made-up cell's netlist holds its own block and its child with geometry} -body {
-    set written [quietly {roleak::netlist::write $twin}]
-    set path [roleak::netlist::path $twin]
+    set written [quietly {roleak::netlists::write $twin}]
+    set path [roleak::netlists::path $twin]
     list [roleak::models::defined $path] [dict get $written devices] \
         [regexp -all {ad=} [roleak::models::block [roleak::read_file $path] sky130_fd_sc_hd__inv_1]]
 } -result {{sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__roleak_buf2} 4 2}
 
 test hierarchy-simulated {the made-up cell is simulated with its child and draws both inverters' leakage} -body {
     lassign [stage leakage [list $twin $inverter]] code message written
-    set parent [roleak::load_record [roleak::measure::record_path leakage $corner $twin]]
-    set child [roleak::load_record [roleak::measure::record_path leakage $corner $inverter]]
+    set parent [roleak::load_record [roleak::record_path leakage $corner $twin]]
+    set child [roleak::load_record [roleak::record_path leakage $corner $inverter]]
     set both [tcl::mathop::+ {*}[lmap state [dict get $child states] {dict get $state power}]]
     set worst 0.0
     foreach state [dict get $parent states] {
@@ -162,11 +162,11 @@ test hierarchy-simulated {the made-up cell is simulated with its child and draws
 
 # QA summary parts
 test bands-edges {kit medians on and just past each band edge} -body {
-    roleak::qa::banded {0.10 0.1000001 0.25 0.2500001 0.5 1.0 1.0000001}
+    roleak::library_qa::banded {0.10 0.1000001 0.25 0.2500001 0.5 1.0 1.0000001}
 } -result {1 2 2 1 1}
 
 test bands-garbled {a median that is no number fails} -body {
-    roleak::qa::banded {0.1 x}
+    roleak::library_qa::banded {0.1 x}
 } -returnCodes error -result {kit median x is not a number}
 
 proc result_of {cell errors} {
@@ -176,12 +176,12 @@ proc result_of {cell errors} {
 test worst-order {the largest absolute error comes first whichever cell holds it} -body {
     set a [result_of cell_a {0.5 -2.0}]
     set b [result_of cell_b {1.5 -0.1}]
-    list [lmap row [roleak::qa::worst [list $a $b] 3] {list [dict get $row cell] [dict get $row error]}] \
-         [lmap row [roleak::qa::worst [list $b $a] 3] {list [dict get $row cell] [dict get $row error]}]
+    list [lmap row [roleak::library_qa::worst [list $a $b] 3] {list [dict get $row cell] [dict get $row error]}] \
+         [lmap row [roleak::library_qa::worst [list $b $a] 3] {list [dict get $row cell] [dict get $row error]}]
 } -result {{{cell_a -2.0} {cell_b 1.5} {cell_a 0.5}} {{cell_a -2.0} {cell_b 1.5} {cell_a 0.5}}}
 
 test qa-cells {the corner's cells with a function, no state and shipped leakage} -body {
-    set cells [roleak::qa::cells $corner]
+    set cells [roleak::library_qa::cells $corner]
     list [llength $cells] [expr {$tie in $cells}] [expr {"sky130_fd_sc_hd__dfxtp_1" in $cells}] \
         [expr {"sky130_fd_sc_hd__diode_2" in $cells}]
 } -result {347 1 0 0}

@@ -31,55 +31,55 @@ proc currents {largest excess} {
 # Current sum, with the largest current in each supply in turn
 foreach supply {VPWR VPB VGND VNB} {
     test sum-over-$supply "a sum just past 1e-3 of the largest ($supply) fails" -body {
-        roleak::measure::state [inverter_state 0] [printed [currents $supply 1.001e-3] 1.8] $supplies
+        roleak::leakage::state [inverter_state 0] [printed [currents $supply 1.001e-3] 1.8] $supplies
     } -returnCodes error -match glob -result {supply currents sum to 1.001e-14 A, more than 0.001 of the largest (1e-11 A)}
 
     test sum-under-$supply "a sum just inside 1e-3 of the largest ($supply) passes" -body {
-        dict get [roleak::measure::state [inverter_state 0] [printed [currents $supply 0.999e-3] 1.8] $supplies] index
+        dict get [roleak::leakage::state [inverter_state 0] [printed [currents $supply 0.999e-3] 1.8] $supplies] index
     } -result 0
 }
 
 test sum-no-current {a state in which no supply draws current fails} -body {
-    roleak::measure::state [inverter_state 0] [printed {VPWR 0.0 VPB 0.0 VGND 0.0 VNB 0.0} 1.8] $supplies
+    roleak::leakage::state [inverter_state 0] [printed {VPWR 0.0 VPB 0.0 VGND 0.0 VNB 0.0} 1.8] $supplies
 } -returnCodes error -result {no supply draws any current, so the netlist gives this state no leakage path}
 
 test sum-negative {a sum just past the limit on the negative side fails} -body {
-    roleak::measure::state [inverter_state 0] [printed [currents VPWR -1.001e-3] 1.8] $supplies
+    roleak::leakage::state [inverter_state 0] [printed [currents VPWR -1.001e-3] 1.8] $supplies
 } -returnCodes error -match glob -result {supply currents sum to -1.001e-14 A*}
 
 # Rail check at 10% of the swing
 test rail-high-over {an output just over 10% below VPWR fails} -body {
-    roleak::measure::state [inverter_state 0] [printed [currents VPWR 0] [expr {1.8 - 0.18 * 1.001}]] $supplies
+    roleak::leakage::state [inverter_state 0] [printed [currents VPWR 0] [expr {1.8 - 0.18 * 1.001}]] $supplies
 } -returnCodes error -match glob -result {output Y is at 1.61982 V, more than 10% of the swing from 1.8 V}
 
 test rail-high-under {an output just inside 10% below VPWR passes} -body {
-    set record [roleak::measure::state [inverter_state 0] \
+    set record [roleak::leakage::state [inverter_state 0] \
                     [printed [currents VPWR 0] [expr {1.8 - 0.18 * 0.999}]] $supplies]
     dict get $record outputs Y floating
 } -result 0
 
 test rail-low-over {an output just over 10% above VGND fails} -body {
-    roleak::measure::state [inverter_state 1] [printed [currents VGND 0] [expr {0.18 * 1.001}] 1.8] $supplies
+    roleak::leakage::state [inverter_state 1] [printed [currents VGND 0] [expr {0.18 * 1.001}] 1.8] $supplies
 } -returnCodes error -match glob -result {output Y is at 0.18018 V, more than 10% of the swing from 0.0 V}
 
 test rail-low-under {an output just inside 10% above VGND passes} -body {
-    set record [roleak::measure::state [inverter_state 1] [printed [currents VGND 0] [expr {0.18 * 0.999}] 1.8] \
+    set record [roleak::leakage::state [inverter_state 1] [printed [currents VGND 0] [expr {0.18 * 0.999}] 1.8] \
                     $supplies]
     format %.6g [dict get $record outputs Y voltage]
 } -result 0.17982
 
 test rail-floating {a three-state output that is off is recorded as floating} -body {
     set state [dict replace [inverter_state 0] expect {Y off} class Y=off]
-    dict get [roleak::measure::state $state [printed [currents VPB 0] 0.93] $supplies] outputs Y
+    dict get [roleak::leakage::state $state [printed [currents VPB 0] 0.93] $supplies] outputs Y
 } -result {expect off voltage 0.93 floating 1}
 
 test rail-ground {a VGND away from 0 V is refused} -body {
-    roleak::measure::state [inverter_state 0] [printed [currents VPWR 0] 1.8] {VPWR 1.8 VPB 1.8 VGND 0.1 VNB 0.0}
+    roleak::leakage::state [inverter_state 0] [printed [currents VPWR 0] 1.8] {VPWR 1.8 VPB 1.8 VGND 0.1 VNB 0.0}
 } -returnCodes error -result {VGND must be at 0 V for the leakage power sum}
 
 test power-sum {power is VPWR times its current plus VPB times its current} -body {
     set delivered {VPWR 2e-12 VPB 3e-12 VGND -4.5e-12 VNB -0.5e-12}
-    set record [roleak::measure::state [inverter_state 0] [printed $delivered 1.8] $supplies]
+    set record [roleak::leakage::state [inverter_state 0] [printed $delivered 1.8] $supplies]
     lmap key {power power_vpwr power_vpb} {format %.6g [dict get $record $key]}
 } -result {9e-12 3.6e-12 5.4e-12}
 
@@ -121,7 +121,7 @@ proc inverter_output {args} {
 
 proc parse_through_runner {output} {
     set session [inverter_session]
-    dict set session check [list roleak::measure::parse_leakage $session]
+    dict set session check [list roleak::leakage::parse $session]
     roleak::runner::check $session $output
 }
 
@@ -214,7 +214,7 @@ proc inverter_split {printed {currents ""} {levels {A 1.8}} {devices ""}} {
     if {$devices eq ""} {
         set devices $::fets
     }
-    roleak::measure::mechanism $devices $printed $currents $::supplies $::no_gate $levels
+    roleak::mechanism::split_state $devices $printed $currents $::supplies $::no_gate $levels
 }
 
 test split-parts {the off pfet's channel, GISL and junction make the parts, and the on nfet adds nothing} -body {
@@ -259,7 +259,7 @@ test split-gate-printed {a printed gate current where no card models it gives a 
 } -result {device X1 prints 1e-18 A of gate current although no model card sets igcmod or igbmod}
 
 test split-gate-modelled {models that give gate current make the split void and are named} -body {
-    dict get [roleak::measure::mechanism $fets [inverter_printed] [inverter_currents] $supplies \
+    dict get [roleak::mechanism::split_state $fets [inverter_printed] [inverter_currents] $supplies \
                   {cards 2 modelled {nshort_model.0}} {A 1.8}] reason
 } -result {the model cards nshort_model.0 give gate current, which the split does not attribute}
 
@@ -334,7 +334,7 @@ foreach order {forward reverse} {
     test split-stack-gate-$order "a stacked device whose gate is high joins its nets, so the off one below is named ($order)" -body {
         set devices [expr {$order eq "forward" ? $nand : [lreverse $nand]}]
         set printed [nand_printed 1.8 0.0 1.5 XB {id 3e-14}]
-        set split [roleak::measure::mechanism $devices $printed [dict create VPWR 3e-14 VPB 0.0 VGND -3e-14 VNB 0.0] \
+        set split [roleak::mechanism::split_state $devices $printed [dict create VPWR 3e-14 VPB 0.0 VGND -3e-14 VNB 0.0] \
                        $supplies $no_gate {A 1.8 B 0.0}]
         list [dict get $split status] [lsort [dict get $split off]] [dict get $split top VPWR device]
     } -result {ok {XB XC} XB}
@@ -342,7 +342,7 @@ foreach order {forward reverse} {
 
 test split-stack {a stack of off devices counts its current once, where it leaves the high side} -body {
     set printed [nand_printed 0.0 0.0 0.1 XA {id 3e-14 igidl 2e-13 ibd -5e-15} XB {id 3e-14}]
-    set split [roleak::measure::mechanism $nand $printed \
+    set split [roleak::mechanism::split_state $nand $printed \
                    [dict create VPWR 2.35e-13 VPB 0.0 VGND -3e-14 VNB -2.05e-13] $supplies $no_gate {A 0.0 B 0.0}]
     list [dict get $split status] [format %.4g [dict get $split parts channel]] \
         [format %.4g [dict get $split attributed]] [dict get $split top VPWR device] [dict get $split dominant mechanism]
@@ -363,7 +363,7 @@ foreach order {{X0 X1 X2} {X2 X1 X0}} {
             set current [expr {[dict get $device name] eq "X2" ? 3e-13 : 2e-13}]
             set printed [dict merge $printed [fet $device $volts igisl $current]]
         }
-        set split [roleak::measure::mechanism $pfets $printed [dict create VPWR 0.0 VPB 7e-13 VGND -7e-13 VNB 0.0] \
+        set split [roleak::mechanism::split_state $pfets $printed [dict create VPWR 0.0 VPB 7e-13 VGND -7e-13 VNB 0.0] \
                        $supplies $no_gate {A 1.8}]
         set top [dict get $split top VPB]
         list [dict get $top device] [dict get $top fingers] [dict get $top w] [format %.4g [dict get $top share]]
@@ -372,12 +372,12 @@ foreach order {{X0 X1 X2} {X2 X1 X0}} {
 
 foreach values {{channel 1.0 gidl 2.0} {gidl 2.0 channel 1.0}} {
     test greatest-[lindex $values 0] "the greatest of two unequal values is picked, given as $values" -body {
-        roleak::measure::Greatest $values
+        roleak::mechanism::Greatest $values
     } -result gidl
 }
 
 test greatest-tie {of two equal values the first is picked} -body {
-    roleak::measure::Greatest {junction 1.0 channel 1.0}
+    roleak::mechanism::Greatest {junction 1.0 channel 1.0}
 } -result junction
 
 # Printed device lines in a session's output
@@ -417,14 +417,14 @@ proc mechanism_output {{drop ""}} {
 
 test parse-devices {each frame's device lines are read into the state's values} -body {
     set session [mechanism_session]
-    set parsed [roleak::measure::parse_leakage $session [mechanism_output]]
+    set parsed [roleak::leakage::parse $session [mechanism_output]]
     list [dict exists $parsed 1 {@m.xcell.x0.msky130_fd_pr__nfet_01v8[igidl]}] \
         [dict exists $parsed 1 {@m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt[igisl]}]
 } -result {1 1}
 
 test parse-device-missing {a device line missing from the output fails and names the line it wanted} -body {
     set session [mechanism_session]
-    dict set session check [list roleak::measure::parse_leakage $session]
+    dict set session check [list roleak::leakage::parse $session]
     roleak::runner::check $session [mechanism_output "roleak-power 1 igisl"]
 } -returnCodes error -match glob -result {/build/decks/tt_025C_1v80/inv/leakage.sp: output line *: roleak-power 1 wants @m.xcell.x1.msky130_fd_pr__pfet_01v8_hvt\[igisl\], got *}
 
@@ -458,7 +458,7 @@ test hand-inv-1 {inv_1 at A: the split of the report's session against the parts
                      [roleak::read_file [file join $folder cell.spice]] $models]
     dict set session devices $devices
     dict set session device_names [roleak::deck::device_names $devices]
-    set record [roleak::measure::leakage_record $session \
+    set record [roleak::leakage::record $session \
         [dict create key k folder $folder seconds 0 output [roleak::read_file [file join $folder output.txt]]]]
     set state [lindex [dict get $record states] 1]
     set split [dict get $state mechanism]
@@ -494,21 +494,21 @@ proc charges {rise fall {tail 0.0}} {
 
 test cap-cut {a capacitance session whose output was cut fails and names its deck} -body {
     set session [capacitance_session]
-    dict set session check [list roleak::measure::parse_capacitance $session]
+    dict set session check [list roleak::capacitance::parse $session]
     set output [charges 2e-15 3e-15]
     roleak::runner::check $session [string range $output 0 [string first "roleak-sample 1" $output]+20]
 } -returnCodes error -result {/build/decks/cap.sp: end marker roleak-end missing, the session is incomplete}
 
 test cap-cut-record {a capacitance session that lost a sample's record fails} -body {
     set session [capacitance_session]
-    dict set session check [list roleak::measure::parse_capacitance $session]
+    dict set session check [list roleak::capacitance::parse $session]
     set output [charges 2e-15 3e-15]
     set start [string first "roleak-sample 1" $output]
     roleak::runner::check $session [string replace $output $start [expr {[string first roleak-end $output] - 1}]]
 } -returnCodes error -result {/build/decks/cap.sp: sample 1 (pin A, side B 1) has no record}
 
 test cap-mean {rise and fall capacitance are the charge over the swing} -body {
-    set record [roleak::measure::capacitance_record [list [capacitance_session]] \
+    set record [roleak::capacitance::record [list [capacitance_session]] \
                     [list [dict create key k folder f seconds 1 output [charges 2e-15 3e-15]]]]
     set pin [dict get $record pins A]
     list [dict get $pin rise] [dict get $pin fall] [dict get $pin capacitance] [dict get $pin sides]
@@ -516,11 +516,11 @@ test cap-mean {rise and fall capacitance are the charge over the swing} -body {
 
 test cap-spread {the least and greatest side state are kept, in both orders} -body {
     set output [string map {"q_rise_1 = -3.6e-15" "q_rise_1 = -7.2e-15"} [charges 2e-15 3e-15]]
-    set first [roleak::measure::capacitance_record [list [capacitance_session]] \
+    set first [roleak::capacitance::record [list [capacitance_session]] \
                    [list [dict create key k folder f seconds 1 output $output]]]
     set session [capacitance_session]
     dict set session samples [lreverse [dict get $session samples]]
-    set second [roleak::measure::capacitance_record [list $session] \
+    set second [roleak::capacitance::record [list $session] \
                     [list [dict create key k folder f seconds 1 output $output]]]
     lmap record [list $first $second] {
         list [format %.3g [dict get $record pins A least]] [format %.3g [dict get $record pins A greatest]]
@@ -530,7 +530,7 @@ test cap-spread {the least and greatest side state are kept, in both orders} -bo
 test cap-sessions {the sessions of one cell's pins join in one record} -body {
     set other [dict create deck /build/decks/cap_B.sp cell buf corner tt_025C_1v80 swing 1.8 \
                    samples {{pin B side {A 0}} {pin B side {A 1}}}]
-    set record [roleak::measure::capacitance_record [list [capacitance_session] $other] \
+    set record [roleak::capacitance::record [list [capacitance_session] $other] \
                     [list [dict create key k1 folder f1 seconds 1 output [charges 2e-15 3e-15]] \
                          [dict create key k2 folder f2 seconds 2 output [charges 4e-15 4e-15]]]]
     list [dict keys [dict get $record pins]] [dict get $record pins B capacitance] [dict get $record keys] \
@@ -538,17 +538,17 @@ test cap-sessions {the sessions of one cell's pins join in one record} -body {
 } -result {{A B} 4e-15 {k1 k2} 3.0}
 
 test cap-sign {a charge of the wrong sign fails} -body {
-    roleak::measure::capacitance_record [list [capacitance_session]] \
+    roleak::capacitance::record [list [capacitance_session]] \
         [list [dict create key k folder f seconds 1 output [charges -2e-15 3e-15]]]
 } -returnCodes error -match glob -result {buf pin A side B 0 in /build/decks/cap.sp: rise charge * has the wrong sign}
 
 test cap-settle {a pin that has not settled fails} -body {
-    roleak::measure::capacitance_record [list [capacitance_session]] \
+    roleak::capacitance::record [list [capacitance_session]] \
         [list [dict create key k folder f seconds 1 output [charges 2e-15 3e-15 0.0101]]]
 } -returnCodes error -match glob -result {*has not settled on the rise ramp*}
 
 test cap-settle-inside {a tail just inside 1% of the charge passes} -body {
-    set record [roleak::measure::capacitance_record [list [capacitance_session]] \
+    set record [roleak::capacitance::record [list [capacitance_session]] \
                     [list [dict create key k folder f seconds 1 output [charges 2e-15 3e-15 0.0099]]]]
     dict get $record pins A sides
 } -result 2
@@ -558,13 +558,13 @@ test ac-mean {the AC capacitance is the trapezoid mean over the swing} -body {
     set session [dict create deck ac.sp cell buf corner tt_025C_1v80 pin A side {} swing 1.8 \
                      biases {0.0 0.9 1.8}]
     set output "roleak-bias 0\ncpin = 1e-15\nroleak-bias 1\ncpin = 3e-15\nroleak-bias 2\ncpin = 1e-15\nroleak-end\n"
-    dict get [roleak::measure::ac_capacitance_record $session [dict create key k output $output]] capacitance
+    dict get [roleak::capacitance::ac_record $session [dict create key k output $output]] capacitance
 } -result 2e-15
 
 test ac-missing {an AC session with a bias missing fails} -body {
     set session [dict create deck ac.sp cell buf corner tt_025C_1v80 pin A side {} swing 1.8 \
                      biases {0.0 0.9 1.8}]
-    roleak::measure::parse_ac_capacitance $session "roleak-bias 0\ncpin = 1e-15\nroleak-bias 2\ncpin = 1e-15\nroleak-end\n"
+    roleak::capacitance::parse_ac $session "roleak-bias 0\ncpin = 1e-15\nroleak-bias 2\ncpin = 1e-15\nroleak-end\n"
 } -returnCodes error -result {bias 1 (0.9 V) has no record}
 
 cleanupTests

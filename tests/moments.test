@@ -244,7 +244,7 @@ test stage-missing {the stage fails without the hybrid record} -body {
 
 test stage-carlo-missing {the stage fails without the Monte Carlo record} -setup {
     set ::env(ROLEAK_BUILD) $folder
-    roleak::save_record [roleak::hybrid::record_path tt_025C_1v80] {corner tt_025C_1v80 cells cell_a models {} left_out {}}
+    roleak::save_record [roleak::hybrid_record_path tt_025C_1v80] {corner tt_025C_1v80 cells cell_a models {} left_out {}}
 } -body {
     roleak::cmd::moments tt_025C_1v80 {cell_a}
 } -cleanup {
@@ -253,8 +253,8 @@ test stage-carlo-missing {the stage fails without the Monte Carlo record} -setup
 
 test stage-carlo-stale {the stage fails on a Monte Carlo record that judged another hybrid record} -setup {
     set ::env(ROLEAK_BUILD) $folder
-    roleak::save_record [roleak::hybrid::record_path tt_025C_1v80] {corner tt_025C_1v80 cells cell_a models {} left_out {}}
-    roleak::save_record [roleak::montecarlo::record_path tt_025C_1v80] {corner tt_025C_1v80 cells cell_a missed {} hybrid 12345}
+    roleak::save_record [roleak::hybrid_record_path tt_025C_1v80] {corner tt_025C_1v80 cells cell_a models {} left_out {}}
+    roleak::save_record [roleak::montecarlo_record_path tt_025C_1v80] {corner tt_025C_1v80 cells cell_a missed {} hybrid 12345}
 } -body {
     roleak::cmd::moments tt_025C_1v80 {cell_a}
 } -cleanup {

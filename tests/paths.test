@@ -136,7 +136,7 @@ test simulate-temperature {a written path solved at another temperature than the
 
 test stage-kit-swapped {the written kit path against a binding with A and TE_B exchanged fails} -body {
     set folder [roleak::paths::folder tt_025C_1v80]
-    set views [lmap cell $realCells {roleak::deck::view tt_025C_1v80 $cell}]
+    set views [lmap cell $realCells {roleak::view tt_025C_1v80 $cell}]
     set copy {}
     foreach cell $realCells {
         lassign [roleak::deck::bind tt_025C_1v80 $cell] view bound ports

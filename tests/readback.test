@@ -34,7 +34,7 @@ proc scale_values {path factor} {
     set lines {}
     foreach line [split [roleak::read_file $path] \n] {
         if {[regexp {^(\s*(?:value|cell_leakage_power) : )([0-9.eE+-]+);$} $line -> head value]} {
-            set line "$head[roleak::writer::number [expr {$value * $factor}]];"
+            set line "$head[roleak::liberty::number [expr {$value * $factor}]];"
         }
         lappend lines $line
     }
@@ -46,9 +46,9 @@ proc edit_text {path from to} {
 }
 
 proc units_problems {folder path} {
-    set shipped [roleak::liberty::parse [roleak::writer::header_of [roleak::writer::shipped_path $::lib_corner]] \
+    set shipped [roleak::lib::parse [roleak::liberty::header_of [roleak::liberty::shipped_path $::lib_corner]] \
         shipped -open 1]
-    roleak::readback::units_file $path $::lib_corner [roleak::readback::units_of [lindex $shipped 0]]
+    roleak::units::units_file $path $::lib_corner [roleak::units::units_of [lindex $shipped 0]]
 }
 
 # Read-back in sta
@@ -202,12 +202,12 @@ test units-9 {a state without its leakage_power fails} -setup {
 } -match glob -result {{*: sky130_fd_sc_hd__nand2_1 state A&!B has a second leakage_power} {*: sky130_fd_sc_hd__nand2_1 has no leakage_power for state A&B}}
 
 test units-10 {power units are read with their multiplier} {
-    list [format %g [roleak::readback::power_scale 1nW]] [format %g [roleak::readback::power_scale 10pW]] \
-        [roleak::readback::shifted_unit 1nW 1] [roleak::readback::shifted_unit 1nW -1]
+    list [format %g [roleak::units::power_scale 1nW]] [format %g [roleak::units::power_scale 10pW]] \
+        [roleak::units::shifted_unit 1nW 1] [roleak::units::shifted_unit 1nW -1]
 } {1e-09 1e-11 1pW 1uW}
 
 test units-11 {a power unit that is not one fails} -body {
-    roleak::readback::power_scale 1nV
+    roleak::units::power_scale 1nV
 } -returnCodes error -result {leakage_power_unit "1nV" is not a power unit}
 
 # Planted faults, applied to a scratch copy of the package

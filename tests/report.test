@@ -75,7 +75,7 @@ test load-garbled {a line with an open brace or a key without its value fails} -
 test records {the view and both leakage records of a cell load together} -setup {
     lib_small_build report_records
 } -body {
-    set records [roleak::report::records $lib_corner sky130_fd_sc_hd__nand2_1 {leak kit_leak}]
+    set records [roleak::measure::cell_records $lib_corner sky130_fd_sc_hd__nand2_1 {leak kit_leak}]
     list [lsort [dict keys $records]] [dict get $records view name] \
         [dict get $records leak corner] [lsort [dict keys [dict get $records files]]]
 } -result {{files kit_leak leak view} sky130_fd_sc_hd__nand2_1 tt_025C_1v80 {kit_leak leak view}}
@@ -86,7 +86,7 @@ test records-corner {a record measured at another corner fails} -setup {
         dict set record corner tt_100C_1v80
     }
 } -body {
-    roleak::report::records $lib_corner sky130_fd_sc_hd__nand2_1 {leak kit_leak}
+    roleak::measure::cell_records $lib_corner sky130_fd_sc_hd__nand2_1 {leak kit_leak}
 } -returnCodes error -match glob -result {*/kit/sky130_fd_sc_hd__nand2_1.leak: measured at tt_100C_1v80, not tt_025C_1v80}
 
 # Commit named in the reports
@@ -121,11 +121,11 @@ test pending-rows {rows under the prefix give line, key and trimmed reason, othe
         "spec:part4:lookup-table  not built"
         "spec:solver:d/e/f"
     } \n]\n]
-    roleak::report::pending_rows $path spec:solver:
+    roleak::pending::rows $path spec:solver:
 } -result {{1 a/b/c {no setting converges}} {3 d/e/f {}}}
 
 test pending-rows-missing {a missing pending list fails} -body {
-    roleak::report::pending_rows [file join [scratch report_pending] none] spec:solver:
+    roleak::pending::rows [file join [scratch report_pending] none] spec:solver:
 } -returnCodes error -match glob -result {cannot read *none}
 
 cleanupTests

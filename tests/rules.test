@@ -6,7 +6,7 @@ set scales [dict create leakage 1e-9 leakage_unit 1nW capacitance 1e-12 capacita
 
 # Parse one cell group from Liberty text
 proc group {text} {
-    return [lindex [roleak::liberty::parse $text test] 0]
+    return [lindex [roleak::lib::parse $text test] 0]
 }
 
 # A cell of two inputs with the given leakage groups, total and output pin
@@ -113,6 +113,11 @@ test range-below {a total just below the least state fires, in either order of t
 test range-edges {a total equal to the least or the greatest state does not fire} -body {
     list [roleak::rules::cell [nand2 $full 1.0] $scales "" ""] [roleak::rules::cell [nand2 $full 3.0] $scales "" ""]
 } -result {{} {}}
+
+test range-rejected {the range leaves out the whens that contradict the function, and the reason says so} -body {
+    set found [roleak::rules::range_findings nand2 test:1 [nand2 $full 3.5] {{value 1.0} {value 3.0}} 1 $scales]
+    list [rules_of $found] [dict get [lindex $found 0] reason] [dict get [lindex $found 0] edit]
+} -result {{{leakage-range {}}} {cell_leakage_power lies outside its states, which range from 1 to 3 without the whens that contradict the function} {set cell_leakage_power : 2;}}
 
 test related-pg-pin {a leakage group without related_pg_pin fires with the cell's primary power pin} -body {
     set cell [group {cell ("inv") {
@@ -375,6 +380,12 @@ test two-supplies {with two primary supplies the edit names both} -body {
     }}]
     dict get [lindex [roleak::rules::cell $cell $scales "" ""] 0] edit
 } -result {give one leakage_power group for each of "LOWLVPWR", "VPWR", each with its related_pg_pin}
+
+test no-supply {without a primary power pin the edit adds one, and a group with its supply passes} -body {
+    set groups {{when A value 1.0 pg {}} {when !A value 2.0 pg VPWR}}
+    set found [roleak::rules::supply_findings inv $groups {} $scales]
+    list [rules_of $found] [dict get [lindex $found 0] shipped] [dict get [lindex $found 0] edit]
+} -result {{{related-pg-pin-missing A}} 1 {add a pg_pin of pg_type primary_power and set related_pg_pin to it}}
 
 test units-header-scale {units of the same scale in another spelling agree} -body {
     roleak::rules::header_findings {leakage_power_unit 1.0nW capacitive_load_unit 1,pF} {leakage_power_unit 1nW capacitive_load_unit 1.0000000000,pf}

@@ -6,10 +6,11 @@ set corner tt_025C_1v80
 set cells [roleak::setting cells]
 set folder [kit_build simulation $cells $corner]
 
-# Run a stage's sessions and require every cell to pass
-proc measured {kind cells {options {}}} {
+# Run a stage's sessions with one solve and require every cell to pass
+proc measured {kind cells {solve {}}} {
+    set kinds {leakage roleak::leakage::kind capacitance roleak::capacitance::kind ac_capacitance roleak::capacitance::ac_kind}
     set found {}
-    foreach entry [roleak::measure::run $kind $::corner $cells $options] {
+    foreach entry [roleak::measure::run [[dict get $kinds $kind]] $::corner [roleak::measure::items $cells {}] $solve] {
         if {[dict get $entry failed]} {
             return -code error [dict get $entry record]
         }
@@ -150,10 +151,10 @@ test fa1-converged {fa_1 state !A&!B&!CIN converges and its supply currents canc
 
 test fa1-fallback {the point from ngspice's transient fallback fails the current sum} -body {
     set cell sky130_fd_sc_hd__fa_1
-    set state [lindex [roleak::logic::states [roleak::deck::view $corner $cell]] 0]
+    set state [lindex [roleak::logic::states [roleak::view $corner $cell]] 0]
     set session [roleak::deck::leakage $corner $cell states [list $state] name leakage_fallback]
     set output [roleak::read_file [file join $cases fa_1_fallback output.txt]]
-    roleak::measure::leakage_record $session [dict create output $output key recorded folder recorded seconds 0]
+    roleak::leakage::record $session [dict create output $output key recorded folder recorded seconds 0]
 } -returnCodes error -match glob -result {sky130_fd_sc_hd__fa_1 state 0 (!A&!B&!CIN) in *: supply currents sum to 1.83*e-07 A, more than 0.001 of the largest (1.71*e-07 A)}
 
 # The same two at the second corner, in the same scratch build

@@ -52,13 +52,13 @@ set parameters [join {
 } \n]
 
 test referenced-through {a parameter reached through a definition is found, one never reached is not} -body {
-    set parts [roleak::params::split_models $parameters test]
+    set parts [roleak::models::split_models $parameters test]
     set varied [dict create sw_polycd {} sw_tox_lv_mc {} sw_activecd {}]
     roleak::params::referenced [dict get $parts devices] [roleak::params::definitions [dict get $parts params]] $varied
 } -result {sw_polycd sw_tox_lv_mc}
 
 test split-missing {a model file without devices is an error} -body {
-    roleak::params::split_models [join [lrange [split $parameters \n] 0 7] \n] test
+    roleak::models::split_models [join [lrange [split $parameters \n] 0 7] \n] test
 } -returnCodes error -result {test: cannot find both the parameter files and the devices}
 
 test nominal-forms {nominal values are read from both kinds of defining line} -body {
@@ -71,20 +71,20 @@ test nominal-garbled {a defining line of another form is an error} -body {
 } -returnCodes error -result {cannot read the nominal value of sw_tox_lv from "{sw_tox_lv_corner+sw_tox_lv_mc}"}
 
 test substitute-line {a point's value replaces the one defining line} -body {
-    set text [roleak::params::substitute $parameters {sw_polycd 6.3e-09 sw_tox_lv_mc -4.1e-10}]
+    set text [roleak::models::substitute $parameters {sw_polycd 6.3e-09 sw_tox_lv_mc -4.1e-10}]
     list [lsearch -all -inline [split $text \n] "*sw_polycd =*"] [lsearch -all -inline [split $text \n] "*sw_tox_lv_mc =*"]
 } -result {{{.param sw_polycd = 6.3e-09}} {{+ sw_tox_lv_mc = -4.1e-10}}}
 
 test substitute-two {a name with two defining lines is an error} -body {
-    roleak::params::substitute "$parameters\n.param sw_polycd = 1" {sw_polycd 0}
+    roleak::models::substitute "$parameters\n.param sw_polycd = 1" {sw_polycd 0}
 } -returnCodes error -result {sw_polycd has 2 defining lines in the run-time parameter files, not one}
 
 test substitute-none {a name without a defining line is an error} -body {
-    roleak::params::substitute $parameters {sw_activecd 0}
+    roleak::models::substitute $parameters {sw_activecd 0}
 } -returnCodes error -result {sw_activecd has 0 defining lines in the run-time parameter files, not one}
 
 test substitute-garbled {a value that is not a number is an error} -body {
-    roleak::params::substitute $parameters {sw_polycd 6nm}
+    roleak::models::substitute $parameters {sw_polycd 6nm}
 } -returnCodes error -result {sw_polycd: point value "6nm" is not a number}
 
 # Intended changes and coded points
@@ -158,7 +158,7 @@ test terms-order {the model has 28 terms in fitting order} -body {
 } -result {28 {1 x1 x2 x3 x4 x5 x6 x1^2} {x6^2 x1*x2 x1*x3} x5*x6}
 
 # A known surface whose coefficients all differ
-set known [lmap index [roleak::rsm::Indices 28] {expr {0.01 * $index * ($index % 2 ? 1 : -1)}}]
+set known [lmap index [roleak::rsm::indices 28] {expr {0.01 * $index * ($index % 2 ? 1 : -1)}}]
 set values [lmap run $runs {roleak::rsm::predict $known $run}]
 
 test fit-known {a surface that the model holds is recovered} -body {
@@ -238,7 +238,7 @@ test reader-seven {the reader keeps seven parameters for the default cells, and 
 test screening-active {the default cells have four active parameters of the six kept} -body {
     quietly {roleak::cmd::screening tt_025C_1v80 $defaults}
     puts $::quiet_output
-    set ranked [dict get [roleak::load_record [roleak::screening::record_path tt_025C_1v80]] ranked]
+    set ranked [dict get [roleak::load_record [roleak::screening_record_path tt_025C_1v80]] ranked]
     set active [lmap row $ranked {expr {[dict get $row kept] && ![dict get $row inert] ? [dict get $row name] : [continue]}}]
     list [llength $active] [llength [lsearch -all -index 1 [lmap row $ranked {list x [dict get $row kept]}] 1]]
 } -result {4 6}
@@ -247,7 +247,7 @@ test screening-active {the default cells have four active parameters of the six 
 proc hard_point {label} {
     set plan [roleak::params::plan tt_025C_1v80 $::defaults]
     lassign [roleak::rsm::factors tt_025C_1v80] record factors
-    set cases [roleak::hardpoints::read_cases $roleak::hardpoints::cases $factors]
+    set cases [roleak::hard_points::read_cases $roleak::hard_points::cases $factors]
     dict create $label [roleak::params::point $plan [dict get $cases $label]]
 }
 
@@ -268,7 +268,7 @@ test solver-gives-up {a ladder of direct Newton alone at 100 iterations gives up
     set code [catch {quietly {roleak::points::leakage tt_025C_1v80 {sky130_fd_sc_hd__nor4b_4} [hard_point corner_mmmm]}} message]
     set session [roleak::deck::leakage tt_025C_1v80 sky130_fd_sc_hd__nor4b_4 {*}$direct \
                      point [dict get [hard_point corner_mmmm] corner_mmmm] name leakage_corner_mmmm]
-    dict set session check [list roleak::measure::parse_leakage $session]
+    dict set session check [list roleak::leakage::parse $session]
     set result [lindex [roleak::runner::run_each [list $session]] 0]
     regexp -line {^Total iterations = (\d+)} [roleak::read_file [file join [dict get $result folder] output.txt]] -> iterations
     set ops [expr {2 * [llength [dict get $session states]]}]
@@ -291,9 +291,9 @@ test solver-vntol-rescue {mux4_2 at the two Monte Carlo samples that need vntol 
         set rescued [dict get $records $label sky130_fd_sc_hd__mux4_2]
         set session [roleak::deck::leakage tt_025C_1v80 sky130_fd_sc_hd__mux4_2 vntol $vntol point $point \
                          name leakage_vntol_${vntol}_$label]
-        dict set session check [list roleak::measure::parse_leakage $session]
+        dict set session check [list roleak::leakage::parse $session]
         set result [lindex [roleak::runner::run [list $session]] 0]
-        set tight [roleak::measure::leakage_record $session $result]
+        set tight [roleak::leakage::record $session $result]
         set apart 0.0
         foreach a [dict get $rescued states] b [dict get $tight states] {
             set apart [expr {max($apart, abs([dict get $a power] - [dict get $b power]) / [dict get $b power])}]
@@ -321,10 +321,10 @@ test planted-reach {steps 1.5 times too large in a copy of the plan miss the rea
 } -result {sw_activecd sw_polycd sw_vth0_sky130_fd_pr__nfet_01v8_mc}
 
 test files-two-builds {a point written after the build folder changes names that build's own device file} -body {
-    set first [roleak::params::files tt_025C_1v80 {sw_polycd 1e-9}]
+    set first [roleak::models::point_files tt_025C_1v80 {sw_polycd 1e-9}]
     set saved $::env(ROLEAK_BUILD)
     kit_build statistics_second {sky130_fd_sc_hd__mux4_2}
-    set second [roleak::params::files tt_025C_1v80 {sw_polycd 1e-9}]
+    set second [roleak::models::point_files tt_025C_1v80 {sw_polycd 1e-9}]
     set devices [dict get $second devices.spice]
     set ::env(ROLEAK_BUILD) $saved
     list [string match [file join [roleak::build] *] [dict get $first devices.spice]] \

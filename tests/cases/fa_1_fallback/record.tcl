@@ -17,7 +17,7 @@ roleak::cmd::models $corner [list $cell]
 roleak::cmd::netlists $corner [list $cell]
 
 # Write the state's deck with vntol 1e-12, 500 iterations and the fallback on
-set state [lindex [roleak::logic::states [roleak::deck::view $corner $cell]] 0]
+set state [lindex [roleak::logic::states [roleak::view $corner $cell]] 0]
 set session [roleak::deck::leakage $corner $cell states [list $state] name fallback]
 set deck [dict get $session deck]
 set text [roleak::read_file $deck]

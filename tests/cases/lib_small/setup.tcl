@@ -12,9 +12,9 @@ proc lib_small_build {name} {
     }
     set ::env(ROLEAK_BUILD) $folder
     set ::env(PDK_ROOT) [file join $::lib_small kit]
-    set shipped [roleak::writer::shipped_path $::lib_corner]
+    set shipped [roleak::liberty::shipped_path $::lib_corner]
     roleak::save_record [file join $folder views $::lib_corner header.dict] [dict create \
-        library sky130_fd_sc_hd__tt_025C_1v80 text [roleak::writer::header_of $shipped] \
+        library sky130_fd_sc_hd__tt_025C_1v80 text [roleak::liberty::header_of $shipped] \
         units {time_unit 1ns voltage_unit 1V leakage_power_unit 1nW current_unit 1mA
                pulling_resistance_unit 1kohm capacitive_load_unit {1.0 pf}} \
         leakage_scale 1e-9 capacitance_scale 1e-12]
