@@ -63,7 +63,7 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - Such a corner drops its ``lib`` and is listed as ``roleak:liberty:CORNER/present``. The
        mux4_2 and units faults use the project's own read-back and units commands on the
        candidate files.
-     - ``merge-*`` in ``tests/writer.test`` and the two faults in ``signoff/roleak.toml``. Dropping
+     - ``merge-*`` in ``tests/liberty.test`` and the two faults in ``signoff/roleak.toml``. Dropping
        the ``lib`` of a corner with no merged cell has not been run, because tt_025C_1v80 merges
        cells.
    * - 7
@@ -117,7 +117,7 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        netlist's, and writes the kit subckt with ``ad``, ``as``, ``pd`` and ``ps`` on each device.
        Every stage simulates it. ebufn_8's Z with its driver off goes from 11.35 to 14.35 fF (make
        at b856b67).
-     - ``pair-*`` and ``write-*`` in ``tests/netlist.test``, ``ac-z-off`` in
+     - ``pair-*`` and ``write-*`` in ``tests/netlists.test``, ``ac-z-off`` in
        ``tests/simulation.test``, and the kit comparison's figures for both netlists
    * - 13
      - A quadrature stop at 1e-4 between n and n + 1 nodes leaves σ of the closed-form case
@@ -180,7 +180,7 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        which eight workers cannot hold.
      - high
      - One session per pin, saving only the ramp sources' currents, with a line as each ends.
-     - ``cap-sessions`` in ``tests/measure.test``; ``bench/capacitance.sh`` gives wall time,
+     - ``cap-sessions`` in ``tests/capacitance.test``; ``bench/capacitance.sh`` gives wall time,
        sessions and the largest peak
    * - 20
      - fa_1 state !A&!B&!CIN reached its operating point only through ngspice's transient
@@ -210,7 +210,7 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - high
      - Every stage works cell by cell. A refused cell is named with its reason, the others are
        written, and the stage exits non-zero with the counts.
-     - ``middle-fails`` in ``tests/library.test``, ``command-*`` in ``tests/compare.test``
+     - ``middle-fails`` in ``tests/library_qa.test``, ``command-*`` in ``tests/compare.test``
    * - 24
      - The four supplies were bound by fixed name, so the 27 lpflow cells with KAPWR, VPWRIN or
        LOWLVPWR, or without VNB, stopped the stage.
@@ -219,20 +219,20 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        leakage power sums V times I over all of them. A supply at neither 0 V nor VPWR's voltage
        is refused, since no shipped corner has one.
      - ``supplies-*`` in ``tests/deck.test``, ``unmapped-supply`` and ``kapwr-bound`` in
-       ``tests/library.test``
+       ``tests/library_qa.test``
    * - 25
      - conb_1's poly resistor needs ``tc1rsgpu``, a top-level parameter of its model file that the
        run-time model file left out, so ngspice stopped with a formula error.
      - medium
      - A block cut from a shared file takes the file's top-level ``.param`` lines along.
      - ``write-file-parameters`` in ``tests/models.test``, ``tie-one-state`` in
-       ``tests/library.test``
+       ``tests/library_qa.test``
    * - 26
      - macro_sparecell is built of other kit cells, whose netlists the deck did not hold.
      - medium
      - The netlist of such a cell is its own block and each child's netlist with geometry. A cell
        with devices of its own beside children is refused.
-     - ``hierarchy-netlist`` and ``hierarchy-simulated`` in ``tests/library.test``
+     - ``hierarchy-netlist`` and ``hierarchy-simulated`` in ``tests/library_qa.test``
    * - 27
      - ngspice writes notes such as "Starting dynamic gmin stepping" to stderr in the middle of a
        printed line, which split the records of eight cells in the library run.
@@ -245,14 +245,14 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - medium
      - A net named on one side only takes the other side's name when exactly one net there
        touches the same devices in the same way. Ports are never renamed.
-     - ``rename-*`` in ``tests/netlist.test``
+     - ``rename-*`` in ``tests/netlists.test``
    * - 29
      - The probe cells' layouts hold metal resistors (``R0 X X``, or to a stub) that the kit
        netlist lacks.
      - low
      - A resistor with both ends on one net, or one end on nothing else, is dropped. Any other
        resistor outside a device subckt is an error.
-     - ``probe-resistors`` and ``probe-resistor-between-nets`` in ``tests/netlist.test``
+     - ``probe-resistors`` and ``probe-resistor-between-nets`` in ``tests/netlists.test``
    * - 30
      - The kit netlist of lpflow_lsbuf_lh_isowell_4 ties its pull-down devices to ``a_424_82#``,
        a net that nothing joins to VGND, while the layout joins them to VGND.
@@ -270,7 +270,7 @@ specification, and rows from 18 on while building. "Not built yet" means that th
        ladder, and every solve is held to every check. The record and the library summary name
        the setting that passed. Since row 70 the three cells pass with the first setting, and
        nand3_4 and o2111ai_4 pass at ``abstol=1e-18``.
-     - ``first-solve-wide`` and ``second-solve`` in ``tests/library.test``, and the library run
+     - ``first-solve-wide`` and ``second-solve`` in ``tests/library_qa.test``, and the library run
    * - 32
      - conb_1 is two poly resistors, so every supply current is exactly 0 and the current-sum
        check passed on nothing (make library-qa at 7b9964f). Its -100% error against the shipped
@@ -278,13 +278,13 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - medium
      - A state in which no supply draws any current is refused, after its outputs are checked,
        with the reason that the netlist gives it no leakage path.
-     - ``sum-no-current`` in ``tests/measure.test``, ``tie-one-state`` in ``tests/library.test``
+     - ``sum-no-current`` in ``tests/measure.test``, ``tie-one-state`` in ``tests/library_qa.test``
    * - 33
      - A cell with no pin to measure (conb_1, macro_sparecell) stopped the capacitance stage with
        a Tcl lookup error, so ``make library-qa CAPACITANCE=1`` would write no summary.
      - medium
      - Such a cell gets a capacitance record without pins.
-     - ``tie-no-pin`` in ``tests/library.test``
+     - ``tie-no-pin`` in ``tests/library_qa.test``
    * - 34
      - A compare run that refused a cell still rewrote the kit comparison reports without it and
        without saying so.
@@ -297,7 +297,7 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - low
      - A cell refused by a measuring stage loses its records on both netlists. Records of earlier
        runs of later stages are not checked against the current netlist.
-     - ``middle-fails`` in ``tests/library.test`` (the refused cell has neither record)
+     - ``middle-fails`` in ``tests/library_qa.test`` (the refused cell has neither record)
    * - 36
      - The comparison's VPWR and VPB columns leave out a KAPWR part (lpflow_clkbufkapwr_1 draws
        0.128 pW from KAPWR in a leakage run at 6757521), while the note said the two columns were the
@@ -311,7 +311,7 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - low
      - A run of named cells writes its summary under ``build/reports`` and says which cells it
        took.
-     - ``qa-run`` in ``tests/library.test``
+     - ``qa-run`` in ``tests/library_qa.test``
    * - 38
      - macro_sparecell was reported as 22 devices paired (netlist stage at 6757521), counting each
        child kind once, and the wiring between its children is never checked against its own
@@ -319,15 +319,15 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - low
      - Devices are counted per instance (42), and the stage line says that they were paired in
        the children's layouts. The wiring is the kit's and stays unchecked.
-     - ``hierarchy-netlist`` in ``tests/library.test``
+     - ``hierarchy-netlist`` in ``tests/library_qa.test``
    * - 39
      - ngspice sets its OpenMP thread count to 2 for the BSIM4 load unless the deck says
        otherwise, whatever ``OMP_NUM_THREADS`` holds, so every session ran two threads. Two
        sessions on two cores spun in the OpenMP barrier for more than 20 minutes on decks that
-       take 3 s alone (nand4_2 and a211oi_4 in ``tests/library.test`` at 7ec8a04).
+       take 3 s alone (nand4_2 and a211oi_4 in ``tests/library_qa.test`` at 7ec8a04).
      - high
      - Every deck sets ``.option num_threads=1``.
-     - ``one-thread`` in ``tests/deck.test``, and ``tests/library.test`` on two cores
+     - ``one-thread`` in ``tests/deck.test``, and ``tests/library_qa.test`` on two cores
    * - 40
      - OpenSTA 3.1's subckt reader takes the last word of every X line in a copied subckt for the
        name of a subckt to find, which for a kit device line is ``l=150000u``, and then stops
@@ -619,7 +619,7 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - The hard-points stage solves every cell at that point and at the 16 corners of the cube at
        a coded ±1.2 on the active parameters, and an unanswered cell point must stand on the
        pending list. With the bounded deck, seed 14's point passes with the first setting.
-     - ``tests/hardpoints.test``, ``solver-rescue`` in ``tests/statistics.test`` and
+     - ``tests/hard_points.test``, ``solver-rescue`` in ``tests/statistics.test`` and
        ``reports/hard_points_tt_025C_1v80.md``
    * - 76
      - A cost file outlived its run. A stage that failed before its first session kept the file
@@ -651,7 +651,7 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - A crash is always a problem, and a row must name a cell point of the run, give a reason
        and stand once. A case that leaves out an active factor fails.
      - ``reconcile-crash``, ``reconcile-other-run``, ``listed-no-reason``, ``listed-twice`` and
-       ``cases-active`` in ``tests/hardpoints.test``
+       ``cases-active`` in ``tests/hard_points.test``
    * - 80
      - A session without CPU seconds stops its whole batch, so one missing timing file hides
        every other session's own result.
@@ -666,7 +666,7 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - Not changed. ``make statistics`` is run on the listed cells, and a run of other cells
        whose screening keeps other factors fails on the case file rather than solving other
        points.
-     - ``cases-factor`` and ``cases-active`` in ``tests/hardpoints.test``
+     - ``cases-factor`` and ``cases-active`` in ``tests/hard_points.test``
    * - 82
      - With ``vntol`` at 10 uV and every other setting of the ladder, mux4_2 finds no operating
        point in one state at Monte Carlo sample ``mc_103`` of seed 7, and again at ``mc_141`` of

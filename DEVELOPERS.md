@@ -1,13 +1,45 @@
 # Developing Roleak
 
-Roleak's code is Tcl 8.6 in `tcl/`, one file to a stage, loaded as the package `roleak` and driven
-by `bin/roleak`. The independent checks are Python in `check/`, each reading the exports that one
-stage writes under `build/` and working the figures again with NumPy and SciPy. You run every
-suite with `make test`, which CI calls, and one Tcl suite with `tclsh tests/all.tcl NAME`.
+Roleak's code is Tcl 8.6 in `tcl/`, loaded as the package `roleak` and driven by `bin/roleak`.
+The independent checks are Python in `check/`, each reading the exports that one stage writes
+under `build/` and working the figures again with NumPy and SciPy. You run every suite with
+`make test`, which CI calls, and one Tcl suite with `tclsh tests/all.tcl NAME`.
+
+## Layout of the package
+
+Every command of `bin/roleak` lives in the file of its name, with a hyphen written as an
+underscore (`roleak hard-points` in `tcl/hard_points.tcl`), and each file holds one namespace of
+the same name. The README's flow table names the file of every stage. The other files hold what
+several stages share:
+
+| File | Holds |
+| --- | --- |
+| `roleak.tcl` | the loader, build paths (`roleak::build`, `roleak::view`, `roleak::record_path` and the records of the statistical stages), settings, limits and the end marker of every deck |
+| `cli.tcl` | the command line |
+| `logic.tcl` | functions, `when` strings and the states of a cell |
+| `lib.tcl` | the Liberty reader |
+| `kit.tcl` | the kit's files, header, subckts and cell views |
+| `deck.tcl` | the deck writer |
+| `runner.tcl` | ngspice sessions and the result cache |
+| `cost.tcl` | the solver cost ledger and table |
+| `measure.tcl` | the session record reader, the solve ladder and the loader of a cell's records |
+| `mechanism.tcl` | the split of a state's leakage by mechanism and device |
+| `params.tcl` | the process parameters, their steps and the reach test |
+| `points.tcl` | leakage at parameter points |
+| `histogram.tcl` | the error histograms |
+| `report.tcl` | number formats, medians and the revision stamp |
+| `pending.tcl` | the reader of `signoff/pending` |
+
+Calls run one way, from a file to the files that it reads, and no file calls back into one that
+calls it. A proc whose name starts with a capital letter is private to its file. A stage that
+hands work to a shared file passes its own procs along (`roleak::leakage::kind`), so the shared
+file never names the stage. `tests/structure.test` reads every `roleak::NAME::` reference in
+`tcl/` and fails on a cycle, on a private proc called from another file and on a command outside
+the file of its name. `roleak.tcl` fails with the file's name when a listed file is missing.
 
 ## Tests
 
-The Tcl suites are `tcltest` files in `tests/`, one per stage, and each runs in an interpreter of
+The Tcl suites are `tcltest` files in `tests/`, mostly one per file of `tcl/`, and each runs in an interpreter of
 its own. The Python suites are `unittest` files named `check/test_*.py`. A Tcl suite that skips a test,
 prints no totals or exits with an error fails `make test` as a failed test does, while the Python
 runner reports a skipped test without failing, so a Python test must never skip. No test is timed,
@@ -31,9 +63,9 @@ A test case that fails is never replaced by one that passes. It stays in, and th
 
 Files that the project writes for its tests, such as small Liberty, SPICE and Verilog cases and the
 list of hard points, go in `tests/cases/`, with their generator beside them when one made them.
-Files taken from elsewhere go in `tests/fixtures/`. Every fixture is committed, although
-`.gitignore` hides `.spef`, `.def` and `.log` files. A test of a wrong kit name uses the made-up
-name `nokit`.
+Files taken from elsewhere would go in `tests/fixtures/`, which no test needs yet, so the folder
+does not exist. Every fixture is committed, although `.gitignore` hides `.spef`, `.def` and
+`.log` files. A test of a wrong kit name uses the made-up name `nokit`.
 
 ## Planted faults
 

@@ -68,21 +68,30 @@ yet, each with its reason and measured figure.
 
 ## Flow
 
-| Stage | Command | Writes |
-| --- | --- | --- |
-| Kit reader | `bin/roleak views` | `build/views/CORNER/` (header and cell records) |
-| Run-time models | `bin/roleak models` | `build/models/CORNER.spice` |
-| Netlists | `bin/roleak netlists` | `build/netlists/CELL.spice`, the kit subckt with each device's `ad`, `as`, `pd` and `ps` from the layout |
-| Leakage | `bin/roleak leakage` | `build/meas/CORNER/CELL.leak`, and under `kit/` the same for the kit's own netlist |
-| Capacitance | `bin/roleak capacitance` | `build/meas/CORNER/CELL.cap`, one ngspice session for every four side states of a pin, and under `kit/` the same |
-| Kit comparison | `bin/roleak compare` | `reports/kit_comparison_CORNER.csv` and `.md`, with each state's split by mechanism and histograms of the state error per class, per cell and per dominant device type in `reports/histograms/` |
-| Liberty writer | `bin/roleak liberty` | `build/cells/CORNER/CELL.lib` |
-| Merge | `bin/roleak merge` | `build/lib/CORNER/sky130_fd_sc_hd__CORNER.lib` |
-| Read-back | `bin/roleak readback` | OpenSTA's `report_power` against the measurements |
-| Units | `bin/roleak units` | the written values against the header's units |
-| Path cross-check | `bin/roleak paths` | `build/paths/CORNER/`, a path through every listed cell written by OpenSTA's `write_path_spice` and held against the deck writer's port order and supplies |
-| Mapping | `bin/roleak mapping` | `reports/mapping_CORNER.md`, the designs in `tests/cases/` mapped with `abc -liberty` and proved equal to their sources |
-| Rules | `bin/roleak rules` | `build/rules/CORNER/shipped.tsv` and `written.tsv`, the findings of the rule engine on the shipped file and every written file, and `reports/rules_CORNER.md` |
+| Stage | Command | Code | Writes |
+| --- | --- | --- | --- |
+| Kit reader | `bin/roleak views` | `tcl/views.tcl` | `build/views/CORNER/` (header and cell records) |
+| Run-time models | `bin/roleak models` | `tcl/models.tcl` | `build/models/CORNER.spice` |
+| Netlists | `bin/roleak netlists` | `tcl/netlists.tcl` | `build/netlists/CELL.spice`, the kit subckt with each device's `ad`, `as`, `pd` and `ps` from the layout |
+| Leakage | `bin/roleak leakage` | `tcl/leakage.tcl` | `build/meas/CORNER/CELL.leak`, and under `kit/` the same for the kit's own netlist |
+| Capacitance | `bin/roleak capacitance` | `tcl/capacitance.tcl` | `build/meas/CORNER/CELL.cap`, one ngspice session for every four side states of a pin, and under `kit/` the same |
+| Kit comparison | `bin/roleak compare` | `tcl/compare.tcl` | `reports/kit_comparison_CORNER.csv` and `.md`, with each state's split by mechanism and histograms of the state error per class, per cell and per dominant device type in `reports/histograms/` |
+| Liberty writer | `bin/roleak liberty` | `tcl/liberty.tcl` | `build/cells/CORNER/CELL.lib` |
+| Merge | `bin/roleak merge` | `tcl/merge.tcl` | `build/lib/CORNER/sky130_fd_sc_hd__CORNER.lib` |
+| Read-back | `bin/roleak readback` | `tcl/readback.tcl` | OpenSTA's `report_power` against the measurements |
+| Units | `bin/roleak units` | `tcl/units.tcl` | the written values against the header's units |
+| Path cross-check | `bin/roleak paths` | `tcl/paths.tcl` | `build/paths/CORNER/`, a path through every listed cell written by OpenSTA's `write_path_spice` and held against the deck writer's port order and supplies |
+| Mapping | `bin/roleak mapping` | `tcl/mapping.tcl` | `reports/mapping_CORNER.md`, the designs in `tests/cases/` mapped with `abc -liberty` and proved equal to their sources |
+| Rules | `bin/roleak rules` | `tcl/rules.tcl` | `build/rules/CORNER/shipped.tsv` and `written.tsv`, the findings of the rule engine on the shipped file and every written file, and `reports/rules_CORNER.md` |
+| Screening | `bin/roleak screening` | `tcl/screening.tcl` | `reports/screening_CORNER.md`, the reach test and the ranked process parameters |
+| Response surface | `bin/roleak rsm` | `tcl/rsm.tcl` | `build/rsm/CORNER/` and `reports/rsm_CORNER.md` |
+| Hybrid model | `bin/roleak hybrid` | `tcl/hybrid.tcl` | `build/hybrid/CORNER/` and `reports/hybrid_CORNER.md`, with the unseen-point gate |
+| Lookup table | `bin/roleak table` | `tcl/table.tcl` | `build/annex/CORNER/table.csv`, `build/table/CORNER/` and `reports/table_CORNER.md` |
+| Monte Carlo | `bin/roleak montecarlo` | `tcl/montecarlo.tcl` | `build/montecarlo/CORNER/` and `reports/montecarlo_CORNER.md`, with the Monte Carlo gate |
+| Moments and annex | `bin/roleak moments` | `tcl/moments.tcl` | `build/annex/CORNER/annex.csv` and `reports/moments_CORNER.md` |
+| Hard points | `bin/roleak hard-points` | `tcl/hard_points.tcl` | `reports/hard_points_CORNER.md` |
+| Library QA | `bin/roleak library-qa` | `tcl/library_qa.tcl` | `reports/library_qa_CORNER.md` |
+| Solver cost | `bin/roleak cost` | `tcl/cost.tcl` | the cost table of the stages named |
 
 Every command takes `-corner NAME` and a list of cells, and defaults to `config/cells.tcl`. The
 specification's limits are in `config/limits.tcl`, which is locked.
