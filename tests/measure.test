@@ -475,3 +475,5 @@ test hand-inv-1 {inv_1 at A: the split of the report's session against the parts
         [dict get $other status] [dict get $other dominant mechanism] [dict get $other dominant type] \
         [dict get $other off]
 } -result {1 2.7078 {0.30% 99.65% 0.04% 0.00%} X1 X1 ok channel sky130_fd_pr__nfet_01v8 X0}
+
+cleanupTests

@@ -20,7 +20,7 @@ set reach 1.2
 # Read the factors that screening kept
 lassign [roleak::rsm::setup $corner [roleak::setting cells]] record factors inert plan
 set count [llength $factors]
-set active [lmap position [roleak::rsm::Indices $count] {expr {$position in $inert ? [continue] : $position}}]
+set active [lmap position [roleak::rsm::indices $count] {expr {$position in $inert ? [continue] : $position}}]
 puts "hard points: factors [join $factors {, }], active [join $active {, }]"
 
 # Draw the unseen points as the hybrid stage does
