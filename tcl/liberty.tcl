@@ -157,7 +157,7 @@ proc roleak::liberty::check_header {text shipped label} {
 proc roleak::liberty::inputs {corner cell} {
     set view [roleak::report::load [roleak::build views $corner $cell.dict] \
         name area footprint pins pg_pins]
-    set leak [roleak::report::load [roleak::build meas $corner $cell.leak] cell corner states]
+    set leak [roleak::measure::leakage_record [roleak::build meas $corner $cell.leak] cell corner states]
     set cap [roleak::report::load [roleak::build meas $corner $cell.cap] cell corner pins]
     foreach record [list $view $leak $cap] key {name cell cell} {
         if {[dict get $record $key] ne $cell} {

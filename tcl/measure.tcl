@@ -16,6 +16,11 @@ namespace eval roleak::measure {
         {abstol 1e-18 name leakage_abstol_1e-18}
         {vntol 1e-4 name leakage_vntol_1e-4}
     }
+
+    # A leakage record read back must give its stored power again from its
+    # currents to this share. It allows only for the record being written and
+    # read, so it is kept here rather than among the specification's limits.
+    variable readback_power 1e-9
 }
 
 # Read the records of a session's output
@@ -259,7 +264,7 @@ proc roleak::measure::cell_records {corner cell {parts {leak kit_leak cap kit_ca
                                        shipped_cell_leakage shipped_capacitance]]
     foreach part $parts {
         if {$part in {leak kit_leak}} {
-            dict set records $part [roleak::report::load [dict get $files $part] cell corner key states]
+            dict set records $part [leakage_record [dict get $files $part] cell corner key states]
         } else {
             dict set records $part [roleak::report::load [dict get $files $part] cell corner pins]
         }
@@ -283,4 +288,73 @@ proc roleak::measure::cell_records {corner cell {parts {leak kit_leak cap kit_ca
         }
     }
     return [dict merge $records [dict create files $files]]
+}
+
+# Load a leakage record and hold every state's power to its currents
+#
+# The power is summed again as roleak::leakage::state sums it, so a record
+# that the stage wrote agrees to the last bit, while an edited current or
+# power does not. The keys given are required beside supplies and states.
+proc roleak::measure::leakage_record {path args} {
+    variable readback_power
+    set record [roleak::report::load $path supplies states {*}$args]
+
+    # Check the supplies
+    set supplies [dict get $record supplies]
+    if {[catch {dict size $supplies}]} {
+        roleak::fail "$path: garbled supplies"
+    }
+    dict for {supply volts} $supplies {
+        if {![Number $volts]} {
+            roleak::fail "$path: supply $supply is at \"$volts\" V, not a number"
+        }
+    }
+
+    # Hold each state's power to its currents
+    foreach state [dict get $record states] {
+        if {[catch {dict size $state}]} {
+            roleak::fail "$path: a state is garbled"
+        }
+        foreach key {index when currents power} {
+            if {![dict exists $state $key]} {
+                roleak::fail "$path: a state has no $key"
+            }
+        }
+        set where "$path: state [dict get $state index] ([dict get $state when])"
+        set currents [dict get $state currents]
+        if {[catch {dict size $currents}]} {
+            roleak::fail "$where has garbled currents"
+        }
+        set stored [dict get $state power]
+        if {![Number $stored]} {
+            roleak::fail "$where has power \"$stored\", not a number"
+        }
+
+        # Sum V times I over the supplies not at 0 V
+        set power 0.0
+        dict for {supply volts} $supplies {
+            if {$volts == 0.0} {
+                continue
+            }
+            if {![dict exists $currents $supply]} {
+                roleak::fail "$where has no current for $supply, which is at $volts V"
+            }
+            set current [dict get $currents $supply]
+            if {![Number $current]} {
+                roleak::fail "$where has $supply current \"$current\", not a number"
+            }
+            set power [expr {$power + $volts * $current}]
+        }
+
+        if {abs($stored - $power) > $readback_power * abs($power)} {
+            roleak::fail [format "%s has power %.12g W, but V times I over its supplies gives %.12g W" \
+                              $where $stored $power]
+        }
+    }
+    return $record
+}
+
+# Tell whether a value is a finite number, which NaN and Inf are not
+proc roleak::measure::Number {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {$value - $value}}]}]
 }

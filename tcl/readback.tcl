@@ -155,7 +155,7 @@ proc roleak::readback::mismatches {label cell leak reported} {
 }
 
 proc roleak::readback::leakage {corner cell} {
-    set leak [roleak::report::load [roleak::build meas $corner $cell.leak] cell corner states]
+    set leak [roleak::measure::leakage_record [roleak::build meas $corner $cell.leak] cell corner states]
     foreach state [dict get $leak states] {
         foreach key {index vector when power} {
             if {![dict exists $state $key]} {

@@ -818,13 +818,16 @@ proc roleak::rules::three_state_findings {cell pins cap scales} {
 # Measurement records of a cell at a corner, each empty where none exists
 proc roleak::rules::records {corner cell} {
     set found {}
-    foreach {kind keys} {leakage states capacitance pins} {
+    foreach {kind load keys} {
+        leakage roleak::measure::leakage_record states
+        capacitance roleak::report::load pins
+    } {
         set path [roleak::record_path $kind $corner $cell]
         if {![file exists $path]} {
             lappend found ""
             continue
         }
-        set record [roleak::report::load $path cell corner $keys]
+        set record [$load $path cell corner $keys]
         if {[dict get $record cell] ne $cell || [dict get $record corner] ne $corner} {
             roleak::fail "$path: holds [dict get $record cell] at [dict get $record corner], not $cell at $corner"
         }

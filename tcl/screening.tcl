@@ -106,7 +106,7 @@ proc roleak::screening::centre_check {corner cells records} {
         if {![file exists $path]} {
             roleak::fail "$path is missing: run roleak leakage first"
         }
-        set nominal [roleak::load_record $path]
+        set nominal [roleak::measure::leakage_record $path]
         foreach a [dict get $nominal states] b [dict get $records centre $cell states] {
             set difference [expr {abs([dict get $a power] - [dict get $b power]) / [dict get $a power]}]
             if {$difference > 1e-9} {

@@ -179,6 +179,18 @@ test command-7 {a record of another cell fails} -setup {
         [lib_refusal sky130_fd_sc_hd__ebufn_8] [file exists [file join $folder meas $lib_corner sky130_fd_sc_hd__nand2_1.cmp]]
 } -match glob -result {1 {compare tt_025C_1v80: 1 of 2 cells done, 1 refused} {*ebufn_8.leak: holds sky130_fd_sc_hd__nand2_1, not sky130_fd_sc_hd__ebufn_8} 1}
 
+test command-8 {a copy of a good record whose VPWR current was edited to 9.99 mA is refused and named} -setup {
+    set folder [lib_small_build lib_compare]
+    lib_edit [file join $folder meas $lib_corner sky130_fd_sc_hd__nand2_1.leak] {
+        set state [lindex [dict get $record states] 0]
+        dict set state currents VPWR 9.99e-3
+        dict set record states [lreplace [dict get $record states] 0 0 $state]
+    }
+} -body {
+    list [catch {lib_quiet {roleak::cmd::compare $lib_corner $lib_cells}} message] $message \
+        [lib_refusal sky130_fd_sc_hd__nand2_1] [file exists [file join $folder meas $lib_corner sky130_fd_sc_hd__ebufn_8.cmp]]
+} -match glob -result {1 {compare tt_025C_1v80: 1 of 2 cells done, 1 refused} {*/meas/tt_025C_1v80/sky130_fd_sc_hd__nand2_1.leak: state 0 (!A&!B) has power 1.5e-12 W, but V times I over its supplies gives 0.0179820000014 W} 1}
+
 test command-histograms {the report's header and both histogram captions name one revision} -setup {
     set folder [lib_small_build lib_compare_histograms]
 } -body {

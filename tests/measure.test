@@ -1,4 +1,4 @@
-# Leakage checks, session parsers and the mechanism split
+# Leakage checks, session parsers, the mechanism split and record read-back
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -475,5 +475,112 @@ test hand-inv-1 {inv_1 at A: the split of the report's session against the parts
         [dict get $other status] [dict get $other dominant mechanism] [dict get $other dominant type] \
         [dict get $other off]
 } -result {1 2.7078 {0.30% 99.65% 0.04% 0.00%} X1 X1 ok channel sky130_fd_pr__nfet_01v8 X0}
+
+# Reading a leakage record back
+#
+# Each state of the inverter's record delivers 2 pA from VPWR and 3 pA from
+# VPB, so its power is 1.8 V x 5 pA = 9 pW.
+set delivered {VPWR 2e-12 VPB 3e-12 VGND -4.5e-12 VNB -0.5e-12}
+
+# Save the inverter's record, its first state changed by a script, and give the path
+proc saved_record {{script ""}} {
+    set states [lmap index {0 1} {
+        set high [expr {$index ? 0.0 : 1.8}]
+        roleak::leakage::state [inverter_state $index] [printed $::delivered $high [expr {1.8 - $high}]] $::supplies
+    }]
+    lset states 0 [apply [list state "$script\nset state"] [lindex $states 0]]
+    set path [file join [scratch measure_readback] inv.leak]
+    roleak::save_record $path [dict create cell inv corner tt_025C_1v80 supplies $::supplies states $states]
+    return $path
+}
+
+test readback-written {a record saved from the stage's own sum reads back with the hand power} -body {
+    set record [roleak::measure::leakage_record [saved_record] cell corner]
+    lmap state [dict get $record states] {format %.6g [dict get $state power]}
+} -result {9e-12 9e-12}
+
+# The power frame of inv_1's state !A gives 1.13817761761e-13 A from VPWR and
+# 9.7e-24 A from VPB, so 1.8 V gives 2.0487e-13 W. State A gives the hand
+# check's 2.7078 pW below.
+test readback-ngspice {a record built from the inv_1 session reads back with no tolerance at all} -setup {
+    set tolerance $::roleak::measure::readback_power
+    set ::roleak::measure::readback_power 0.0
+} -body {
+    set folder [file join $cases inv_1_mechanism]
+    set session [dict create deck [file join $folder deck.sp] cell sky130_fd_sc_hd__inv_1 corner tt_025C_1v80 \
+        gmin 1e-18 supplies $supplies shift -1.8 inputs A outputs Y \
+        names {v(a) i(vvpwr) i(vvpb) i(vvgnd) i(vvnb) v(y)} \
+        states [list [dict replace [inverter_state 0] class Y=1] [dict replace [inverter_state 1] class Y=0]]]
+    set record [roleak::leakage::record $session \
+        [dict create key k folder $folder seconds 0 output [roleak::read_file [file join $folder output.txt]]]]
+    set path [roleak::save_record [file join [scratch measure_readback] sky130_fd_sc_hd__inv_1.leak] $record]
+    lmap state [dict get [roleak::measure::leakage_record $path] states] {format %.5g [dict get $state power]}
+} -cleanup {
+    set ::roleak::measure::readback_power $tolerance
+} -result {2.0487e-13 2.7078e-12}
+
+foreach {side sign} {high 1 low -1} {
+    test readback-$side-inside "a power $side by just under 1e-9 of the sum passes" -body {
+        set path [saved_record [list dict set state power [expr {9e-12 * (1 + $sign * 0.99e-9)}]]]
+        llength [dict get [roleak::measure::leakage_record $path] states]
+    } -result 2
+
+    test readback-$side-past "a power $side by just over 1e-9 of the sum fails with both values" -body {
+        roleak::measure::leakage_record [saved_record [list dict set state power [expr {9e-12 * (1 + $sign * 1.01e-9)}]]]
+    } -returnCodes error -match glob \
+        -result [format {*/inv.leak: state 0 (!A) has power %s W, but V times I over its supplies gives 9e-12 W} \
+                     [expr {$sign > 0 ? "9.00000000909e-12" : "8.99999999091e-12"}]]
+}
+
+test readback-edited-current {a VPWR current edited to 9.99 mA fails} -body {
+    roleak::measure::leakage_record [saved_record {dict set state currents VPWR 9.99e-3}]
+} -returnCodes error -match glob \
+    -result {*/inv.leak: state 0 (!A) has power 9e-12 W, but V times I over its supplies gives 0.0179820000054 W}
+
+test readback-missing-current {a state without the current of a supply at 1.8 V fails and names it} -body {
+    roleak::measure::leakage_record [saved_record {dict unset state currents VPB}]
+} -returnCodes error -match glob -result {*/inv.leak: state 0 (!A) has no current for VPB, which is at 1.8 V}
+
+test readback-ground-current {a state without the current of a supply at 0 V passes} -body {
+    set path [saved_record {dict unset state currents VNB}]
+    llength [dict get [roleak::measure::leakage_record $path] states]
+} -result 2
+
+test readback-garbled-current {a current that is not a finite number fails and is named} -body {
+    lmap current {2e-12x NaN} {
+        catch {roleak::measure::leakage_record [saved_record [list dict set state currents VPWR $current]]} message
+        string range $message [string first "state 0" $message] end
+    }
+} -result {{state 0 (!A) has VPWR current "2e-12x", not a number} {state 0 (!A) has VPWR current "NaN", not a number}}
+
+test readback-garbled-power {a power that is not a number fails} -body {
+    roleak::measure::leakage_record [saved_record {dict set state power 9e-12x}]
+} -returnCodes error -match glob -result {*/inv.leak: state 0 (!A) has power "9e-12x", not a number}
+
+test readback-no-currents {a state without its currents fails} -body {
+    roleak::measure::leakage_record [saved_record {dict unset state currents}]
+} -returnCodes error -match glob -result {*/inv.leak: a state has no currents}
+
+test readback-garbled-supply {a supply whose voltage is not a number fails} -body {
+    set path [saved_record]
+    set record [roleak::load_record $path]
+    dict set record supplies VPB 1.8V
+    roleak::save_record $path $record
+    roleak::measure::leakage_record $path
+} -returnCodes error -match glob -result {*/inv.leak: supply VPB is at "1.8V" V, not a number}
+
+test readback-missing-file {a missing record fails and names the file} -body {
+    roleak::measure::leakage_record [file join [scratch measure_readback] none.leak]
+} -returnCodes error -match glob -result {cannot read */none.leak}
+
+test readback-screening {the centre check of screening refuses a nominal record whose current was edited} -setup {
+    set ::env(ROLEAK_BUILD) [scratch measure_screening]
+    set record [roleak::load_record [saved_record {dict set state currents VPWR 9.99e-3}]]
+    roleak::save_record [roleak::record_path leakage tt_025C_1v80 inv] $record
+} -body {
+    roleak::screening::centre_check tt_025C_1v80 inv [dict create centre [dict create inv $record]]
+} -cleanup {
+    unset ::env(ROLEAK_BUILD)
+} -returnCodes error -match glob -result {*/meas/tt_025C_1v80/inv.leak: state 0 (!A) has power 9e-12 W, but V times I over its supplies gives 0.0179820000054 W}
 
 cleanupTests

@@ -19,12 +19,18 @@ proc candidate {folder cell} {
 }
 
 # Move one measured state after the Liberty is written
+#
+# Its currents move with its power, since a record whose power no longer
+# sums from its currents is refused on loading.
 proc shift_state {folder cell index factor} {
     set path [file join $folder meas $::lib_corner $cell.leak]
     set record [roleak::load_record $path]
     set states [dict get $record states]
     set state [lindex $states $index]
-    dict set state power [expr {[dict get $state power] * $factor}]
+    foreach key {power power_vpwr power_vpb} {
+        dict set state $key [expr {[dict get $state $key] * $factor}]
+    }
+    dict set state currents [dict map {supply current} [dict get $state currents] {expr {$current * $factor}}]
     dict set record states [lreplace $states $index $index $state]
     roleak::save_record $path $record
 }
@@ -133,6 +139,17 @@ test readback-11 {a log without the instance line of a state gives no value} -bo
     roleak::readback::mismatches file cell {states {{index 0 when !A power 1e-12}}} \
         [roleak::readback::parse_log "roleak-state 0\nroleak-done\n" log]
 } -result {{file: cell state !A: report_power gave no leakage}}
+
+test readback-12 {a leakage record whose VPWR current was edited fails and is named} -setup {
+    set folder [written_case lib_readback]
+    lib_edit [file join $folder meas $lib_corner sky130_fd_sc_hd__ebufn_8.leak] {
+        set state [lindex [dict get $record states] 1]
+        dict set state currents VPWR 9.99e-3
+        dict set record states [lreplace [dict get $record states] 1 1 $state]
+    }
+} -body {
+    lib_quiet {roleak::cmd::readback $lib_corner $lib_cells}
+} -returnCodes error -match glob -result {*/sky130_fd_sc_hd__ebufn_8.leak: state 1 (!A&TE_B) has power 1.2e-11 W, but V times I over its supplies gives 0.0179820000108 W}
 
 # Units check
 test units-1 {values at the measured figure pass} -setup {

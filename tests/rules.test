@@ -464,6 +464,23 @@ test file-garbled-between {a garbled line between two cells fails} -setup {
     roleak::rules::findings $path tt_025C_1v80 {}
 } -returnCodes error -match glob -result {*small.lib:*}
 
+test file-records {a cell's leakage record loads with its path, and one whose power no longer sums from its currents fails} -setup {
+    set folder [scratch rules_file]
+    set ::env(ROLEAK_BUILD) $folder
+    set path [roleak::record_path leakage tt_025C_1v80 inv]
+    set state {index 0 vector {A 0} when !A currents {VPWR 1e-12 VPB 2e-12 VGND -1.5e-12 VNB -1.5e-12} power 5.4e-12}
+    set record [dict create cell inv corner tt_025C_1v80 supplies {VPWR 1.8 VPB 1.8 VGND 0.0 VNB 0.0} \
+                    states [list $state]]
+} -body {
+    roleak::save_record $path $record
+    set good [dict get [lindex [roleak::rules::records tt_025C_1v80 inv] 0] path]
+    roleak::save_record $path [dict set record states [list [dict set state currents VPWR 9.99e-3]]]
+    list [expr {$good eq $path}] [catch {roleak::rules::records tt_025C_1v80 inv} message] \
+        [string equal $message "$path: state 0 (!A) has power 5.4e-12 W, but V times I over its supplies gives 0.0179820000036 W"]
+} -cleanup {
+    unset ::env(ROLEAK_BUILD)
+} -result {1 1 1}
+
 test file-missing {a missing file fails} -body {
     roleak::rules::findings [file join [scratch rules_file] none.lib] tt_025C_1v80 {}
 } -returnCodes error -match glob -result {cannot read *none.lib}

@@ -12,11 +12,19 @@ foreach path [lsort [glob [file join $folder *.leak] [file join $folder *.cap]]]
     set record [roleak::load_record $path]
     if {[string match *.leak $path]} {
         set factor 0.8
+
+        # Keep ten digits of each current, so that the power summed from them
+        # stays within the read-back tolerance of the scaled power. The kit
+        # netlist's sessions give no mechanism split.
+        dict unset record gate
         dict set record states [lmap state [dict get $record states] {
             foreach key {power power_vpwr power_vpb} {
                 dict set state $key [format %.6g [expr {$factor * [dict get $state $key]}]]
             }
-            set state
+            dict set state currents [dict map {supply current} [dict get $state currents] {
+                format %.10g [expr {$factor * $current}]
+            }]
+            dict remove $state mechanism
         }]
     } else {
         set factor 0.9
