@@ -909,3 +909,45 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - low
      - The paragraph is joined into one line.
      - ``report-factor`` in ``tests/rules.test``
+   * - 114
+     - Splitting the leakage tests from the capacitance tests dropped the suite's closing
+       ``cleanupTests``, so ``tests/measure.test`` printed no totals and ``make test`` failed.
+     - high
+     - The call is back at the end of the suite.
+     - ``tclsh tests/all.tcl measure`` prints its totals
+   * - 115
+     - The hard-points generator kept the old name of the factor indices, because the structure test
+       read only ``tcl/``.
+     - medium
+     - The generator uses ``roleak::rsm::indices``, and the structure test now holds every package name
+       that ``bin/``, ``bench/`` and the generators in ``tests/cases/`` use to a public proc or variable.
+     - ``structure-scripts`` in ``tests/structure.test``
+   * - 116
+     - With one ladder for the stage and the points, a parameter point whose deck could not be written
+       became a failed cell point, so ``hard-points`` wrote its report and blamed a crash.
+     - medium
+     - The points pass ``deck_errors raise`` with the leakage kind, so the deck writer's error stops the
+       run as it did before. The leakage stage still refuses such a cell alone.
+     - ``ladder-deck-raise`` in ``tests/measure.test``
+   * - 117
+     - The shared stage saved its records only after the last setting, so a runner failure at a later
+       setting left the records of the earlier run on disk.
+     - low
+     - The ladder hands each setting's answers and failures to the stage before the next setting runs,
+       and the stage saves or deletes those records then.
+     - ``ladder-settled`` and ``stage-keeps-rung`` in ``tests/measure.test``
+   * - 118
+     - The structure test did not see a proc defined by a relative name inside ``namespace eval``, a proc
+       after a semicolon, or a namespace name computed from a variable.
+     - low
+     - Each of these now fails the test by name. The kind callbacks and the runner's parser run back at
+       run time and are named in ``DEVELOPERS.md`` as the one exception.
+     - ``structure-relative``, ``structure-one-line`` and ``structure-computed-space`` in
+       ``tests/structure.test``
+   * - 119
+     - The design's layout lists only the command files and four shared ones, while the package keeps ten
+       more shared files and its number formats in ``report.tcl``.
+     - low
+     - ``DEVELOPERS.md`` lists every shared file and what it holds. The design document is not the
+       project's to edit.
+     - ``DEVELOPERS.md``

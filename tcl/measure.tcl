@@ -80,7 +80,9 @@ proc roleak::measure::items {cells options} {
 # first of each also as session and result), and
 # either the record or the reason that the item failed (failed 1), and retry,
 # which is 1 for a failed item whose every session ran to its end. An item
-# whose decks cannot be written or whose session fails is failed alone.
+# whose decks cannot be written or whose session fails is failed alone,
+# unless the kind's deck_errors is raise, when the deck writer's error stops
+# the run as it stands.
 proc roleak::measure::run {kind corner items solve} {
     set sessions {}
     set owners {}
@@ -92,7 +94,9 @@ proc roleak::measure::run {kind corner items solve} {
             set base [expr {[dict exists $solve name] ? [dict get $solve name] : [dict get $kind name]}]
             dict set options name ${base}_[dict get $item suffix]
         }
-        if {![roleak::attempt refused $key {set own [{*}[dict get $kind sessions] $corner [dict get $item cell] $options]}]} {
+        if {[dict exists $kind deck_errors] && [dict get $kind deck_errors] eq "raise"} {
+            set own [{*}[dict get $kind sessions] $corner [dict get $item cell] $options]
+        } elseif {![roleak::attempt refused $key {set own [{*}[dict get $kind sessions] $corner [dict get $item cell] $options]}]} {
             continue
         }
         foreach session $own {
@@ -147,8 +151,11 @@ proc roleak::measure::run {kind corner items solve} {
 # answers (key and the entry of run that answered it, with the solve),
 # reasons (key and a list of solve and reason for each setting that failed
 # it, for the keys left unanswered), broken (keys that no later setting was
-# tried on) and unanswered (keys that every setting failed).
-proc roleak::measure::ladder {kind corner items} {
+# tried on) and unanswered (keys that every setting failed). After each
+# setting, settled (a command prefix, if given) is called with a dict of the
+# keys it answered and their entries and a dict of the keys it failed and
+# their reasons, so that a stage keeps its records as it goes.
+proc roleak::measure::ladder {kind corner items {settled {}}} {
     set pending $items
     set answers [dict create]
     set reasons [dict create]
@@ -159,11 +166,14 @@ proc roleak::measure::ladder {kind corner items} {
         }
         set again {}
         set answered 0
+        set done [dict create]
+        set failed [dict create]
         set entries [run $kind $corner $pending $solve]
         foreach item $pending entry $entries {
             set key [dict get $item key]
             if {[dict get $entry failed]} {
                 dict lappend reasons $key [list $solve [dict get $entry record]]
+                dict set failed $key [dict get $entry record]
                 if {[dict get $entry retry]} {
                     lappend again $item
                 } else {
@@ -172,10 +182,14 @@ proc roleak::measure::ladder {kind corner items} {
                 continue
             }
             dict set answers $key [dict replace $entry solve $solve]
+            dict set done $key [dict get $answers $key]
             dict unset reasons $key
             incr answered
         }
         roleak::cost::outcome [solve_name $solve] $answered [expr {[llength $entries] - $answered}]
+        if {[llength $settled]} {
+            {*}$settled $solve $done $failed
+        }
         set pending $again
     }
     return [dict create answers $answers reasons $reasons broken $broken \
@@ -192,22 +206,8 @@ proc roleak::measure::stage {kind corner cells} {
     set refused {}
     foreach netlist {layout kit} {
         set options [dict merge [list netlist $netlist] [dict get $kind $netlist]]
-        set solved [ladder $kind $corner [items $cells $options]]
-        dict for {cell entry} [dict get $solved answers] {
-            set record [dict get $entry record]
-            set solve [dict get $entry solve]
-            set results [dict get $entry results]
-            dict set record netlist $netlist
-            dict set record solve [dict remove $solve name]
-            roleak::save_record [roleak::record_path $name $corner $cell $netlist] $record
-            set cached [llength [lsearch -all -exact [lmap done $results {dict get $done cached}] 1]]
-            puts [format "%s %s: %s on the %s netlist%s, %s, %.2f s in %d sessions%s" $name $corner $cell \
-                      $netlist [Setting $kind $solve] [{*}[dict get $kind summary] $record] \
-                      [tcl::mathop::+ {*}[lmap done $results {dict get $done seconds}]] [llength $results] \
-                      [expr {$cached ? " ($cached cached)" : ""}]]
-        }
+        set solved [ladder $kind $corner [items $cells $options] [list roleak::measure::Keep $kind $corner $netlist]]
         dict for {cell failures} [dict get $solved reasons] {
-            file delete [roleak::record_path $name $corner $cell $netlist]
             set lines [lmap failure $failures {
                 lassign $failure solve reason
                 string cat "on the $netlist netlist[Setting $kind $solve]: " $reason
@@ -229,6 +229,26 @@ proc roleak::measure::stage {kind corner cells} {
     puts [format "%s %s: %d cells in %.1f s, %d ngspice sessions run" $name $corner [llength $cells] \
               [expr {([clock milliseconds] - $start) / 1000.0}] [roleak::runner::launched]]
     return $refused
+}
+
+# Save and print the cells that one setting answered, and drop the records of those it failed
+proc roleak::measure::Keep {kind corner netlist solve answered failed} {
+    set name [dict get $kind name]
+    dict for {cell entry} $answered {
+        set record [dict get $entry record]
+        set results [dict get $entry results]
+        dict set record netlist $netlist
+        dict set record solve [dict remove $solve name]
+        roleak::save_record [roleak::record_path $name $corner $cell $netlist] $record
+        set cached [llength [lsearch -all -exact [lmap done $results {dict get $done cached}] 1]]
+        puts [format "%s %s: %s on the %s netlist%s, %s, %.2f s in %d sessions%s" $name $corner $cell \
+                  $netlist [Setting $kind $solve] [{*}[dict get $kind summary] $record] \
+                  [tcl::mathop::+ {*}[lmap done $results {dict get $done seconds}]] [llength $results] \
+                  [expr {$cached ? " ($cached cached)" : ""}]]
+    }
+    foreach cell [dict keys $failed] {
+        file delete [roleak::record_path $name $corner $cell $netlist]
+    }
 }
 
 # Name the setting that a solve's sessions are booked to (abstol_1e-18)

@@ -25,7 +25,8 @@ proc roleak::points::leakage {corner cells points} {
 # holds the records, each naming the setting that answered it, a list of
 # label and cell pairs with the reason of each cell point that no setting
 # answered, a crashed session among them, and the pairs whose session
-# crashed or whose deck could not be written.
+# crashed. A deck that cannot be written is an error of its own, because no
+# setting can mend it.
 proc roleak::points::attempt {corner cells points} {
     set items {}
     dict for {label point} $points {
@@ -33,7 +34,8 @@ proc roleak::points::attempt {corner cells points} {
             lappend items [dict create key [list $label $cell] cell $cell options [dict create point $point] suffix $label]
         }
     }
-    set solved [roleak::measure::ladder [roleak::leakage::kind] $corner $items]
+    set kind [dict replace [roleak::leakage::kind] deck_errors raise]
+    set solved [roleak::measure::ladder $kind $corner $items]
     set records [dict create]
     dict for {key entry} [dict get $solved answers] {
         lassign $key label cell

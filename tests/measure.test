@@ -583,4 +583,66 @@ test readback-screening {the centre check of screening refuses a nominal record 
     unset ::env(ROLEAK_BUILD)
 } -returnCodes error -match glob -result {*/meas/tt_025C_1v80/inv.leak: state 0 (!A) has power 9e-12 W, but V times I over its supplies gives 0.0179820000054 W}
 
+# A kind whose cells need no ngspice: "late" fails its check at the first
+# setting and is answered at the second, "stuck" fails at every setting,
+# and "broken" has a deck that cannot be written
+proc stub_sessions {corner cell options} {
+    if {$cell eq "broken"} {
+        roleak::fail "broken: no deck"
+    }
+    return {}
+}
+
+proc stub_record {corner cell sessions results} {
+    upvar #0 stub_rung rung
+    if {$cell eq "stuck" || ($cell eq "late" && $rung == 0)} {
+        roleak::fail "$cell misses a check"
+    }
+    return [dict create cell $cell corner $corner supplies {VPWR 1.8} states {}]
+}
+
+proc stub_settled {solve answered failed} {
+    lappend ::stub_log [list [roleak::measure::solve_name $solve] [dict keys $answered] [dict keys $failed]]
+    incr ::stub_rung
+}
+
+proc stub_kind {args} {
+    dict merge [dict create name leakage solves {{} {reltol 1e-5 name leakage_again}} \
+        sessions stub_sessions parse list record stub_record summary {apply {{record} {return ""}}} \
+        layout {} kit {}] $args
+}
+
+test ladder-settled {each setting hands its answers and failures over before the next runs} -setup {
+    set ::stub_rung 0
+    set ::stub_log {}
+} -body {
+    set solved [roleak::measure::ladder [stub_kind] tt_025C_1v80 \
+        [roleak::measure::items {early late stuck broken} {}] stub_settled]
+    list $::stub_log [dict keys [dict get $solved answers]] [dict get $solved broken] [dict get $solved unanswered]
+} -result {{{default early {late stuck broken}} {again late stuck}} {early late} broken stuck}
+
+test ladder-deck-raise {a deck that cannot be written stops a kind whose deck errors raise} -setup {
+    set ::stub_rung 0
+    set ::stub_log {}
+} -body {
+    roleak::measure::ladder [stub_kind deck_errors raise] tt_025C_1v80 [roleak::measure::items {early broken} {}]
+} -returnCodes error -result {broken: no deck}
+
+test stage-keeps-rung {records of a setting are kept when a later setting stops the stage} -setup {
+    set ::env(ROLEAK_BUILD) [scratch stage_keeps]
+    set ::stub_rung 0
+    set ::stub_log {}
+    roleak::save_record [roleak::record_path leakage tt_025C_1v80 late] {cell late stale 1}
+} -body {
+    set kind [stub_kind deck_errors raise sessions {apply {{corner cell options} {
+        if {[dict exists $options name]} { roleak::fail "$cell: no deck at the second setting" }
+        return {}
+    }}}]
+    set code [catch {quietly {roleak::measure::stage $kind tt_025C_1v80 {early late}}} message]
+    list $code $message [file exists [roleak::record_path leakage tt_025C_1v80 early]] \
+        [file exists [roleak::record_path leakage tt_025C_1v80 late]]
+} -cleanup {
+    unset ::env(ROLEAK_BUILD)
+} -result {1 {late: no deck at the second setting} 1 0}
+
 cleanupTests

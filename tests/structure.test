@@ -33,6 +33,20 @@ proc structure_read {folder} {
         dict set code [file tail $path] [join $kept \n]
     }
 
+    # Refuse procs and namespaces that the reading cannot follow
+    dict for {file text} $code {
+        foreach line [split $text \n] {
+            foreach {- name} [regexp -all -inline {(?:^|[;\[\{])\s*proc\s+(\S+)} $line] {
+                if {![regexp {^(?:::)?roleak::} $name]} {
+                    error "$file defines proc $name without its roleak:: namespace"
+                }
+            }
+            if {[regexp {roleak::\$} $line]} {
+                error "$file computes a namespace name: [string trim $line]"
+            }
+        }
+    }
+
     # Find the procs, commands and namespace variables of each file
     set procs [dict create]
     set commands [dict create]
@@ -436,5 +450,65 @@ test structure-loader {loading fails when a listed stage file is missing} -setup
 } -cleanup {
     interp delete $child
 } -returnCodes error -match glob -result {*logic.tcl*}
+
+test structure-relative {a proc defined by a relative name inside namespace eval fails} -body {
+    set files [clean_tree]
+    dict append files b.tcl {
+namespace eval roleak::b {
+    proc twice {value} { return [roleak::a::clip [expr {2 * $value}]] }
+}
+}
+    structure_check [write_tree relative $files]
+} -returnCodes error -result {b.tcl defines proc twice without its roleak:: namespace}
+
+test structure-one-line {a proc after a semicolon is read like any other} -body {
+    set files [clean_tree]
+    dict append files b.tcl {
+namespace eval roleak::b {}; proc clip_all {values} { lmap value $values {roleak::a::clip $value} }
+}
+    structure_check [write_tree one-line $files]
+} -returnCodes error -result {b.tcl defines proc clip_all without its roleak:: namespace}
+
+test structure-computed-space {a computed namespace name fails} -body {
+    set files [clean_tree]
+    dict append files b.tcl {
+proc roleak::b::any {kind value} {
+    return [roleak::${kind}::clip $value]
+}
+}
+    structure_check [write_tree computed-space $files]
+} -returnCodes error -match glob -result {b.tcl computes a namespace name: return *}
+
+# Every package name that the scripts outside tcl/ use
+proc script_names {home} {
+    set paths [concat [list [file join $home bin roleak]] [glob -nocomplain -directory [file join $home bench] *.tcl] \
+                   [glob -nocomplain -directory [file join $home tests cases] *.tcl] \
+                   [glob -nocomplain -directory [file join $home tests cases] */*.tcl]]
+    set found {}
+    foreach path $paths {
+        foreach line [split [roleak::read_file $path] \n] {
+            if {[regexp {^\s*#} $line]} {
+                continue
+            }
+            foreach {name space tail} [regexp -all -inline {roleak::(\w+)::([\w-]+)} $line] {
+                lappend found [list [file tail $path] $name $tail]
+            }
+        }
+    }
+    return [lsort -unique $found]
+}
+
+test structure-scripts {the scripts outside tcl/ call only public procs and variables that the package has} -body {
+    set wrong {}
+    foreach entry [script_names $home] {
+        lassign $entry file name tail
+        if {[string is upper [string index $tail 0]]} {
+            lappend wrong "$file calls $name, which is private"
+        } elseif {[info commands ::$name] eq "" && ![info exists ::$name]} {
+            lappend wrong "$file calls $name, which the package does not have"
+        }
+    }
+    set wrong
+} -result {}
 
 cleanupTests

@@ -8,9 +8,9 @@ under `build/` and working the figures again with NumPy and SciPy. You run every
 ## Layout of the package
 
 Every command of `bin/roleak` lives in the file of its name, with a hyphen written as an
-underscore (`roleak hard-points` in `tcl/hard_points.tcl`), and each file holds one namespace of
-the same name. The README's flow table names the file of every stage. The other files hold what
-several stages share:
+underscore (`roleak hard-points` in `tcl/hard_points.tcl`), and the procs of each file stand in the
+namespace of the same name (`tcl/merge.tcl` holds only its command). The README's flow table
+names the file of every stage. The other files hold what several stages share:
 
 | File | Holds |
 | --- | --- |
@@ -33,9 +33,13 @@ several stages share:
 Calls run one way, from a file to the files that it reads, and no file calls back into one that
 calls it. A proc whose name starts with a capital letter is private to its file. A stage that
 hands work to a shared file passes its own procs along (`roleak::leakage::kind`), so the shared
-file never names the stage. `tests/structure.test` reads every `roleak::NAME::` reference in
-`tcl/` and fails on a cycle, on a private proc called from another file and on a command outside
-the file of its name. `roleak.tcl` fails with the file's name when a listed file is missing.
+file never names the stage. Those callbacks, and the parser that a session hands the runner, are
+the only calls that run back at run time, and no file names them. `tests/structure.test` reads
+every `roleak::NAME::` reference in `tcl/` and fails on a cycle, on a private proc called from
+another file, on a command outside the file of its name, on a proc defined without its
+`roleak::` namespace and on a computed namespace name. It also holds every package name that
+`bin/`, `bench/` and the generators in `tests/cases/` use to a public proc or variable that the
+package has. `roleak.tcl` fails with the file's name when a listed file is missing.
 
 ## Tests
 
