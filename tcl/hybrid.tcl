@@ -17,6 +17,12 @@ namespace eval roleak::hybrid {
 
     # The pending list; tests point it at a scratch copy
     variable pending_list [file join [roleak::home] signoff pending]
+
+    # Fixed points of earlier draws, which join every run's own draw
+    variable fixed_points [file join [roleak::home] tests cases unseen_points.tcl]
+
+    # Cell whose worst state the report takes apart term by term
+    variable terms_cell sky130_fd_sc_hd__mux4_2
 }
 namespace eval roleak::cmd {}
 
@@ -209,6 +215,68 @@ proc roleak::hybrid::seed {} {
     return [roleak::setting seed]
 }
 
+# Read the fixed points of earlier draws: an ordered dict of draw and its runs
+#
+# Each line is seedSEED_unseen_INDEX and a dict of factor and coded value, a
+# factor left out at 0. The draw of the run's own seed is left out, because
+# the seeded draw repeats it. A line that cannot be read, a point off the coded
+# cube or on a run that the fits have seen, and a draw whose indices do not
+# run from 0 without a gap all fail.
+proc roleak::hybrid::fixed {path factors positions seed} {
+    set byDraw [dict create]
+    set number 0
+    foreach line [split [roleak::read_file $path] \n] {
+        incr number
+        if {[string trim $line] eq "" || [regexp {^\s*#} $line]} {
+            continue
+        }
+        set where "$path:$number"
+        if {[catch {llength $line} size] || $size != 2} {
+            roleak::fail "$where: not a label and a dict of factor and coded value"
+        }
+        lassign $line label coded
+        if {![regexp {^seed([1-9][0-9]*)_unseen_(0|[1-9][0-9]*)$} $label -> drawSeed index]} {
+            roleak::fail "$where: $label is not seedSEED_unseen_INDEX"
+        }
+        if {[catch {dict size $coded}]} {
+            roleak::fail "$where: $label has no dict of factor and coded value"
+        }
+        dict for {name x} $coded {
+            if {$name ni $factors} {
+                roleak::fail "$where: $label names $name, which is not a kept factor"
+            }
+            if {![string is double -strict $x] || abs($x) > 1} {
+                roleak::fail "$where: $label gives $name \"$x\", not a coded value in \[-1, 1\]"
+            }
+        }
+        set run [lmap name $factors {
+            set x [expr {[dict exists $coded $name] ? [dict get $coded $name] : 0}]
+            expr {$x == 0 ? 0 : double($x)}
+        }]
+        if {[fitted $run $positions]} {
+            roleak::fail "$where: $label lies on a run that the fits have seen"
+        }
+        if {[dict exists $byDraw seed$drawSeed $index]} {
+            roleak::fail "$where: $label is given twice"
+        }
+        dict set byDraw seed$drawSeed $index $run
+    }
+
+    # Order each draw by index, leaving out the run's own seed
+    set draws [dict create]
+    dict for {draw runs} $byDraw {
+        set indices [lsort -integer [dict keys $runs]]
+        if {[lindex $indices end] != [llength $indices] - 1} {
+            roleak::fail "$path: $draw has [llength $indices] points numbered up to [lindex $indices end]"
+        }
+        if {$draw eq "seed[scan $seed %d]"} {
+            continue
+        }
+        dict set draws $draw [lmap index $indices {dict get $runs $index}]
+    }
+    return $draws
+}
+
 # Largest error that one point may have: the share of its power or the floor, whichever is larger
 proc roleak::hybrid::allowed {direct} {
     return [expr {max([roleak::limit unseen_pct] / 100.0 * abs($direct), [roleak::limit unseen_floor_w])}]
@@ -288,9 +356,9 @@ proc roleak::hybrid::reconcile {corner verdicts listed} {
             set named [dict exists $listed $cell $index]
             set key [key $cell $index $corner]
             if {![dict get $verdict passed] && !$named} {
-                lappend problems [format "%s state %s (%s) has an error of %.2f%% (%.3f pW) at point %d, past its bound there of %.3f pW, and %s has no row %s" \
+                lappend problems [format "%s state %s (%s) has an error of %.2f%% (%.3f pW) at point %d of %s, past its bound there of %.3f pW, and %s has no row %s" \
                     $cell $index [dict get $verdict when] [expr {100.0 * [dict get $verdict relative]}] \
-                    [expr {1e12 * [dict get $verdict absolute]}] [dict get $verdict point] \
+                    [expr {1e12 * [dict get $verdict absolute]}] [dict get $verdict draw_point] [Draw [dict get $verdict draw]] \
                     [expr {1e12 * [dict get $verdict allowed]}] $pending_list $key]
             } elseif {[dict get $verdict passed] && $named} {
                 lappend problems "$cell state $index ([dict get $verdict when]) passes the unseen-point bound, but $pending_list lists it as $key"
@@ -363,9 +431,11 @@ proc roleak::hybrid::correlations {models fits runs} {
 
 # Judge both models at the unseen points
 #
-# The answer is a dict of cell and state index and the verdict, with the
-# per-point powers kept under rows.
-proc roleak::hybrid::verdicts {models fits unseen labels records} {
+# Places gives each point's draw and its index there. The answer is a dict of
+# cell and state index and the verdict over every point, which names the
+# draw and index of its worst point, with per draw its own verdict under
+# draws and the per-point powers kept under rows.
+proc roleak::hybrid::verdicts {models fits unseen labels records places} {
     set verdicts [dict create]
     dict for {cell states} $models {
         set powers [lmap label $labels {
@@ -384,12 +454,28 @@ proc roleak::hybrid::verdicts {models fits unseen labels records} {
                 lappend rows [list $direct $hybrid $surface]
             }
             set verdict [judge [lmap row $rows {lrange $row 0 1}]]
+            lassign [lindex $places [dict get $verdict point]] draw point
+            dict set verdict draw $draw
+            dict set verdict draw_point $point
             dict set verdict when [dict get $entry when]
             dict set verdict surface [judge [lmap row $rows {lreplace $row 1 1}]]
             lassign [lindex $rows [dict get $verdict point]] direct - surface
             dict set verdict surface_there [expr {($surface - $direct) / $direct}]
             dict set verdict largest [roleak::largest [errors [lmap row $rows {lrange $row 0 1}]]]
             dict set verdict surface_largest [roleak::largest [errors [lmap row $rows {lreplace $row 1 1}]]]
+
+            # Judge each draw on its own
+            set byDraw [dict create]
+            foreach place $places row $rows {
+                dict lappend byDraw [lindex $place 0] [lrange $row 0 1]
+            }
+            set draws [dict create]
+            dict for {name pairs} $byDraw {
+                set own [judge $pairs]
+                dict set draws $name [dict create passed [dict get $own passed] point [dict get $own point] \
+                    relative [dict get $own relative] largest [roleak::largest [errors $pairs]]]
+            }
+            dict set verdict draws $draws
             dict set verdict rows $rows
             dict set verdicts $cell $index $verdict
         }
@@ -398,12 +484,20 @@ proc roleak::hybrid::verdicts {models fits unseen labels records} {
 }
 
 # Write the axial runs, the piece-wise terms, the correlations and the unseen points for the independent check
-proc roleak::hybrid::export {folder made axialRuns axialLabels records models correlations unseen verdicts listed} {
+#
+# Draws is an ordered dict of each draw's name and kind (seeded or fixed),
+# and places gives each unseen point's draw and its index there.
+proc roleak::hybrid::export {folder made axialRuns axialLabels records models correlations unseen places draws verdicts listed} {
     set axial [list "# $made" [csv::join {cell state factor x ln_p}]]
     set pieces [list "# $made" [csv::join {cell state factor side linear quadratic}]]
     set correlation [list "# $made" [csv::join {cell state correlation}]]
-    set points [list "# $made" [csv::join [concat {cell state point} \
-        [lmap index [roleak::rsm::indices [llength [lindex $unseen 0]]] {string cat x $index}] {direct hybrid surface}]]]
+    set points [list "# $made" [csv::join [concat {cell state draw point} \
+        [lmap index [roleak::rsm::indices [llength [lindex $unseen 0]]] {string cat x $index}] {direct hybrid surface passed}]]]
+    set drawn [list "# $made" [csv::join {draw seed kind points}]]
+    dict for {draw kind} $draws {
+        set count [llength [lsearch -all -exact -index 0 $places $draw]]
+        lappend drawn [csv::join [list $draw [string range $draw 4 end] $kind $count]]
+    }
     set gate [list "# $made" [csv::join {cell state passed listed}]]
     dict for {cell states} $models {
         set logs [responses $records $axialLabels $cell]
@@ -428,29 +522,35 @@ proc roleak::hybrid::export {folder made axialRuns axialLabels records models co
             }
             lappend correlation [csv::join [list $cell $index [format %.17g [dict get $correlations $cell $index]]]]
             set verdict [dict get $verdicts $cell $index]
-            set number 0
-            foreach run $unseen row [dict get $verdict rows] {
-                lappend points [csv::join [concat [list $cell $index $number] $run [lmap value $row {format %.17g $value}]]]
-                incr number
+            foreach run $unseen place $places row [dict get $verdict rows] {
+                lassign $row direct hybrid
+                set passed [expr {abs($hybrid - $direct) / [allowed $direct] <= 1.0}]
+                lappend points [csv::join [concat [list $cell $index] $place $run \
+                                               [lmap value $row {format %.17g $value}] $passed]]
             }
             lappend gate [csv::join [list $cell $index [dict get $verdict passed] [dict exists $listed $cell $index]]]
         }
     }
-    foreach name {axial piecewise correlation unseen gate} lines [list $axial $pieces $correlation $points $gate] {
+    foreach name {axial piecewise correlation unseen draws gate} lines [list $axial $pieces $correlation $points $drawn $gate] {
         roleak::write_file [file join $folder $name.csv] [join $lines \n]\n
     }
 }
 
 # Write the hybrid-model report
-proc roleak::hybrid::report {path corner factors inert models correlations verdicts listed sessions seed unseen refused} {
+#
+# Draws is an ordered dict of each draw's name and kind, seeded first, and
+# places gives each unseen point's draw and its index there.
+proc roleak::hybrid::report {path corner factors inert models correlations verdicts listed sessions seed unseen places draws refused fits} {
     variable paper_correlation
     variable levels
     variable unseen_count
+    variable fixed_points
     set count [llength $factors]
     set bound [roleak::limit unseen_pct]
     set floor [expr {[roleak::limit unseen_floor_w] * 1e12}]
     lassign $sessions axialNeeded axialLaunched unseenNeeded unseenLaunched
     set active [expr {$count - [llength $inert]}]
+    set fixed [lmap {draw kind} $draws {expr {$kind eq "fixed" ? $draw : [continue]}}]
     set lines [list "# Hybrid model at $corner" "" \
         "Made by `make statistics` (`bin/roleak hybrid -corner $corner`) from [roleak::report::revision]." "" \
         "The hybrid model of a state is its centre run y0, plus for each factor a quadratic in x\
@@ -469,11 +569,16 @@ proc roleak::hybrid::report {path corner factors inert models correlations verdi
     lappend lines "## Unseen points" "" \
         "$unseen_count points are drawn uniformly in \[-1, 1\]^$count with seed $seed, each coordinate\
         rounded to four decimals. A point on the face-centred lattice or on an axial run would be refused\
-        and drawn again ($refused were refused in this run). Each point is a direct ngspice session on\
-        every cell, with every factor, inert ones too, at its drawn value: $unseenNeeded sessions. This\
-        run started $unseenLaunched, counting the further solves of sessions that failed a check." "" \
-        "A state passes when at every point the model's error is at most $bound% of the direct power or\
-        $floor pW, whichever is larger. The response surface is judged the same way beside it, so the\
+        and drawn again ($refused were refused in this run). Beside them the gate judges the fixed points\
+        of earlier draws in `[string map [list [roleak::home]/ ""] $fixed_points]`\
+        ([expr {[llength $fixed] ? [roleak::report::phrase [lmap draw $fixed {Draw $draw}]] : "none"}]),\
+        which that file's generator drew in the same way, so a state that missed at any draw keeps\
+        missing whatever seed a run uses. A fixed draw of the run's own seed is left out, since the\
+        seeded draw repeats it. Each point is a direct ngspice session on every cell, with every factor,\
+        inert ones too, at its drawn value: $unseenNeeded sessions. This run started $unseenLaunched,\
+        counting the further solves of sessions that failed a check." "" \
+        "A state passes when at every point of every draw the model's error is at most $bound% of the direct\
+        power or $floor pW, whichever is larger. The response surface is judged the same way beside it, so the\
         table shows what the piece-wise terms buy. The correlation is that of the hybrid model's P with\
         the measured P over the 45 design runs, beside the [join $paper_correlation { to }] of the paper\
         as a comparison only." "" \
@@ -503,16 +608,41 @@ proc roleak::hybrid::report {path corner factors inert models correlations verdi
     }
     lappend lines "" "The worst error is the largest relative error over the cell's states and points, with its sign."
 
+    # Give each draw's worst error and misses per cell
+    lappend lines "" "## Draws" "" "Each entry gives the hybrid model's worst error over the cell's states at the\
+        draw's points, with its sign, and the states that miss at that draw." "" \
+        "| Cell | [join [lmap {draw kind} $draws {string cat [Draw $draw] ", " $kind}] { | }] |" \
+        "| --- |[string repeat { ---: |} [dict size $draws]]"
+    dict for {cell states} $verdicts {
+        set entries {}
+        foreach draw [dict keys $draws] {
+            set worst 0.0
+            set misses 0
+            dict for {index verdict} $states {
+                set own [dict get $verdict draws $draw]
+                if {abs([dict get $own largest]) > abs($worst)} {
+                    set worst [dict get $own largest]
+                }
+                incr misses [expr {![dict get $own passed]}]
+            }
+            lappend entries [format "%.2f%%, %d %s" [expr {100.0 * $worst}] $misses [expr {$misses == 1 ? "miss" : "misses"}]]
+        }
+        lappend lines "| $cell | [join $entries { | }] |"
+    }
+
     # List the states that miss
     set missed {}
     dict for {cell states} $verdicts {
         dict for {index verdict} $states {
             if {![dict get $verdict passed]} {
-                lappend missed [format "| %s | %s | `%s` | %.2f%% | %.3f pW | %d | %.3f pW | %.2f%% | %s |" $cell $index \
+                set where [lmap {draw own} [dict get $verdict draws] {
+                    expr {[dict get $own passed] ? [continue] : "[Draw $draw] at point [dict get $own point]"}
+                }]
+                lappend missed [format "| %s | %s | `%s` | %.2f%% | %.3f pW | %s | %d | %.3f pW | %.2f%% | %s | %s |" $cell $index \
                     [string map {| \\|} [dict get $verdict when]] [expr {100.0 * [dict get $verdict relative]}] \
-                    [expr {1e12 * [dict get $verdict absolute]}] [dict get $verdict point] \
+                    [expr {1e12 * [dict get $verdict absolute]}] [Draw [dict get $verdict draw]] [dict get $verdict draw_point] \
                     [expr {1e12 * [dict get $verdict allowed]}] [expr {100.0 * [dict get $verdict surface_there]}] \
-                    [expr {[dict exists $listed $cell $index] ? "yes" : "no"}]]
+                    [join $where {, }] [expr {[dict exists $listed $cell $index] ? "yes" : "no"}]]
             }
         }
     }
@@ -522,22 +652,104 @@ proc roleak::hybrid::report {path corner factors inert models correlations verdi
     } else {
         lappend lines "[llength $missed] states miss the bound. Each is left out of everything that the model\
             feeds and stands on the pending list with its error at the point that misses most, which is the point\
-            whose error is largest against its bound." "" \
-            "| Cell | State | When | Hybrid error | Absolute | Point | Bound there | Surface error there | Listed |" \
-            "| --- | ---: | --- | ---: | ---: | ---: | ---: | ---: | --- |" {*}$missed
+            whose error is largest against its bound. The last column but one names every draw at which\
+            the state misses, with its worst point there." "" \
+            "| Cell | State | When | Hybrid error | Absolute | Draw | Point | Bound there | Surface error there | Misses at | Listed |" \
+            "| --- | ---: | --- | ---: | ---: | --- | ---: | ---: | ---: | --- | --- |" {*}$missed
     }
+    lappend lines {*}[Terms $factors $models $verdicts $unseen $fits]
 
     # Print the points in coded units
     set indices [roleak::rsm::indices $count]
     lappend lines "" "## Points" "" "The factors are in the order of the response surface:\
         [join [lmap index $indices {string cat x$index " (`" [lindex $factors [expr {$index - 1}]] "`)"}] {, }]." "" \
-        "| Point | [join [lmap index $indices {string cat x $index}] { | }] |" "| ---: |[string repeat { ---: |} $count]"
-    set number 0
-    foreach run $unseen {
-        lappend lines "| $number | [join $run { | }] |"
-        incr number
+        "| Draw | Point | [join [lmap index $indices {string cat x $index}] { | }] |" "| --- | ---: |[string repeat { ---: |} $count]"
+    foreach run $unseen place $places {
+        lassign $place draw point
+        lappend lines "| [Draw $draw] | $point | [join $run { | }] |"
     }
     roleak::write_file $path [join $lines \n]\n
+}
+
+# Name a draw in words (seed 90017)
+proc roleak::hybrid::Draw {draw} {
+    return "seed [string range $draw 4 end]"
+}
+
+# Section of the report that takes the worst state of the terms cell apart at its worst point
+#
+# Each factor's piece-wise part is set beside the response surface's own
+# linear and quadratic part on that axis, and the cross terms, which the
+# hybrid model takes from the surface, are given pair by pair.
+proc roleak::hybrid::Terms {factors models verdicts unseen fits} {
+    variable terms_cell
+    set lines [list "" "## Where the misses lie" ""]
+    if {![dict exists $verdicts $terms_cell]} {
+        lappend lines "$terms_cell was not in this run, so its terms are not given."
+        return $lines
+    }
+
+    # Take the state that lies furthest past its bound
+    set worst ""
+    dict for {index verdict} [dict get $verdicts $terms_cell] {
+        if {$worst eq "" || [dict get $verdict share] > [dict get $verdicts $terms_cell $worst share]} {
+            set worst $index
+        }
+    }
+    set verdict [dict get $verdicts $terms_cell $worst]
+    set model [dict get $models $terms_cell $worst model]
+    set coefficients [dict get $fits $terms_cell $worst coefficients]
+    set run [lindex $unseen [dict get $verdict point]]
+    lassign [lindex [dict get $verdict rows] [dict get $verdict point]] direct hybrid surface
+    set count [llength $factors]
+    set terms [roleak::rsm::terms $count]
+    set coefficient [dict create]
+    foreach term $terms value $coefficients {
+        dict set coefficient $term $value
+    }
+
+    lappend lines "The state of $terms_cell that lies furthest past its bound is $worst (`[dict get $verdict when]`),\
+        at point [dict get $verdict draw_point] of [Draw [dict get $verdict draw]]. There the direct run gives\
+        [format %.4f [expr {log($direct)}]] in ln P ([format %.4g [expr {1e12 * $direct}]] pW). Each row gives a\
+        term's part of ln P in the hybrid model and in the response surface, so the row whose parts differ most\
+        shows which part of the hybrid model falls short." "" \
+        "| Term | x | Hybrid model | Response surface |" "| --- | ---: | ---: | ---: |" \
+        [format "| Centre | | %.4f | %.4f |" [dict get $model y0] [dict get $coefficient 1]]
+    set hybridTotal [dict get $model y0]
+    set surfaceTotal [dict get $coefficient 1]
+    foreach name $factors x $run piece [dict get $model pieces] position [roleak::rsm::indices $count] {
+        lassign $piece minusLinear minusQuadratic plusLinear plusQuadratic
+        if {$x < 0} {
+            set part [expr {$minusLinear * $x + $minusQuadratic * $x * $x}]
+        } elseif {$x > 0} {
+            set part [expr {$plusLinear * $x + $plusQuadratic * $x * $x}]
+        } else {
+            set part 0.0
+        }
+        set own [expr {[dict get $coefficient x$position] * $x + [dict get $coefficient x$position^2] * $x * $x}]
+        set hybridTotal [expr {$hybridTotal + $part}]
+        set surfaceTotal [expr {$surfaceTotal + $own}]
+        if {$part == 0.0 && $own == 0.0} {
+            continue
+        }
+        lappend lines [format "| x%d `%s`, %s side | %s | %.4f | %.4f |" $position $name \
+                           [expr {$x < 0 ? "minus" : "plus"}] $x $part $own]
+    }
+    foreach entry [dict get $model cross] {
+        lassign $entry i j value
+        set part [expr {$value * [lindex $run $i] * [lindex $run $j]}]
+        set hybridTotal [expr {$hybridTotal + $part}]
+        set surfaceTotal [expr {$surfaceTotal + $part}]
+        if {$part == 0.0} {
+            continue
+        }
+        lappend lines [format "| x%d x%d | | %.4f | %.4f |" [expr {$i + 1}] [expr {$j + 1}] $part $part]
+    }
+    lappend lines [format "| Sum, ln P | | %.4f | %.4f |" $hybridTotal $surfaceTotal] \
+        [format "| Power | | %.4g pW | %.4g pW |" [expr {1e12 * $hybrid}] [expr {1e12 * $surface}]] \
+        [format "| Error against the direct run | | %.2f%% | %.2f%% |" [expr {100.0 * ($hybrid - $direct) / $direct}] \
+             [expr {100.0 * ($surface - $direct) / $direct}]]
+    return $lines
 }
 
 # Names of the factors at the given 1-based indices, in backquotes
@@ -567,40 +779,66 @@ proc roleak::cmd::hybrid {corner cells} {
     set models [roleak::hybrid::models $cells $factors $inert $axialRuns $axialLabels $axialRecords $fits]
     set correlations [roleak::hybrid::correlations $models $fits $runs]
 
-    # Draw and run the unseen points
+    # Draw the unseen points and add the fixed points of earlier draws
     set seed [roleak::hybrid::seed]
     set positions [lmap index $active {expr {$index - 1}}]
-    lassign [roleak::hybrid::draw $::roleak::hybrid::unseen_count $count [roleak::hybrid::seeded $seed] $positions] unseen refused
+    lassign [roleak::hybrid::draw $::roleak::hybrid::unseen_count $count [roleak::hybrid::seeded $seed] $positions] drawn refused
+    set own seed[scan $seed %d]
+    set draws [dict create $own seeded]
+    set byDraw [dict create $own $drawn]
+    dict for {draw runs} [roleak::hybrid::fixed $::roleak::hybrid::fixed_points $factors $positions $seed] {
+        dict set draws $draw fixed
+        dict set byDraw $draw $runs
+    }
+
+    # Run every point, the seeded draw's under the labels of earlier runs
+    set unseen {}
+    set places {}
     set unseenPoints [dict create]
-    foreach run $unseen {
-        set coded [dict create]
-        foreach name $factors x $run {
-            dict set coded $name $x
+    dict for {draw runs} $byDraw {
+        set number 0
+        foreach run $runs {
+            set coded [dict create]
+            foreach name $factors x $run {
+                dict set coded $name $x
+            }
+            set label [expr {$draw eq $own ? "unseen_$number" : "${draw}_unseen_$number"}]
+            dict set unseenPoints $label [roleak::params::point $plan $coded]
+            lappend unseen $run
+            lappend places [list $draw $number]
+            incr number
         }
-        dict set unseenPoints unseen_[dict size $unseenPoints] [roleak::params::point $plan $coded]
     }
     set before [roleak::runner::launched]
     set unseenRecords [roleak::points::leakage $corner $cells $unseenPoints]
     set unseenLaunched [expr {[roleak::runner::launched] - $before}]
-    puts "hybrid $corner: [llength $unseen] unseen points from seed $seed ($refused refused), $unseenLaunched sessions started"
+    puts "hybrid $corner: [llength $drawn] unseen points from seed $seed ($refused refused) and\
+        [expr {[llength $unseen] - [llength $drawn]}] fixed points of [expr {[dict size $draws] - 1}] earlier draws,\
+        $unseenLaunched sessions started"
 
     # Judge, export and report
-    set verdicts [roleak::hybrid::verdicts $models $fits $unseen [dict keys $unseenPoints] $unseenRecords]
+    set verdicts [roleak::hybrid::verdicts $models $fits $unseen [dict keys $unseenPoints] $unseenRecords $places]
     set listed [roleak::hybrid::listed $corner]
     set folder [roleak::hybrid::folder $corner]
     file mkdir $folder
     roleak::hybrid::export $folder "Written by bin/roleak hybrid -corner $corner from [roleak::report::revision]" \
-        $axialRuns $axialLabels $axialRecords $models $correlations $unseen $verdicts $listed
+        $axialRuns $axialLabels $axialRecords $models $correlations $unseen $places $draws $verdicts $listed
     dict for {cell states} $verdicts {
         set values [lmap index [dict keys $states] {dict get $correlations $cell $index}]
         set misses [llength [lmap {index verdict} $states {expr {[dict get $verdict passed] ? [continue] : $index}}]]
-        puts [format "hybrid %s: %s correlation %.4f to %.4f, %d of %d states miss the unseen-point bound" $corner $cell \
-                  [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] $misses [dict size $states]]
+        set byDraw [lmap draw [dict keys $draws] {
+            set missing [llength [lmap {index verdict} $states {expr {[dict get $verdict draws $draw passed] ? [continue] : $index}}]]
+            string cat $draw " " $missing
+        }]
+        puts [format "hybrid %s: %s correlation %.4f to %.4f, %d of %d states miss the unseen-point bound (%s)" $corner $cell \
+                  [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] $misses [dict size $states] \
+                  [join $byDraw {, }]]
     }
     set sessions [list [expr {[dict size $axialPoints] * [llength $cells]}] $axialLaunched \
                       [expr {[dict size $unseenPoints] * [llength $cells]}] $unseenLaunched]
     set report [file join $::roleak::report::reports hybrid_$corner.md]
-    roleak::hybrid::report $report $corner $factors $inert $models $correlations $verdicts $listed $sessions $seed $unseen $refused
+    roleak::hybrid::report $report $corner $factors $inert $models $correlations $verdicts $listed $sessions $seed \
+        $unseen $places $draws $refused $fits
     puts "hybrid $corner: wrote $report and the export in $folder"
 
     # Hold the misses to the pending list

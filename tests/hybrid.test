@@ -206,7 +206,7 @@ test listed-corner {only the corner's hybrid rows are read} -body {
 } -result {cell_a {1 {misses by 9%}}}
 
 proc verdict {passed} {
-    dict create passed $passed when A relative 0.09 absolute 0.6e-12 allowed 0.5e-12 point 3
+    dict create passed $passed when A relative 0.09 absolute 0.6e-12 allowed 0.5e-12 point 27 draw seed2312 draw_point 3
 }
 
 test reconcile-agree {a listed miss and an unlisted pass agree} -body {
@@ -217,7 +217,7 @@ test reconcile-agree {a listed miss and an unlisted pass agree} -body {
 test reconcile-kept-miss {a miss that is not listed is a problem} -body {
     roleak::hybrid::reconcile tt_025C_1v80 [dict create cell_a [dict create 0 [verdict 0] 1 [verdict 0]]] \
         [roleak::hybrid::listed tt_025C_1v80]
-} -match glob -result {{cell_a state 0 (A) has an error of 9.00% (0.600 pW) at point 3, past its bound there of 0.500 pW, and * has no row spec:part3:hybrid:cell_a/0/tt_025C_1v80}}
+} -match glob -result {{cell_a state 0 (A) has an error of 9.00% (0.600 pW) at point 3 of seed 2312, past its bound there of 0.500 pW, and * has no row spec:part3:hybrid:cell_a/0/tt_025C_1v80}}
 
 test reconcile-stale {a listed state that passes is a problem} -body {
     roleak::hybrid::reconcile tt_025C_1v80 [dict create cell_a [dict create 0 [verdict 1] 1 [verdict 1]]] \
@@ -296,4 +296,124 @@ test points-crashed {a point whose ngspice exits with an error fails and names i
 } -result {1 1}
 
 unset ::env(ROLEAK_BUILD)
+# Fixed points of earlier draws
+set factor_names {vth activecd polycd pvth nsd psd}
+proc fixed_file {name lines} {
+    roleak::write_file [file join [scratch hybrid_fixed_$name] unseen_points.tcl] [join [concat {"# Fixed points" "# label {factor coded ...}"} $lines] \n]\n
+}
+
+proc fixed_line {seed index args} {
+    list seed${seed}_unseen_$index $args
+}
+
+test fixed-read {each fixed draw is read in index order, a factor left out at 0} -body {
+    set path [fixed_file read [list [fixed_line 7 1 vth 0.5 activecd -0.25 polycd 0.1] \
+        [fixed_line 7 0 vth -0.3 activecd 0.2 polycd 0.4 pvth 0.6] [fixed_line 9 0 vth 0.9 polycd -0.9 pvth 0.1]]]
+    roleak::hybrid::fixed $path $factor_names {0 1 2 3} 13
+} -result {seed7 {{-0.3 0.2 0.4 0.6 0 0} {0.5 -0.25 0.1 0 0 0}} seed9 {{0.9 0 -0.9 0.1 0 0}}}
+
+test fixed-own-seed {the draw of the run's own seed is left out} -body {
+    set path [fixed_file own [list [fixed_line 7 0 vth 0.5 activecd 0.2] [fixed_line 13 0 vth 0.3 activecd 0.2]]]
+    dict keys [roleak::hybrid::fixed $path $factor_names {0 1 2 3} 13]
+} -result seed7
+
+test fixed-unknown-factor {a factor that screening did not keep fails} -body {
+    roleak::hybrid::fixed [fixed_file unknown [list [fixed_line 7 0 vth 0.5 tox 0.2]]] $factor_names {0 1 2 3} 13
+} -returnCodes error -match glob -result {*unseen_points.tcl:3: seed7_unseen_0 names tox, which is not a kept factor}
+
+test fixed-outside {a coded value just past 1 fails} -body {
+    roleak::hybrid::fixed [fixed_file outside [list [fixed_line 7 0 vth 1.0001 activecd 0.2]]] $factor_names {0 1 2 3} 13
+} -returnCodes error -match glob -result {*:3: seed7_unseen_0 gives vth "1.0001", not a coded value in \[-1, 1\]}
+
+test fixed-edge {a coded value of exactly -1 off the lattice passes} -body {
+    roleak::hybrid::fixed [fixed_file edge [list [fixed_line 7 0 vth -1 activecd 0.2]]] $factor_names {0 1 2 3} 13
+} -result {seed7 {{-1.0 0.2 0 0 0 0}}}
+
+test fixed-fitted {a point on an axial run fails} -body {
+    roleak::hybrid::fixed [fixed_file fitted [list [fixed_line 7 0 polycd 0.75 nsd 0.3]]] $factor_names {0 1 2 3} 13
+} -returnCodes error -match glob -result {*:3: seed7_unseen_0 lies on a run that the fits have seen}
+
+test fixed-garbled {a line that is not a label and a dict fails} -body {
+    roleak::hybrid::fixed [fixed_file garbled [list "seed7_unseen_0 {vth 0.5 activecd}"]] $factor_names {0 1 2 3} 13
+} -returnCodes error -match glob -result {*:3: seed7_unseen_0 has no dict of factor and coded value}
+
+test fixed-label {a label that names no seed fails} -body {
+    roleak::hybrid::fixed [fixed_file label [list [list unseen_0 {vth 0.5 activecd 0.2}]]] $factor_names {0 1 2 3} 13
+} -returnCodes error -match glob -result {*:3: unseen_0 is not seedSEED_unseen_INDEX}
+
+test fixed-twice {a label given twice fails} -body {
+    roleak::hybrid::fixed [fixed_file twice [list [fixed_line 7 0 vth 0.5 activecd 0.2] [fixed_line 7 0 vth 0.4 activecd 0.2]]] \
+        $factor_names {0 1 2 3} 13
+} -returnCodes error -match glob -result {*:4: seed7_unseen_0 is given twice}
+
+test fixed-gap {a draw with an index missing fails} -body {
+    roleak::hybrid::fixed [fixed_file gap [list [fixed_line 7 0 vth 0.5 activecd 0.2] [fixed_line 7 2 vth 0.4 activecd 0.2]]] \
+        $factor_names {0 1 2 3} 13
+} -returnCodes error -match glob -result {*unseen_points.tcl: seed7 has 2 points numbered up to 2}
+
+test fixed-missing {a missing file fails} -body {
+    roleak::hybrid::fixed [file join [scratch hybrid_fixed_missing] unseen_points.tcl] $factor_names {0 1 2 3} 13
+} -returnCodes error -match glob -result {cannot read *unseen_points.tcl}
+
+test fixed-committed {the committed file holds the 24 points of seeds 2312 and 90017, as the stage's generator draws them} -body {
+    set draws [roleak::hybrid::fixed $roleak::hybrid::fixed_points \
+        {sw_vth0_sky130_fd_pr__nfet_01v8_mc sw_activecd sw_polycd sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc sw_nsd_pw_cj sw_psd_nw_cj} \
+        {0 1 2 3} 13]
+    lassign [roleak::hybrid::draw 24 6 [roleak::hybrid::seeded 90017] {0 1 2 3}] again
+    list [dict keys $draws] [llength [dict get $draws seed2312]] [expr {[dict get $draws seed90017] eq $again}] \
+        [lindex [dict get $draws seed90017] 2]
+} -result {{seed2312 seed90017} 24 1 {-0.8447 -0.088 -0.9554 0.7082 0.9353 0.8533}}
+
+# Verdicts per draw: one state of one cell, two points in each of two draws
+proc draw_case {second} {
+    set model [dict create y0 [expr {log(1e-11)}] pieces [lrepeat 2 {0.0 0.0 0.0 0.0}] cross {}]
+    set records [dict create]
+    foreach label {p0 p1 q0 q1} power [list 1e-11 1e-11 1e-11 $second] {
+        dict set records $label cell_a [dict create states [list [dict create index 0 power $power]]]
+    }
+    set fits [dict create cell_a [dict create 0 [dict create coefficients [list [expr {log(1e-11)}] 0 0 0 0 0]]]]
+    roleak::hybrid::verdicts [dict create cell_a [dict create 0 [dict create when A model $model]]] $fits \
+        {{0.1 0.2} {0.3 0.4} {0.5 0.6} {0.7 0.8}} {p0 p1 q0 q1} $records {{seed1 0} {seed1 1} {seed2 0} {seed2 1}}
+}
+
+test verdict-draws {a miss at one draw names that draw and point and leaves the other draw passed} -body {
+    set verdict [dict get [draw_case 1.06e-11] cell_a 0]
+    list [dict get $verdict passed] [dict get $verdict draw] [dict get $verdict draw_point] \
+        [dict get $verdict draws seed1 passed] [dict get $verdict draws seed2 passed] \
+        [format %.4f [dict get $verdict draws seed2 relative]]
+} -result {0 seed2 1 1 0 -0.0566}
+
+test verdict-draws-inside {an error just inside the bound at a fixed draw passes} -body {
+    dict get [draw_case 1.0526e-11] cell_a 0 passed
+} -result 1
+
+# Terms of the worst state at its worst point, by hand: y0 = ln 1e-11, x1 = -0.5
+# on a minus side of b = 2, q = 1 gives -1 + 0.25 = -0.75; x2 = 0.5 on a plus
+# side of b = -1, q = 0 gives -0.5; the cross term 0.4 x1 x2 gives -0.1. The sum
+# is ln 1e-11 - 1.35, so the model gives 1e-11 exp(-1.35) = 2.592 pW. The
+# surface has b1 = 1.5, q11 = 0.5 and b2 = -1, so its own parts are -0.625 and
+# -0.5, and with the same cross term it gives 1e-11 exp(-1.225) = 2.938 pW.
+# Against a direct 3 pW the two err by -13.59% and -2.08%.
+test terms-hand {the report's terms add up to the model and the surface at the worst point} -setup {
+    set kept $roleak::hybrid::terms_cell
+    set roleak::hybrid::terms_cell cell_a
+} -body {
+    set y0 [expr {log(1e-11)}]
+    set model [roleak::hybrid::model $y0 {{2.0 1.0 0.0 0.0} {0.0 0.0 -1.0 0.0}} [list $y0 1.5 -1.0 0.5 0.0 0.4]]
+    set direct 3e-12
+    set hybrid [expr {exp([roleak::hybrid::predict $model {-0.5 0.5}])}]
+    set surface [expr {exp([roleak::rsm::predict [list $y0 1.5 -1.0 0.5 0.0 0.4] {-0.5 0.5}])}]
+    set verdict [dict create passed 0 when A share 2.0 point 0 draw seed7 draw_point 4 rows [list [list $direct $hybrid $surface]]]
+    set lines [roleak::hybrid::Terms {vth activecd} [dict create cell_a [dict create 5 [dict create model $model]]] \
+        [dict create cell_a [dict create 5 $verdict]] {{-0.5 0.5}} \
+        [dict create cell_a [dict create 5 [dict create coefficients [list $y0 1.5 -1.0 0.5 0.0 0.4]]]]]
+    lmap line $lines {expr {[string match "| *" $line] ? $line : [continue]}}
+} -cleanup {
+    set roleak::hybrid::terms_cell $kept
+} -result [list {| Term | x | Hybrid model | Response surface |} {| --- | ---: | ---: | ---: |} \
+    {| Centre | | -25.3284 | -25.3284 |} {| x1 `vth`, minus side | -0.5 | -0.7500 | -0.6250 |} \
+    {| x2 `activecd`, plus side | 0.5 | -0.5000 | -0.5000 |} {| x1 x2 | | -0.1000 | -0.1000 |} \
+    {| Sum, ln P | | -26.6784 | -26.5534 |} {| Power | | 2.592 pW | 2.938 pW |} \
+    {| Error against the direct run | | -13.59% | -2.08% |}]
+
 cleanupTests

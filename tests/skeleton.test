@@ -81,15 +81,15 @@ test cited-medians {each cell left out stands in its cited comparison with the s
 test cited-hybrid {each state left out of the hybrid model stands in its cited report with the same error} -body {
     set problems {}
     foreach line [split [roleak::read_file [file join $home signoff pending]] \n] {
-        if {![regexp {^spec:part3:hybrid:(\S+)/(\d+)/(\S+)\s+state `([^`]+)`: the hybrid model's error is (-?[0-9.]+%) \((-?[0-9.]+ pW)\) at point (\d+), past its bound there of ([0-9.]+ pW).*?\((reports/\S+\.md)} \
-                $line -> cell index corner when error absolute point bound report]} {
+        if {![regexp {^spec:part3:hybrid:(\S+)/(\d+)/(\S+)\s+state `([^`]+)`: the hybrid model's error is (-?[0-9.]+%) \((-?[0-9.]+ pW)\) at point (\d+) of seed (\d+), past its bound there of ([0-9.]+ pW).*?\((reports/\S+\.md)} \
+                $line -> cell index corner when error absolute point seed bound report]} {
             if {[string match spec:part3:hybrid:* $line]} {
                 lappend problems "cannot read \"$line\""
             }
             continue
         }
         set text [roleak::read_file [file join $home $report]]
-        set row "| $cell | $index | `$when` | $error | $absolute | $point | $bound |"
+        set row "| $cell | $index | `$when` | $error | $absolute | seed $seed | $point | $bound |"
         if {[string first $row $text] < 0} {
             lappend problems "$cell state $index at $corner: $report has no row \"$row\""
         }
