@@ -23,14 +23,22 @@ CROSS = slice(1 + 2 * len(FACTORS), None)
 AXIAL_COLUMNS = ("cell", "state", "factor", "x", "ln_p")
 PIECEWISE_COLUMNS = ("cell", "state", "factor", "side", "linear", "quadratic")
 CORRELATION_COLUMNS = ("cell", "state", "correlation")
-UNSEEN_COLUMNS = (("cell", "state", "point") + tuple(f"x{i}" for i in FACTORS)
-                  + ("direct", "hybrid", "surface"))
+UNSEEN_COLUMNS = (("cell", "state", "draw", "point") + tuple(f"x{i}" for i in FACTORS)
+                  + ("direct", "hybrid", "surface", "passed"))
 GATE_COLUMNS = ("cell", "state", "passed", "listed")
+DRAW_COLUMNS = ("draw", "seed", "kind", "points")
+KINDS = ("seeded", "fixed")
 
 PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
 PENDING_PREFIX = "spec:part3:hybrid:"
 PENDING_KEY = re.compile(r"([^/\s]+)/([0-9]+)/([^/\s]+)")
 LATTICE = (-1.0, 0.0, 1.0)
+
+FIXED = Path(__file__).resolve().parents[1] / "tests" / "cases" / "unseen_points.tcl"
+FIXED_LINE = re.compile(r"(\S+)\s+\{([^{}]*)\}")
+FIXED_LABEL = re.compile(r"seed([1-9][0-9]*)_unseen_(0|[1-9][0-9]*)")
+SEED = re.compile(r"[1-9][0-9]*")
+CODED = re.compile(r"-?[0-9]+(\.[0-9]{1,4})?")
 
 
 @dataclass
@@ -38,6 +46,21 @@ class Limits:
     relative: float
     pct: float
     floor: float
+
+
+@dataclass
+class Draw:
+    name: str
+    seed: int
+    kind: str
+    line: int
+
+
+@dataclass
+class Fixed:
+    path: str
+    points: dict
+    seeds: dict
 
 
 @dataclass
@@ -52,6 +75,8 @@ class Case:
     surface: np.ndarray
     passed: bool
     listed: bool
+    rows: list
+    flags: np.ndarray
 
 
 @dataclass
@@ -63,6 +88,7 @@ class Outcome:
     correlation: float
     misses: bool
     listed: bool
+    draws: dict
 
 
 # Reading
@@ -192,10 +218,99 @@ def read_single(path, columns, parse):
     return states
 
 
-def read_unseen(path):
+def read_draws(path):
+    """The draws of the export, the seeded one first and then the fixed ones in file order."""
+    draws = {}
+    seeded = None
+    for line, row in rsm.read_table(path, DRAW_COLUMNS):
+        seed = row["seed"]
+        if not SEED.fullmatch(seed):
+            raise ExportError(path, line, f"seed must be a positive integer, not {seed!r}")
+        name = row["draw"]
+        if name != f"seed{seed}":
+            raise ExportError(path, line, f"draw {name!r} of seed {seed} is not named seed{seed}")
+        if row["kind"] not in KINDS:
+            raise ExportError(path, line, f"kind must be seeded or fixed, not {row['kind']!r}")
+        points = rsm.integer(path, line, row, "points")
+        if points != POINTS:
+            raise ExportError(path, line, f"draw {name} has {points} points, not {POINTS}")
+        if name in draws:
+            raise ExportError(path, line, f"draw {name} is given twice")
+        if row["kind"] == "seeded" and seeded is not None:
+            raise ExportError(path, line, f"{name} is a second seeded draw, after "
+                              f"{seeded.name} on line {seeded.line}")
+
+        draws[name] = Draw(name, int(seed), row["kind"], line)
+        if row["kind"] == "seeded":
+            seeded = draws[name]
+
+    if seeded is None:
+        raise ExportError(path, 0, "has no seeded draw")
+    return [seeded] + [draw for draw in draws.values() if draw is not seeded]
+
+
+def read_fixed(path, names):
+    """Line and coded point of each fixed unseen point, keyed by draw and index."""
+    indices = {name: index for index, name in names.items()}
+    points = {}
+    seeds = {}
+    for number, raw in enumerate(rsm.read_text(path).splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("#"):
+            continue
+        match = FIXED_LINE.fullmatch(line)
+        if match is None:
+            raise ExportError(path, number, "is not LABEL {FACTOR CODED ...}")
+        label, body = match.groups()
+        found = FIXED_LABEL.fullmatch(label)
+        if found is None:
+            raise ExportError(path, number, f"label {label} is not seed<SEED>_unseen_<INDEX>")
+        draw, index = f"seed{found[1]}", int(found[2])
+        if index >= POINTS:
+            raise ExportError(path, number, f"{label} has index {index}, outside 0 to {POINTS - 1}")
+        if (draw, index) in points:
+            raise ExportError(path, number, f"{label} is given twice")
+
+        # Place each named factor and leave the others at 0
+        fields = body.split()
+        if len(fields) % 2:
+            raise ExportError(path, number, f"{label} has a factor without a coded value")
+        point = [0.0] * len(FACTORS)
+        given = set()
+        for name, coded in zip(fields[::2], fields[1::2]):
+            if name not in indices:
+                raise ExportError(path, number, f"{label} names {name}, which is not a factor "
+                                  "of the response-surface export")
+            if name in given:
+                raise ExportError(path, number, f"{label} gives {name} twice")
+            if CODED.fullmatch(coded) is None or abs(float(coded)) > 1.0:
+                raise ExportError(path, number, f"{label} has {name} at {coded!r}, not a coded "
+                                  "value in -1 to 1 with at most four decimals")
+            given.add(name)
+            point[indices[name] - 1] = float(coded)
+
+        points[draw, index] = number, tuple(point)
+        seeds.setdefault(draw, number)
+
+    # Require every index of each seed
+    for draw, first in seeds.items():
+        missing = [index for index in range(POINTS) if (draw, index) not in points]
+        if missing:
+            raise ExportError(path, first, f"{draw} has no point {missing[0]} "
+                              f"({draw}_unseen_{missing[0]})")
+    return Fixed(str(path), points, seeds)
+
+
+def read_unseen(path, draws):
+    known = {draw.name for draw in draws}
     states = {}
     for line, row in rsm.read_table(path, UNSEEN_COLUMNS):
         key = rsm.key_of(path, line, row)
+        draw = row["draw"]
+        if draw not in known:
+            if not draw.startswith("seed") or SEED.fullmatch(draw[4:]) is None:
+                raise ExportError(path, line, f"draw must be seed<SEED>, not {draw!r}")
+            raise ExportError(path, line, f"draw {draw} is not in draws.csv")
         point = rsm.integer(path, line, row, "point")
         if point < 0 or point >= POINTS:
             raise ExportError(path, line, f"point {point} is outside 0 to {POINTS - 1}")
@@ -207,19 +322,23 @@ def read_unseen(path):
             raise ExportError(path, line, f"direct is not a positive number: {row['direct']!r}")
         values += [rsm.number(path, line, row, column)
                    for column in ("direct", "hybrid", "surface")]
+        passed = flag(path, line, row, "passed")
 
         _, rows = states.setdefault(key, (line, {}))
-        if point in rows:
-            raise ExportError(path, line, f"{label_of(key)} has point {point} twice")
-        rows[point] = values
+        if (draw, point) in rows:
+            raise ExportError(path, line, f"{label_of(key)} has point {point} of {draw} twice")
+        rows[draw, point] = values, passed
 
-    # Require every point
+    # Require every point of every draw, in draw order
+    order = [(draw.name, point) for draw in draws for point in range(POINTS)]
     tables = {}
     for key, (line, rows) in states.items():
-        missing = [point for point in range(POINTS) if point not in rows]
+        missing = [entry for entry in order if entry not in rows]
         if missing:
-            raise ExportError(path, line, f"{label_of(key)} has no point {missing[0]}")
-        tables[key] = line, np.array([rows[point] for point in range(POINTS)])
+            draw, point = missing[0]
+            raise ExportError(path, line, f"{label_of(key)} has no point {point} of {draw}")
+        tables[key] = line, (order, np.array([rows[entry][0] for entry in order]),
+                             np.array([rows[entry][1] for entry in order]))
     return tables
 
 
@@ -264,15 +383,17 @@ def match_states(path, found, states, runs_path):
             raise ExportError(runs_path, state.line, f"{state.label} has no rows in {path}")
 
 
-def read_hybrid(folder, rsm_folder, export):
+def read_hybrid_draws(folder, rsm_folder, export):
+    """The draws, seeded first, and the case of every state."""
     folder = Path(folder)
     paths = {name: folder / f"{name}.csv"
              for name in ("axial", "piecewise", "correlation", "unseen", "gate")}
+    draws = read_draws(folder / "draws.csv")
     axial = read_axial(paths["axial"], export.names, export.inert)
     pieces = read_piecewise(paths["piecewise"])
     correlation = read_single(paths["correlation"], CORRELATION_COLUMNS,
                               lambda path, line, row: rsm.number(path, line, row, "correlation"))
-    unseen = read_unseen(paths["unseen"])
+    unseen = read_unseen(paths["unseen"], draws)
     gate = read_single(paths["gate"], GATE_COLUMNS,
                        lambda path, line, row: (flag(path, line, row, "passed"),
                                                 flag(path, line, row, "listed")))
@@ -285,10 +406,16 @@ def read_hybrid(folder, rsm_folder, export):
 
     cases = []
     for key, state in states.items():
-        table = unseen[key][1]
+        rows, table, flags = unseen[key][1]
+        passed, listed = gate[key][1]
         cases.append(Case(state, axial[key][1], pieces[key][1], correlation[key][1],
-                          table[:, :6], table[:, 6], table[:, 7], table[:, 8], *gate[key][1]))
-    return cases
+                          table[:, :6], table[:, 6], table[:, 7], table[:, 8], passed, listed,
+                          rows, flags))
+    return draws, cases
+
+
+def read_hybrid(folder, rsm_folder, export):
+    return read_hybrid_draws(folder, rsm_folder, export)[1]
 
 
 # Model
@@ -400,26 +527,60 @@ def worst_point(hybrid, direct, pct, floor):
     return position, float(error[position]), float(allowed[position])
 
 
-def compare_points(failures, label, model, tcl, python, limit):
+def compare_points(failures, label, model, tcl, python, rows, limit):
     position, relative = relative_worst(tcl, python)
     if not values_agree(tcl, python, limit):
-        failures.append(f"{label}: {model} prediction at unseen point {position} is "
+        draw, number = rows[position]
+        failures.append(f"{label}: {model} prediction at unseen point {number} of {draw} is "
                         f"{tcl[position]:.9e} W from Tcl and {python[position]:.9e} W from Python, "
                         f"{relative:.3e} apart")
     return relative
 
 
-def check_points(failures, label, points, inert):
+def check_points(failures, label, points, rows, inert):
     first = {}
-    for number, point in enumerate(points):
+    for (draw, number), point in zip(rows, points):
         place = fitted_place(point, inert)
         if place is not None:
-            failures.append(f"{label}: unseen point {number} lies on {place} in the active "
-                            "factors, where the fits have seen it")
+            failures.append(f"{label}: unseen point {number} of {draw} lies on {place} in the "
+                            "active factors, where the fits have seen it")
         coordinates = tuple(point)
         if coordinates in first:
-            failures.append(f"{label}: unseen point {number} repeats point {first[coordinates]}")
-        first.setdefault(coordinates, number)
+            earlier, position = first[coordinates]
+            failures.append(f"{label}: unseen point {number} of {draw} repeats point "
+                            f"{position} of {earlier}")
+        first.setdefault(coordinates, (draw, number))
+
+
+def check_fixed(failures, label, rows, points, fixed):
+    for (draw, number), point in zip(rows, points):
+        if (draw, number) not in fixed.points:
+            continue
+        line, expected = fixed.points[draw, number]
+
+        # Compare exactly, because the stage runs each fixed point as the file writes it
+        moved = [index for index in range(len(FACTORS)) if point[index] != expected[index]]
+        if not moved:
+            continue
+        index = moved[0]
+        more = ""
+        if len(moved) > 1:
+            more = (f", and {len(moved) - 1} more coordinate"
+                    f"{' differs' if len(moved) == 2 else 's differ'}")
+        failures.append(f"{label}: point {number} of {draw} has x{index + 1} at "
+                        f"{float(point[index])!r}, where {fixed.path}:{line} puts "
+                        f"{draw}_unseen_{number} at {expected[index]!r}{more}")
+
+
+def check_draws(draws, path, fixed):
+    """Fixed draws of the export that the file lacks, and draws of the file that the export
+    lacks. The seeded draw stands for a draw of the file with its own seed."""
+    names = {draw.name for draw in draws}
+    failures = [f"{path}:{draw.line}: fixed draw {draw.name} is not in {fixed.path}"
+                for draw in draws if draw.kind == "fixed" and draw.name not in fixed.seeds]
+    failures += [f"{fixed.path}:{line}: draw {name} is not in {path}"
+                 for name, line in fixed.seeds.items() if name not in names]
+    return failures
 
 
 def check_pending(path, listed, cases):
@@ -431,7 +592,7 @@ def check_pending(path, listed, cases):
             if cell in cells and (cell, state) not in exported]
 
 
-def check_state(case, inert, limits, listed=None, pending="the pending list"):
+def check_state(case, inert, limits, listed=None, pending="the pending list", fixed=None):
     failures = []
     state = case.state
     label = state.label
@@ -446,7 +607,11 @@ def check_state(case, inert, limits, listed=None, pending="the pending list"):
                         f"{pending} says {int(listed)}")
 
     # Refuse points that the fits have seen
-    check_points(failures, label, case.points, inert)
+    check_points(failures, label, case.points, case.rows, inert)
+
+    # Hold the points to the fixed draws
+    if fixed is not None:
+        check_fixed(failures, label, case.rows, case.points, fixed)
 
     # Hold the inert entries to zero
     tcl = case.pieces.reshape(pieces.shape)
@@ -465,9 +630,10 @@ def check_state(case, inert, limits, listed=None, pending="the pending list"):
     # Compare predictions at the unseen points
     hybrid = hybrid_power(centre, pieces, cross, case.points)
     hybrid_relative = compare_points(failures, label, "hybrid", case.hybrid, hybrid,
-                                     limits.relative)
+                                     case.rows, limits.relative)
     surface_relative = compare_points(failures, label, "surface", case.surface,
-                                      rsm.predict(surface, case.points), limits.relative)
+                                      rsm.predict(surface, case.points), case.rows,
+                                      limits.relative)
 
     # Compare the correlation over the design runs
     correlation = pearson(hybrid_power(centre, pieces, cross, state.points), np.exp(state.ln_p))
@@ -476,23 +642,47 @@ def check_state(case, inert, limits, listed=None, pending="the pending list"):
         failures.append(f"{label}: correlation is {case.correlation:.12f} from Tcl and "
                         f"{correlation:.12f} from Python, {correlation_relative:.3e} apart")
 
-    # Apply the unseen-point gate
-    passes = state_passes(hybrid, case.direct, limits.pct, limits.floor)
+    # Judge every point and hold the flags of unseen.csv to it
+    meets = points_pass(hybrid, case.direct, limits.pct, limits.floor)
+    error = np.abs(hybrid - case.direct)
+    allowed = point_allowed(case.direct, limits.pct, limits.floor)
+    for position in np.flatnonzero(meets != case.flags):
+        draw, number = case.rows[position]
+        failures.append(f"{label}: Tcl says point {number} of {draw} "
+                        f"{'passes' if case.flags[position] else 'misses'}, the check says it "
+                        f"{'passes' if meets[position] else 'misses'}, hybrid "
+                        f"{hybrid[position]:.6e} W against direct {case.direct[position]:.6e} W, "
+                        f"error {error[position]:.3e} W where {allowed[position]:.3e} W is allowed")
+    draws = {}
+    for (draw, _), meet in zip(case.rows, meets):
+        draws[draw] = draws.get(draw, 0) + int(not meet)
+
+    # Apply the unseen-point gate over every draw
+    passes = bool(np.all(meets))
     if passes != case.passed:
         failures.append(f"{label}: Tcl says the state {'passes' if case.passed else 'misses'} "
                         f"the unseen-point bound, the check says it "
                         f"{'passes' if passes else 'misses'}")
     if not passes and not listed:
-        position, error, allowed = worst_point(hybrid, case.direct, limits.pct, limits.floor)
-        failures.append(f"{label}: kept state misses the unseen-point bound at point {position}, "
-                        f"hybrid {hybrid[position]:.6e} W against direct "
-                        f"{case.direct[position]:.6e} W, error {error:.3e} W "
-                        f"where {allowed:.3e} W is allowed")
+        position, worst, bound = worst_point(hybrid, case.direct, limits.pct, limits.floor)
+        draw, number = case.rows[position]
+        failures.append(f"{label}: kept state misses the unseen-point bound at point {number} "
+                        f"of {draw}, hybrid {hybrid[position]:.6e} W against direct "
+                        f"{case.direct[position]:.6e} W, error {worst:.3e} W "
+                        f"where {bound:.3e} W is allowed")
     if passes and listed:
         failures.append(f"{label}: listed as left out but meets the unseen-point bound")
 
     return Outcome(failures, ratio, hybrid_relative, surface_relative, correlation_relative,
-                   not passes, listed)
+                   not passes, listed, draws)
+
+
+def draw_misses(outcomes):
+    totals = {}
+    for outcome in outcomes:
+        for draw, count in outcome.draws.items():
+            totals[draw] = totals.get(draw, 0) + count
+    return "misses " + ", ".join(f"{draw} {count}" for draw, count in totals.items())
 
 
 def misses_text(outcomes):
@@ -510,11 +700,13 @@ def main(argv=None):
         description="Refit the hybrid model of one corner and hold the Tcl export against it.")
     parser.add_argument("rsm_folder", help="folder with the response-surface export")
     parser.add_argument("hybrid_folder", help="folder with axial.csv, piecewise.csv, "
-                        "correlation.csv, unseen.csv and gate.csv")
+                        "correlation.csv, draws.csv, unseen.csv and gate.csv")
     parser.add_argument("--limits", default=rsm.LIMITS, metavar="PATH",
                         help=f"limits file with {', '.join(LIMIT_KEYS)} (default {rsm.LIMITS})")
     parser.add_argument("--pending", default=PENDING, metavar="PATH",
                         help=f"pending list that leaves states out (default {PENDING})")
+    parser.add_argument("--fixed", default=FIXED, metavar="PATH",
+                        help=f"fixed unseen points of earlier draws (default {FIXED})")
     parser.add_argument("--corner", metavar="NAME",
                         help="corner of the pending rows (default the hybrid folder's name)")
     arguments = parser.parse_args(argv)
@@ -524,7 +716,8 @@ def main(argv=None):
         limits = read_limits(arguments.limits)
         listed = read_pending(arguments.pending, corner)
         export = rsm.read_export(arguments.rsm_folder)
-        cases = read_hybrid(arguments.hybrid_folder, arguments.rsm_folder, export)
+        fixed = read_fixed(arguments.fixed, export.names)
+        draws, cases = read_hybrid_draws(arguments.hybrid_folder, arguments.rsm_folder, export)
     except ExportError as error:
         print(f"hybrid_check: {error}", file=sys.stderr)
         return 2
@@ -539,6 +732,9 @@ def main(argv=None):
           flush=True)
     print(f"hybrid_check: {arguments.pending} lists {len(listed)} "
           f"state{'s' * (len(listed) != 1)} at {corner}", flush=True)
+    names = ", ".join([f"{draws[0].name} (seeded)"] + [draw.name for draw in draws[1:]])
+    print(f"hybrid_check: draws {names} of {POINTS} points each, "
+          f"{arguments.fixed} holds {', '.join(fixed.seeds) or 'no draws'}", flush=True)
 
     # Hold the inert flags to the screening
     factor_failures = rsm.check_factors(export)
@@ -550,14 +746,20 @@ def main(argv=None):
     for failure in pending_failures:
         print(failure)
 
+    # Hold the fixed draws to the file
+    draw_failures = check_draws(draws, Path(arguments.hybrid_folder) / "draws.csv", fixed)
+    for failure in draw_failures:
+        print(failure)
+
     # Check each cell
     passed = 0
-    failed = len(factor_failures) + len(pending_failures)
+    failed = len(factor_failures) + len(pending_failures) + len(draw_failures)
     for cell, members in cells.items():
         outcomes = []
         for case in members:
             key = case.state.cell, case.state.state
-            outcome = check_state(case, export.inert, limits, key in listed, arguments.pending)
+            outcome = check_state(case, export.inert, limits, key in listed, arguments.pending,
+                                  fixed)
             for failure in outcome.failures:
                 print(failure)
             outcomes.append(outcome)
@@ -567,7 +769,7 @@ def main(argv=None):
               f"hybrid prediction {max(o.hybrid for o in outcomes):.1e}, "
               f"surface prediction {max(o.surface for o in outcomes):.1e}, "
               f"correlation {max(o.correlation for o in outcomes):.1e}, "
-              f"{misses_text(outcomes)}", flush=True)
+              f"{draw_misses(outcomes)}, {misses_text(outcomes)}", flush=True)
         passed += cell_passed
         failed += len(members) - cell_passed
 

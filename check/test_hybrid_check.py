@@ -21,6 +21,8 @@ LEVELS = (-1.0, -0.75, -0.5, -0.25, 0.25, 0.5, 0.75, 1.0)
 PCT = 5.0
 FLOOR = 0.5e-12
 CORNER = "tt_025C_1v80"
+SEED = 13
+FIXED_SEEDS = (2312, 90017)
 
 # Pair (linear, quadratic) on the minus and plus sides, with x5 and x6 inert
 HAND = np.array([[[-0.42, 0.11], [0.37, -0.06]],
@@ -46,6 +48,34 @@ def known_pieces(models, inert=INERT):
 
 def unseen_points():
     return np.random.default_rng(24).uniform(-1.0, 1.0, (hybrid.POINTS, 6))
+
+
+def fixed_draws(seeds=FIXED_SEEDS):
+    """Points of earlier draws, rounded to four decimals as the stage draws them."""
+    random = np.random.default_rng(2312)
+    return {seed: np.array([[float(f"{x:.4f}") for x in point]
+                            for point in random.uniform(-1.0, 1.0, (hybrid.POINTS, 6))])
+            for seed in seeds}
+
+
+def write_fixed(path, fixed=None):
+    """The fixed-points file with each coordinate as Tcl writes a double, so 0.919 for 0.9190."""
+    fixed = fixed_draws() if fixed is None else fixed
+    lines = ["# Fixed unseen points written by test_hybrid_check", "# label {factor coded ...}"]
+    for seed, points in fixed.items():
+        for index, point in enumerate(points):
+            body = " ".join(f"p{factor} {float(x)!r}" for factor, x in zip(rsm.FACTORS, point))
+            lines.append(f"seed{seed}_unseen_{index} {{{body}}}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def fixed_line(seed, index, seeds=FIXED_SEEDS):
+    return 3 + seeds.index(seed) * hybrid.POINTS + index
+
+
+def unseen_start(cell, state, point, seed=SEED):
+    return f"{cell},{state},seed{seed},{point},"
 
 
 def pending_key(cell, state, corner=CORNER):
@@ -87,18 +117,26 @@ def axial_rows(centre, pieces, inert=INERT):
     return rows
 
 
-def write_hybrid(folder, models, pieces, tcl=None, inert=INERT, points=None):
+def write_hybrid(folder, models, pieces, tcl=None, inert=INERT, points=None, fixed=None,
+                 seed=SEED):
+    """Exports of the hybrid stage with the seeded draw of points and the fixed draws."""
     folder.mkdir(exist_ok=True)
     tcl = tcl or pieces
     comment = "# Written by test_hybrid_check"
     files = {"axial": hybrid.AXIAL_COLUMNS, "piecewise": hybrid.PIECEWISE_COLUMNS,
-             "correlation": hybrid.CORRELATION_COLUMNS, "unseen": hybrid.UNSEEN_COLUMNS,
-             "gate": hybrid.GATE_COLUMNS}
+             "correlation": hybrid.CORRELATION_COLUMNS, "draws": hybrid.DRAW_COLUMNS,
+             "unseen": hybrid.UNSEEN_COLUMNS, "gate": hybrid.GATE_COLUMNS}
     lines = {name: [comment, ",".join(columns)] for name, columns in files.items()}
+
+    # List the draws
+    fixed = fixed_draws() if fixed is None else fixed
+    draws = [(seed, "seeded", unseen_points() if points is None else points)]
+    draws += [(number, "fixed", values) for number, values in fixed.items()]
+    for number, kind, values in draws:
+        lines["draws"].append(f"seed{number},{number},{kind},{len(values)}")
 
     design = rsm_tests.DESIGN.copy()
     design[:, [index - 1 for index in inert]] = 0.0
-    points = unseen_points() if points is None else points
     random = np.random.default_rng(8)
     for (cell, state), model in models.items():
         prefix = f"{cell},{state}"
@@ -119,12 +157,14 @@ def write_hybrid(folder, models, pieces, tcl=None, inert=INERT, points=None):
         lines["correlation"].append(f"{prefix},{np.corrcoef(modelled, measured)[0, 1]:.17g}")
 
         # Put the direct power within 3% of the model
-        for number, point in enumerate(points):
-            power = math.exp(hybrid_ln_p(model[0], values, cross, point))
-            direct = power * (1.0 + random.uniform(-0.03, 0.03))
-            surface = rsm.predict(model, point)[0]
-            fields = [f"{x:.17g}" for x in point] + [f"{v:.17g}" for v in (direct, power, surface)]
-            lines["unseen"].append(f"{prefix},{number}," + ",".join(fields))
+        for number, _, points in draws:
+            for index, point in enumerate(points):
+                power = math.exp(hybrid_ln_p(model[0], values, cross, point))
+                direct = power * (1.0 + random.uniform(-0.03, 0.03))
+                surface = rsm.predict(model, point)[0]
+                fields = ([f"{x:.17g}" for x in point]
+                          + [f"{v:.17g}" for v in (direct, power, surface)] + ["1"])
+                lines["unseen"].append(f"{prefix},seed{number},{index}," + ",".join(fields))
         lines["gate"].append(f"{prefix},1,0")
 
     for name, text in lines.items():
@@ -171,6 +211,7 @@ class ExportCase(unittest.TestCase):
         rsm_tests.write_export(self.rsm, self.models, inert=INERT)
         write_hybrid(self.hybrid, self.models, self.pieces)
         self.pending = write_pending(Path(self.scratch.name) / "pending")
+        self.fixed = write_fixed(Path(self.scratch.name) / "unseen_points.tcl")
 
     def tearDown(self):
         self.scratch.cleanup()
@@ -190,7 +231,7 @@ class ExportCase(unittest.TestCase):
 
     def run_script(self, limits=None, corner=CORNER):
         command = [sys.executable, str(SCRIPT), str(self.rsm), str(self.hybrid),
-                   "--pending", str(self.pending)]
+                   "--pending", str(self.pending), "--fixed", str(self.fixed)]
         if corner is not None:
             command += ["--corner", corner]
         if limits is not None:
@@ -265,10 +306,13 @@ class FitTest(ExportCase):
                                        rtol=0, atol=1e-12)
         lines = self.assert_summary(0, "4 passed, 0 failed")
         self.assertEqual(lines[1], f"hybrid_check: {self.pending} lists 1 state at {CORNER}")
+        self.assertEqual(lines[2], "hybrid_check: draws seed13 (seeded), seed2312, seed90017 of "
+                         f"24 points each, {self.fixed} holds seed2312, seed90017")
         for cell in CELLS:
             line = next(text for text in lines if text.startswith(f"{cell}: "))
             self.assertIn("2 of 2 states passed", line)
-            self.assertIn("every state meets the unseen-point bound", line)
+            self.assertIn("misses seed13 0, seed2312 0, seed90017 0, every state meets the "
+                          "unseen-point bound", line)
 
     def test_prediction_ignores_inert_values(self):
         points = unseen_points()
@@ -346,10 +390,10 @@ class StatesTest(ExportCase):
                             "sky130_fd_sc_hd__inv_1 state 0 is not in the response-surface export")
 
     def test_point_missing(self):
-        start = f"{CELLS[0]},0,17,"
+        start = unseen_start(CELLS[0], 0, 17)
         rsm_tests.edit(self.file("unseen"), lambda lines: lines.remove(
             next(text for text in lines if text.startswith(start))))
-        self.assert_refused("unseen.csv:", f"{CELLS[0]} state 0 has no point 17")
+        self.assert_refused("unseen.csv:", f"{CELLS[0]} state 0 has no point 17 of seed13")
 
 
 class GarbledTest(ExportCase):
@@ -359,7 +403,8 @@ class GarbledTest(ExportCase):
                                      ("x2", "nan", "x2 is not a number")):
             with self.subTest(column=column):
                 write_hybrid(self.hybrid, self.models, self.pieces)
-                line = set_field(self.file("unseen"), f"{CELLS[1]},0,9,", column, value)
+                line = set_field(self.file("unseen"), unseen_start(CELLS[1], 0, 9), column,
+                                 value)
                 self.assert_refused(f"unseen.csv:{line}:", words)
 
     def test_piecewise_header(self):
@@ -404,7 +449,8 @@ class ComparisonTest(ExportCase):
             for relative, expected in ((0.9e-6, True), (1.1e-6, False)):
                 with self.subTest(column=column, relative=relative):
                     write_hybrid(self.hybrid, self.models, self.pieces)
-                    self.scale_field("unseen", f"{CELLS[0]},1,7,", column, 1.0 + relative)
+                    self.scale_field("unseen", unseen_start(CELLS[0], 1, 7), column,
+                                     1.0 + relative)
                     outcomes = self.outcomes()
                     failures = outcomes[CELLS[0], 1].failures
                     self.assertEqual(failures == [], expected, failures)
@@ -412,7 +458,8 @@ class ComparisonTest(ExportCase):
                                            delta=1e-12)
                     if not expected:
                         self.assertEqual(len(failures), 1)
-                        self.assertIn(f"{column} prediction at unseen point 7", failures[0])
+                        self.assertIn(f"{column} prediction at unseen point 7 of seed13",
+                                      failures[0])
                     self.assertEqual(sum(bool(o.failures) for o in outcomes.values()),
                                      int(not expected))
 
@@ -502,11 +549,14 @@ class GateTest(unittest.TestCase):
 
 
 class GateCase(ExportCase):
-    def miss(self, key, passed, listed, pending=None):
-        """Put point 5 of the state 10% off the model and set its gate row and pending row."""
+    def miss(self, key, passed, listed, pending=None, seed=SEED, point=5, scale=1.1):
+        """Put a point of the state 10% off the model, flag it as missed and set the state's
+        gate row and pending row."""
         cell, state = key
-        power = field_of(self.file("unseen"), f"{cell},{state},5,", "hybrid")
-        set_field(self.file("unseen"), f"{cell},{state},5,", "direct", power * 1.1)
+        start = unseen_start(cell, state, point, seed)
+        power = field_of(self.file("unseen"), start, "hybrid")
+        set_field(self.file("unseen"), start, "direct", power * scale)
+        set_field(self.file("unseen"), start, "passed", "0")
         set_field(self.file("gate"), f"{cell},{state},", "passed", str(passed))
         set_field(self.file("gate"), f"{cell},{state},", "listed", str(listed))
         if listed if pending is None else pending:
@@ -530,7 +580,8 @@ class VerdictTest(GateCase):
         failures = self.failures(lines)
         self.assertEqual(len(failures), 1, lines)
         self.assertTrue(failures[0].startswith(f"{CELLS[1]} state 0: kept state misses the "
-                                               "unseen-point bound at point 5"), failures)
+                                               "unseen-point bound at point 5 of seed13,"),
+                        failures)
 
     def test_missed_state_called_passing(self):
         self.miss((CELLS[1], 0), 1, 0)
@@ -576,7 +627,8 @@ class PendingTest(GateCase):
         self.assertEqual(failures[0],
                          f"{CELLS[1]} state 0: gate.csv says listed 1, {self.pending} says 0")
         self.assertTrue(failures[1].startswith(f"{CELLS[1]} state 0: kept state misses the "
-                                               "unseen-point bound at point 5"), failures)
+                                               "unseen-point bound at point 5 of seed13,"),
+                        failures)
         self.assertTrue(lines[-2].endswith("1 state misses the unseen-point bound (0 listed)"))
 
     def test_listed_state_not_exported(self):
@@ -641,19 +693,19 @@ class DrawTest(ExportCase):
     def test_lattice_point(self):
         points = unseen_points()
         points[3] = (1, 0, -1, 0, 0.37, -0.81)
-        self.assert_points_fail(points, "unseen point 3 lies on the face-centred lattice in "
-                                "the active factors, where the fits have seen it")
+        self.assert_points_fail(points, "unseen point 3 of seed13 lies on the face-centred "
+                                "lattice in the active factors, where the fits have seen it")
 
     def test_axial_point(self):
         points = unseen_points()
         points[17] = (0, -0.75, 0, 0, 0.4, -0.9)
-        self.assert_points_fail(points, "unseen point 17 lies on an axial run in the active "
-                                "factors, where the fits have seen it")
+        self.assert_points_fail(points, "unseen point 17 of seed13 lies on an axial run in the "
+                                "active factors, where the fits have seen it")
 
     def test_repeated_point(self):
         points = unseen_points()
         points[11] = points[4]
-        self.assert_points_fail(points, "unseen point 11 repeats point 4")
+        self.assert_points_fail(points, "unseen point 11 of seed13 repeats point 4 of seed13")
 
     def test_near_points_pass(self):
         points = unseen_points()
@@ -665,6 +717,372 @@ class DrawTest(ExportCase):
         write_hybrid(self.hybrid, self.models, self.pieces, points=points)
         self.assert_summary(0, "4 passed, 0 failed")
 
+
+
+class FixedFileTest(unittest.TestCase):
+    NAMES = {index: f"p{index}" for index in rsm.FACTORS}
+
+    def setUp(self):
+        self.scratch = tempfile.TemporaryDirectory(prefix="hybrid_fixed_")
+        self.path = write_fixed(Path(self.scratch.name) / "unseen_points.tcl")
+
+    def tearDown(self):
+        self.scratch.cleanup()
+
+    def replace(self, number, text):
+        rsm_tests.edit(self.path, lambda lines: lines.__setitem__(number - 1, text))
+
+    def assert_refused(self, line, words):
+        with self.assertRaises(rsm.ExportError) as caught:
+            hybrid.read_fixed(self.path, self.NAMES)
+        self.assertIn(f"{self.path}:{line}: ", str(caught.exception))
+        self.assertIn(words, str(caught.exception))
+
+    def test_committed_points(self):
+        names = {1: "sw_vth0_sky130_fd_pr__nfet_01v8_mc", 2: "sw_activecd", 3: "sw_polycd",
+                 4: "sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc", 5: "sw_nsd_pw_cj",
+                 6: "sw_psd_nw_cj"}
+        fixed = hybrid.read_fixed(hybrid.FIXED, names)
+        self.assertEqual(fixed.seeds, {"seed2312": 3, "seed90017": 27})
+        self.assertEqual(len(fixed.points), 2 * hybrid.POINTS)
+
+        # First and last lines of the file, as written there
+        self.assertEqual(fixed.points["seed2312", 0],
+                         (3, (-0.7693, 0.919, -0.2018, 0.5157, -0.5327, 0.5343)))
+        self.assertEqual(fixed.points["seed90017", 23],
+                         (50, (-0.6317, 0.6135, -0.9273, 0.2139, -0.6817, -0.6502)))
+
+    def test_factor_left_out(self):
+        self.replace(4, "seed2312_unseen_1 {p4 -0.25 p1 0.5}")
+        fixed = hybrid.read_fixed(self.path, self.NAMES)
+        self.assertEqual(fixed.points["seed2312", 1], (4, (0.5, 0.0, 0.0, -0.25, 0.0, 0.0)))
+
+    def test_garbled_line(self):
+        for text, words in (
+                ("seed2312_unseen_0 p1 0.5", "is not LABEL {FACTOR CODED ...}"),
+                ("seed2312_point_0 {p1 0.5}",
+                 "label seed2312_point_0 is not seed<SEED>_unseen_<INDEX>"),
+                ("seed02312_unseen_0 {p1 0.5}", "label seed02312_unseen_0 is not"),
+                ("seed2312_unseen_24 {p1 0.5}", "seed2312_unseen_24 has index 24, outside 0 to 23"),
+                ("seed2312_unseen_0 {p1 0.5 p2}", "has a factor without a coded value"),
+                ("seed2312_unseen_0 {p7 0.5}",
+                 "seed2312_unseen_0 names p7, which is not a factor of the response-surface"),
+                ("seed2312_unseen_0 {p1 0.5 p1 0.25}", "seed2312_unseen_0 gives p1 twice"),
+                ("seed2312_unseen_0 {p1 0.12345}", "has p1 at '0.12345', not a coded value in "
+                 "-1 to 1 with at most four decimals"),
+                ("seed2312_unseen_0 {p1 1.0001}", "has p1 at '1.0001', not a coded value"),
+                ("seed2312_unseen_0 {p1 abc}", "has p1 at 'abc', not a coded value")):
+            with self.subTest(text=text):
+                write_fixed(self.path)
+                self.replace(3, text)
+                self.assert_refused(3, words)
+
+    def test_label_twice(self):
+        self.replace(fixed_line(90017, 5), "seed90017_unseen_4 {p1 0.5}")
+        self.assert_refused(fixed_line(90017, 5), "seed90017_unseen_4 is given twice")
+
+    def test_point_missing(self):
+        rsm_tests.edit(self.path, lambda lines: lines.pop(fixed_line(90017, 17) - 1))
+        self.assert_refused(fixed_line(90017, 0),
+                            "seed90017 has no point 17 (seed90017_unseen_17)")
+
+
+class DrawsCase(GateCase):
+    def assert_each_state(self, lines, message):
+        self.assertEqual(self.failures(lines), [f"{cell} state {state}: {message}"
+                                                for cell in CELLS for state in rsm_tests.STATES])
+
+
+class FixedPointTest(DrawsCase):
+    def test_point_moved(self):
+        original = float(fixed_draws()[2312][6, 2])
+        self.assertLess(abs(original), 0.99)
+        for delta in (1e-4, -1e-4):
+            with self.subTest(delta=delta):
+                moved = fixed_draws()
+                moved[2312][6, 2] = float(f"{original + delta:.4f}")
+                write_hybrid(self.hybrid, self.models, self.pieces, fixed=moved)
+                lines = self.assert_summary(1, "0 passed, 4 failed")
+                self.assert_each_state(
+                    lines, f"point 6 of seed2312 has x3 at {float(moved[2312][6, 2])!r}, where "
+                    f"{self.fixed}:{fixed_line(2312, 6)} puts seed2312_unseen_6 at {original!r}")
+
+    def test_several_coordinates_moved(self):
+        moved = fixed_draws()
+        moved[90017][20] = -moved[90017][20]
+        write_hybrid(self.hybrid, self.models, self.pieces, fixed=moved)
+        lines = self.assert_summary(1, "0 passed, 4 failed")
+        self.assert_each_state(
+            lines, f"point 20 of seed90017 has x1 at {float(moved[90017][20, 0])!r}, where "
+            f"{self.fixed}:{fixed_line(90017, 20)} puts seed90017_unseen_20 at "
+            f"{float(-moved[90017][20, 0])!r}, and 5 more coordinates differ")
+
+    def test_point_as_written(self):
+        # Write every coordinate with its trailing zeros and leave out the x5 of one point,
+        # which the export holds at exactly 0
+        fixed = fixed_draws()
+        fixed[2312][8, 4] = 0.0
+        lines = ["# Fixed unseen points with four decimals each"]
+        for seed, points in fixed.items():
+            for index, point in enumerate(points):
+                body = " ".join(f"p{factor} {x:.4f}" for factor, x in zip(rsm.FACTORS, point)
+                                if (seed, index, factor) != (2312, 8, 5))
+                lines.append(f"seed{seed}_unseen_{index} {{{body}}}")
+        self.fixed.write_text("\n".join(lines) + "\n")
+        self.assertIn(" p4 ", lines[9])
+        self.assertNotIn(" p5 ", lines[9])
+        write_hybrid(self.hybrid, self.models, self.pieces, fixed=fixed)
+        self.assert_summary(0, "4 passed, 0 failed")
+
+        # The same point with x5 off zero in the export
+        fixed[2312][8, 4] = 0.0001
+        write_hybrid(self.hybrid, self.models, self.pieces, fixed=fixed)
+        lines = self.assert_summary(1, "0 passed, 4 failed")
+        self.assert_each_state(lines, f"point 8 of seed2312 has x5 at 0.0001, where "
+                               f"{self.fixed}:10 puts seed2312_unseen_8 at 0.0")
+
+    def test_repeat_across_draws(self):
+        points = unseen_points()
+        fixed = fixed_draws()
+        points[11] = fixed[2312][4]
+        fixed[90017][0] = fixed[2312][23]
+        write_fixed(self.fixed, fixed)
+        write_hybrid(self.hybrid, self.models, self.pieces, points=points, fixed=fixed)
+        lines = self.assert_summary(1, "0 passed, 4 failed")
+        self.assertEqual(self.failures(lines),
+                         [f"{cell} state {state}: {message}"
+                          for cell in CELLS for state in rsm_tests.STATES
+                          for message in ("unseen point 4 of seed2312 repeats point 11 of seed13",
+                                          "unseen point 0 of seed90017 repeats point 23 of "
+                                          "seed2312")])
+
+    def test_default_file(self):
+        # The committed file names the kit's factors, which the synthetic export does not
+        command = [sys.executable, str(SCRIPT), str(self.rsm), str(self.hybrid),
+                   "--pending", str(self.pending), "--corner", CORNER]
+        result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
+        self.assertIn(f"{hybrid.FIXED}:3: seed2312_unseen_0 names "
+                      "sw_vth0_sky130_fd_pr__nfet_01v8_mc, which is not a factor", result.stderr)
+
+    def test_file_missing(self):
+        self.fixed = Path(self.scratch.name) / "absent.tcl"
+        self.assert_refused(str(self.fixed), "file is missing")
+
+
+class DrawListTest(DrawsCase):
+    def draws_path(self):
+        return self.hybrid / "draws.csv"
+
+    def test_fixed_draw_missing(self):
+        write_hybrid(self.hybrid, self.models, self.pieces,
+                     fixed={2312: fixed_draws()[2312]})
+        lines = self.assert_summary(1, "4 passed, 1 failed")
+        self.assertIn(f"{self.fixed}:{fixed_line(90017, 0)}: draw seed90017 is not in "
+                      f"{self.draws_path()}", lines)
+        self.assertIn("misses seed13 0, seed2312 0, every state", lines[-2])
+
+    def test_fixed_draw_not_in_file(self):
+        write_fixed(self.fixed, {90017: fixed_draws()[90017]})
+        lines = self.assert_summary(1, "4 passed, 1 failed")
+        self.assertIn(f"{self.draws_path()}:4: fixed draw seed2312 is not in {self.fixed}", lines)
+
+    def test_own_seed_left_out(self):
+        fixed = fixed_draws()
+        write_hybrid(self.hybrid, self.models, self.pieces, points=fixed[2312],
+                     fixed={90017: fixed[90017]}, seed=2312)
+        lines = self.assert_summary(0, "4 passed, 0 failed")
+        self.assertTrue(lines[2].startswith("hybrid_check: draws seed2312 (seeded), seed90017 of "
+                                            "24 points each"), lines[2])
+        self.assertIn("misses seed2312 0, seed90017 0, every state", lines[-2])
+
+        # The seeded draw stands for the file's draw, so it is held to it
+        points = fixed[2312].copy()
+        points[15, 0] = float(f"{points[15, 0] + 0.0001:.4f}")
+        write_hybrid(self.hybrid, self.models, self.pieces, points=points,
+                     fixed={90017: fixed[90017]}, seed=2312)
+        lines = self.assert_summary(1, "0 passed, 4 failed")
+        self.assert_each_state(lines, f"point 15 of seed2312 has x1 at {float(points[15, 0])!r}, where "
+                               f"{self.fixed}:{fixed_line(2312, 15)} puts seed2312_unseen_15 at "
+                               f"{float(fixed[2312][15, 0])!r}")
+
+    def test_seeded_draw_count(self):
+        for line, kind, words in ((4, "seeded", ("draws.csv:4:", "seed2312 is a second seeded "
+                                                 "draw, after seed13 on line 3")),
+                                  (3, "fixed", ("draws.csv", "has no seeded draw"))):
+            with self.subTest(kind=kind):
+                write_hybrid(self.hybrid, self.models, self.pieces)
+                set_field(self.draws_path(), f"seed{2312 if line == 4 else 13},", "kind", kind)
+                self.assert_refused(*words)
+
+    def test_own_seed_as_fixed(self):
+        rsm_tests.edit(self.draws_path(), lambda lines: lines.append("seed13,13,fixed,24"))
+        self.assert_refused("draws.csv:6:", "draw seed13 is given twice")
+
+    def test_garbled_row(self):
+        for column, value, words in (
+                ("seed", "abc", "seed must be a positive integer, not 'abc'"),
+                ("seed", "02312", "seed must be a positive integer, not '02312'"),
+                ("draw", "seed2313", "draw 'seed2313' of seed 2312 is not named seed2312"),
+                ("draw", "2312", "draw '2312' of seed 2312 is not named seed2312"),
+                ("kind", "random", "kind must be seeded or fixed, not 'random'"),
+                ("points", "23", "draw seed2312 has 23 points, not 24"),
+                ("points", "25", "draw seed2312 has 25 points, not 24"),
+                ("points", "x", "points is not an integer: 'x'")):
+            with self.subTest(column=column, value=value):
+                write_hybrid(self.hybrid, self.models, self.pieces)
+                set_field(self.draws_path(), "seed2312,", column, value)
+                self.assert_refused("draws.csv:4:", words)
+
+    def test_draws_missing(self):
+        self.draws_path().unlink()
+        self.assert_refused(f"{self.draws_path()}: file is missing")
+
+    def test_case_order(self):
+        fixed = fixed_draws()
+
+        # Put the seeded draw last in draws.csv, then swap the fixed draws
+        for order in ((4, 5, 3), (5, 4, 3)):
+            with self.subTest(order=order):
+                write_hybrid(self.hybrid, self.models, self.pieces)
+                rsm_tests.edit(self.draws_path(), lambda lines: lines.__setitem__(
+                    slice(2, 5), [lines[number - 1] for number in order]))
+                seeds = [2312, 90017] if order[0] == 4 else [90017, 2312]
+                _, cases = self.cases()
+                expected = [(f"seed{seed}", index) for seed in [SEED] + seeds
+                            for index in range(hybrid.POINTS)]
+                for case in cases:
+                    self.assertEqual(case.rows, expected)
+                    np.testing.assert_array_equal(
+                        case.points, np.vstack([unseen_points()] + [fixed[seed] for seed in seeds]))
+                    self.assertEqual(case.direct.shape, (3 * hybrid.POINTS,))
+                    self.assertTrue(np.all(case.flags))
+                self.assert_summary(0, "4 passed, 0 failed")
+
+
+class UnseenRowTest(DrawsCase):
+    def test_garbled_draw(self):
+        for value, words in (("seed", "draw must be seed<SEED>, not 'seed'"),
+                             ("2312", "draw must be seed<SEED>, not '2312'"),
+                             ("Seed2312", "draw must be seed<SEED>, not 'Seed2312'"),
+                             ("seed02312", "draw must be seed<SEED>, not 'seed02312'"),
+                             ("seed-5", "draw must be seed<SEED>, not 'seed-5'"),
+                             ("", "draw must be seed<SEED>, not ''"),
+                             ("seed77", "draw seed77 is not in draws.csv")):
+            with self.subTest(value=value):
+                write_hybrid(self.hybrid, self.models, self.pieces)
+                line = set_field(self.file("unseen"), unseen_start(CELLS[1], 1, 2, 2312), "draw",
+                                 value)
+                self.assert_refused(f"unseen.csv:{line}:", words)
+
+    def test_garbled_passed(self):
+        for value in ("yes", "2", "", "-1", "1.0"):
+            with self.subTest(value=value):
+                write_hybrid(self.hybrid, self.models, self.pieces)
+                line = set_field(self.file("unseen"), unseen_start(CELLS[0], 0, 11, 90017),
+                                 "passed", value)
+                self.assert_refused(f"unseen.csv:{line}:", f"passed must be 0 or 1, not {value!r}")
+
+    def test_fixed_point_missing(self):
+        start = unseen_start(CELLS[1], 1, 17, 2312)
+        rsm_tests.edit(self.file("unseen"), lambda lines: lines.remove(
+            next(text for text in lines if text.startswith(start))))
+        self.assert_refused("unseen.csv:", f"{CELLS[1]} state 1 has no point 17 of seed2312")
+
+    def test_point_twice(self):
+        start = unseen_start(CELLS[0], 1, 3, 90017)
+        def change(lines):
+            lines.append(lines[rsm_tests.line_of(lines, start) - 1])
+            self.line = len(lines)
+        rsm_tests.edit(self.file("unseen"), change)
+        self.assert_refused(f"unseen.csv:{self.line}:",
+                            f"{CELLS[0]} state 1 has point 3 of seed90017 twice")
+
+
+class PointVerdictTest(DrawsCase):
+    def test_flag_passes_where_check_misses(self):
+        self.miss((CELLS[0], 1), 0, 1, seed=2312, point=9)
+        set_field(self.file("unseen"), unseen_start(CELLS[0], 1, 9, 2312), "passed", "1")
+        lines = self.assert_summary(1, "3 passed, 1 failed")
+        failures = self.failures(lines)
+        self.assertEqual(len(failures), 1, lines)
+        self.assertTrue(failures[0].startswith(f"{CELLS[0]} state 1: Tcl says point 9 of "
+                                               "seed2312 passes, the check says it misses, "
+                                               "hybrid "), failures)
+
+    def test_flag_misses_where_check_passes(self):
+        start = unseen_start(CELLS[1], 0, 20, 90017)
+        message = (f"{CELLS[1]} state 0: Tcl says point 20 of seed90017 misses, the check says "
+                   "it passes, hybrid ")
+        for gate, count in (("1", 1), ("0", 2)):
+            with self.subTest(gate=gate):
+                write_hybrid(self.hybrid, self.models, self.pieces)
+                set_field(self.file("unseen"), start, "passed", "0")
+                set_field(self.file("gate"), f"{CELLS[1]},0,", "passed", gate)
+                lines = self.assert_summary(1, "3 passed, 1 failed")
+                failures = self.failures(lines)
+                self.assertEqual(len(failures), count, lines)
+                self.assertTrue(failures[0].startswith(message), failures)
+                if count == 2:
+                    self.assertEqual(failures[1], f"{CELLS[1]} state 0: Tcl says the state misses "
+                                     "the unseen-point bound, the check says it passes")
+
+    def test_bound_at_fixed_draw(self):
+        # A direct power D = H / (1 + s 0.05 m) puts the model H off it by exactly m times
+        # the 5% bound, above it for s = 1 and below it for s = -1
+        key = CELLS[1], 1
+        start = unseen_start(*key, 14, 2312)
+        for sign in (1, -1):
+            for margin, meets in ((1 - 1e-6, True), (1 + 1e-6, False)):
+                with self.subTest(sign=sign, margin=margin):
+                    write_hybrid(self.hybrid, self.models, self.pieces)
+                    write_pending(self.pending)
+                    power = field_of(self.file("unseen"), start, "hybrid")
+                    direct = power / (1.0 + sign * PCT / 100 * margin)
+                    self.assertGreater(PCT / 100 * direct, FLOOR)
+                    self.assertAlmostEqual(abs(power - direct) / (PCT / 100 * direct), margin,
+                                           delta=1e-12)
+                    set_field(self.file("unseen"), start, "direct", direct)
+                    if not meets:
+                        set_field(self.file("unseen"), start, "passed", "0")
+                        set_field(self.file("gate"), f"{CELLS[1]},1,", "passed", "0")
+                        set_field(self.file("gate"), f"{CELLS[1]},1,", "listed", "1")
+                        write_pending(self.pending, [key])
+                    lines = self.assert_summary(0, "4 passed, 0 failed")
+                    self.assertTrue(lines[-2].endswith(
+                        "misses seed13 0, seed2312 0, seed90017 0, every state meets the "
+                        "unseen-point bound" if meets else
+                        "misses seed13 0, seed2312 1, seed90017 0, 1 state misses the "
+                        "unseen-point bound (listed)"), lines[-2])
+
+    def test_misses_per_draw(self):
+        # Two points of state 0 at seed90017 and one of state 1 at seed13
+        self.miss((CELLS[1], 0), 0, 1, seed=90017, point=3)
+        self.miss((CELLS[1], 0), 0, 1, seed=90017, point=8)
+        self.miss((CELLS[1], 1), 0, 1, point=5)
+        write_pending(self.pending, [(CELLS[1], 0), (CELLS[1], 1)])
+        lines = self.assert_summary(0, "4 passed, 0 failed")
+        self.assertTrue(lines[-2].startswith(f"{CELLS[1]}: 2 of 2 states passed"), lines[-2])
+        self.assertTrue(lines[-2].endswith("misses seed13 1, seed2312 0, seed90017 2, 2 states "
+                                           "miss the unseen-point bound (listed)"), lines[-2])
+        self.assertIn("misses seed13 0, seed2312 0, seed90017 0, every state", lines[-3])
+
+    def test_worst_across_draws(self):
+        # Off by 20% the error is 0.2 / (0.05 * 1.2) = 3.33 bounds, off by 12% it is 2.14
+        key = CELLS[0], 0
+        for first, second, named in ((1.2, 1.12, "point 5 of seed13,"),
+                                     (1.12, 1.2, "point 3 of seed90017,")):
+            with self.subTest(named=named):
+                write_hybrid(self.hybrid, self.models, self.pieces)
+                self.miss(key, 0, 0, point=5, scale=first)
+                self.miss(key, 0, 0, seed=90017, point=3, scale=second)
+                lines = self.assert_summary(1, "3 passed, 1 failed")
+                failures = self.failures(lines)
+                self.assertEqual(len(failures), 1, lines)
+                self.assertTrue(failures[0].startswith(f"{CELLS[0]} state 0: kept state misses "
+                                                       f"the unseen-point bound at {named}"),
+                                failures)
+                self.assertIn("seed13 1, seed2312 0, seed90017 1", lines[-3])
 
 if __name__ == "__main__":
     unittest.main(verbose=2)
