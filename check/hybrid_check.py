@@ -681,8 +681,8 @@ def draw_misses(outcomes):
     totals = {}
     for outcome in outcomes:
         for draw, count in outcome.draws.items():
-            totals[draw] = totals.get(draw, 0) + count
-    return "misses " + ", ".join(f"{draw} {count}" for draw, count in totals.items())
+            totals[draw] = totals.get(draw, 0) + (count > 0)
+    return "states that miss at " + ", ".join(f"{draw} {count}" for draw, count in totals.items())
 
 
 def misses_text(outcomes):

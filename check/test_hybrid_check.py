@@ -311,7 +311,7 @@ class FitTest(ExportCase):
         for cell in CELLS:
             line = next(text for text in lines if text.startswith(f"{cell}: "))
             self.assertIn("2 of 2 states passed", line)
-            self.assertIn("misses seed13 0, seed2312 0, seed90017 0, every state meets the "
+            self.assertIn("states that miss at seed13 0, seed2312 0, seed90017 0, every state meets the "
                           "unseen-point bound", line)
 
     def test_prediction_ignores_inert_values(self):
@@ -880,7 +880,7 @@ class DrawListTest(DrawsCase):
         lines = self.assert_summary(1, "4 passed, 1 failed")
         self.assertIn(f"{self.fixed}:{fixed_line(90017, 0)}: draw seed90017 is not in "
                       f"{self.draws_path()}", lines)
-        self.assertIn("misses seed13 0, seed2312 0, every state", lines[-2])
+        self.assertIn("states that miss at seed13 0, seed2312 0, every state", lines[-2])
 
     def test_fixed_draw_not_in_file(self):
         write_fixed(self.fixed, {90017: fixed_draws()[90017]})
@@ -894,7 +894,7 @@ class DrawListTest(DrawsCase):
         lines = self.assert_summary(0, "4 passed, 0 failed")
         self.assertTrue(lines[2].startswith("hybrid_check: draws seed2312 (seeded), seed90017 of "
                                             "24 points each"), lines[2])
-        self.assertIn("misses seed2312 0, seed90017 0, every state", lines[-2])
+        self.assertIn("states that miss at seed2312 0, seed90017 0, every state", lines[-2])
 
         # The seeded draw stands for the file's draw, so it is held to it
         points = fixed[2312].copy()
@@ -1050,22 +1050,22 @@ class PointVerdictTest(DrawsCase):
                         write_pending(self.pending, [key])
                     lines = self.assert_summary(0, "4 passed, 0 failed")
                     self.assertTrue(lines[-2].endswith(
-                        "misses seed13 0, seed2312 0, seed90017 0, every state meets the "
+                        "states that miss at seed13 0, seed2312 0, seed90017 0, every state meets the "
                         "unseen-point bound" if meets else
-                        "misses seed13 0, seed2312 1, seed90017 0, 1 state misses the "
+                        "states that miss at seed13 0, seed2312 1, seed90017 0, 1 state misses the "
                         "unseen-point bound (listed)"), lines[-2])
 
     def test_misses_per_draw(self):
-        # Two points of state 0 at seed90017 and one of state 1 at seed13
+        # Two points of state 0 at seed90017 and one of state 1 at seed13: one state a draw
         self.miss((CELLS[1], 0), 0, 1, seed=90017, point=3)
         self.miss((CELLS[1], 0), 0, 1, seed=90017, point=8)
         self.miss((CELLS[1], 1), 0, 1, point=5)
         write_pending(self.pending, [(CELLS[1], 0), (CELLS[1], 1)])
         lines = self.assert_summary(0, "4 passed, 0 failed")
         self.assertTrue(lines[-2].startswith(f"{CELLS[1]}: 2 of 2 states passed"), lines[-2])
-        self.assertTrue(lines[-2].endswith("misses seed13 1, seed2312 0, seed90017 2, 2 states "
+        self.assertTrue(lines[-2].endswith("states that miss at seed13 1, seed2312 0, seed90017 1, 2 states "
                                            "miss the unseen-point bound (listed)"), lines[-2])
-        self.assertIn("misses seed13 0, seed2312 0, seed90017 0, every state", lines[-3])
+        self.assertIn("states that miss at seed13 0, seed2312 0, seed90017 0, every state", lines[-3])
 
     def test_worst_across_draws(self):
         # Off by 20% the error is 0.2 / (0.05 * 1.2) = 3.33 bounds, off by 12% it is 2.14
