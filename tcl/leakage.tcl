@@ -196,8 +196,15 @@ proc roleak::leakage::setting {solve} {
 }
 
 # Measure the cells on both netlists; answer the refused ones
-proc roleak::leakage::stage {corner cells} {
-    return [roleak::measure::stage [kind] $corner $cells]
+#
+# Order names the settings of the ladder in the order to try them, where a
+# run's own cost table ranks them otherwise than the flow's.
+proc roleak::leakage::stage {corner cells {order {}}} {
+    set kind [kind]
+    if {[llength $order]} {
+        dict set kind solves [roleak::measure::ordered $order]
+    }
+    return [roleak::measure::stage $kind $corner $cells]
 }
 
 proc roleak::cmd::leakage {corner cells} {

@@ -4,6 +4,12 @@ namespace eval roleak::library_qa {
     # Upper edges of the kit median bands (percent)
     variable bands {10 25 50 100}
     variable worst 20
+
+    # Leakage settings in the order of cell points rescued per CPU second in
+    # this run's own cost table. Over the whole library the tighter abstol
+    # rescues nand3_4 and o2111ai_4, while reltol 1e-5, which the flow's
+    # parameter points need first, rescues no cell here.
+    variable solve_order {default abstol_1e-18 reltol_1e-5 vntol_1e-4}
 }
 namespace eval roleak::cmd {}
 
@@ -169,6 +175,11 @@ proc roleak::library_qa::summary {path corner taken results refused seconds {who
 #
 # Each stage takes the cells that the stage before it did not refuse. The
 # summary goes to reports/, and the run fails at the end when a cell was refused.
+proc roleak::library_qa::Leakage {corner cells} {
+    variable solve_order
+    return [roleak::leakage::stage $corner $cells $solve_order]
+}
+
 proc roleak::cmd::library-qa {corner cells} {
     set start [clock milliseconds]
     set whole [expr {![llength $cells]}]
@@ -182,7 +193,7 @@ proc roleak::cmd::library-qa {corner cells} {
         views    {roleak::views::write} \
         models   {roleak::models::write} \
         netlists {roleak::netlists::write_all} \
-        leakage  {roleak::leakage::stage}]
+        leakage  {roleak::library_qa::Leakage}]
     if {[info exists ::env(CAPACITANCE)] && $::env(CAPACITANCE) eq "1"} {
         lappend stages capacitance {roleak::capacitance::stage}
     }

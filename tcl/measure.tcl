@@ -259,6 +259,25 @@ proc roleak::measure::solve_name {solve} {
     return [regsub {^leakage_} [dict get $solve name] ""]
 }
 
+# The ladder's settings in the order named (default abstol_1e-18 ...)
+#
+# Every setting must be named once, with default first, so that a run in
+# another order still tries every setting that the flow has.
+proc roleak::measure::ordered {names} {
+    variable solves
+    set byName [dict create]
+    foreach solve $solves {
+        dict set byName [solve_name $solve] $solve
+    }
+    if {[lindex $names 0] ne "default"} {
+        roleak::fail "a ladder order must begin with default, not \"[lindex $names 0]\""
+    }
+    if {[lsort $names] ne [lsort [dict keys $byName]]} {
+        roleak::fail "a ladder order must name each of [join [dict keys $byName] {, }] once, not \"$names\""
+    }
+    return [lmap name $names {dict get $byName $name}]
+}
+
 # Name a solve's settings where the kind gives them
 proc roleak::measure::Setting {kind solve} {
     if {![dict exists $kind setting]} {

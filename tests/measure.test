@@ -645,4 +645,21 @@ test stage-keeps-rung {records of a setting are kept when a later setting stops 
     unset ::env(ROLEAK_BUILD)
 } -result {1 {late: no deck at the second setting} 1 0}
 
+# The ladder in another order
+test ordered-names {the settings come back in the order named} -body {
+    lmap solve [roleak::measure::ordered {default abstol_1e-18 reltol_1e-5 vntol_1e-4}] {roleak::measure::solve_name $solve}
+} -result {default abstol_1e-18 reltol_1e-5 vntol_1e-4}
+
+test ordered-first {an order that does not begin with default fails} -body {
+    roleak::measure::ordered {abstol_1e-18 default reltol_1e-5 vntol_1e-4}
+} -returnCodes error -result {a ladder order must begin with default, not "abstol_1e-18"}
+
+test ordered-missing {an order that leaves a setting out fails} -body {
+    roleak::measure::ordered {default abstol_1e-18 reltol_1e-5}
+} -returnCodes error -match glob -result {a ladder order must name each of default, reltol_1e-5, abstol_1e-18, vntol_1e-4 once, not *}
+
+test ordered-unknown {an order that names an unknown setting fails} -body {
+    roleak::measure::ordered {default abstol_1e-18 reltol_1e-5 vntol_1e-4 gmin_1e-21}
+} -returnCodes error -match glob -result {a ladder order must name each of *}
+
 cleanupTests
