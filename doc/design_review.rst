@@ -951,3 +951,30 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - ``DEVELOPERS.md`` lists every shared file and what it holds. The design document is not the
        project's to edit.
      - ``DEVELOPERS.md``
+   * - 120
+     - The unseen-point gate judged one seeded draw, so a state that missed at another draw of the cube
+       passed whatever seed CI used. Seed 90017 found 16 of mux4_2's 64 states 5.0 to 7.25% under the
+       direct runs at two points where nfet Vth and ``sw_polycd`` both lie near -1.
+     - high
+     - The draws of seeds 2312 and 90017 are fixed points in ``tests/cases/unseen_points.tcl``, written
+       by their generator with the stage's own draw, and the gate judges every state at every one of
+       them beside the seeded draw. The 16 states stand on the pending list and leave the annex and the
+       Monte Carlo gate. The report takes mux4_2's worst state apart term by term.
+     - ``fixed-*``, ``verdict-draws*`` and ``terms-hand`` in ``tests/hybrid.test``, and the fixed-point
+       and per-point verdict tests of ``check/test_hybrid_check.py``
+   * - 121
+     - Every stage that read a leakage record took ``power`` alone, so a record whose VPWR current was
+       edited to 9.99 mA passed ``compare`` unchanged.
+     - medium
+     - One loader sums V times I again over the record's currents and refuses a record more than 1e-9
+       off, or with a current missing, by name. Every reader goes through it.
+     - ``readback-*`` in ``tests/measure.test``, ``command-8`` in ``tests/compare.test``,
+       ``write-10`` in ``tests/liberty.test``, ``readback-12`` in ``tests/readback.test`` and
+       ``file-records`` in ``tests/rules.test``
+   * - 122
+     - ``make library-qa`` tried reltol 1e-5 second, which rescues no cell over the library, so further
+       solves came close to the 5% of its ngspice CPU that the cost check allows.
+     - low
+     - The library run has a ladder order of its own, ranked by its own cost table, and the order must
+       name every setting once with default first.
+     - ``ordered-*`` in ``tests/measure.test`` and the cost table of ``make library-qa``

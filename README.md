@@ -99,6 +99,12 @@ specification's limits are in `config/limits.tcl`, which is locked.
 Stages run their ngspice sessions on as many workers as `nproc` gives, or `ROLEAK_JOBS`, each
 session on one thread.
 
+A leakage record is read back before any stage uses it. `compare`, `liberty`, `merge`, `readback`,
+`units`, `rules`, `library-qa` and the screening's centre check sum V times I again over the
+record's own supply currents and refuse, by name, a record whose `power` differs from that sum by
+more than 1e-9 relative (`readback_power` in `tcl/measure.tcl`, a tolerance of the project's own),
+or whose current for a supply above 0 V is missing or not a number.
+
 ## Leakage by mechanism
 
 The leakage session of the layout netlist also prints, in every state, the BSIM4 operating-point
@@ -198,8 +204,13 @@ draws at 9b19ee9 (seed 7) and aea3715 (seed 8):
 | `abstol_1e-18` | abstol 1e-18 | supply currents that cancel only at a tighter abstol (nand3_4 and o2111ai_4) |
 | `vntol_1e-4` | vntol 100 uV | an operating point that only a looser node tolerance finds (mux4_2 at Monte Carlo samples `mc_103` of seed 7 and `mc_141` of seed 8) |
 
-The order is that of the cell points rescued per CPU second in the cost tables of `make`,
-`make statistics` and `make library-qa` at f6dc3fe. A setting of gmin 1e-21 was dropped because it
+The order is that of the cell points rescued per CPU second in the cost tables of `make` and
+`make statistics` at f6dc3fe. `make library-qa` runs the same settings in its own order, `default`,
+`abstol_1e-18`, `reltol_1e-5` and `vntol_1e-4` (`solve_order` in `tcl/library_qa.tcl`), because
+over the whole library only the tighter abstol rescues a cell: in the run at d55726c reltol 1e-5
+came second, rescued none of the four cells that it was given, and further solves took 3.90% of
+the 146.8 ngspice CPU seconds. Run again at db9648e in the new order from the same cache, the
+further solves took 3.26% of the 145.8 seconds that the sessions had taken. A setting of gmin 1e-21 was dropped because it
 rescued no cell point in any of them. A session whose ngspice exits with an error is not solved again, since
 another setting cannot mend it. ngspice also exits with an error when the last op of a deck fails
 and no plot is left, and such a session is taken as finished when it printed its end marker and
@@ -277,14 +288,23 @@ against the surface. The report is `reports/rsm_CORNER.md`.
 ln P on each side of nominal with a quadratic whose intercept is the centre run. The hybrid model of
 a state adds these piece-wise terms to the centre run and takes the 15 cross terms from the response
 surface. An inert parameter has no term and no axial run. The model is then held against 24 points
-drawn uniformly in the coded cube, each run directly in ngspice. At every point its error must be
+drawn uniformly in the coded cube with the run's seed, and against the fixed points of earlier draws
+in `tests/cases/unseen_points.tcl`, each run directly in ngspice. At every point its error must be
 at most 5% of the direct power or 0.5 pW, whichever is larger (both from `config/limits.tcl`). The
-seed is `seed` in `config/cells.tcl`, and `ROLEAK_SEED` draws again with another. A state that
-misses must stand on `signoff/pending` as `spec:part3:hybrid:CELL/STATE/CORNER` with its error,
-and it is left out of everything that the model feeds. The stage fails when a state that misses is
-not listed or a listed state passes, so a new seed may fail it until the list follows the new
-draw. The runs, terms, correlations, predictions and verdicts go to `build/hybrid/CORNER/` for
-`check/hybrid_check.py`, which refits the piece-wise terms and the surface and must agree within
+seed is `seed` in `config/cells.tcl`, and `ROLEAK_SEED` draws again with another. A draw with a new
+seed is a score, not a gate, but a state that it finds missing misses the bound: run
+`tclsh tests/cases/draw_unseen_points.tcl SEED ...` after `make screening` with every seed that
+should join the gate, which writes each seed's 24 points as the stage draws them, and commit the
+file. It holds the draws of seeds 2312 and 90017 now. A fixed draw of the run's own seed is left
+out, since the seeded draw repeats it. A state that misses at any point of any draw must stand on
+`signoff/pending` as `spec:part3:hybrid:CELL/STATE/CORNER` with its worst error and the draw and
+point where it lies, and it is left out of everything that the model feeds. The stage fails when a
+state that misses is not listed or a listed state passes. The report gives each cell's worst error
+and misses per draw, each miss with its draw and point, and the terms of mux4_2's worst state at
+its worst point beside the response surface's, so you can see which part of the model falls short.
+The runs, terms, correlations, predictions, the draws and every point's verdict go to
+`build/hybrid/CORNER/` for `check/hybrid_check.py`, which refits the piece-wise terms and the
+surface, holds the fixed draws to `tests/cases/unseen_points.tcl`, and must agree within
 1e-6 and reach the same verdicts. The report is `reports/hybrid_CORNER.md`.
 
 `bin/roleak table` tabulates ln P of every state on a 5 by 5 grid of the two parameters that the

@@ -1,6 +1,6 @@
 # Library leakage QA at tt_025C_1v80
 
-Made by `make library-qa CORNER=tt_025C_1v80` from commit f6dc3fe in 165 s.
+Made by `make library-qa CORNER=tt_025C_1v80` from commit db9648e in 391 s.
 
 The run takes every cell of the shipped corner that has a function, no ff, latch or statetable group, and shipped leakage.
 
@@ -65,4 +65,4 @@ These cells failed a check with the first setting and passed every check with th
 | Cell | Stage | Reason |
 | --- | --- | --- |
 | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | netlists | sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4: kit nets not in the layout: a_424_82# (and 18 more) |
-| sky130_fd_sc_hd__conb_1 | leakage | on the layout netlist with gmin 1e-18, abstol 1e-16, reltol 1e-6: sky130_fd_sc_hd__conb_1 state 0 () in build/decks/tt_025C_1v80/sky130_fd_sc_hd__conb_1/leakage.sp: no supply draws any current, so the netlist gives this state no leakage path (and 5 more) |
+| sky130_fd_sc_hd__conb_1 | leakage | on the layout netlist with gmin 1e-18, abstol 1e-16, reltol 1e-6, vntol 1e-5: sky130_fd_sc_hd__conb_1 state 0 () in build/decks/tt_025C_1v80/sky130_fd_sc_hd__conb_1/leakage.sp: no supply draws any current, so the netlist gives this state no leakage path (and 7 more) |
