@@ -1,6 +1,6 @@
 # Hybrid model at tt_025C_1v80
 
-Made by `make statistics` (`bin/roleak hybrid -corner tt_025C_1v80`) from commit 76b66be with uncommitted changes.
+Made by `make statistics` (`bin/roleak hybrid -corner tt_025C_1v80`) from commit 83475af.
 
 The hybrid model of a state is its centre run y0, plus for each factor a quadratic in x fitted on the side of nominal that x falls on, plus the 15 cross terms of the response surface. Each side's quadratic has its intercept fixed at y0 and is fitted by least squares to the factor's axial runs at x = 0.25, 0.5, 0.75, 1 on that side, the others at 0.
 

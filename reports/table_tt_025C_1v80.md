@@ -1,14 +1,14 @@
 # Lookup table at tt_025C_1v80
 
-Made by `make statistics` (`bin/roleak table -corner tt_025C_1v80`) from commit 928302f.
+Made by `make statistics` (`bin/roleak table -corner tt_025C_1v80`) from commit c70d365.
 
-The table holds ln P of every state on a 5 by 5 grid of the two parameters that the screening ranked highest, `sw_vth0_sky130_fd_pr__nfet_01v8_mc` (x1) and `sw_activecd` (x2), at coded -1, -0.5, 0, 0.5, 1 (a coded 1 is 10% of the reference quantity), with the other kept parameters at nominal. The points on the two axes are the hybrid model's axial runs and its centre, and the others are sessions of their own. The grid takes 250 sessions for the listed cells, and this run started 145, counting further solves, and took the rest from the cache. The table is `build/annex/tt_025C_1v80/table.csv`, with a copy in `reports/table_tt_025C_1v80.csv`.
+The table holds ln P of every state on a 5 by 5 grid of the two parameters that the screening ranked highest, `sw_vth0_sky130_fd_pr__nfet_01v8_mc` (x1) and `sw_activecd` (x2), at coded -1, -0.5, 0, 0.5, 1 (a coded 1 is 10% of the reference quantity), with the other kept parameters at nominal. The points on the two axes are the hybrid model's axial runs and its centre, and the others are sessions of their own. The grid takes 250 sessions for the listed cells, and this run started 0, counting further solves, and took the rest from the cache. The table is `build/annex/tt_025C_1v80/table.csv`, with a copy in `reports/table_tt_025C_1v80.csv`.
 
 A value between grid points is interpolated bilinearly in ln P. A point beyond the table on either axis is extrapolated from the last interval on that side, and every such interpolation is counted below.
 
 ## Comparison with direct runs
 
-16 points are drawn uniformly over the table with seed 11, each coordinate rounded to four decimals, and a point with a coordinate on a grid line is refused and drawn again (0 were refused in this run). Each point is a direct ngspice session on every cell with the other parameters at nominal, 160 sessions of which this run started 160. The table and the hybrid model are held against them, including states that the unseen-point gate leaves out of the annex. This is a study, not a gate. A state's worst error is its largest relative error over the points, with its sign, positive where the table or the model lies above the direct run.
+16 points are drawn uniformly over the table with seed 11, each coordinate rounded to four decimals, and a point with a coordinate on a grid line is refused and drawn again (0 were refused in this run). Each point is a direct ngspice session on every cell with the other parameters at nominal, 160 sessions of which this run started 0. The table and the hybrid model are held against them, including states that the unseen-point gate leaves out of the annex. This is a study, not a gate. A state's worst error is its largest relative error over the points, with its sign, positive where the table or the model lies above the direct run.
 
 0 of the comparison's interpolations lay beyond the table.
 
@@ -63,43 +63,43 @@ A state marked as left out missed the unseen-point gate, so it stands on the pen
 | sky130_fd_sc_hd__a2111o_1 | 29 | `A1&A2&B1&!C1&D1` | 0.98% | 0.71% | in the annex |
 | sky130_fd_sc_hd__a2111o_1 | 30 | `A1&A2&B1&C1&!D1` | 1.44% | 0.40% | in the annex |
 | sky130_fd_sc_hd__a2111o_1 | 31 | `A1&A2&B1&C1&D1` | 0.98% | 0.71% | in the annex |
-| sky130_fd_sc_hd__mux4_2 | 0 | `!A0&!A1&!A2&!A3&!S0&!S1` | 1.89% | 3.09% | in the annex |
+| sky130_fd_sc_hd__mux4_2 | 0 | `!A0&!A1&!A2&!A3&!S0&!S1` | 1.89% | 3.09% | left out |
 | sky130_fd_sc_hd__mux4_2 | 1 | `!A0&!A1&!A2&!A3&!S0&S1` | 1.13% | 1.88% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 2 | `!A0&!A1&!A2&!A3&S0&!S1` | 1.13% | 1.88% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 3 | `!A0&!A1&!A2&!A3&S0&S1` | 0.58% | 0.94% | in the annex |
-| sky130_fd_sc_hd__mux4_2 | 4 | `!A0&!A1&!A2&A3&!S0&!S1` | 1.87% | 3.07% | in the annex |
+| sky130_fd_sc_hd__mux4_2 | 4 | `!A0&!A1&!A2&A3&!S0&!S1` | 1.87% | 3.07% | left out |
 | sky130_fd_sc_hd__mux4_2 | 5 | `!A0&!A1&!A2&A3&!S0&S1` | 1.12% | 1.86% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 6 | `!A0&!A1&!A2&A3&S0&!S1` | 0.78% | 1.29% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 7 | `!A0&!A1&!A2&A3&S0&S1` | 1.05% | 1.39% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 8 | `!A0&!A1&A2&!A3&!S0&!S1` | 1.19% | 2.01% | in the annex |
-| sky130_fd_sc_hd__mux4_2 | 9 | `!A0&!A1&A2&!A3&!S0&S1` | 1.49% | 2.32% | in the annex |
+| sky130_fd_sc_hd__mux4_2 | 9 | `!A0&!A1&A2&!A3&!S0&S1` | 1.49% | 2.32% | left out |
 | sky130_fd_sc_hd__mux4_2 | 10 | `!A0&!A1&A2&!A3&S0&!S1` | 1.12% | 1.86% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 11 | `!A0&!A1&A2&!A3&S0&S1` | 0.57% | 0.93% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 12 | `!A0&!A1&A2&A3&!S0&!S1` | 1.19% | 2.01% | in the annex |
-| sky130_fd_sc_hd__mux4_2 | 13 | `!A0&!A1&A2&A3&!S0&S1` | 1.49% | 2.30% | in the annex |
+| sky130_fd_sc_hd__mux4_2 | 13 | `!A0&!A1&A2&A3&!S0&S1` | 1.49% | 2.30% | left out |
 | sky130_fd_sc_hd__mux4_2 | 14 | `!A0&!A1&A2&A3&S0&!S1` | 0.78% | 1.29% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 15 | `!A0&!A1&A2&A3&S0&S1` | 1.05% | 1.38% | in the annex |
-| sky130_fd_sc_hd__mux4_2 | 16 | `!A0&A1&!A2&!A3&!S0&!S1` | 1.87% | 3.07% | in the annex |
+| sky130_fd_sc_hd__mux4_2 | 16 | `!A0&A1&!A2&!A3&!S0&!S1` | 1.87% | 3.07% | left out |
 | sky130_fd_sc_hd__mux4_2 | 17 | `!A0&A1&!A2&!A3&!S0&S1` | 1.12% | 1.86% | in the annex |
-| sky130_fd_sc_hd__mux4_2 | 18 | `!A0&A1&!A2&!A3&S0&!S1` | 1.49% | 2.32% | in the annex |
+| sky130_fd_sc_hd__mux4_2 | 18 | `!A0&A1&!A2&!A3&S0&!S1` | 1.49% | 2.32% | left out |
 | sky130_fd_sc_hd__mux4_2 | 19 | `!A0&A1&!A2&!A3&S0&S1` | 0.45% | 0.73% | in the annex |
-| sky130_fd_sc_hd__mux4_2 | 20 | `!A0&A1&!A2&A3&!S0&!S1` | 1.86% | 3.05% | in the annex |
+| sky130_fd_sc_hd__mux4_2 | 20 | `!A0&A1&!A2&A3&!S0&!S1` | 1.86% | 3.05% | left out |
 | sky130_fd_sc_hd__mux4_2 | 21 | `!A0&A1&!A2&A3&!S0&S1` | 1.11% | 1.84% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 22 | `!A0&A1&!A2&A3&S0&!S1` | 0.70% | 0.71% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 23 | `!A0&A1&!A2&A3&S0&S1` | 0.41% | -0.37% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 24 | `!A0&A1&A2&!A3&!S0&!S1` | 1.18% | 1.99% | in the annex |
-| sky130_fd_sc_hd__mux4_2 | 25 | `!A0&A1&A2&!A3&!S0&S1` | 1.49% | 2.29% | in the annex |
-| sky130_fd_sc_hd__mux4_2 | 26 | `!A0&A1&A2&!A3&S0&!S1` | 1.48% | 2.29% | in the annex |
+| sky130_fd_sc_hd__mux4_2 | 25 | `!A0&A1&A2&!A3&!S0&S1` | 1.49% | 2.29% | left out |
+| sky130_fd_sc_hd__mux4_2 | 26 | `!A0&A1&A2&!A3&S0&!S1` | 1.48% | 2.29% | left out |
 | sky130_fd_sc_hd__mux4_2 | 27 | `!A0&A1&A2&!A3&S0&S1` | 0.45% | 0.72% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 28 | `!A0&A1&A2&A3&!S0&!S1` | 1.18% | 1.99% | in the annex |
-| sky130_fd_sc_hd__mux4_2 | 29 | `!A0&A1&A2&A3&!S0&S1` | 1.49% | 2.28% | in the annex |
+| sky130_fd_sc_hd__mux4_2 | 29 | `!A0&A1&A2&A3&!S0&S1` | 1.49% | 2.28% | left out |
 | sky130_fd_sc_hd__mux4_2 | 30 | `!A0&A1&A2&A3&S0&!S1` | 0.70% | 0.71% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 31 | `!A0&A1&A2&A3&S0&S1` | 0.41% | -0.37% | in the annex |
-| sky130_fd_sc_hd__mux4_2 | 32 | `A0&!A1&!A2&!A3&!S0&!S1` | 2.00% | 3.64% | in the annex |
+| sky130_fd_sc_hd__mux4_2 | 32 | `A0&!A1&!A2&!A3&!S0&!S1` | 2.00% | 3.64% | left out |
 | sky130_fd_sc_hd__mux4_2 | 33 | `A0&!A1&!A2&!A3&!S0&S1` | 0.78% | 1.29% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 34 | `A0&!A1&!A2&!A3&S0&!S1` | 1.12% | 1.86% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 35 | `A0&!A1&!A2&!A3&S0&S1` | 0.57% | 0.93% | in the annex |
-| sky130_fd_sc_hd__mux4_2 | 36 | `A0&!A1&!A2&A3&!S0&!S1` | 1.99% | 3.60% | in the annex |
+| sky130_fd_sc_hd__mux4_2 | 36 | `A0&!A1&!A2&A3&!S0&!S1` | 1.99% | 3.60% | left out |
 | sky130_fd_sc_hd__mux4_2 | 37 | `A0&!A1&!A2&A3&!S0&S1` | 0.78% | 1.28% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 38 | `A0&!A1&!A2&A3&S0&!S1` | 0.78% | 1.28% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 39 | `A0&!A1&!A2&A3&S0&S1` | 1.04% | 1.37% | in the annex |
@@ -111,17 +111,17 @@ A state marked as left out missed the unseen-point gate, so it stands on the pen
 | sky130_fd_sc_hd__mux4_2 | 45 | `A0&!A1&A2&A3&!S0&S1` | 0.70% | 0.71% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 46 | `A0&!A1&A2&A3&S0&!S1` | 0.78% | 1.28% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 47 | `A0&!A1&A2&A3&S0&S1` | 1.04% | 1.36% | in the annex |
-| sky130_fd_sc_hd__mux4_2 | 48 | `A0&A1&!A2&!A3&!S0&!S1` | 2.00% | 3.60% | in the annex |
+| sky130_fd_sc_hd__mux4_2 | 48 | `A0&A1&!A2&!A3&!S0&!S1` | 2.00% | 3.60% | left out |
 | sky130_fd_sc_hd__mux4_2 | 49 | `A0&A1&!A2&!A3&!S0&S1` | 0.78% | 1.29% | in the annex |
-| sky130_fd_sc_hd__mux4_2 | 50 | `A0&A1&!A2&!A3&S0&!S1` | 1.49% | 2.30% | in the annex |
+| sky130_fd_sc_hd__mux4_2 | 50 | `A0&A1&!A2&!A3&S0&!S1` | 1.49% | 2.30% | left out |
 | sky130_fd_sc_hd__mux4_2 | 51 | `A0&A1&!A2&!A3&S0&S1` | 0.45% | 0.73% | in the annex |
-| sky130_fd_sc_hd__mux4_2 | 52 | `A0&A1&!A2&A3&!S0&!S1` | 1.99% | 3.56% | in the annex |
+| sky130_fd_sc_hd__mux4_2 | 52 | `A0&A1&!A2&A3&!S0&!S1` | 1.99% | 3.56% | left out |
 | sky130_fd_sc_hd__mux4_2 | 53 | `A0&A1&!A2&A3&!S0&S1` | 0.78% | 1.28% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 54 | `A0&A1&!A2&A3&S0&!S1` | 0.70% | 0.71% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 55 | `A0&A1&!A2&A3&S0&S1` | 0.41% | -0.37% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 56 | `A0&A1&A2&!A3&!S0&!S1` | 1.05% | 1.27% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 57 | `A0&A1&A2&!A3&!S0&S1` | 0.70% | 0.71% | in the annex |
-| sky130_fd_sc_hd__mux4_2 | 58 | `A0&A1&A2&!A3&S0&!S1` | 1.49% | 2.28% | in the annex |
+| sky130_fd_sc_hd__mux4_2 | 58 | `A0&A1&A2&!A3&S0&!S1` | 1.49% | 2.28% | left out |
 | sky130_fd_sc_hd__mux4_2 | 59 | `A0&A1&A2&!A3&S0&S1` | 0.45% | 0.72% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 60 | `A0&A1&A2&A3&!S0&!S1` | 1.05% | 1.25% | in the annex |
 | sky130_fd_sc_hd__mux4_2 | 61 | `A0&A1&A2&A3&!S0&S1` | 0.70% | 0.70% | in the annex |
