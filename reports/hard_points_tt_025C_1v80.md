@@ -1,6 +1,6 @@
 # Hard points of the leakage solver at tt_025C_1v80
 
-Every cell is solved at each point of tests/cases/hard_points.txt, which its generator tests/cases/hard_points.tcl writes, with the leakage stage's settings in turn. A cell point is answered when a setting gives a session that passes every check of the leakage stage. This report was written by bin/roleak hard-points -corner tt_025C_1v80 from commit 83475af.
+Every cell is solved at each point of tests/cases/hard_points.txt, which its generator tests/cases/hard_points.tcl writes, with the leakage stage's settings in turn. A cell point is answered when a setting gives a session that passes every check of the leakage stage. This report was written by bin/roleak hard-points -corner tt_025C_1v80 from commit b8b99e5.
 
 | Point | `sw_vth0_sky130_fd_pr__nfet_01v8_mc` | `sw_activecd` | `sw_polycd` | `sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc` | `sw_nsd_pw_cj` | `sw_psd_nw_cj` |
 |---|---|---|---|---|---|---|

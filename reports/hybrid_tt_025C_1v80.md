@@ -1,14 +1,14 @@
 # Hybrid model at tt_025C_1v80
 
-Made by `make statistics` (`bin/roleak hybrid -corner tt_025C_1v80`) from commit 83475af.
+Made by `make statistics` (`bin/roleak hybrid -corner tt_025C_1v80`) from commit b8b99e5.
 
 The hybrid model of a state is its centre run y0, plus for each factor a quadratic in x fitted on the side of nominal that x falls on, plus the 15 cross terms of the response surface. Each side's quadratic has its intercept fixed at y0 and is fitted by least squares to the factor's axial runs at x = 0.25, 0.5, 0.75, 1 on that side, the others at 0.
 
-`sw_nsd_pw_cj` and `sw_psd_nw_cj` are inert, so their piece-wise and cross terms are exactly zero and they need no axial runs. The 4 active factors need 32 axial runs and the centre. The listed cells need 330 axial sessions, counting the centre, of which those at a coded 1 and the centre are the screening's and the design's own. This run started 0, counting the further solves of sessions that failed a check, and took the rest from the cache.
+`sw_nsd_pw_cj` and `sw_psd_nw_cj` are inert, so their piece-wise and cross terms are exactly zero and they need no axial runs. The 4 active factors need 32 axial runs and the centre. The listed cells need 330 axial sessions, counting the centre, of which those at a coded 1 and the centre are the screening's and the design's own. This run started 234, counting the further solves of sessions that failed a check, and took the rest from the cache.
 
 ## Unseen points
 
-24 points are drawn uniformly in [-1, 1]^6 with seed 13, each coordinate rounded to four decimals. A point on the face-centred lattice or on an axial run would be refused and drawn again (0 were refused in this run). Beside them the gate judges the fixed points of earlier draws in `tests/cases/unseen_points.tcl` (seed 2312 and seed 90017), which that file's generator drew in the same way, so a state that missed at any draw keeps missing whatever seed a run uses. A fixed draw of the run's own seed is left out, since the seeded draw repeats it. Each point is a direct ngspice session on every cell, with every factor, inert ones too, at its drawn value: 720 sessions. This run started 0, counting the further solves of sessions that failed a check.
+24 points are drawn uniformly in [-1, 1]^6 with seed 13, each coordinate rounded to four decimals. A point on the face-centred lattice or on an axial run would be refused and drawn again (0 were refused in this run). Beside them the gate judges the fixed points of earlier draws in `tests/cases/unseen_points.tcl` (seed 2312 and seed 90017), which that file's generator drew in the same way, so a state that missed at any draw keeps missing whatever seed a run uses. A fixed draw of the run's own seed is left out, since the seeded draw repeats it. Each point is a direct ngspice session on every cell, with every factor, inert ones too, at its drawn value: 720 sessions. This run started 723, counting the further solves of sessions that failed a check.
 
 A state passes when at every point of every draw the model's error is at most 5% of the direct power or 0.5 pW, whichever is larger. The response surface is judged the same way beside it, so the table shows what the piece-wise terms buy. The correlation is that of the hybrid model's P with the measured P over the 45 design runs, beside the 0.88 to 0.94 of the paper as a comparison only.
 

@@ -1,6 +1,6 @@
 # Kit comparison at tt_025C_1v80
 
-Made by `make reports` (`bin/roleak compare -corner tt_025C_1v80`) from commit 928302f and the leakage sessions named in the table.
+Made by `make reports` (`bin/roleak compare -corner tt_025C_1v80`) from commit b8b99e5 and the leakage sessions named in the table.
 
 Each state's error is (measured - shipped) / shipped, taken against the shipped `leakage_power` whose `when` the state satisfies. The kit median of a cell is the median of its absolute state errors. Every figure is measured on the layout netlist, the kit's subckt with each device's junction geometry from the layout, and the kit netlist's figure is given beside it. A cell whose kit median on the layout netlist is at most 25% is merged into the corner's library.
 
@@ -555,7 +555,7 @@ Each histogram counts the states whose error against the shipped table falls in 
 
 ![By state class](histograms/kit_comparison_tt_025C_1v80_class.png)
 
-Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit 928302f, the run that wrote this report.
+Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit b8b99e5, the run that wrote this report.
 
 ### By cell
 
@@ -587,7 +587,7 @@ Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit 928302
 
 ![By cell](histograms/kit_comparison_tt_025C_1v80_cell.png)
 
-Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit 928302f, the run that wrote this report.
+Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit b8b99e5, the run that wrote this report.
 
 ### By dominant device type
 
@@ -619,4 +619,4 @@ Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit 928302
 
 ![By dominant device type](histograms/kit_comparison_tt_025C_1v80_device.png)
 
-Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit 928302f, the run that wrote this report.
+Drawn by gnuplot from `bin/roleak compare -corner tt_025C_1v80` at commit b8b99e5, the run that wrote this report.

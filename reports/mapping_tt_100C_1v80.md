@@ -1,6 +1,6 @@
 # Mapping at tt_100C_1v80
 
-Made by `make mapping` (`bin/roleak mapping -corner tt_100C_1v80`) from commit 928302f.
+Made by `make mapping` (`bin/roleak mapping -corner tt_100C_1v80`) from commit b8b99e5.
 
 ABC cannot map to the merged library, because it lacks an inverter and three distinct gate functions. Each design is mapped to the candidate library of the listed cells instead, and the merged-library mapping stays on the pending list.
 

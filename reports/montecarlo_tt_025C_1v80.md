@@ -1,8 +1,8 @@
 # Monte Carlo at tt_025C_1v80
 
-Made by `make statistics` (`bin/roleak montecarlo -corner tt_025C_1v80`) from commit 83475af.
+Made by `make statistics` (`bin/roleak montecarlo -corner tt_025C_1v80`) from commit b8b99e5.
 
-200 points are drawn with seed 7, each of the 6 kept factors a Gaussian of sigma 1/3 in coded units, rounded to four decimals. Each point is a direct ngspice session on every cell: 2000 sessions. This run started 0, counting the further solves of sessions that failed a check. The hybrid model of every state that passed the unseen-point gate is evaluated at the same points, and its mean must lie within 5% and its sigma within 15% of the direct runs' (both from `config/limits.tcl`). The quadrature moments of the annex and the direct sample sigma with its bootstrap spread (1000 resamples, seed 1) stand beside them. The cross-term study drops each state's cross term of largest magnitude and gives how far the model's sigma then lies from the direct runs'. The factors are x1 `sw_vth0_sky130_fd_pr__nfet_01v8_mc`, x2 `sw_activecd`, x3 `sw_polycd`, x4 `sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc`, x5 `sw_nsd_pw_cj`, x6 `sw_psd_nw_cj`.
+200 points are drawn with seed 7, each of the 6 kept factors a Gaussian of sigma 1/3 in coded units, rounded to four decimals. Each point is a direct ngspice session on every cell: 2000 sessions. This run started 2003, counting the further solves of sessions that failed a check. The hybrid model of every state that passed the unseen-point gate is evaluated at the same points, and its mean must lie within 5% and its sigma within 15% of the direct runs' (both from `config/limits.tcl`). The quadrature moments of the annex and the direct sample sigma with its bootstrap spread (1000 resamples, seed 1) stand beside them. The cross-term study drops each state's cross term of largest magnitude and gives how far the model's sigma then lies from the direct runs'. The factors are x1 `sw_vth0_sky130_fd_pr__nfet_01v8_mc`, x2 `sw_activecd`, x3 `sw_polycd`, x4 `sw_vth0_sky130_fd_pr__pfet_01v8_hvt_mc`, x5 `sw_nsd_pw_cj`, x6 `sw_psd_nw_cj`.
 
 | Cell | States | Largest mean error | Largest sigma error | Misses | Largest sigma error without the largest cross term |
 | --- | ---: | ---: | ---: | ---: | ---: |

@@ -1,6 +1,6 @@
 # Response surface at tt_025C_1v80
 
-Made by `make statistics` (`bin/roleak rsm -corner tt_025C_1v80`) from commit 83475af.
+Made by `make statistics` (`bin/roleak rsm -corner tt_025C_1v80`) from commit b8b99e5.
 
 The response is ln P of every state. The design is face-centred central composite over the 6 kept factors: the 2^(6-1) fraction whose last factor is the product of the others, 12 axial runs at a coded 1 and one centre run, 45 runs. The paper used 52, because it replicated the centre run, which carries no information in a deterministic simulator, and the full factorial with the same axial and centre runs would take 77.
 
@@ -13,7 +13,7 @@ The response is ln P of every state. The design is face-centred central composit
 | x5 | `sw_nsd_pw_cj` | yes |
 | x6 | `sw_psd_nw_cj` | yes |
 
-Every term of an inert factor is set to exactly zero, so each state's fit has 15 of the 28 terms. An inert factor stays at its nominal value in the decks, so design runs that differ only in inert factors share one session: the 45 runs of the listed cells need 250 leakage sessions, of which this run started 0 and took the rest from the cache.
+Every term of an inert factor is set to exactly zero, so each state's fit has 15 of the 28 terms. An inert factor stays at its nominal value in the decks, so design runs that differ only in inert factors share one session: the 45 runs of the listed cells need 250 leakage sessions, of which this run started 164 and took the rest from the cache.
 
 ## Fit
 

@@ -1,6 +1,6 @@
 # Liberty findings at tt_100C_1v80
 
-Made by `make` (`bin/roleak rules -corner tt_100C_1v80`) from commit 928302f.
+Made by `make` (`bin/roleak rules -corner tt_100C_1v80`) from commit b8b99e5.
 
 The rule engine read every one of the 428 cells of the shipped `sky130_fd_sc_hd__tt_100C_1v80.lib` and every written file of the corner (11: `sky130_fd_sc_hd__a2111o_1.lib`, `sky130_fd_sc_hd__clkinvlp_2.lib`, `sky130_fd_sc_hd__ebufn_8.lib`, `sky130_fd_sc_hd__fa_1.lib`, `sky130_fd_sc_hd__inv_1.lib`, `sky130_fd_sc_hd__mux4_2.lib`, `sky130_fd_sc_hd__nand2_1.lib`, `sky130_fd_sc_hd__nor2_1.lib`, `sky130_fd_sc_hd__nor4b_4.lib`, `sky130_fd_sc_hd__xnor3_1.lib`, `sky130_fd_sc_hd__tt_100C_1v80.lib`). The rules that need a measurement ran on the 10 cells that have one (a2111o_1, clkinvlp_2, ebufn_8, fa_1, inv_1, mux4_2, nand2_1, nor2_1, nor4b_4, xnor3_1). The full lists are `build/rules/tt_100C_1v80/shipped.tsv` and `build/rules/tt_100C_1v80/written.tsv`, one finding a line with the cell, the state's when, the rule, the measured and shipped values in the header's unit, the reason and the edit.
 

@@ -1,6 +1,6 @@
 # Process parameters and screening at tt_025C_1v80
 
-Made by `make statistics` (`bin/roleak screening -corner tt_025C_1v80`) from commit 83475af.
+Made by `make statistics` (`bin/roleak screening -corner tt_025C_1v80`) from commit b8b99e5.
 
 The kit's process Monte Carlo block in `continuous/models_global.spice` lists its varied parameters. These 7 are reached by the device models of the listed cells, directly or through the kit's `sw_func_*` and `sw_tox_lv` definitions. A coded value of 1 moves a parameter by 10% of its reference quantity, taken as 3 sigma. Devices that no listed parameter reaches: sky130_fd_pr__special_nfet_01v8.
 

@@ -1,14 +1,14 @@
 # Lookup table at tt_025C_1v80
 
-Made by `make statistics` (`bin/roleak table -corner tt_025C_1v80`) from commit c70d365.
+Made by `make statistics` (`bin/roleak table -corner tt_025C_1v80`) from commit b8b99e5.
 
-The table holds ln P of every state on a 5 by 5 grid of the two parameters that the screening ranked highest, `sw_vth0_sky130_fd_pr__nfet_01v8_mc` (x1) and `sw_activecd` (x2), at coded -1, -0.5, 0, 0.5, 1 (a coded 1 is 10% of the reference quantity), with the other kept parameters at nominal. The points on the two axes are the hybrid model's axial runs and its centre, and the others are sessions of their own. The grid takes 250 sessions for the listed cells, and this run started 0, counting further solves, and took the rest from the cache. The table is `build/annex/tt_025C_1v80/table.csv`, with a copy in `reports/table_tt_025C_1v80.csv`.
+The table holds ln P of every state on a 5 by 5 grid of the two parameters that the screening ranked highest, `sw_vth0_sky130_fd_pr__nfet_01v8_mc` (x1) and `sw_activecd` (x2), at coded -1, -0.5, 0, 0.5, 1 (a coded 1 is 10% of the reference quantity), with the other kept parameters at nominal. The points on the two axes are the hybrid model's axial runs and its centre, and the others are sessions of their own. The grid takes 250 sessions for the listed cells, and this run started 145, counting further solves, and took the rest from the cache. The table is `build/annex/tt_025C_1v80/table.csv`, with a copy in `reports/table_tt_025C_1v80.csv`.
 
 A value between grid points is interpolated bilinearly in ln P. A point beyond the table on either axis is extrapolated from the last interval on that side, and every such interpolation is counted below.
 
 ## Comparison with direct runs
 
-16 points are drawn uniformly over the table with seed 11, each coordinate rounded to four decimals, and a point with a coordinate on a grid line is refused and drawn again (0 were refused in this run). Each point is a direct ngspice session on every cell with the other parameters at nominal, 160 sessions of which this run started 0. The table and the hybrid model are held against them, including states that the unseen-point gate leaves out of the annex. This is a study, not a gate. A state's worst error is its largest relative error over the points, with its sign, positive where the table or the model lies above the direct run.
+16 points are drawn uniformly over the table with seed 11, each coordinate rounded to four decimals, and a point with a coordinate on a grid line is refused and drawn again (0 were refused in this run). Each point is a direct ngspice session on every cell with the other parameters at nominal, 160 sessions of which this run started 160. The table and the hybrid model are held against them, including states that the unseen-point gate leaves out of the annex. This is a study, not a gate. A state's worst error is its largest relative error over the points, with its sign, positive where the table or the model lies above the direct run.
 
 0 of the comparison's interpolations lay beyond the table.
 
