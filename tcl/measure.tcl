@@ -77,9 +77,9 @@ proc roleak::measure::items {cells options} {
 # An item is a dict of key, cell, options (for the deck writer) and, where
 # several items share a cell, suffix, which names its decks apart. Each
 # entry of the answer holds the key, the cell, its sessions and results (the
-# first of each also as session and result), and
-# either the record or the reason that the item failed (failed 1), and retry,
-# which is 1 for a failed item whose every session ran to its end. An item
+# first of each also as session and result), either the record or the reason
+# that the item failed (failed 1), and retry, which is 1 for a failed item
+# whose every session ran to its end. An item
 # whose decks cannot be written or whose session fails is failed alone,
 # unless the kind's deck_errors is raise, when the deck writer's error stops
 # the run as it stands.
