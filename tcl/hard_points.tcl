@@ -6,43 +6,6 @@ namespace eval roleak::hard_points {
 }
 namespace eval roleak::cmd {}
 
-# Read the case file: one label and its coded factor values a line, every
-# active factor among them
-proc roleak::hard_points::read_cases {path factors {active {}}} {
-    set points [dict create]
-    set number 0
-    foreach line [split [roleak::read_file $path] \n] {
-        incr number
-        if {[regexp {^\s*(#|$)} $line]} {
-            continue
-        }
-        if {[catch {lassign $line label coded; dict size $coded}] || [llength $line] != 2} {
-            roleak::fail "$path:$number: not a label and a list of factors and coded values"
-        }
-        if {[dict exists $points $label]} {
-            roleak::fail "$path:$number: point $label appears twice"
-        }
-        dict for {name x} $coded {
-            if {$name ni $factors} {
-                roleak::fail "$path:$number: $name is not one of the screened factors"
-            }
-            if {![string is double -strict $x]} {
-                roleak::fail "$path:$number: $name has coded value \"$x\""
-            }
-        }
-        foreach name $active {
-            if {![dict exists $coded $name]} {
-                roleak::fail "$path:$number: point $label leaves out the active factor $name"
-            }
-        }
-        dict set points $label $coded
-    }
-    if {![dict size $points]} {
-        roleak::fail "$path holds no point"
-    }
-    return $points
-}
-
 # Cell points that the pending list names, with their reasons
 proc roleak::hard_points::listed {corner} {
     variable pending_list
@@ -133,7 +96,7 @@ proc roleak::hard_points::report {path corner factors cases cells records failur
 proc roleak::cmd::hard-points {corner cells} {
     lassign [roleak::rsm::setup $corner $cells] record factors inert plan
     set active [lmap name $factors {expr {[lsearch -exact $factors $name] + 1 in $inert ? [continue] : $name}}]
-    set cases [roleak::hard_points::read_cases $roleak::hard_points::cases $factors $active]
+    set cases [roleak::params::read_points $roleak::hard_points::cases $factors $active]
     set points [dict map {label coded} $cases {roleak::params::point $plan $coded}]
     lassign [roleak::points::attempt $corner $cells $points] records failures crashed
     set path [file join $::roleak::report::reports hard_points_$corner.md]

@@ -217,36 +217,20 @@ proc roleak::hybrid::seed {} {
 
 # Read the fixed points of earlier draws: an ordered dict of draw and its runs
 #
-# Each line is seedSEED_unseen_INDEX and a dict of factor and coded value, a
-# factor left out at 0. The draw of the run's own seed is left out, because
-# the seeded draw repeats it. A line that cannot be read, a point off the coded
-# cube or on a run that the fits have seen, and a draw whose indices do not
-# run from 0 without a gap all fail.
+# Each label is seedSEED_unseen_INDEX, and every active factor is given. The
+# draw of the run's own seed is left out, because the seeded draw repeats it.
+# A point off the coded cube or on a run that the fits have seen, and a draw
+# whose indices do not run from 0 without a gap, fail.
 proc roleak::hybrid::fixed {path factors positions seed} {
+    set active [lmap position $positions {lindex $factors $position}]
     set byDraw [dict create]
-    set number 0
-    foreach line [split [roleak::read_file $path] \n] {
-        incr number
-        if {[string trim $line] eq "" || [regexp {^\s*#} $line]} {
-            continue
-        }
-        set where "$path:$number"
-        if {[catch {llength $line} size] || $size != 2} {
-            roleak::fail "$where: not a label and a dict of factor and coded value"
-        }
-        lassign $line label coded
+    dict for {label coded} [roleak::params::read_points $path $factors $active] {
         if {![regexp {^seed([1-9][0-9]*)_unseen_(0|[1-9][0-9]*)$} $label -> drawSeed index]} {
-            roleak::fail "$where: $label is not seedSEED_unseen_INDEX"
-        }
-        if {[catch {dict size $coded}]} {
-            roleak::fail "$where: $label has no dict of factor and coded value"
+            roleak::fail "$path: $label is not seedSEED_unseen_INDEX"
         }
         dict for {name x} $coded {
-            if {$name ni $factors} {
-                roleak::fail "$where: $label names $name, which is not a kept factor"
-            }
-            if {![string is double -strict $x] || abs($x) > 1} {
-                roleak::fail "$where: $label gives $name \"$x\", not a coded value in \[-1, 1\]"
+            if {abs($x) > 1} {
+                roleak::fail "$path: $label gives $name $x, outside the coded cube \[-1, 1\]"
             }
         }
         set run [lmap name $factors {
@@ -254,10 +238,7 @@ proc roleak::hybrid::fixed {path factors positions seed} {
             expr {$x == 0 ? 0 : double($x)}
         }]
         if {[fitted $run $positions]} {
-            roleak::fail "$where: $label lies on a run that the fits have seen"
-        }
-        if {[dict exists $byDraw seed$drawSeed $index]} {
-            roleak::fail "$where: $label is given twice"
+            roleak::fail "$path: $label lies on a run that the fits have seen"
         }
         dict set byDraw seed$drawSeed $index $run
     }

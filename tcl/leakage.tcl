@@ -128,14 +128,8 @@ proc roleak::leakage::state {state values supplies} {
     }
 
     # Sum V times I over the supplies; VPWR and VPB are also kept apart
-    set parts {}
-    set power 0.0
-    dict for {supply volts} $supplies {
-        if {$volts != 0.0} {
-            dict set parts $supply [expr {$volts * [dict get $currents $supply]}]
-            set power [expr {$power + [dict get $parts $supply]}]
-        }
-    }
+    set parts [roleak::measure::supply_power $supplies $currents]
+    set power [tcl::mathop::+ 0.0 {*}[dict values $parts]]
     set powerVpb [expr {[dict exists $parts VPB] ? [dict get $parts VPB] : 0.0}]
     return [dict create index [dict get $state index] vector [dict get $state vector] \
                 when [dict get $state when] class [dict get $state class] currents $currents \

@@ -369,8 +369,7 @@ proc roleak::measure::leakage_record {path args} {
             roleak::fail "$where has power \"$stored\", not a number"
         }
 
-        # Sum V times I over the supplies not at 0 V
-        set power 0.0
+        # Sum V times I over the supplies not at 0 V, as the stage did
         dict for {supply volts} $supplies {
             if {$volts == 0.0} {
                 continue
@@ -378,12 +377,11 @@ proc roleak::measure::leakage_record {path args} {
             if {![dict exists $currents $supply]} {
                 roleak::fail "$where has no current for $supply, which is at $volts V"
             }
-            set current [dict get $currents $supply]
-            if {![Number $current]} {
-                roleak::fail "$where has $supply current \"$current\", not a number"
+            if {![Number [dict get $currents $supply]]} {
+                roleak::fail "$where has $supply current \"[dict get $currents $supply]\", not a number"
             }
-            set power [expr {$power + $volts * $current}]
         }
+        set power [tcl::mathop::+ 0.0 {*}[dict values [supply_power $supplies $currents]]]
 
         if {abs($stored - $power) > $readback_power * abs($power)} {
             roleak::fail [format "%s has power %.12g W, but V times I over its supplies gives %.12g W" \
@@ -391,6 +389,17 @@ proc roleak::measure::leakage_record {path args} {
         }
     }
     return $record
+}
+
+# V times I of each supply that is not at 0 V, from the currents it delivers
+proc roleak::measure::supply_power {supplies currents} {
+    set parts {}
+    dict for {supply volts} $supplies {
+        if {$volts != 0.0} {
+            dict set parts $supply [expr {$volts * [dict get $currents $supply]}]
+        }
+    }
+    return $parts
 }
 
 # Tell whether a value is a finite number, which NaN and Inf are not

@@ -415,6 +415,43 @@ proc roleak::params::Size {size} {
     return "$model w = $w l = $l"
 }
 
+# Read a file of coded points: one label and its coded factor values a line,
+# every active factor among them
+proc roleak::params::read_points {path factors {active {}}} {
+    set points [dict create]
+    set number 0
+    foreach line [split [roleak::read_file $path] \n] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {[catch {lassign $line label coded; dict size $coded}] || [llength $line] != 2} {
+            roleak::fail "$path:$number: not a label and a list of factors and coded values"
+        }
+        if {[dict exists $points $label]} {
+            roleak::fail "$path:$number: point $label appears twice"
+        }
+        dict for {name x} $coded {
+            if {$name ni $factors} {
+                roleak::fail "$path:$number: $name is not one of the screened factors"
+            }
+            if {![string is double -strict $x]} {
+                roleak::fail "$path:$number: $name has coded value \"$x\""
+            }
+        }
+        foreach name $active {
+            if {![dict exists $coded $name]} {
+                roleak::fail "$path:$number: point $label leaves out the active factor $name"
+            }
+        }
+        dict set points $label $coded
+    }
+    if {![dict size $points]} {
+        roleak::fail "$path holds no point"
+    }
+    return $points
+}
+
 # Values of a point given in coded units; parameters left out sit at nominal
 proc roleak::params::point {plan coded} {
     set point [dict create]

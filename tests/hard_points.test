@@ -15,41 +15,41 @@ proc pending_file {lines} {
 
 test cases-read {labels keep their coded values, comments and blank lines are passed over} -body {
     case_file {"# title" "" "first {vth 1.2 polycd -1.2}" "second {activecd 0.5}"}
-    roleak::hard_points::read_cases [file join $folder cases.txt] $factors
+    roleak::params::read_points [file join $folder cases.txt] $factors
 } -result {first {vth 1.2 polycd -1.2} second {activecd 0.5}}
 
 test cases-factor {a factor that screening did not keep fails} -body {
     case_file {"first {vth 1.2 oxide 1.0}"}
-    roleak::hard_points::read_cases [file join $folder cases.txt] $factors
+    roleak::params::read_points [file join $folder cases.txt] $factors
 } -returnCodes error -match glob -result {*cases.txt:1: oxide is not one of the screened factors}
 
 test cases-value {a coded value that is not a number fails} -body {
     case_file {"# title" "first {vth high}"}
-    roleak::hard_points::read_cases [file join $folder cases.txt] $factors
+    roleak::params::read_points [file join $folder cases.txt] $factors
 } -returnCodes error -match glob -result {*cases.txt:2: vth has coded value "high"}
 
 test cases-garbled {a line that is not a label and a dict fails} -body {
     case_file {"first {vth 1.2 polycd}"}
-    roleak::hard_points::read_cases [file join $folder cases.txt] $factors
+    roleak::params::read_points [file join $folder cases.txt] $factors
 } -returnCodes error -match glob -result {*cases.txt:1: not a label and a list of factors and coded values}
 
 test cases-twice {a label given twice fails} -body {
     case_file {"first {vth 1.2}" "first {vth -1.2}"}
-    roleak::hard_points::read_cases [file join $folder cases.txt] $factors
+    roleak::params::read_points [file join $folder cases.txt] $factors
 } -returnCodes error -match glob -result {*cases.txt:2: point first appears twice}
 
 test cases-empty {a file with no point fails} -body {
     case_file {"# title"}
-    roleak::hard_points::read_cases [file join $folder cases.txt] $factors
+    roleak::params::read_points [file join $folder cases.txt] $factors
 } -returnCodes error -match glob -result {*cases.txt holds no point}
 
 test cases-active {a point that leaves out an active factor fails} -body {
     case_file {"first {vth 1.2 polycd -1.2}"}
-    roleak::hard_points::read_cases [file join $folder cases.txt] $factors {vth activecd}
+    roleak::params::read_points [file join $folder cases.txt] $factors {vth activecd}
 } -returnCodes error -match glob -result {*cases.txt:1: point first leaves out the active factor activecd}
 
 test cases-missing {a missing case file fails} -body {
-    roleak::hard_points::read_cases [file join $folder none.txt] $factors
+    roleak::params::read_points [file join $folder none.txt] $factors
 } -returnCodes error -match glob -result {cannot read *none.txt}
 
 test listed-rows {rows of the corner are read by point and cell, others passed over} -body {

@@ -306,49 +306,65 @@ proc fixed_line {seed index args} {
     list seed${seed}_unseen_$index $args
 }
 
-test fixed-read {each fixed draw is read in index order, a factor left out at 0} -body {
-    set path [fixed_file read [list [fixed_line 7 1 vth 0.5 activecd -0.25 polycd 0.1] \
-        [fixed_line 7 0 vth -0.3 activecd 0.2 polycd 0.4 pvth 0.6] [fixed_line 9 0 vth 0.9 polycd -0.9 pvth 0.1]]]
+test fixed-read {each fixed draw is read in index order, an inert factor left out at 0} -body {
+    set path [fixed_file read [list [fixed_line 7 1 vth 0.5 activecd -0.25 polycd 0.1 pvth 0.3] \
+        [fixed_line 7 0 vth -0.3 activecd 0.2 polycd 0.4 pvth 0.6 psd 0.7] \
+        [fixed_line 9 0 vth 0.9 activecd 0.1 polycd -0.9 pvth 0.1]]]
     roleak::hybrid::fixed $path $factor_names {0 1 2 3} 13
-} -result {seed7 {{-0.3 0.2 0.4 0.6 0 0} {0.5 -0.25 0.1 0 0 0}} seed9 {{0.9 0 -0.9 0.1 0 0}}}
+} -result {seed7 {{-0.3 0.2 0.4 0.6 0 0.7} {0.5 -0.25 0.1 0.3 0 0}} seed9 {{0.9 0.1 -0.9 0.1 0 0}}}
 
 test fixed-own-seed {the draw of the run's own seed is left out} -body {
-    set path [fixed_file own [list [fixed_line 7 0 vth 0.5 activecd 0.2] [fixed_line 13 0 vth 0.3 activecd 0.2]]]
+    set path [fixed_file own [list [fixed_line 7 0 vth 0.5 activecd 0.2 polycd 0.1 pvth 0.3] \
+        [fixed_line 13 0 vth 0.3 activecd 0.2 polycd 0.1 pvth 0.3]]]
     dict keys [roleak::hybrid::fixed $path $factor_names {0 1 2 3} 13]
 } -result seed7
 
+test fixed-active {a point that leaves out an active factor fails} -body {
+    roleak::hybrid::fixed [fixed_file active [list [fixed_line 7 0 vth 0.5 activecd 0.2 polycd 0.1]]] $factor_names {0 1 2 3} 13
+} -returnCodes error -match glob -result {*unseen_points.tcl:3: point seed7_unseen_0 leaves out the active factor pvth}
+
 test fixed-unknown-factor {a factor that screening did not keep fails} -body {
-    roleak::hybrid::fixed [fixed_file unknown [list [fixed_line 7 0 vth 0.5 tox 0.2]]] $factor_names {0 1 2 3} 13
-} -returnCodes error -match glob -result {*unseen_points.tcl:3: seed7_unseen_0 names tox, which is not a kept factor}
+    roleak::hybrid::fixed [fixed_file unknown [list [fixed_line 7 0 vth 0.5 activecd 0.2 polycd 0.1 pvth 0.3 tox 0.2]]] \
+        $factor_names {0 1 2 3} 13
+} -returnCodes error -match glob -result {*unseen_points.tcl:3: tox is not one of the screened factors}
 
 test fixed-outside {a coded value just past 1 fails} -body {
-    roleak::hybrid::fixed [fixed_file outside [list [fixed_line 7 0 vth 1.0001 activecd 0.2]]] $factor_names {0 1 2 3} 13
-} -returnCodes error -match glob -result {*:3: seed7_unseen_0 gives vth "1.0001", not a coded value in \[-1, 1\]}
+    roleak::hybrid::fixed [fixed_file outside [list [fixed_line 7 0 vth 1.0001 activecd 0.2 polycd 0.1 pvth 0.3]]] \
+        $factor_names {0 1 2 3} 13
+} -returnCodes error -match glob -result {*unseen_points.tcl: seed7_unseen_0 gives vth 1.0001, outside the coded cube \[-1, 1\]}
+
+test fixed-outside-low {a coded value just past -1 fails} -body {
+    roleak::hybrid::fixed [fixed_file outside-low [list [fixed_line 7 0 vth 0.5 activecd -1.0001 polycd 0.1 pvth 0.3]]] \
+        $factor_names {0 1 2 3} 13
+} -returnCodes error -match glob -result {*: seed7_unseen_0 gives activecd -1.0001, outside the coded cube \[-1, 1\]}
 
 test fixed-edge {a coded value of exactly -1 off the lattice passes} -body {
-    roleak::hybrid::fixed [fixed_file edge [list [fixed_line 7 0 vth -1 activecd 0.2]]] $factor_names {0 1 2 3} 13
-} -result {seed7 {{-1.0 0.2 0 0 0 0}}}
+    roleak::hybrid::fixed [fixed_file edge [list [fixed_line 7 0 vth -1 activecd 0.2 polycd 0.1 pvth 0.3]]] \
+        $factor_names {0 1 2 3} 13
+} -result {seed7 {{-1.0 0.2 0.1 0.3 0 0}}}
 
 test fixed-fitted {a point on an axial run fails} -body {
-    roleak::hybrid::fixed [fixed_file fitted [list [fixed_line 7 0 polycd 0.75 nsd 0.3]]] $factor_names {0 1 2 3} 13
-} -returnCodes error -match glob -result {*:3: seed7_unseen_0 lies on a run that the fits have seen}
+    roleak::hybrid::fixed [fixed_file fitted [list [fixed_line 7 0 vth 0 activecd 0 polycd 0.75 pvth 0 nsd 0.3]]] \
+        $factor_names {0 1 2 3} 13
+} -returnCodes error -match glob -result {*unseen_points.tcl: seed7_unseen_0 lies on a run that the fits have seen}
 
 test fixed-garbled {a line that is not a label and a dict fails} -body {
     roleak::hybrid::fixed [fixed_file garbled [list "seed7_unseen_0 {vth 0.5 activecd}"]] $factor_names {0 1 2 3} 13
-} -returnCodes error -match glob -result {*:3: seed7_unseen_0 has no dict of factor and coded value}
+} -returnCodes error -match glob -result {*:3: not a label and a list of factors and coded values}
 
 test fixed-label {a label that names no seed fails} -body {
-    roleak::hybrid::fixed [fixed_file label [list [list unseen_0 {vth 0.5 activecd 0.2}]]] $factor_names {0 1 2 3} 13
-} -returnCodes error -match glob -result {*:3: unseen_0 is not seedSEED_unseen_INDEX}
+    roleak::hybrid::fixed [fixed_file label [list [list unseen_0 {vth 0.5 activecd 0.2 polycd 0.1 pvth 0.3}]]] \
+        $factor_names {0 1 2 3} 13
+} -returnCodes error -match glob -result {*unseen_points.tcl: unseen_0 is not seedSEED_unseen_INDEX}
 
 test fixed-twice {a label given twice fails} -body {
-    roleak::hybrid::fixed [fixed_file twice [list [fixed_line 7 0 vth 0.5 activecd 0.2] [fixed_line 7 0 vth 0.4 activecd 0.2]]] \
-        $factor_names {0 1 2 3} 13
-} -returnCodes error -match glob -result {*:4: seed7_unseen_0 is given twice}
+    roleak::hybrid::fixed [fixed_file twice [list [fixed_line 7 0 vth 0.5 activecd 0.2 polycd 0.1 pvth 0.3] \
+        [fixed_line 7 0 vth 0.4 activecd 0.2 polycd 0.1 pvth 0.3]]] $factor_names {0 1 2 3} 13
+} -returnCodes error -match glob -result {*:4: point seed7_unseen_0 appears twice}
 
 test fixed-gap {a draw with an index missing fails} -body {
-    roleak::hybrid::fixed [fixed_file gap [list [fixed_line 7 0 vth 0.5 activecd 0.2] [fixed_line 7 2 vth 0.4 activecd 0.2]]] \
-        $factor_names {0 1 2 3} 13
+    roleak::hybrid::fixed [fixed_file gap [list [fixed_line 7 0 vth 0.5 activecd 0.2 polycd 0.1 pvth 0.3] \
+        [fixed_line 7 2 vth 0.4 activecd 0.2 polycd 0.1 pvth 0.3]]] $factor_names {0 1 2 3} 13
 } -returnCodes error -match glob -result {*unseen_points.tcl: seed7 has 2 points numbered up to 2}
 
 test fixed-missing {a missing file fails} -body {

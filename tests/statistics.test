@@ -247,7 +247,7 @@ test screening-active {the default cells have four active parameters of the six 
 proc hard_point {label} {
     set plan [roleak::params::plan tt_025C_1v80 $::defaults]
     lassign [roleak::rsm::factors tt_025C_1v80] record factors
-    set cases [roleak::hard_points::read_cases $roleak::hard_points::cases $factors]
+    set cases [roleak::params::read_points $roleak::hard_points::cases $factors]
     dict create $label [roleak::params::point $plan [dict get $cases $label]]
 }
 

@@ -24,7 +24,7 @@ names the file of every stage. The other files hold what several stages share:
 | `cost.tcl` | the solver cost ledger and table |
 | `measure.tcl` | the session record reader, the solve ladder and the loader of a cell's records |
 | `mechanism.tcl` | the split of a state's leakage by mechanism and device |
-| `params.tcl` | the process parameters, their steps and the reach test |
+| `params.tcl` | the process parameters, their steps, the reach test and the reader of files of coded points |
 | `points.tcl` | leakage at parameter points |
 | `histogram.tcl` | the error histograms |
 | `report.tcl` | number formats, medians and the revision stamp |
