@@ -978,3 +978,9 @@ specification, and rows from 18 on while building. "Not built yet" means that th
      - The library run has a ladder order of its own, ranked by its own cost table, and the order must
        name every setting once with default first.
      - ``ordered-*`` in ``tests/measure.test`` and the cost table of ``make library-qa``
+   * - 123
+     - No document said that the leakage deck leaves every output open, so ebufn_8's disabled states
+       hold for a floating Z only.
+     - low
+     - The README says so below the Flow table.
+     - No test, as it changes the README alone.

@@ -93,6 +93,11 @@ yet, each with its reason and measured figure.
 | Library QA | `bin/roleak library-qa` | `tcl/library_qa.tcl` | `reports/library_qa_CORNER.md` |
 | Solver cost | `bin/roleak cost` | `tcl/cost.tcl` | the cost table of the stages named |
 
+Every leakage deck holds each input at a rail and leaves every output open, so a three-state
+output whose driver is off floats where the cell's own leakage currents balance. ebufn_8's disabled
+states (`!A&TE_B` and `A&TE_B`) are written for that open output, and a bus that holds Z at a rail
+gives them other values.
+
 Every command takes `-corner NAME` and a list of cells, and defaults to `config/cells.tcl`. The
 specification's limits are in `config/limits.tcl`, which is locked.
 
